@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* naiad_pll.sp : analog top of the clock generator
+* ----------------------------------------------------------------------------
+.subckt naiad_pll ref_clk p0 p1 p2 n_req n_ack gear0 gear1 gear2
++ band0 band1 band2 band3 preset_en pd clk_out div_clk vdd vss
+
+* bias and vmid
+Xbias  ibias_cp ibias_amp ibias_vi ibias_ring vmid pd vdd vss naiad_bias
+
+* detector, pump, filter
+Xpfd   ref_clk div_clk preset_en up upb dn dnb vdd vss naiad_pfd
+Xcp    up upb dn dnb gear0 gear1 gear2 vctrl ibias_cp vdd vss naiad_cp
+Xlpf   vctrl preset_en vmid vdd vss naiad_lpf
+
+* oscillator
+Xvi    vctrl itune ibias_vi vdd vss naiad_vi
+Xring  band0 band1 band2 band3 itune ibias_ring ring_out vdd vss naiad_ring
+
+* divider and output
+Xdiv   ring_out p0 p1 p2 n_req n_ack div_clk vdd vss naiad_div
+Xout   ring_out clk_out vdd vss naiad_outbuf
+
+* wire load
+Cw_up         up         vss {cwire}
+Cw_upb        upb        vss {cwire}
+Cw_dn         dn         vss {cwire}
+Cw_dnb        dnb        vss {cwire}
+Cw_vctrl      vctrl      vss {cwire}
+Cw_vmid       vmid       vss {cwire}
+Cw_itune      itune      vss {cwire}
+Cw_ring_out   ring_out   vss {cwire}
+Cw_ibias_cp   ibias_cp   vss {cwire}
+Cw_ibias_amp  ibias_amp  vss {cwire}
+Cw_ibias_vi   ibias_vi   vss {cwire}
+Cw_ibias_ring ibias_ring vss {cwire}
+.ends naiad_pll

@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------------
+* naiad_ring_stage.sp : current-starved inverter with its band capacitors
+* ----------------------------------------------------------------------------
+
+.subckt naiad_ring_stage in out bank0 bank1 bank2 bank3 pbias nbias vdd vss
+
+* starved inverter
+Nstp     top    pbias  vdd    vdd  pmos_slvt  nfin=12  l=42n   delvtrand={mm*mmsig1/sqrt(12)*agauss(0,1,1)} $ sets the charging current with the ring's diode
+Ninp     out    in     top    vdd  pmos_slvt  nfin=12          delvtrand={mm*mmsig1/sqrt(12)*agauss(0,1,1)} $ twice the starving strength so the mirror rules
+Ninn     out    in     bot    vss  nmos_slvt  nfin=6           delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)} $ twice the starving strength so the mirror rules
+Nstn     bot    nbias  vss    vss  nmos_slvt  nfin=6   l=42n   delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)} $ matches the pull-up current
+
+* band capacitors, a high bit connects its share
+Ncap0    x0     out    x0     vss  nmos_lvt   nfin=6   l=42n   delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)} $ gate capacitor of weight 1
+Nsw0     x0     bank0  vss    vss  nmos_lvt   nfin=3           delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)} $ switch scaled with weight 1
+Ncap1    x1     out    x1     vss  nmos_lvt   nfin=12  l=42n   delvtrand={mm*mmsig1/sqrt(12)*agauss(0,1,1)} $ gate capacitor of weight 2
+Nsw1     x1     bank1  vss    vss  nmos_lvt   nfin=6           delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)} $ switch scaled with weight 2
+Ncap2    x2     out    x2     vss  nmos_lvt   nfin=24  l=42n   delvtrand={mm*mmsig1/sqrt(24)*agauss(0,1,1)} $ gate capacitor of weight 4
+Nsw2     x2     bank2  vss    vss  nmos_lvt   nfin=12          delvtrand={mm*mmsig1/sqrt(12)*agauss(0,1,1)} $ switch scaled with weight 4
+Ncap3    x3     out    x3     vss  nmos_lvt   nfin=48  l=42n   delvtrand={mm*mmsig1/sqrt(48)*agauss(0,1,1)} $ gate capacitor of weight 8
+Nsw3     x3     bank3  vss    vss  nmos_lvt   nfin=24          delvtrand={mm*mmsig1/sqrt(24)*agauss(0,1,1)} $ switch scaled with weight 8
+
+* wire load
+Cw_top    top    vss {cwire}
+Cw_bot    bot    vss {cwire}
+Cw_x0     x0     vss {cwire}
+Cw_x1     x1     vss {cwire}
+Cw_x2     x2     vss {cwire}
+Cw_x3     x3     vss {cwire}
+
+.ends naiad_ring_stage

@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------------
+* wires_x1.sp : estimated wire load on every local net
+* ----------------------------------------------------------------------------
+.param cwire=0.15f
