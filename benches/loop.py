@@ -38,6 +38,7 @@ LOAD         = "20f"
 EDGE         = "20p"
 MAX_STEP     = "5p"
 WINDOW       = 25e-12
+CHARGE_TOLERANCE = ("1e-16", "1e-18")
 FINAL_CYCLES = 32
 
 BLOCKS = {
@@ -138,8 +139,9 @@ def deck(header, cells_file, band, first_edge, stop, gears, initial):
         f".param ndiv={RATIO}",
         "* Device evaluation sets the run time. KLU and looser absolute tolerances",
         "* (10 uV, 0.1 nA) took a third off it and moved divider edges by under",
-        "* 0.1 ps over the first 5 ns.",
-        ".option method=trap klu vntol=1e-5 abstol=1e-10",
+        "* 0.1 ps over the first 5 ns. chgtol brings the kit cells' small inner",
+        "* nodes under step control, which they escape at the default.",
+        f".option method=trap klu vntol=1e-5 abstol=1e-10 chgtol={CHARGE_TOLERANCE[0]}",
         "",
         "* supplies: the PLL alone on vdd",
         "* The drivers' supply ramps up: kit inverters switched hard from the zero",
@@ -249,13 +251,28 @@ def first_feedback_edge(folder, vdd):
     return float(edges[0])
 
 
+def run_deck(text, folder, timeout):
+    """Run a loop deck, once more with a tighter chgtol if the step collapses."""
+    try:
+        ngspice.run(text, folder, timeout=timeout)
+        return folder
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        tighter = text.replace(f"chgtol={CHARGE_TOLERANCE[0]}", f"chgtol={CHARGE_TOLERANCE[1]}")
+        print(f"note: {folder.name} rerun with chgtol={CHARGE_TOLERANCE[1]} after: {error}",
+              file=sys.stderr)
+        ngspice.run(tighter, folder / "tighter", timeout=timeout)
+        return folder / "tighter"
+
+
 def open_loop_frequency(setup, band, vctrl, folder):
     """Ring frequency in the loop deck itself, pump off (code 0), ref_clk low."""
     header, cells_file, cells, standins, vdd = setup
     initial = initial_state(cells, standins, vctrl, vdd)
-    ngspice.run(deck(header, cells_file, band, None, OPEN_STOP, (0, 0, None), initial),
-                folder, timeout=1800)
-    waves = read_waves(folder)
+    used = run_deck(deck(header, cells_file, band, None, OPEN_STOP, (0, 0, None), initial),
+                    folder, timeout=1800)
+    waves = read_waves(used)
     edges = measure.edge_times(waves["time"], waves["ring"], vdd / 2, "rise")
     edges = edges[edges >= OPEN_FROM]
     if edges.size < 4:
@@ -332,8 +349,8 @@ def main():
     # pilot: the free-running start gives the first feedback edge
     pilot = folder / "pilot"
     gears = (FAST_CODE, FAST_CODE, None)
-    ngspice.run(deck(header, cells_file, band, None, PILOT_STOP, gears, initial),
-                pilot, timeout=1800)
+    pilot = run_deck(deck(header, cells_file, band, None, PILOT_STOP, gears, initial),
+                     pilot, timeout=1800)
     first_div = first_feedback_edge(pilot, vdd)
     first_ref = first_div + PHASE_STEP
     switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
@@ -342,8 +359,8 @@ def main():
     run = folder / "closed"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     gears = (FAST_CODE, NARROW_CODE, switch_at)
-    ngspice.run(deck(header, cells_file, band, first_ref, STOP, gears, initial),
-                run, timeout=3 * 3600)
+    run = run_deck(deck(header, cells_file, band, first_ref, STOP, gears, initial),
+                   run, timeout=3 * 3600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # figures

@@ -59,11 +59,11 @@ def run(deck, folder, name="run", timeout=3600):
 
 def check_log(text, where="deck", returncode=0):
     """Return the figures printed in a log, or raise on any sign of failure."""
-    if returncode != 0:
-        raise SimulationError(f"{where}: ngspice exit code {returncode}")
     for line in text.splitlines():
         if FAILURE.search(line) and "warning" not in line.lower():
-            raise SimulationError(f"{where}: {line.strip()}")
+            raise SimulationError(f"{where}: {line.strip()[:300]}")
+    if returncode != 0:
+        raise SimulationError(f"{where}: ngspice exit code {returncode}")
     if DONE not in text:
         raise SimulationError(f"{where}: the run did not reach its end")
     figures = {}

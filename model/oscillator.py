@@ -9,32 +9,18 @@ list of control voltages.
 
 import numpy as np
 
+from model.measure import _increasing, _vector, edge_times
+
 MIN_CYCLES = 3          # fewest whole periods for a frequency
 
 
 # ----------------------------------------------------------------------------
 # Input checks
 # ----------------------------------------------------------------------------
-def _vector(values, name):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name} must be a non-empty 1-D array")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or inf")
-    return array
-
-
 def _positive(values, name):
     array = _vector(values, name)
     if np.any(array <= 0):
         raise ValueError(f"{name} must be positive")
-    return array
-
-
-def _increasing(values, name):
-    array = _vector(values, name)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name} is not strictly increasing")
     return array
 
 
@@ -52,15 +38,7 @@ def _band_codes(table):
 # ----------------------------------------------------------------------------
 def rising_crossings(time, wave, level):
     """Interpolated times at which wave rises through level."""
-    time = _increasing(time, "time")
-    wave = _vector(wave, "wave")
-    if wave.size != time.size:
-        raise ValueError("time and wave differ in length")
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return edge_times(time, wave, level, "rise")
 
 
 def frequency(time, wave, level, start=0.0):

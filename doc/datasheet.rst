@@ -1,0 +1,253 @@
+..
+   ----------------------------------------------------------------------------
+   datasheet.rst : naiad-step clock generator datasheet
+   ----------------------------------------------------------------------------
+
+=========================================
+naiad-step per-tile clock generator
+=========================================
+
+1. Description
+==============
+
+naiad-step is an integer-N charge-pump PLL with a banded ring oscillator,
+designed on the ASAP7 PDK at 0.7 V (plus or minus 5 %) from -40 to 100 C. It
+multiplies a 250 MHz reference by N = 8 to 15 and drives a 20 fF tile clock
+buffer at 2.0 to 3.75 GHz. A tri-state NAND detector drives a dual-amplifier
+matched charge pump with three binary-weighted branches, so the loop can run
+in a fast gear (80 uA) while N changes and in a narrow gear (20 uA) once it
+has settled. A second-order passive filter sets vctrl, a V-to-I turns it into
+the starving current of a five-stage ring whose 4-bit band bank sets the
+range, and three TSPC divide-by-2/3 cells behind a retimer of kit flip-flops
+close the loop. A current reference with a buffered vmid biases every block.
+
+All figures in this datasheet are from schematic simulation in ngspice 45
+with the kit's BSIM-CMG models, 0.15 fF of wire load on every local net
+(spice/wires_x1.sp) and no mismatch, unless a table says otherwise. Nothing is
+drawn, so no figure comes from an extracted layout.
+
+2. Ports
+========
+
+The analog top is the subcircuit naiad_pll. Its ports are listed below.
+
+=============== ===== =================================================================
+Port            Dir   Function
+=============== ===== =================================================================
+ref_clk         in    250 MHz reference
+p0, p1, p2      in    ratio bits, N = 8 + 4 p2 + 2 p1 + p0, held steady by the logic
+n_req, n_ack    in,   ratio request toggle and its acknowledge from the divider
+                out
+gear0 to gear2  in    pump branches of 20, 40 and 80 uA (narrow code 1, fast code 4)
+band0 to band3  in    band code, a higher code gives a higher frequency
+preset_en       in    holds the detector in reset and ties vctrl to vmid
+pd              in    powers the bias, and with it every analog block, down
+clk_out         out   tile clock, 2.0 to 3.75 GHz into 20 fF
+div_clk         out   divided clock, high for four output periods each cycle
+vdd, vss        --    0.665 to 0.735 V supply and ground
+=============== ===== =================================================================
+
+3. Operation
+============
+
+The loop is started from a preset. The band and the control voltage that give
+N x 250 MHz are set, preset_en is released with the pump in the fast gear,
+and after 64 reference cycles the pump returns to the narrow gear. The
+closed-loop bench follows exactly this sequence at N = 15 (Section 7).
+
+A new ratio is put on p0 to p2 and n_req is toggled one reference cycle
+later. The divider synchronises n_req with two flip-flops on the falling edge
+of its output, loads the held ratio at a point of the cycle where no 2/3 cell
+samples it, and returns n_ack two to three divided periods after the toggle.
+Every divided cycle therefore runs at either the old or the new ratio.
+
+The logic that sequences start-up, the band search, lock detection and gear
+changes is not built yet. The rules that it must follow, taken from the
+design review (doc/design_review.rst, findings R12 to R17), are:
+
+- During preset, once div_clk runs, the current ratio is requested and n_ack
+  is awaited before the first band count.
+- The fast-gear code is clamped to 4 and the narrow-gear code to 1 to 4.
+- The Gray count of the lock detector is captured on the falling ref_clk edge.
+- Each band's usable span keeps a reserve for temperature and supply drift.
+- Lock is cleared on every loss of lock, and count differences accumulate
+  across windows.
+- The ratio is held through a band search, and the latest valid request is
+  applied once the table is complete.
+
+4. Blocks
+=========
+
+Each block is one subcircuit in spice/, named as the cell. The table below
+gives each cell's function and its power at the typical corner.
+
+================= ==================================================================== =============
+Cell              Design                                                               Power (tt)
+================= ==================================================================== =============
+naiad_pfd         NAND detector of lvt devices, symmetric reset NOR, two-inverter      2.6 uW
+                  reset delay, transmission-gate complements
+naiad_cp_amp      single-stage amplifier with complementary slvt input pairs           in naiad_cp
+naiad_cp          three branches, dummy node held by amplifier 1, PMOS gate servoed    158 uW
+                  through a replica by amplifier 2
+naiad_lpf         7 kohm, 22 pF and 0.37 pF, transmission-gate preset to vmid          none
+naiad_vi          offset NMOS with its gate at vdd, complementary tuning pair,         in the ring
+                  20 uA floor from the bias
+naiad_ring_stage  current-starved inverter, l = 42 nm, MOS-capacitor band bank          in the ring
+naiad_ring        five stages, starving mirrors, two-inverter output tap               RINGPOWER
+naiad_div23       TSPC 2/3 cell with one-period count and modulus states              in naiad_div
+naiad_div         three cells, retimer of six kit flip-flops, output buffer            9.5 uW
+naiad_bias        resistor-referred pump current, self-cascode device-referred         212 uW
+                  currents, buffered vmid, start-up leg
+naiad_outbuf      four tapered inverters                                               51 uW
+================= ==================================================================== =============
+
+Block powers are from each block's own bench at tt (Section 6). The ring's
+figure is its bench's supply current at band 15, which runs far above
+3.75 GHz.
+
+5. Sign-off rows
+================
+
+SIGNOFF_TABLE
+
+6. Block benches
+================
+
+Every block has a short bench of its own in benches/, driven through kit
+inverters and loaded by its next stage or an equivalent real load. The
+figures below were printed by ``signoff sim signoff/naiad_step.toml BENCH
+--corner C`` at each corner (schematic).
+
+6.1 Detector
+------------
+
+The pfd bench runs one 26 ns transient that shifts fb's phase each period.
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+in-phase up and dn pulse (reset delay), ps 37.2     50.4     28.4
+up pulse, fb 100 ps late, ps               138.2    151.3    129.2
+dn pulse, fb 100 ps early, ps              138.2    151.4    129.2
+up minus dn, fb 10 ps late, ps             10.39    10.38    10.41
+up, dn under hold, mV                      0.8      0.7      0.9
+power, uW                                  2.61     2.24     3.23
+========================================== ======== ======== ========
+
+The reset delay leaves the 30 to 50 ps range of the plan at ss (50.4 ps) and
+ff (28.4 ps). Neither limit is a row of the specification.
+
+6.2 Charge pump
+---------------
+
+The pump bench sweeps out from 0.15 to 0.55 V in 25 mV steps for every gear
+code from 1 to 7, with up alone and dn alone on.
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+worst systematic mismatch, %               0.109    0.654    0.047
+up / dn current at code 1, 0.35 V, uA      20.28 /  20.36 /  20.30 /
+                                           20.27    20.27    20.30
+up / dn current at code 4, 0.35 V, uA      81.10 /  81.00 /  81.20 /
+                                           81.07    80.95    81.18
+dummy node error, idle, mV                 2.17     1.92     2.46
+power at code 1, uW                        158      143      173
+========================================== ======== ======== ========
+
+6.3 Filter, bias and output buffer
+----------------------------------
+
+The lpf bench presets vctrl from each rail through naiad_bias's vmid. The
+bias bench loads each output with a diode-connected nmos_lvt of four fins.
+The outbuf bench drives 20 fF at 3.75 GHz.
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+preset settling from 0 V / vdd, ns         0.9 /    2.7 /    0.6 /
+                                           3.7      4.0      3.0
+preset off-state leakage at 0.55 V, nA     0.43     3.73     0.57
+ibias_cp, uA                               20.05    15.87    26.35
+ibias_cp x 7 kohm x rscale, V              0.140    0.133    0.148
+ibias_vi and ibias_ring, uA                20.00    19.68    20.64
+vmid, V                                    0.350    0.331    0.367
+bias power, uW                             212      189      242
+wake after pd falls (ibias_cp at 90 %), ns 43       55       33
+outbuf rise / fall into 20 fF, ps          11.1 /   16.4 /   7.6 /
+                                           10.9     15.1     8.0
+outbuf power at 3.75 GHz, uW               51       45       59
+========================================== ======== ======== ========
+
+6.4 Divider
+-----------
+
+The div bench runs fin at 3.75 GHz and 6 GHz through kit inverters, and
+changes the ratio from 15 to 8 through the n_req handshake.
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+ratio at N = 15 and N = 8                  15, 8    DIVSS    DIVFF
+ratio at N = 15, fin 6 GHz                 15       DIVSS6   DIVFF6
+n_req to n_ack, ns                         8.99     DIVSSACK DIVFFACK
+ratio after the change                     8        DIVSSAFT DIVFFAFT
+power at N = 15, uW                        9.45     DIVSSPW  DIVFFPW
+========================================== ======== ======== ========
+
+6.5 V-to-I and ring
+-------------------
+
+The vi bench sweeps vctrl from 0 V to vdd. The ring bench runs bands 0, 7
+and 15 at 0.15, 0.35 and 0.55 V with ideal 20 uA bias sources.
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+itune at 0 / 0.35 / 0.55 V, uA             192 /    139 /    269 /
+                                           233 /    165 /    335 /
+                                           265      187      384
+least gain of itune from 0 V to vdd, /V    0.355    0.414    0.286
+band 0 at 0.15 / 0.55 V, GHz               1.873 /  1.662 /  2.024 /
+                                           2.044    1.795    2.236
+band 7 at 0.35 V, GHz                      2.754    2.380    3.066
+band 15 at 0.15 / 0.55 V, GHz              5.886 /  4.751 /  7.156 /
+                                           6.959    5.486    8.723
+========================================== ======== ======== ========
+
+At the tt process and 0.7 V, band 7 at 0.35 V runs at 2.944 GHz at -40 C and
+2.578 GHz at 100 C (ring bench, ``--at temp=-40,100``), a drift of 14 % that
+is larger than half a band's span. This is finding R15 of the design review,
+and it stays open. In the same run at -40 C, the band 15 point failed its
+operating point, so that crossing is not complete.
+
+7. Closed loop
+==============
+
+LOOP_SECTION
+
+8. Wire load
+============
+
+Every figure above is taken with 0.15 fF on every local net. The margins with
+every wire load doubled (``signoff sim ... -D wires=x2``, spice/wires_x2.sp)
+have been run only for the detector, whose reset delay rises to 47.5 ps at
+tt, 65.6 ps at ss and 35.3 ps at ff (pfd bench with doubled wires, schematic).
+The other blocks are not yet run with doubled wires, and the item stands in
+signoff/pending.
+
+9. Open items
+=============
+
+Every row of the specification that is not met, every part not built yet and
+every planted fault still to come is listed in signoff/pending with its
+reason, and CI prints that list. The main open items of this first cut are:
+
+- the phase-domain model and its rows (phase margin, bandwidth, relock,
+  jitter, agreement with the transistor loop),
+- the logic, its bench and its flow,
+- the pump's random mismatch, which is 8 to 41 % over six seeds against the
+  5 % of the specification's mismatch run (no pump_mc bench yet),
+- the band span (17 % at tt against the plan's 22 %) and the ring's drift
+  over temperature,
+- the closed loop at the slow and fast corners.
