@@ -115,7 +115,10 @@ def deck_head(header, netlist, vdd):
         "* Every run starts from zero with uic, because the operating point with the",
         "* divider's flops attached did not converge. The first edges are skipped.",
         ".ic v(xring.ring1)=0",
-        ".option method=trap",
+        "* chgtol brings the small inner nodes of the bias cell and the kit cells",
+        "* under step control: at the default, and at 1e-16, the zero start stopped",
+        "* at ff with a time step too small.",
+        ".option method=trap chgtol=1e-18",
         "",
         ".control",
     ]

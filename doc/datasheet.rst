@@ -93,8 +93,8 @@ naiad_lpf         7 kohm, 22 pF and 0.37 pF, transmission-gate preset to vmid   
 naiad_vi          offset NMOS with its gate at vdd, complementary tuning pair,         in the ring
                   20 uA floor from the bias
 naiad_ring_stage  current-starved inverter, l = 42 nm, MOS-capacitor band bank          in the ring
-naiad_ring        five stages, starving mirrors, two-inverter output tap               RINGPOWER
-naiad_div23       TSPC 2/3 cell with one-period count and modulus states              in naiad_div
+naiad_ring        five stages, starving mirrors, two-inverter output tap               335 uW
+naiad_div23       TSPC 2/3 cell with one-period count and modulus states               in naiad_div
 naiad_div         three cells, retimer of six kit flip-flops, output buffer            9.5 uW
 naiad_bias        resistor-referred pump current, self-cascode device-referred         212 uW
                   currents, buffered vmid, start-up leg
@@ -102,8 +102,8 @@ naiad_outbuf      four tapered inverters                                        
 ================= ==================================================================== =============
 
 Block powers are from each block's own bench at tt (Section 6). The ring's
-figure is its bench's supply current at band 15, which runs far above
-3.75 GHz.
+figure is its bench's mean supply current, with the V-to-I and the tap's
+loads, in band 15 at 0.55 V (6.96 GHz), far above 3.75 GHz.
 
 5. Sign-off rows
 ================
@@ -188,11 +188,11 @@ changes the ratio from 15 to 8 through the n_req handshake.
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-ratio at N = 15 and N = 8                  15, 8    DIVSS    DIVFF
-ratio at N = 15, fin 6 GHz                 15       DIVSS6   DIVFF6
-n_req to n_ack, ns                         8.99     DIVSSACK DIVFFACK
-ratio after the change                     8        DIVSSAFT DIVFFAFT
-power at N = 15, uW                        9.45     DIVSSPW  DIVFFPW
+ratio at N = 15 and N = 8                  15, 8    15, 8    15, 8
+ratio at N = 15, fin 6 GHz                 15       15       15
+n_req to n_ack, ns                         8.99     9.05     8.95
+ratio after the change                     8        8        8
+power at N = 15, uW                        9.45     8.17     11.30
 ========================================== ======== ======== ========
 
 6.5 V-to-I and ring
@@ -215,6 +215,31 @@ band 15 at 0.15 / 0.55 V, GHz              5.886 /  4.751 /  7.156 /
                                            6.959    5.486    8.723
 ========================================== ======== ======== ========
 
+6.6 Oscillator bench
+--------------------
+
+The vco bench (benches/vco.py, sign-off bench vco) runs the ring with the
+V-to-I, naiad_bias, the output buffer into 20 fF and the divider's first 2/3
+cell, for all 16 bands at nine control voltages from 0 V to vdd. Local
+Kvco/f is d(ln f)/dV between neighbouring points.
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+lowest band at 0.15 V, GHz                 1.655    1.382    1.831
+highest band at 0.55 V, GHz                6.880    5.098    8.959
+least overlap of adjacent bands, %         25.3     33.6     20.2
+least band span, % of centre               18.1     17.8     19.8
+local Kvco/f over 0.15 to 0.55 V, /V       0.401 to 0.363 to 0.444 to
+                                           0.517    0.519    0.543
+least local Kvco/f from 0 V to vdd, /V     0.273    0.309    0.247
+========================================== ======== ======== ========
+
+Every band spans 18 to 20 %, short of the 22 % of the plan's range budget,
+but the overlap rows hold at every corner because the band steps are small.
+The local gain stays inside the 0.35 to 0.75 /V that the loop budget
+assumes.
+
 At the tt process and 0.7 V, band 7 at 0.35 V runs at 2.944 GHz at -40 C and
 2.578 GHz at 100 C (ring bench, ``--at temp=-40,100``), a drift of 14 % that
 is larger than half a band's span. This is finding R15 of the design review,
@@ -224,7 +249,56 @@ operating point, so that crossing is not complete.
 7. Closed loop
 ==============
 
-LOOP_SECTION
+The loop bench (benches/loop.py, sign-off bench loop) runs the whole
+transistor deck naiad_pll at one corner with N = 15. It takes the band and a
+first control voltage from the oscillator bench's search for 3.75 GHz, then
+finds the control voltage again on the loop deck itself, with the pump at
+code 0 and ref_clk held low, to within 0.5 mV. A pilot run from the preset
+gives the first divided edge, and the reference's first edge is placed 250 ps
+after it. The loop then runs in the fast gear (code 4), returns to the narrow
+gear (code 1) on the falling reference edge after 64 cycles, and ends at
+700 ns. Codes reach the deck as preset levels through kit inverters, and the
+tile clock drives 20 fF.
+
+The run starts from zero volts with initial values on the filter, the
+detector and the ring, because the whole deck has no operating point that
+ngspice can find. The bias and the pump's servo therefore settle during the
+first cycles of the fast gear.
+
+LOOP_TABLE
+
+The lock-transient plot (doc/plots/lock_transient_tt.png, written by
+``make run`` from the tt run) shows vctrl and the phase error of every
+reference cycle.
+
+7.1 Bring-up on stand-ins
+-------------------------
+
+The loop was first closed with every block replaced by a behavioural
+stand-in (benches/standins/), and the blocks were then swapped for their
+transistors. The table below lists the runs of the loop bench at tt on the way.
+The stand-in runs used an earlier step setting (2 ps, chgtol of 1e-18), so
+their run times are not comparable with the transistor run.
+
+=============================== ======== ========= ======== ========
+Blocks on transistors           locked   static    decay    CPU
+                                cycles   error ps  ns       s
+=============================== ======== ========= ======== ========
+none                            57       5.85      237      not kept
+detector                        62       2.94      243      873
+detector, pump                  88       5.90      238      2182
+detector, pump, filter, bias    none     none      none     over 2400
+every block                     table    table     table    table
+                                above    above     above    above
+=============================== ======== ========= ======== ========
+
+The run with the detector, pump, filter and bias on transistors was stopped
+by its 40 minute time-out before it ended, so it gave no figures.
+
+The stand-ins are an XSPICE detector with a 35 ps reset delay, a behavioural
+pump, an ideal filter with a switch, a V-to-I and ring built on d_osc, a
+d_fdiv divider, and resistor bias sources. The runs with stand-ins kept the
+same preset (band 13 of the stand-in ring at 0.336 V).
 
 8. Wire load
 ============
@@ -246,8 +320,9 @@ reason, and CI prints that list. The main open items of this first cut are:
 - the phase-domain model and its rows (phase margin, bandwidth, relock,
   jitter, agreement with the transistor loop),
 - the logic, its bench and its flow,
-- the pump's random mismatch, which is 8 to 41 % over six seeds against the
-  5 % of the specification's mismatch run (no pump_mc bench yet),
-- the band span (17 % at tt against the plan's 22 %) and the ring's drift
+- the pump's random mismatch, which came to 8 to 41 % in six fixed seeds of
+  the pump bench at tt with mm = 1, run outside sign-off, against the 5 % of
+  the specification's mismatch run (no pump_mc bench yet),
+- the band span (17.8 % at ss against the plan's 22 %) and the ring's drift
   over temperature,
 - the closed loop at the slow and fast corners.

@@ -139,8 +139,10 @@ fails at a corner, and low where only a budget moves.
      - medium
      - The drift over temperature and supply is measured and reserved
        inside each band's usable span.
-     - Case selecting the band at one temperature extreme and holding lock
-       at the other, pending.
+     - The ring bench at the tt process, 0.7 V, shows it: band 7 at 0.35 V
+       runs at 2.944 GHz at -40 C and 2.578 GHz at 100 C, a 14 % drift. The
+       reserve, and a case that selects the band at one extreme and holds
+       lock at the other, are pending.
    * - R16
      - Loss of lock sets lol but leaves lock asserted, and a steady slip of
        one count a window never reaches the threshold of two.
