@@ -252,7 +252,7 @@ def first_feedback_edge(folder, vdd):
 
 
 def run_deck(text, folder, timeout):
-    """Run a loop deck, once more with a tighter chgtol if the step collapses."""
+    """Run a short loop deck, once more with a tighter chgtol if the step collapses."""
     try:
         ngspice.run(text, folder, timeout=timeout)
         return folder
@@ -359,8 +359,9 @@ def main():
     run = folder / "closed"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     gears = (FAST_CODE, NARROW_CODE, switch_at)
-    run = run_deck(deck(header, cells_file, band, first_ref, STOP, gears, initial),
-                   run, timeout=3 * 3600)
+    # no second try here: at the tighter chgtol the 700 ns run takes hours
+    ngspice.run(deck(header, cells_file, band, first_ref, STOP, gears, initial),
+                run, timeout=3 * 3600)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # figures

@@ -35,7 +35,24 @@ from the schematic (nothing is drawn on ASAP7), and names the bench, corner
 and configuration that made it. The datasheet (doc/datasheet.rst) holds the
 full tables and the open items.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Source and run |
+|---|---|---|---|
+| Locked cycles at the end of the 700 ns loop, N = 15 | LOCKED | at least 32 | schematic, loop bench, tt, signoff/naiad_step.toml |
+| Static phase error, narrow gear | STATIC ps | at most 10 ps | schematic, loop bench, tt, signoff/naiad_step.toml |
+| Decay constant of the final phase error | TAU ns | | schematic, loop bench, tt, signoff/naiad_step.toml |
+| Supply power locked at 3.75 GHz into 20 fF | POWER mW | at most 12 mW | schematic, loop bench, tt, signoff/naiad_step.toml |
+| Lowest band at 0.15 V | 1.655 / 1.382 / 1.831 GHz | at most 2.0 GHz | schematic, vco bench, tt / ss / ff, signoff/naiad_step.toml |
+| Highest band at 0.55 V | 6.880 / 5.098 / 8.959 GHz | at least 3.75 GHz | schematic, vco bench, tt / ss / ff, signoff/naiad_step.toml |
+| Least overlap of adjacent bands | 25.3 / 33.6 / 20.2 % | at least 10 % | schematic, vco bench, tt / ss / ff, signoff/naiad_step.toml |
+| Local Kvco/f over 0.15 to 0.55 V | 0.363 to 0.543 /V | 0.35 to 0.75 /V (plan) | schematic, vco bench, worst over tt, ss, ff |
+| Pump up/down mismatch, systematic | 0.109 / 0.654 / 0.047 % | at most 2 % | schematic, pump bench, tt / ss / ff, signoff/naiad_step.toml |
+| Detector reset delay | 37.2 / 50.4 / 28.4 ps | 30 to 50 ps (plan) | schematic, pfd bench, tt / ss / ff, signoff sim |
+
+The closed loop is met at tt only. At ss and ff, the rows of the loop, the
+model's rows, the mismatch run, the reference spur, the divider's short-pulse
+count and every row of the logic are open and listed in signoff/pending with
+their reasons. The transistor loop takes CPUTIME minutes of one core at tt,
+over the 30 minutes that a corner should take.
 
 ## 3. Commands
 
