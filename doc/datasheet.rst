@@ -108,7 +108,40 @@ loads, in band 15 at 0.55 V (6.96 GHz), far above 3.75 GHz.
 5. Sign-off rows
 ================
 
-SIGNOFF_TABLE
+The table below gives every row of the specification with its state in the
+sign-off configuration signoff/naiad_step.toml. Figures are from the
+schematic, at the corners named, from the bench named in the first column.
+
+=========================== ===================== ==========================
+Row (bench)                 Limit                 State
+=========================== ===================== ==========================
+range_low (vco)             at most 2.0 GHz       met: 1.655 / 1.382 / 1.831
+                                                  GHz at tt / ss / ff
+range_high (vco)            at least 3.75 GHz     met: 6.880 / 5.098 / 8.959
+                                                  GHz
+band_overlap (vco)          at least 10 %         met: 25.3 / 33.6 / 20.2 %
+pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.654 /
+                                                  0.047 %
+lock_typical (loop)         at least 32 cycles    pending, run stops at
+                                                  281.7 ns at tt
+lock_corners (loop)         at least 32 cycles    pending
+static_phase_error (loop)   at most 10 ps         pending
+power (loop)                at most 12 mW         pending, no complete run
+model_agreement (loop)      at most 20 %          pending, no model
+fast_gear_phase_margin,     model rows            pending, no model
+fast_gear_bandwidth,
+relock, jitter (model)
+pump_mismatch_run (pump_mc) at most 5 %           pending, no bench
+reference_spur (spur)       at most -35 dBc       pending, no bench
+divider_no_short_pulse      0 pulses              pending, no bench
+(divider)
+logic and flow rows         as the specification  pending, no logic
+=========================== ===================== ==========================
+
+The figures of the met rows come from ``signoff sim
+signoff/naiad_step.toml BENCH --corner C`` at each corner. The stretch rows
+(relock_stretch, jitter_stretch) are not measured, because the model is not
+built.
 
 6. Block benches
 ================
@@ -265,11 +298,37 @@ detector and the ring, because the whole deck has no operating point that
 ngspice can find. The bias and the pump's servo therefore settle during the
 first cycles of the fast gear.
 
-LOOP_TABLE
+The loop does not yet reach 700 ns on transistors. The table below gives
+what the tt run showed before it stopped (loop bench, tt,
+signoff/naiad_step.toml, schematic).
 
-The lock-transient plot (doc/plots/lock_transient_tt.png, written by
-``make run`` from the tt run) shows vctrl and the phase error of every
-reference cycle.
+=============================================== ==========================
+Figure                                          tt
+=============================================== ==========================
+preset band, control voltage                    band 11, 0.350 V
+preset runs on the loop deck                    4 (0.306, 0.348, 0.350,
+                                                0.350 V)
+first phase error                               -263 ps
+largest phase error, fast gear                  -900 ps
+phase error at the gear change (cycle 64)       -132 ps
+vctrl from 60 ns to the stop                    0.25 to 0.28 V
+stop                                            281.7 ns, time step too
+                                                small at a falling div_clk
+                                                edge
+=============================================== ==========================
+
+The control voltage settled about 75 mV under the preset, because the preset
+was timed while the bias was still waking up (doc/notes, loop preset measured
+while the bias wakes up). The loop was therefore still settling from a 3 %
+frequency error when it stopped, and it gave no locked cycles, static phase
+error or power. The rows lock_typical, power, lock_corners and
+static_phase_error stand in signoff/pending with these reasons. The 282 ns
+that the tt run reached took 33 minutes of wall-clock time for its one
+ngspice process on a loaded machine, so the whole 700 ns run would take well
+over the 30 minutes that a corner should take.
+
+The lock-transient plot (doc/plots/lock_transient_tt.png) is written by
+``make run`` once the tt run reaches its end.
 
 7.1 Bring-up on stand-ins
 -------------------------
@@ -325,4 +384,6 @@ reason, and CI prints that list. The main open items of this first cut are:
   the specification's mismatch run (no pump_mc bench yet),
 - the band span (17.8 % at ss against the plan's 22 %) and the ring's drift
   over temperature,
+- the closed loop on transistors, which stops at 281.7 ns at tt and starts
+  from a preset timed during the bias wake-up,
 - the closed loop at the slow and fast corners.

@@ -68,8 +68,9 @@ fails at a corner, and low where only a budget moves.
      - high
      - Fast-gear start, narrow gear after 64 cycles, 700 ns run, preset
        control voltage to within 1 mV.
-     - loop bench (lock_typical, static_phase_error, decay_tau_ns).
-       lock_corners and model_agreement are pending.
+     - loop bench (lock_typical, static_phase_error, decay_tau_ns). The
+       preset is found on the loop deck to within 0.5 mV, but the tt run
+       does not yet reach 700 ns, so these rows are pending.
    * - R6
      - A top-down binary search could leave the target a step and a count
        from the band centre, and cal_fail had no basis.

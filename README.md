@@ -37,10 +37,9 @@ full tables and the open items.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Locked cycles at the end of the 700 ns loop, N = 15 | LOCKED | at least 32 | schematic, loop bench, tt, signoff/naiad_step.toml |
-| Static phase error, narrow gear | STATIC ps | at most 10 ps | schematic, loop bench, tt, signoff/naiad_step.toml |
-| Decay constant of the final phase error | TAU ns | | schematic, loop bench, tt, signoff/naiad_step.toml |
-| Supply power locked at 3.75 GHz into 20 fF | POWER mW | at most 12 mW | schematic, loop bench, tt, signoff/naiad_step.toml |
+| Closed loop on transistors, N = 15, 250 ps start | stops at 281.7 ns, not locked | at least 32 locked cycles | schematic, loop bench, tt, signoff/naiad_step.toml |
+| Largest phase error and error at the gear change | -900 ps, -132 ps | | schematic, loop bench, tt, signoff/naiad_step.toml |
+| Closed loop on stand-ins, detector and pump on transistors | 88 locked cycles, 5.90 ps static error | | schematic and behavioural, loop bench with stand-ins, tt |
 | Lowest band at 0.15 V | 1.655 / 1.382 / 1.831 GHz | at most 2.0 GHz | schematic, vco bench, tt / ss / ff, signoff/naiad_step.toml |
 | Highest band at 0.55 V | 6.880 / 5.098 / 8.959 GHz | at least 3.75 GHz | schematic, vco bench, tt / ss / ff, signoff/naiad_step.toml |
 | Least overlap of adjacent bands | 25.3 / 33.6 / 20.2 % | at least 10 % | schematic, vco bench, tt / ss / ff, signoff/naiad_step.toml |
@@ -48,11 +47,13 @@ full tables and the open items.
 | Pump up/down mismatch, systematic | 0.109 / 0.654 / 0.047 % | at most 2 % | schematic, pump bench, tt / ss / ff, signoff/naiad_step.toml |
 | Detector reset delay | 37.2 / 50.4 / 28.4 ps | 30 to 50 ps (plan) | schematic, pfd bench, tt / ss / ff, signoff sim |
 
-The closed loop is met at tt only. At ss and ff, the rows of the loop, the
+The oscillator and pump rows are met at every corner. The closed loop on
+transistors is not yet met: the tt run stopped at 281.7 ns, still settling
+from a preset that was timed while the bias was waking up. Its rows, the
 model's rows, the mismatch run, the reference spur, the divider's short-pulse
 count and every row of the logic are open and listed in signoff/pending with
-their reasons. The transistor loop takes CPUTIME minutes of one core at tt,
-over the 30 minutes that a corner should take.
+their reasons. The 282 ns of the tt run took 33 minutes, so the whole run
+takes well over the 30 minutes that a corner should take.
 
 ## 3. Commands
 
