@@ -268,8 +268,9 @@ local Kvco/f over 0.15 to 0.55 V, /V       0.401 to 0.363 to 0.444 to
 least local Kvco/f from 0 V to vdd, /V     0.273    0.309    0.247
 ========================================== ======== ======== ========
 
-Every band spans 18 to 20 %, short of the 22 % of the plan's range budget,
-but the overlap rows hold at every corner because the band steps are small.
+The narrowest band spans 17.8 to 19.8 % of its centre, depending on the
+corner, short of the 22 % of the plan's range budget. The overlap row holds at
+every corner because the band steps are small.
 The local gain stays inside the 0.35 to 0.75 /V that the loop budget
 assumes.
 
@@ -386,4 +387,8 @@ reason, and CI prints that list. The main open items of this first cut are:
   over temperature,
 - the closed loop on transistors, which stops at 281.7 ns at tt and starts
   from a preset timed during the bias wake-up,
-- the closed loop at the slow and fast corners.
+- the closed loop at the slow and fast corners: at ff the run stops at
+  1.57 ns with a collapsed time step, and at ss it reaches 700 ns with no
+  locked cycle, vctrl running from the 0.396 V preset to 0.12 V and a final
+  phase error of 903 ps (loop bench, ss and ff, signoff/naiad_step.toml, one
+  run of .ci/run).
