@@ -28,25 +28,22 @@ Nndc  retime  fout2  vss  vss  nmos_lvt  nfin=3  delvtrand={mm*mmsig1/sqrt(3)*ag
 * modout pulse, eight or more input periods into the cycle, so the held bits
 * settle four periods clear of any sampling edge and a new ratio governs a
 * whole cycle.
-Xsync1  vss vdd retime n_req  req1b  DFFHQNx1_ASAP7_75t_R
-Xsync2  vss vdd retime req1b  req2   DFFHQNx1_ASAP7_75t_R
-Xack    vss vdd retime req2   ackb   DFFHQNx1_ASAP7_75t_R
-Xackout vss vdd ackb   n_ack         INVx1_ASAP7_75t_R
-
-Xloadb  vss vdd req2   ackb   loadb  XOR2xp5_ASAP7_75t_R
-Xload   vss vdd loadb  load          INVx1_ASAP7_75t_R
+Xsync1  n_req  retime  req1   vdd vss  naiad_dff
+Xsync2  req1   retime  req2   vdd vss  naiad_dff
+Xack    req2   retime  n_ack  vdd vss  naiad_dff
+Xload   req2   n_ack   load   vdd vss  naiad_xor2
 
 * ----------------------------------------------------------------------------
 * Held ratio
 * ----------------------------------------------------------------------------
 * There is no reset, so the held ratio is undefined at power-up until the
 * first request has been acknowledged.
-Xnext0  vss vdd load p0 held0 loadb next0b  AOI22xp5_ASAP7_75t_R
-Xnext1  vss vdd load p1 held1 loadb next1b  AOI22xp5_ASAP7_75t_R
-Xnext2  vss vdd load p2 held2 loadb next2b  AOI22xp5_ASAP7_75t_R
-Xhold0  vss vdd retime next0b held0         DFFHQNx1_ASAP7_75t_R
-Xhold1  vss vdd retime next1b held1         DFFHQNx1_ASAP7_75t_R
-Xhold2  vss vdd retime next2b held2         DFFHQNx1_ASAP7_75t_R
+Xnext0  held0  p0  load  next0  vdd vss  naiad_mux2
+Xnext1  held1  p1  load  next1  vdd vss  naiad_mux2
+Xnext2  held2  p2  load  next2  vdd vss  naiad_mux2
+Xhold0  next0  retime  held0  vdd vss  naiad_dff
+Xhold1  next1  retime  held1  vdd vss  naiad_dff
+Xhold2  next2  retime  held2  vdd vss  naiad_dff
 
 * ----------------------------------------------------------------------------
 * Wire load
@@ -59,14 +56,12 @@ Cw_mod1    mod1    vss  {cwire}
 Cw_mod2    mod2    vss  {cwire}
 Cw_divb    divb    vss  {cwire}
 Cw_retime  retime  vss  {cwire}
-Cw_req1b   req1b   vss  {cwire}
+Cw_req1    req1    vss  {cwire}
 Cw_req2    req2    vss  {cwire}
-Cw_ackb    ackb    vss  {cwire}
-Cw_loadb   loadb   vss  {cwire}
 Cw_load    load    vss  {cwire}
-Cw_next0b  next0b  vss  {cwire}
-Cw_next1b  next1b  vss  {cwire}
-Cw_next2b  next2b  vss  {cwire}
+Cw_next0   next0   vss  {cwire}
+Cw_next1   next1   vss  {cwire}
+Cw_next2   next2   vss  {cwire}
 Cw_held0   held0   vss  {cwire}
 Cw_held1   held1   vss  {cwire}
 Cw_held2   held2   vss  {cwire}
