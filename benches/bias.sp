@@ -12,27 +12,27 @@ Vfilter   rfilter  0  {7k*rscale}
 
 * pd high from 1.5 to 2.0 us
 Vpd       pd_in    0  pwl(0 0 1.5u 0 1.50002u {vdd} 2u {vdd} 2.00002u 0)
-Xpd1      0 vlogic pd_in pd_x  INVx1_ASAP7_75t_R
-Xpd2      0 vlogic pd_x  pd    INVx1_ASAP7_75t_R
+Xpd1      pd_in  pd_x  vlogic 0  naiad_inv
+Xpd2      pd_x   pd    vlogic 0  naiad_inv
+Cw_pd_x   pd_x   0  {cwire}
+Cw_pd     pd     0  {cwire}
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xbias     ibias_cp ibias_amp ibias_vi ibias_ring vmid pd vdd 0  naiad_bias
+Xbias     ibias_cp ibias_vi ibias_ring vmid pd vdd 0  naiad_bias
 
 * receivers: diode-connected nmos as in the pump, V-to-I and ring
 Vcp       ibias_cp    cp_load    0
-Vamp      ibias_amp   amp_load   0
 Vvi       ibias_vi    vi_load    0
 Vring     ibias_ring  ring_load  0
 Ncp_load    cp_load    cp_load    0  0  nmos_lvt  nfin=4
-Namp_load   amp_load   amp_load   0  0  nmos_lvt  nfin=4
 Nvi_load    vi_load    vi_load    0  0  nmos_lvt  nfin=4
 Nring_load  ring_load  ring_load  0  0  nmos_lvt  nfin=4
 Cw_vmid     vmid  0  {cwire}
 
-* Attofarad nodes in the kit cells and the bias stall the solver at pd
-* release unless chgtol brings them under step control.
+* Attofarad nodes in the bias stall the solver at pd release unless chgtol
+* brings them under step control.
 .option method=trap chgtol=1e-18
 
 .control
@@ -42,7 +42,6 @@ tran 1p 2.4u 0 50p
 * settled values
 * meas output is dropped so that only the figures below reach the log
 meas tran icp_avg     avg i(vcp)    from=1.30u to=1.45u  > /dev/null
-meas tran iamp_avg    avg i(vamp)   from=1.30u to=1.45u  > /dev/null
 meas tran ivi_avg     avg i(vvi)    from=1.30u to=1.45u  > /dev/null
 meas tran iring_avg   avg i(vring)  from=1.30u to=1.45u  > /dev/null
 meas tran vmid_avg    avg v(vmid)   from=1.30u to=1.45u  > /dev/null
@@ -50,7 +49,6 @@ meas tran idd_avg     avg i(vdd)    from=1.30u to=1.45u  > /dev/null
 meas tran vdd_on      find v(vdd)     at=1.40u           > /dev/null
 meas tran rfilter_on  find v(rfilter) at=1.40u           > /dev/null
 let ibias_cp_ua   = icp_avg*1e6
-let ibias_amp_ua  = iamp_avg*1e6
 let ibias_vi_ua   = ivi_avg*1e6
 let ibias_ring_ua = iring_avg*1e6
 let vmid_v        = vmid_avg
@@ -73,7 +71,7 @@ let pd_power_uw    = -idd_off*vdd_on*1e6
 let wake_ns        = (wake_t-2u)*1e9
 let vmid_wake_ns   = (vmid_t-2u)*1e9
 
-print ibias_cp_ua ibias_amp_ua ibias_vi_ua ibias_ring_ua vmid_v bias_power_uw icp_r_v
+print ibias_cp_ua ibias_vi_ua ibias_ring_ua vmid_v bias_power_uw icp_r_v
 print startup_ns wake_ns vmid_wake_ns pd_ibias_cp_na pd_power_uw
 .endc
 .end

@@ -11,19 +11,19 @@ Vlogic    vlogic    0  {vdd}
 
 * preset_en rises at 5 ns and stays high
 Vpreset   preset_in   0  pwl(0 0 5n 0 5.02n {vdd})
-Xpreset1  0 vlogic preset_in  preset_x   INVx1_ASAP7_75t_R
-Xpreset2  0 vlogic preset_x   preset_en  INVx1_ASAP7_75t_R
+Xpreset1  preset_in  preset_x   vlogic 0  naiad_inv
+Xpreset2  preset_x   preset_en  vlogic 0  naiad_inv
 
 * preset_en held low for the leakage case
-Xhold     0 vlogic vlogic     hold_en    INVx1_ASAP7_75t_R
+Xhold     vlogic     hold_en    vlogic 0  naiad_inv
 
 * ----------------------------------------------------------------------------
 * Preset from vss and from vdd
 * ----------------------------------------------------------------------------
 * Each filter has its own bias so that the two presets do not share a buffer.
-Xbias_low   cp_low  amp_low  vi_low  ring_low  vmid_low  0 vdd 0  naiad_bias
+Xbias_low   cp_low   vi_low   ring_low   vmid_low   0 vdd 0  naiad_bias
 Xlpf_low    vctrl_low   preset_en  vmid_low   vdd 0  naiad_lpf
-Xbias_high  cp_high amp_high vi_high ring_high vmid_high 0 vdd 0  naiad_bias
+Xbias_high  cp_high  vi_high  ring_high  vmid_high  0 vdd 0  naiad_bias
 Xlpf_high   vctrl_high  preset_en  vmid_high  vdd 0  naiad_lpf
 
 .ic v(vctrl_low)=0       v(xlpf_low.series)=0
@@ -32,7 +32,7 @@ Xlpf_high   vctrl_high  preset_en  vmid_high  vdd 0  naiad_lpf
 * ----------------------------------------------------------------------------
 * Leakage with the gate off
 * ----------------------------------------------------------------------------
-Xbias_off   cp_off  amp_off  vi_off  ring_off  vmid_off  0 vdd 0  naiad_bias
+Xbias_off   cp_off   vi_off   ring_off   vmid_off   0 vdd 0  naiad_bias
 Xlpf_off    vctrl_off   hold_en    vmid_off   vdd 0  naiad_lpf
 Vctrl_off   vctrl_off   0  0.15
 
@@ -40,15 +40,12 @@ Vctrl_off   vctrl_off   0  0.15
 * Bias loads and wire
 * ----------------------------------------------------------------------------
 Ncp_low     cp_low     cp_low     0 0  nmos_lvt  nfin=4
-Namp_low    amp_low    amp_low    0 0  nmos_lvt  nfin=4
 Nvi_low     vi_low     vi_low     0 0  nmos_lvt  nfin=4
 Nring_low   ring_low   ring_low   0 0  nmos_lvt  nfin=4
 Ncp_high    cp_high    cp_high    0 0  nmos_lvt  nfin=4
-Namp_high   amp_high   amp_high   0 0  nmos_lvt  nfin=4
 Nvi_high    vi_high    vi_high    0 0  nmos_lvt  nfin=4
 Nring_high  ring_high  ring_high  0 0  nmos_lvt  nfin=4
 Ncp_off     cp_off     cp_off     0 0  nmos_lvt  nfin=4
-Namp_off    amp_off    amp_off    0 0  nmos_lvt  nfin=4
 Nvi_off     vi_off     vi_off     0 0  nmos_lvt  nfin=4
 Nring_off   ring_off   ring_off   0 0  nmos_lvt  nfin=4
 Cw_vmid_low    vmid_low    0  {cwire}
@@ -57,8 +54,8 @@ Cw_vmid_off    vmid_off    0  {cwire}
 Cw_vctrl_low   vctrl_low   0  {cwire}
 Cw_vctrl_high  vctrl_high  0  {cwire}
 
-* Attofarad nodes in the kit cells and the bias stall the solver when the
-* preset gate opens onto a rail, unless chgtol brings them under step control.
+* Attofarad nodes in the bias stall the solver when the preset gate opens
+* onto a rail, unless chgtol brings them under step control.
 .option method=trap chgtol=1e-18
 
 .control

@@ -14,8 +14,8 @@ Vclk      clk  0  pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
 
 * The spare driver sees the same wire but no buffer, so the gap between the
 * two drivers' supply currents gives the buffer's input capacitance.
-Xdrive    0 vdrive  clk  in        INVx1_ASAP7_75t_R
-Xspare    0 vspare  clk  in_spare  INVx1_ASAP7_75t_R
+Xdrive    clk  in        vdrive  0  naiad_inv
+Xspare    clk  in_spare  vspare  0  naiad_inv
 Cw_in        in        0  {cwire}
 Cw_in_spare  in_spare  0  {cwire}
 
@@ -25,8 +25,9 @@ Cw_in_spare  in_spare  0  {cwire}
 Xout      in  out  vdd  0  naiad_outbuf
 Cload     out 0  20f
 
-* Attofarad nodes in the kit cells stall the solver at sharp edges unless
-* chgtol brings them under step control.
+* Every node holds far less charge than the default chgtol: a 0.15 fF wire at
+* 0.7 V is 1e-16 C. The step then grows too long at a clock edge and the run
+* aborts. chgtol is set below that charge.
 .option method=trap chgtol=1e-18
 
 .control

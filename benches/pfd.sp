@@ -2,9 +2,9 @@ naiad_pfd testbench: pulse widths, hold and power
 * ----------------------------------------------------------------------------
 * pfd.sp : phase-frequency detector pulse widths and power
 * ----------------------------------------------------------------------------
-* The kit cells have nodes of a few attofarads behind resistors of an ohm or
-* less, and their charge lies far under the default chgtol. The step then grows
-* too long at a clock edge and the run aborts. chgtol is set below that charge.
+* Every node holds far less charge than the default chgtol: a 0.15 fF wire at
+* 0.7 V is 1e-16 C. The step then grows too long at a clock edge and the run
+* aborts. chgtol is set below that charge.
 .option method=trap chgtol=1e-18
 
 * ============================================================================
@@ -32,7 +32,7 @@ Vss      vss      0 0
 * detector alone, for its power
 Vdd_pfd  vdd_pfd  0 {vdd}
 
-* The kit drivers invert, so a falling source edge is a rising clock edge. The
+* The drivers invert, so a falling source edge is a rising clock edge. The
 * feedback source shifts its phase each period: in phase at 1, 5 and 9 ns, then
 * 100 ps late, 100 ps early, 10 ps late and, with hold asserted, 100 ps late.
 Vref   ref_source   0 pulse({vdd} 0 1n 20p 20p 1.98n 4n)
@@ -51,9 +51,12 @@ Vhold  hold_source  0 pwl(0 0 0.3n 0 0.32n {vdd} 22n {vdd} 22.02n 0)
 * ============================================================================
 * Detector under test
 * ============================================================================
-Xref_drive   vss vdd ref_source  ref  INVx1_ASAP7_75t_R
-Xfb_drive    vss vdd fb_source   fb   INVx1_ASAP7_75t_R
-Xhold_drive  vss vdd hold_source hold INVx1_ASAP7_75t_R
+Xref_drive   ref_source   ref   vdd vss naiad_inv
+Xfb_drive    fb_source    fb    vdd vss naiad_inv
+Xhold_drive  hold_source  hold  vdd vss naiad_inv
+Cw_ref       ref   vss {cwire}
+Cw_fb        fb    vss {cwire}
+Cw_hold      hold  vss {cwire}
 
 Xdut  ref fb hold up upb dn dnb vdd_pfd vss naiad_pfd
 

@@ -7,14 +7,29 @@ naiad_cp up/down matching over gear codes and control voltage
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-Vdd      vdd      0  {vdd}
-Vss      vss      0  0
-Ibias    0        ibias  20u
+Vdd       vdd       0  {vdd}
+Vss       vss       0  0
+
+* The bias has its own supply, so that the pump's power is its own.
+Vdd_bias  vdd_bias  0  {vdd}
+
+* pd held low through an inverter
+Vpd_in    pd_in     0  {vdd}
+Xpd       pd_in     pd  vdd vss naiad_inv
+
+* bias, with its other outputs in their receivers' diodes
+Xbias       bias_cp    bias_vi    bias_ring  vmid  pd  vdd_bias  vss  naiad_bias
+Vsense      bias_cp    ibias      0
+Nvi_load    bias_vi    bias_vi    vss  vss  nmos_slvt  nfin=4  l=42n  $ as the V-to-I's reference diode
+Nring_load  bias_ring  bias_ring  vss  vss  nmos_slvt  nfin=4  l=42n  $ as the ring's floor diode
+Cw_ibias    ibias      vss  {cwire}
+Cw_vmid     vmid       vss  {cwire}
+Cw_pd       pd         vss  {cwire}
 
 * ----------------------------------------------------------------------------
 * Detector and gear inputs
 * ----------------------------------------------------------------------------
-* Each source sets the input of a kit inverter, so the levels it sets are
+* Each source sets the input of an inverter, so the levels it sets are
 * inverted at the pump.
 Vup_in   up_in    0  {vdd}
 Vupb_in  upb_in   0  0
@@ -24,13 +39,13 @@ Vgear0   gear0_in 0  0
 Vgear1   gear1_in 0  {vdd}
 Vgear2   gear2_in 0  {vdd}
 
-Xup      vss vdd up_in    up    INVx1_ASAP7_75t_R
-Xupb     vss vdd upb_in   upb   INVx1_ASAP7_75t_R
-Xdn      vss vdd dn_in    dn    INVx1_ASAP7_75t_R
-Xdnb     vss vdd dnb_in   dnb   INVx1_ASAP7_75t_R
-Xgear0   vss vdd gear0_in gear0 INVx1_ASAP7_75t_R
-Xgear1   vss vdd gear1_in gear1 INVx1_ASAP7_75t_R
-Xgear2   vss vdd gear2_in gear2 INVx1_ASAP7_75t_R
+Xup      up_in    up     vdd vss naiad_inv
+Xupb     upb_in   upb    vdd vss naiad_inv
+Xdn      dn_in    dn     vdd vss naiad_inv
+Xdnb     dnb_in   dnb    vdd vss naiad_inv
+Xgear0   gear0_in gear0  vdd vss naiad_inv
+Xgear1   gear1_in gear1  vdd vss naiad_inv
+Xgear2   gear2_in gear2  vdd vss naiad_inv
 
 * ----------------------------------------------------------------------------
 * Pump, output held by a source
@@ -40,9 +55,15 @@ Vout     out      0  0.35
 
 .control
 set num_threads=1
+
+* The bias's start-up leg leaves the zero-current state no DC solution, so op
+* finds the working point; ibias_cp_min_ua shows that every sweep kept it.
 op
 let supply = v(vdd)
+let ibias_cp_ua = i(vsense) * 1e6
+print ibias_cp_ua
 set high = "$&supply"
+set start_bias = "$&ibias_cp_ua"
 setplot const
 let mismatch = 0
 let dummy_error = 0
@@ -51,6 +72,7 @@ let idn1 = 0
 let iup4 = 0
 let idn4 = 0
 let power = 0
+let bias_low = $start_bias
 
 * ----------------------------------------------------------------------------
 * Sweep every gear code in the up, down and idle states
@@ -79,6 +101,10 @@ foreach code 1 2 3 4 5 6 7
   dc vout 0.15 0.55 0.025
   let iup = i(vout)
   set up_plot = $curplot
+  let low = vecmin(i(vsense)) * 1e6
+  if low < const.bias_low
+    let const.bias_low = low
+  end
 
   alter vup_in dc=$high
   alter vupb_in dc=0
@@ -86,6 +112,10 @@ foreach code 1 2 3 4 5 6 7
   alter vdnb_in dc=$high
   dc vout 0.15 0.55 0.025
   let idn = -i(vout)
+  let low = vecmin(i(vsense)) * 1e6
+  if low < const.bias_low
+    let const.bias_low = low
+  end
   let error = abs({$up_plot}.iup - idn) / (({$up_plot}.iup + idn) / 2) * 100
   let worst = vecmax(error)
   if worst > const.mismatch
@@ -97,6 +127,10 @@ foreach code 1 2 3 4 5 6 7
   alter vdn_in dc=$high
   alter vdnb_in dc=0
   dc vout 0.15 0.55 0.025
+  let low = vecmin(i(vsense)) * 1e6
+  if low < const.bias_low
+    let const.bias_low = low
+  end
   let offset = vecmax(abs(v(xcp.dummy) - v(out))) * 1000
   if offset > const.dummy_error
     let const.dummy_error = offset
@@ -149,6 +183,7 @@ echo "iup_code4_ua = $&const.iup4"
 echo "idn_code4_ua = $&const.idn4"
 echo "dummy_error_mv = $&const.dummy_error"
 echo "pump_power_uw = $&const.power"
+echo "ibias_cp_min_ua = $&const.bias_low"
 .endc
 
 .end

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * naiad_bias.sp : current reference, bias mirrors and vmid buffer
 * ----------------------------------------------------------------------------
-.subckt naiad_bias ibias_cp ibias_amp ibias_vi ibias_ring vmid pd vdd vss
+.subckt naiad_bias ibias_cp ibias_vi ibias_ring vmid pd vdd vss
 
 * ----------------------------------------------------------------------------
 * Power-down inverter
@@ -66,9 +66,8 @@ Nloop_source   sense       pump_gate   vdd        vdd  pmos_lvt   nfin=64 l=336n
 Rsense         sense       vss         {17.5k*rscale}
 Cpump_gate     vdd         pump_gate   {0.5p*cscale}
 
-* outputs
+* output
 Ncp_out        ibias_cp    pump_gate   vdd        vdd  pmos_lvt   nfin=64 l=336n  delvtrand={mm*mmsig1/sqrt(64)*agauss(0,1,1)}   $ 20 uA, copy of the sense branch
-Namp_out       ibias_amp   pump_gate   vdd        vdd  pmos_lvt   nfin=32 l=336n  delvtrand={mm*mmsig1/sqrt(32)*agauss(0,1,1)}   $ 10 uA, half the sense branch
 
 * ----------------------------------------------------------------------------
 * vmid buffer
