@@ -11,14 +11,21 @@ Ninn     out    in     bot    vss  nmos_slvt  nfin=6           delvtrand={mm*mms
 Nstn     bot    nbias  vss    vss  nmos_slvt  nfin=6   l=42n   delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)} $ matches the pull-up current
 
 * band capacitors, a high bit connects its share
+* A switched-off capacitor is parked at vdd rather than left floating. A
+* floating plate charged slowly through the switch's leakage and moved the
+* frequency by 2 % over the first 3 ns of a run.
 Ncap0    x0     out    x0     vss  nmos_lvt   nfin=6   l=42n   delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)} $ gate capacitor of weight 1
 Nsw0     x0     bank0  vss    vss  nmos_lvt   nfin=3           delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)} $ switch scaled with weight 1
+Npark0   x0     bank0  vdd    vdd  pmos_lvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ parks an unused capacitor at vdd
 Ncap1    x1     out    x1     vss  nmos_lvt   nfin=12  l=42n   delvtrand={mm*mmsig1/sqrt(12)*agauss(0,1,1)} $ gate capacitor of weight 2
 Nsw1     x1     bank1  vss    vss  nmos_lvt   nfin=6           delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)} $ switch scaled with weight 2
+Npark1   x1     bank1  vdd    vdd  pmos_lvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ parks an unused capacitor at vdd
 Ncap2    x2     out    x2     vss  nmos_lvt   nfin=24  l=42n   delvtrand={mm*mmsig1/sqrt(24)*agauss(0,1,1)} $ gate capacitor of weight 4
 Nsw2     x2     bank2  vss    vss  nmos_lvt   nfin=12          delvtrand={mm*mmsig1/sqrt(12)*agauss(0,1,1)} $ switch scaled with weight 4
+Npark2   x2     bank2  vdd    vdd  pmos_lvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ parks an unused capacitor at vdd
 Ncap3    x3     out    x3     vss  nmos_lvt   nfin=48  l=42n   delvtrand={mm*mmsig1/sqrt(48)*agauss(0,1,1)} $ gate capacitor of weight 8
 Nsw3     x3     bank3  vss    vss  nmos_lvt   nfin=24          delvtrand={mm*mmsig1/sqrt(24)*agauss(0,1,1)} $ switch scaled with weight 8
+Npark3   x3     bank3  vdd    vdd  pmos_lvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ parks an unused capacitor at vdd
 
 * wire load
 Cw_top    top    vss {cwire}
