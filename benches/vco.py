@@ -12,10 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
 from model import ngspice, oscillator  # noqa: E402
+
+import settle  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -25,16 +28,18 @@ SPAN_LOW    = 0.15          # V, band edges and gain window
 SPAN_MID    = 0.35
 SPAN_HIGH   = 0.55
 GAIN_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
-EXTRA_LOW   = (0.0, 0.075)
-EXTRA_HIGH  = (0.625,)      # vdd is added per corner
+EXTRA_LOW   = (0.0,)
+EXTRA_HIGH  = ()            # vdd is added per corner
 STEP        = "2p"          # 50 steps a cycle up to 10 GHz
-STOP        = 6e-9
-SETTLE      = 1.5e-9        # start-up skipped before counting edges
+SETTLE      = 0.4e-9        # ring start skipped before counting edges
+MIN_EDGES   = 5             # the first and last two periods compared for drift
+SLOWEST_HZ  = 1.2e9         # lowest band, 0 V, slow corner, with margin
+BAND_RATIO  = 2.7           # highest band over lowest, least over corners
 PRESET_STEP = "1p"
-PRESET_STOP = 12e-9
 PRESET_TOL  = 0.5e-3        # V, half the required 1 mV
 WORKERS     = 2
 LOAD_CAP    = "20f"         # tile clock buffer
+SENSED      = ("vsense_vi", "vsense_ring")
 
 
 # ----------------------------------------------------------------------------
@@ -55,40 +60,60 @@ def corner_vdd(header):
 
 
 def load_lines(netlist):
-    """Loads on the ring output, the real cells wherever they can be run."""
+    """Loads on the ring output: the output buffer and the divider's first cell.
+
+    The ring sees only the first 2/3 cell of the divider, so the rest of the
+    divider is left out of the sweep.
+    """
     cells = defined_cells(netlist)
-    lines, includes = [], []
-    outbuf = ROOT / "spice" / "naiad_outbuf.sp"
-    if "naiad_outbuf" in cells or outbuf.is_file():
-        if "naiad_outbuf" not in cells:
-            includes.append(outbuf)
-        lines += ["Xoutbuf out clk_out vdd 0 naiad_outbuf", f"Cload clk_out 0 {LOAD_CAP}"]
-    else:
-        lines.append("Xload1 0 vdd out load1 INVx1_ASAP7_75t_R")
-    # Only the first 2/3 cell of the divider is placed. The whole divider with its
-    # flops takes about a minute a point, which would put the sweep near an hour.
-    if "naiad_div23" in cells:
-        lines.append("Xdiv23 out 0 vdd div_out mod_out vdd 0 naiad_div23")
-    else:
-        lines.append("Xload2 0 vdd out load2 INVx1_ASAP7_75t_R")
+    includes = []
+    if "naiad_outbuf" not in cells:
+        includes.append(ROOT / "spice" / "naiad_outbuf.sp")
+    lines = ["Xoutbuf out clk_out vdd 0 naiad_outbuf",
+             f"Cload   clk_out 0 {LOAD_CAP}",
+             "Xdiv23  out 0 vdd div_out mod_out vdd 0 naiad_div23",
+             "Cw_div_out div_out 0 {cwire}",
+             "Cw_mod_out mod_out 0 {cwire}"]
     return includes, lines
 
 
-def bias_lines(netlist):
-    if "naiad_bias" in defined_cells(netlist):
-        # Unused bias outputs are parked on a source so their mirrors stay in saturation.
-        return ["Xbias ibias_cp ibias_amp ibias_vi ibias_ring vmid 0 vdd 0 naiad_bias",
-                "Vpark_cp  ibias_cp  0 0.3",
-                "Vpark_amp ibias_amp 0 0.3"]
-    return ["Ivi   vdd ibias_vi   20u",
-            "Iring vdd ibias_ring 20u"]
+def top_lines(vdd, quiet=False):
+    """Bias, V-to-I and ring; quiet cuts the ring to its mirrors."""
+    ring = "naiad_ring_bias" if quiet else "naiad_ring"
+    lines = [
+        f"Vdd   vdd   0 {vdd}",
+        "Vctrl vctrl 0 0.35",
+    ]
+    lines += [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
+    lines += [
+        "* Unused bias output parked on a source so its mirror stays in saturation",
+        "Xbias       ibias_cp bias_vi bias_ring vmid 0 vdd 0 naiad_bias",
+        "Vpark_cp    ibias_cp  0 0.3",
+        "Vsense_vi   bias_vi   ibias_vi   0",
+        "Vsense_ring bias_ring ibias_ring 0",
+        "Xvi   vctrl itune ibias_vi 0 vdd 0 naiad_vi",
+        f"Xring band0 band1 band2 band3 itune ibias_ring out vdd 0 {ring}",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}"
+              for net in ("bias_vi", "bias_ring", "ibias_vi", "ibias_ring", "itune", "out",
+                          "vmid")]
+    return lines
 
 
-def wire_lines():
-    return [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ibias_vi", "ibias_ring", "itune", "out")]
+def operating_point(header, netlist, folder):
+    """Settled bias and V-to-I at vctrl = 0.35 V, band 0."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "settle_cells.sp"
+    cells.write_text(Path(netlist).read_text()
+                     + settle.ring_mirrors((ROOT / "spice" / "naiad_ring.sp").read_text()))
+    top = top_lines(corner_vdd(header), quiet=True)
+    nodes, currents = settle.operating_point(
+        header, cells, top, folder, ("xbias.", "bias_", "ibias_", "vmid"))
+    return nodes, {name: currents[name] for name in SENSED}
 
 
-def deck_head(header, netlist, vdd):
+def deck_head(header, netlist, vdd, start):
     includes, loads = load_lines(netlist)
     lines = [
         "vco oscillator with its loads",
@@ -97,28 +122,20 @@ def deck_head(header, netlist, vdd):
         f".include {ROOT / 'spice' / 'naiad_ring.sp'}",
     ]
     lines += [f".include {path}" for path in includes]
+    lines += [""] + top_lines(vdd) + loads
     lines += [
         "",
-        f"Vdd   vdd   0 {vdd}",
-        "Vctrl vctrl 0 0.35",
+        "* The bias nodes are held at their settled values while the operating",
+        "* point is found, since the reference has a second, dead state. The",
+        "* ring's nodes alternate so it starts at once.",
     ]
-    lines += [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
-    lines += bias_lines(netlist)
+    lines += settle.ic_lines(start)
+    lines += [".ic " + " ".join(f"v(xring.ring{stage})={0 if stage % 2 else vdd}"
+                                for stage in range(1, 6))]
     lines += [
-        "Xvi   vctrl itune ibias_vi vdd 0 naiad_vi",
-        "Xring band0 band1 band2 band3 itune ibias_ring out vdd 0 naiad_ring",
-    ]
-    lines += loads
-    lines += wire_lines()
-    lines += [
-        "",
-        "* Every run starts from zero with uic, because the operating point with the",
-        "* divider's flops attached did not converge. The first edges are skipped.",
-        ".ic v(xring.ring1)=0",
-        "* chgtol brings the small inner nodes of the bias cell and the kit cells",
-        "* under step control: at the default, and at 1e-16, the zero start stopped",
-        "* at ff with a time step too small.",
-        ".option method=trap chgtol=1e-18",
+        "* A 10 Gohm shunt on every node lets the operating point converge at ff,",
+        "* where it ran into NaN with the ring in the deck.",
+        ".option method=trap rshunt=1e10",
         "",
         ".control",
     ]
@@ -129,45 +146,73 @@ def point_lines(band, vctrl, vdd, step, stop, data):
     lines = [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
     lines += [
         f"alter vctrl dc={vctrl:.6f}",
-        f"tran {step} {stop:.4g} 0 {step} uic",
-        f"wrdata {data} v(out)",
+        f"tran {step} {stop:.4g} 0 {step}",
+        f"wrdata {data} v(out) " + " ".join(f"i({name})" for name in SENSED),
     ]
     return lines
+
+
+def stop_time(band):
+    """Run length that holds MIN_EDGES edges of the band's slowest point."""
+    slowest = SLOWEST_HZ * BAND_RATIO ** (band / max(BANDS))
+    return SETTLE + (MIN_EDGES + 0.5) / slowest
 
 
 def data_name(band, vctrl):
     return f"band{band:02d}_v{round(vctrl * 1e4):04d}.txt"
 
 
-def run_points(header, netlist, folder, points, step=STEP, stop=STOP, name="sweep"):
-    """Run (band, vctrl) points in one deck, return {point: frequency}."""
+def point_figures(waves, vdd, final):
+    """Frequency, drift between first and last window, least bias share."""
+    edges = oscillator.rising_crossings(waves["time"], waves["out"], vdd / 2)
+    edges = edges[edges >= SETTLE]
+    if edges.size < MIN_EDGES:
+        raise ValueError(f"only {edges.size} rising crossings after {SETTLE:g} s")
+    freq = (edges.size - 1) / (edges[-1] - edges[0])
+    # The divider's first cell loads every other ring period, so periods
+    # alternate by about 0.3 % and are compared in pairs.
+    drift = (edges[2] - edges[0]) / (edges[-1] - edges[-3]) - 1
+    share = min(np.interp(edges[0], waves["time"], waves[name]) / final[name] for name in SENSED)
+    return freq, drift, share
+
+
+def run_points(header, netlist, folder, points, start, step=STEP, name="sweep",
+               details=None):
+    """Run (band, vctrl) points in one deck, return {point: frequency}.
+
+    start is (node voltages, settled sense currents). details, when given,
+    collects (drift, bias share) for each point.
+    """
     folder = Path(folder)
     vdd = corner_vdd(header)
-    lines = deck_head(header, netlist, vdd)
+    nodes, final = start
+    lines = deck_head(header, netlist, vdd, nodes)
     for band, vctrl in points:
-        lines += point_lines(band, vctrl, vdd, step, stop, data_name(band, vctrl))
+        lines += point_lines(band, vctrl, vdd, step, stop_time(band), data_name(band, vctrl))
     lines += ["echo naiad_run_complete", ".endc", ".end", ""]
     ngspice.run("\n".join(lines), folder, name=name)
 
     result = {}
     for band, vctrl in points:
-        waves = ngspice.read_wrdata(folder / data_name(band, vctrl), ["out"])
+        waves = ngspice.read_wrdata(folder / data_name(band, vctrl), ["out", *SENSED])
         try:
-            result[(band, vctrl)] = oscillator.frequency(
-                waves["time"], waves["out"], vdd / 2, SETTLE)
+            freq, drift, share = point_figures(waves, vdd, final)
         except ValueError as error:
             raise ngspice.SimulationError(
                 f"band {band} at {vctrl:.3f} V: {error}") from error
+        result[(band, vctrl)] = freq
+        if details is not None:
+            details[(band, vctrl)] = (drift, share)
     return result
 
 
-def run_split(header, netlist, folder, points, **options):
+def run_split(header, netlist, folder, points, start, **options):
     """Share the points between WORKERS decks run side by side."""
     groups = [points[index::WORKERS] for index in range(WORKERS)]
     groups = [group for group in groups if group]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(run_points, header, netlist, Path(folder) / f"part{index}",
-                            group, **options)
+                            group, start, **options)
                 for index, group in enumerate(groups)]
         result = {}
         for job in jobs:
@@ -178,12 +223,12 @@ def run_split(header, netlist, folder, points, **options):
 # ----------------------------------------------------------------------------
 # Band table
 # ----------------------------------------------------------------------------
-def band_table(header, netlist, folder):
+def band_table(header, netlist, folder, start, details=None):
     """Frequencies of every band at every control point, 0 V to vdd."""
     vdd = corner_vdd(header)
     vctrl = sorted(set(EXTRA_LOW + GAIN_POINTS + EXTRA_HIGH + (vdd,)))
     points = [(band, value) for band in BANDS for value in vctrl]
-    measured = run_split(header, netlist, folder, points)
+    measured = run_split(header, netlist, folder, points, start, details=details)
     table = {band: [measured[(band, value)] for value in vctrl] for band in BANDS}
     return vctrl, table
 
@@ -213,31 +258,42 @@ def figures(vctrl, table):
 # ----------------------------------------------------------------------------
 # Preset search
 # ----------------------------------------------------------------------------
-def find_preset(header, netlist, folder, target_hz):
-    """Band and control voltage that give target_hz, vctrl within 1 mV."""
+def find_preset(header, netlist, folder, target_hz, start, vmid):
+    """Band and control voltage that give target_hz, vctrl within 1 mV.
+
+    The band is the one whose frequency at vmid lies nearest the target, as
+    the band search chooses it. Returns the band, the control voltage and
+    every (vctrl, frequency) measured in that band.
+    """
     folder = Path(folder)
-    points = [(band, value) for band in BANDS for value in (SPAN_LOW, SPAN_HIGH)]
-    measured = run_split(header, netlist, folder / "bands", points)
-    edges = {band: (measured[(band, SPAN_LOW)], measured[(band, SPAN_HIGH)]) for band in BANDS}
-    band = oscillator.nearest_band(edges, target_hz)
-    if band is None:
-        raise ngspice.SimulationError(f"no band holds {target_hz / 1e9:.4f} GHz")
+    at_vmid = run_split(header, netlist, folder / "bands",
+                        [(band, vmid) for band in BANDS], start)
+    band = min(BANDS, key=lambda code: abs(np.log(at_vmid[(code, vmid)] / target_hz)))
+    measured = run_split(header, netlist, folder / "edges",
+                         [(band, SPAN_LOW), (band, SPAN_HIGH)], start)
+    measured[(band, vmid)] = at_vmid[(band, vmid)]
+    curve = {vctrl: freq for (_, vctrl), freq in measured.items()}
+    if not curve[SPAN_LOW] <= target_hz <= curve[SPAN_HIGH]:
+        raise ngspice.SimulationError(
+            f"band {band} spans {curve[SPAN_LOW] / 1e9:.4f} to {curve[SPAN_HIGH] / 1e9:.4f} GHz, "
+            f"not {target_hz / 1e9:.4f} GHz")
 
     # Illinois false position on ln f, which is nearly linear in vctrl
     low, high = SPAN_LOW, SPAN_HIGH
-    error_low = np.log(edges[band][0] / target_hz)
-    error_high = np.log(edges[band][1] / target_hz)
+    error_low = np.log(curve[low] / target_hz)
+    error_high = np.log(curve[high] / target_hz)
     vctrl, side = None, 0
     for trial in range(12):
         guess = low - error_low * (high - low) / (error_high - error_low)
         if vctrl is not None and abs(guess - vctrl) < PRESET_TOL / 2:
-            return band, round(float(guess), 4)
-        vctrl = guess
-        freq = run_points(header, netlist, folder / f"trial{trial}", [(band, vctrl)],
-                          step=PRESET_STEP, stop=PRESET_STOP)[(band, vctrl)]
+            return band, round(float(guess), 4), curve
+        vctrl = round(float(guess), 5)
+        freq = run_points(header, netlist, folder / f"trial{trial}", [(band, vctrl)], start,
+                          step=PRESET_STEP)[(band, vctrl)]
+        curve[vctrl] = freq
         error = np.log(freq / target_hz)
         if abs(error) < 1e-4:
-            return band, round(float(vctrl), 4)
+            return band, round(vctrl, 4), curve
         if error > 0:
             high, error_high = vctrl, error
             if side == 1:
@@ -249,7 +305,7 @@ def find_preset(header, netlist, folder, target_hz):
                 error_high /= 2
             side = -1
         if high - low < PRESET_TOL:
-            return band, round(float(vctrl), 4)
+            return band, round(vctrl, 4), curve
     raise ngspice.SimulationError(f"preset search for {target_hz:g} Hz did not converge")
 
 
@@ -260,9 +316,19 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vctrl, table = band_table(header, netlist, folder)
+    start = operating_point(header, netlist, folder / "settle")
+    details = {}
+    vctrl, table = band_table(header, netlist, folder, start, details)
     for name, value in figures(vctrl, table).items():
         print(f"{name} = {value:.5g}")
+
+    # settled start
+    drifts = [abs(drift) for drift, _ in details.values()]
+    shares = [share for _, share in details.values()]
+    print(f"freq_drift_max_pct = {100 * max(drifts):.4f}")
+    print(f"bias_share_min_pct = {100 * min(shares):.3f}")
+    for name, current in start[1].items():
+        print(f"op_{name.removeprefix('vsense_')}_ua = {current * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -92,3 +92,73 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         waves[name] = data[:, 2 * index + 1]
     return waves
+
+
+def read_raw(path):
+    """Node voltages and branch currents of an ASCII raw file, as arrays.
+
+    Returns two dicts by name, voltages by node and currents by source, and
+    the time axis under the key "time" among the voltages. Device-internal
+    nodes (names with '#') are left out.
+    """
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            start = number + 1
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise SimulationError(f"{path}: no variable list")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: unreadable header") from error
+    if "Values:" not in lines[start + count:start + count + 1]:
+        raise SimulationError(f"{path}: the variable list does not end as its header says")
+
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) != 3:
+            raise SimulationError(f"{path}: garbled variable line {line!r}")
+        names.append((words[1], words[2]))
+
+    values = " ".join(lines[start + count + 1:]).split()
+    if len(values) != points * (count + 1) or points < 1:
+        raise SimulationError(f"{path}: {len(values)} numbers for {points} points "
+                              f"of {count} variables")
+    try:
+        table = np.array(values, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise SimulationError(f"{path}: garbled value") from error
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SimulationError(f"{path}: point numbers out of order")
+
+    voltages, currents = {}, {}
+    for index, (name, kind) in enumerate(names):
+        column = table[:, index + 1]
+        if "#" in name and kind == "voltage":
+            continue
+        if name[:2] in ("v(", "i(") and name.endswith(")"):
+            name = name[2:-1]
+        if kind in ("voltage", "time"):
+            voltages[name] = column
+        elif kind == "current":
+            currents[name.removesuffix("#branch")] = column
+    return voltages, currents
+
+
+def read_raw_final(path):
+    """Node voltages and branch currents at the last point of an ASCII raw file."""
+    voltages, currents = read_raw(path)
+    voltages.pop("time")
+    return ({name: float(value[-1]) for name, value in voltages.items()},
+            {name: float(value[-1]) for name, value in currents.items()})

@@ -64,3 +64,60 @@ def test_wrdata_wrong_width_fails(tmp_path):
 def test_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+RAW = """Title: raw test
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xpll.vctrl)\tvoltage
+\t2\tv(n.x1.nn#di)\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t1.0e-09
+\t0.30
+\t0.10
+\t-1e-05
+ 1\t2.0e-09
+\t0.35
+\t0.20
+\t-2e-05
+"""
+
+
+def test_raw_final_point_is_read(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    voltages, currents = ngspice.read_raw_final(path)
+    assert voltages == {"xpll.vctrl": pytest.approx(0.35)}
+    assert currents == {"vdd": pytest.approx(-2e-5)}
+
+
+def test_raw_missing_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_raw_final(tmp_path / "none.raw")
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("No. Points: 2", "No. Points: 3"),
+    lambda text: text.replace("\t0.35", "\tgarbled"),
+    lambda text: text.replace("\t2\tv(n.x1.nn#di)\tvoltage\n", ""),
+    lambda text: text.rsplit("\n", 3)[0],
+])
+def test_raw_garbled_fails(tmp_path, damage):
+    path = tmp_path / "op.raw"
+    path.write_text(damage(RAW))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_raw_final(path)
+
+
+def test_raw_whole_record_is_read(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    voltages, currents = ngspice.read_raw(path)
+    assert list(voltages["time"]) == pytest.approx([1e-9, 2e-9])
+    assert list(voltages["xpll.vctrl"]) == pytest.approx([0.30, 0.35])
+    assert list(currents["vdd"]) == pytest.approx([-1e-5, -2e-5])
