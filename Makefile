@@ -6,8 +6,9 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BLOCKS  := pfd pump lpf vi ring div bias outbuf
 SIMDIR  := build/signoff/naiad_step.sim
+FULLDIR := build/loop_full
 
-.PHONY: test unit signoff run loop plots blocks vco standins lock-copy
+.PHONY: test unit signoff run loop loop-full plots blocks vco lock-copy
 
 # ----------------------------------------------------------------------------
 # CI entry
@@ -28,12 +29,20 @@ signoff:
 # ----------------------------------------------------------------------------
 run: loop plots
 
+# settling run and the two transistor runs started in lock
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# blocks swapped back to behavioural stand-ins, e.g. make standins SWAP=cp,pfd
-standins:
-	NAIAD_STANDIN=$(SWAP) signoff sim $(CONFIG) loop --corner $(CORNER)
+# The whole 700 ns transistor run takes 70 to 80 minutes, more than a bench
+# may take, so the bench only writes its deck and ngspice runs it here.
+# The bench prints no row in this mode, so signoff sim's verdict is ignored
+# and the written deck is checked instead.
+loop-full:
+	rm -rf $(FULLDIR)/$(CORNER)
+	-NAIAD_LOOP_FULL=$(FULLDIR)/$(CORNER) signoff sim $(CONFIG) loop --corner $(CORNER)
+	test -f $(FULLDIR)/$(CORNER)/full.sp
+	cd $(FULLDIR)/$(CORNER) && ngspice -b full.sp > full.log 2>&1
+	$(PYTHON) benches/loop.py --report $(FULLDIR)/$(CORNER) | tee $(FULLDIR)/$(CORNER)/figures.txt
 
 plots:
 	$(PYTHON) -m model.plots $(SIMDIR).loop/spec/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png

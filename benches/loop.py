@@ -1,12 +1,19 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py : closed-loop bench of the whole PLL
+# loop.py : closed-loop runs of the PLL at one corner
 # ----------------------------------------------------------------------------
+"""Settling run, transistor runs started in lock, and the whole 700 ns run.
+
+The settling run has the detector, pump, filter and bias on transistors and
+a phase integrator for the oscillator and divider, fitted to this bench's
+own runs of them. The transistor runs are the whole naiad_pll for ten
+reference cycles from lock, the reference 20 ps early and 20 ps late.
+"""
+
 import argparse
 import os
-import re
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,172 +22,221 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import settle  # noqa: E402
+import vco  # noqa: E402
 from model import measure, ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run settings
 # ----------------------------------------------------------------------------
-REF_PERIOD   = 4e-9
-RATIO        = 15
-TARGET_HZ    = RATIO / REF_PERIOD
-PHASE_STEP   = 250e-12
-FAST_CYCLES  = 64
-STOP         = 700e-9
-PILOT_STOP   = 6e-9
-OPEN_STOP    = 8e-9
-OPEN_FROM    = 4e-9
-VCTRL_TOL    = 0.5e-3
-SPAN         = (0.15, 0.55)
-PRESET_RUNS  = 10
-FAST_CODE    = 4
-NARROW_CODE  = 1
-LOAD         = "20f"
-EDGE         = "20p"
-MAX_STEP     = "5p"
-WINDOW       = 25e-12
-CHARGE_TOLERANCE = ("1e-16", "1e-18")
-FINAL_CYCLES = 32
-
-BLOCKS = {
-    "bias": ["naiad_bias"],
-    "pfd": ["naiad_pfd"],
-    "cp": ["naiad_cp", "naiad_cp_amp"],
-    "lpf": ["naiad_lpf"],
-    "vi": ["naiad_vi"],
-    "ring": ["naiad_ring", "naiad_ring_stage"],
-    "div": ["naiad_div", "naiad_div23"],
-    "outbuf": ["naiad_outbuf"],
-}
-UPPER = {"cp": "naiad_cp", "ring": "naiad_ring", "div": "naiad_div"}
-STANDINS = ROOT / "benches" / "standins"
-VECTORS = ["v(ref_clk)", "v(div_clk)", "v(xpll.vctrl)", "i(vdd)", "v(xpll.ring_out)"]
-COLUMNS = ["ref", "div", "vctrl", "supply", "ring"]
-
-# stand-in oscillator: f = 10 MHz + 2 GHz * 1.05**band * (v + 1.3) / 1.65
-STANDIN_BAND = 13
-
-
-# ----------------------------------------------------------------------------
-# Netlist assembly
-# ----------------------------------------------------------------------------
-def drop_subcircuits(text, names):
-    """Remove the .subckt ... .ends blocks of the named cells."""
-    kept, skipping = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
-    return "\n".join(kept) + "\n"
-
-
-def cells_text(netlist, standins):
-    """The leaf netlist with stand-ins swapped in, and the upper cells."""
-    text = Path(netlist).read_text()
-    dropped = {cell for block in standins for cell in BLOCKS[block]}
-    text = drop_subcircuits(text, dropped)
-    for block in sorted(standins):
-        text += (STANDINS / f"{BLOCKS[block][0]}.sp").read_text()
-    for block, cell in UPPER.items():
-        if block not in standins:
-            text += (ROOT / "spice" / f"{cell}.sp").read_text()
-    text += (ROOT / "spice" / "naiad_pll.sp").read_text()
-    return text
+REF_PERIOD    = 4e-9
+RATIO         = 15
+TARGET_HZ     = RATIO / REF_PERIOD
+PHASE_STEP    = 250e-12     # settling run, divided clock ahead
+SIGN_STEP     = 20e-12      # transistor runs, reference early and late
+SIGN_CYCLES   = 10
+FAST_CYCLES   = 64
+STOP          = 700e-9
+FAST_CODE     = 4
+NARROW_CODE   = 1
+LOAD          = "20f"
+EDGE          = 20e-12
+WINDOW        = 25e-12
+FINAL_CYCLES  = 32
+REQUEST_AT    = 0.5e-9      # n_req toggles
+PILOT_STOP    = 23e-9
+CLEAR_AFTER   = 0.8e-9      # clearing reference edge after a divided edge
+GEAR_AFTER    = 1.2e-9      # pump enabled after a divided edge
+STANDIN_FIRST = 2e-9        # first divided edge of the settling run
+PILOT_TOL     = 5e-4        # relative frequency error that asks for a new preset
+PILOT_RUNS    = 3
+# step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
+STEPS = {"ff": ("3p", "4p")}
+DEFAULT_STEPS = ("5p", "5p")    # 50 steps a cycle at 3.75 GHz
+STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
+QUIET_FLOATING = ("xpll.div_clk", "xpll.clk_out", "xpll.n_ack", "xpll.clock_root")
+CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xout.", "xpll.xpfd.", "xpll.ring_out",
+           "xpll.div_clk", "xpll.clk_out", "xpll.n_ack", "xpll.clock_root", "xpll.up",
+           "xpll.dn")
+MIRRORS = ("xpll.xring.nbias", "xpll.xring.ibias", "xpll.xring.bank")
+SNAPSHOT_AT   = 0.4e-9
+VECTORS = ["v(ref_clk)", "v(div_clk)", "v(xpll.vctrl)", "v(xpll.xlpf.series)", "i(vdd)",
+           "v(xpll.ring_out)", "v(n_ack)", "v(ref_probe)"]
+COLUMNS = ["ref", "div", "vctrl", "series", "supply", "ring", "ack", "probe"]
+SETTLING_VECTORS = ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "i(vdd)"]
+SETTLING_COLUMNS = ["ref", "div", "vctrl", "supply"]
 
 
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
-def level(name, value):
-    """A static control through a kit inverter, so the source is inverted."""
-    source = "0" if value else "{vdd}"
-    return (f"V{name} {name}_src 0 {source}\n"
-            f"X{name} 0 vdrive {name}_src {name} INVx1_ASAP7_75t_R\n")
+def driven(name, levels, quiet=False):
+    """A code through the project's own inverter; levels is [(time, bit)].
 
-
-def stepped(name, before, after, at):
-    """A control that changes once, at time `at`, through a kit inverter."""
-    high, low = "{vdd}", "0"
-    first = low if before else high
-    second = low if after else high
-    return (f"V{name} {name}_src 0 PWL(0 {first} {at:.6e} {first} "
-            f"{at + 20e-12:.6e} {second})\n"
-            f"X{name} 0 vdrive {name}_src {name} INVx1_ASAP7_75t_R\n")
-
-
-def reference(first_edge):
-    """ref_clk: a pulse source with real edges through two kit inverters."""
-    if first_edge is None:
-        source = "Vref ref_src 0 0\n"
-    else:
-        half = REF_PERIOD / 2
-        source = (f"Vref ref_src 0 PULSE(0 {{vdd}} {first_edge - 10e-12:.6e} {EDGE} {EDGE} "
-                  f"{half - 20e-12:.6e} {REF_PERIOD:.6e})\n")
-    return (source
-            + "Xref1 0 vdrive ref_src ref_bar INVx1_ASAP7_75t_R\n"
-            + "Xref2 0 vdrive ref_bar ref_clk INVx1_ASAP7_75t_R\n")
-
-
-def deck(header, cells_file, band, first_edge, stop, gears, initial):
-    """The loop deck; first_edge None holds ref_clk low.
-
-    gears is (first code, second code, time of the change or None).
+    quiet holds the code at its first level from an ideal source, for the
+    operating-point runs, whose zero start stalled at the drivers' outputs.
     """
-    first_code, second_code, switch_at = gears
-    bits = [(band >> index) & 1 for index in range(4)]
+    if quiet:
+        return f"V{name} {name} 0 {'{vdd}' if levels[0][1] else '0'}\n"
+    points = []
+    for index, (at, bit) in enumerate(levels):
+        value = "0" if bit else "{vdd}"
+        if index:
+            points.append(f"{at:.6e} {previous}")
+            at += 20e-12
+        points.append(f"{at:.6e} {value}")
+        previous = value
+    return (f"V{name} {name}_src 0 PWL({' '.join(points)})\n"
+            f"X{name} {name}_src {name} vdrive 0 naiad_inv\n")
+
+
+def pulses(name, edges):
+    """A clock from its rising edges, high for half a reference period."""
+    if not edges:
+        return f"V{name} {name} 0 0\n"
+    points = ["0 0"]
+    for edge in edges:
+        start = edge - EDGE / 2
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {{vdd}}",
+                   f"{start + REF_PERIOD / 2:.6e} {{vdd}}",
+                   f"{start + REF_PERIOD / 2 + EDGE:.6e} 0"]
+    return f"V{name} {name} 0 PWL({' '.join(points)})\n"
+
+
+def reference(edges):
+    """ref_clk through two of the project's inverters, and a probe chain.
+
+    The probe chain is driven alike and loaded like ref_clk, and its edge in
+    the pilot gives the drivers' delay.
+    """
+    return (pulses("ref", edges)
+            + "Xref1 ref ref_bar vdrive 0 naiad_inv\n"
+            + "Xref2 ref_bar ref_clk vdrive 0 naiad_inv\n"
+            + pulses("probe", [1e-9])
+            + "Xprobe1 probe probe_bar vdrive 0 naiad_inv\n"
+            + "Xprobe2 probe_bar ref_probe vdrive 0 naiad_inv\n"
+            + "Xprobe3 ref_probe probe_load vdd 0 naiad_inv\n"
+            + "Cw_ref_bar ref_bar 0 {cwire}\n"
+            + "Cw_probe_bar probe_bar 0 {cwire}\n"
+            + "Cw_ref_probe ref_probe 0 {cwire}\n"
+            + "Cw_probe_load probe_load 0 {cwire}\n")
+
+
+def steps():
+    """Step limits of the whole-PLL runs and the settling run at this corner."""
+    return STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS)
+
+
+def gear_levels(schedule, index):
+    return [(at, (code >> index) & 1) for at, code in schedule]
+
+
+# ----------------------------------------------------------------------------
+# Whole transistor deck
+# ----------------------------------------------------------------------------
+def transistor_cells(netlist, folder):
+    text = Path(netlist).read_text()
+    for cell in ("naiad_cp", "naiad_ring", "naiad_div", "naiad_pll"):
+        text += (ROOT / "spice" / f"{cell}.sp").read_text()
+    path = Path(folder) / "pll_cells.sp"
+    path.write_text(text)
+    return path
+
+
+def quiet_cells(netlist, folder):
+    text = Path(netlist).read_text() + (ROOT / "spice" / "naiad_cp.sp").read_text()
+    text += settle.ring_mirrors((ROOT / "spice" / "naiad_ring.sp").read_text())
+    text += settle.quiet_pll((ROOT / "spice" / "naiad_pll.sp").read_text())
+    path = Path(folder) / "quiet_cells.sp"
+    path.write_text(text)
+    return path
+
+
+def pll_top(band, gears, edges, quiet=False):
+    """Codes, reference and the PLL with its tile clock load.
+
+    gears is [(time, code)], edges the reference's rising edges. quiet
+    leaves the reference out and holds the codes from ideal sources.
+    """
     ratio = RATIO - 8
-    lines = [
-        "naiad-step closed loop",
-        f".include {header}",
-        f".include {cells_file}",
-        f".param ndiv={RATIO}",
-        "* Device evaluation sets the run time. KLU and looser absolute tolerances",
-        "* (10 uV, 0.1 nA) took a third off it and moved divider edges by under",
-        "* 0.1 ps over the first 5 ns. chgtol brings the kit cells' small inner",
-        "* nodes under step control, which they escape at the default.",
-        f".option method=trap klu vntol=1e-5 abstol=1e-10 chgtol={CHARGE_TOLERANCE[0]}",
-        "",
-        "* supplies: the PLL alone on vdd",
-        "* The drivers' supply ramps up: kit inverters switched hard from the zero",
-        "* start (uic) stopped runs with a time step too small at their inner nodes.",
-        "Vdd vdd 0 {vdd}",
-        "Vdrive vdrive 0 PWL(0 0 100p {vdd})",
-        "",
-        "* reference",
-        reference(first_edge),
-        "* preset codes",
-    ]
+    lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
+    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges))
     for index in range(3):
-        lines.append(level(f"p{index}", (ratio >> index) & 1))
+        lines.append(driven(f"p{index}", [(0, (ratio >> index) & 1)], quiet))
     for index in range(4):
-        lines.append(level(f"band{index}", bits[index]))
-    lines.append(level("n_req", 0))
-    lines.append(level("preset_en", 0))
-    lines.append(level("pd", 0))
+        lines.append(driven(f"band{index}", [(0, (band >> index) & 1)], quiet))
+    lines.append(driven("n_req", [(0, 0), (REQUEST_AT, 1)], quiet))
+    lines.append(driven("preset_en", [(0, 0)], quiet))
+    lines.append(driven("pd", [(0, 0)], quiet))
     for index in range(3):
-        before = (first_code >> index) & 1
-        after = (second_code >> index) & 1
-        if switch_at is None or before == after:
-            lines.append(level(f"gear{index}", before))
-        else:
-            lines.append(stepped(f"gear{index}", before, after, switch_at))
+        lines.append(driven(f"gear{index}", gear_levels(gears, index), quiet))
     lines += [
-        "* PLL and tile clock load",
         "Xpll ref_clk p0 p1 p2 n_req n_ack gear0 gear1 gear2 band0 band1 band2 band3",
         "+ preset_en pd clk_out div_clk vdd 0 naiad_pll",
         f"Cload clk_out 0 {LOAD}",
-        "",
-        "* preset control voltage and start state",
-        ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()),
-        "",
+        "Xack n_ack ack_load vdd 0 naiad_inv",
+        "Cw_ack_load ack_load 0 {cwire}",
+    ]
+    return lines
+
+
+def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
+    """Start of the whole PLL at gear `code`: node voltages for .ic statements.
+
+    The bias, pump, filter and V-to-I come from their settled operating
+    point. The detector, ring, divider and output buffer come from a
+    snapshot of the whole deck run briefly from that point with uic: with
+    the divider free the operating point did not converge at ss, and with
+    the detector's latches free the ff run stopped at 0.14 ns.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top = pll_top(band, [(0, code)], [], quiet=True)
+    top += [f"Vhold xpll.vctrl 0 {vctrl:.6f}", f".ic v(xpll.xlpf.series)={vctrl:.6f}"]
+    nodes, _ = settle.operating_point(header, quiet_cells(netlist, folder), top, folder,
+                                      ("xpll.",), QUIET_FLOATING)
+
+    # snapshot of the clocked blocks, codes held, n_req low
+    lines = ["naiad-step whole PLL snapshot", f".include {header}", f".include {cells}"]
+    lines += pll_top(band, [(0, code)], [], quiet=True)
+    lines += settle.ic_lines(nodes) + pfd_ring_ic(vdd)
+    # The uic start kicks the bias cell's small pd_b node, which stalled the
+    # step at ff under the default chgtol.
+    lines += [".option method=trap rshunt=1e10 chgtol=1e-18", ".control",
+              f"tran 1p {SNAPSHOT_AT:.4e} {SNAPSHOT_AT - 10e-12:.4e} {steps()[0]} uic",
+              "set filetype=ascii", "write snapshot.raw", "echo naiad_run_complete",
+              ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder / "snapshot")
+    snapshot, _ = ngspice.read_raw_final(folder / "snapshot" / "snapshot.raw")
+    clocked = {name: value for name, value in snapshot.items()
+               if name.startswith(CLOCKED) and not name.startswith(MIRRORS)}
+    if not any(name.startswith("xpll.xdiv.") for name in clocked):
+        raise ngspice.SimulationError(f"{folder}: no divider node in the snapshot")
+    return nodes | clocked
+
+
+def pfd_ring_ic(vdd):
+    """Detector in reset, ring nodes alternating so the ring starts at once."""
+    return [".ic v(xpll.xpfd.up_pre)={vdd} v(xpll.xpfd.dn_pre)={vdd}",
+            ".ic " + " ".join(f"v(xpll.xring.ring{stage})={0 if stage % 2 else vdd}"
+                              for stage in range(1, 6))]
+
+
+def pll_deck(header, cells, band, start, vdd, gears, edges, stop):
+    lines = ["naiad-step whole PLL", f".include {header}", f".include {cells}", ""]
+    lines += pll_top(band, gears, edges)
+    lines += ["", "* settled bias and pump, snapshot of the clocked blocks"]
+    lines += settle.ic_lines(start)
+    lines += [
+        "* The operating point is found with the .ic nodes held; the shunt",
+        "* gives the floating nodes a path at DC.",
+        ".option method=trap rshunt=1e10",
         ".control",
         f"save {' '.join(VECTORS)}",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP} uic",
+        f"tran 1p {stop:.6e} 0 {steps()[0]}",
         "set wr_singlescale",
         f"wrdata waves.txt {' '.join(VECTORS)}",
+        "rusage all",
         "echo naiad_run_complete",
         ".endc",
         ".end",
@@ -188,217 +244,433 @@ def deck(header, cells_file, band, first_edge, stop, gears, initial):
     return "\n".join(lines) + "\n"
 
 
-def initial_state(cells, standins, vctrl, vdd):
-    """Filter nodes at the preset, detector in reset, ring nodes alternating.
+def read_waves(folder, columns, stop):
+    path = Path(folder) / "waves.txt"
+    if not path.is_file():
+        raise ngspice.SimulationError(f"missing waveform file {path}")
+    waves = np.loadtxt(path, ndmin=2)
+    if waves.shape[1] != len(columns) + 1:
+        raise ngspice.SimulationError(f"{path}: {waves.shape[1]} columns, "
+                                      f"expected {len(columns) + 1}")
+    if waves[-1, 0] < stop * (1 - 1e-6):
+        raise ngspice.SimulationError(f"{path}: the run stopped at {waves[-1, 0]:.4e} s")
 
-    The whole loop has no operating point that ngspice can find (the
-    detector's latches are metastable at DC), so the run starts from these
-    nodes and zero volts elsewhere (uic).
-    """
-    state = {node: f"{vctrl:.6f}" for node in filter_nodes(cells)}
-    if "pfd" not in standins:
-        state["xpll.xpfd.up_pre"] = f"{vdd}"
-        state["xpll.xpfd.dn_pre"] = f"{vdd}"
-    if "ring" not in standins:
-        for stage in range(1, 6):
-            state[f"xpll.xring.ring{stage}"] = f"{vdd}" if stage % 2 == 0 else "0"
-    return state
-
-
-def filter_nodes(cells):
-    """The filter's capacitor nodes, read from the naiad_lpf subcircuit."""
-    nodes = ["xpll.vctrl"]
-    inside = False
-    for line in cells.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "naiad_lpf"
-            ports = [word.lower() for word in words[2:]]
-        elif inside and words[0].lower() == ".ends":
-            break
-        elif inside and words[0][0] in "cC" and "cwire" not in line:
-            for node in words[1:3]:
-                node = node.lower()
-                if node not in ports and node not in ("vss", "0"):
-                    nodes.append(f"xpll.xlpf.{node}")
-    return sorted(set(nodes))
-
-
-# ----------------------------------------------------------------------------
-# Measurement
-# ----------------------------------------------------------------------------
-def read_waves(folder):
-    waves = np.loadtxt(folder / "waves.txt", ndmin=2)
-    if waves.shape[1] != len(COLUMNS) + 1:
-        raise ngspice.SimulationError(f"waves.txt: {waves.shape[1]} columns, "
-                                      f"expected {len(COLUMNS) + 1}")
-
-    # ngspice repeats a time point at breakpoints and events: keep the later sample
+    # ngspice repeats a time point at breakpoints: keep the later sample
     waves = waves[np.append(np.diff(waves[:, 0]) > 0, True)]
     named = {"time": waves[:, 0]}
-    named.update({name: waves[:, index + 1] for index, name in enumerate(COLUMNS)})
+    named.update({name: waves[:, index + 1] for index, name in enumerate(columns)})
     return named
 
 
-def first_feedback_edge(folder, vdd):
-    waves = read_waves(folder)
-    edges = measure.edge_times(waves["time"], waves["div"], vdd / 2, "rise")
-    edges = edges[edges > 0.5e-9]
-    if edges.size == 0:
-        raise ngspice.SimulationError("no div_clk edge in the pilot run")
-    return float(edges[0])
+def run_timed(deck, folder, timeout):
+    """Run a deck, return its analysis seconds and time points from its log."""
+    ngspice.run(deck, folder, timeout=timeout)
+    return run_cost(Path(folder) / "run.log")
 
 
-def run_deck(text, folder, timeout):
-    """Run a short loop deck, once more with a tighter chgtol if the step collapses."""
-    try:
-        ngspice.run(text, folder, timeout=timeout)
-        return folder
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        tighter = text.replace(f"chgtol={CHARGE_TOLERANCE[0]}", f"chgtol={CHARGE_TOLERANCE[1]}")
-        print(f"note: {folder.name} rerun with chgtol={CHARGE_TOLERANCE[1]} after: {error}",
-              file=sys.stderr)
-        ngspice.run(tighter, folder / "tighter", timeout=timeout)
-        return folder / "tighter"
+def run_cost(log):
+    """Analysis seconds and accepted time points that `rusage all` printed."""
+    seconds = points = None
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if line.startswith("Total analysis time"):
+            seconds = float(line.split("=")[-1])
+        elif line.startswith("Accepted timepoints"):
+            points = int(line.split("=")[-1])
+    if seconds is None or points is None:
+        raise ngspice.SimulationError(f"{log}: no run time or time points")
+    return seconds, points
 
 
-def open_loop_frequency(setup, band, vctrl, folder):
-    """Ring frequency in the loop deck itself, pump off (code 0), ref_clk low."""
-    header, cells_file, cells, standins, vdd = setup
-    initial = initial_state(cells, standins, vctrl, vdd)
-    used = run_deck(deck(header, cells_file, band, None, OPEN_STOP, (0, 0, None), initial),
-                    folder, timeout=1800)
-    waves = read_waves(used)
-    edges = measure.edge_times(waves["time"], waves["ring"], vdd / 2, "rise")
-    edges = edges[edges >= OPEN_FROM]
-    if edges.size < 4:
-        raise ngspice.SimulationError(f"{folder}: the ring did not run")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+# ----------------------------------------------------------------------------
+# Pilot: ratio load and divided edges without a reference
+# ----------------------------------------------------------------------------
+def pilot_figures(waves, vdd):
+    """Acknowledge, divided edges after it, ratio check and the divider's edge."""
+    time_axis = waves["time"]
+    acks = measure.edge_times(time_axis, waves["ack"], vdd / 2, "rise")
+    if acks.size == 0:
+        raise ngspice.SimulationError("pilot: n_ack never followed n_req")
+    div = measure.edge_times(time_axis, waves["div"], vdd / 2, "rise")
+    ring = measure.edge_times(time_axis, waves["ring"], vdd / 2, "rise")
+    after = div[div > acks[0]]
+    if after.size < 3:
+        raise ngspice.SimulationError(f"pilot: {after.size} divided edges after n_ack")
+    errors = measure.count_errors(after, ring, RATIO, after[0], after.size - 1)
+    if errors:
+        raise ngspice.SimulationError(
+            f"pilot: {errors} of {after.size - 1} divided periods after n_ack "
+            f"without {RATIO} ring periods")
+
+    # divider delay from the ring edge before each divided edge
+    delays = [edge - ring[ring < edge][-1] for edge in after]
+    falls = measure.edge_times(time_axis, waves["div"], vdd / 2, "fall")
+    highs = [falls[falls > edge][0] - edge for edge in after[:-1]]
+    periods = np.diff(after)
+    probe = measure.edge_times(time_axis, waves["probe"], vdd / 2, "rise")
+    if probe.size != 1:
+        raise ngspice.SimulationError("pilot: no single edge on the reference probe")
+    return {
+        "ack": float(acks[0]),
+        "edges": after,
+        "frequency": RATIO / float(np.mean(periods[1:] if periods.size > 1 else periods)),
+        "delay": float(np.median(delays)),
+        "duty": float(np.median(highs) / REF_PERIOD),
+        "rise": measure.transition_time(time_axis, waves["div"], 0.1 * vdd, 0.9 * vdd, "rise"),
+        "fall": measure.transition_time(time_axis, waves["div"], 0.1 * vdd, 0.9 * vdd, "fall"),
+        "driver": float(probe[0] - 1e-9),
+    }
 
 
-def refine_preset(setup, band, vctrl, folder):
-    """Secant search on vctrl for TARGET_HZ, stepping the band at the span's ends.
-
-    The band comes from the oscillator bench, whose loads are lighter than the
-    loop's, so the control voltage is found again on the loop deck itself.
-    """
-    points = []
-    for run in range(PRESET_RUNS):
-        frequency = open_loop_frequency(setup, band, vctrl, folder / f"run{run:02d}")
-        points.append((vctrl, frequency))
-        if len(points) >= 2:
-            (v1, f1), (v2, f2) = points[-2:]
-            slope = (f2 - f1) / (v2 - v1)
-        else:
-            slope = 0.45 * frequency
-        if slope <= 0:
-            raise ngspice.SimulationError("oscillator gain is not positive near the preset")
-        target = vctrl + (TARGET_HZ - frequency) / slope
-        if abs(target - vctrl) < VCTRL_TOL and SPAN[0] <= target <= SPAN[1]:
-            return band, round(target, 4)
-        if target > SPAN[1] and band < 15:
-            band, vctrl, points = band + 1, 0.35, []
-        elif target < SPAN[0] and band > 0:
-            band, vctrl, points = band - 1, 0.35, []
-        else:
-            vctrl = round(target, 5)
-    raise ngspice.SimulationError(f"no preset within {VCTRL_TOL} V after {PRESET_RUNS} runs")
+# ----------------------------------------------------------------------------
+# Settling run: transistor detector, pump, filter and bias
+# ----------------------------------------------------------------------------
+def settling_cells(netlist, folder):
+    text = Path(netlist).read_text() + (ROOT / "spice" / "naiad_cp.sp").read_text()
+    text += STANDIN.read_text()
+    path = Path(folder) / "settling_cells.sp"
+    path.write_text(text)
+    return path
 
 
-def preset(args, setup, netlist, folder):
-    """Band and control voltage for TARGET_HZ."""
-    if {"vi", "ring"} <= set(args.standin):
-        scale = (TARGET_HZ - 1e7) / (2e9 * 1.05 ** STANDIN_BAND)
-        return STANDIN_BAND, scale * 1.65 - 1.3
-    if {"vi", "ring"} & set(args.standin):
-        raise SystemExit("loop.py: the V-to-I and the ring are swapped together")
-    import vco
-    band, vctrl = vco.find_preset(setup[0], netlist, folder / "preset", TARGET_HZ)
-    return refine_preset(setup, band, vctrl, folder / "preset_loop")
+def settling_top(gears, edges, osc):
+    """The settling run's deck; without osc, its quiet copy for the operating point."""
+    quiet = not osc
+    lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
+    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges))
+    lines.append(driven("preset_en", [(0, 0)], quiet))
+    lines.append(driven("pd", [(0, 0)], quiet))
+    for index in range(3):
+        lines.append(driven(f"gear{index}", gear_levels(gears, index), quiet))
+    lines += [
+        "* the V-to-I's and ring's bias inputs parked on sources",
+        "Xbias  ibias_cp ibias_vi ibias_ring vmid pd vdd 0 naiad_bias",
+        "Vpark_vi   ibias_vi   0 0.3",
+        "Vpark_ring ibias_ring 0 0.3",
+        "Xcp    up upb dn dnb gear0 gear1 gear2 vctrl ibias_cp vdd 0 naiad_cp",
+        "Xlpf   vctrl preset_en vmid vdd 0 naiad_lpf",
+        "Xlogic div_clk logic_clk vdd 0 naiad_inv",
+    ]
+    if osc:
+        lines += ["Xpfd   ref_clk div_clk preset_en up upb dn dnb vdd 0 naiad_pfd",
+                  "Xosc   vctrl div_clk vdd 0 naiad_osc_div"]
+    else:
+        lines += ["Vidle_up up 0 0", "Vidle_upb upb 0 {vdd}",
+                  "Vidle_dn dn 0 0", "Vidle_dnb dnb 0 {vdd}", "Vidle_div div_clk 0 0"]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}"
+              for net in ("ibias_cp", "ibias_vi", "ibias_ring", "vmid", "up", "upb", "dn",
+                          "dnb", "vctrl", "div_clk", "logic_clk", "ref_clk")]
+    return lines
+
+
+def standin_lines(curve, pilot, scale):
+    """The fitted oscillator and divider: .func and params."""
+    points = sorted(curve.items())
+    table = ", ".join(f"{vctrl:.5f}, {freq * scale:.6e}" for vctrl, freq in points)
+    period = REF_PERIOD
+    # 10 to 90 % of 0.5(1 + tanh(x/w)) spans 2.197 w
+    rise = pilot["rise"] / (2.197 * period)
+    fall = pilot["fall"] / (2.197 * period)
+    return [
+        f".func fosc(v) {{pwl(v, {table})}}",
+        f".param ndiv={RATIO} fref={1 / REF_PERIOD:.6e} duty={pilot['duty']:.5f}",
+        f".param rise_width={rise:.6e} fall_width={fall:.6e}",
+        f".param phase0={1 - STANDIN_FIRST / period:.6f}",
+    ]
+
+
+def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop):
+    lines = ["naiad-step settling run", f".include {header}", f".include {cells}", ""]
+    lines += standin_lines(curve, pilot, scale)
+    lines += settling_top(gears, edges, osc=True)
+    lines += settle.ic_lines(start)
+    lines += [
+        ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0",
+        ".option method=trap rshunt=1e10",
+        ".control",
+        f"save {' '.join(SETTLING_VECTORS)}",
+        f"tran 1p {stop:.6e} 0 {steps()[1]}",
+        "set wr_singlescale",
+        f"wrdata waves.txt {' '.join(SETTLING_VECTORS)}",
+        "rusage all",
+        "echo naiad_run_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settling_start(header, netlist, folder, vctrl, code):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top = settling_top([(0, code)], [], osc=False)
+    top += [f"Vhold vctrl 0 {vctrl:.6f}", f".ic v(xlpf.series)={vctrl:.6f}"]
+    nodes, _ = settle.operating_point(header, settling_cells(netlist, folder), top, folder,
+                                      ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl"))
+    return nodes
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def lock_figures(waves, vdd):
+    """Locked cycles, static error and the decay of the step from its start."""
+    ref = measure.edge_times(waves["time"], waves["ref"], vdd / 2, "rise")
+    div = measure.edge_times(waves["time"], waves["div"], vdd / 2, "rise")
+    cycle_times, errors = measure.phase_errors(ref, div, REF_PERIOD)
+    peak = cycle_times[np.argmax(np.abs(errors))]
+    return {
+        "locked_cycles": measure.locked_cycles(errors, WINDOW),
+        "static_phase_error_ps": measure.static_phase_error(errors, FINAL_CYCLES) * 1e12,
+        "decay_tau_ns": measure.decay_constant(cycle_times, errors, peak) * 1e9,
+        "first_error_ps": errors[0] * 1e12,
+    }, cycle_times, errors
+
+
+def transistor_figures(waves, vdd):
+    """Count errors, phase errors, final filter voltage and power of one run."""
+    ref = measure.edge_times(waves["time"], waves["ref"], vdd / 2, "rise")
+    ref = ref[-SIGN_CYCLES:] if ref.size >= SIGN_CYCLES else ref
+    div = measure.edge_times(waves["time"], waves["div"], vdd / 2, "rise")
+    ring = measure.edge_times(waves["time"], waves["ring"], vdd / 2, "rise")
+    start = ref[0] - REF_PERIOD / 2
+    count = measure.count_errors(div, ring, RATIO, start, SIGN_CYCLES)
+    _, errors = measure.phase_errors(ref, div, REF_PERIOD)
+    result = {"count": count, "errors": errors, "series": float(waves["series"][-1])}
+    if count == 0:
+        after = div[div >= start]
+        result["power"] = measure.supply_power(waves["time"], waves["supply"], vdd,
+                                               after[0], after[SIGN_CYCLES])
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+class Bench:
+    def __init__(self, header, netlist, folder, vdd):
+        self.header, self.netlist, self.folder, self.vdd = header, netlist, Path(folder), vdd
+        self.cpu = {}
+        self.gain = None
+
+    def emit(self, name, value, form=".4f"):
+        print(f"{name} = {value:{form}}", flush=True)
+
+    # oscillator and preset
+    def preset(self):
+        folder = self.folder / "oscillator"
+        start = vco.operating_point(self.header, self.netlist, folder / "settle")
+        vmid = start[0]["vmid"]
+        band, vctrl, curve = vco.find_preset(self.header, self.netlist, folder / "preset",
+                                             TARGET_HZ, start, vmid)
+        points = sorted(set(vco.EXTRA_LOW + vco.GAIN_POINTS + (self.vdd,)) - set(curve))
+        curve.update({value: freq for (_, value), freq in vco.run_split(
+            self.header, self.netlist, folder / "curve",
+            [(band, value) for value in points], start).items()})
+        return band, vctrl, curve
+
+    # whole PLL
+    def pilot(self, run, band, vctrl, cells):
+        """Settled start and pilot figures of the whole PLL at vctrl."""
+        folder = self.folder / f"pilot{run}"
+        start = pll_start(self.header, self.netlist, cells, folder / "settle", band, vctrl, 0,
+                          self.vdd)
+        deck = pll_deck(self.header, cells, band, start, self.vdd, [(0, 0)], [], PILOT_STOP)
+        self.cpu[f"pilot{run}"] = run_timed(deck, folder, 1800)
+        return start, pilot_figures(read_waves(folder, COLUMNS, PILOT_STOP), self.vdd)
+
+    def transistor_decks(self, band, start, pilot, cells, gear, offsets, cycles, stop=None,
+                         switch=None):
+        """Decks from the pilot's divided edges, one per reference offset.
+
+        The reference's first edge clears the detector a little after the
+        divided edge before the first counted one, while the pump is still
+        off, so no divided edge waits in the detector for its partner.
+        Returns {name: (deck, stop time)}.
+        """
+        edges = pilot["edges"]
+        clear = edges[0] + CLEAR_AFTER - pilot["driver"]
+        gears = [(0, 0), (edges[0] + GEAR_AFTER, gear)]
+        if switch is not None:
+            gears.append((edges[1] + (switch - 0.5) * REF_PERIOD, NARROW_CODE))
+        decks = {}
+        for name, shift in offsets.items():
+            first = edges[1] - shift - pilot["driver"]
+            ref_edges = [clear] + [first + index * REF_PERIOD for index in range(cycles)]
+            end = stop or first + (cycles + 0.5) * REF_PERIOD + pilot["driver"]
+            decks[name] = (pll_deck(self.header, cells, band, start, self.vdd, gears, ref_edges,
+                                    end), end)
+        return decks
+
+    def run_decks(self, decks):
+        """Run decks side by side; a failed run gives None and a message."""
+        results = {}
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            futures = {name: pool.submit(run_timed, deck, self.folder / name, 3600)
+                       for name, (deck, _) in decks.items()}
+            for name, future in futures.items():
+                try:
+                    self.cpu[name] = future.result()
+                    results[name] = read_waves(self.folder / name, COLUMNS, decks[name][1])
+                except ngspice.SimulationError as error:
+                    print(f"loop.py: {name} run failed: {error}", file=sys.stderr)
+                    results[name] = None
+        return results
+
+    def settling_run(self, curve, pilot, scale, vctrl):
+        folder = self.folder / "settling"
+        start = settling_start(self.header, self.netlist, folder / "settle", vctrl, FAST_CODE)
+        first_ref = STANDIN_FIRST + PHASE_STEP - pilot["driver"]
+        edges = [first_ref + index * REF_PERIOD
+                 for index in range(int((STOP - first_ref) / REF_PERIOD) + 1)]
+        switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
+        gears = [(0, FAST_CODE), (switch_at, NARROW_CODE)]
+        deck = settling_deck(self.header, settling_cells(self.netlist, folder), start, curve,
+                             pilot, scale, gears, edges, STOP)
+        self.cpu["settling"] = run_timed(deck, folder, 3600)
+        waves = read_waves(folder, SETTLING_COLUMNS, STOP)
+        figures, cycle_times, errors = lock_figures(waves, self.vdd)
+        step = max(1, waves["time"].size // 4000)
+        np.savetxt(self.folder / "vctrl.csv",
+                   np.column_stack([waves["time"][::step], waves["vctrl"][::step]]),
+                   delimiter=",", header="time_s,vctrl_v")
+        np.savetxt(self.folder / "phase.csv", np.column_stack([cycle_times, errors]),
+                   delimiter=",", header="time_s,error_s")
+        return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--standin", default=os.environ.get("NAIAD_STANDIN", ""),
-                        help="comma-separated blocks run as behavioural stand-ins")
+    parser.add_argument("--report", metavar="FOLDER",
+                        help="print the figures of a finished whole transistor run")
     args = parser.parse_args()
-    args.standin = [name for name in args.standin.split(",") if name]
-    unknown = set(args.standin) - set(BLOCKS)
-    if unknown:
-        raise SystemExit(f"loop.py: unknown blocks {sorted(unknown)}")
+    if args.report:
+        report_full(args.report)
+        return 0
 
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = Bench(header, netlist, folder, vdd)
+    cells = transistor_cells(netlist, folder)
 
-    # cells with any stand-ins
-    cells = cells_text(netlist, args.standin)
-    cells_file = folder / "loop_cells.sp"
-    cells_file.write_text(cells)
-    setup = (header, cells_file, cells, args.standin, vdd)
+    # preset band and control voltage for N = 15
+    band, vctrl, curve = bench.preset()
+    near = sorted(curve, key=lambda value: abs(value - vctrl))[:2]
+    bench.gain = abs(np.log(curve[near[0]] / curve[near[1]]) / (near[0] - near[1]))
+    bench.emit("preset_band", band, "d")
+    bench.emit("preset_vctrl_v", vctrl)
 
-    # band and vctrl for N = 15
-    band, vctrl = preset(args, setup, netlist, folder)
-    initial = initial_state(cells, args.standin, vctrl, vdd)
+    # pilot on the whole PLL, and the stand-in fitted to it
+    start, pilot = bench.pilot(0, band, vctrl, cells)
+    table = np.interp(vctrl, sorted(curve), [curve[value] for value in sorted(curve)])
+    scale = pilot["frequency"] / table
+    error = np.log(pilot["frequency"] / TARGET_HZ)
+    lock = round(vctrl - error / bench.gain, 5) if abs(error) > PILOT_TOL else vctrl
+    bench.emit("osc_fit_scale", scale, ".5f")
+    bench.emit("divider_delay_ps", pilot["delay"] * 1e12, ".2f")
+    bench.emit("div_rise_ps", pilot["rise"] * 1e12, ".2f")
+    bench.emit("div_duty", pilot["duty"], ".4f")
 
-    # pilot: the free-running start gives the first feedback edge
-    pilot = folder / "pilot"
-    gears = (FAST_CODE, FAST_CODE, None)
-    pilot = run_deck(deck(header, cells_file, band, None, PILOT_STOP, gears, initial),
-                     pilot, timeout=1800)
-    first_div = first_feedback_edge(pilot, vdd)
-    first_ref = first_div + PHASE_STEP
-    switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
+    full = os.environ.get("NAIAD_LOOP_FULL")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        if not full:
+            settling = pool.submit(bench.settling_run, curve, pilot, scale, lock)
 
-    # closed loop
-    run = folder / "closed"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    gears = (FAST_CODE, NARROW_CODE, switch_at)
-    # no second try here: at the tighter chgtol the 700 ns run takes hours
-    ngspice.run(deck(header, cells_file, band, first_ref, STOP, gears, initial),
-                run, timeout=3 * 3600)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        # the whole PLL again until it runs within PILOT_TOL of 3.75 GHz
+        run = 0
+        while abs(error) > PILOT_TOL and run < PILOT_RUNS - 1:
+            run += 1
+            vctrl = round(vctrl - error / bench.gain, 5)
+            start, pilot = bench.pilot(run, band, vctrl, cells)
+            error = np.log(pilot["frequency"] / TARGET_HZ)
+        bench.emit("lock_vctrl_v", vctrl)
+        bench.emit("pilot_freq_error_pct", 100 * (pilot["frequency"] / TARGET_HZ - 1), ".5f")
+        bench.emit("n_ack_ns", pilot["ack"] * 1e9, ".3f")
+        if full:
+            write_full(bench, band, start, pilot, cells, full)
+            return 0
 
-    # figures
-    waves = read_waves(run)
-    if waves["time"][-1] < STOP * 0.999:
-        raise ngspice.SimulationError(f"closed loop stopped at {waves['time'][-1]:.3e} s")
-    ref_edges = measure.edge_times(waves["time"], waves["ref"], vdd / 2, "rise")
-    div_edges = measure.edge_times(waves["time"], waves["div"], vdd / 2, "rise")
-    cycle_times, errors = measure.phase_errors(ref_edges, div_edges, REF_PERIOD)
-    locked = measure.locked_cycles(errors, WINDOW)
-    static = measure.static_phase_error(errors, FINAL_CYCLES)
-    narrow = cycle_times >= switch_at
-    peak = cycle_times[narrow][np.argmax(np.abs(errors[narrow]))]
-    tau = measure.decay_constant(cycle_times, errors, peak)
-    window_start = ref_edges[-FINAL_CYCLES - 1]
-    power = measure.supply_power(waves["time"], waves["supply"], vdd,
-                                 window_start, ref_edges[-1])
+        runs = bench.run_decks(bench.transistor_decks(
+            band, start, pilot, cells, NARROW_CODE,
+            {"early": SIGN_STEP, "late": -SIGN_STEP}, SIGN_CYCLES))
+        figures = settling.result()
 
-    # summary for the plot
-    step = max(1, waves["time"].size // 4000)
-    np.savetxt(folder / "vctrl.csv",
-               np.column_stack([waves["time"][::step], waves["vctrl"][::step]]),
-               delimiter=",", header="time_s,vctrl_v")
-    np.savetxt(folder / "phase.csv", np.column_stack([cycle_times, errors]),
-               delimiter=",", header="time_s,error_s")
+    for name in ("locked_cycles", "static_phase_error_ps", "decay_tau_ns", "first_error_ps"):
+        bench.emit(name, figures[name], "d" if name == "locked_cycles" else ".3f")
 
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"locked_cycles = {locked}")
-    print(f"static_phase_error_ps = {static * 1e12:.3f}")
-    print(f"decay_tau_ns = {tau * 1e9:.2f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"final_vctrl_v = {waves['vctrl'][-1]:.4f}")
-    print(f"closed_loop_cpu_s = {cpu:.0f}")
+    # count, sign and power of the transistor runs
+    measured = {name: transistor_figures(waves, vdd) if waves is not None else None
+                for name, waves in runs.items()}
+    counts = [SIGN_CYCLES if value is None else value["count"] for value in measured.values()]
+    bench.emit("transistor_count_errors", max(counts), "d")
+    if any(value is None for value in measured.values()):
+        sign = 2
+    else:
+        early, late = measured["early"], measured["late"]
+        cycles = min(early["errors"].size, late["errors"].size)
+        sign = measure.sign_errors(early["errors"][:cycles], late["errors"][:cycles],
+                                   early["series"], late["series"])
+        bench.emit("gap_first_ps", (early["errors"][0] - late["errors"][0]) * 1e12, ".3f")
+        bench.emit("gap_last_ps", (early["errors"][cycles - 1] - late["errors"][cycles - 1])
+                   * 1e12, ".3f")
+        bench.emit("vctrl_gap_mv", (early["series"] - late["series"]) * 1e3, ".5f")
+        np.savetxt(folder / "transistor.csv",
+                   np.column_stack([np.arange(cycles), early["errors"][:cycles],
+                                    late["errors"][:cycles]]),
+                   delimiter=",", header="cycle,early_error_s,late_error_s")
+    bench.emit("transistor_sign_errors", sign, "d")
+    powers = [value["power"] for value in measured.values() if value and "power" in value]
+    if powers:
+        bench.emit("power_mw", 1e3 * float(np.mean(powers)))
+    for name, (seconds, points) in bench.cpu.items():
+        bench.emit(f"cpu_{name}_s", seconds, ".0f")
+        bench.emit(f"timepoints_{name}", points, "d")
+    if any(value is None for value in measured.values()) or max(counts):
+        return 1
     return 0
 
 
+def write_full(bench, band, start, pilot, cells, folder):
+    """Write the whole 700 ns transistor deck, to be run outside the bench.
+
+    It starts as the settling run does, and takes 70 to 80 minutes, more
+    than a bench may take, so make runs it with ngspice directly.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for source in (bench.header, cells):
+        (folder / Path(source).name).write_text(Path(source).read_text())
+    deck, _ = bench.transistor_decks(band, start, pilot, cells, FAST_CODE, {"full": -PHASE_STEP},
+                                     int((STOP - pilot["edges"][1]) / REF_PERIOD), stop=STOP,
+                                     switch=FAST_CYCLES)["full"]
+    deck = deck.replace(str(bench.header), Path(bench.header).name)
+    deck = deck.replace(str(cells), Path(cells).name)
+    (folder / "full.sp").write_text(deck)
+    (folder / ".spiceinit").write_text((bench.folder / "pilot0" / ".spiceinit").read_text())
+    (folder / "vdd.txt").write_text(f"{bench.vdd}\n")
+    bench.emit("full_deck_written", 1, "d")
+
+
+def report_full(folder):
+    """Figures of the whole transistor run from its folder."""
+    folder = Path(folder)
+    log = (folder / "full.log").read_text(errors="replace")
+    ngspice.check_log(log, str(folder / "full.log"))
+    vdd = float((folder / "vdd.txt").read_text())
+    waves = read_waves(folder, COLUMNS, STOP)
+    figures, _, _ = lock_figures(waves, vdd)
+    for name, value in figures.items():
+        print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")
+    print(f"full_final_ns = {waves['time'][-1] * 1e9:.2f}")
+    seconds, points = run_cost(folder / "full.log")
+    print(f"full_cpu_s = {seconds:.0f}")
+    print(f"full_timepoints = {points}")
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"loop.py: {error}", file=sys.stderr)
+        sys.exit(1)

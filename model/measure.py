@@ -262,3 +262,70 @@ def supply_power(time, current, vdd, t_start, t_stop):
             f"mean delivered power is negative ({mean:g} W), so the probe "
             "or its sign is wrong")
     return mean
+
+
+# -- Transistor runs started in lock -----------------------------------------
+
+def count_errors(div_edges, ring_edges, ratio, start, expected):
+    """Divided periods from start that do not hold exactly `ratio` ring periods.
+
+    The first `expected` divided periods that begin at or after start are
+    checked. A period missing from the record counts as an error, so a run
+    cut short fails.
+    """
+    div = _increasing(div_edges, "div_edges")
+    ring = _increasing(ring_edges, "ring_edges")
+    start = _scalar(start, "start")
+    if int(ratio) != ratio or ratio < 1 or int(expected) != expected or expected < 1:
+        raise ValueError("ratio and expected must be positive whole numbers")
+    div = div[div >= start]
+    errors = 0
+    for index in range(int(expected)):
+        if index + 1 >= div.size:
+            errors += 1
+            continue
+        inside = np.count_nonzero((ring >= div[index]) & (ring < div[index + 1]))
+        errors += int(inside != ratio)
+    return errors
+
+
+def sign_errors(early_errors, late_errors, early_vctrl, late_vctrl):
+    """Failed checks of the early and late runs started in lock.
+
+    The early run (reference ahead, positive error) must end with the higher
+    control voltage, and the gap between the runs' phase errors must shrink
+    from its first cycle to its last. The runs must give the same number of
+    cycles.
+    """
+    early = _vector(early_errors, "early_errors")
+    late = _vector(late_errors, "late_errors")
+    if early.size != late.size or early.size < 2:
+        raise ValueError("the runs need the same number of cycles, at least 2")
+    if not early[0] > late[0]:
+        raise ValueError("the early run does not start with the larger error")
+    gap = early - late
+    failed = int(not _scalar(early_vctrl, "early_vctrl") > _scalar(late_vctrl, "late_vctrl"))
+    failed += int(not abs(gap[-1]) < abs(gap[0]))
+    return failed
+
+
+def transition_time(time, wave, low, high, direction="rise"):
+    """Median time a wave takes to cross from low to high (or back)."""
+    time, wave = _waveform(time, wave, "wave")
+    low, high = _scalar(low, "low"), _scalar(high, "high")
+    if not low < high:
+        raise ValueError("low must lie under high")
+    if direction == "rise":
+        starts = edge_times(time, wave, low, "rise")
+        ends = edge_times(time, wave, high, "rise")
+    else:
+        starts = edge_times(time, wave, high, "fall")
+        ends = edge_times(time, wave, low, "fall")
+    durations = []
+    for begin in starts:
+        after = ends[ends > begin]
+        if after.size:
+            durations.append(after[0] - begin)
+    if not durations:
+        raise ValueError(f"no complete {direction} transition")
+    return float(np.median(durations))

@@ -12,11 +12,18 @@ NS = 1e-9
 PS = 1e-12
 
 
-def lock_transient(time, vctrl, cycle_times, errors, path, title):
-    """Write vctrl and the phase error against time to a PNG at path."""
-    figure = Figure(figsize=(6.4, 4.2), dpi=100, layout="constrained")
+def lock_transient(time, vctrl, cycle_times, errors, path, title, transistor=None):
+    """Write vctrl and the phase error against time to a PNG at path.
+
+    transistor, when given, is (cycles, early errors, late errors) of the
+    transistor runs started in lock, drawn in a third panel.
+    """
+    rows = 2 if transistor is None else 3
+    figure = Figure(figsize=(6.4, 4.2 if rows == 2 else 5.6), dpi=100, layout="constrained")
     FigureCanvasAgg(figure)
-    upper, lower = figure.subplots(2, 1, sharex=True)
+    panels = figure.subplots(rows, 1)
+    upper, lower = panels[0], panels[1]
+    lower.sharex(upper)
 
     upper.plot(np.asarray(time) / NS, vctrl, linewidth=1)
     upper.set_ylabel("vctrl (V)")
@@ -27,7 +34,15 @@ def lock_transient(time, vctrl, cycle_times, errors, path, title):
     lower.set_ylabel("phase error (ps)")
     lower.set_xlabel("time (ns)")
 
-    for axes in (upper, lower):
+    if transistor is not None:
+        cycles, early, late = (np.asarray(values) for values in transistor)
+        panels[2].plot(cycles, early / PS, "o-", markersize=3, label="reference 20 ps early")
+        panels[2].plot(cycles, late / PS, "s-", markersize=3, label="reference 20 ps late")
+        panels[2].set_xlabel("reference cycle of the whole transistor PLL")
+        panels[2].set_ylabel("phase error (ps)")
+        panels[2].legend(fontsize=8)
+
+    for axes in panels:
         axes.grid(True, linewidth=0.3)
     figure.savefig(path)
     return path
@@ -46,8 +61,14 @@ def main(argv):
             sys.exit(f"missing {folder / name}: run the closed loop first")
     vctrl = np.loadtxt(folder / "vctrl.csv", delimiter=",", ndmin=2)
     phase = np.loadtxt(folder / "phase.csv", delimiter=",", ndmin=2)
-    title = f"closed loop, N = 15, {folder.name} corner (schematic, loop bench)"
-    lock_transient(vctrl[:, 0], vctrl[:, 1], phase[:, 0], phase[:, 1], argv[2], title)
+    transistor = None
+    if (folder / "transistor.csv").is_file():
+        runs = np.loadtxt(folder / "transistor.csv", delimiter=",", ndmin=2)
+        transistor = (runs[:, 0], runs[:, 1], runs[:, 2])
+    title = (f"settling run, N = 15, {folder.name} corner "
+             "(schematic and stand-in oscillator, loop bench)")
+    lock_transient(vctrl[:, 0], vctrl[:, 1], phase[:, 0], phase[:, 1], argv[2], title,
+                   transistor)
 
 
 if __name__ == "__main__":

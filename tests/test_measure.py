@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from model import measure
 from model.measure import (decay_constant, edge_times, locked_cycles,
                            phase_errors, static_phase_error, supply_power)
 
@@ -288,3 +289,87 @@ def test_power_rejects_bad_window(t_start, t_stop):
 def test_power_rejects_bad_input(time, current, vdd):
     with pytest.raises(ValueError):
         supply_power(time, current, vdd, 0.5, 1.5)
+
+
+# -- Transistor runs started in lock -----------------------------------------
+
+def _ring_and_div(ratio, periods, bad=None):
+    ring = np.arange(ratio * periods + 1) * 1.0
+    div = ring[::ratio] + 0.3
+    if bad is not None:
+        div = np.delete(div, bad)
+    return div, ring
+
+
+def test_count_errors_clean_run_is_zero():
+    div, ring = _ring_and_div(15, 12)
+    assert measure.count_errors(div, ring, 15, 0.0, 10) == 0
+
+
+def test_count_errors_catch_a_wrong_ratio():
+    div, ring = _ring_and_div(15, 12)
+    assert measure.count_errors(div, ring, 16, 0.0, 10) == 10
+    assert measure.count_errors(div, ring, 8, 0.0, 10) == 10
+
+
+def test_count_errors_catch_a_dropped_edge():
+    div, ring = _ring_and_div(15, 12, bad=3)
+    assert measure.count_errors(div, ring, 15, 0.0, 10) == 1
+
+
+def test_count_errors_count_a_short_run():
+    div, ring = _ring_and_div(15, 4)
+    assert measure.count_errors(div, ring, 15, 0.0, 10) == 6
+
+
+@pytest.mark.parametrize("args", [
+    ([], [1.0, 2.0], 15, 0.0, 10),
+    ([1.0, 2.0], [2.0, 1.0], 15, 0.0, 10),
+    ([1.0, 2.0], [1.0, 2.0], 2.5, 0.0, 10),
+    ([1.0, np.nan], [1.0, 2.0], 15, 0.0, 10),
+])
+def test_count_errors_bad_input_fails(args):
+    with pytest.raises(ValueError):
+        measure.count_errors(*args)
+
+
+def test_sign_right_loop_passes():
+    early = 20e-12 * 0.9 ** np.arange(10)
+    assert measure.sign_errors(early, -early, 0.3503, 0.3500) == 0
+
+
+def test_sign_reversed_loop_fails_both_checks():
+    early = 20e-12 * 1.08 ** np.arange(10)
+    assert measure.sign_errors(early, -early, 0.3500, 0.3503) == 2
+
+
+def test_sign_checks_each_count_once():
+    early = 20e-12 * 0.9 ** np.arange(10)
+    assert measure.sign_errors(early, -early, 0.3500, 0.3503) == 1
+    growing = 20e-12 * 1.08 ** np.arange(10)
+    assert measure.sign_errors(growing, -growing, 0.3503, 0.3500) == 1
+
+
+@pytest.mark.parametrize("args", [
+    ([20e-12, 10e-12], [-20e-12], 0.35, 0.34),
+    ([-20e-12, -10e-12], [20e-12, 10e-12], 0.35, 0.34),
+    ([20e-12, 10e-12], [-20e-12, -10e-12], np.nan, 0.34),
+])
+def test_sign_bad_input_fails(args):
+    with pytest.raises(ValueError):
+        measure.sign_errors(*args)
+
+
+def test_transition_time_of_a_ramp():
+    time = np.linspace(0, 1e-9, 10001)
+    wave = np.clip((time - 0.2e-9) / 50e-12, 0, 1) - np.clip((time - 0.6e-9) / 25e-12, 0, 1)
+    assert measure.transition_time(time, wave, 0.1, 0.9, "rise") == pytest.approx(40e-12, rel=1e-3)
+    assert measure.transition_time(time, wave, 0.1, 0.9, "fall") == pytest.approx(20e-12, rel=1e-3)
+
+
+def test_transition_time_without_an_edge_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.transition_time(time, np.zeros(11), 0.1, 0.9)
+    with pytest.raises(ValueError):
+        measure.transition_time(time, np.zeros(11), 0.9, 0.1)

@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# test_loop.py : run records of the closed-loop bench
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop  # noqa: E402
+from model import ngspice  # noqa: E402
+
+COSTS = """Transient timepoints = 3044
+Accepted timepoints = 3044
+Rejected timepoints = 0
+Total analysis time (seconds) = 12.5
+"""
+
+
+def write_waves(folder, stop, columns=loop.SETTLING_COLUMNS):
+    time = np.linspace(0, stop, 50)
+    rows = np.column_stack([time] + [np.full(time.size, index) for index in range(len(columns))])
+    np.savetxt(folder / "waves.txt", rows)
+
+
+def test_whole_record_is_read(tmp_path):
+    write_waves(tmp_path, 700e-9)
+    waves = loop.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
+    assert waves["time"][-1] == pytest.approx(700e-9)
+    assert list(waves) == ["time"] + loop.SETTLING_COLUMNS
+
+
+def test_truncated_record_fails(tmp_path):
+    write_waves(tmp_path, 281.7e-9)
+    with pytest.raises(ngspice.SimulationError, match="stopped"):
+        loop.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
+
+
+def test_record_with_missing_columns_fails(tmp_path):
+    write_waves(tmp_path, 700e-9, columns=loop.SETTLING_COLUMNS[:-1])
+    with pytest.raises(ngspice.SimulationError, match="columns"):
+        loop.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        loop.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
+
+
+def test_run_cost_is_read(tmp_path):
+    (tmp_path / "run.log").write_text(COSTS)
+    assert loop.run_cost(tmp_path / "run.log") == (12.5, 3044)
+
+
+def test_run_cost_missing_fails(tmp_path):
+    (tmp_path / "run.log").write_text(COSTS.replace("Accepted", "Taken"))
+    with pytest.raises(ngspice.SimulationError):
+        loop.run_cost(tmp_path / "run.log")
+
+
+def test_stale_measure_after_an_abort_fails():
+    # An aborted run keeps the figure of the run before it.
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 2.8e-07, timestep = 1e-23\n"
+           "tran simulation(s) aborted\n"
+           "locked_cycles = 88\n"
+           "naiad_run_complete\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log(log)
+
+
+def test_failed_measure_fails():
+    log = ("Error: measure  t_lock  when(WHEN) : out of interval\n"
+           "t_lock = 2.5e-07\n"
+           "naiad_run_complete\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log(log)
+
+
+def test_reference_pulses_are_ordered():
+    line = loop.pulses("ref", [2e-9, 6e-9])
+    values = line.split("PWL(")[1].rstrip(")\n").split()
+    times = [float(value) for value in values[0::2]]
+    assert times == sorted(times)
+    assert times[1] == pytest.approx(2e-9 - loop.EDGE / 2)
+
+
+def test_driven_code_steps_once():
+    line = loop.driven("gear0", [(0, 0), (5e-9, 1)]).splitlines()[0]
+    values = line.split("PWL(")[1].rstrip(")").split()
+    assert values == ["0.000000e+00", "{vdd}", "5.000000e-09", "{vdd}", "5.020000e-09", "0"]

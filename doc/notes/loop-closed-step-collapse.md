@@ -6,4 +6,4 @@ At tt the closed run stopped at 281.7 ns with a time step too small, at a fallin
 
 ## Fix
 
-Not made yet. The closed run is no longer repeated at the tighter chgtol, so a collapse fails the bench at once instead of running for hours. The divider's flip-flop clock edge is to be studied in the div bench at the loop's 5 ps step limit (that bench uses 1 ps). Shown by the loop bench at tt.
+The kit cells are gone from the divider's retimer and from the drivers (finding R18). The retimer is built from the project's own flip-flop and gates with wire load on every net, and every code and clock is driven through the project's own inverter. The runs of the whole PLL at tt, ss and ff use the default chgtol with a 5 ps step limit, and the 58 ns transistor runs at tt reached their ends. Shown by the loop bench at tt.

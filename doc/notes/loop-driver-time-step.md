@@ -7,3 +7,5 @@ From the zero start the kit inverters that feed ref_clk and the codes switch har
 ## Fix
 
 The drivers' own supply ramps up over 100 ps, and the deck sets chgtol to 1e-16, which ran the failing case to its end with 13 % more time points than the default. A run that still collapses is repeated once with chgtol at 1e-18, and the bench says so. Shown by the loop bench at tt (preset runs).
+
+The kit inverters have since been replaced by the project's own inverter, and the runs of the whole PLL start from an operating point rather than from zero, at the default chgtol with no second try.

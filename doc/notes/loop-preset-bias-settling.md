@@ -6,4 +6,4 @@ The loop bench finds its preset control voltage on the loop deck with the pump o
 
 ## Fix
 
-Not made yet. The ring must be timed once the bias has settled (after about 100 ns), or the bias nodes must be started at their operating values, and the preset search repeated. The row lock_typical stays pending until then. Shown by the loop bench at tt (closed run, stopped at 281.7 ns).
+Every oscillator and loop run now starts from the settled operating point of the bias, pump, filter and V-to-I, found in a 600 ns run of those blocks alone and held while ngspice finds the run's own operating point (benches/settle.py). The oscillator bench prints the bias outputs at the first counted edge, within 0.3 % of their settled values at tt, ss and ff. The preset is found again on the whole PLL: at tt its pilot ran 0.21 % slow at the oscillator bench's 0.2863 V, and 0.018 % fast at 0.2909 V. Shown by the vco bench and the loop bench at tt.
