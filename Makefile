@@ -33,16 +33,18 @@ run: loop plots
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# The whole 700 ns transistor run takes 70 to 80 minutes, more than a bench
-# may take, so the bench only writes its deck and ngspice runs it here.
+# The whole 700 ns transistor run takes about an hour at its 3 ps step limit,
+# more than a bench may take, so the bench only writes its deck and ngspice
+# runs it here.
 # The bench prints no row in this mode, so signoff sim's verdict is ignored
 # and the written deck is checked instead.
 loop-full:
 	rm -rf $(FULLDIR)/$(CORNER)
 	-NAIAD_LOOP_FULL=$(FULLDIR)/$(CORNER) signoff sim $(CONFIG) loop --corner $(CORNER)
 	test -f $(FULLDIR)/$(CORNER)/full.sp
-	cd $(FULLDIR)/$(CORNER) && ngspice -b full.sp > full.log 2>&1
-	$(PYTHON) benches/loop.py --report $(FULLDIR)/$(CORNER) | tee $(FULLDIR)/$(CORNER)/figures.txt
+	(cd $(FULLDIR)/$(CORNER) && ngspice -b full.sp > full.log 2>&1); run=$$?; \
+	$(PYTHON) benches/loop.py --report $(FULLDIR)/$(CORNER) > $(FULLDIR)/$(CORNER)/figures.txt; \
+	report=$$?; cat $(FULLDIR)/$(CORNER)/figures.txt; test $$run -eq 0 -a $$report -eq 0
 
 plots:
 	$(PYTHON) -m model.plots $(SIMDIR).loop/spec/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png

@@ -53,6 +53,8 @@ PILOT_RUNS    = 3
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 STEPS = {"ff": ("3p", "4p")}
 DEFAULT_STEPS = ("5p", "5p")    # 50 steps a cycle at 3.75 GHz
+# whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
+FULL_STEP = "3p"
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
 QUIET_FLOATING = ("xpll.div_clk", "xpll.clk_out", "xpll.n_ack", "xpll.clock_root")
 CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xout.", "xpll.xpfd.", "xpll.ring_out",
@@ -123,8 +125,13 @@ def reference(edges):
 
 
 def steps():
-    """Step limits of the whole-PLL runs and the settling run at this corner."""
-    return STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS)
+    """Step limits of the whole-PLL runs and the settling run at this corner.
+
+    The whole 700 ns run takes FULL_STEP, and so do its snapshot and pilots,
+    since the ring's frequency moves with the step limit.
+    """
+    whole, settling = STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS)
+    return (FULL_STEP if os.environ.get("NAIAD_LOOP_FULL") else whole), settling
 
 
 def gear_levels(schedule, index):
@@ -412,9 +419,13 @@ def settling_start(header, netlist, folder, vctrl, code):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def lock_figures(waves, vdd):
-    """Locked cycles, static error and the decay of the step from its start."""
-    ref = measure.edge_times(waves["time"], waves["ref"], vdd / 2, "rise")
+def lock_figures(waves, vdd, skip=0):
+    """Locked cycles, static error and the decay of the step from its start.
+
+    skip drops the first reference edges, such as the whole run's clearing
+    edge, which comes while the pump is off.
+    """
+    ref = measure.edge_times(waves["time"], waves["ref"], vdd / 2, "rise")[skip:]
     div = measure.edge_times(waves["time"], waves["div"], vdd / 2, "rise")
     cycle_times, errors = measure.phase_errors(ref, div, REF_PERIOD)
     peak = cycle_times[np.argmax(np.abs(errors))]
@@ -634,8 +645,9 @@ def main():
 def write_full(bench, band, start, pilot, cells, folder):
     """Write the whole 700 ns transistor deck, to be run outside the bench.
 
-    It starts as the settling run does, and takes 70 to 80 minutes, more
-    than a bench may take, so make runs it with ngspice directly.
+    It starts as the settling run does, takes a 3 ps step limit at every
+    corner, and runs longer than a bench may take, so make runs it with
+    ngspice directly.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -653,19 +665,25 @@ def write_full(bench, band, start, pilot, cells, folder):
 
 
 def report_full(folder):
-    """Figures of the whole transistor run from its folder."""
+    """Figures of the whole transistor run from its folder.
+
+    Its final time and cost are printed first, so a run that stopped short
+    is recorded before the report fails on it.
+    """
     folder = Path(folder)
     log = (folder / "full.log").read_text(errors="replace")
-    ngspice.check_log(log, str(folder / "full.log"))
-    vdd = float((folder / "vdd.txt").read_text())
-    waves = read_waves(folder, COLUMNS, STOP)
-    figures, _, _ = lock_figures(waves, vdd)
-    for name, value in figures.items():
-        print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")
-    print(f"full_final_ns = {waves['time'][-1] * 1e9:.2f}")
     seconds, points = run_cost(folder / "full.log")
     print(f"full_cpu_s = {seconds:.0f}")
     print(f"full_timepoints = {points}")
+    path = folder / "waves.txt"
+    if path.is_file():
+        print(f"full_final_ns = {np.loadtxt(path, ndmin=2)[-1, 0] * 1e9:.2f}")
+    ngspice.check_log(log, str(folder / "full.log"))
+    vdd = float((folder / "vdd.txt").read_text())
+    waves = read_waves(folder, COLUMNS, STOP)
+    figures, _, _ = lock_figures(waves, vdd, skip=1)
+    for name, value in figures.items():
+        print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")
 
 
 if __name__ == "__main__":

@@ -18,8 +18,9 @@ matched charge pump with three binary-weighted branches, so the loop can run
 in a fast gear (80 uA) while N changes and in a narrow gear (20 uA) once it
 has settled. A second-order passive filter sets vctrl, a V-to-I turns it into
 the starving current of a five-stage ring whose 4-bit band bank sets the
-range, and three TSPC divide-by-2/3 cells behind a retimer of kit flip-flops
-close the loop. A current reference with a buffered vmid biases every block.
+range, and three TSPC divide-by-2/3 cells behind a retimer of the project's
+own flip-flops close the loop. A current reference with a buffered vmid
+biases every block. No kit standard cell is placed in the IP.
 
 All figures in this datasheet are from schematic simulation in ngspice 45
 with the kit's BSIM-CMG models, 0.15 fF of wire load on every local net
@@ -41,7 +42,7 @@ n_req, n_ack    in,   ratio request toggle and its acknowledge from the divider
 gear0 to gear2  in    pump branches of 20, 40 and 80 uA (narrow code 1, fast code 4)
 band0 to band3  in    band code, a higher code gives a higher frequency
 preset_en       in    holds the detector in reset and ties vctrl to vmid
-pd              in    powers the bias, and with it every analog block, down
+pd              in    powers the bias and the V-to-I down, which stops the ring
 clk_out         out   tile clock, 2.0 to 3.75 GHz into 20 fF
 div_clk         out   divided clock, high for four output periods each cycle
 vdd, vss        --    0.665 to 0.735 V supply and ground
@@ -53,7 +54,7 @@ vdd, vss        --    0.665 to 0.735 V supply and ground
 The loop is started from a preset. The band and the control voltage that give
 N x 250 MHz are set, preset_en is released with the pump in the fast gear,
 and after 64 reference cycles the pump returns to the narrow gear. The
-closed-loop bench follows exactly this sequence at N = 15 (Section 7).
+closed-loop runs follow this sequence at N = 15 (Section 7).
 
 A new ratio is put on p0 to p2 and n_req is toggled one reference cycle
 later. The divider synchronises n_req with two flip-flops on the falling edge
@@ -63,7 +64,7 @@ Every divided cycle therefore runs at either the old or the new ratio.
 
 The logic that sequences start-up, the band search, lock detection and gear
 changes is not built yet. The rules that it must follow, taken from the
-design review (doc/design_review.rst, findings R12 to R17), are:
+design review (the review table, findings R12 to R17), are:
 
 - During preset, once div_clk runs, the current ratio is requested and n_ack
   is awaited before the first band count.
@@ -87,46 +88,59 @@ Cell              Design                                                        
 naiad_pfd         NAND detector of lvt devices, symmetric reset NOR, two-inverter      2.6 uW
                   reset delay, transmission-gate complements
 naiad_cp_amp      single-stage amplifier with complementary slvt input pairs           in naiad_cp
-naiad_cp          three branches, dummy node held by amplifier 1, PMOS gate servoed    158 uW
+naiad_cp          three branches, dummy node held by amplifier 1, PMOS gate servoed    159 uW
                   through a replica by amplifier 2
 naiad_lpf         7 kohm, 22 pF and 0.37 pF, transmission-gate preset to vmid          none
-naiad_vi          offset NMOS with its gate at vdd, complementary tuning pair,         in the ring
-                  20 uA floor from the bias
-naiad_ring_stage  current-starved inverter, l = 42 nm, MOS-capacitor band bank          in the ring
-naiad_ring        five stages, starving mirrors, two-inverter output tap               335 uW
+naiad_vi          offset NMOS gated by pd, complementary tuning pair behind a          in the ring
+                  transmission gate, 20 uA floor from the bias
+naiad_ring_stage  current-starved inverter, l = 42 nm, MOS-capacitor band bank whose   in the ring
+                  switched-off plates are parked at vdd
+naiad_ring        five stages, starving mirrors, two-inverter output tap               308 uW
 naiad_div23       TSPC 2/3 cell with one-period count and modulus states               in naiad_div
-naiad_div         three cells, retimer of six kit flip-flops, output buffer            9.5 uW
-naiad_bias        resistor-referred pump current, self-cascode device-referred         212 uW
+naiad_dff         static master-slave flip-flop of clocked inverters                   in naiad_div
+naiad_xor2,       static gates of the retimer                                          in naiad_div
+naiad_mux2
+naiad_div         three cells, retimer of six naiad_dff, output buffer                 8.2 uW
+naiad_bias        resistor-referred pump current, self-cascode device-referred         204 uW
                   currents, buffered vmid, start-up leg
 naiad_outbuf      four tapered inverters                                               51 uW
+naiad_inv         static inverter, the drivers and loads of the benches                --
 ================= ==================================================================== =============
 
 Block powers are from each block's own bench at tt (Section 6). The ring's
-figure is its bench's mean supply current, with the V-to-I and the tap's
-loads, in band 15 at 0.55 V (6.96 GHz), far above 3.75 GHz.
+figure is its bench's mean supply current, with the V-to-I, in band 15 at
+0.55 V (5.15 GHz), above 3.75 GHz. The whole PLL locked at 3.75 GHz draws
+0.70 mW at tt (Section 7).
 
 5. Sign-off rows
 ================
 
 The table below gives every row of the specification with its state in the
 sign-off configuration signoff/naiad_step.toml. Figures are from the
-schematic, at the corners named, from the bench named in the first column.
+schematic, at tt / ss / ff, from the bench named in the first column, as
+printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
+clean clone, 2026-12-20, 26.6 minutes in all). The loop rows come from the
+loop bench's two runs (Section 7): lock and static phase error from the
+settling run, count, sign and power from the whole transistor PLL.
 
 =========================== ===================== ==========================
 Row (bench)                 Limit                 State
 =========================== ===================== ==========================
-range_low (vco)             at most 2.0 GHz       met: 1.655 / 1.382 / 1.831
-                                                  GHz at tt / ss / ff
-range_high (vco)            at least 3.75 GHz     met: 6.880 / 5.098 / 8.959
+range_low (vco)             at most 2.0 GHz       met: 1.726 / 1.551 / 1.834
                                                   GHz
-band_overlap (vco)          at least 10 %         met: 25.3 / 33.6 / 20.2 %
-pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.654 /
-                                                  0.047 %
-lock_typical (loop)         at least 32 cycles    pending, run stops at
-                                                  281.7 ns at tt
-lock_corners (loop)         at least 32 cycles    pending
-static_phase_error (loop)   at most 10 ps         pending
-power (loop)                at most 12 mW         pending, no complete run
+range_high (vco)            at least 3.75 GHz     met: 5.144 / 4.071 / 6.522
+                                                  GHz
+band_overlap (vco)          at least 10 %         met: 51.8 / 52.8 / 48.8 %
+pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.79 / 0.045 %
+lock_typical (loop)         at least 32 cycles    met: 168 cycles at tt
+lock_corners (loop)         at least 32 cycles    met: 168 / 168 / 157
+                                                  cycles
+static_phase_error (loop)   at most 10 ps         met: 4.03 / 0.44 / 5.82
+                                                  ps
+loop_transistor_count       0 periods             met: 0 / 0 / 0
+(loop)
+loop_transistor_sign (loop) 0 checks              met: 0 / 0 / 0
+power (loop)                at most 12 mW         met: 0.698 mW at tt
 model_agreement (loop)      at most 20 %          pending, no model
 fast_gear_phase_margin,     model rows            pending, no model
 fast_gear_bandwidth,
@@ -138,23 +152,28 @@ divider_no_short_pulse      0 pulses              pending, no bench
 logic and flow rows         as the specification  pending, no logic
 =========================== ===================== ==========================
 
-The figures of the met rows come from ``signoff sim
-signoff/naiad_step.toml BENCH --corner C`` at each corner. The stretch rows
-(relock_stretch, jitter_stretch) are not measured, because the model is not
-built.
+The stretch rows (relock_stretch, jitter_stretch) are not measured, because
+the model is not built. The power row is the supply power of the whole
+transistor PLL at 3.75 GHz into 20 fF, over the ten periods of the transistor
+runs; it includes no logic.
 
 6. Block benches
 ================
 
-Every block has a short bench of its own in benches/, driven through kit
-inverters and loaded by its next stage or an equivalent real load. The
-figures below were printed by ``signoff sim signoff/naiad_step.toml BENCH
---corner C`` at each corner (schematic).
+Every block has a short bench of its own in benches/, driven through the
+project's own inverter (naiad_inv) and loaded by its next stage or an
+equivalent real load. The figures below were printed by ``signoff sim
+signoff/naiad_step.toml BENCH --corner C`` at each corner (schematic). Where
+a bench was changed after a corner was run, the table says which corners
+were rerun.
 
 6.1 Detector
 ------------
 
 The pfd bench runs one 26 ns transient that shifts fb's phase each period.
+The table is from the bench with kit-inverter drivers. With naiad_inv as the
+drivers it was rerun at tt only, where every pulse width moved by under
+0.02 ps (reset delay 37.24 ps).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -174,18 +193,21 @@ ff (28.4 ps). Neither limit is a row of the specification.
 ---------------
 
 The pump bench sweeps out from 0.15 to 0.55 V in 25 mV steps for every gear
-code from 1 to 7, with up alone and dn alone on.
+code from 1 to 7, with up alone and dn alone on. The pump takes its bias
+current from naiad_bias, as in the loop. The currents and power were read at
+tt only.
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-worst systematic mismatch, %               0.109    0.654    0.047
-up / dn current at code 1, 0.35 V, uA      20.28 /  20.36 /  20.30 /
-                                           20.27    20.27    20.30
-up / dn current at code 4, 0.35 V, uA      81.10 /  81.00 /  81.20 /
-                                           81.07    80.95    81.18
-dummy node error, idle, mV                 2.17     1.92     2.46
-power at code 1, uW                        158      143      173
+worst systematic mismatch, %               0.109    0.79     0.045
+ibias_cp from naiad_bias, uA               20.24    16.06    26.57
+up / dn current at code 1, 0.35 V, uA      20.52 /  --       --
+                                           20.51
+up / dn current at code 4, 0.35 V, uA      82.06 /  --       --
+                                           82.03
+dummy node error, idle, mV                 2.16     --       --
+power at code 1, uW                        159      --       --
 ========================================== ======== ======== ========
 
 6.3 Filter, bias and output buffer
@@ -205,7 +227,7 @@ ibias_cp, uA                               20.05    15.87    26.35
 ibias_cp x 7 kohm x rscale, V              0.140    0.133    0.148
 ibias_vi and ibias_ring, uA                20.00    19.68    20.64
 vmid, V                                    0.350    0.331    0.367
-bias power, uW                             212      189      242
+bias power, uW (tt with ibias_amp removed) 204      189      242
 wake after pd falls (ibias_cp at 90 %), ns 43       55       33
 outbuf rise / fall into 20 fF, ps          11.1 /   16.4 /   7.6 /
                                            10.9     15.1     8.0
@@ -215,24 +237,37 @@ outbuf power at 3.75 GHz, uW               51       45       59
 6.4 Divider
 -----------
 
-The div bench runs fin at 3.75 GHz and 6 GHz through kit inverters, and
-changes the ratio from 15 to 8 through the n_req handshake.
+The div bench runs fin at 3.75 GHz through naiad_inv drivers, loads the
+ratios 15, 8, 9, 10, 11, 12, 13 and 14 in turn through the n_req handshake,
+and repeats N = 15 at 6 GHz. div is loaded by a naiad_inv for the detector
+and a naiad_dff clock pin for the logic. The bench takes chgtol of 1e-16 C,
+since the divider's nodes hold about 0.2 fC (doc/notes, divider bench stopped
+with its step at the limit).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
 ratio at N = 15 and N = 8                  15, 8    15, 8    15, 8
+ratios 8 to 15 that divide wrongly         0        0        0
 ratio at N = 15, fin 6 GHz                 15       15       15
-n_req to n_ack, ns                         8.99     9.05     8.95
+n_req to n_ack, ns                         9.75     9.78     9.72
 ratio after the change                     8        8        8
-power at N = 15, uW                        9.45     8.17     11.30
+power at N = 15, uW                        8.17     7.15     9.89
+CPU time, s                                299      316      543
 ========================================== ======== ======== ========
+
+The ff run shared the machine with other runs. Alone, the same deck took
+304 s.
 
 6.5 V-to-I and ring
 -------------------
 
 The vi bench sweeps vctrl from 0 V to vdd. The ring bench runs bands 0, 7
-and 15 at 0.15, 0.35 and 0.55 V with ideal 20 uA bias sources.
+and 15 with the V-to-I and naiad_bias, and one run with pd high. The ring
+figures at tt are from the bench after the band capacitors were parked at
+vdd (doc/notes, switched-off band capacitors drift the ring's frequency). The
+ss and ff columns of the frequencies are from the earlier ring stage and were
+not rerun; the power-down case was run at every corner.
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -241,11 +276,13 @@ itune at 0 / 0.35 / 0.55 V, uA             192 /    139 /    269 /
                                            233 /    165 /    335 /
                                            265      187      384
 least gain of itune from 0 V to vdd, /V    0.355    0.414    0.286
-band 0 at 0.15 / 0.55 V, GHz               1.873 /  1.662 /  2.024 /
-                                           2.044    1.795    2.236
-band 7 at 0.35 V, GHz                      2.754    2.380    3.066
-band 15 at 0.15 / 0.55 V, GHz              5.886 /  4.751 /  7.156 /
-                                           6.959    5.486    8.723
+itune with pd high, vctrl = vdd, uA        0.18     --       --
+band 0 at 0.35 V, GHz                      1.874    1.662    2.024
+band 7 at 0.35 V, GHz                      2.551    2.380    3.066
+band 15 at 0.15 / 0.55 V, GHz              4.247 /  4.751 /  7.156 /
+                                           5.147    5.486    8.723
+ring edges after 1 ns with pd high         0        0        0
+supply with pd high, uA                    0.08     0.77     0.01
 ========================================== ======== ======== ========
 
 6.6 Oscillator bench
@@ -253,112 +290,190 @@ band 15 at 0.15 / 0.55 V, GHz              5.886 /  4.751 /  7.156 /
 
 The vco bench (benches/vco.py, sign-off bench vco) runs the ring with the
 V-to-I, naiad_bias, the output buffer into 20 fF and the divider's first 2/3
-cell, for all 16 bands at nine control voltages from 0 V to vdd. Local
-Kvco/f is d(ln f)/dV between neighbouring points.
+cell, for all 16 bands at seven control voltages (0, 0.15, 0.25, 0.35, 0.45,
+0.55 V and vdd). Local Kvco/f is d(ln f)/dV between neighbouring points.
+Every run starts from the settled bias: a 600 ns run of the bias, V-to-I and
+ring mirrors gives their node voltages, which are held while ngspice finds
+the operating point. The bench prints the bias outputs at the first counted
+edge as a share of their settled values, and the change of frequency between
+the first and the last two ring periods. Ring periods alternate by about
+0.3 %, because the divider's first cell loads every other period, so they are
+compared in pairs.
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-lowest band at 0.15 V, GHz                 1.655    1.382    1.831
-highest band at 0.55 V, GHz                6.880    5.098    8.959
-least overlap of adjacent bands, %         25.3     33.6     20.2
-least band span, % of centre               18.1     17.8     19.8
-local Kvco/f over 0.15 to 0.55 V, /V       0.401 to 0.363 to 0.444 to
-                                           0.517    0.519    0.543
-least local Kvco/f from 0 V to vdd, /V     0.273    0.309    0.247
+lowest band at 0.15 V, GHz                 1.726    1.551    1.834
+highest band at 0.55 V, GHz                5.144    4.071    6.522
+least overlap of adjacent bands, %         51.8     52.8     48.8
+least band span, % of centre               16.9     14.5     20.0
+local Kvco/f over 0.15 to 0.55 V, /V       0.382 to 0.303 to 0.448 to
+                                           0.530    0.466    0.606
+least local Kvco/f from 0 V to vdd, /V     0.295    0.283    0.294
+bias outputs at the first edge, % of       99.995   100.000  99.988
+settled, least
+frequency change, first to last periods,   0.010    0.009    0.030
+%, largest
+settled ibias_vi and ibias_ring, uA        20.13    19.80    20.78
 ========================================== ======== ======== ========
 
-The narrowest band spans 17.8 to 19.8 % of its centre, depending on the
-corner, short of the 22 % of the plan's range budget. The overlap row holds at
-every corner because the band steps are small.
-The local gain stays inside the 0.35 to 0.75 /V that the loop budget
-assumes.
+Parking the switched-off band capacitors at vdd lowered the top band (5.14
+GHz at tt against 6.88 GHz before) and the band spans, and raised the
+overlaps. range_low, range_high and band_overlap hold at every corner; the
+highest band at ss clears 3.75 GHz by 8.6 %. The narrowest band spans 14.5 to
+20.0 % of its centre, short of the 22 % of the plan's range budget, and the
+local Kvco/f at ss falls to 0.30 /V, under the 0.35 /V that the loop budget
+assumes. Both bear on the model's rows, which are not built yet.
 
-At the tt process and 0.7 V, band 7 at 0.35 V runs at 2.944 GHz at -40 C and
-2.578 GHz at 100 C (ring bench, ``--at temp=-40,100``), a drift of 14 % that
-is larger than half a band's span. This is finding R15 of the design review,
-and it stays open. In the same run at -40 C, the band 15 point failed its
-operating point, so that crossing is not complete.
+At the tt process and 0.7 V, band 7 at 0.35 V ran at 2.944 GHz at -40 C and
+2.578 GHz at 100 C (ring bench with the earlier ring stage, ``--at
+temp=-40,100``), a drift of 14 % that is larger than half a band's span. This
+is finding R15 of the design review, and it stays open.
 
 7. Closed loop
 ==============
 
-The loop bench (benches/loop.py, sign-off bench loop) runs the whole
-transistor deck naiad_pll at one corner with N = 15. It takes the band and a
-first control voltage from the oscillator bench's search for 3.75 GHz, then
-finds the control voltage again on the loop deck itself, with the pump at
-code 0 and ref_clk held low, to within 0.5 mV. A pilot run from the preset
-gives the first divided edge, and the reference's first edge is placed 250 ps
-after it. The loop then runs in the fast gear (code 4), returns to the narrow
-gear (code 1) on the falling reference edge after 64 cycles, and ends at
-700 ns. Codes reach the deck as preset levels through kit inverters, and the
-tile clock drives 20 fF.
+The loop bench (benches/loop.py, sign-off bench loop) judges the closed loop
+at N = 15 by two runs, because the whole transistor loop takes over an hour
+a corner. Every run starts from the operating point of the bias, pump,
+filter and V-to-I at its corner, settled in a 600 ns run of those blocks
+alone (benches/settle.py) and held while ngspice finds the run's own
+operating point.
 
-The run starts from zero volts with initial values on the filter, the
-detector and the ring, because the whole deck has no operating point that
-ngspice can find. The bias and the pump's servo therefore settle during the
-first cycles of the fast gear.
+1. The band and a first control voltage for 3.75 GHz come from the
+   oscillator bench's deck: the band whose frequency at vmid lies nearest
+   3.75 GHz, as the band search chooses it, and the control voltage to within
+   0.5 mV by false position on ln f. The same deck then gives the band's
+   frequency at 0, 0.15, 0.25, 0.35, 0.45, 0.55 V and vdd.
+2. A pilot runs the whole naiad_pll from that point with ref_clk low and the
+   pump at code 0. n_req toggles at 0.5 ns, and every divided period after
+   n_ack must hold 15 ring periods, or the bench fails. The pilot gives the
+   divided edges, the divider's delay, duty and edge into the div_clk load,
+   and the frequency of the whole PLL. Where that is more than 0.05 % from
+   3.75 GHz, the control voltage is corrected and the pilot repeated.
+3. The settling run has the detector, pump (both amplifiers), filter and
+   bias on transistors, and a phase integrator in place of the oscillator
+   and divider (benches/standins/naiad_osc_div.sp). Its frequency against
+   vctrl is the band's curve of step 1, scaled to the pilot's frequency, and
+   its edge is the pilot's divided edge. It starts from the control voltage
+   for lock with a 250 ps phase error in the fast gear (code 4), returns to
+   the narrow gear (code 1) after 64 cycles, and ends at 700 ns.
+4. The transistor runs are the whole naiad_pll started in lock from the
+   pilot's divided edges, the reference 20 ps early and, as a separate job,
+   20 ps late, for ten reference cycles in the narrow gear. A first reference
+   edge clears the detector while the pump is still off, so no divided edge
+   waits in it, and the pump is enabled before the first counted cycle. The
+   two runs are identical up to the early run's first counted edge, so the
+   preset error, static phase error and leakage cancel in their comparison.
 
-The loop does not yet reach 700 ns on transistors. The table below gives
-what the tt run showed before it stopped (loop bench, tt,
-signoff/naiad_step.toml, schematic).
+The table below gives the figures of the runs at each corner (loop bench,
+tt / ss / ff, signoff/naiad_step.toml, schematic), as printed in the CI run
+named in Section 5.
 
-=============================================== ==========================
-Figure                                          tt
-=============================================== ==========================
-preset band, control voltage                    band 11, 0.350 V
-preset runs on the loop deck                    4 (0.306, 0.348, 0.350,
-                                                0.350 V)
-first phase error                               -263 ps
-largest phase error, fast gear                  -900 ps
-phase error at the gear change (cycle 64)       -132 ps
-vctrl from 60 ns to the stop                    0.25 to 0.28 V
-stop                                            281.7 ns, time step too
-                                                small at a falling div_clk
-                                                edge
-=============================================== ==========================
+=================================== ============ ============ ============
+Figure                              tt           ss           ff
+=================================== ============ ============ ============
+preset band                         13           15           11
+preset vctrl from the vco deck, V   0.2862       0.3634       0.3029
+vctrl for lock after the pilot, V   0.2910       0.3682       0.3041
+pilot's error from 3.75 GHz, %      0.00576      -0.00098     -0.00324
+n_ack after the start, ns           9.265        9.317        9.216
+divider delay, ps                   84.42        109.26       64.74
+divided edge into div_clk's load,   8.17         10.47        5.55
+ps
+divided duty                        0.2663       0.2660       0.2663
+first phase error, ps               -250.14      -250.01      -250.35
+locked cycles, of 175               168          168          157
+static phase error, ps              4.034        0.438        5.824
+decay constant, ns                  13.33        13.63        10.48
+count errors, of 10 cycles          0            0            0
+phase gap early minus late, first   40.48 /      40.05 /      40.26 /
+/ last cycle, ps                    24.95        20.30        14.71
+vctrl gap early minus late, mV      0.228        0.196        0.423
+sign errors, of 2 checks            0            0            0
+power, mW                           0.698        0.556        0.928
+step limit, whole PLL / settling    5 / 5        5 / 5        3 / 4
+run, ps
+CPU of the two pilots, s            222 + 195    193 + 182    353 + 504
+CPU early / late run, s             578 / 581    609 / 616    387 / 387
+CPU of the settling run, s          999          1033         997
+time points early run / settling    11,797 /     11,806 /     19,546 /
+run                                 142,124      142,126      177,125
+bench's wall time, minutes          24.5         24.5         26.1
+=================================== ============ ============ ============
 
-The control voltage settled about 75 mV under the preset, because the preset
-was timed while the bias was still waking up (doc/notes, loop preset measured
-while the bias wakes up). The loop was therefore still settling from a 3 %
-frequency error when it stopped, and it gave no locked cycles, static phase
-error or power. The rows lock_typical, power, lock_corners and
-static_phase_error stand in signoff/pending with these reasons. The 282 ns
-that the tt run reached took 33 minutes of wall-clock time for its one
-ngspice process on a loaded machine, so the whole 700 ns run would take well
-over the 30 minutes that a corner should take.
+The sign row holds when the early run ends with the higher voltage on the
+filter's large capacitor and the gap between the runs' phase errors shrinks
+from its first cycle to its last. With the sign of the loop reversed the
+gap would grow to about 83 ps. Run times are the analysis seconds that
+ngspice reports for each run of one thread, while the three corners, the
+oscillator bench and, for its first five minutes, a whole transistor run
+shared the eight cores. The wall time is that of the bench from its start to
+its last line, against the 30 minutes that the configuration gives it; the
+ff corner has the least margin, 3.9 minutes. On one core the tt corner would
+take over 30 minutes: its five runs alone took 2,575 s (43 minutes) of
+analysis, without the oscillator runs of the preset. The bench runs the
+settling run beside the pilots and the early and late runs side by side, so
+its wall time is 24.5 minutes.
 
-The lock-transient plot (doc/plots/lock_transient_tt.png) is written by
-``make run`` once the tt run reaches its end.
+The settling run is still moving at its end: the ff phase error falls from
+6.8 ps at 354 ns to 5.7 ps at 674 ns (read from the settling run's phase
+record, phase.csv, of the ff run made with ``signoff sim``). The static phase
+error is the mean over the last 32 cycles, as the row defines it.
 
-7.1 Bring-up on stand-ins
--------------------------
+At ff the whole PLL takes a 3 ps step limit and the settling run a 4 ps
+limit, because at 5 ps both stopped with a time step too small at a
+divided edge (doc/notes, whole PLL at ff stops at its first divided edge).
 
-The loop was first closed with every block replaced by a behavioural
-stand-in (benches/standins/), and the blocks were then swapped for their
-transistors. The table below lists the runs of the loop bench at tt on the way.
-The stand-in runs used an earlier step setting (2 ps, chgtol of 1e-18), so
-their run times are not comparable with the transistor run.
+The lock-transient plot (doc/plots/lock_transient_tt.png), written by
+``make run``, shows the settling run at tt and the phase errors of the two
+transistor runs.
 
-=============================== ======== ========= ======== ========
-Blocks on transistors           locked   static    decay    CPU
-                                cycles   error ps  ns       s
-=============================== ======== ========= ======== ========
-none                            57       5.85      237      not kept
-detector                        62       2.94      243      873
-detector, pump                  88       5.90      238      2182
-detector, pump, filter, bias    none     none      none     over 2400
-every block                     table    table     table    table
-                                above    above     above    above
-=============================== ======== ========= ======== ========
+7.1 Whole transistor run
+------------------------
 
-The run with the detector, pump, filter and bias on transistors was stopped
-by its 40 minute time-out before it ended, so it gave no figures.
+``make loop-full CORNER=tt`` runs the whole naiad_pll on transistors for
+700 ns from the same start as the settling run, outside sign-off: the loop
+bench writes its deck after the pilot, and ngspice runs it directly. Its
+snapshot, pilots and run take a 3 ps step limit at every corner. It was run
+three times at tt, one after the other: the first shared the machine with a
+CI run for its last minutes, and the others ran alone. The table gives each
+run's outcome as its report printed it (``python3 benches/loop.py
+--report``); model_error_pct is not printed, because the model is not built.
 
-The stand-ins are an XSPICE detector with a 35 ps reset delay, a behavioural
-pump, an ideal filter with a switch, a V-to-I and ring built on d_osc, a
-d_fdiv divider, and resistor bias sources. The runs with stand-ins kept the
-same preset (band 13 of the stand-in ring at 0.336 V).
+=================================== ============ ============ ============
+Figure                              5 ps         3 ps, pilot  3 ps
+                                                 at 5 ps
+=================================== ============ ============ ============
+final time, ns                      264.43       700.00       700.00
+                                    (stopped)
+analysis time, s                    1054         3063         2780
+time points                         53,682       235,589      235,581
+vctrl for lock after the pilot, V   0.2910       0.2910       0.2874
+first counted error, ps             --           -275.6       -248.1
+locked cycles, of 170               --           161          163
+static phase error, ps              --           2.748        2.634
+decay constant, ns                  --           15.83        13.26
+=================================== ============ ============ ============
+
+The first run stopped at 264.43 ns with a time step too small on ref_bar, as
+the ff pilot had at 5 ps (doc/notes, whole 700 ns run at tt stops at 264
+ns), and its report failed, as it must; up to its stop its phase errors
+followed the settling run's. The second run exposed that the ring's
+frequency moves with the step limit, about 0.2 % between 5 and 3 ps, so
+the third run takes its pilot at 3 ps too.
+
+The third run is the record: 163 of its 170 counted cycles are locked and
+its static phase error is 2.63 ps, against 168 cycles and 4.03 ps in the
+settling run at tt (CI run, Section 5). Compared cycle by cycle with the
+settling run's phase record (two records read side by side, outside the
+bench), its phase error stays within 3 ps of the settling run's up to
+cycle 75 (about 300 ns), and the largest gap is 7.0 ps at cycle 147 (2.8 %
+of the 250 ps step), where the whole run has drifted to -2.7 ps while the
+settling run holds +4.2 ps. That slow drift after about 400 ns has no
+counterpart in the settling run, and its cause has not been traced. This
+comparison is not model_error_pct, which compares the model with these
+runs.
 
 8. Wire load
 ============
@@ -375,20 +490,21 @@ signoff/pending.
 
 Every row of the specification that is not met, every part not built yet and
 every planted fault still to come is listed in signoff/pending with its
-reason, and CI prints that list. The main open items of this first cut are:
+reason, and CI prints that list. The main open items are:
 
 - the phase-domain model and its rows (phase margin, bandwidth, relock,
-  jitter, agreement with the transistor loop),
+  jitter, agreement with the transistor loop), and with it the ring's noise
+  estimate that sets its current,
 - the logic, its bench and its flow,
 - the pump's random mismatch, which came to 8 to 41 % in six fixed seeds of
   the pump bench at tt with mm = 1, run outside sign-off, against the 5 % of
   the specification's mismatch run (no pump_mc bench yet),
-- the band span (17.8 % at ss against the plan's 22 %) and the ring's drift
-  over temperature,
-- the closed loop on transistors, which stops at 281.7 ns at tt and starts
-  from a preset timed during the bias wake-up,
-- the closed loop at the slow and fast corners: at ff the run stops at
-  1.57 ns with a collapsed time step, and at ss it reaches 700 ns with no
-  locked cycle, vctrl running from the 0.396 V preset to 0.12 V and a final
-  phase error of 903 ps (loop bench, ss and ff, signoff/naiad_step.toml, one
-  run of .ci/run).
+- the band span (14.5 % at ss against the plan's 22 %), the local Kvco/f of
+  0.30 /V at ss, and the ring's drift over temperature,
+- the divider's short-pulse bench and its run from the ring's top band,
+- the margins with every wire load doubled and the crossing runs,
+- the cause of the time-step stops on the reference's driver nodes, at ff
+  and in the whole run at tt at 5 ps (Section 7),
+- the step limit at which the ring's frequency converges: it moves about
+  0.2 % between 5 and 3 ps (Section 7.1), which the model's fit has to take
+  into account.

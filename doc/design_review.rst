@@ -15,7 +15,11 @@ and who worked concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the logic's sequences, and the CPU time of the
 longest run. Findings R1 to R11 came from the first reading, before any
 circuit existed. Findings R12 to R17 came from a second reading, once the
-first transistor loop was being built. Each finding names its failing case,
+first transistor loop was being built. Findings R18 to R24 came from a review
+of the first transistor loop once it had landed, by reading every netlist,
+the loop and oscillator benches and the design notes, and by rerunning the
+sign-off whole. Findings R25 to R29 came from a reading of the plan as
+changed by them. Each finding names its failing case,
 its severity, the fix, and the test or run that covers it. A cover marked
 pending is listed in signoff/pending with its reason and is printed by CI.
 
@@ -158,3 +162,111 @@ fails at a corner, and low where only a budget moves.
      - The ratio is held through a search and the latest valid request is
        applied once the table is complete.
      - Logic case changing N during the search, pending.
+   * - R18
+     - The kit's extracted cells in the divider's retimer and in every
+       driver stalled the time step of the closed loop at a falling div_clk
+       edge (tt, 281.7 ns), and their inner nets carried no wire load.
+     - high
+     - The retimer is built from the project's own flip-flop and gates
+       (naiad_dff, naiad_xor2, naiad_mux2), and benches drive through the
+       project's own inverter (naiad_inv). A stall is traced to its node.
+     - div bench at every corner at chgtol 1e-16, loading every ratio from
+       8 to 15; the loop bench's pilot and transistor runs at every corner
+       at the default chgtol, with a 3 ps step limit at ff. The whole 700 ns
+       run stopped at 264 ns at tt with a 5 ps limit and runs through at
+       3 ps (make loop-full CORNER=tt); the stall's cause in the detector's
+       reference nodes is still open.
+   * - R19
+     - The oscillator and loop benches timed the ring while naiad_bias was
+       still waking up, so the ss band table read 12 % low and the presets
+       sat far from the settled lock point.
+     - high
+     - Every oscillator and loop run starts from the bias and pump
+       operating point at its corner, settled in a short run of those blocks
+       alone and held while ngspice finds the operating point.
+     - vco bench prints bias_share_min_pct and freq_drift_max_pct at every
+       corner.
+   * - R20
+     - The loop decks held n_req low, so N was whatever the retimer's flops
+       powered up with.
+     - medium
+     - The loop decks toggle n_req, place the first reference edge after
+       n_ack, and fail unless every divided period after n_ack holds 15 ring
+       periods.
+     - loop bench pilot, and the row loop_transistor_count.
+   * - R21
+     - The whole transistor loop takes 61 to 80 minutes of CPU a corner,
+       past what a CI run may take.
+     - high
+     - CI runs the settling run (detector, pump, filter and bias on
+       transistors, a fitted phase integrator for the oscillator and
+       divider) and ten cycles of the whole transistor PLL started in lock,
+       the reference 20 ps early and 20 ps late. The 700 ns transistor run
+       is the make target loop-full.
+     - Rows lock_typical, lock_corners, static_phase_error,
+       loop_transistor_count, loop_transistor_sign and power, met at every
+       corner in CI; make loop-full CORNER=tt, 163 locked cycles at 700 ns
+       (datasheet, Section 7.1).
+   * - R22
+     - About 60 uA a ring stage gives about 4 ps rms from the ring alone at
+       the slow corner, against 5 ps for every source.
+     - medium
+     - The ISF and noise estimate at ss comes first in the model's work, and
+       the ring's current is set from it within the power row.
+     - Model bench jitter row, pending with the model.
+   * - R23
+     - pd clamped only the bias outputs, so the V-to-I still sank current and
+       the ring, divider and buffer ran through reset.
+     - low
+     - naiad_vi takes pd and cuts the tuning current.
+     - ring bench power-down case (pd_edges, pd_supply_ua).
+   * - R24
+     - naiad_pll left ref_clk, div_clk, clk_out and the codes without wire
+       load, div_clk drove no logic load, ibias_amp went nowhere, and the
+       pump bench took an ideal 20 uA.
+     - low
+     - {cwire} on every net of naiad_pll, a naiad_inv on div_clk for the
+       logic's clock pins, ibias_amp dropped, and the pump bench fed by
+       naiad_bias.
+     - pump bench at every corner.
+   * - R25
+     - A 150 ns settling transient before each transistor run would take
+       about 130 CPU-minutes over three corners.
+     - high
+     - Every run starts from the operating point written into its initial
+       conditions, the early and late runs are separate jobs, and each bench
+       prints its run time.
+     - The loop bench prints the run time and time points of every run.
+   * - R26
+     - A single ten-cycle run cannot show the loop's sign, because a 1 mV
+       preset error drifts the edge faster than the narrow gear corrects it.
+     - high
+     - The sign row compares the early and late runs, identical up to the
+       first reference edge, so preset error, static error and leakage
+       cancel.
+     - loop_transistor_sign.
+   * - R27
+     - A run that stops early, or aborts with stale measurements, could read
+       zero count errors.
+     - high
+     - The count row counts the ten cycles expected, a short run or an
+       abort in its log fails the bench, and power comes only from a run
+       with ten good periods.
+     - loop_transistor_count, and the short tests of a truncated record and
+       of a stale or failed measurement (tests/test_loop.py).
+   * - R28
+     - The settling run's detector saw the stand-in's smooth edge, and the
+       model compared against a run that shares its oscillator curve.
+     - medium
+     - The stand-in's edge is fitted to the divider's own edge into the
+       div_clk load in the pilot, and model_error_pct is the worse of the
+       settling-run comparison and the early-minus-late gap.
+     - static_phase_error at every corner. model_agreement is pending with
+       the model.
+   * - R29
+     - Nothing held the divider to the ring's highest frequency, reached in
+       a relock or a band search.
+     - medium
+     - The divider bench drives the divider from the top band at vctrl =
+       vdd at every corner and counts wrong periods at N = 8 and 15.
+     - Pending with the divider bench of ratio changes.

@@ -90,3 +90,47 @@ def test_driven_code_steps_once():
     line = loop.driven("gear0", [(0, 0), (5e-9, 1)]).splitlines()[0]
     values = line.split("PWL(")[1].rstrip(")").split()
     assert values == ["0.000000e+00", "{vdd}", "5.000000e-09", "{vdd}", "5.020000e-09", "0"]
+
+
+def pulse_train(time, edges, width=1e-9):
+    wave = np.zeros(time.size)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + width)] = 0.7
+    return wave
+
+
+def test_whole_run_skips_its_clearing_edge():
+    time = np.arange(0, 170e-9, 1e-12)
+    div = 1.0e-9 + 4e-9 * np.arange(40)
+    ref = np.concatenate([[0.4e-9], div + 250e-12])
+    waves = {"time": time, "ref": pulse_train(time, ref), "div": pulse_train(time, div)}
+    figures, _, _ = loop.lock_figures(waves, 0.7, skip=1)
+    assert figures["first_error_ps"] == pytest.approx(-250, abs=1)
+    with_clearing, _, _ = loop.lock_figures(waves, 0.7)
+    assert abs(with_clearing["first_error_ps"] + 250) > 100
+
+
+def test_report_of_a_stopped_run_prints_its_end_and_fails(tmp_path, capsys):
+    (tmp_path / "full.log").write_text(
+        COSTS + "doAnalyses: TRAN:  Timestep too small; time = 2.64431e-07\n")
+    (tmp_path / "vdd.txt").write_text("0.7\n")
+    write_waves(tmp_path, 264.4e-9, columns=loop.COLUMNS)
+    with pytest.raises(ngspice.SimulationError):
+        loop.report_full(tmp_path)
+    printed = capsys.readouterr().out
+    assert "full_final_ns = 264.40" in printed
+    assert "full_cpu_s = 12" in printed
+
+
+@pytest.mark.parametrize("process, full, expected", [
+    ("tt", None, ("5p", "5p")),
+    ("ff", None, ("3p", "4p")),
+    ("tt", "build/loop_full/tt", ("3p", "5p")),
+])
+def test_step_limits_by_corner_and_run(monkeypatch, process, full, expected):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    if full:
+        monkeypatch.setenv("NAIAD_LOOP_FULL", full)
+    else:
+        monkeypatch.delenv("NAIAD_LOOP_FULL", raising=False)
+    assert loop.steps() == expected

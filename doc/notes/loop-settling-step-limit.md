@@ -8,4 +8,4 @@ The settling run has no ring on transistors, so its step limit was first set to 
 
 The step limit is 5 ps, as in the transistor runs. The 700 ns run then takes about 10 minutes at tt. Shown by the loop bench's settling run at tt.
 
-At ff the settling run stopped at 7.15 ns, on the stand-in's first falling edge, with the same message at 5 ps. chgtol of 1e-16 and 1e-18, trtol of 1, method gear, xmu of 0.3, a 1 kohm source resistance on the stand-in's output and 100 kohm keepers on the reference's driver nodes did not run it through its first 60 ns, and a 4 ps limit did, with 15,197 time points against about 12,000 at 5 ps. The settling run at ff therefore takes a 4 ps limit. Shown by the loop bench's settling run at ff.
+At ff the settling run stopped at 7.15 ns, on the stand-in's first falling edge, with the same message at 5 ps. chgtol of 1e-16 and 1e-18, trtol of 1, method gear, xmu of 0.3, a 1 kohm source resistance on the stand-in's output and 100 kohm keepers on the reference's driver nodes did not run it through its first 60 ns, and a 4 ps limit did, with 15,197 time points against about 12,000 at 5 ps. The settling run at ff therefore takes a 4 ps limit, and ran through its 700 ns with 177,125 time points. Shown by the loop bench's settling run at ff.
