@@ -119,7 +119,7 @@ The table below gives every row of the specification with its state in the
 sign-off configuration signoff/naiad_step.toml. Figures are from the
 schematic, at tt / ss / ff, from the bench named in the first column, as
 printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
-clean clone, 2026-12-20, 26.6 minutes in all). The loop rows come from the
+clean clone, 2026-12-20, 16.3 minutes in all). The loop rows come from the
 loop bench's two runs (Section 7): lock and static phase error from the
 settling run, count, sign and power from the whole transistor PLL.
 
@@ -394,27 +394,31 @@ sign errors, of 2 checks            0            0            0
 power, mW                           0.698        0.556        0.928
 step limit, whole PLL / settling    5 / 5        5 / 5        3 / 4
 run, ps
-CPU of the two pilots, s            222 + 195    193 + 182    353 + 504
-CPU early / late run, s             578 / 581    609 / 616    387 / 387
-CPU of the settling run, s          999          1033         997
+CPU of the two pilots, s            86 + 127     78 + 124     137 + 243
+CPU early / late run, s             309 / 315    301 / 304    322 / 318
+CPU of the settling run, s          605          627          662
 time points early run / settling    11,797 /     11,806 /     19,546 /
 run                                 142,124      142,126      177,125
-bench's wall time, minutes          24.5         24.5         26.1
+bench's wall time, minutes          14.4         14.8         16.2
 =================================== ============ ============ ============
 
 The sign row holds when the early run ends with the higher voltage on the
 filter's large capacitor and the gap between the runs' phase errors shrinks
-from its first cycle to its last. With the sign of the loop reversed the
-gap would grow to about 83 ps. Run times are the analysis seconds that
-ngspice reports for each run of one thread, while the three corners, the
-oscillator bench and, for its first five minutes, a whole transistor run
-shared the eight cores. The wall time is that of the bench from its start to
-its last line, against the 30 minutes that the configuration gives it; the
-ff corner has the least margin, 3.9 minutes. On one core the tt corner would
-take over 30 minutes: its five runs alone took 2,575 s (43 minutes) of
-analysis, without the oscillator runs of the preset. The bench runs the
-settling run beside the pilots and the early and late runs side by side, so
-its wall time is 24.5 minutes.
+from its first cycle to its last. With the sign of the loop reversed the gap
+would grow to about 83 ps, by the design review's estimate (finding R26; not
+run here). Run times are the analysis seconds that ngspice reports for each
+run of one thread, while the three corners and the oscillator bench shared
+the eight cores. The wall time is that of the bench from its start to its
+last line, against the 30 minutes that the configuration gives it. An
+earlier CI run of the same decks, which printed the same figures, took 26.6
+minutes in all, with the loop bench at 24.5 / 24.5 / 26.1 minutes and 1.2 to
+2.6 times the analysis seconds, while a whole transistor run shared the
+machine for its first minutes; the ff corner then kept 3.9 minutes of
+margin. On one core the tt corner's five runs take 1,442 s (24 minutes) of
+analysis in the CI run of Section 5 and 2,575 s (43 minutes) in the earlier
+one, plus the preset's oscillator runs and the settled starts, which are not
+timed on their own. The bench runs the settling run beside the pilots and
+the early and late runs side by side.
 
 The settling run is still moving at its end: the ff phase error falls from
 6.8 ps at 354 ns to 5.7 ps at 674 ns (read from the settling run's phase

@@ -62,9 +62,9 @@ plan's 0.35 /V, which the model's rows will have to absorb.
 
 ## 3. Commands
 
-`make run` runs the closed loop's two runs at the typical corner (about 25
-minutes), prints their figures and writes the lock-transient plot to
-doc/plots/.
+`make run` runs the closed loop's two runs at the typical corner (15 to 25
+minutes, as the machine is loaded), prints their figures and writes the
+lock-transient plot to doc/plots/.
 
 `make test` runs the unit tests (pytest), then `signoff run
 signoff/naiad_step.toml` whole. CI (.ci/run) installs the packages and runs
