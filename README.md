@@ -32,12 +32,12 @@ SystemVerilog and is not built yet.
 ## 2. Results
 
 The table below gives the main figures of the present design. Every figure
-is from the schematic (nothing is drawn on ASAP7) and names the bench, corner
-and configuration that made it. The loop, oscillator and pump figures were
-printed by the sign-off run of CI (.ci/run on a clean clone, 2026-12-20);
-the divider's by its own bench, run with `signoff sim` at each corner; the
-whole transistor loop's by `make loop-full`. The datasheet holds the full tables, the
-runs behind them and the open items.
+is from the schematic (nothing is drawn on ASAP7) and names the bench,
+corner and configuration that made it. The loop, oscillator and pump figures
+were printed by the sign-off run of CI (.ci/run on a clean clone,
+2026-12-20); the divider's by its own bench, run with `signoff sim` at each
+corner; the whole transistor loop's by `make loop-full`. The datasheet holds
+the full tables, the runs behind them and the open items.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
