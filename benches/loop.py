@@ -225,8 +225,7 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
 def pfd_ring_ic(vdd):
     """Detector in reset, ring nodes alternating so the ring starts at once."""
     return [".ic v(xpll.xpfd.up_pre)={vdd} v(xpll.xpfd.dn_pre)={vdd}",
-            ".ic " + " ".join(f"v(xpll.xring.ring{stage})={0 if stage % 2 else vdd}"
-                              for stage in range(1, 6))]
+            settle.ring_start_ic("xpll.xring", vdd)]
 
 
 def pll_deck(header, cells, band, start, vdd, gears, edges, stop):
@@ -406,12 +405,12 @@ def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop)
     return "\n".join(lines) + "\n"
 
 
-def settling_start(header, netlist, folder, vctrl, code):
+def settling_start(header, cells, folder, vctrl, code):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     top = settling_top([(0, code)], [], osc=False)
     top += [f"Vhold vctrl 0 {vctrl:.6f}", f".ic v(xlpf.series)={vctrl:.6f}"]
-    nodes, _ = settle.operating_point(header, settling_cells(netlist, folder), top, folder,
+    nodes, _ = settle.operating_point(header, cells, top, folder,
                                       ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl"))
     return nodes
 
@@ -529,13 +528,15 @@ class Bench:
 
     def settling_run(self, curve, pilot, scale, vctrl):
         folder = self.folder / "settling"
-        start = settling_start(self.header, self.netlist, folder / "settle", vctrl, FAST_CODE)
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = settling_cells(self.netlist, folder)
+        start = settling_start(self.header, cells, folder / "settle", vctrl, FAST_CODE)
         first_ref = STANDIN_FIRST + PHASE_STEP - pilot["driver"]
         edges = [first_ref + index * REF_PERIOD
                  for index in range(int((STOP - first_ref) / REF_PERIOD) + 1)]
         switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
         gears = [(0, FAST_CODE), (switch_at, NARROW_CODE)]
-        deck = settling_deck(self.header, settling_cells(self.netlist, folder), start, curve,
+        deck = settling_deck(self.header, cells, start, curve,
                              pilot, scale, gears, edges, STOP)
         self.cpu["settling"] = run_timed(deck, folder, 3600)
         waves = read_waves(folder, SETTLING_COLUMNS, STOP)

@@ -158,3 +158,12 @@ def ic_lines(nodes, per_line=4):
     for start in range(0, len(items), per_line):
         lines.append((".ic " if start == 0 else "+ ") + " ".join(items[start:start + per_line]))
     return lines
+
+
+def ring_start_ic(ring, vdd):
+    """.ic line that alternates the ring's five nodes, so it starts at once.
+
+    ring is the ring instance's path, such as xring or xpll.xring.
+    """
+    return ".ic " + " ".join(f"v({ring}.ring{stage})={0 if stage % 2 else vdd}"
+                             for stage in range(1, 6))

@@ -130,8 +130,7 @@ def deck_head(header, netlist, vdd, start):
         "* ring's nodes alternate so it starts at once.",
     ]
     lines += settle.ic_lines(start)
-    lines += [".ic " + " ".join(f"v(xring.ring{stage})={0 if stage % 2 else vdd}"
-                                for stage in range(1, 6))]
+    lines.append(settle.ring_start_ic("xring", vdd))
     lines += [
         "* A 10 Gohm shunt on every node lets the operating point converge at ff,",
         "* where it ran into NaN with the ring in the deck.",
