@@ -12,6 +12,7 @@ reference cycles from lock, the reference 20 ps early and 20 ps late.
 
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,7 +25,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import settle  # noqa: E402
 import vco  # noqa: E402
-from model import measure, ngspice  # noqa: E402
+from model_bench import pump_curves  # noqa: E402
+from model import loop as phase_model, measure, ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -35,6 +37,8 @@ TARGET_HZ     = RATIO / REF_PERIOD
 PHASE_STEP    = 250e-12     # settling run, divided clock ahead
 SIGN_STEP     = 20e-12      # transistor runs, reference early and late
 SIGN_CYCLES   = 10
+MODEL_CODES   = (1, 4)      # pump curves for the model, narrow and fast gear
+MODEL_POINTS  = 8
 FAST_CYCLES   = 64
 STOP          = 700e-9
 FAST_CODE     = 4
@@ -454,6 +458,47 @@ def transistor_figures(waves, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Phase-domain model against the runs
+# ----------------------------------------------------------------------------
+def corner_param(header, name):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", Path(header).read_text(),
+                      re.I | re.M)
+    if not match:
+        raise ngspice.SimulationError(f"{header}: no {name} parameter")
+    return float(match.group(1))
+
+
+def model_parts(header, band, curve, scale, pump):
+    """The model with this bench's oscillator curve, as fitted, and its pump."""
+    vctrl = sorted(curve)
+    oscillator = phase_model.Oscillator(vctrl, {band: [curve[value] * scale for value in vctrl]})
+    filt = phase_model.Filter.at(corner_param(header, "rscale"), corner_param(header, "cscale"))
+    return phase_model.Parts(oscillator, pump, filt)
+
+
+def model_settling(parts, band, vctrl):
+    """The model from the settling run's start, gear switch included."""
+    first_ref = STANDIN_FIRST + PHASE_STEP
+    gears = [(0, FAST_CODE), (first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD, NARROW_CODE)]
+    return phase_model.step_response(parts, band, RATIO, vctrl, STANDIN_FIRST, first_ref, STOP,
+                                     gears)
+
+
+def model_gap(parts, band, vctrl):
+    """Early-minus-late phase gap of the model, started in lock, narrow gear."""
+    errors = {}
+    for name, shift in (("early", SIGN_STEP), ("late", -SIGN_STEP)):
+        first_ref = STANDIN_FIRST - shift
+        stop = first_ref + (SIGN_CYCLES - 0.5) * REF_PERIOD
+        _, errors[name] = phase_model.step_response(parts, band, RATIO, vctrl, STANDIN_FIRST,
+                                                    first_ref, stop, [(0, NARROW_CODE)])
+    cycles = min(errors["early"].size, errors["late"].size)
+    if cycles < SIGN_CYCLES:
+        raise ValueError(f"the model's sign runs gave {cycles} cycles, not {SIGN_CYCLES}")
+    return errors["early"][:SIGN_CYCLES] - errors["late"][:SIGN_CYCLES]
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 class Bench:
@@ -547,7 +592,7 @@ class Bench:
                    delimiter=",", header="time_s,vctrl_v")
         np.savetxt(self.folder / "phase.csv", np.column_stack([cycle_times, errors]),
                    delimiter=",", header="time_s,error_s")
-        return figures
+        return figures, cycle_times, errors
 
 
 def main():
@@ -588,6 +633,7 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         if not full:
             settling = pool.submit(bench.settling_run, curve, pilot, scale, lock)
+        pump = pump_curves(header, netlist, folder / "pump", vdd, MODEL_CODES, MODEL_POINTS)
 
         # the whole PLL again until it runs within PILOT_TOL of 3.75 GHz
         run = 0
@@ -599,14 +645,15 @@ def main():
         bench.emit("lock_vctrl_v", vctrl)
         bench.emit("pilot_freq_error_pct", 100 * (pilot["frequency"] / TARGET_HZ - 1), ".5f")
         bench.emit("n_ack_ns", pilot["ack"] * 1e9, ".3f")
+        parts = model_parts(header, band, curve, scale, pump)
         if full:
-            write_full(bench, band, start, pilot, cells, full)
+            write_full(bench, band, start, pilot, cells, full, parts, vctrl)
             return 0
 
         runs = bench.run_decks(bench.transistor_decks(
             band, start, pilot, cells, NARROW_CODE,
             {"early": SIGN_STEP, "late": -SIGN_STEP}, SIGN_CYCLES))
-        figures = settling.result()
+        figures, cycle_times, errors = settling.result()
 
     for name in ("locked_cycles", "static_phase_error_ps", "decay_tau_ns", "first_error_ps"):
         bench.emit(name, figures[name], "d" if name == "locked_cycles" else ".3f")
@@ -632,6 +679,25 @@ def main():
                                     late["errors"][:cycles]]),
                    delimiter=",", header="cycle,early_error_s,late_error_s")
     bench.emit("transistor_sign_errors", sign, "d")
+
+    # phase-domain model against the settling run and the transistor runs' gap
+    model_times, model_errors = model_settling(parts, band, lock)
+    settling_pct = phase_model.agreement_pct(model_times, model_errors, cycle_times, errors,
+                                             PHASE_STEP)
+    bench.emit("model_settling_error_pct", settling_pct, ".3f")
+    bench.emit("model_static_phase_error_ps",
+               measure.static_phase_error(model_errors, FINAL_CYCLES) * 1e12, ".3f")
+    np.savetxt(folder / "model_phase.csv", np.column_stack([model_times, model_errors]),
+               delimiter=",", header="time_s,error_s")
+    if all(value is not None for value in measured.values()):
+        gap = model_gap(parts, band, vctrl)[:cycles]
+        transistor_gap = early["errors"][:cycles] - late["errors"][:cycles]
+        cycle_axis = REF_PERIOD * np.arange(cycles)
+        gap_pct = phase_model.agreement_pct(cycle_axis, gap, cycle_axis, transistor_gap,
+                                            2 * SIGN_STEP)
+        bench.emit("model_gap_last_ps", gap[-1] * 1e12, ".3f")
+        bench.emit("model_gap_error_pct", gap_pct, ".3f")
+        bench.emit("model_error_pct", max(settling_pct, gap_pct), ".3f")
     powers = [value["power"] for value in measured.values() if value and "power" in value]
     if powers:
         bench.emit("power_mw", 1e3 * float(np.mean(powers)))
@@ -643,12 +709,13 @@ def main():
     return 0
 
 
-def write_full(bench, band, start, pilot, cells, folder):
+def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
     """Write the whole 700 ns transistor deck, to be run outside the bench.
 
     It starts as the settling run does, takes a 3 ps step limit at every
     corner, and runs longer than a bench may take, so make runs it with
-    ngspice directly.
+    ngspice directly. The model's run from the same start is written beside
+    it for the report.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -662,6 +729,14 @@ def write_full(bench, band, start, pilot, cells, folder):
     (folder / "full.sp").write_text(deck)
     (folder / ".spiceinit").write_text((bench.folder / "pilot0" / ".spiceinit").read_text())
     (folder / "vdd.txt").write_text(f"{bench.vdd}\n")
+
+    # the model from the same start: fast gear, reference 250 ps late
+    edges = pilot["edges"]
+    gears = [(0, FAST_CODE), (edges[1] + (FAST_CYCLES - 0.5) * REF_PERIOD, NARROW_CODE)]
+    times, errors = phase_model.step_response(parts, band, RATIO, vctrl, edges[1],
+                                              edges[1] + PHASE_STEP, STOP, gears)
+    np.savetxt(folder / "model_phase.csv", np.column_stack([times, errors]), delimiter=",",
+               header="time_s,error_s")
     bench.emit("full_deck_written", 1, "d")
 
 
@@ -682,9 +757,12 @@ def report_full(folder):
     ngspice.check_log(log, str(folder / "full.log"))
     vdd = float((folder / "vdd.txt").read_text())
     waves = read_waves(folder, COLUMNS, STOP)
-    figures, _, _ = lock_figures(waves, vdd, skip=1)
+    figures, cycle_times, errors = lock_figures(waves, vdd, skip=1)
     for name, value in figures.items():
         print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")
+    model = np.loadtxt(folder / "model_phase.csv", delimiter=",", ndmin=2)
+    print(f"full_model_error_pct = "
+          f"{phase_model.agreement_pct(model[:, 0], model[:, 1], cycle_times, errors, PHASE_STEP):.3f}")
 
 
 if __name__ == "__main__":

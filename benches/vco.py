@@ -309,9 +309,42 @@ def find_preset(header, netlist, folder, target_hz, start, vmid):
 
 
 # ----------------------------------------------------------------------------
+# Band table file
+# ----------------------------------------------------------------------------
+def write_table(run, path):
+    """Band table of a finished vco run as CSV, band by row, vctrl by column.
+
+    The logic bench and the model read these tables from tests/cases.
+    """
+    run = Path(run)
+    vdd = corner_vdd(run / "header.spice")
+    points = {}
+    for data in sorted(run.glob("part*/band*_v*.txt")):
+        match = re.fullmatch(r"band(\d\d)_v(\d{4})\.txt", data.name)
+        if not match:
+            continue
+        waves = ngspice.read_wrdata(data, ["out", *SENSED])
+        freq = oscillator.frequency(waves["time"], waves["out"], vdd / 2, SETTLE)
+        points[(int(match.group(1)), int(match.group(2)) / 1e4)] = freq
+    vctrl = sorted({value for _, value in points})
+    bands = sorted({band for band, _ in points})
+    if bands != list(BANDS) or len(points) != len(bands) * len(vctrl):
+        raise ngspice.SimulationError(f"{run}: incomplete band table ({len(points)} points)")
+    lines = [f"# band table of the vco bench at {run.name}, written by benches/vco.py --table, GHz",
+             "band," + ",".join(f"{value:.4f}" for value in vctrl)]
+    lines += [f"{band}," + ",".join(f"{points[(band, value)] / 1e9:.5f}" for value in vctrl)
+              for band in bands]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--table":
+        write_table(sys.argv[2], sys.argv[3])
+        return
+    ngspice.background()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])

@@ -22,8 +22,21 @@ FAILURE = re.compile(
 DONE = "naiad_run_complete"
 
 
+BACKGROUND = 10         # nice increment of the benches beside the loop
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed, stopped early or printed no result."""
+
+
+def background():
+    """Lower this bench's scheduling priority, and that of its ngspice runs.
+
+    The loop bench is the longest of a sign-off run and must finish within
+    its minutes while every other bench shares the cores, so the others give
+    way to it.
+    """
+    os.nice(BACKGROUND)
 
 
 def write_spiceinit(folder):
