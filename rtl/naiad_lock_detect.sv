@@ -1,0 +1,92 @@
+// ----------------------------------------------------------------------------
+// naiad_lock_detect.sv : windowed lock and loss-of-lock detector
+// ----------------------------------------------------------------------------
+module naiad_lock_detect #(
+  parameter int WIDTH = 12
+) (
+  input  logic             ref_clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] div_count,
+  input  logic             track,
+  output logic             lock,
+  output logic             lol_event
+);
+
+  localparam int WINDOW = 256;
+  localparam int EQUAL  = 4;
+
+  logic [7:0]       cycle;
+  logic [WIDTH-1:0] snap;
+  logic [2:0]       equal;
+  logic signed [7:0] slip;
+
+  logic [WIDTH-1:0]  edges;
+  logic signed [WIDTH:0] error;
+  logic signed [7:0] step;
+  logic signed [7:0] slip_next;
+  logic              window_end;
+
+  assign window_end = (cycle == 8'(WINDOW - 1));
+  assign edges      = div_count - snap;
+  assign error      = $signed({1'b0, edges}) - $signed((WIDTH+1)'(WINDOW));
+
+  // a window far off counts as eight, enough to trip at once
+  always_comb begin
+    if (error > 8)
+      step = 8'sd8;
+    else if (error < -8)
+      step = -8'sd8;
+    else
+      step = 8'(error);
+  end
+
+  assign slip_next = slip + step;
+
+  // Windows restart whenever tracking stops, so the first one after a
+  // preset, ratio change or loss of lock is a whole window.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle     <= '0;
+      snap      <= '0;
+      equal     <= '0;
+      slip      <= '0;
+      lock      <= 1'b0;
+      lol_event <= 1'b0;
+    end else if (!track) begin
+      cycle     <= '0;
+      snap      <= div_count;
+      equal     <= '0;
+      slip      <= '0;
+      lock      <= 1'b0;
+      lol_event <= 1'b0;
+    end else begin
+      cycle     <= cycle + 1'b1;
+      lol_event <= 1'b0;
+      if (window_end) begin
+        snap <= div_count;
+        if (lock) begin
+          // differences add up, so a slip of one a window still trips
+          if (slip_next >= 2 || slip_next <= -2) begin
+            lock      <= 1'b0;
+            lol_event <= 1'b1;
+            equal     <= '0;
+            slip      <= '0;
+          end else begin
+            slip <= slip_next;
+          end
+        end else if (error == 0) begin
+          if (equal == 3'(EQUAL - 1)) begin
+            lock  <= 1'b1;
+            slip  <= '0;
+            equal <= '0;
+          end else begin
+            equal <= equal + 1'b1;
+          end
+        end else begin
+          equal <= '0;
+        end
+      end
+    end
+  end
+
+endmodule

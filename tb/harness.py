@@ -1,0 +1,417 @@
+# ----------------------------------------------------------------------------
+# harness.py : analog side of the logic bench
+# ----------------------------------------------------------------------------
+"""The testbench closes the logic's loops around the phase-domain model.
+
+Times are in seconds unless a name ends in _ps or _ns.
+"""
+
+import json
+import math
+import os
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.loop import Filter, Loop, Oscillator, Parts, Pump  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+REF_PERIOD    = 4e-9
+HALF          = REF_PERIOD / 2
+DIVIDER_DELAY = 100e-12
+ACK_DELAY     = 60e-12      # retimer flop to n_ack
+WINDOW        = 256
+REQUALIFY     = 4 * WINDOW - 4
+PRESET_LENGTH = 256         # preset of a band change, PRESET_HOLD at reset plus one
+CORNERS = {
+    "tt": {"rscale": 1.0, "cscale": 1.0, "vdd": 0.700},
+    "ss": {"rscale": 1.2, "cscale": 1.2, "vdd": 0.665},
+    "ff": {"rscale": 0.8, "cscale": 0.8, "vdd": 0.735},
+}
+
+# register addresses
+CONTROL, STATUS, FAST_CODE, FAST_HOLD, SPAN_HALF, KEEP = range(6)
+BAND, RATIO, INDEX, COUNT, NARROW, STATE, RESERVE, PRESET_HOLD = range(6, 14)
+SPAN_COUNTS    = 7          # reset values of SPAN_HALF and RESERVE
+RESERVE_COUNTS = 3
+S_SEARCH, S_FAST, S_RUN, S_FAIL = 2, 5, 6, 7
+
+
+# ----------------------------------------------------------------------------
+# Parts of a corner
+# ----------------------------------------------------------------------------
+def table_path(corner):
+    return ROOT / "tests" / "cases" / f"band_table_{corner}.csv"
+
+
+def parts_at(corner, scale=1.0):
+    """Model parts at a corner, every band's frequency multiplied by scale."""
+    settings = CORNERS[corner]
+    oscillator = Oscillator.from_csv(table_path(corner))
+    if scale != 1.0:
+        oscillator = scaled(oscillator, scale)
+    return Parts(oscillator=oscillator, pump=Pump.nominal(vdd=settings["vdd"]),
+                 filt=Filter.at(settings["rscale"], settings["cscale"]),
+                 divider_delay=DIVIDER_DELAY)
+
+
+def scaled(oscillator, scale):
+    return Oscillator(oscillator.vctrl,
+                      {band: freqs * scale for band, freqs in oscillator.table.items()})
+
+
+def ideal_counts(parts, ratio, vmid=0.35):
+    """Count of divided edges in 64 reference cycles for every band at vmid."""
+    target = ratio / REF_PERIOD
+    return {band: 64 * parts.oscillator.freq(band, vmid) / target
+            for band in parts.oscillator.table}
+
+
+# ----------------------------------------------------------------------------
+# Divider handshake
+# ----------------------------------------------------------------------------
+class Divider:
+    """Retimer of naiad_div: n_req through two div_clk flops, p loaded on
+    the next divided edge, n_ack returned."""
+
+    def __init__(self, rng):
+        self.sync = [rng.randint(0, 1), rng.randint(0, 1)]
+        self.ack = rng.randint(0, 1)
+        self.ratio = rng.randint(8, 15)
+        self.armed = None
+        self.loads = 0
+
+    def edge(self, n_req, p):
+        """One divided edge; True when p was loaded on it."""
+        loaded = False
+        if self.armed is not None:
+            self.ratio = 8 + p
+            self.ack = self.armed
+            self.armed = None
+            self.loads += 1
+            loaded = True
+        self.sync = [n_req, self.sync[0]]
+        if self.armed is None and self.sync[1] != self.ack:
+            self.armed = self.sync[1]
+        return loaded
+
+
+# ----------------------------------------------------------------------------
+# Sources of div_clk
+# ----------------------------------------------------------------------------
+class ModelSource:
+    """div_clk from the phase-domain loop."""
+
+    def __init__(self, parts, divider, rng):
+        self.divider = divider
+        self.loop = Loop(parts, band=0, ratio=divider.ratio, vctrl=rng.uniform(0.0, 0.1),
+                         gear=4, phase=rng.uniform(0, divider.ratio), time=0.0, ref_start=0.0)
+        self.loop.pd = True
+        self.releases = []
+
+    def controls(self, band, gear, preset, pd):
+        if self.loop.preset and not preset:
+            self.releases.append(self.relaxed())
+        self.loop.band, self.loop.gear = band, gear
+        self.loop.preset, self.loop.pd = bool(preset), bool(pd)
+
+    def relaxed(self):
+        """vctrl once C2 and C1 have shared their charge, the pump idle."""
+        filt = self.loop.parts.filt
+        return ((filt.c1 * self.loop.vseries + filt.c2 * self.loop.vctrl)
+                / (filt.c1 + filt.c2))
+
+    def advance(self, stop):
+        return self.loop.advance(stop)
+
+    def width(self):
+        frequency = self.loop.frequency()
+        return 0.45 * self.loop.ratio / frequency if frequency > 0 else 1e-9
+
+    def load(self, ratio):
+        self.loop.ratio = ratio
+
+
+class DirectSource:
+    """div_clk driven directly: edge k at first + k period + skew + jitter,
+    or from a per-band period when rate_of_band is given."""
+
+    def __init__(self, period=REF_PERIOD, skew=0.0, jitter=0.0, rng=None,
+                 rate_of_band=None, ring=None, ratio=12):
+        self.period, self.skew, self.jitter = period, skew, jitter
+        self.rng = rng or random.Random(1)
+        self.rate_of_band = rate_of_band
+        self.ring, self.ratio = ring, ratio
+        self.band, self.pd = 0, True
+        self.phase_start, self.index = None, 0
+        self.next_edge = None
+        self.time = 0.0
+        self.stopped = False
+
+    def controls(self, band, gear, preset, pd):
+        if pd:
+            self.next_edge = None
+        elif band != self.band and self.rate_of_band is not None and self.next_edge is not None:
+            self._rephase(band)
+        self.band, self.pd = band, bool(pd)
+
+    def shift(self, phase):
+        """Place the next divided edge phase after a reference edge."""
+        self.next_edge = math.ceil(self.time / REF_PERIOD + 1e-9) * REF_PERIOD + phase
+        self.phase_start, self.index = self.next_edge - self.skew, 0
+
+    def _rephase(self, band):
+        rate = self.rate_of_band(band)
+        if rate == 1.0:
+            # in phase: the next divided edge lands on a reference edge
+            self.next_edge = math.ceil(self.time / REF_PERIOD + 1e-9) * REF_PERIOD
+
+    def retime(self, period=None, skew=None):
+        """Change period or skew from the next edge on, phase-continuous."""
+        if period is not None:
+            self.phase_start = self.next_edge - self.skew
+            self.index = 0
+            self.period = period
+        if skew is not None:
+            self.skew = skew
+
+    def _step(self):
+        if self.rate_of_band is not None:
+            return REF_PERIOD / self.rate_of_band(self.band)
+        if self.ring is not None:
+            return self.ratio / self.ring
+        return None
+
+    def advance(self, stop):
+        edges = []
+        if self.pd or self.stopped:
+            self.next_edge = None if self.stopped else self.next_edge
+            self.time = stop
+            return edges
+        if self.next_edge is None:
+            start = math.ceil(self.time / REF_PERIOD) * REF_PERIOD + REF_PERIOD
+            self.phase_start, self.index = start, 0
+            self.next_edge = start + self.skew
+        while self.next_edge <= stop:
+            edges.append(self.next_edge)
+            step = self._step()
+            if step is not None:
+                self.next_edge += step
+            else:
+                self.index += 1
+                self.next_edge = (self.phase_start + self.index * self.period + self.skew
+                                  + self.rng.gauss(0.0, self.jitter))
+        self.time = stop
+        return edges
+
+    def width(self):
+        step = self._step()
+        return 0.45 * (step if step is not None else self.period)
+
+    def load(self, ratio):
+        self.ratio = ratio
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+class Bench:
+    """Clock, reset, analog side, monitors and check counts of one test."""
+
+    def __init__(self, dut, name, seed=1):
+        self.dut = dut
+        self.name = name
+        self.rng = random.Random(seed)
+        self.divider = Divider(self.rng)
+        self.source = None
+        self.checks = 0
+        self.failed = []
+        self.cycle = 0
+        self.lock_in_band_change = 0
+        self.window_end = None
+        self.preset_last = 0
+        self.preset_rises = 0
+        self.preset_start = None
+        self.preset_length = None
+        self.band_changes = 0
+        self.band_before = None
+        self.lock_cycles = 0
+        self.run_band = None
+        self.late_loads = 0
+        self.toggles = 0
+        self.n_req_last = None
+
+    # -- checks ---------------------------------------------------------------
+    def check(self, condition, text):
+        self.checks += 1
+        if not condition:
+            self.failed.append(text)
+            self.dut._log.error("check failed: %s", text)
+        return condition
+
+    def finish(self, **figures):
+        self.check(self.late_loads == 0, f"{self.late_loads} ratio loads came after the next edge")
+        record = {"test": self.name, "checks": self.checks, "failed": len(self.failed),
+                  "lock_in_band_change": self.lock_in_band_change,
+                  "band_changes": self.band_changes, "messages": self.failed[:20]}
+        record.update(figures)
+        path = os.environ.get("NAIAD_CHECKS", "checks.jsonl")
+        with open(path, "a") as handle:
+            handle.write(json.dumps(record) + "\n")
+        assert not self.failed, f"{len(self.failed)} of {self.checks} checks failed"
+
+    # -- start ----------------------------------------------------------------
+    async def start(self, source, ratio=8, gear=1):
+        dut = self.dut
+        self.source = source
+
+        # both sources place reference edges on multiples of the period
+        now = get_sim_time("ps")
+        period_ps = round(REF_PERIOD * 1e12)
+        if now % period_ps:
+            await Timer(period_ps - now % period_ps, unit="ps")
+        dut.rst_n.value = 0
+        dut.div_clk.value = 0
+        dut.n_ack.value = self.divider.ack
+        dut.n_ratio.value = ratio
+        dut.gear.value = gear
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        cocotb.start_soon(Clock(dut.ref_clk, 4, unit="ns").start(start_high=True))
+        cocotb.start_soon(self._analog())
+        await self.cycles(5)
+        dut.rst_n.value = 1
+
+    async def reset(self, cycles=5):
+        """Assert reset again; the divider keeps its state."""
+        self.dut.rst_n.value = 0
+        await self.cycles(cycles)
+        self.dut.rst_n.value = 1
+
+    # -- analog side, run at both edges of ref_clk ---------------------------
+    async def _analog(self):
+        dut = self.dut
+        while True:
+            await dut.ref_clk.value_change
+            await ReadOnly()
+            now = get_sim_time("ps") * 1e-12
+            rising = int(dut.ref_clk.value) == 1
+            n_req = int(dut.n_req.value)
+            p = int(dut.p.value)
+            if self.n_req_last is not None and n_req != self.n_req_last:
+                self.toggles += 1
+            self.n_req_last = n_req
+            if not rising:
+                self._monitor()
+                self.source.controls(int(dut.band.value), int(dut.gear_sel.value),
+                                     int(dut.preset_en.value), int(dut.pd.value))
+            edges = self.source.advance(now + HALF)
+            for index, edge in enumerate(edges):
+                width = self.source.width()
+                self._schedule(edge, dut.div_clk, 1)
+                self._schedule(edge + width, dut.div_clk, 0)
+                if self.divider.edge(n_req, p):
+                    self.source.load(self.divider.ratio)
+                    self._schedule(edge + ACK_DELAY, dut.n_ack, self.divider.ack)
+                    # a load must reach the count before its next edge
+                    if index + 1 < len(edges):
+                        self.late_loads += 1
+
+    def _schedule(self, when, handle, value):
+        delay = max(1, round((when - get_sim_time("ps") * 1e-12) * 1e12))
+        cocotb.start_soon(_drive(delay, handle, value))
+
+    def _monitor(self):
+        dut = self.dut
+        self.cycle += 1
+        preset = int(dut.preset_en.value)
+        lock = int(dut.lock.value)
+        band = int(dut.band.value)
+        if preset and not self.preset_last:
+            self.preset_rises += 1
+            self.preset_start = self.cycle
+            self.window_end = math.inf
+            self.band_before = self.run_band
+        if not preset and self.preset_last:
+            self.window_end = self.cycle + REQUALIFY
+            if self.preset_start is not None:
+                self.preset_length = self.cycle - self.preset_start
+            if self.band_before is not None and band != self.band_before:
+                self.band_changes += 1
+        if self.window_end is not None:
+            if lock:
+                self.lock_in_band_change += 1
+            if self.cycle >= self.window_end:
+                self.window_end = None
+        if lock:
+            self.lock_cycles += 1
+            self.run_band = band
+        self.preset_last = preset
+
+    # -- time -----------------------------------------------------------------
+    async def cycles(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.ref_clk)
+
+    async def until(self, predicate, limit):
+        """Wait on falling edges until predicate() holds; cycles taken or None."""
+        for taken in range(limit):
+            await FallingEdge(self.dut.ref_clk)
+            await ReadOnly()
+            if predicate():
+                await Timer(1, unit="ps")
+                return taken
+        await Timer(1, unit="ps")
+        return None
+
+    def value(self, name):
+        return int(getattr(self.dut, name).value)
+
+    # -- registers ------------------------------------------------------------
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        data = int(dut.reg_rdata.value)
+        await Timer(1, unit="ps")
+        return data
+
+    async def table(self):
+        counts = []
+        for band in range(16):
+            await self.write(INDEX, band)
+            counts.append(await self.read(COUNT))
+        return counts
+
+    async def set_ratio(self, ratio):
+        await FallingEdge(self.dut.ref_clk)
+        self.dut.n_ratio.value = ratio
+
+
+async def _drive(delay_ps, handle, value):
+    await Timer(delay_ps, unit="ps")
+    handle.value = value
+
+

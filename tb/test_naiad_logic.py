@@ -1,0 +1,522 @@
+# ----------------------------------------------------------------------------
+# test_naiad_logic.py : self-checking cases of the PLL logic
+# ----------------------------------------------------------------------------
+import dataclasses
+import math
+
+import cocotb
+
+from harness import (CONTROL, FAST_CODE, FAST_HOLD, KEEP, NARROW, PRESET_HOLD,
+                     PRESET_LENGTH, RATIO, REF_PERIOD, RESERVE, RESERVE_COUNTS, SPAN_COUNTS,
+                     STATUS, WINDOW, Bench, DirectSource, ModelSource, ideal_counts, parts_at,
+                     scaled)
+
+START_LIMIT = 1600          # reset release to preset release, cycles
+LOCK_LIMIT  = 8 * WINDOW    # preset release to lock, cycles
+VMID_ERROR  = 5e-3          # V, filter at the release of a band change
+
+
+# ----------------------------------------------------------------------------
+# Shared steps
+# ----------------------------------------------------------------------------
+async def released(bench, limit=START_LIMIT):
+    """Wait for the preset to be asserted and released; cycles or None."""
+    first = await bench.until(lambda: bench.value("preset_en") == 1, limit)
+    if first is None:
+        return None
+    second = await bench.until(lambda: bench.value("preset_en") == 0, limit)
+    return None if second is None else first + second
+
+
+async def locked(bench, limit=LOCK_LIMIT):
+    return await bench.until(lambda: bench.value("lock") == 1, limit)
+
+
+def weight(count):
+    """Distance from the target, a band centred below it charged the reserve."""
+    return abs(count - 64) + (RESERVE_COUNTS if count < 64 else 0)
+
+
+def check_band(bench, parts, ratio, band, tag, table_ratio=None):
+    """The band chosen must be the best by the reserve rule, within the
+    quantisation of the table it was chosen from."""
+    counts = ideal_counts(parts, ratio)
+    slack = max(1.0, (table_ratio or ratio) / ratio)
+    eligible = [count for count in counts.values() if abs(count - 64) <= SPAN_COUNTS + slack]
+    best = min(weight(count) for count in eligible)
+    bench.check(weight(counts[band]) <= best + slack + 0.5,
+                f"{tag}: band {band} reads {counts[band]:.1f} of 64, best weight {best:.1f}")
+    bench.check(abs(counts[band] - 64) <= SPAN_COUNTS + slack,
+                f"{tag}: band {band} reads {counts[band]:.1f} of 64, outside half a span")
+
+
+def check_locked_loop(bench, ratio, tag):
+    loop = bench.source.loop
+    frequency = loop.frequency()
+    target = ratio / REF_PERIOD
+    bench.check(bench.divider.ratio == ratio,
+                f"{tag}: divider holds {bench.divider.ratio}, not {ratio}")
+    bench.check(loop.ratio == ratio, f"{tag}: loop divides by {loop.ratio}, not {ratio}")
+    bench.check(abs(frequency / target - 1) < 2e-3,
+                f"{tag}: output at {frequency / 1e9:.4f} GHz, target {target / 1e9:.4f} GHz")
+    bench.check(0.0 < loop.vctrl < 0.7, f"{tag}: vctrl at {loop.vctrl:.3f} V")
+
+
+async def hold_lock(bench, windows, tag):
+    """Lock stays high and lol low for whole windows."""
+    dropped = await bench.until(lambda: bench.value("lock") == 0 or bench.value("lol") == 1,
+                                windows * WINDOW)
+    bench.check(dropped is None, f"{tag}: lock dropped or lol set {dropped} cycles after lock")
+
+
+# ----------------------------------------------------------------------------
+# Start-up from random divider states
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=[8, 15])
+async def start_up(dut, corner, ratio):
+    seed = {"tt": 11, "ss": 12, "ff": 13}[corner] * 100 + ratio
+    bench = Bench(dut, f"start_up_{corner}_{ratio}", seed=seed)
+    while bench.divider.ratio == ratio:
+        bench.divider.ratio = bench.rng.randint(8, 15)
+    parts = parts_at(corner)
+    await bench.start(ModelSource(parts, bench.divider, bench.rng), ratio=ratio)
+
+    # the first count ends when band 1 goes out
+    first = await bench.until(lambda: bench.value("band") == 1, START_LIMIT)
+    bench.check(first is not None, "no band search")
+    bench.check(bench.divider.loads >= 1 and bench.divider.ratio == ratio,
+                f"band 0 counted with the divider at {bench.divider.ratio}")
+
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+    bench.check(bench.value("cal_fail") == 0, "cal_fail set")
+    band = bench.value("band")
+    check_band(bench, parts, ratio, band, "start-up")
+
+    fast = await bench.until(lambda: bench.value("gear_sel") != 4, 200)
+    bench.check(fast is not None and abs(fast + 1 - 64) <= 1,
+                f"fast gear held {fast} cycles, not 64")
+    bench.check(bench.value("gear_sel") == 1, f"narrow gear code {bench.value('gear_sel')}, not 1")
+
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock")
+    vctrl = None
+    if taken is not None:
+        check_locked_loop(bench, ratio, "lock")
+        vctrl = round(bench.source.loop.vctrl, 3)
+        bench.check(0.15 <= vctrl <= 0.55, f"locked at {vctrl} V, outside 0.15 to 0.55 V")
+        await hold_lock(bench, 2, "lock")
+    bench.check(await bench.read(RATIO) & 15 == ratio, "RATIO register differs from the request")
+    bench.finish(lock_cycles=taken, band=band, vctrl=vctrl, table=await bench.table())
+
+
+# ----------------------------------------------------------------------------
+# Calibration that cannot succeed
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def calibration_fails(dut):
+    bench = Bench(dut, "calibration_fails", seed=21)
+    parts = parts_at("tt", scale=0.5)
+    await bench.start(ModelSource(parts, bench.divider, bench.rng), ratio=15)
+
+    taken = await bench.until(lambda: bench.value("cal_fail") == 1, START_LIMIT)
+    bench.check(taken is not None, "cal_fail never set with every band far below 3.75 GHz")
+    bench.check(bench.value("preset_en") == 1, "preset released after a failed calibration")
+    seen = await locked(bench, 5 * WINDOW)
+    bench.check(seen is None, f"lock flagged {seen} cycles after cal_fail")
+    bench.check(bench.lock_cycles == 0, f"lock high for {bench.lock_cycles} cycles")
+    bench.check(bench.value("cal_fail") == 1, "cal_fail cleared with no new request")
+
+    # a ratio the scaled bands do reach clears it
+    await bench.set_ratio(8)
+    taken = await bench.until(lambda: bench.value("preset_en") == 0, 200)
+    bench.check(taken is not None, "no release after a reachable request")
+    bench.check(bench.value("cal_fail") == 0, "cal_fail still set after a reachable request")
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock at N = 8 after the failed calibration")
+    if taken is not None:
+        check_locked_loop(bench, 8, "after cal_fail")
+    bench.finish()
+
+
+# ----------------------------------------------------------------------------
+# Band counts of a directly driven div_clk
+# ----------------------------------------------------------------------------
+RATES = {3: 1.05, 7: 1.00, 11: 0.95}
+
+
+@cocotb.test()
+async def band_counts(dut):
+    bench = Bench(dut, "band_counts", seed=31)
+    source = DirectSource(rate_of_band=lambda band: RATES.get(band, 0.70))
+    await bench.start(source, ratio=12)
+
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+    counts = await bench.table()
+    expected = {band: 64 * RATES.get(band, 0.70) for band in range(16)}
+    for band, count in enumerate(counts):
+        low, high = math.floor(expected[band]), math.ceil(expected[band])
+        bench.check(low <= count <= high,
+                    f"band {band} counted {count}, expected {expected[band]:.1f}")
+    bench.check(counts[7] == 64, f"in-phase band counted {counts[7]}, not 64")
+    bench.check(bench.value("band") == 7, f"band {bench.value('band')} chosen, not 7")
+
+    taken = await locked(bench)
+    bench.check(taken is not None and taken <= 4 * WINDOW + 8,
+                f"in-phase div_clk locked after {taken} cycles")
+    if taken is not None:
+        await hold_lock(bench, 2, "in phase")
+    bench.finish(counts=counts)
+
+
+# ----------------------------------------------------------------------------
+# Requests on consecutive cycles at stepped div_clk phases
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def consecutive_requests(dut):
+    bench = Bench(dut, "consecutive_requests", seed=41)
+    source = DirectSource(ring=3e9, ratio=bench.divider.ratio)
+    await bench.start(source, ratio=12)
+    # a wider keep limit sends every step here down the timed path
+    await bench.write(KEEP, 8)
+
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+    await bench.cycles(100)
+
+    for step in range(8):
+        source.shift(step * REF_PERIOD / 8)
+        await bench.cycles(1)
+        loads, toggles = bench.divider.loads, bench.toggles
+        burst = [(bench.rng.randint(8, 15), 1), (bench.rng.choice([11, 12, 13]), 2),
+                 (bench.rng.randint(8, 15), 1), (bench.rng.choice([11, 12, 13]), 1),
+                 (bench.rng.choice([11, 12, 13]), 0)]
+        for ratio, hold in burst:
+            await bench.set_ratio(ratio)
+            if hold > 1:
+                await bench.cycles(hold - 1)
+        final = burst[-1][0]
+        # a request outside the table's span passes through a preset
+        await bench.cycles(PRESET_LENGTH + 120)
+        p = bench.value("p")
+        reported = await bench.read(RATIO) & 15
+        tag = f"phase step {step}"
+        bench.check(reported == final, f"{tag}: RATIO reads {reported}, request {final}")
+        bench.check(8 + p == reported, f"{tag}: p gives {8 + p}, RATIO {reported}")
+        bench.check(bench.divider.ratio == reported,
+                    f"{tag}: divider divides by {bench.divider.ratio}, RATIO {reported}")
+        bench.check(bench.divider.loads - loads == bench.toggles - toggles,
+                    f"{tag}: {bench.divider.loads - loads} loads for "
+                    f"{bench.toggles - toggles} toggles")
+    bench.finish()
+
+
+# ----------------------------------------------------------------------------
+# Ratio change during the band search
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def change_during_search(dut):
+    bench = Bench(dut, "change_during_search", seed=51)
+    parts = parts_at("tt")
+    await bench.start(ModelSource(parts, bench.divider, bench.rng), ratio=8)
+
+    start = await bench.until(lambda: bench.value("preset_en") == 1, START_LIMIT)
+    bench.check(start is not None, "no preset at start-up")
+    await bench.cycles(300)
+    await bench.set_ratio(15)
+    held = await bench.until(lambda: bench.value("p") != 0, 2000)
+    bench.check(held is not None and held + 300 >= 16 * 80,
+                f"p moved {held} cycles after the request, inside the band search")
+
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+    tables = await bench.read(RATIO)
+    bench.check(tables >> 4 == 8, f"table counted at N = {tables >> 4}, not 8")
+    bench.check(tables & 15 == 15, f"ratio {tables & 15} applied, not 15")
+    check_band(bench, parts, 15, bench.value("band"), "after the search", table_ratio=8)
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock at N = 15")
+    if taken is not None:
+        check_locked_loop(bench, 15, "N = 15")
+    bench.finish()
+
+
+# ----------------------------------------------------------------------------
+# Steps between N = 8 and 15, and a step inside a band
+# ----------------------------------------------------------------------------
+async def step_to(bench, ratio, tag):
+    """Request ratio and follow the loop back to lock.
+
+    Returns whether the band changed and, on a change, how far from vmid
+    the model's filter was released. The preset must last until C1 has
+    reached vmid through R1, so that the filter, once C1 and C2 share their
+    charge, starts the loop within VMID_ERROR of vmid.
+    """
+    rises = bench.preset_rises
+    releases = len(bench.source.releases)
+    await bench.set_ratio(ratio)
+    dropped = await bench.until(lambda: bench.value("lock") == 0, 8)
+    bench.check(dropped is not None, f"{tag}: lock still high after the request")
+    taken = await locked(bench, 12 * WINDOW)
+    bench.check(taken is not None, f"{tag}: no lock after the step")
+    if taken is not None:
+        check_locked_loop(bench, ratio, tag)
+
+    changed = bench.preset_rises > rises
+    error = None
+    if changed:
+        vmid = bench.source.loop.parts.vmid
+        released = bench.source.releases[releases:]
+        bench.check(len(released) == 1, f"{tag}: {len(released)} preset releases in the model")
+        bench.check(bench.preset_length == PRESET_LENGTH,
+                    f"{tag}: preset held {bench.preset_length} cycles, not {PRESET_LENGTH}")
+        if released:
+            error = abs(released[-1] - vmid)
+            bench.check(error <= VMID_ERROR,
+                        f"{tag}: filter released {error * 1e3:.1f} mV from vmid")
+    return changed, error
+
+
+@cocotb.test()
+async def ratio_steps(dut):
+    bench = Bench(dut, "ratio_steps", seed=61)
+    parts = parts_at("tt")
+    await bench.start(ModelSource(parts, bench.divider, bench.rng), ratio=8)
+    taken = await bench.until(lambda: bench.value("lock") == 1, START_LIMIT + LOCK_LIMIT)
+    bench.check(taken is not None, "no lock at N = 8")
+
+    errors = {}
+    up, errors["8 to 15"] = await step_to(bench, 15, "8 to 15")
+    bench.check(up, "no band change from 8 to 15")
+    down, errors["15 to 8"] = await step_to(bench, 8, "15 to 8")
+    bench.check(down, "no band change from 15 to 8")
+    _, errors["8 to 12"] = await step_to(bench, 12, "8 to 12")
+    check_band(bench, parts, 12, bench.value("band"), "N = 12", table_ratio=8)
+
+    # the relock case: 12 to 13 inside one band
+    rises = bench.preset_rises
+    await bench.set_ratio(13)
+    fast = await bench.until(lambda: bench.value("gear_sel") == 4, 8)
+    narrow = await bench.until(lambda: bench.value("gear_sel") != 4, 200)
+    bench.check(fast is not None and narrow is not None and abs(narrow + 1 - 64) <= 1,
+                f"fast gear held {narrow} cycles after the step, not 64")
+    taken = await locked(bench, 12 * WINDOW)
+    bench.check(taken is not None, "12 to 13: no lock")
+    if taken is not None:
+        check_locked_loop(bench, 13, "12 to 13")
+    bench.check(bench.preset_rises == rises, "12 to 13 changed band")
+    bench.finish(release_error_mv={tag: None if error is None else round(error * 1e3, 3)
+                                   for tag, error in errors.items()})
+
+
+# ----------------------------------------------------------------------------
+# Loss of lock with a div_clk offset
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def loss_of_lock(dut):
+    bench = Bench(dut, "loss_of_lock", seed=71)
+    source = DirectSource()
+    await bench.start(source, ratio=12)
+    trips = {}
+
+    # 1 % slow with re-selection, 0.3 % fast without it
+    for run, (offset, reselect, windows) in enumerate(((0.01, 1, 2), (-0.003, 0, 4))):
+        tag = f"{-offset:+.1%}"
+        if run:
+            source.period = REF_PERIOD
+            await bench.reset()
+        await bench.cycles(3)
+        await bench.write(CONTROL, reselect)
+        taken = await released(bench)
+        bench.check(taken is not None, f"{tag}: preset never released")
+        taken = await locked(bench)
+        bench.check(taken is not None, f"{tag}: no lock before the offset")
+        source.retime(period=REF_PERIOD * (1 + offset))
+
+        taken = await bench.until(lambda: bench.value("lol") == 1, windows * WINDOW + 16)
+        trips[tag] = taken
+        bench.check(taken is not None, f"{tag}: lol not set within {windows} windows")
+        bench.check(bench.value("lock") == 0, f"{tag}: lock still high with lol set")
+        if reselect:
+            start = await bench.until(lambda: bench.value("preset_en") == 1, 8)
+            bench.check(start is not None, f"{tag}: no new band table after lol")
+        else:
+            start = await bench.until(lambda: bench.value("preset_en") == 1, 3 * WINDOW)
+            bench.check(start is None, f"{tag}: band table restarted with re-selection off")
+        relock = await locked(bench, 3 * WINDOW)
+        bench.check(relock is None, f"{tag}: lock flagged {relock} cycles after lol")
+        await bench.write(STATUS, 0x02)
+        await bench.cycles(2)
+        bench.check(bench.value("lol") == 0, f"{tag}: lol not cleared by a write")
+    bench.finish(lol_cycles={tag: taken for tag, taken in trips.items()})
+
+
+# ----------------------------------------------------------------------------
+# Jitter with the skew swept at the lock capture
+# ----------------------------------------------------------------------------
+SKEWS_NS = (-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5)
+
+
+@cocotb.test()
+async def jitter_skew(dut):
+    bench = Bench(dut, "jitter_skew", seed=81)
+    source = DirectSource(jitter=30e-12, rng=bench.rng, skew=SKEWS_NS[0] * 1e-9)
+    await bench.start(source, ratio=12)
+    delays = {}
+    for index, skew in enumerate(SKEWS_NS):
+        tag = f"skew {skew:+.1f} ns"
+        if index:
+            source.skew = skew * 1e-9
+            await bench.reset()
+        taken = await released(bench)
+        bench.check(taken is not None, f"{tag}: preset never released")
+        taken = await locked(bench)
+        delays[skew] = taken
+        bench.check(taken is not None and taken <= 4 * WINDOW + 8,
+                    f"{tag}: lock {taken} cycles after release, not after four windows")
+        if taken is not None:
+            await hold_lock(bench, 2, tag)
+    bench.finish(lock_cycles=delays)
+
+
+# ----------------------------------------------------------------------------
+# Gear codes and rejected ratios
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def gear_and_ratio_limits(dut):
+    bench = Bench(dut, "gear_and_ratio_limits", seed=91)
+    await bench.start(DirectSource(), ratio=12, gear=0)
+    await bench.cycles(3)
+
+    for value, expect in ((7, 4), (0, 1), (5, 4), (255, 4), (2, 2), (3, 3)):
+        await bench.write(FAST_CODE, value)
+        got = await bench.read(FAST_CODE)
+        bench.check(got == expect, f"fast code {value} reads {got}, not {expect}")
+    for value, expect in ((0, 1), (20, 20)):
+        await bench.write(FAST_HOLD, value)
+        got = await bench.read(FAST_HOLD)
+        bench.check(got == expect, f"fast hold {value} reads {got}, not {expect}")
+    got = await bench.read(PRESET_HOLD)
+    bench.check(got == PRESET_LENGTH - 1,
+                f"preset hold reads {got} at reset, not {PRESET_LENGTH - 1}")
+    for value in (0, 100, PRESET_LENGTH - 1):
+        await bench.write(PRESET_HOLD, value)
+        got = await bench.read(PRESET_HOLD)
+        bench.check(got == value, f"preset hold {value} reads {got}")
+
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+    bench.check(bench.value("gear_sel") == 3, f"fast gear code {bench.value('gear_sel')}, not 3")
+    narrow = await bench.until(lambda: bench.value("gear_sel") != 3, 100)
+    bench.check(narrow is not None and narrow + 1 == 20, f"fast gear held {narrow} cycles, not 20")
+
+    for gear, expect in ((0, 1), (7, 4), (5, 4), (4, 4), (2, 2), (1, 1)):
+        dut.gear.value = gear
+        await bench.cycles(2)
+        bench.check(bench.value("gear_sel") == expect,
+                    f"narrow code {gear} drives {bench.value('gear_sel')}, not {expect}")
+        got = await bench.read(NARROW)
+        bench.check(got == expect, f"narrow code {gear} reads {got}, not {expect}")
+
+    # out-of-range ratios are flagged and never applied
+    p = bench.value("p")
+    for bad in (0, 3, 7):
+        await bench.set_ratio(bad)
+        await bench.cycles(4)
+        bench.check(bench.value("bad_ratio") == 1, f"N = {bad} not flagged")
+        await bench.write(STATUS, 0x08)
+        await bench.cycles(1)
+        bench.check(bench.value("bad_ratio") == 1, f"N = {bad} cleared while still requested")
+        await bench.set_ratio(12)
+        await bench.cycles(4)
+        await bench.write(STATUS, 0x08)
+        await bench.cycles(1)
+        bench.check(bench.value("bad_ratio") == 0, f"N = {bad} flag not cleared")
+        bench.check(bench.value("p") == p and bench.value("n_req") == bench.n_req_last,
+                    f"N = {bad} reached the divider")
+    await bench.set_ratio(5)
+    await bench.set_ratio(12)
+    await bench.cycles(4)
+    bench.check(bench.value("bad_ratio") == 0, "a one-cycle value was flagged")
+    got = await bench.read(RATIO)
+    bench.check(got & 15 == 12 and bench.divider.ratio == 12,
+                f"ratio {got & 15} after bad requests")
+    bench.finish()
+
+
+# ----------------------------------------------------------------------------
+# Ring drift over temperature
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(reserve=[RESERVE_COUNTS, 0])
+async def band_drift(dut, reserve):
+    bench = Bench(dut, f"band_drift_reserve_{reserve}", seed=101)
+    parts = parts_at("tt")
+    source = ModelSource(parts, bench.divider, bench.rng)
+    await bench.start(source, ratio=12)
+    await bench.cycles(3)
+    await bench.write(RESERVE, reserve)
+    taken = await bench.until(lambda: bench.value("lock") == 1, START_LIMIT + LOCK_LIMIT)
+    bench.check(taken is not None, "no lock before the drift")
+    first = bench.value("band")
+    history = len(source.loop.history)
+
+    # the ring slows by 14 %, as from -40 to 100 C (ring bench, tt)
+    for step in range(1, 15):
+        source.loop.parts = dataclasses.replace(
+            parts, oscillator=scaled(parts.oscillator, 1 - 0.01 * step))
+        await bench.cycles(100)
+    taken = await bench.until(lambda: bench.value("lock") == 1
+                              and bench.value("preset_en") == 0, 16 * WINDOW)
+    bench.check(taken is not None, "no lock after the drift")
+    lol = bench.value("lol")
+    peak = max(vctrl for _, vctrl in source.loop.history[history:])
+    if taken is not None:
+        await bench.write(STATUS, 0x02)
+        await hold_lock(bench, 2, "after the drift")
+        check_locked_loop(bench, 12, "after the drift")
+    bench.finish(first_band=first, last_band=bench.value("band"), lol=lol,
+                 vctrl_peak=round(peak, 3), vctrl_end=round(source.loop.vctrl, 3))
+
+
+# ----------------------------------------------------------------------------
+# Recalibration by register, and a divider that never answers
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def recalibration(dut):
+    bench = Bench(dut, "recalibration", seed=111)
+    source = DirectSource()
+    await bench.start(source, ratio=12)
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock before recalibration")
+
+    await bench.write(CONTROL, 0x03)
+    start = await bench.until(lambda: bench.value("preset_en") == 1, 8)
+    bench.check(start is not None, "no new band table after a recal write")
+    bench.check(bench.value("lock") == 0, "lock high in the new band table")
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released after recal")
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock after recal")
+
+    # with div_clk stopped, n_ack never returns and the start-up gives up
+    source.stopped = True
+    await bench.reset()
+    failed = await bench.until(lambda: bench.value("cal_fail") == 1, 64 + 256 + 16)
+    bench.check(failed is not None, "cal_fail not set with no n_ack")
+    bench.check(bench.value("preset_en") == 1, "preset released with no n_ack")
+    seen = await locked(bench, 2 * WINDOW)
+    bench.check(seen is None, "lock flagged with div_clk stopped")
+
+    source.stopped = False
+    await bench.write(CONTROL, 0x03)
+    taken = await released(bench, 2 * START_LIMIT)
+    bench.check(taken is not None, "no release after recal with div_clk back")
+    bench.check(bench.value("cal_fail") == 0, "cal_fail still set after a good table")
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock after recal with div_clk back")
+    bench.finish()

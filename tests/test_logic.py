@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# test_logic.py : result files of the logic bench
+# ----------------------------------------------------------------------------
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import logic  # noqa: E402
+
+RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
+<testsuites name="results">
+  <testsuite name="all" package="all">
+    <testcase name="start_up/corner=tt/ratio=8" classname="test_naiad_logic" time="1.8"/>
+    <testcase name="ratio_steps" classname="test_naiad_logic" time="5.3">
+      <failure message="2 of 30 checks failed"/>
+    </testcase>
+    <testcase name="band_counts" classname="test_naiad_logic" time="0.7">
+      <skipped/>
+    </testcase>
+    <testcase name="loss_of_lock" classname="test_naiad_logic" time="0.1">
+      <error message="Traceback"/>
+    </testcase>
+  </testsuite>
+</testsuites>
+"""
+
+
+def record(test, checks=10, failed=0, lock=0):
+    return {"test": test, "checks": checks, "failed": failed, "lock_in_band_change": lock}
+
+
+def write_records(path, records):
+    path.write_text("".join(json.dumps(item) + "\n" for item in records))
+    return path
+
+
+# -- results.xml -------------------------------------------------------------
+
+def test_results_status(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    cases = logic.read_results(path)
+    assert cases == {
+        "test_naiad_logic.start_up/corner=tt/ratio=8": "pass",
+        "test_naiad_logic.ratio_steps": "fail",
+        "test_naiad_logic.band_counts": "skip",
+        "test_naiad_logic.loss_of_lock": "fail",
+    }
+
+
+def test_results_missing(tmp_path):
+    with pytest.raises(ValueError, match="no results file"):
+        logic.read_results(tmp_path / "results.xml")
+
+
+def test_results_garbled(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS[:200])
+    with pytest.raises(ValueError, match="not readable"):
+        logic.read_results(path)
+
+
+def test_results_without_testcases(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites><testsuite name='all'/></testsuites>")
+    with pytest.raises(ValueError, match="no testcases"):
+        logic.read_results(path)
+
+
+# -- check records -----------------------------------------------------------
+
+def test_records_read(tmp_path):
+    path = write_records(tmp_path / "checks.jsonl", [record("a", 12, 2, 3), record("b", 5)])
+    records = logic.read_checks(path)
+    assert [(item["test"], item["checks"], item["failed"]) for item in records] == \
+        [("a", 12, 2), ("b", 5, 0)]
+
+
+def test_records_missing(tmp_path):
+    with pytest.raises(ValueError, match="no check records"):
+        logic.read_checks(tmp_path / "checks.jsonl")
+
+
+def test_records_empty(tmp_path):
+    path = tmp_path / "checks.jsonl"
+    path.write_text("\n")
+    with pytest.raises(ValueError, match="no check records"):
+        logic.read_checks(path)
+
+
+@pytest.mark.parametrize("line", [
+    '{"test": "a", "checks": 3, "failed": 0',
+    '{"test": "a", "checks": 3, "failed": 0}',
+    '{"test": "a", "checks": 3, "failed": "0", "lock_in_band_change": 0}',
+    '{"test": "a", "checks": 3, "failed": 4, "lock_in_band_change": 0}',
+    '{"test": "a", "checks": 3, "failed": 0, "lock_in_band_change": -1}',
+    '[1, 2]',
+])
+def test_records_garbled(tmp_path, line):
+    path = tmp_path / "checks.jsonl"
+    path.write_text(json.dumps(record("ok")) + "\n" + line + "\n")
+    with pytest.raises(ValueError):
+        logic.read_checks(path)
+
+
+# -- tally -------------------------------------------------------------------
+
+def cases_of(names, failed=()):
+    return {f"m.{name}": ("fail" if name in failed else "pass") for name in names}
+
+
+def test_tally_clean():
+    names = ["a", "b"]
+    assert logic.tally(cases_of(names), [record("a", 7), record("b", 5)], names) == (0, 0, 12)
+
+
+def test_tally_counts_failed_checks_and_lock_cycles():
+    names = ["a", "b"]
+    records = [record("a", 7, 2, 4), record("b", 5, 1, 1)]
+    failures, lock, checks = logic.tally(cases_of(names, failed=names), records, names)
+    assert (failures, lock, checks) == (3, 5, 12)
+
+
+def test_tally_order_does_not_matter():
+    names = ["a", "b"]
+    records = [record("a", 7, 2, 4), record("b", 5, 0, 1)]
+    forward = logic.tally(cases_of(names, failed=["a"]), records, names)
+    backward = logic.tally(cases_of(names[::-1], failed=["a"]), records[::-1], names)
+    assert forward == backward == (2, 5, 12)
+
+
+def test_tally_missing_record_fails():
+    names = ["a", "b"]
+    failures, _, _ = logic.tally(cases_of(names, failed=["b"]), [record("a")], names)
+    assert failures == 2
+
+
+def test_tally_crash_without_failed_check_fails():
+    names = ["a", "b"]
+    failures, _, _ = logic.tally(cases_of(names, failed=["b"]), [record("a"), record("b")], names)
+    assert failures == 1
+
+
+def test_tally_skip_and_short_run_fail():
+    names = ["a", "b", "c"]
+    cases = {"m.a": "pass", "m.b": "skip"}
+    failures, _, _ = logic.tally(cases, [record("a"), record("b")], names)
+    assert failures == 1 + 1 + 1
+
+
+def test_tally_repeated_or_unknown_record_fails():
+    names = ["a"]
+    failures, _, _ = logic.tally(cases_of(names), [record("a"), record("a"), record("z")], names)
+    assert failures == 2
+
+
+# -- reset test output -------------------------------------------------------
+
+def test_reset_log_read():
+    text = "reset_samples = 2320\nunknown_after_reset = 3\nreset_test_complete\n"
+    assert logic.read_reset_log(text) == 3
+
+
+def test_reset_log_cut_short():
+    with pytest.raises(ValueError, match="did not run"):
+        logic.read_reset_log("reset_samples = 10\nunknown_after_reset = 0\n")
+
+
+@pytest.mark.parametrize("text", [
+    "reset_test_complete\n",
+    "unknown_after_reset = x\nreset_test_complete\n",
+    "unknown_after_reset = 0\nunknown_after_reset = 0\nreset_test_complete\n",
+])
+def test_reset_log_garbled(text):
+    with pytest.raises(ValueError):
+        logic.read_reset_log(text)
