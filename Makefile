@@ -8,7 +8,8 @@ BLOCKS  := pfd pump lpf vi ring div bias outbuf
 SIMDIR  := build/signoff/naiad_step.sim
 FULLDIR := build/loop_full
 
-.PHONY: test unit signoff run loop loop-full plots blocks vco lock-copy
+.PHONY: test unit signoff run loop loop-full plots blocks vco model pump-mc preset divider spur \
+        logic lock-copy
 
 # ----------------------------------------------------------------------------
 # CI entry
@@ -57,6 +58,38 @@ blocks:
 
 vco:
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+# cocotb bench around the model, and the Icarus reset test
+logic:
+	signoff sim $(CONFIG) logic
+
+# ----------------------------------------------------------------------------
+# Pump mismatch run and filter preset
+# ----------------------------------------------------------------------------
+pump-mc:
+	signoff sim $(CONFIG) pump_mc --corner $(CORNER)
+
+preset:
+	signoff sim $(CONFIG) preset --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Phase-domain model
+# ----------------------------------------------------------------------------
+# block runs at the corner, margins, bandwidths, relock and, at ss, jitter
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Divider and reference spur
+# ----------------------------------------------------------------------------
+divider:
+	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+spur:
+	signoff sim $(CONFIG) spur --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Locked limits

@@ -118,6 +118,8 @@ foreach code 1 2 3 4 5 6 7
   end
   let error = abs({$up_plot}.iup - idn) / (({$up_plot}.iup + idn) / 2) * 100
   let worst = vecmax(error)
+  * each code's curve, read by the seed runs of pump_mc.py
+  wrdata mismatch_code$code error
   if worst > const.mismatch
     let const.mismatch = worst
   end
