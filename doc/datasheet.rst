@@ -20,7 +20,10 @@ has settled. A second-order passive filter sets vctrl, a V-to-I turns it into
 the starving current of a five-stage ring whose 4-bit band bank sets the
 range, and three TSPC divide-by-2/3 cells behind a retimer of the project's
 own flip-flops close the loop. A current reference with a buffered vmid
-biases every block. No kit standard cell is placed in the IP.
+biases every block. No kit standard cell is placed in the IP. The logic in
+rtl/ sequences start-up, the band search, lock detection, the gears and the
+ratio handshake, and a phase-domain model in model/ gives the loop's margins,
+relock and jitter from the blocks' own benches at each corner.
 
 All figures in this datasheet are from schematic simulation in ngspice 45
 with the kit's BSIM-CMG models, 0.15 fF of wire load on every local net
@@ -48,6 +51,55 @@ div_clk         out   divided clock, high for four output periods each cycle
 vdd, vss        --    0.665 to 0.735 V supply and ground
 =============== ===== =================================================================
 
+The logic is the module naiad_logic in rtl/. Its ports are listed below.
+Outputs that drive the analog top change on the falling ref_clk edge, away
+from the detector's pulses.
+
+=============================== ====== ===== ==============================================
+Port                            Dir    Width Function
+=============================== ====== ===== ==============================================
+ref_clk, rst_n                  in     1     reference, asynchronous reset released through
+                                             two flip-flops
+div_clk                         in     1     divided clock, clocks the edge counter
+n_ratio                         in     4     requested N, taken once stable for two cycles
+gear                            in     3     narrow-gear code, clamped to 1 to 4
+reg_addr, reg_wdata, reg_we     in     4, 8, register port on ref_clk
+                                       1
+reg_rdata                       out    8     register read data
+p, n_req                        out    3, 1  ratio bits (N = 8 + p) and the request toggle
+n_ack                           in     1     the divider's acknowledge
+band, gear_sel, preset_en, pd   out    4, 3, analog controls
+                                       1, 1
+lock, lol, cal_fail, bad_ratio  out    1     locked, sticky loss of lock, no band reaches
+                                             the target, rejected ratio
+=============================== ====== ===== ==============================================
+
+The registers are listed below. Addresses not listed read 0.
+
+======= =========== ======== ==========================================================
+Address Name        Reset    Function
+======= =========== ======== ==========================================================
+0x0     CONTROL     0x01     bit 0 starts a new band table on loss of lock, bit 1
+                             (write 1) starts one now
+0x1     STATUS      0x20     lock, lol, cal_fail, bad_ratio, preset_en and pd in bits
+                             0 to 5, lol and bad_ratio cleared by writing 1
+0x2     FAST_CODE   4        fast-gear code, writes clamped to 1 to 4
+0x3     FAST_HOLD   64       reference cycles in the fast gear after a ratio change
+0x4     SPAN_HALF   7        counts of a 64-cycle window by which the nearest band may
+                             miss the target before cal_fail is set
+0x5     KEEP        4        counts within which a ratio change keeps its band
+0x6     BAND        0        band in use (read only)
+0x7     RATIO       0x88     applied N and the N at which the table was counted
+0x8     INDEX       0        band table index
+0x9     COUNT       0        count of band INDEX (read only)
+0xA     NARROW      --       narrow code in use, the clamped gear input (read only)
+0xB     STATE       0        sequencer state (read only)
+0xC     RESERVE     3        drift reserve, in counts, charged to bands centred below
+                             the target
+0xD     PRESET_HOLD 255      preset length after a band change, minus one, in
+                             reference cycles
+======= =========== ======== ==========================================================
+
 3. Operation
 ============
 
@@ -62,19 +114,36 @@ of its output, loads the held ratio at a point of the cycle where no 2/3 cell
 samples it, and returns n_ack two to three divided periods after the toggle.
 Every divided cycle therefore runs at either the old or the new ratio.
 
-The logic that sequences start-up, the band search, lock detection and gear
-changes is not built yet. The rules that it must follow, taken from the
-design review (the review table, findings R12 to R17), are:
+Reset holds pd, which powers the analog blocks down. After release the bias
+and vmid settle for 64 reference cycles, and the logic asserts preset_en,
+which holds the detector in reset and ties vctrl to vmid. Once div_clk runs,
+the requested ratio is loaded through n_req and n_ack before the first band
+is counted. Each band then settles for 16 cycles and its div_clk edges are
+counted for 64 cycles by a counter clocked by div_clk, whose Gray-coded value
+is captured on the falling ref_clk edge. The band whose count lies nearest
+the target wins, and a band centred below the target is charged the drift
+reserve, because the ring slows as it heats. If no band comes within
+SPAN_HALF counts, cal_fail is set and lock is never flagged. Otherwise the
+preset is released in the fast gear, held there for FAST_HOLD cycles, and
+the pump returns to the narrow gear.
 
-- During preset, once div_clk runs, the current ratio is requested and n_ack
-  is awaited before the first band count.
-- The fast-gear code is clamped to 4 and the narrow-gear code to 1 to 4.
-- The Gray count of the lock detector is captured on the falling ref_clk edge.
-- Each band's usable span keeps a reserve for temperature and supply drift.
-- Lock is cleared on every loss of lock, and count differences accumulate
-  across windows.
-- The ratio is held through a band search, and the latest valid request is
-  applied once the table is complete.
+A new ratio is accepted once it has been stable for two cycles and the
+previous request has been acknowledged, and it is held through a band
+search. If the band table places the new frequency within KEEP counts of the
+band in use, the band is kept: the fast gear is selected, p changes, and
+n_req toggles one cycle later. Otherwise lock is cleared, preset_en is
+asserted, the band is switched, and the preset is held for 256 cycles
+(PRESET_HOLD), so that the filter's large capacitor reaches vmid through the
+series resistor (doc/notes, preset leaves C1 far from vmid), before the loop
+restarts in the fast gear.
+
+Lock asserts after four consecutive 256-cycle windows in which the div_clk
+and ref_clk counts agree. It is cleared at once by a ratio change, a band
+change, a preset or reset. Loss of lock is a window whose difference, summed
+with the differences of the windows before it, reaches two. It sets the
+sticky lol flag and clears lock, and with CONTROL bit 0 set it starts a new
+band table, which is how the design answers a drift larger than the reserve
+(band 7 drifts 14 % from -40 to 100 C, Section 6.6).
 
 4. Blocks
 =========
@@ -105,6 +174,8 @@ naiad_bias        resistor-referred pump current, self-cascode device-referred  
                   currents, buffered vmid, start-up leg
 naiad_outbuf      four tapered inverters                                               51 uW
 naiad_inv         static inverter, the drivers and loads of the benches                --
+naiad_logic       SystemVerilog in rtl/, 360 flip-flops (33 on the falling edge) and   not measured
+                  2,938 generic cells in a Yosys synthesis, no latch
 ================= ==================================================================== =============
 
 Block powers are from each block's own bench at tt (Section 6). The ring's
@@ -115,13 +186,16 @@ figure is its bench's mean supply current, with the V-to-I, in band 15 at
 5. Sign-off rows
 ================
 
-The table below gives every row of the specification with its state in the
-sign-off configuration signoff/naiad_step.toml. Figures are from the
-schematic, at tt / ss / ff, from the bench named in the first column, as
+The table below gives every row of the specification, and the project's own
+rows, with its state in the sign-off configuration signoff/naiad_step.toml.
+Figures are at tt / ss / ff from the bench named in the first column, as
 printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
-clean clone, 2026-12-20, 16.3 minutes in all). The loop rows come from the
-loop bench's two runs (Section 7): lock and static phase error from the
-settling run, count, sign and power from the whole transistor PLL.
+clean clone of the commit that added these benches, 2026-12-20 to 21, 29.9
+minutes in all). The model rows come from the phase-domain model with
+parameters from the schematic (Section 8), the logic rows from a behavioural
+run (Section 9), and every other row from the schematic. The loop rows come
+from the loop bench's two runs (Section 7): lock and static phase error from
+the settling run, count, sign and power from the whole transistor PLL.
 
 =========================== ===================== ==========================
 Row (bench)                 Limit                 State
@@ -131,31 +205,54 @@ range_low (vco)             at most 2.0 GHz       met: 1.726 / 1.551 / 1.834
 range_high (vco)            at least 3.75 GHz     met: 5.144 / 4.071 / 6.522
                                                   GHz
 band_overlap (vco)          at least 10 %         met: 51.8 / 52.8 / 48.8 %
+fast_gear_phase_margin      at least 50 deg       met: 67.05 / 66.01 / 66.07
+(model)                                           deg
+fast_gear_bandwidth (model) at most 25 MHz        met: 10.71 / 9.81 / 12.87
+                                                  MHz
+narrow_gear_phase_margin    at least 45 deg       met: 64.05 / 63.69 / 60.10
+(model, project row)                              deg
+relock (model)              at most 1.0 us at ss  met: 0.854 us
+relock_stretch (model)      at most 0.5 us at ss  missed: 0.854 us (stretch)
+jitter (model)              at most 5.0 ps at ss  missed: 13.97 ps, pending
+jitter_stretch (model)      at most 4.0 ps at ss  missed: 13.97 ps (stretch)
 pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.79 / 0.045 %
+pump_mismatch_run (pump_mc) at most 5 %           missed: 63.2 / 53.2 / 74.5
+                                                  %, pending
+reference_spur (spur)       at most -35 dBc       met: -85.5 / -87.1 / -77.3
+                                                  dBc
+divider_no_short_pulse      0 pulses              met: 0 / 0 / 0
+(divider)
+divider_top_band (divider,  0 periods             met: 0 / 0 / 0
+project row)
 lock_typical (loop)         at least 32 cycles    met: 168 cycles at tt
 lock_corners (loop)         at least 32 cycles    met: 168 / 168 / 157
                                                   cycles
 static_phase_error (loop)   at most 10 ps         met: 4.03 / 0.44 / 5.82
                                                   ps
+model_agreement (loop)      at most 20 %          met: 13.69 / 4.45 / 5.74 %
 loop_transistor_count       0 periods             met: 0 / 0 / 0
 (loop)
 loop_transistor_sign (loop) 0 checks              met: 0 / 0 / 0
 power (loop)                at most 12 mW         met: 0.698 mW at tt
-model_agreement (loop)      at most 20 %          pending, no model
-fast_gear_phase_margin,     model rows            pending, no model
-fast_gear_bandwidth,
-relock, jitter (model)
-pump_mismatch_run (pump_mc) at most 5 %           pending, no bench
-reference_spur (spur)       at most -35 dBc       pending, no bench
-divider_no_short_pulse      0 pulses              pending, no bench
-(divider)
-logic and flow rows         as the specification  pending, no logic
+logic_bench (logic)         0 checks              met: 0 of 332 checks failed
+lock_in_band_change (logic) 0 cycles              met: 0
+logic_reset (logic)         0 outputs             met: 0
+logic_setup_slack,          as the specification  pending, no flow script
+logic_hold_slack,
+logic_route (flow)
 =========================== ===================== ==========================
 
-The stretch rows (relock_stretch, jitter_stretch) are not measured, because
-the model is not built. The power row is the supply power of the whole
-transistor PLL at 3.75 GHz into 20 fF, over the ten periods of the transistor
-runs; it includes no logic.
+The power row is the supply power of the whole transistor PLL at 3.75 GHz
+into 20 fF, over the ten periods of the transistor runs, and includes no
+logic. The two planted faults of the configuration, a swap of the pump's
+servo inputs and a lock detector that follows the sequencer's registered
+state, were both caught in the same run (pump_mismatch and
+lock_in_band_change). The wall time of each bench in that run, from its
+first line to its last, was 10.6 to 11.1 minutes for the loop, 14.2 to 16.1
+for vco, 12.6 to 17.0 for model, 10.9 to 12.0 for divider, 7.6 to 9.2 for
+spur, 3.8 to 6.1 for pump_mc and 0.9 for logic, against 30 minutes each
+(10 for logic). The benches beside the loop run at a lower scheduling
+priority, so that the loop, the longest, keeps its cores.
 
 6. Block benches
 ================
@@ -323,12 +420,125 @@ overlaps. range_low, range_high and band_overlap hold at every corner; the
 highest band at ss clears 3.75 GHz by 8.6 %. The narrowest band spans 14.5 to
 20.0 % of its centre, short of the 22 % of the plan's range budget, and the
 local Kvco/f at ss falls to 0.30 /V, under the 0.35 /V that the loop budget
-assumes. Both bear on the model's rows, which are not built yet.
+assumes. The model's margins are taken at the measured gain and hold
+(Section 8).
 
 At the tt process and 0.7 V, band 7 at 0.35 V ran at 2.944 GHz at -40 C and
 2.578 GHz at 100 C (ring bench with the earlier ring stage, ``--at
 temp=-40,100``), a drift of 14 % that is larger than half a band's span. This
-is finding R15 of the design review, and it stays open.
+is finding R15 of the design review. The logic answers it with a drift
+reserve in the band choice and a new band table on loss of lock (Section 3),
+and the drift of every band over temperature and supply is still to be
+measured.
+
+6.7 Pump mismatch run
+---------------------
+
+The pump_mc bench (benches/pump_mc.py) runs the pump bench's own deck, fed
+by naiad_bias, over seeds 1 to 20 with delvtrand on every device at 20 mV for
+one fin over the square root of its fin count, and takes the worst up/down
+mismatch over gear codes 1 to 7 and vctrl from 0.15 to 0.55 V. Seed 1 is run
+twice and must agree with itself. The table gives the CI run of Section 5
+(pump_mc bench, schematic, fixed-seed mismatch).
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+worst mismatch over 20 seeds, %            63.16    53.17    74.51
+median over the seeds, %                   22.58    20.64    26.28
+worst seed, code, vctrl                    18, 2,   18, 2,   18, 2,
+                                           0.15 V   0.15 V   0.15 V
+bench CPU, s                               274      229      333
+========================================== ======== ======== ========
+
+The row misses its 5 % at every corner. Most of the error is the threshold
+mismatch of the replica's and the branches' current devices, which run near
+weak inversion (gm/Id about 20 /V) for headroom, and which the servo, matching
+only the replica, cannot see. Three attempts are recorded in doc/notes
+(random up/down mismatch): a servo on the dummy node (2.6 % between the
+idle currents over 20 seeds, but 177 % in the pump bench, whose DC sweeps
+hold one switch on), four times the fins (43 % at tt) and series stacks
+(4.1 % at tt but 11.4 % at ss, and no loop start). None is in the design.
+
+6.8 Preset
+----------
+
+The preset bench (benches/preset.py, run with ``make preset``, no row) holds
+the detector through preset_en with the pump at code 4 and the V-to-I as the
+load, and starts vctrl and the filter's series node at 0 V and at vdd, with
+the bias settled or released from power-down 64 cycles before. The figures
+below are the worst over those starts: the settling of vctrl to within 5 mV
+of vmid, its error at 16 cycles, and the series node's error at the logic's
+256-cycle hold after a band change. The ss and ff runs were made while a
+pump cell under trial stood in naiad_cp, with the pump idle throughout, and
+the tt run with an earlier version of the bench that read the series node at
+64 ns (232.5 mV then), so all three are to be rerun.
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+vctrl within 5 mV of vmid, ns              3.77     4.09     3.06
+vctrl error after 16 cycles, mV            2.19     2.90     1.50
+series node error after 256 cycles, mV     0.49     3.53     0.013
+detector pulses during the preset          0        0        0
+========================================== ======== ======== ========
+
+6.9 Divider bench
+-----------------
+
+The divider bench (benches/divider.py, sign-off bench divider) drives
+naiad_div at 3.75 GHz through naiad_inv with its div_clk load, and changes
+N through n_req and n_ack in two chains, 8 to 15 and 12 to 13 and back,
+sixteen changes each, so that every direction meets eight phases of the
+input clock. Every divided period must hold its loaded N, and no high or low
+phase may be shorter than 95 % of the shortest steady-state phase of the
+ratios involved. A last run drives the divider from the ring itself in its
+top band at vctrl = vdd and counts 20 divided periods at N = 15 and then at
+N = 8 (design review R29). The table gives the CI run of Section 5 (divider
+bench, schematic).
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+short phases over 32 changes               0        0        0
+divided periods with a wrong count         0        0        0
+shortest steady phase / narrowest seen, ps 1062.8 / 1062.0 / 1064.3 /
+                                           1062.2   1061.5   1064.1
+delay, input edge to div, ps               84.17    110.00   64.85
+top band at vdd, GHz                       5.402    4.218    6.929
+wrong counts from the top band             0        0        0
+bench CPU, s                               858      794      899
+========================================== ======== ======== ========
+
+The bench takes 13 to 15 CPU-minutes a corner, against the 6 that the plan
+shares between the spur, divider and preset benches. Its chains run at a
+5 ps step limit, and a wider limit or a looser chgtol stopped them at ss with
+a time step too small on clkb (doc/notes, divider bench CPU budget).
+
+6.10 Reference spur
+-------------------
+
+The spur bench (benches/spur.py, sign-off bench spur) runs the detector,
+the pump at code 1 fed by naiad_bias and the filter on transistors, loaded by
+the V-to-I, with reference and divided edges from sources through naiad_inv
+at the offset at which the net charge a cycle balances, found by a short
+secant search on the drift of the series node. The ripple on vctrl over the
+last 32 of 36 locked cycles gives the component at 250 MHz, and the ring in
+the band that holds 3.75 GHz gives Kvco in the same bench, from two control
+voltages about the lock point. The spur is 20 log10(Kvco A1 / 2 fref), from
+the fundamental alone. The table gives the CI run of Section 5 (spur bench,
+schematic).
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+reference spur, dBc                        -85.49   -87.07   -77.31
+Kvco, GHz/V                                1.732    1.660    2.090
+ripple at 250 MHz, peak, uV                15.35    13.35    32.63
+ripple, peak to peak, uV                   1071     1257     1643
+balance offset at the sources, ps          -7.86    -7.14    -6.18
+bench CPU, s                               324      312      426
+========================================== ======== ======== ========
 
 7. Closed loop
 ==============
@@ -392,33 +602,46 @@ phase gap early minus late, first   40.48 /      40.05 /      40.26 /
 vctrl gap early minus late, mV      0.228        0.196        0.423
 sign errors, of 2 checks            0            0            0
 power, mW                           0.698        0.556        0.928
+model against the settling run, %   4.66         4.45         5.74
+model's gap, last cycle, ps         19.48        21.40        14.75
+model against the runs' gap, %      13.69        2.74         2.35
+model_error_pct, worse of the two   13.69        4.45         5.74
 step limit, whole PLL / settling    5 / 5        5 / 5        3 / 4
 run, ps
-CPU of the two pilots, s            86 + 127     78 + 124     137 + 243
-CPU early / late run, s             309 / 315    301 / 304    322 / 318
-CPU of the settling run, s          605          627          662
+CPU of the two pilots, s            90 + 89      79 + 84      103 + 104
+CPU early / late run, s             180 / 179    172 / 167    247 / 250
+CPU of the settling run, s          422          431          478
 time points early run / settling    11,797 /     11,806 /     19,546 /
 run                                 142,124      142,126      177,125
-bench's wall time, minutes          14.4         14.8         16.2
+bench's wall time, minutes          10.8         10.7         11.1
 =================================== ============ ============ ============
 
 The sign row holds when the early run ends with the higher voltage on the
 filter's large capacitor and the gap between the runs' phase errors shrinks
 from its first cycle to its last. With the sign of the loop reversed the gap
 would grow to about 83 ps, by the design review's estimate (finding R26; not
-run here). Run times are the analysis seconds that ngspice reports for each
-run of one thread, while the three corners and the oscillator bench shared
-the eight cores. The wall time is that of the bench from its start to its
-last line, against the 30 minutes that the configuration gives it. An
-earlier CI run of the same decks, which printed the same figures, took 26.6
-minutes in all, with the loop bench at 24.5 / 24.5 / 26.1 minutes and 1.2 to
-2.6 times the analysis seconds, while a whole transistor run shared the
-machine for its first minutes; the ff corner then kept 3.9 minutes of
-margin. On one core the tt corner's five runs take 1,442 s (24 minutes) of
-analysis in the CI run of Section 5 and 2,575 s (43 minutes) in the earlier
-one, plus the preset's oscillator runs and the settled starts, which are not
-timed on their own. The bench runs the settling run beside the pilots and
-the early and late runs side by side.
+run here), and the model's gap grows with the pump reversed in its tests.
+
+model_error_pct is the worse of two comparisons. The model is run from the
+settling run's start, gear switch included, with this bench's oscillator
+curve as fitted to the pilot and the pump's up and down currents at codes 1
+and 4, which the bench measures with naiad_bias (8 points from 0 V to vdd),
+and its phase error is compared with the settling run's cycle by cycle, as a
+share of the 250 ps step. The model's early-minus-late gap, from lock with
+the reference 20 ps early and late, is compared with the transistor runs'
+gap cycle by cycle, as a share of the 40 ps gap. The detector's reset delay
+is the model's default of 40 ps here, since the loop bench does not measure
+it.
+
+Run times are the analysis seconds that ngspice reports for each run of one
+thread, while every bench of the CI run shared the eight cores. The wall
+time is that of the bench from its start to its last line, against the 30
+minutes that the configuration gives it. The other benches ran at a lower
+scheduling priority (Section 5). On one core the tt corner's five runs take
+960 s (16 minutes) of analysis, plus the preset's oscillator runs, the pump
+sweep and the settled starts, which are not timed on their own. The bench
+runs the settling run beside the pilots and the early and late runs side by
+side.
 
 The settling run is still moving at its end: the ff phase error falls from
 6.8 ps at 354 ns to 5.7 ps at 674 ns (read from the settling run's phase
@@ -443,7 +666,10 @@ snapshot, pilots and run take a 3 ps step limit at every corner. It was run
 three times at tt, one after the other: the first shared the machine with a
 CI run for its last minutes, and the others ran alone. The table gives each
 run's outcome as its report printed it (``python3 benches/loop.py
---report``); model_error_pct is not printed, because the model is not built.
+--report``). The runs were made before the model existed, so their reports
+print no model_error_pct. The target now writes the model's run from the
+same start beside the deck, and the report prints full_model_error_pct
+against it, but the whole run has not been repeated since.
 
 =================================== ============ ============ ============
 Figure                              5 ps         3 ps, pilot  3 ps
@@ -479,8 +705,134 @@ counterpart in the settling run, and its cause has not been traced. This
 comparison is not model_error_pct, which compares the model with these
 runs.
 
-8. Wire load
-============
+8. Phase-domain model
+=====================
+
+The model (model/loop.py) takes every block's measured behaviour at its
+corner: the frequency of each band against vctrl from 0 V to vdd, the pump's
+up and down currents against vctrl for every gear code, the filter with
+rscale and cscale, the detector's reset delay and the divider's delay. Its
+linear part gives the open-loop gain with half a reference period of
+sampling delay, and its large-signal part steps detector, pump, filter,
+oscillator and divider from event to event, so that a relock, in which
+Icp R reaches 0.56 V, is simulated with the pump current and the frequency
+taken at the control voltage of the moment.
+
+The model bench (benches/model_bench.py, sign-off bench model) measures
+every band at vmid and the whole curves of the bands that the band search
+picks for N = 8 to 15 and of the bands near the relock pair, the pump fed by
+naiad_bias (13 points from 0 V to vdd, codes 1 to 7), the detector into the
+pump's inputs and the divider at 3.25 GHz. The band for each N is the one
+the logic picks, nearest the target at vmid with the drift reserve charged
+to bands centred below it. The margins are taken at the lock point's local
+Kvco and the mean of the up and down currents there. The relock steps N from
+12 to 13 in the band that holds both frequencies inside 0.15 to 0.55 V,
+with the new ratio loaded 24 ns after the request and the fast gear held 64
+cycles, and ends when the frequency stays within 0.1 %. The table gives the
+figures of the CI run of Section 5 (model bench, tt / ss / ff,
+signoff/naiad_step.toml, model with parameters from the schematic).
+
+=================================== ============ ============ ============
+Figure                              tt           ss           ff
+=================================== ============ ============ ============
+pump current, narrow / fast gear,   20.51 /      16.33 /      26.98 /
+uA                                  82.04        65.04        107.91
+detector reset delay, ps            38.04        51.39        28.98
+divider delay, ps                   82.88        108.33       64.83
+Kvco/f at the lock points, /V       0.437 to     0.306 to     0.529 to
+                                    0.481        0.466        0.551
+fast-gear margin, worst, deg        67.05        66.01        66.07
+fast-gear bandwidth, MHz            9.60 to      6.23 to      12.26 to
+                                    10.71        9.81         12.87
+narrow-gear margin, worst, deg      64.05        63.69        60.10
+narrow-gear bandwidth at code 1,    2.60         1.70         3.39
+least, MHz
+relock band                         10           13           8
+relock 12 to 13, us                 0.650        0.854        0.478
+peak vctrl in the relock, V         0.557        0.474        0.585
+bench CPU, s                        557          671          563
+=================================== ============ ============ ============
+
+The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most
+of it is the narrow gear's settling to 0.1 %, which follows the filter's
+large capacitor through R.
+
+8.1 Jitter estimate
+-------------------
+
+The jitter is an estimate, not a simulation of noise (benches/noise.py,
+model/noise.py), at 3.75 GHz, ss, narrow gear, integrated from 10 kHz to
+125 MHz, with the reference taken as noiseless. The ring's part comes from
+its impulse sensitivity function, measured with 40 small charge kicks in one
+transient, and from .noise of its devices at bias points of the cycle. The
+pump, V-to-I and bias, filter resistor, divider and detector come from
+.noise of their blocks, each shaped by its own transfer to the output. The
+table gives the CI run's estimate by source against the plan's budget
+(model bench, ss, signoff/naiad_step.toml).
+
+=================================== ============ ============
+Source                              Budget, ps   Estimate, ps
+=================================== ============ ============
+ring, stages and mirrors            3.5          10.15
+V-to-I and bias                     2.0          9.55
+pump and its amplifiers             1.5          0.43
+filter resistor                     1.0          0.78
+divider and detector                0.5          0.22
+root sum of squares                 5.0          13.97
+=================================== ============ ============
+
+The estimate misses the 5 ps row. The lock point is band 15 at 0.364 V,
+where the narrow gear's bandwidth is 2.63 MHz. The ring's ISF has a
+Gamma_rms of 0.62 and a Gamma_dc of 0.015 on a node charge of 2.2 fC, and
+the free-running ring gives -73.3 dBc/Hz at 1 MHz, so the ring is limited by
+the small charge that each node swings. The V-to-I and bias reach the ring
+through the floor mirrors, which copy the bias core's relative noise.
+A ring and V-to-I with 14 times the fins and filtered floor gates gave
+3.67 ps in the model bench at ss and locked at tt at 4.3 mW, but the
+oscillator bench lost its operating point at ff, so the change is not in the
+design (doc/notes, ring and tuning noise against the jitter row). The row
+stays in signoff/pending.
+
+9. Logic
+========
+
+The logic's bench (benches/logic.py, sign-off bench logic) runs a
+self-checking cocotb bench on Icarus that closes the logic's loops around
+the model: the model's Loop takes band, gear, preset and pd from the logic
+at every falling ref_clk edge, steps one reference period and returns the
+divided edges, which drive div_clk, while the divider's n_req and n_ack
+handshake is modelled in the bench. The band tables in tests/cases are those
+of the oscillator bench at tt, ss and ff, written by ``benches/vco.py
+--table``. The cases are listed below.
+
+- start-up at N = 8 and N = 15 from random divider states, with each
+  corner's band table
+- a calibration that cannot succeed (cal_fail set, lock never flagged)
+- div_clk 5 % fast, 5 % slow and exactly in phase with ref_clk (counts 67,
+  61 and 64 of a 64-cycle window)
+- requests on consecutive cycles at stepped div_clk phases, the divided
+  count checked against the reported N
+- a ratio change during the band search
+- a step from N = 8 to 15 and back, with lock low through each band change,
+  the preset held 256 cycles and the model's filter released within 5 mV of
+  vmid
+- loss of lock by 1 % and by 0.3 %
+- jitter of 30 ps rms with skew from -1.5 to +1.5 ns between the clocks at
+  the lock capture
+- out-of-range ratios and gear writes
+- a ring that slows by 14 % while locked, as band 7 does from -40 to 100 C
+
+An Icarus reset test checks every output after reset. In the CI run of
+Section 5 the bench ran 17 tests and 332 checks with no failure, no
+reference cycle with lock flagged during a band change and no unknown
+output after reset (logic bench, signoff/naiad_step.toml, behavioural run).
+With the drift reserve the slowing ring keeps its band and lock, but carries
+vctrl to 0.647 V, past the 0.55 V over which the pump is matched. Beyond
+±1.5 ns of skew the div_clk edges sit on the capture edge, and with jitter
+lock is not reached (doc/notes, logic bench clock phase).
+
+10. Wire load
+=============
 
 Every figure above is taken with 0.15 fF on every local net. The margins with
 every wire load doubled (``signoff sim ... -D wires=x2``, spice/wires_x2.sp)
@@ -489,26 +841,31 @@ tt, 65.6 ps at ss and 35.3 ps at ff (pfd bench with doubled wires, schematic).
 The other blocks are not yet run with doubled wires, and the item stands in
 signoff/pending.
 
-9. Open items
-=============
+11. Open items
+==============
 
 Every row of the specification that is not met, every part not built yet and
 every planted fault still to come is listed in signoff/pending with its
 reason, and CI prints that list. The main open items are:
 
-- the phase-domain model and its rows (phase margin, bandwidth, relock,
-  jitter, agreement with the transistor loop), and with it the ring's noise
-  estimate that sets its current,
-- the logic, its bench and its flow,
-- the pump's random mismatch, which came to 8 to 41 % in six fixed seeds of
-  the pump bench at tt with mm = 1, run outside sign-off, against the 5 % of
-  the specification's mismatch run (no pump_mc bench yet),
-- the band span (14.5 % at ss against the plan's 22 %), the local Kvco/f of
-  0.30 /V at ss, and the ring's drift over temperature,
-- the divider's short-pulse bench and its run from the ring's top band,
-- the margins with every wire load doubled and the crossing runs,
+- the jitter estimate, 13.97 ps at ss against 5 ps (Section 8.1), and the
+  operating point at ff of the ring with 14 times the fins that would meet
+  it,
+- the pump's random mismatch, 53 to 75 % against 5 % (Section 6.7), after
+  three recorded attempts,
+- the logic's flow, its slack and route rows, its power and the fault in its
+  constraints,
+- the planted fault in the V-to-I that must move a model row,
+- the margins with every wire load doubled, the crossing runs and each
+  band's drift over temperature against the logic's reserve,
+- the band span (14.5 % at ss against the plan's 22 %) and the local Kvco/f
+  of 0.31 /V at ss at a lock point, under the plan's 0.35 /V, which the
+  model's margins absorb (Section 8),
+- vctrl carried to 0.647 V when the ring slows by 14 % in a held band, past
+  the pump's matched range (Section 9),
+- the divider bench's CPU time (Section 6.9), and the preset bench's runs,
+  which are to be repeated on the committed pump (Section 6.8),
 - the cause of the time-step stops on the reference's driver nodes, at ff
-  and in the whole run at tt at 5 ps (Section 7),
-- the step limit at which the ring's frequency converges: it moves about
-  0.2 % between 5 and 3 ps (Section 7.1), which the model's fit has to take
-  into account.
+  and in the whole run at tt at 5 ps (Section 7), and the step limit at
+  which the ring's frequency converges, about 0.2 % between 5 and 3 ps
+  (Section 7.1).

@@ -45,14 +45,14 @@ fails at a corner, and low where only a budget moves.
      - high
      - Local Kvco/f held between 0.35 and 0.75 /V, fast gear at code 4
        (80 uA), filter of 7 kohm, 22 pF and 0.37 pF.
-     - vco bench prints kvco_min and kvco_max. The model rows
-       fast_gear_bandwidth and fast_gear_phase_margin are pending.
+     - vco bench prints kvco_min and kvco_max. The model bench's rows
+       fast_gear_bandwidth and fast_gear_phase_margin at every corner.
    * - R2
      - With cscale at 0.8 the narrow-gear zero sat under the crossover,
        leaving 40 to 47 deg.
      - medium
      - The filter of R1 puts the zero at 1.03 MHz.
-     - Narrow-gear margin row of the model, pending with the model.
+     - Project row narrow_gear_phase_margin (model bench, every corner).
    * - R3
      - A resistor-referred ring current and ideal bank capacitors moved the
        bands by up to 1.56x, so the lowest band missed 2.0 GHz at ff.
@@ -65,43 +65,45 @@ fails at a corner, and low where only a budget moves.
        so the band search and the lock detector were blind.
      - high
      - Counter clocked by div_clk, read in Gray code on ref_clk.
-     - Logic bench cases, pending with the logic.
+     - Logic bench cases with div_clk 5 % fast, 5 % slow and in phase.
    * - R5
      - A 500 ns loop run ended before the narrow gear had settled, and a
        4 mV preset error added up to 60 ps of swing.
      - high
      - Fast-gear start, narrow gear after 64 cycles, 700 ns run, preset
        control voltage to within 1 mV.
-     - loop bench (lock_typical, static_phase_error, decay_tau_ns). The
-       preset is found on the loop deck to within 0.5 mV, but the tt run
-       does not yet reach 700 ns, so these rows are pending.
+     - loop bench (lock_typical, static_phase_error, decay_tau_ns), with
+       the preset found on the loop deck to within 0.5 mV.
    * - R6
      - A top-down binary search could leave the target a step and a count
        from the band centre, and cal_fail had no basis.
      - high
      - Every band counted into a table, nearest count wins, cal_fail beyond
        half a span.
-     - Logic bench cases, pending with the logic.
+     - Logic bench cases at N = 8 and 15 with each corner's band table,
+       and the failing-calibration case.
    * - R7
      - With a 16 % span only 59 % of band placements held both 2.0 and
        2.25 GHz.
      - medium
      - 22 % span, band table decides between keeping and changing the band.
-     - Model run over N from 8 to 15, pending with the model.
+     - Logic bench case stepping N from 8 to 15 and back around the
+       model, counting band changes with lock low through each.
    * - R8
      - The preset fought a live pump and a powered-down vmid, and the filter
        had no supply for a transmission gate.
      - medium
      - preset_en holds the detector in reset, the filter has vdd, vmid is
        buffered and powered after reset.
-     - lpf bench prints the preset settling from each rail. The preset bench
-       of bias, filter and pump at every corner is pending.
+     - lpf bench, and the preset bench of bias, filter and pump from each
+       rail at every corner (make preset, no row).
    * - R9
      - Two requests on consecutive edges could both be missed by the
        divider's synchroniser.
      - medium
      - A new N is taken only when stable for two cycles and after n_ack.
-     - div bench shows the n_req to n_ack handshake. Logic cases pending.
+     - div bench shows the n_req to n_ack handshake. Logic case with
+       requests on consecutive cycles at stepped div_clk phases.
    * - R10
      - A relock carried vctrl to 0.65 V, where a folding V-to-I would
        reverse the loop's sign.
@@ -114,7 +116,7 @@ fails at a corner, and low where only a budget moves.
        stretch out of reach.
      - low
      - 64-cycle hold, relock budget of 630 ns.
-     - Model relock rows, pending with the model.
+     - Model bench rows relock and relock_stretch at ss.
    * - R12
      - The divider has no reset and start-up never toggles n_req, so with
        n_ratio at 15 and a held ratio of 10 a 2.5 GHz band counts right and
@@ -122,46 +124,46 @@ fails at a corner, and low where only a budget moves.
      - high
      - During preset, once div_clk runs, the sequencer requests the current
        ratio and waits for n_ack before the first band count.
-     - Logic bench case from random divider states, pending with the logic.
+     - Logic bench start-up cases from random divider states.
    * - R13
      - Fast code 7 (140 uA) gives about 29 MHz at Kvco/f of 0.75 /V, over the
        25 MHz limit, and narrow code 0 opens the loop.
      - high
      - The logic clamps the fast code to 4 and the narrow code to 1 to 4.
        The model's rows are evaluated over every permitted code.
-     - Logic case with out-of-range writes and model rows over codes,
-       pending.
+     - Logic case with out-of-range writes, and the model bench's rows
+       over every permitted code.
    * - R14
      - In lock the Gray count changes one clock-to-output delay after
        div_clk, just where ref_clk captures it, so windows read 255 to 257
        and lock comes late and erratically.
      - medium
      - The Gray count is captured on the falling ref_clk edge.
-     - Logic case with jitter and swept skew between the clocks, pending.
+     - Logic case with jitter and swept skew between the clocks.
    * - R15
      - A band chosen at -40 C can leave too little span for the drift to
        100 C, carrying vctrl past the pump's matched range.
      - medium
-     - The drift over temperature and supply is measured and reserved
-       inside each band's usable span.
-     - The ring bench at the tt process, 0.7 V, shows it: band 7 at 0.35 V
-       runs at 2.944 GHz at -40 C and 2.578 GHz at 100 C, a 14 % drift. The
-       reserve, and a case that selects the band at one extreme and holds
-       lock at the other, are pending.
+     - A drift reserve in the band choice, and a new band table on loss of
+       lock, because band 7 drifts 14 % (ring bench, tt, 0.7 V), more than
+       a reserve inside the span can hold.
+     - Logic bench case in which the ring slows by 14 % while locked. The
+       drift of every band over temperature and supply is still to be
+       measured (signoff/pending).
    * - R16
      - Loss of lock sets lol but leaves lock asserted, and a steady slip of
        one count a window never reaches the threshold of two.
      - medium
      - Lock is cleared on every loss of lock, and the count difference is
        accumulated across windows.
-     - Logic cases at 1 % and 0.3 % low output, pending.
+     - Logic cases at 1 % and 0.3 % off frequency.
    * - R17
      - A ratio change during the 5 us band search counts half the bands at
        the old ratio, and a band that cannot reach the target is chosen.
      - medium
      - The ratio is held through a search and the latest valid request is
        applied once the table is complete.
-     - Logic case changing N during the search, pending.
+     - Logic case changing N during the search.
    * - R18
      - The kit's extracted cells in the divider's retimer and in every
        driver stalled the time step of the closed loop at a falling div_clk
@@ -213,7 +215,8 @@ fails at a corner, and low where only a budget moves.
      - medium
      - The ISF and noise estimate at ss comes first in the model's work, and
        the ring's current is set from it within the power row.
-     - Model bench jitter row, pending with the model.
+     - Model bench jitter row with its table by source: 14.0 ps at ss,
+       open (signoff/pending).
    * - R23
      - pd clamped only the bias outputs, so the V-to-I still sank current and
        the ring, divider and buffer ran through reset.
@@ -261,12 +264,11 @@ fails at a corner, and low where only a budget moves.
      - The stand-in's edge is fitted to the divider's own edge into the
        div_clk load in the pilot, and model_error_pct is the worse of the
        settling-run comparison and the early-minus-late gap.
-     - static_phase_error at every corner. model_agreement is pending with
-       the model.
+     - static_phase_error and model_agreement at every corner.
    * - R29
      - Nothing held the divider to the ring's highest frequency, reached in
        a relock or a band search.
      - medium
      - The divider bench drives the divider from the top band at vctrl =
        vdd at every corner and counts wrong periods at N = 8 and 15.
-     - Pending with the divider bench of ratio changes.
+     - Project row divider_top_band (divider bench, every corner).

@@ -12,8 +12,9 @@ buffer. The pump is a dual-amplifier matched charge pump with three
 binary-weighted branches, so the loop runs in a fast gear while N changes and
 in a narrow gear once it has settled. Every analog block is a hand-written
 SPICE subcircuit of ASAP7 BSIM-CMG devices, and no kit standard cell is used
-inside it. The logic (sequencer, band search, lock detection, registers) is
-SystemVerilog and is not built yet.
+inside it. The logic (sequencer, band search, lock detection, gears, ratio
+handshake, registers) is SystemVerilog in rtl/, and a phase-domain model in
+model/ takes every block's measured behaviour at each corner.
 
 ## 1. Block diagram
 
@@ -32,33 +33,38 @@ SystemVerilog and is not built yet.
 ## 2. Results
 
 The table below gives the main figures of the present design. Every figure
-is from the schematic (nothing is drawn on ASAP7) and names the bench,
-corner and configuration that made it. The loop, oscillator and pump figures
-were printed by the sign-off run of CI (.ci/run on a clean clone,
-2026-12-20); the divider's by its own bench, run with `signoff sim` at each
-corner; the whole transistor loop's by `make loop-full`. The datasheet holds
-the full tables, the runs behind them and the open items.
+names the bench, corner and configuration that made it. Unless the table
+says otherwise, they were printed by the sign-off run of CI (.ci/run on a
+clean clone, 2026-12-20 to 21, 29.9 minutes), at tt / ss / ff with
+signoff/naiad_step.toml. Circuit figures are from the schematic (nothing is
+drawn on ASAP7), model figures from the phase-domain model with parameters
+from the schematic, and logic figures from a behavioural run. The datasheet
+holds the full tables, the runs behind them and the open items.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Closed loop, locked cycles of 175 | 168 / 168 / 157 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run), tt / ss / ff, signoff/naiad_step.toml |
+| Closed loop, locked cycles of 175 | 168 / 168 / 157 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run) |
 | Static phase error, narrow gear | 4.03 / 0.44 / 5.82 ps | at most 10 ps | same run |
-| Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs), tt / ss / ff |
-| Early minus late phase gap over ten cycles | 40.5 to 25.0 / 40.1 to 20.3 / 40.3 to 14.7 ps | must shrink | schematic, loop bench (transistor runs), tt / ss / ff |
-| Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 163 / 2.63 ps | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit), run outside sign-off, tt |
+| Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs) |
+| Early minus late phase gap over ten cycles | 40.5 to 25.0 / 40.1 to 20.3 / 40.3 to 14.7 ps | must shrink | schematic, loop bench (transistor runs) |
+| Model against the loop's runs (model_error_pct) | 13.7 / 4.5 / 5.7 % | at most 20 % | model and schematic, loop bench |
 | Power at 3.75 GHz into 20 fF | 0.698 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
-| Lowest band at 0.15 V | 1.726 / 1.551 / 1.834 GHz | at most 2.0 GHz | schematic, vco bench, tt / ss / ff, signoff/naiad_step.toml |
-| Highest band at 0.55 V | 5.144 / 4.071 / 6.522 GHz | at least 3.75 GHz | schematic, vco bench, tt / ss / ff |
-| Least overlap of adjacent bands | 51.8 / 52.8 / 48.8 % | at least 10 % | schematic, vco bench, tt / ss / ff |
-| Local Kvco/f over 0.15 to 0.55 V | 0.303 to 0.606 /V | 0.35 to 0.75 /V (plan) | schematic, vco bench, worst over tt, ss, ff |
-| Pump up/down mismatch, systematic | 0.109 / 0.79 / 0.045 % | at most 2 % | schematic, pump bench fed by naiad_bias, tt / ss / ff |
-| Divider, ratios 8 to 15 loaded through n_req | 0 wrong | | schematic, div bench, tt / ss / ff |
+| Fast-gear phase margin, worst over N = 8 to 15 | 67.1 / 66.0 / 66.1 deg | at least 50 deg | model, model bench |
+| Fast-gear bandwidth, highest | 10.7 / 9.8 / 12.9 MHz | at most 25 MHz | model, model bench |
+| Relock 12 to 13 to 0.1 % | 0.854 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
+| Integrated jitter, 10 kHz to 125 MHz (estimate) | 13.97 ps at ss | at most 5 ps | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless: missed |
+| Lowest band at 0.15 V / highest at 0.55 V | 1.726 / 1.551 / 1.834 and 5.144 / 4.071 / 6.522 GHz | at most 2.0 / at least 3.75 GHz | schematic, vco bench |
+| Least overlap of adjacent bands | 51.8 / 52.8 / 48.8 % | at least 10 % | schematic, vco bench |
+| Pump up/down mismatch, systematic | 0.109 / 0.79 / 0.045 % | at most 2 % | schematic, pump bench fed by naiad_bias |
+| Pump mismatch over 20 fixed seeds | 63.2 / 53.2 / 74.5 % | at most 5 % | schematic, pump_mc bench: missed |
+| Reference spur, narrow gear | -85.5 / -87.1 / -77.3 dBc | at most -35 dBc | schematic, spur bench |
+| Divider, short phases over 32 ratio changes / wrong counts from the top band | 0 / 0 | 0 | schematic, divider bench |
+| Logic bench, failed checks of 332 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model) |
+| Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 163 / 2.63 ps | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit), run outside sign-off, tt |
 
-The oscillator, pump and closed-loop rows are met at every corner. The
-model's rows, the mismatch run, the reference spur, the divider's
-short-pulse count and every row of the logic are open and listed in
-signoff/pending with their reasons. The local Kvco/f at ss falls under the
-plan's 0.35 /V, which the model's rows will have to absorb.
+The jitter estimate and the pump's mismatch run miss their rows, and the
+logic's flow is not built. These and every other open item are listed in
+signoff/pending with their reasons.
 
 ## 3. Commands
 
@@ -70,15 +76,18 @@ lock-transient plot to doc/plots/.
 signoff/naiad_step.toml` whole. CI (.ci/run) installs the packages and runs
 `make test`.
 
-Other targets: `make blocks` runs each block's own bench at one corner
-(`CORNER=tt` by default), `make vco` the oscillator bench, and `make
-loop-full CORNER=tt` the whole 700 ns transistor loop, which takes about an
-hour and runs outside sign-off.
+Other targets run one bench at one corner (`CORNER=tt` by default): `make
+blocks` each block's own bench, and `make vco`, `make model`, `make pump-mc`,
+`make divider`, `make spur` and `make preset` the benches of those names.
+`make logic` runs the logic's bench, and `make loop-full CORNER=tt` the whole
+700 ns transistor loop, which takes about an hour and runs outside sign-off.
 
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice 45 and the ASAP7 PDK under `$PDK_ROOT`.
+machines, together with ngspice 45, Icarus Verilog and the ASAP7 PDK under
+`$PDK_ROOT`. cocotb, NumPy, SciPy and matplotlib come from PyPI
+(requirements.txt).
 `signoff run` runs the project's benches at the typical, slow and fast
 corners and holds each figure to the specification's limits, which are kept
 in signoff/naiad_step.limits.toml. The last line of its output is the
@@ -93,8 +102,10 @@ The folders below hold the sources.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file, named as the cell, and the wire-load and mismatch parameters |
-| benches/ | ngspice decks of each block, the command benches vco.py and loop.py, the settled start (settle.py) and the settling run's stand-in oscillator and divider |
-| model/ | measurement code and the ngspice runner (Python) |
-| tests/ | pytest of the measurement code |
+| benches/ | ngspice decks of each block, the command benches (vco, loop, model_bench, noise, pump_mc, divider, spur, preset, logic), the settled start (settle.py) and the settling run's stand-in oscillator and divider |
+| rtl/ | the logic, synthesisable SystemVerilog |
+| tb/ | the logic's cocotb bench around the model and its Icarus reset test |
+| model/ | the phase-domain model, the noise estimate and the measurement code (Python) |
+| tests/ | pytest of the model and measurement code, band tables in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
