@@ -12,7 +12,6 @@ reference cycles from lock, the reference 20 ps early and 20 ps late.
 
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import settle  # noqa: E402
 import vco  # noqa: E402
-from model_bench import pump_curves  # noqa: E402
+from model_bench import corner_param, pump_curves  # noqa: E402
 from model import loop as phase_model, measure, ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -460,14 +459,6 @@ def transistor_figures(waves, vdd):
 # ----------------------------------------------------------------------------
 # Phase-domain model against the runs
 # ----------------------------------------------------------------------------
-def corner_param(header, name):
-    match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", Path(header).read_text(),
-                      re.I | re.M)
-    if not match:
-        raise ngspice.SimulationError(f"{header}: no {name} parameter")
-    return float(match.group(1))
-
-
 def model_parts(header, band, curve, scale, pump):
     """The model with this bench's oscillator curve, as fitted, and its pump."""
     vctrl = sorted(curve)
