@@ -469,19 +469,23 @@ load, and starts vctrl and the filter's series node at 0 V and at vdd, with
 the bias settled or released from power-down 64 cycles before. The figures
 below are the worst over those starts: the settling of vctrl to within 5 mV
 of vmid, its error at 16 cycles, and the series node's error at the logic's
-256-cycle hold after a band change. The ss and ff runs were made while a
-pump cell under trial stood in naiad_cp, with the pump idle throughout, and
-the tt run with an earlier version of the bench that read the series node at
-64 ns (232.5 mV then), so all three are to be rerun.
+256-cycle hold after a band change. They were printed by ``signoff sim
+signoff/naiad_step.toml preset --corner C`` at each corner on the committed
+cells, after the CI run of Section 5 (preset bench, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-vctrl within 5 mV of vmid, ns              3.77     4.09     3.06
+vctrl within 5 mV of vmid, ns              3.77     4.05     3.03
 vctrl error after 16 cycles, mV            2.19     2.90     1.50
 series node error after 256 cycles, mV     0.49     3.53     0.013
 detector pulses during the preset          0        0        0
+bench CPU, s                               981      865      1057
 ========================================== ======== ======== ========
+
+After a 16-cycle hold the series node was still 193 to 251 mV from vmid, so
+the logic holds the preset for 256 cycles after a band change (doc/notes,
+preset leaves C1 far from vmid).
 
 6.9 Divider bench
 -----------------
@@ -863,8 +867,7 @@ reason, and CI prints that list. The main open items are:
   model's margins absorb (Section 8),
 - vctrl carried to 0.647 V when the ring slows by 14 % in a held band, past
   the pump's matched range (Section 9),
-- the divider bench's CPU time (Section 6.9), and the preset bench's runs,
-  which are to be repeated on the committed pump (Section 6.8),
+- the divider bench's CPU time (Section 6.9),
 - the cause of the time-step stops on the reference's driver nodes, at ff
   and in the whole run at tt at 5 ps (Section 7), and the step limit at
   which the ring's frequency converges, about 0.2 % between 5 and 3 ps

@@ -19,7 +19,7 @@ The preset bench reads vctrl after the 16-cycle wait from four starts (settled b
 | Corner | vctrl within 5 mV (ns) | vctrl error at 16 cycles (mV) | Series node error at 256 cycles (mV) |
 |---|---|---|---|
 | tt | 3.765 | 2.187 | 0.489 |
-| ss | 4.092 | 2.903 | 3.528 |
-| ff | 3.059 | 1.499 | 0.013 |
+| ss | 4.054 | 2.903 | 3.528 |
+| ff | 3.029 | 1.499 | 0.013 |
 
-The figures come from the preset bench at tt, ss and ff (signoff/naiad_step.toml). The tt row comes from a run in which the waking starts also ran on to the release. In the ratio_steps case of the logic bench every band change now holds the preset for 256 cycles, and the model's filter is released 0.046 to 0.101 mV from vmid against a 5 mV limit (logic bench, signoff/naiad_step.toml). The hold was not simulated on the transistor loop deck.
+The figures come from the preset bench at tt, ss and ff (signoff/naiad_step.toml), run on the committed cells after the bench took its present form. In the ratio_steps case of the logic bench every band change now holds the preset for 256 cycles, and the model's filter is released 0.046 to 0.101 mV from vmid against a 5 mV limit (logic bench, signoff/naiad_step.toml). The hold was not simulated on the transistor loop deck.
