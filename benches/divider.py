@@ -102,20 +102,6 @@ def div_loads(supply):
             "Cw_ack_load   ack_load   0 {cwire}"]
 
 
-def control(stop, step, vectors, uic):
-    return [
-        ".control",
-        f"save {' '.join(vectors)}",
-        f"tran 1p {stop:.6e} 0 {step}{' uic' if uic else ''}",
-        "set wr_singlescale",
-        f"wrdata waves.txt {' '.join(vectors)}",
-        "rusage all",
-        "echo naiad_run_complete",
-        ".endc",
-        ".end",
-    ]
-
-
 # ----------------------------------------------------------------------------
 # Ratio changes at 3.75 GHz
 # ----------------------------------------------------------------------------
@@ -161,7 +147,8 @@ def chain_deck(header, netlist, schedule, stop):
         "* and its dynamic nodes have no DC solution, so the run starts from zero.",
         ".option method=trap klu chgtol=1e-16",
     ]
-    lines += control(stop, CHAIN_STEP, ["v(fin)", "v(div)", "v(n_ack)"], uic=True)
+    lines += ngspice.transient_control(["v(fin)", "v(div)", "v(n_ack)"], stop, CHAIN_STEP,
+                                       uic=True)
     return "\n".join(lines) + "\n"
 
 
@@ -261,7 +248,7 @@ def top_deck(header, cells, start, vdd, schedule, stop, step, snapshot=False):
         "* at ss.",
         ".option method=trap rshunt=1e10 chgtol=1e-16",
     ]
-    lines += control(stop, step, ["v(out)", "v(div)", "v(n_ack)"], uic=False)
+    lines += ngspice.transient_control(["v(out)", "v(div)", "v(n_ack)"], stop, step)
     return "\n".join(lines) + "\n"
 
 

@@ -240,16 +240,8 @@ def pll_deck(header, cells, band, start, vdd, gears, edges, stop):
         "* The operating point is found with the .ic nodes held; the shunt",
         "* gives the floating nodes a path at DC.",
         ".option method=trap rshunt=1e10",
-        ".control",
-        f"save {' '.join(VECTORS)}",
-        f"tran 1p {stop:.6e} 0 {steps()[0]}",
-        "set wr_singlescale",
-        f"wrdata waves.txt {' '.join(VECTORS)}",
-        "rusage all",
-        "echo naiad_run_complete",
-        ".endc",
-        ".end",
     ]
+    lines += ngspice.transient_control(VECTORS, stop, steps()[0])
     return "\n".join(lines) + "\n"
 
 
@@ -395,16 +387,8 @@ def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop)
     lines += [
         ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0",
         ".option method=trap rshunt=1e10",
-        ".control",
-        f"save {' '.join(SETTLING_VECTORS)}",
-        f"tran 1p {stop:.6e} 0 {steps()[1]}",
-        "set wr_singlescale",
-        f"wrdata waves.txt {' '.join(SETTLING_VECTORS)}",
-        "rusage all",
-        "echo naiad_run_complete",
-        ".endc",
-        ".end",
     ]
+    lines += ngspice.transient_control(SETTLING_VECTORS, stop, steps()[1])
     return "\n".join(lines) + "\n"
 
 

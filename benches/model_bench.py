@@ -409,14 +409,6 @@ def oscillator(header, netlist, folder, start, vmid, vdd):
     return loop.Oscillator(vctrl, table), centre
 
 
-def write_table(osc, path):
-    lines = ["# band table written by benches/model_bench.py, GHz",
-             "band," + ",".join(f"{value:.4f}" for value in osc.vctrl)]
-    lines += [f"{band}," + ",".join(f"{freq / 1e9:.5f}" for freq in osc.table[band])
-              for band in sorted(osc.table)]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def write_pump(pump, path):
     codes = sorted(pump.up)
     lines = ["# pump currents written by benches/model_bench.py, uA",
@@ -581,7 +573,7 @@ def main():
     vmid = start[0]["vmid"]
     parts = loop.Parts(osc, pump, filt, vmid=vmid, reset_delay=detector["reset"],
                        divider_delay=divider)
-    write_table(osc, folder / "band_table.csv")
+    osc.to_csv(folder / "band_table.csv", "band table written by benches/model_bench.py")
     write_pump(pump, folder / "pump.csv")
     emit("vmid_v", vmid)
     emit("reset_delay_ps", detector["reset"] * 1e12, ".2f")

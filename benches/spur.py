@@ -174,16 +174,8 @@ def lock_deck(header, cells, band, start, offset, cycles):
         "* The net charge a cycle is a few hundred attocoulombs, so the pump's",
         "* switching charge must be under step control.",
         ".option method=trap rshunt=1e10 chgtol=1e-16",
-        ".control",
-        f"save {' '.join(VECTORS)}",
-        f"tran 1p {stop:.6e} 0 {loop.steps()[1]}",
-        "set wr_singlescale",
-        f"wrdata waves.txt {' '.join(VECTORS)}",
-        "rusage all",
-        "echo naiad_run_complete",
-        ".endc",
-        ".end",
     ]
+    lines += ngspice.transient_control(VECTORS, stop, loop.steps()[1])
     return "\n".join(lines) + "\n", stop
 
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
-from model import ngspice, oscillator  # noqa: E402
+from model import loop, ngspice, oscillator  # noqa: E402
 
 import settle  # noqa: E402
 
@@ -330,11 +330,9 @@ def write_table(run, path):
     bands = sorted({band for band, _ in points})
     if bands != list(BANDS) or len(points) != len(bands) * len(vctrl):
         raise ngspice.SimulationError(f"{run}: incomplete band table ({len(points)} points)")
-    lines = [f"# band table of the vco bench at {run.name}, written by benches/vco.py --table, GHz",
-             "band," + ",".join(f"{value:.4f}" for value in vctrl)]
-    lines += [f"{band}," + ",".join(f"{points[(band, value)] / 1e9:.5f}" for value in vctrl)
-              for band in bands]
-    Path(path).write_text("\n".join(lines) + "\n")
+    table = {band: [points[(band, value)] for value in vctrl] for band in bands}
+    loop.Oscillator(vctrl, table).to_csv(
+        path, f"band table of the vco bench at {run.name}, written by benches/vco.py --table")
 
 
 # ----------------------------------------------------------------------------

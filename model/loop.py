@@ -159,6 +159,13 @@ class Oscillator:
             table[int(row[0])] = [float(value) * scale for value in row[1:]]
         return cls(vctrl, table)
 
+    def to_csv(self, path, title):
+        """Write the table as from_csv reads it, in GHz, under a comment line."""
+        lines = [f"# {title}, GHz", "band," + ",".join(f"{value:.4f}" for value in self.vctrl)]
+        lines += [f"{band}," + ",".join(f"{freq / 1e9:.5f}" for freq in self.table[band])
+                  for band in sorted(self.table)]
+        Path(path).write_text("\n".join(lines) + "\n")
+
     def freq(self, band, vctrl):
         return float(np.exp(np.interp(vctrl, self.vctrl, self._log[band])))
 

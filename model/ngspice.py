@@ -39,6 +39,25 @@ def background():
     os.nice(BACKGROUND)
 
 
+def transient_control(vectors, stop, step, uic=False):
+    """Control section of a transient that writes vectors to waves.txt.
+
+    The vectors share one time column, and the run prints its cost and the
+    completion line that run() looks for.
+    """
+    return [
+        ".control",
+        f"save {' '.join(vectors)}",
+        f"tran 1p {stop:.6e} 0 {step}{' uic' if uic else ''}",
+        "set wr_singlescale",
+        f"wrdata waves.txt {' '.join(vectors)}",
+        "rusage all",
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+    ]
+
+
 def write_spiceinit(folder):
     """Load the kit's BSIM-CMG model and keep ngspice on one thread."""
     osdi = os.path.expandvars(OSDI)

@@ -165,6 +165,16 @@ def test_band_table_file_is_read():
     assert osc.freq(13, 0.35) == pytest.approx(3.18478e9)
 
 
+def test_band_table_file_round_trip(tmp_path):
+    osc = loop.Oscillator.from_csv(CASES / "band_table_ss.csv")
+    osc.to_csv(tmp_path / "table.csv", "round trip")
+    again = loop.Oscillator.from_csv(tmp_path / "table.csv")
+    assert (tmp_path / "table.csv").read_text().splitlines()[0] == "# round trip, GHz"
+    assert again.vctrl == pytest.approx(osc.vctrl)
+    for band in osc.table:
+        assert again.table[band] == pytest.approx(osc.table[band], rel=1e-5)
+
+
 def test_falling_band_has_no_control_voltage():
     osc = loop.Oscillator([0.0, 0.5, 1.0], {0: [1e9, 2e9, 1.5e9]})
     with pytest.raises(ValueError):
