@@ -47,7 +47,7 @@ TOP_SLOW     = 0.98         # least ring rate with the divider, of the oscillato
 SNAPSHOT_AT  = 0.4e-9
 CLOCKED      = ("xring.ring", "xring.tap", "out", "clk_out", "xoutbuf.", "xdiv.", "div",
                 "n_ack", "detector", "clock_root", "ack_load")
-WORKERS      = 2
+WORKERS      = 3
 TIMEOUT      = 1800
 
 

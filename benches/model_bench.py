@@ -48,7 +48,7 @@ LOAD_AFTER    = 24e-9           # request to load, relock budget
 FAST_CYCLES   = 64
 RELOCK_TOL    = 1e-3
 RELOCK_STOP   = 5e-6
-WORKERS       = 2
+WORKERS       = 4
 # The jitter row is judged at the slow corner alone, and the noise runs
 # there keep the bench within its CPU budget.
 JITTER_CORNERS = ("ss",)
@@ -397,14 +397,15 @@ def oscillator(header, netlist, folder, start, vmid, vdd):
     """
     folder = Path(folder)
     measured = vco.run_split(header, netlist, folder / "centre",
-                             [(band, vmid) for band in vco.BANDS], start)
+                             [(band, vmid) for band in vco.BANDS], start, workers=WORKERS)
     centre = {band: measured[(band, vmid)] for band in vco.BANDS}
     used = {pick_band(centre, ratio * REF_HZ) for ratio in RATIOS}
     middle = np.sqrt(RELOCK_FROM * RELOCK_TO) * REF_HZ
     used |= {band for band, freq in centre.items() if abs(np.log(freq / middle)) < RELOCK_WINDOW}
     vctrl = sorted(set(vco.EXTRA_LOW + vco.GAIN_POINTS + (vdd,)))
     curves = vco.run_split(header, netlist, folder / "curves",
-                           [(band, value) for band in sorted(used) for value in vctrl], start)
+                           [(band, value) for band in sorted(used) for value in vctrl], start,
+                           workers=WORKERS)
     table = {band: [curves[(band, value)] for value in vctrl] for band in sorted(used)}
     return loop.Oscillator(vctrl, table), centre
 

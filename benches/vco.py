@@ -40,6 +40,7 @@ PRESET_TOL  = 0.5e-3        # V, half the required 1 mV
 WORKERS     = 2
 LOAD_CAP    = "20f"         # tile clock buffer
 SENSED      = ("vsense_vi", "vsense_ring")
+HELD        = ("xbias.", "bias_", "ibias_", "vmid", "xvi.wake", "xring.wake")
 
 
 # ----------------------------------------------------------------------------
@@ -108,8 +109,7 @@ def operating_point(header, netlist, folder):
     cells.write_text(Path(netlist).read_text()
                      + settle.ring_mirrors((ROOT / "spice" / "naiad_ring.sp").read_text()))
     top = top_lines(corner_vdd(header), quiet=True)
-    nodes, currents = settle.operating_point(
-        header, cells, top, folder, ("xbias.", "bias_", "ibias_", "vmid"))
+    nodes, currents = settle.operating_point(header, cells, top, folder, HELD)
     return nodes, {name: currents[name] for name in SENSED}
 
 
@@ -128,6 +128,9 @@ def deck_head(header, netlist, vdd, start):
         "* The bias nodes are held at their settled values while the operating",
         "* point is found, since the reference has a second, dead state. The",
         "* ring's nodes alternate so it starts at once.",
+        "* The bypass timers' latch nodes are held at their settled rail as well.",
+        "* Left free, they stopped gmin stepping at ff, and where source stepping",
+        "* failed as well the operating point ran into NaN on every node.",
     ]
     lines += settle.ic_lines(start)
     lines.append(settle.ring_start_ic("xring", vdd))
@@ -205,11 +208,11 @@ def run_points(header, netlist, folder, points, start, step=STEP, name="sweep",
     return result
 
 
-def run_split(header, netlist, folder, points, start, **options):
-    """Share the points between WORKERS decks run side by side."""
-    groups = [points[index::WORKERS] for index in range(WORKERS)]
+def run_split(header, netlist, folder, points, start, workers=WORKERS, **options):
+    """Share the points between decks run side by side, one a worker."""
+    groups = [points[index::workers] for index in range(workers)]
     groups = [group for group in groups if group]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(run_points, header, netlist, Path(folder) / f"part{index}",
                             group, start, **options)
                 for index, group in enumerate(groups)]

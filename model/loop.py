@@ -218,13 +218,18 @@ class Pump:
         return cls(vctrl, up, {code: list(values) for code, values in up.items()})
 
     def current(self, code, vctrl, up, down):
-        """Net current into vctrl."""
+        """Net current into vctrl, none past the rails at the table's ends."""
         total = 0.0
         if up:
             total += np.interp(vctrl, self.vctrl, self.up[code])
         if down:
             total -= np.interp(vctrl, self.vctrl, self.down[code])
+        if (vctrl >= self.vctrl[-1] and total > 0) or (vctrl <= self.vctrl[0] and total < 0):
+            return 0.0
         return float(total)
+
+    def rails(self, vctrl):
+        return float(np.clip(vctrl, self.vctrl[0], self.vctrl[-1]))
 
     def mean(self, code, vctrl):
         return 0.5 * float(np.interp(vctrl, self.vctrl, self.up[code])
@@ -305,8 +310,9 @@ class Loop:
             share = parts.preset_r / (parts.filt.r + parts.preset_r)
             self.vctrl = parts.vmid + (self.vseries - parts.vmid) * share
         else:
-            self.vctrl, self.vseries = self.parts.filt.step(
+            vctrl, self.vseries = self.parts.filt.step(
                 self.vctrl, self.vseries, self._pump_current(), dt)
+            self.vctrl = self.parts.pump.rails(vctrl)
         f_end = self.frequency()
         self.time += dt
         self.vctrl_peak = max(self.vctrl_peak, self.vctrl)
@@ -322,7 +328,7 @@ class Loop:
             f_end = f_start
         else:
             vctrl, _ = self.parts.filt.step(self.vctrl, self.vseries, self._pump_current(), dt)
-            f_end = self.frequency(vctrl)
+            f_end = self.frequency(self.parts.pump.rails(vctrl))
         self.vctrl, self.vseries = saved
         need = self.counting - self.phase
         if (f_start + f_end) / 2 * dt < need:

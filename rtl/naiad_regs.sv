@@ -69,7 +69,9 @@ module naiad_regs (
       fast_code   <= 3'd4;
       fast_hold   <= 8'd64;
       span_half   <= 8'd7;
-      keep_limit  <= 8'd4;
+      // A step of one from N = 12 is 8.3 %, and every band reaches 9 % above
+      // its centre within 0.15 to 0.55 V at ss, so such steps keep their band.
+      keep_limit  <= 8'd6;
       reserve     <= 8'd3;
       preset_hold <= 8'd255;
       table_index <= '0;

@@ -5,21 +5,47 @@
 .subckt naiad_ring band0 band1 band2 band3 itune ibias out vdd vss
 
 * starving mirrors
-Ndiop    itune  itune  vdd    vdd  pmos_slvt  nfin=48  l=42n   delvtrand={mm*mmsig1/sqrt(48)*agauss(0,1,1)} $ diode taking the tuning current
-Nmirp    nbias  itune  vdd    vdd  pmos_slvt  nfin=12  l=42n   delvtrand={mm*mmsig1/sqrt(12)*agauss(0,1,1)} $ copies the tuning current to the nmos side
-Ndion    nbias  nbias  vss    vss  nmos_slvt  nfin=6   l=42n   delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)} $ diode for the pull-down starving devices
-Ndiof    ibias  ibias  vss    vss  nmos_slvt  nfin=4   l=42n   delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)} $ takes the 20 uA floor current, wide to sit under the bias compliance
-Nfloor   itune  ibias  vss    vss  nmos_slvt  nfin=4   l=42n   delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)} $ floor current keeps the ring running at zero tuning
+Ndiop            itune      itune      vdd        vdd        pmos_slvt  nfin=672  l=42n   delvtrand={mm*mmsig1/sqrt(672)*agauss(0,1,1)}      $ x14 with the stages, takes the tuning current
+Nmirp            nbias      itune      vdd        vdd        pmos_slvt  nfin=168  l=42n   delvtrand={mm*mmsig1/sqrt(168)*agauss(0,1,1)}      $ x14 with the stages, copies to the nmos side
+Ndion            nbias      nbias      vss        vss        nmos_slvt  nfin=84   l=42n   delvtrand={mm*mmsig1/sqrt(84)*agauss(0,1,1)}       $ x14 with the stages, pull-down diode
+Ndiof            ibias      ibias      vss        vss        nmos_slvt  nfin=4    l=42n   delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}        $ takes the 20 uA floor current, wide to sit under the bias compliance
+Nfloor           itune      floor      vss        vss        nmos_slvt  nfin=56   l=42n   delvtrand={mm*mmsig1/sqrt(56)*agauss(0,1,1)}       $ x14 with the stages, 280 uA floor at zero tuning
+
+* floor gate filter
+* The floor copies the bias core's noise near the loop bandwidth, so its
+* gate is filtered at 80 kHz. The bypass shorts the resistor while the
+* bias is absent and for about 170 ns after it appears, so the filter
+* tracks the bias through its start instead of taking microseconds.
+Rfloor           ibias      floor      {1meg*rscale}
+Cfloor           floor      vss        {2p*cscale}
+Nfloor_bypass_n  floor      bypass     ibias      vss        nmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ switch
+Nfloor_bypass_p  floor      bypass_b   ibias      vdd        pmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ switch
+
+* bias presence and bypass timer
+* The skewed inverter reads the floor diode. Its pull-up is long so that
+* it draws about a microamp once the bias runs.
+Nsense           idle       ibias      vss        vss        nmos_slvt  nfin=4    l=42n   delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}        $ on at the floor diode's voltage
+Nsense_load      idle       vss        vdd        vdd        pmos_lvt   nfin=1    l=336n  delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ weak pull-up, holds idle high without bias
+Nidle_p          running    idle       vdd        vdd        pmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
+Nidle_n          running    idle       vss        vss        nmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
+Rwake            running    wake       {1meg*rscale}
+Cwake            wake       vss        {0.25p*cscale}
+Nwake_clear      wake       idle       vss        vss        nmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ resets the timer without bias
+Nwake_snap       wake       bypass     running    vdd        pmos_lvt   nfin=1    l=336n  delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ latches wake high once it trips
+Nbypass_p        bypass     wake       vdd        vdd        pmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
+Nbypass_n        bypass     wake       vss        vss        nmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
+Nbypass_b_p      bypass_b   bypass     vdd        vdd        pmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
+Nbypass_b_n      bypass_b   bypass     vss        vss        nmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
 
 * band code inversion
-Nbkp0    bank0  band0  vdd    vdd  pmos_rvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ static logic
-Nbkn0    bank0  band0  vss    vss  nmos_rvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ static logic
-Nbkp1    bank1  band1  vdd    vdd  pmos_rvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ static logic
-Nbkn1    bank1  band1  vss    vss  nmos_rvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ static logic
-Nbkp2    bank2  band2  vdd    vdd  pmos_rvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ static logic
-Nbkn2    bank2  band2  vss    vss  nmos_rvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ static logic
-Nbkp3    bank3  band3  vdd    vdd  pmos_rvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ static logic
-Nbkn3    bank3  band3  vss    vss  nmos_rvt   nfin=1           delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)} $ static logic
+Nbkp0            bank0      band0      vdd        vdd        pmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
+Nbkn0            bank0      band0      vss        vss        nmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
+Nbkp1            bank1      band1      vdd        vdd        pmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
+Nbkn1            bank1      band1      vss        vss        nmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
+Nbkp2            bank2      band2      vdd        vdd        pmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
+Nbkn2            bank2      band2      vss        vss        nmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
+Nbkp3            bank3      band3      vdd        vdd        pmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
+Nbkn3            bank3      band3      vss        vss        nmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
 
 * five stages
 Xstage1 ring5 ring1 bank0 bank1 bank2 bank3 itune nbias vdd vss naiad_ring_stage
@@ -29,22 +55,28 @@ Xstage4 ring3 ring4 bank0 bank1 bank2 bank3 itune nbias vdd vss naiad_ring_stage
 Xstage5 ring4 ring5 bank0 bank1 bank2 bank3 itune nbias vdd vss naiad_ring_stage
 
 * output tap
-Ntap1p   tap    ring5  vdd    vdd  pmos_slvt  nfin=2           delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)} $ light load on the ring node
-Ntap1n   tap    ring5  vss    vss  nmos_slvt  nfin=2           delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)} $ light load on the ring node
-Ntap2p   out    tap    vdd    vdd  pmos_slvt  nfin=4           delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)} $ drives the divider and output buffer
-Ntap2n   out    tap    vss    vss  nmos_slvt  nfin=3           delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)} $ drives the divider and output buffer
+Ntap1p           tap        ring5      vdd        vdd        pmos_slvt  nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ light load on the ring node
+Ntap1n           tap        ring5      vss        vss        nmos_slvt  nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ light load on the ring node
+Ntap2p           out        tap        vdd        vdd        pmos_slvt  nfin=4            delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}        $ drives the divider and output buffer
+Ntap2n           out        tap        vss        vss        nmos_slvt  nfin=3            delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)}        $ drives the divider and output buffer
 
 * wire load
-Cw_nbias  nbias  vss {cwire}
-Cw_bank0  bank0  vss {cwire}
-Cw_bank1  bank1  vss {cwire}
-Cw_bank2  bank2  vss {cwire}
-Cw_bank3  bank3  vss {cwire}
-Cw_ring1  ring1  vss {cwire}
-Cw_ring2  ring2  vss {cwire}
-Cw_ring3  ring3  vss {cwire}
-Cw_ring4  ring4  vss {cwire}
-Cw_ring5  ring5  vss {cwire}
-Cw_tap    tap    vss {cwire}
+Cw_nbias         nbias      vss        {cwire}
+Cw_floor         floor      vss        {cwire}
+Cw_idle          idle       vss        {cwire}
+Cw_running       running    vss        {cwire}
+Cw_wake          wake       vss        {cwire}
+Cw_bypass        bypass     vss        {cwire}
+Cw_bypass_b      bypass_b   vss        {cwire}
+Cw_bank0         bank0      vss        {cwire}
+Cw_bank1         bank1      vss        {cwire}
+Cw_bank2         bank2      vss        {cwire}
+Cw_bank3         bank3      vss        {cwire}
+Cw_ring1         ring1      vss        {cwire}
+Cw_ring2         ring2      vss        {cwire}
+Cw_ring3         ring3      vss        {cwire}
+Cw_ring4         ring4      vss        {cwire}
+Cw_ring5         ring5      vss        {cwire}
+Cw_tap           tap        vss        {cwire}
 
 .ends naiad_ring

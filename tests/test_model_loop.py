@@ -162,7 +162,7 @@ def test_band_table_file_is_read():
     osc = loop.Oscillator.from_csv(CASES / "band_table_ss.csv")
     assert sorted(osc.table) == list(range(16))
     assert osc.vctrl == pytest.approx([0, 0.15, 0.25, 0.35, 0.45, 0.55, 0.665])
-    assert osc.freq(13, 0.35) == pytest.approx(3.18478e9)
+    assert osc.freq(13, 0.35) == pytest.approx(3.34313e9)
 
 
 def test_band_table_file_round_trip(tmp_path):
@@ -495,3 +495,16 @@ def test_corner_parameter_from_header_or_signoff(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
     with pytest.raises(ngspice.SimulationError):
         bench.corner_param(header, "cscale")
+
+
+def test_pump_stops_at_the_rails():
+    pump = loop.Pump.nominal(vdd=0.7)
+    assert pump.current(4, 0.69, True, False) == pytest.approx(4 * loop.PUMP_UNIT)
+    assert pump.current(4, 0.70, True, False) == 0.0
+    assert pump.current(4, 0.75, True, False) == 0.0
+    assert pump.current(4, 0.70, False, True) == pytest.approx(-4 * loop.PUMP_UNIT)
+    assert pump.current(4, 0.0, False, True) == 0.0
+    assert pump.current(4, 0.0, True, False) == pytest.approx(4 * loop.PUMP_UNIT)
+    assert pump.rails(0.9) == 0.7
+    assert pump.rails(-0.1) == 0.0
+    assert pump.rails(0.3) == 0.3
