@@ -8,7 +8,7 @@ ring oscillator at three band codes
 * Supplies, bias and control
 * ----------------------------------------------------------------------------
 Vdd       vdd       0  {vdd}
-Vctrl     vctrl     0  0.35
+Vctrl     vctrl     0  0.15
 Vband0    band0     0  0
 Vband1    band1     0  0
 Vband2    band2     0  0
@@ -42,7 +42,11 @@ Cw_ibias_vi    ibias_vi    0  {cwire}
 Cw_ibias_ring  ibias_ring  0  {cwire}
 
 .ic v(xring.ring1)=0
-.option method=trap
+
+* The bypass timers' latch nodes start at their settled rail. Left free, they
+* stopped the operating point at ff.
+.ic v(xvi.wake)={vdd} v(xring.wake)={vdd}
+.option method=trap rshunt=1e10
 
 * At a 2 ps maximum step most runs stopped with a time step too small at a
 * ring edge, naming pd. A 1 ps step runs clean.

@@ -87,7 +87,7 @@ Address Name        Reset    Function
 0x3     FAST_HOLD   64       reference cycles in the fast gear after a ratio change
 0x4     SPAN_HALF   7        counts of a 64-cycle window by which the nearest band may
                              miss the target before cal_fail is set
-0x5     KEEP        4        counts within which a ratio change keeps its band
+0x5     KEEP        6        counts within which a ratio change keeps its band
 0x6     BAND        0        band in use (read only)
 0x7     RATIO       0x88     applied N and the N at which the table was counted
 0x8     INDEX       0        band table index
@@ -161,10 +161,13 @@ naiad_cp          three branches, dummy node held by amplifier 1, PMOS gate serv
                   through a replica by amplifier 2
 naiad_lpf         7 kohm, 22 pF and 0.37 pF, transmission-gate preset to vmid          none
 naiad_vi          offset NMOS gated by pd, complementary tuning pair behind a          in the ring
-                  transmission gate, 20 uA floor from the bias
-naiad_ring_stage  current-starved inverter, l = 42 nm, MOS-capacitor band bank whose   in the ring
-                  switched-off plates are parked at vdd
-naiad_ring        five stages, starving mirrors, two-inverter output tap               308 uW
+                  transmission gate, floor mirrored 14 times from the 20 uA bias,
+                  floor and offset gates filtered at 80 kHz, filters bypassed for
+                  about 170 ns after power-down by a latched RC timer
+naiad_ring_stage  current-starved inverter of 168 and 84 fins, l = 42 nm,              in the ring
+                  MOS-capacitor band bank whose switched-off plates are parked at vdd
+naiad_ring        five stages, starving mirrors, filtered floor gate with its own      4.24 mW
+                  bypass timer, two-inverter output tap
 naiad_div23       TSPC 2/3 cell with one-period count and modulus states               in naiad_div
 naiad_dff         static master-slave flip-flop of clocked inverters                   in naiad_div
 naiad_xor2,       static gates of the retimer                                          in naiad_div
@@ -180,8 +183,9 @@ naiad_logic       SystemVerilog in rtl/, 360 flip-flops (33 on the falling edge)
 
 Block powers are from each block's own bench at tt (Section 6). The ring's
 figure is its bench's mean supply current, with the V-to-I, in band 15 at
-0.55 V (5.15 GHz), above 3.75 GHz. The whole PLL locked at 3.75 GHz draws
-0.70 mW at tt (Section 7).
+0.55 V (5.45 GHz), above 3.75 GHz. The ring and V-to-I carry 14 times the
+current of their first cut, for the jitter row (Section 8.1). The whole PLL
+locked at 3.75 GHz draws 4.27 mW at tt (Section 7).
 
 5. Sign-off rows
 ================
@@ -190,7 +194,7 @@ The table below gives every row of the specification, and the project's own
 rows, with its state in the sign-off configuration signoff/naiad_step.toml.
 Figures are at tt / ss / ff from the bench named in the first column, as
 printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
-clean clone of the commit that added these benches, 2026-12-20 to 21, 29.9
+clean clone of the commit that scaled the ring and V-to-I, 2026-12-21, 39.1
 minutes in all). The model rows come from the phase-domain model with
 parameters from the schematic (Section 8), the logic rows from a behavioural
 run (Section 9), and every other row from the schematic. The loop rows come
@@ -200,41 +204,41 @@ the settling run, count, sign and power from the whole transistor PLL.
 =========================== ===================== ==========================
 Row (bench)                 Limit                 State
 =========================== ===================== ==========================
-range_low (vco)             at most 2.0 GHz       met: 1.726 / 1.551 / 1.834
+range_low (vco)             at most 2.0 GHz       met: 1.757 / 1.584 / 1.859
                                                   GHz
-range_high (vco)            at least 3.75 GHz     met: 5.144 / 4.071 / 6.522
+range_high (vco)            at least 3.75 GHz     met: 5.447 / 4.333 / 6.873
                                                   GHz
-band_overlap (vco)          at least 10 %         met: 51.8 / 52.8 / 48.8 %
-fast_gear_phase_margin      at least 50 deg       met: 67.05 / 66.01 / 66.07
+band_overlap (vco)          at least 10 %         met: 49.5 / 50.4 / 46.6 %
+fast_gear_phase_margin      at least 50 deg       met: 66.30 / 67.67 / 65.68
 (model)                                           deg
-fast_gear_bandwidth (model) at most 25 MHz        met: 10.71 / 9.81 / 12.87
+fast_gear_bandwidth (model) at most 25 MHz        met: 11.37 / 8.71 / 13.38
                                                   MHz
-narrow_gear_phase_margin    at least 45 deg       met: 64.05 / 63.69 / 60.10
+narrow_gear_phase_margin    at least 45 deg       met: 62.63 / 64.57 / 60.15
 (model, project row)                              deg
-relock (model)              at most 1.0 us at ss  met: 0.854 us
-relock_stretch (model)      at most 0.5 us at ss  missed: 0.854 us (stretch)
-jitter (model)              at most 5.0 ps at ss  missed: 13.97 ps, pending
-jitter_stretch (model)      at most 4.0 ps at ss  missed: 13.97 ps (stretch)
+relock (model)              at most 1.0 us at ss  met: 0.834 us
+relock_stretch (model)      at most 0.5 us at ss  missed: 0.834 us (stretch)
+jitter (model)              at most 5.0 ps at ss  met: 3.72 ps
+jitter_stretch (model)      at most 4.0 ps at ss  met: 3.72 ps (stretch)
 pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.79 / 0.045 %
 pump_mismatch_run (pump_mc) at most 5 %           missed: 63.2 / 53.2 / 74.5
                                                   %, pending
-reference_spur (spur)       at most -35 dBc       met: -85.5 / -87.1 / -77.3
+reference_spur (spur)       at most -35 dBc       met: -86.3 / -81.8 / -85.7
                                                   dBc
 divider_no_short_pulse      0 pulses              met: 0 / 0 / 0
 (divider)
 divider_top_band (divider,  0 periods             met: 0 / 0 / 0
 project row)
-lock_typical (loop)         at least 32 cycles    met: 168 cycles at tt
-lock_corners (loop)         at least 32 cycles    met: 168 / 168 / 157
+lock_typical (loop)         at least 32 cycles    met: 169 cycles at tt
+lock_corners (loop)         at least 32 cycles    met: 169 / 168 / 170
                                                   cycles
-static_phase_error (loop)   at most 10 ps         met: 4.03 / 0.44 / 5.82
+static_phase_error (loop)   at most 10 ps         met: 0.93 / 0.31 / 1.20
                                                   ps
-model_agreement (loop)      at most 20 %          met: 13.69 / 4.45 / 5.74 %
+model_agreement (loop)      at most 20 %          met: 5.42 / 5.32 / 5.73 %
 loop_transistor_count       0 periods             met: 0 / 0 / 0
 (loop)
 loop_transistor_sign (loop) 0 checks              met: 0 / 0 / 0
-power (loop)                at most 12 mW         met: 0.698 mW at tt
-logic_bench (logic)         0 checks              met: 0 of 332 checks failed
+power (loop)                at most 12 mW         met: 4.27 mW at tt
+logic_bench (logic)         0 checks              met: 0 of 330 checks failed
 lock_in_band_change (logic) 0 cycles              met: 0
 logic_reset (logic)         0 outputs             met: 0
 logic_setup_slack,          as the specification  pending, no flow script
@@ -244,15 +248,22 @@ logic_route (flow)
 
 The power row is the supply power of the whole transistor PLL at 3.75 GHz
 into 20 fF, over the ten periods of the transistor runs, and includes no
-logic. The two planted faults of the configuration, a swap of the pump's
-servo inputs and a lock detector that follows the sequencer's registered
-state, were both caught in the same run (pump_mismatch and
-lock_in_band_change). The wall time of each bench in that run, from its
-first line to its last, was 10.6 to 11.1 minutes for the loop, 14.2 to 16.1
-for vco, 12.6 to 17.0 for model, 10.9 to 12.0 for divider, 7.6 to 9.2 for
-spur, 3.8 to 6.1 for pump_mc and 0.9 for logic, against 30 minutes each
-(10 for logic). The benches beside the loop run at a lower scheduling
-priority, so that the loop, the longest, keeps its cores.
+logic. The three planted faults of the configuration were caught in the same
+run: a swap of the pump's servo inputs (pump_mismatch, 200 % at tt), a lock
+detector that follows the sequencer's registered state (lock_in_band_change,
+4 cycles) and swapped gates on the V-to-I's floor filter bypass, which leaves
+the floor gate unfiltered in operation (jitter, 6.57 ps at ss).
+
+The run took 39.1 minutes on the eight cores, 33.9 for the rows and 5.1 for
+the faults, against the 30 minutes that the plan aims at. The wall time of
+each bench, from its first file to its last, was 12.5 to 15.4 minutes for the
+loop, 21.8 to 25.4 for vco, 12.7 to 21.0 for model, 11.4 to 12.3 for divider,
+12.2 to 13.8 for spur, 4.6 to 7.2 for pump_mc and 2.4 for logic, against 30
+minutes each (10 for logic). The benches beside the loop run at a lower
+scheduling priority, so that the loop keeps its cores. The oscillator bench
+is the longest: its 112 points take about 15 CPU-minutes a corner with the
+scaled ring, and with the model bench and the loop it fills the first half of
+the run (Section 11).
 
 6. Block benches
 ================
@@ -359,28 +370,35 @@ The ff run shared the machine with other runs. Alone, the same deck took
 6.5 V-to-I and ring
 -------------------
 
-The vi bench sweeps vctrl from 0 V to vdd. The ring bench runs bands 0, 7
-and 15 with the V-to-I and naiad_bias, and one run with pd high. The ring
-figures at tt are from the bench after the band capacitors were parked at
-vdd (doc/notes, switched-off band capacitors drift the ring's frequency). The
-ss and ff columns of the frequencies are from the earlier ring stage and were
-not rerun; the power-down case was run at every corner.
+The vi bench sweeps vctrl from 0 V to vdd into a copy of the ring's tuning
+diode, with an ideal 20 uA reference. The ring bench runs bands 0, 7 and 15
+with the V-to-I and naiad_bias, and one run with pd high. The table gives
+both benches on the ring and V-to-I scaled by 14, run after the CI run of
+Section 5 (``signoff sim signoff/naiad_step.toml vi`` and ``ring``, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-itune at 0 / 0.35 / 0.55 V, uA             192 /    139 /    269 /
-                                           233 /    165 /    335 /
-                                           265      187      384
-least gain of itune from 0 V to vdd, /V    0.355    0.414    0.286
-itune with pd high, vctrl = vdd, uA        0.18     --       --
-band 0 at 0.35 V, GHz                      1.874    1.662    2.024
-band 7 at 0.35 V, GHz                      2.551    2.380    3.066
-band 15 at 0.15 / 0.55 V, GHz              4.247 /  4.751 /  7.156 /
-                                           5.147    5.486    8.723
+itune at 0 / 0.35 / 0.55 V, mA             2.69 /   1.95 /   3.77 /
+                                           3.26 /   2.31 /   4.69 /
+                                           3.71     2.62     5.38
+least gain of itune from 0 V to vdd, /V    0.355    0.417    0.286
+itune with pd high, worst over vctrl, uA   2.46     23.09    0.13
+band 0 at 0.15 / 0.55 V, GHz               1.757 /  1.584 /  1.859 /
+                                           2.083    1.833    2.274
+band 7 at 0.35 V, GHz                      2.615    2.258    2.934
+band 15 at 0.15 / 0.55 V, GHz              4.476 /  3.658 /  5.461 /
+                                           5.451    4.335    6.880
+ring and V-to-I supply, band 15, mA        6.06     4.37     8.66
 ring edges after 1 ns with pd high         0        0        0
-supply with pd high, uA                    0.08     0.77     0.01
+supply with pd high, uA                    1.61     10.58    0.19
 ========================================== ======== ======== ========
+
+The vi bench's power-down figure comes from its ideal reference, which keeps
+forcing 20 uA into the V-to-I's clamped diode, so the 56-fin floor device
+conducts a little under its gate. In the PLL the bias cell stops that
+current in power-down, and the ring bench, fed by naiad_bias, gives the
+supply with pd high.
 
 6.6 Oscillator bench
 --------------------
@@ -400,28 +418,29 @@ compared in pairs.
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-lowest band at 0.15 V, GHz                 1.726    1.551    1.834
-highest band at 0.55 V, GHz                5.144    4.071    6.522
-least overlap of adjacent bands, %         51.8     52.8     48.8
-least band span, % of centre               16.9     14.5     20.0
-local Kvco/f over 0.15 to 0.55 V, /V       0.382 to 0.303 to 0.448 to
-                                           0.530    0.466    0.606
-least local Kvco/f from 0 V to vdd, /V     0.295    0.283    0.294
-bias outputs at the first edge, % of       99.995   100.000  99.988
+lowest band at 0.15 V, GHz                 1.757    1.584    1.859
+highest band at 0.55 V, GHz                5.447    4.333    6.873
+least overlap of adjacent bands, %         49.5     50.4     46.6
+least band span, % of centre               17.0     14.6     20.1
+local Kvco/f over 0.15 to 0.55 V, /V       0.384 to 0.304 to 0.451 to
+                                           0.542    0.483    0.624
+least local Kvco/f from 0 V to vdd, /V     0.296    0.284    0.296
+bias outputs at the first edge, % of       99.999   99.997   100.011
 settled, least
-frequency change, first to last periods,   0.010    0.009    0.030
+frequency change, first to last periods,   0.011    0.017    0.044
 %, largest
 settled ibias_vi and ibias_ring, uA        20.13    19.80    20.78
 ========================================== ======== ======== ========
 
-Parking the switched-off band capacitors at vdd lowered the top band (5.14
-GHz at tt against 6.88 GHz before) and the band spans, and raised the
-overlaps. range_low, range_high and band_overlap hold at every corner; the
-highest band at ss clears 3.75 GHz by 8.6 %. The narrowest band spans 14.5 to
-20.0 % of its centre, short of the 22 % of the plan's range budget, and the
-local Kvco/f at ss falls to 0.30 /V, under the 0.35 /V that the loop budget
-assumes. The model's margins are taken at the measured gain and hold
-(Section 8).
+The table gives the CI run of Section 5 (vco bench, schematic), on the ring
+and V-to-I scaled by 14. range_low, range_high and band_overlap hold at every
+corner; the highest band at ss clears 3.75 GHz by 15.5 %. The narrowest band
+spans 14.6 to 20.1 % of its centre, short of the 22 % of the plan's range
+budget, and the local Kvco/f at ss falls to 0.30 /V, under the 0.35 /V that
+the loop budget assumes. The model's margins are taken at the measured gain
+and hold (Section 8). The operating point at ff is found with the bypass
+timers' wake nodes held at their settled rail as well as the bias (doc/notes,
+oscillator operating point fails at ff).
 
 At the tt process and 0.7 V, band 7 at 0.35 V ran at 2.944 GHz at -40 C and
 2.578 GHz at 100 C (ring bench with the earlier ring stage, ``--at
@@ -470,17 +489,17 @@ the bias settled or released from power-down 64 cycles before. The figures
 below are the worst over those starts: the settling of vctrl to within 5 mV
 of vmid, its error at 16 cycles, and the series node's error at the logic's
 256-cycle hold after a band change. They were printed by ``signoff sim
-signoff/naiad_step.toml preset --corner C`` at each corner on the committed
-cells, after the CI run of Section 5 (preset bench, schematic).
+signoff/naiad_step.toml preset --corner C`` at each corner on the cells of
+the CI run of Section 5, after that run (preset bench, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-vctrl within 5 mV of vmid, ns              3.77     4.05     3.03
+vctrl within 5 mV of vmid, ns              3.79     4.09     3.05
 vctrl error after 16 cycles, mV            2.19     2.90     1.50
 series node error after 256 cycles, mV     0.49     3.53     0.013
 detector pulses during the preset          0        0        0
-bench CPU, s                               981      865      1057
+bench CPU, s                               971      857      1048
 ========================================== ======== ======== ========
 
 After a 16-cycle hold the series node was still 193 to 251 mV from vmid, so
@@ -509,15 +528,18 @@ divided periods with a wrong count         0        0        0
 shortest steady phase / narrowest seen, ps 1062.8 / 1062.0 / 1064.3 /
                                            1062.2   1061.5   1064.1
 delay, input edge to div, ps               84.17    110.00   64.85
-top band at vdd, GHz                       5.402    4.218    6.929
+top band at vdd, GHz                       5.731    4.496    7.319
 wrong counts from the top band             0        0        0
-bench CPU, s                               858      794      899
+bench CPU, s                               1117     999      1110
 ========================================== ======== ======== ========
 
-The bench takes 13 to 15 CPU-minutes a corner, against the 6 that the plan
+The bench takes 17 to 19 CPU-minutes a corner, against the 6 that the plan
 shares between the spur, divider and preset benches. Its chains run at a
 5 ps step limit, and a wider limit or a looser chgtol stopped them at ss with
-a time step too small on clkb (doc/notes, divider bench CPU budget).
+a time step too small on clkb (doc/notes, divider bench CPU budget). The
+top-band run follows the ring's rate, 7.3 GHz at ff with the scaled ring, at
+50 steps a ring period. Its three runs go side by side, so that the bench's
+wall time is that of its longest run.
 
 6.10 Reference spur
 -------------------
@@ -536,12 +558,12 @@ schematic).
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-reference spur, dBc                        -85.49   -87.07   -77.31
-Kvco, GHz/V                                1.732    1.660    2.090
-ripple at 250 MHz, peak, uV                15.35    13.35    32.63
-ripple, peak to peak, uV                   1071     1257     1643
-balance offset at the sources, ps          -7.86    -7.14    -6.18
-bench CPU, s                               324      312      426
+reference spur, dBc                        -86.31   -81.78   -85.73
+Kvco, GHz/V                                1.883    1.744    2.133
+ripple at 250 MHz, peak, uV                12.84    23.36    12.13
+ripple, peak to peak, uV                   1439     1478     2549
+balance offset at the sources, ps          -7.53    -6.03    -8.70
+bench CPU, s                               435      489      444
 ========================================== ======== ======== ========
 
 7. Closed loop
@@ -587,37 +609,37 @@ named in Section 5.
 =================================== ============ ============ ============
 Figure                              tt           ss           ff
 =================================== ============ ============ ============
-preset band                         13           15           11
-preset vctrl from the vco deck, V   0.2862       0.3634       0.3029
-vctrl for lock after the pilot, V   0.2910       0.3682       0.3041
-pilot's error from 3.75 GHz, %      0.00576      -0.00098     -0.00324
-n_ack after the start, ns           9.265        9.317        9.216
-divider delay, ps                   84.42        109.26       64.74
-divided edge into div_clk's load,   8.17         10.47        5.55
+preset band                         12           14           10
+preset vctrl from the vco deck, V   0.3671       0.4216       0.3910
+vctrl for lock after the pilot, V   0.3718       0.4273       0.3925
+pilot's error from 3.75 GHz, %      0.01293      0.00550      0.00073
+n_ack after the start, ns           9.187        9.199        9.169
+divider delay, ps                   84.06        109.24       64.65
+divided edge into div_clk's load,   8.18         10.83        5.55
 ps
-divided duty                        0.2663       0.2660       0.2663
-first phase error, ps               -250.14      -250.01      -250.35
-locked cycles, of 175               168          168          157
-static phase error, ps              4.034        0.438        5.824
-decay constant, ns                  13.33        13.63        10.48
+divided duty                        0.2665       0.2662       0.2664
+first phase error, ps               -250.02      -249.99      -250.30
+locked cycles, of 175               169          168          170
+static phase error, ps              0.930        0.308        1.204
+decay constant, ns                  11.63        13.96        8.86
 count errors, of 10 cycles          0            0            0
-phase gap early minus late, first   40.48 /      40.05 /      40.26 /
-/ last cycle, ps                    24.95        20.30        14.71
-vctrl gap early minus late, mV      0.228        0.196        0.423
+phase gap early minus late, first   41.13 /      40.12 /      39.90 /
+/ last cycle, ps                    20.02        20.98        15.27
+vctrl gap early minus late, mV      0.253        0.195        0.394
 sign errors, of 2 checks            0            0            0
-power, mW                           0.698        0.556        0.928
-model against the settling run, %   4.66         4.45         5.74
-model's gap, last cycle, ps         19.48        21.40        14.75
-model against the runs' gap, %      13.69        2.74         2.35
-model_error_pct, worse of the two   13.69        4.45         5.74
+power, mW                           4.27         3.09         6.28
+model against the settling run, %   5.38         5.32         5.73
+model's gap, last cycle, ps         18.54        21.60        14.21
+model against the runs' gap, %      5.42         1.54         3.24
+model_error_pct, worse of the two   5.42         5.32         5.73
 step limit, whole PLL / settling    5 / 5        5 / 5        3 / 4
 run, ps
-CPU of the two pilots, s            90 + 89      79 + 84      103 + 104
-CPU early / late run, s             180 / 179    172 / 167    247 / 250
-CPU of the settling run, s          422          431          478
-time points early run / settling    11,797 /     11,806 /     19,546 /
-run                                 142,124      142,126      177,125
-bench's wall time, minutes          10.8         10.7         11.1
+CPU of the two pilots, s            102 + 101    93 + 95      129 + 131
+CPU early / late run, s             233 / 230    219 / 221    367 / 368
+CPU of the settling run, s          507          508          647
+time points early run / settling    11,781 /     11,782 /     19,530 /
+run                                 142,124      142,128      177,123
+bench's wall time, minutes          12.6         12.5         15.4
 =================================== ============ ============ ============
 
 The sign row holds when the early run ends with the higher voltage on the
@@ -642,15 +664,13 @@ thread, while every bench of the CI run shared the eight cores. The wall
 time is that of the bench from its start to its last line, against the 30
 minutes that the configuration gives it. The other benches ran at a lower
 scheduling priority (Section 5). On one core the tt corner's five runs take
-960 s (16 minutes) of analysis, plus the preset's oscillator runs, the pump
+1,173 s (20 minutes) of analysis, plus the preset's oscillator runs, the pump
 sweep and the settled starts, which are not timed on their own. The bench
 runs the settling run beside the pilots and the early and late runs side by
 side.
 
-The settling run is still moving at its end: the ff phase error falls from
-6.8 ps at 354 ns to 5.7 ps at 674 ns (read from the settling run's phase
-record, phase.csv, of the ff run made with ``signoff sim``). The static phase
-error is the mean over the last 32 cycles, as the row defines it.
+The static phase error is the mean over the last 32 cycles, as the row
+defines it.
 
 At ff the whole PLL takes a 3 ps step limit and the settling run a 4 ps
 limit, because at 5 ps both stopped with a time step too small at a
@@ -658,7 +678,9 @@ divided edge (doc/notes, whole PLL at ff stops at its first divided edge).
 
 The lock-transient plot (doc/plots/lock_transient_tt.png), written by
 ``make run``, shows the settling run at tt and the phase errors of the two
-transistor runs.
+transistor runs. The committed plot was drawn by the same command
+(``python3 -m model.plots``) from the loop bench's tt folder of the CI run of
+Section 5.
 
 7.1 Whole transistor run
 ------------------------
@@ -666,48 +688,50 @@ transistor runs.
 ``make loop-full CORNER=tt`` runs the whole naiad_pll on transistors for
 700 ns from the same start as the settling run, outside sign-off: the loop
 bench writes its deck after the pilot, and ngspice runs it directly. Its
-snapshot, pilots and run take a 3 ps step limit at every corner. It was run
-three times at tt, one after the other: the first shared the machine with a
-CI run for its last minutes, and the others ran alone. The table gives each
-run's outcome as its report printed it (``python3 benches/loop.py
---report``). The runs were made before the model existed, so their reports
-print no model_error_pct. The target now writes the model's run from the
-same start beside the deck, and the report prints full_model_error_pct
-against it, but the whole run has not been repeated since.
+snapshot, pilots and run take a 3 ps step limit at every corner. The target
+also writes the model's run from the same start beside the deck, and the
+report compares the two (full_model_error_pct).
 
-=================================== ============ ============ ============
-Figure                              5 ps         3 ps, pilot  3 ps
-                                                 at 5 ps
-=================================== ============ ============ ============
-final time, ns                      264.43       700.00       700.00
-                                    (stopped)
-analysis time, s                    1054         3063         2780
-time points                         53,682       235,589      235,581
-vctrl for lock after the pilot, V   0.2910       0.2910       0.2874
-first counted error, ps             --           -275.6       -248.1
-locked cycles, of 170               --           161          163
-static phase error, ps              --           2.748        2.634
-decay constant, ns                  --           15.83        13.26
-=================================== ============ ============ ============
+The record is the run on the ring and V-to-I scaled by 14, made at tt after
+the CI run of Section 5 on a clone of the same commit. Block benches shared
+the machine with it for its first 20 minutes. The table gives its outcome as
+its report printed it (``python3 benches/loop.py --report``), beside the
+three earlier runs on the first-cut ring, which were made before the model
+existed and print no model_error_pct.
 
-The first run stopped at 264.43 ns with a time step too small on ref_bar, as
-the ff pilot had at 5 ps (doc/notes, whole 700 ns run at tt stops at 264
-ns), and its report failed, as it must; up to its stop its phase errors
-followed the settling run's. The second run exposed that the ring's
-frequency moves with the step limit, about 0.2 % between 5 and 3 ps, so
-the third run takes its pilot at 3 ps too.
+=================================== ========== ========== ========== ==========
+Figure                              scaled     first cut, first cut, first cut,
+                                    ring, 3 ps 5 ps       3 ps,      3 ps
+                                                          pilot at
+                                                          5 ps
+=================================== ========== ========== ========== ==========
+final time, ns                      700.00     264.43     700.00     700.00
+                                               (stopped)
+analysis time, s                    3464       1054       3063       2780
+time points                         235,650    53,682     235,589    235,581
+vctrl for lock after the pilot, V   0.3686     0.2910     0.2910     0.2874
+first counted error, ps             -248.3     --         -275.6     -248.1
+locked cycles, of 170               164        --         161        163
+static phase error, ps              5.68       --         2.748      2.634
+decay constant, ns                  11.31      --         15.83      13.26
+full_model_error_pct, %             4.99       --         --         --
+=================================== ========== ========== ========== ==========
 
-The third run is the record: 163 of its 170 counted cycles are locked and
-its static phase error is 2.63 ps, against 168 cycles and 4.03 ps in the
-settling run at tt (CI run, Section 5). Compared cycle by cycle with the
-settling run's phase record (two records read side by side, outside the
-bench), its phase error stays within 3 ps of the settling run's up to
-cycle 75 (about 300 ns), and the largest gap is 7.0 ps at cycle 147 (2.8 %
-of the 250 ps step), where the whole run has drifted to -2.7 ps while the
-settling run holds +4.2 ps. That slow drift after about 400 ns has no
-counterpart in the settling run, and its cause has not been traced. This
-comparison is not model_error_pct, which compares the model with these
-runs.
+On the scaled ring, 164 of the 170 counted cycles are locked and the static
+phase error is 5.68 ps, against 169 cycles and 0.93 ps in the settling run at
+tt (CI run, Section 5), and the model follows the whole run within 4.99 % of
+the 250 ps step. The whole run's static phase error is larger than the
+settling run's. The two phase records of this run were not compared cycle by
+cycle, and the cause of the difference has not been traced. On the first-cut
+ring, the third run stayed within 3 ps of the settling run up to cycle 75
+and then drifted by up to 7.0 ps, with no counterpart in the settling run
+(two records read side by side, outside the bench).
+
+On the first-cut ring, the first run stopped at 264.43 ns with a time step
+too small on ref_bar, as the ff pilot had at 5 ps (doc/notes, whole 700 ns
+run at tt stops at 264 ns), and its report failed, as it must. The second run
+exposed that the ring's frequency moves with the step limit, about 0.2 %
+between 5 and 3 ps, so the third took its pilot at 3 ps too.
 
 8. Phase-domain model
 =====================
@@ -743,23 +767,25 @@ pump current, narrow / fast gear,   20.51 /      16.33 /      26.98 /
 uA                                  82.04        65.04        107.91
 detector reset delay, ps            38.04        51.39        28.98
 divider delay, ps                   82.88        108.33       64.83
-Kvco/f at the lock points, /V       0.437 to     0.306 to     0.529 to
-                                    0.481        0.466        0.551
-fast-gear margin, worst, deg        67.05        66.01        66.07
-fast-gear bandwidth, MHz            9.60 to      6.23 to      12.26 to
-                                    10.71        9.81         12.87
-narrow-gear margin, worst, deg      64.05        63.69        60.10
-narrow-gear bandwidth at code 1,    2.60         1.70         3.39
+Kvco/f at the lock points, /V       0.403 to     0.324 to     0.531 to
+                                    0.510        0.423        0.563
+fast-gear margin, worst, deg        66.30        67.67        65.68
+fast-gear bandwidth, MHz            8.71 to      6.61 to      12.30 to
+                                    11.37        8.71         13.38
+narrow-gear margin, worst, deg      62.63        64.57        60.15
+narrow-gear bandwidth at code 1,    2.38         1.80         3.40
 least, MHz
-relock band                         10           13           8
-relock 12 to 13, us                 0.650        0.854        0.478
-peak vctrl in the relock, V         0.557        0.474        0.585
-bench CPU, s                        557          671          563
+relock band                         10           12           8
+relock 12 to 13, us                 0.658        0.834        0.486
+peak vctrl in the relock, V         0.489        0.525        0.539
+bench CPU, s                        662          964          719
 =================================== ============ ============ ============
 
 The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most
 of it is the narrow gear's settling to 0.1 %, which follows the filter's
-large capacitor through R.
+large capacitor through R. The bench's CPU at ss includes the jitter
+estimate's runs (221 s). The bench runs up to four ngspice processes side by
+side.
 
 8.1 Jitter estimate
 -------------------
@@ -777,25 +803,27 @@ table gives the CI run's estimate by source against the plan's budget
 =================================== ============ ============
 Source                              Budget, ps   Estimate, ps
 =================================== ============ ============
-ring, stages and mirrors            3.5          10.15
-V-to-I and bias                     2.0          9.55
-pump and its amplifiers             1.5          0.43
-filter resistor                     1.0          0.78
-divider and detector                0.5          0.22
-root sum of squares                 5.0          13.97
+ring, stages and mirrors            3.5          3.29
+V-to-I and bias                     2.0          1.53
+pump and its amplifiers             1.5          0.39
+filter resistor                     1.0          0.70
+divider and detector                0.5          0.20
+root sum of squares                 5.0          3.72
 =================================== ============ ============
 
-The estimate misses the 5 ps row. The lock point is band 15 at 0.364 V,
-where the narrow gear's bandwidth is 2.63 MHz. The ring's ISF has a
-Gamma_rms of 0.62 and a Gamma_dc of 0.015 on a node charge of 2.2 fC, and
-the free-running ring gives -73.3 dBc/Hz at 1 MHz, so the ring is limited by
-the small charge that each node swings. The V-to-I and bias reach the ring
-through the floor mirrors, which copy the bias core's relative noise.
-A ring and V-to-I with 14 times the fins and filtered floor gates gave
-3.67 ps in the model bench at ss and locked at tt at 4.3 mW, but the
-oscillator bench lost its operating point at ff, so the change is not in the
-design (doc/notes, ring and tuning noise against the jitter row). The row
-stays in signoff/pending.
+The estimate meets the 5 ps row and the 4 ps stretch. The lock point is band
+15 at 0.2225 V, where Kvco/f is 0.36 /V and the narrow gear's bandwidth is
+1.97 MHz. The ring's ISF has a Gamma_rms of 0.62 and a Gamma_dc of 0.021 on
+a node charge of 28.8 fC, and the free-running ring gives -84.5 dBc/Hz at
+1 MHz. The first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
+(10.2 ps from the ring, 9.6 ps from the V-to-I and bias), so the ring and
+V-to-I carry 14 times its current, and the floor and offset gates, which
+copied the bias core's noise into the tuning current, are filtered at
+80 kHz (doc/notes, ring and tuning noise against the jitter row). Seven
+times, a drain or source resistance generator of the kit's model read orders
+of magnitude above its channel's noise at one frequency point, and the
+estimate took it out there, as benches/noise.py does for any such generator
+and counts (noise_rejected_generators = 7).
 
 9. Logic
 ========
@@ -827,11 +855,16 @@ of the oscillator bench at tt, ss and ff, written by ``benches/vco.py
 - a ring that slows by 14 % while locked, as band 7 does from -40 to 100 C
 
 An Icarus reset test checks every output after reset. In the CI run of
-Section 5 the bench ran 17 tests and 332 checks with no failure, no
+Section 5 the bench ran 17 tests and 330 checks with no failure, no
 reference cycle with lock flagged during a band change and no unknown
 output after reset (logic bench, signoff/naiad_step.toml, behavioural run).
-With the drift reserve the slowing ring keeps its band and lock, but carries
-vctrl to 0.647 V, past the 0.55 V over which the pump is matched. Beyond
+With the tt table of the scaled ring, N = 12 takes band 9, centred 0.25 %
+below the target, with or without the drift reserve. As the ring slows, the
+loop follows it until vctrl reaches vdd, loses lock once, and the new band
+table moves it to band 11 at 0.39 V. The model's pump gives no current past
+the rails (doc/notes, model control voltage past the supply). The step from
+N = 12 to 13 keeps band 9, since KEEP is 6 counts (doc/notes, keep limit too
+tight for a step of one in N). Beyond
 ±1.5 ns of skew the div_clk edges sit on the capture edge, and with jitter
 lock is not reached (doc/notes, logic bench clock phase).
 
@@ -852,23 +885,22 @@ Every row of the specification that is not met, every part not built yet and
 every planted fault still to come is listed in signoff/pending with its
 reason, and CI prints that list. The main open items are:
 
-- the jitter estimate, 13.97 ps at ss against 5 ps (Section 8.1), and the
-  operating point at ff of the ring with 14 times the fins that would meet
-  it,
 - the pump's random mismatch, 53 to 75 % against 5 % (Section 6.7), after
   three recorded attempts,
 - the logic's flow, its slack and route rows, its power and the fault in its
   constraints,
-- the planted fault in the V-to-I that must move a model row,
 - the margins with every wire load doubled, the crossing runs and each
   band's drift over temperature against the logic's reserve,
-- the band span (14.5 % at ss against the plan's 22 %) and the local Kvco/f
-  of 0.31 /V at ss at a lock point, under the plan's 0.35 /V, which the
+- the band span (14.6 % at ss against the plan's 22 %) and the local Kvco/f
+  of 0.32 /V at ss at a lock point, under the plan's 0.35 /V, which the
   model's margins absorb (Section 8),
-- vctrl carried to 0.647 V when the ring slows by 14 % in a held band, past
-  the pump's matched range (Section 9),
-- the divider bench's CPU time (Section 6.9),
+- vctrl carried to vdd when the ring slows by 14 % in a held band, before the
+  loss of lock starts a new band table, past the pump's matched range
+  (Section 9),
+- the CI run's 39.1 minutes against the plan's 30 (Section 5), and the
+  divider bench's CPU time (Section 6.9),
 - the cause of the time-step stops on the reference's driver nodes, at ff
-  and in the whole run at tt at 5 ps (Section 7), and the step limit at
-  which the ring's frequency converges, about 0.2 % between 5 and 3 ps
-  (Section 7.1).
+  and in the whole run at tt at 5 ps (Section 7), the step limit at which
+  the ring's frequency converges, about 0.2 % between 5 and 3 ps, and the
+  whole run's static phase error of 5.68 ps against 0.93 ps in the settling
+  run (Section 7.1).

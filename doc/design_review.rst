@@ -207,16 +207,20 @@ fails at a corner, and low where only a budget moves.
        is the make target loop-full.
      - Rows lock_typical, lock_corners, static_phase_error,
        loop_transistor_count, loop_transistor_sign and power, met at every
-       corner in CI; make loop-full CORNER=tt, 163 locked cycles at 700 ns
-       (datasheet, Section 7.1).
+       corner in CI; make loop-full CORNER=tt, 164 locked cycles at 700 ns
+       on the scaled ring (datasheet, Section 7.1).
    * - R22
      - About 60 uA a ring stage gives about 4 ps rms from the ring alone at
        the slow corner, against 5 ps for every source.
      - medium
      - The ISF and noise estimate at ss comes first in the model's work, and
-       the ring's current is set from it within the power row.
-     - Model bench jitter row with its table by source: 14.0 ps at ss,
-       open (signoff/pending).
+       the ring's current is set from it within the power row: the ring and
+       V-to-I carry 14 times their first current, and the floor and offset
+       gates are filtered (doc/notes, ring and tuning noise).
+     - Model bench jitter row with its table by source: 3.72 ps at ss in CI,
+       against 14.0 ps on the first-cut ring, at 4.27 mW for the whole PLL
+       at tt. The planted fault vi_floor_bypass, which leaves the floor gate
+       unfiltered, is caught by the same row (6.57 ps).
    * - R23
      - pd clamped only the bias outputs, so the V-to-I still sank current and
        the ring, divider and buffer ran through reset.

@@ -35,7 +35,7 @@ model/ takes every block's measured behaviour at each corner.
 The table below gives the main figures of the present design. Every figure
 names the bench, corner and configuration that made it. Unless the table
 says otherwise, they were printed by the sign-off run of CI (.ci/run on a
-clean clone, 2026-12-20 to 21, 29.9 minutes), at tt / ss / ff with
+clean clone, 2026-12-21, 39.1 minutes), at tt / ss / ff with
 signoff/naiad_step.toml. Circuit figures are from the schematic (nothing is
 drawn on ASAP7), model figures from the phase-domain model with parameters
 from the schematic, and logic figures from a behavioural run. The datasheet
@@ -43,28 +43,28 @@ holds the full tables, the runs behind them and the open items.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Closed loop, locked cycles of 175 | 168 / 168 / 157 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run) |
-| Static phase error, narrow gear | 4.03 / 0.44 / 5.82 ps | at most 10 ps | same run |
+| Closed loop, locked cycles of 175 | 169 / 168 / 170 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run) |
+| Static phase error, narrow gear | 0.93 / 0.31 / 1.20 ps | at most 10 ps | same run |
 | Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs) |
-| Early minus late phase gap over ten cycles | 40.5 to 25.0 / 40.1 to 20.3 / 40.3 to 14.7 ps | must shrink | schematic, loop bench (transistor runs) |
-| Model against the loop's runs (model_error_pct) | 13.7 / 4.5 / 5.7 % | at most 20 % | model and schematic, loop bench |
-| Power at 3.75 GHz into 20 fF | 0.698 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
-| Fast-gear phase margin, worst over N = 8 to 15 | 67.1 / 66.0 / 66.1 deg | at least 50 deg | model, model bench |
-| Fast-gear bandwidth, highest | 10.7 / 9.8 / 12.9 MHz | at most 25 MHz | model, model bench |
-| Relock 12 to 13 to 0.1 % | 0.854 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
-| Integrated jitter, 10 kHz to 125 MHz (estimate) | 13.97 ps at ss | at most 5 ps | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless: missed |
-| Lowest band at 0.15 V / highest at 0.55 V | 1.726 / 1.551 / 1.834 and 5.144 / 4.071 / 6.522 GHz | at most 2.0 / at least 3.75 GHz | schematic, vco bench |
-| Least overlap of adjacent bands | 51.8 / 52.8 / 48.8 % | at least 10 % | schematic, vco bench |
+| Early minus late phase gap over ten cycles | 41.1 to 20.0 / 40.1 to 21.0 / 39.9 to 15.3 ps | must shrink | schematic, loop bench (transistor runs) |
+| Model against the loop's runs (model_error_pct) | 5.4 / 5.3 / 5.7 % | at most 20 % | model and schematic, loop bench |
+| Power at 3.75 GHz into 20 fF | 4.27 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
+| Fast-gear phase margin, worst over N = 8 to 15 | 66.3 / 67.7 / 65.7 deg | at least 50 deg | model, model bench |
+| Fast-gear bandwidth, highest | 11.4 / 8.7 / 13.4 MHz | at most 25 MHz | model, model bench |
+| Relock 12 to 13 to 0.1 % | 0.834 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
+| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.72 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
+| Lowest band at 0.15 V / highest at 0.55 V | 1.757 / 1.584 / 1.859 and 5.447 / 4.333 / 6.873 GHz | at most 2.0 / at least 3.75 GHz | schematic, vco bench |
+| Least overlap of adjacent bands | 49.5 / 50.4 / 46.6 % | at least 10 % | schematic, vco bench |
 | Pump up/down mismatch, systematic | 0.109 / 0.79 / 0.045 % | at most 2 % | schematic, pump bench fed by naiad_bias |
 | Pump mismatch over 20 fixed seeds | 63.2 / 53.2 / 74.5 % | at most 5 % | schematic, pump_mc bench: missed |
-| Reference spur, narrow gear | -85.5 / -87.1 / -77.3 dBc | at most -35 dBc | schematic, spur bench |
+| Reference spur, narrow gear | -86.3 / -81.8 / -85.7 dBc | at most -35 dBc | schematic, spur bench |
 | Divider, short phases over 32 ratio changes / wrong counts from the top band | 0 / 0 | 0 | schematic, divider bench |
-| Logic bench, failed checks of 332 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model) |
-| Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 163 / 2.63 ps | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit), run outside sign-off, tt |
+| Logic bench, failed checks of 330 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model) |
+| Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 164 / 5.68 ps | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit), run outside sign-off, tt |
 
-The jitter estimate and the pump's mismatch run miss their rows, and the
-logic's flow is not built. These and every other open item are listed in
-signoff/pending with their reasons.
+The pump's mismatch run misses its row, and the logic's flow is not built.
+These and every other open item are listed in signoff/pending with their
+reasons.
 
 ## 3. Commands
 

@@ -15,3 +15,5 @@ A wider step limit stalls the same way. Over the first four changes of the wide 
 The chains keep their 5 ps limit and chgtol of 1e-16. The top band is one run that loads N = 15 and then N = 8 through n_req. The second request is timed so that its earliest acknowledge falls after the last counted period at N = 15, which saves an operating point, a snapshot and a load. Each load is checked for 20 divided periods of exactly its ratio of ring periods.
 
 At tt the single top-band run took 137,583 iterations against 148,675 for the two runs before, and gave the same rate within 0.1 MHz (divider bench, tt). At ss it took 130,713 against 135,743, and the whole bench 956 s of CPU for 453,147 iterations against 458,177 (divider bench, ss). The ring and V-to-I cells changed between the two ss runs, which moved the top band from 4.22 GHz to 4.50 GHz. This leaves the bench well above the 5 CPU-minutes a corner that the plan allows. The stalls at a wider limit or looser chgtol must be traced to their node before the chains can be made cheaper.
+
+With the ring scaled by 14 for the jitter row, the bench took 999 to 1117 s of CPU a corner in the CI run (divider bench, tt, ss and ff), and its three runs, the top band and both chains, now go side by side, so that its wall time is that of the longest.

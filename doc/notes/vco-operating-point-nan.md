@@ -27,3 +27,5 @@ The deck sets rshunt to 10 Gohm, a path to ground on every node of 74 pA at 0.74
 The wake nodes of both timers (xvi.wake and xring.wake) are now held at their settled values with the bias nodes while the operating point is found. The settling run ends with both at the rail, which is also their DC value with the bias present, so the hold sets the state that the oscillator runs in and moves no other node. With the hold, every one of the 112 points of the bench found its operating point by dynamic gmin stepping in a scratch run of the bench's own deck with 20 ps transients, against 42 failures without it. Gmin stepping still met singular matrices at the internal nodes of some band capacitor devices (Ncap0, Ncap2) and recovered from them. The cells and the 10 Gohm shunt are unchanged.
 
 The vco bench at ff (`signoff sim signoff/naiad_step.toml vco --corner ff`) then took all 112 points, with fmin at 1.859 GHz, fmax at 6.873 GHz and a least overlap of 46.6 %. The same bench at tt and ss gave band tables within 0.0005 % of those taken before the hold, so the hold does not move the operating point where it already converged.
+
+The ring's own bench (benches/ring.sp), which starts from zero with no settled bias, stopped at ff with the same failure of the operating point once the timers were in the cells. It now gives both wake nodes an initial condition at vdd and takes the 10 Gohm shunt, and runs at every corner.
