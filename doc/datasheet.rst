@@ -261,9 +261,11 @@ loop, 21.8 to 25.4 for vco, 12.7 to 21.0 for model, 11.4 to 12.3 for divider,
 12.2 to 13.8 for spur, 4.6 to 7.2 for pump_mc and 2.4 for logic, against 30
 minutes each (10 for logic). The benches beside the loop run at a lower
 scheduling priority, so that the loop keeps its cores. The oscillator bench
-is the longest: its 112 points take about 15 CPU-minutes a corner with the
-scaled ring, and with the model bench and the loop it fills the first half of
-the run (Section 11).
+is the longest: run alone on the scaled ring with its two ngspice runs, it
+took 419 to 452 s a corner (``signoff sim`` of the vco bench at tt, ss and ff
+before the CI run), about 15 CPU-minutes, and with the model bench and the
+loop it fills the first half of the run (Section 11, doc/notes, CI run over
+its 30 minutes).
 
 6. Block benches
 ================
