@@ -48,7 +48,7 @@ WORKERS      = 2
 TIMEOUT      = 1800
 VECTORS      = ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(xlpf.series)"]
 COLUMNS      = ["ref", "div", "vctrl", "series"]
-HELD         = ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl", "xvi.wake", "xring.wake")
+HELD         = ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl") + settle.TIMER_NODES
 
 
 # ----------------------------------------------------------------------------

@@ -40,7 +40,7 @@ PRESET_TOL  = 0.5e-3        # V, half the required 1 mV
 WORKERS     = 2
 LOAD_CAP    = "20f"         # tile clock buffer
 SENSED      = ("vsense_vi", "vsense_ring")
-HELD        = ("xbias.", "bias_", "ibias_", "vmid", "xvi.wake", "xring.wake")
+HELD        = ("xbias.", "bias_", "ibias_", "vmid") + settle.TIMER_NODES
 
 
 # ----------------------------------------------------------------------------

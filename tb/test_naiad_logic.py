@@ -68,10 +68,15 @@ def check_locked_loop(bench, ratio, tag):
     bench.check(0.0 < loop.vctrl < 0.7, f"{tag}: vctrl at {loop.vctrl:.3f} V")
 
 
+async def lock_drop(bench, windows):
+    """Cycles until lock falls or lol is set within whole windows, or None."""
+    return await bench.until(lambda: bench.value("lock") == 0 or bench.value("lol") == 1,
+                             windows * WINDOW)
+
+
 async def hold_lock(bench, windows, tag):
     """Lock stays high and lol low for whole windows."""
-    dropped = await bench.until(lambda: bench.value("lock") == 0 or bench.value("lol") == 1,
-                                windows * WINDOW)
+    dropped = await lock_drop(bench, windows)
     bench.check(dropped is None, f"{tag}: lock dropped or lol set {dropped} cycles after lock")
 
 
@@ -476,17 +481,15 @@ async def band_drift(dut, reserve):
         await bench.cycles(100)
     # The band in use keeps lock, or loses it near the end of the drift and
     # the band is chosen again, so lock is read only once it holds.
-    held = losses = 0
+    held, losses = False, 0
     for _ in range(DRIFT_RELOCKS):
         taken = await bench.until(lambda: bench.value("lock") == 1
                                   and bench.value("preset_en") == 0, 16 * WINDOW)
         if taken is None:
             break
         await bench.write(STATUS, 0x02)
-        dropped = await bench.until(lambda: bench.value("lock") == 0
-                                    or bench.value("lol") == 1, 2 * WINDOW)
-        if dropped is None:
-            held = 1
+        if await lock_drop(bench, 2) is None:
+            held = True
             break
         losses += 1
     bench.check(held, f"after the drift: no lock held for two windows in {losses + 1} tries")
