@@ -900,7 +900,12 @@ reason, and CI prints that list. The main open items are:
   loss of lock starts a new band table, past the pump's matched range
   (Section 9),
 - the CI run's 39.1 minutes against the plan's 30 (Section 5), and the
-  divider bench's CPU time (Section 6.9),
+  oscillator and divider benches' CPU time (Sections 5 and 6.9),
+- figures of the plan missed at ss or ff with the rows met: the narrow-gear
+  bandwidth (1.80 MHz at ss against 2.0 MHz), the fast-gear bandwidth
+  (6.61 MHz at ss against 7.6 MHz), the relock (0.834 us against the plan's
+  630 ns) and the detector's reset delay (51.4 and 29.0 ps against 30 to
+  50 ps), all from the model bench (Section 8),
 - the cause of the time-step stops on the reference's driver nodes, at ff
   and in the whole run at tt at 5 ps (Section 7), the step limit at which
   the ring's frequency converges, about 0.2 % between 5 and 3 ps, and the

@@ -28,4 +28,4 @@ The wake nodes of both timers (xvi.wake and xring.wake) are now held at their se
 
 The vco bench at ff (`signoff sim signoff/naiad_step.toml vco --corner ff`) then took all 112 points, with fmin at 1.859 GHz, fmax at 6.873 GHz and a least overlap of 46.6 %. The same bench at tt and ss gave band tables within 0.0005 % of those taken before the hold, so the hold does not move the operating point where it already converged.
 
-The ring's own bench (benches/ring.sp), which starts from zero with no settled bias, stopped at ff with the same failure of the operating point once the timers were in the cells. It now gives both wake nodes an initial condition at vdd and takes the 10 Gohm shunt, and runs at every corner.
+The ring's own bench (benches/ring.sp), which starts from zero with no settled bias, stopped at ff with the same failure of the operating point once the timers were in the cells. It now gives both wake nodes an initial condition at vdd and takes the 10 Gohm shunt, and runs at every corner. The spur bench, whose lock deck holds the V-to-I and the ring's mirrors with both timers, holds the two wake nodes with its bias nodes in the same way.
