@@ -21,9 +21,7 @@ from model import divider, measure, ngspice  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
 
-import loop  # noqa: E402
-import settle  # noqa: E402
-import vco  # noqa: E402
+import common  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -219,7 +217,7 @@ def top_deck(header, cells, start, vdd, schedule, stop, step, snapshot=False):
     lines = ["naiad_div on the ring's top band", f".include {header}", f".include {cells}",
              f".include {ROOT / 'spice' / 'naiad_ring.sp'}",
              f".include {ROOT / 'spice' / 'naiad_div.sp'}", ""]
-    for line in vco.top_lines(vdd):
+    for line in common.top_lines(vdd):
         if line.startswith("Vctrl"):
             line = f"Vctrl vctrl 0 {vdd}"
         elif line.startswith("Vband"):
@@ -228,13 +226,13 @@ def top_deck(header, cells, start, vdd, schedule, stop, step, snapshot=False):
         lines.append(line)
     lines += ["Vdrive vdrive 0 {vdd}",
               "Xoutbuf out clk_out vdd 0 naiad_outbuf",
-              f"Cload   clk_out 0 {vco.LOAD_CAP}",
+              f"Cload   clk_out 0 {common.LOAD_CAP}",
               "Xdiv out p0 p1 p2 n_req n_ack div vdd 0 naiad_div"]
     lines += ratio_codes(schedule, "vdrive")
     lines += div_loads("vdrive")
-    lines += [""] + settle.ic_lines(start)
+    lines += [""] + common.ic_lines(start)
     if snapshot:
-        lines += [settle.ring_start_ic("xring", vdd),
+        lines += [common.ring_start_ic("xring", vdd),
                   "* The zero start kicks the bias cell's small pd_b node.",
                   ".option method=trap rshunt=1e10 chgtol=1e-18",
                   ".control",
@@ -295,8 +293,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # settled bias and the top band's rate with the oscillator bench's loads
-    start = vco.operating_point(header, netlist, folder / "settle")
-    rate = vco.run_points(header, netlist, folder / "rate", [(TOP_BAND, vdd)],
+    start = common.oscillator_start(header, netlist, folder / "settle")
+    rate = common.run_points(header, netlist, folder / "rate", [(TOP_BAND, vdd)],
                           start)[(TOP_BAND, vdd)]
     # A limit of 25 points a ring period stopped the top-band run at tt with
     # "timestep too small" (doc/notes, divider bench over its CPU budget).
@@ -315,12 +313,12 @@ def main():
 
     results, failed = {}, []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(loop.run_timed, deck, folder / name, TIMEOUT)
+        futures = {name: pool.submit(common.run_timed, deck, folder / name, TIMEOUT)
                    for name, (deck, *_) in jobs.items()}
         for name, future in futures.items():
             try:
                 future.result()
-                results[name] = loop.read_waves(folder / name, jobs[name][2], jobs[name][1])
+                results[name] = common.read_waves(folder / name, jobs[name][2], jobs[name][1])
             except ngspice.SimulationError as error:
                 print(f"divider.py: {name} run failed: {error}", file=sys.stderr)
                 failed.append(name)

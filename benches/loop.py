@@ -22,9 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import settle  # noqa: E402
-import vco  # noqa: E402
-from model_bench import corner_param, pump_curves  # noqa: E402
+import common  # noqa: E402
 from model import loop as phase_model, measure, ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -53,11 +51,10 @@ GEAR_AFTER    = 1.2e-9      # pump enabled after a divided edge
 STANDIN_FIRST = 2e-9        # first divided edge of the settling run
 PILOT_TOL     = 5e-4        # relative frequency error that asks for a new preset
 PILOT_RUNS    = 3
+PRESET_STEP   = "1p"
+PRESET_TOL    = 0.5e-3        # V, half the required 1 mV
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
-STEPS = {"ff": ("3p", "4p")}
-DEFAULT_STEPS = ("5p", "5p")    # 50 steps a cycle at 3.75 GHz
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
-FULL_STEP = "3p"
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
 QUIET_FLOATING = ("xpll.div_clk", "xpll.clk_out", "xpll.n_ack", "xpll.clock_root")
 CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xout.", "xpll.xpfd.", "xpll.ring_out",
@@ -75,26 +72,6 @@ SETTLING_COLUMNS = ["ref", "div", "vctrl", "supply"]
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
-def driven(name, levels, quiet=False):
-    """A code through the project's own inverter; levels is [(time, bit)].
-
-    quiet holds the code at its first level from an ideal source, for the
-    operating-point runs, whose zero start stalled at the drivers' outputs.
-    """
-    if quiet:
-        return f"V{name} {name} 0 {'{vdd}' if levels[0][1] else '0'}\n"
-    points = []
-    for index, (at, bit) in enumerate(levels):
-        value = "0" if bit else "{vdd}"
-        if index:
-            points.append(f"{at:.6e} {previous}")
-            at += 20e-12
-        points.append(f"{at:.6e} {value}")
-        previous = value
-    return (f"V{name} {name}_src 0 PWL({' '.join(points)})\n"
-            f"X{name} {name}_src {name} vdrive 0 naiad_inv\n")
-
-
 def pulses(name, edges):
     """A clock from its rising edges, high for half a reference period."""
     if not edges:
@@ -127,16 +104,6 @@ def reference(edges):
             + "Cw_probe_load probe_load 0 {cwire}\n")
 
 
-def steps():
-    """Step limits of the whole-PLL runs and the settling run at this corner.
-
-    The whole 700 ns run takes FULL_STEP, and so do its snapshot and pilots,
-    since the ring's frequency moves with the step limit.
-    """
-    whole, settling = STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS)
-    return (FULL_STEP if os.environ.get("NAIAD_LOOP_FULL") else whole), settling
-
-
 def gear_levels(schedule, index):
     return [(at, (code >> index) & 1) for at, code in schedule]
 
@@ -155,8 +122,8 @@ def transistor_cells(netlist, folder):
 
 def quiet_cells(netlist, folder):
     text = Path(netlist).read_text() + (ROOT / "spice" / "naiad_cp.sp").read_text()
-    text += settle.ring_mirrors((ROOT / "spice" / "naiad_ring.sp").read_text())
-    text += settle.quiet_pll((ROOT / "spice" / "naiad_pll.sp").read_text())
+    text += common.ring_mirrors((ROOT / "spice" / "naiad_ring.sp").read_text())
+    text += common.quiet_pll((ROOT / "spice" / "naiad_pll.sp").read_text())
     path = Path(folder) / "quiet_cells.sp"
     path.write_text(text)
     return path
@@ -172,14 +139,14 @@ def pll_top(band, gears, edges, quiet=False):
     lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
     lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges))
     for index in range(3):
-        lines.append(driven(f"p{index}", [(0, (ratio >> index) & 1)], quiet))
+        lines.append(common.driven(f"p{index}", [(0, (ratio >> index) & 1)], quiet))
     for index in range(4):
-        lines.append(driven(f"band{index}", [(0, (band >> index) & 1)], quiet))
-    lines.append(driven("n_req", [(0, 0), (REQUEST_AT, 1)], quiet))
-    lines.append(driven("preset_en", [(0, 0)], quiet))
-    lines.append(driven("pd", [(0, 0)], quiet))
+        lines.append(common.driven(f"band{index}", [(0, (band >> index) & 1)], quiet))
+    lines.append(common.driven("n_req", [(0, 0), (REQUEST_AT, 1)], quiet))
+    lines.append(common.driven("preset_en", [(0, 0)], quiet))
+    lines.append(common.driven("pd", [(0, 0)], quiet))
     for index in range(3):
-        lines.append(driven(f"gear{index}", gear_levels(gears, index), quiet))
+        lines.append(common.driven(f"gear{index}", gear_levels(gears, index), quiet))
     lines += [
         "Xpll ref_clk p0 p1 p2 n_req n_ack gear0 gear1 gear2 band0 band1 band2 band3",
         "+ preset_en pd clk_out div_clk vdd 0 naiad_pll",
@@ -203,17 +170,17 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     top = pll_top(band, [(0, code)], [], quiet=True)
     top += [f"Vhold xpll.vctrl 0 {vctrl:.6f}", f".ic v(xpll.xlpf.series)={vctrl:.6f}"]
-    nodes, _ = settle.operating_point(header, quiet_cells(netlist, folder), top, folder,
+    nodes, _ = common.operating_point(header, quiet_cells(netlist, folder), top, folder,
                                       ("xpll.",), QUIET_FLOATING)
 
     # snapshot of the clocked blocks, codes held, n_req low
     lines = ["naiad-step whole PLL snapshot", f".include {header}", f".include {cells}"]
     lines += pll_top(band, [(0, code)], [], quiet=True)
-    lines += settle.ic_lines(nodes) + pfd_ring_ic(vdd)
+    lines += common.ic_lines(nodes) + pfd_ring_ic(vdd)
     # The uic start kicks the bias cell's small pd_b node, which stalled the
     # step at ff under the default chgtol.
     lines += [".option method=trap rshunt=1e10 chgtol=1e-18", ".control",
-              f"tran 1p {SNAPSHOT_AT:.4e} {SNAPSHOT_AT - 10e-12:.4e} {steps()[0]} uic",
+              f"tran 1p {SNAPSHOT_AT:.4e} {SNAPSHOT_AT - 10e-12:.4e} {common.steps()[0]} uic",
               "set filetype=ascii", "write snapshot.raw", "echo naiad_run_complete",
               ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder / "snapshot")
@@ -228,58 +195,76 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
 def pfd_ring_ic(vdd):
     """Detector in reset, ring nodes alternating so the ring starts at once."""
     return [".ic v(xpll.xpfd.up_pre)={vdd} v(xpll.xpfd.dn_pre)={vdd}",
-            settle.ring_start_ic("xpll.xring", vdd)]
+            common.ring_start_ic("xpll.xring", vdd)]
 
 
 def pll_deck(header, cells, band, start, vdd, gears, edges, stop):
     lines = ["naiad-step whole PLL", f".include {header}", f".include {cells}", ""]
     lines += pll_top(band, gears, edges)
     lines += ["", "* settled bias and pump, snapshot of the clocked blocks"]
-    lines += settle.ic_lines(start)
+    lines += common.ic_lines(start)
     lines += [
         "* The operating point is found with the .ic nodes held; the shunt",
         "* gives the floating nodes a path at DC.",
         ".option method=trap rshunt=1e10",
     ]
-    lines += ngspice.transient_control(VECTORS, stop, steps()[0])
+    lines += ngspice.transient_control(VECTORS, stop, common.steps()[0])
     return "\n".join(lines) + "\n"
 
 
-def read_waves(folder, columns, stop):
-    path = Path(folder) / "waves.txt"
-    if not path.is_file():
-        raise ngspice.SimulationError(f"missing waveform file {path}")
-    waves = np.loadtxt(path, ndmin=2)
-    if waves.shape[1] != len(columns) + 1:
-        raise ngspice.SimulationError(f"{path}: {waves.shape[1]} columns, "
-                                      f"expected {len(columns) + 1}")
-    if waves[-1, 0] < stop * (1 - 1e-6):
-        raise ngspice.SimulationError(f"{path}: the run stopped at {waves[-1, 0]:.4e} s")
+# ----------------------------------------------------------------------------
+# Preset search
+# ----------------------------------------------------------------------------
+def find_preset(header, netlist, folder, target_hz, start, vmid):
+    """Band and control voltage that give target_hz, vctrl within 1 mV.
 
-    # ngspice repeats a time point at breakpoints: keep the later sample
-    waves = waves[np.append(np.diff(waves[:, 0]) > 0, True)]
-    named = {"time": waves[:, 0]}
-    named.update({name: waves[:, index + 1] for index, name in enumerate(columns)})
-    return named
+    The band is the one whose frequency at vmid lies nearest the target, as
+    the band search chooses it. Returns the band, the control voltage and
+    every (vctrl, frequency) measured in that band.
+    """
+    folder = Path(folder)
+    at_vmid = common.run_split(header, netlist, folder / "bands",
+                               [(band, vmid) for band in common.BANDS], start)
+    band = min(common.BANDS, key=lambda code: abs(np.log(at_vmid[(code, vmid)] / target_hz)))
+    measured = common.run_split(header, netlist, folder / "edges",
+                                [(band, common.SPAN_LOW), (band, common.SPAN_HIGH)], start)
+    measured[(band, vmid)] = at_vmid[(band, vmid)]
+    curve = {vctrl: freq for (_, vctrl), freq in measured.items()}
+    if not curve[common.SPAN_LOW] <= target_hz <= curve[common.SPAN_HIGH]:
+        raise ngspice.SimulationError(
+            f"band {band} spans {curve[common.SPAN_LOW] / 1e9:.4f} to "
+            f"{curve[common.SPAN_HIGH] / 1e9:.4f} GHz, "
+            f"not {target_hz / 1e9:.4f} GHz")
 
-
-def run_timed(deck, folder, timeout):
-    """Run a deck, return its analysis seconds and time points from its log."""
-    ngspice.run(deck, folder, timeout=timeout)
-    return run_cost(Path(folder) / "run.log")
-
-
-def run_cost(log):
-    """Analysis seconds and accepted time points that `rusage all` printed."""
-    seconds = points = None
-    for line in Path(log).read_text(errors="replace").splitlines():
-        if line.startswith("Total analysis time"):
-            seconds = float(line.split("=")[-1])
-        elif line.startswith("Accepted timepoints"):
-            points = int(line.split("=")[-1])
-    if seconds is None or points is None:
-        raise ngspice.SimulationError(f"{log}: no run time or time points")
-    return seconds, points
+    # Illinois false position on ln f, which is nearly linear in vctrl
+    low, high = common.SPAN_LOW, common.SPAN_HIGH
+    error_low = np.log(curve[low] / target_hz)
+    error_high = np.log(curve[high] / target_hz)
+    vctrl, side = None, 0
+    for trial in range(12):
+        guess = low - error_low * (high - low) / (error_high - error_low)
+        if vctrl is not None and abs(guess - vctrl) < PRESET_TOL / 2:
+            return band, round(float(guess), 4), curve
+        vctrl = round(float(guess), 5)
+        freq = common.run_points(header, netlist, folder / f"trial{trial}", [(band, vctrl)],
+                                 start, step=PRESET_STEP)[(band, vctrl)]
+        curve[vctrl] = freq
+        error = np.log(freq / target_hz)
+        if abs(error) < 1e-4:
+            return band, round(vctrl, 4), curve
+        if error > 0:
+            high, error_high = vctrl, error
+            if side == 1:
+                error_low /= 2
+            side = 1
+        else:
+            low, error_low = vctrl, error
+            if side == -1:
+                error_high /= 2
+            side = -1
+        if high - low < PRESET_TOL:
+            return band, round(vctrl, 4), curve
+    raise ngspice.SimulationError(f"preset search for {target_hz:g} Hz did not converge")
 
 
 # ----------------------------------------------------------------------------
@@ -338,10 +323,10 @@ def settling_top(gears, edges, osc):
     quiet = not osc
     lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
     lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges))
-    lines.append(driven("preset_en", [(0, 0)], quiet))
-    lines.append(driven("pd", [(0, 0)], quiet))
+    lines.append(common.driven("preset_en", [(0, 0)], quiet))
+    lines.append(common.driven("pd", [(0, 0)], quiet))
     for index in range(3):
-        lines.append(driven(f"gear{index}", gear_levels(gears, index), quiet))
+        lines.append(common.driven(f"gear{index}", gear_levels(gears, index), quiet))
     lines += [
         "* the V-to-I's and ring's bias inputs parked on sources",
         "Xbias  ibias_cp ibias_vi ibias_ring vmid pd vdd 0 naiad_bias",
@@ -383,12 +368,12 @@ def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop)
     lines = ["naiad-step settling run", f".include {header}", f".include {cells}", ""]
     lines += standin_lines(curve, pilot, scale)
     lines += settling_top(gears, edges, osc=True)
-    lines += settle.ic_lines(start)
+    lines += common.ic_lines(start)
     lines += [
         ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0",
         ".option method=trap rshunt=1e10",
     ]
-    lines += ngspice.transient_control(SETTLING_VECTORS, stop, steps()[1])
+    lines += ngspice.transient_control(SETTLING_VECTORS, stop, common.steps()[1])
     return "\n".join(lines) + "\n"
 
 
@@ -397,7 +382,7 @@ def settling_start(header, cells, folder, vctrl, code):
     folder.mkdir(parents=True, exist_ok=True)
     top = settling_top([(0, code)], [], osc=False)
     top += [f"Vhold vctrl 0 {vctrl:.6f}", f".ic v(xlpf.series)={vctrl:.6f}"]
-    nodes, _ = settle.operating_point(header, cells, top, folder,
+    nodes, _ = common.operating_point(header, cells, top, folder,
                                       ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl"))
     return nodes
 
@@ -447,7 +432,7 @@ def model_parts(header, band, curve, scale, pump):
     """The model with this bench's oscillator curve, as fitted, and its pump."""
     vctrl = sorted(curve)
     oscillator = phase_model.Oscillator(vctrl, {band: [curve[value] * scale for value in vctrl]})
-    filt = phase_model.Filter.at(corner_param(header, "rscale"), corner_param(header, "cscale"))
+    filt = phase_model.Filter.at(common.corner_param(header, "rscale"), common.corner_param(header, "cscale"))
     return phase_model.Parts(oscillator, pump, filt)
 
 
@@ -488,12 +473,12 @@ class Bench:
     # oscillator and preset
     def preset(self):
         folder = self.folder / "oscillator"
-        start = vco.operating_point(self.header, self.netlist, folder / "settle")
+        start = common.oscillator_start(self.header, self.netlist, folder / "settle")
         vmid = start[0]["vmid"]
-        band, vctrl, curve = vco.find_preset(self.header, self.netlist, folder / "preset",
+        band, vctrl, curve = find_preset(self.header, self.netlist, folder / "preset",
                                              TARGET_HZ, start, vmid)
-        points = sorted(set(vco.EXTRA_LOW + vco.GAIN_POINTS + (self.vdd,)) - set(curve))
-        curve.update({value: freq for (_, value), freq in vco.run_split(
+        points = sorted(set(common.EXTRA_LOW + common.GAIN_POINTS + (self.vdd,)) - set(curve))
+        curve.update({value: freq for (_, value), freq in common.run_split(
             self.header, self.netlist, folder / "curve",
             [(band, value) for value in points], start).items()})
         return band, vctrl, curve
@@ -505,8 +490,8 @@ class Bench:
         start = pll_start(self.header, self.netlist, cells, folder / "settle", band, vctrl, 0,
                           self.vdd)
         deck = pll_deck(self.header, cells, band, start, self.vdd, [(0, 0)], [], PILOT_STOP)
-        self.cpu[f"pilot{run}"] = run_timed(deck, folder, 1800)
-        return start, pilot_figures(read_waves(folder, COLUMNS, PILOT_STOP), self.vdd)
+        self.cpu[f"pilot{run}"] = common.run_timed(deck, folder, 1800)
+        return start, pilot_figures(common.read_waves(folder, COLUMNS, PILOT_STOP), self.vdd)
 
     def transistor_decks(self, band, start, pilot, cells, gear, offsets, cycles, stop=None,
                          switch=None):
@@ -535,12 +520,12 @@ class Bench:
         """Run decks side by side; a failed run gives None and a message."""
         results = {}
         with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            futures = {name: pool.submit(run_timed, deck, self.folder / name, 3600)
+            futures = {name: pool.submit(common.run_timed, deck, self.folder / name, 3600)
                        for name, (deck, _) in decks.items()}
             for name, future in futures.items():
                 try:
                     self.cpu[name] = future.result()
-                    results[name] = read_waves(self.folder / name, COLUMNS, decks[name][1])
+                    results[name] = common.read_waves(self.folder / name, COLUMNS, decks[name][1])
                 except ngspice.SimulationError as error:
                     print(f"loop.py: {name} run failed: {error}", file=sys.stderr)
                     results[name] = None
@@ -558,8 +543,8 @@ class Bench:
         gears = [(0, FAST_CODE), (switch_at, NARROW_CODE)]
         deck = settling_deck(self.header, cells, start, curve,
                              pilot, scale, gears, edges, STOP)
-        self.cpu["settling"] = run_timed(deck, folder, 3600)
-        waves = read_waves(folder, SETTLING_COLUMNS, STOP)
+        self.cpu["settling"] = common.run_timed(deck, folder, 3600)
+        waves = common.read_waves(folder, SETTLING_COLUMNS, STOP)
         figures, cycle_times, errors = lock_figures(waves, self.vdd)
         step = max(1, waves["time"].size // 4000)
         np.savetxt(self.folder / "vctrl.csv",
@@ -608,7 +593,7 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         if not full:
             settling = pool.submit(bench.settling_run, curve, pilot, scale, lock)
-        pump = pump_curves(header, netlist, folder / "pump", vdd, MODEL_CODES, MODEL_POINTS)
+        pump = common.pump_curves(header, netlist, folder / "pump", vdd, MODEL_CODES, MODEL_POINTS)
 
         # the whole PLL again until it runs within PILOT_TOL of 3.75 GHz
         run = 0
@@ -723,7 +708,7 @@ def report_full(folder):
     """
     folder = Path(folder)
     log = (folder / "full.log").read_text(errors="replace")
-    seconds, points = run_cost(folder / "full.log")
+    seconds, points = common.run_cost(folder / "full.log")
     print(f"full_cpu_s = {seconds:.0f}")
     print(f"full_timepoints = {points}")
     path = folder / "waves.txt"
@@ -731,7 +716,7 @@ def report_full(folder):
         print(f"full_final_ns = {np.loadtxt(path, ndmin=2)[-1, 0] * 1e9:.2f}")
     ngspice.check_log(log, str(folder / "full.log"))
     vdd = float((folder / "vdd.txt").read_text())
-    waves = read_waves(folder, COLUMNS, STOP)
+    waves = common.read_waves(folder, COLUMNS, STOP)
     figures, cycle_times, errors = lock_figures(waves, vdd, skip=1)
     for name, value in figures.items():
         print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")

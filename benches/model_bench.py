@@ -3,15 +3,13 @@
 # ----------------------------------------------------------------------------
 """Oscillator, pump, detector and divider runs feed model.loop.
 
-The oscillator's band table comes from the vco bench's own functions, the
-pump's currents from DC sweeps of naiad_cp fed by naiad_bias, and the two
-delays from short transients. Margins, bandwidths and the relock are then
+The oscillator's band table comes from the oscillator runs that the benches
+share, the pump's currents from DC sweeps of naiad_cp fed by naiad_bias, and
+the two delays from short transients. Margins, bandwidths and the relock are then
 computed by the model with those parts.
 """
 
 import os
-import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -27,7 +25,7 @@ from model import loop, measure, ngspice  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
 
-import vco  # noqa: E402
+import common  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -36,9 +34,6 @@ REF_HZ        = 1 / loop.REF_PERIOD
 RATIOS        = range(8, 16)
 FAST_CODES    = (4,)            # the logic clamps the fast code to 4
 NARROW_CODES  = (1, 2, 3, 4)    # and the narrow code to 1 to 4
-PUMP_CODES    = range(1, 8)
-PUMP_POINTS   = 13              # 0 V to vdd
-BIAS_HOLD     = 0.05            # largest bias move over a sweep, relative
 SPAN          = (0.15, 0.55)    # V, usable span of a band
 RELOCK_FROM   = 12
 RELOCK_TO     = 13
@@ -74,156 +69,12 @@ DIV_SPREAD    = 5e-12           # largest spread of the delays read
 # ----------------------------------------------------------------------------
 # Corner
 # ----------------------------------------------------------------------------
-def corner_param(header, name):
-    """rscale or cscale of the corner, from signoff's variable or the header."""
-    key = f"SIGNOFF_{name.upper()}"
-    if key in os.environ:
-        return float(os.environ[key])
-    match = re.search(rf"\.param\s+{name}\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.I)
-    if not match:
-        raise ngspice.SimulationError(f"{header}: no {name} parameter")
-    return float(match.group(1))
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # ----------------------------------------------------------------------------
 # Shared deck parts
 # ----------------------------------------------------------------------------
-def driver(name, level):
-    """A static level through the project's own inverter; level is the pin's."""
-    source = "0" if level else "{vdd}"
-    return [f"V{name}_in {name}_in 0 {source}",
-            f"X{name}_drive {name}_in {name} vdd 0 naiad_inv",
-            f"Cw_{name}_in {name}_in 0 {{cwire}}",
-            f"Cw_{name} {name} 0 {{cwire}}"]
-
-
-def bias_lines():
-    """naiad_bias with pd low, its other outputs into their receivers' diodes."""
-    lines = driver("pd", 0)
-    lines += [
-        "Xbias      bias_cp bias_vi bias_ring vmid pd vdd 0 naiad_bias",
-        "Vsense     bias_cp ibias 0",
-        "Nvi_load   bias_vi bias_vi 0 0 nmos_slvt nfin=4 l=42n "
-        "delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}",
-        "Nring_load bias_ring bias_ring 0 0 nmos_slvt nfin=4 l=42n "
-        "delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}",
-    ]
-    lines += [f"Cw_{net} {net} 0 {{cwire}}"
-              for net in ("bias_cp", "bias_vi", "bias_ring", "ibias", "vmid")]
-    return lines
-
-
-def gear_lines(code):
-    lines = []
-    for bit in range(3):
-        lines += driver(f"gear{bit}", code >> bit & 1)
-    return lines
-
-
-def gear_alters(code, vdd):
-    return [f"alter vgear{bit}_in dc={0 if code >> bit & 1 else vdd}" for bit in range(3)]
-
-
 # ----------------------------------------------------------------------------
 # Pump
 # ----------------------------------------------------------------------------
-def pump_deck(header, netlist, vdd, codes, points):
-    """Pump fed by naiad_bias, output held by a source, swept 0 V to vdd."""
-    step = vdd / (points - 1)
-    lines = [
-        "naiad_cp currents against vctrl for every gear code",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'naiad_cp.sp'}",
-        "",
-        f"Vdd vdd 0 {vdd}",
-    ]
-    lines += bias_lines()
-    for name in ("up", "upb", "dn", "dnb"):
-        lines += driver(name, 0)
-    lines += gear_lines(0)
-    lines += [
-        "Xcp  up upb dn dnb gear0 gear1 gear2 out ibias vdd 0 naiad_cp",
-        "Vout out 0 0.35",
-        "Cw_out out 0 {cwire}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "* The bias's start-up leg leaves no DC solution at zero current, so op",
-        "* finds the working point, and each sweep starts from it.",
-        "op",
-        "let bias_op_a = i(vsense)",
-        'echo "bias_op_a = $&bias_op_a"',
-    ]
-    for code in codes:
-        lines += gear_alters(code, vdd)
-        for direction, levels in (("up", (1, 0)), ("down", (0, 1))):
-            up, down = levels
-            lines += [
-                f"alter vup_in dc={0 if up else vdd}",
-                f"alter vupb_in dc={vdd if up else 0}",
-                f"alter vdn_in dc={0 if down else vdd}",
-                f"alter vdnb_in dc={vdd if down else 0}",
-                # a stop a hair past vdd keeps the last point against rounding
-                f"dc vout 0 {vdd + step * 1e-3:.9e} {step:.9e}",
-                f"wrdata {direction}_{code}.txt i(vout) i(vsense)",
-            ]
-    lines += ["echo naiad_run_complete", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def read_curves(folder, codes, vdd, points, bias):
-    """Pump from the sweep files: up and down magnitudes by code, code 0 idle.
-
-    Every sweep must hold `points` points from 0 V to vdd at the same
-    voltages, and keep the bias within BIAS_HOLD of its operating point,
-    the current `bias`.
-    """
-    folder = Path(folder)
-    if not bias > 0:
-        raise ngspice.SimulationError(f"{folder}: no bias current at the operating point")
-    vctrl, up, down = None, {}, {}
-    for code in codes:
-        for direction, sign, store in (("up", 1, up), ("down", -1, down)):
-            path = folder / f"{direction}_{code}.txt"
-            waves = ngspice.read_wrdata(path, ["out", "ibias"])
-            sweep = waves["time"]
-            if sweep.size != points or abs(sweep[0]) > 1e-9 or abs(sweep[-1] - vdd) > 1e-6:
-                raise ngspice.SimulationError(
-                    f"{path}: {sweep.size} points from {sweep[0]:g} to {sweep[-1]:g} V, "
-                    f"expected {points} from 0 to {vdd:g} V")
-            if vctrl is None:
-                vctrl = sweep
-            elif not np.allclose(sweep, vctrl, atol=1e-9):
-                raise ngspice.SimulationError(f"{path}: sweep points differ between runs")
-            moved = np.max(np.abs(waves["ibias"] / bias - 1))
-            if moved > BIAS_HOLD:
-                raise ngspice.SimulationError(
-                    f"{path}: the bias current moved by {100 * moved:.1f} % in the sweep")
-            store[code] = sign * waves["out"]
-    up[0] = np.zeros(vctrl.size)
-    down[0] = np.zeros(vctrl.size)
-    return loop.Pump(vctrl, up, down)
-
-
-def pump_curves(header, netlist, folder, vdd, codes=PUMP_CODES, points=PUMP_POINTS):
-    """Up and down current magnitudes of naiad_cp against vctrl, as loop.Pump."""
-    folder = Path(folder)
-    codes = list(codes)
-    if not codes or min(codes) < 1 or max(codes) > 7 or points < 2:
-        raise ValueError("pump codes run from 1 to 7, with at least two points")
-    figures = ngspice.run(pump_deck(header, netlist, vdd, codes, points), folder, name="pump")
-    if "bias_op_a" not in figures:
-        raise ngspice.SimulationError(f"{folder}: no bias current printed")
-    return read_curves(folder, codes, vdd, points, figures["bias_op_a"])
-
-
 def read_transient(path, names):
     """wrdata record of a transient, with repeated time points dropped.
 
@@ -257,7 +108,7 @@ def detector_deck(header, netlist, vdd):
         "Xcp  up upb dn dnb gear0 gear1 gear2 out ibias vdd 0 naiad_cp",
         "Vout out 0 0.35",
     ]
-    lines += bias_lines() + gear_lines(NARROW_CODE)
+    lines += common.bias_lines() + common.gear_lines(NARROW_CODE)
     lines += [f"Cw_{net} {net} 0 {{cwire}}"
               for net in ("ref_source", "fb_source", "hold_source", "ref", "fb", "hold",
                           "up", "upb", "dn", "dnb", "out")]
@@ -333,8 +184,8 @@ def divider_deck(header, netlist, vdd):
     ]
     ratio = RELOCK_TO - 8
     for bit in range(3):
-        lines += driver(f"p{bit}", ratio >> bit & 1)
-    lines += driver("n_req", 0)
+        lines += common.driver(f"p{bit}", ratio >> bit & 1)
+    lines += common.driver("n_req", 0)
     lines += [
         "Xdiv  fin p0 p1 p2 n_req n_ack div vdd 0 naiad_div",
         "* the detector's feedback input and the logic's clock root",
@@ -396,14 +247,14 @@ def oscillator(header, netlist, folder, start, vmid, vdd):
     Oscillator and {band: frequency at vmid}.
     """
     folder = Path(folder)
-    measured = vco.run_split(header, netlist, folder / "centre",
-                             [(band, vmid) for band in vco.BANDS], start, workers=WORKERS)
-    centre = {band: measured[(band, vmid)] for band in vco.BANDS}
+    measured = common.run_split(header, netlist, folder / "centre",
+                             [(band, vmid) for band in common.BANDS], start, workers=WORKERS)
+    centre = {band: measured[(band, vmid)] for band in common.BANDS}
     used = {pick_band(centre, ratio * REF_HZ) for ratio in RATIOS}
     middle = np.sqrt(RELOCK_FROM * RELOCK_TO) * REF_HZ
     used |= {band for band, freq in centre.items() if abs(np.log(freq / middle)) < RELOCK_WINDOW}
-    vctrl = sorted(set(vco.EXTRA_LOW + vco.GAIN_POINTS + (vdd,)))
-    curves = vco.run_split(header, netlist, folder / "curves",
+    vctrl = sorted(set(common.EXTRA_LOW + common.GAIN_POINTS + (vdd,)))
+    curves = common.run_split(header, netlist, folder / "curves",
                            [(band, value) for band in sorted(used) for value in vctrl], start,
                            workers=WORKERS)
     table = {band: [curves[(band, value)] for value in vctrl] for band in sorted(used)}
@@ -524,9 +375,9 @@ def emit(name, value, form=".4f"):
 def measure_blocks(header, netlist, folder, vdd):
     """Every block run at the corner, at most WORKERS ngspice runs at once."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        settled = pool.submit(vco.operating_point, header, netlist,
+        settled = pool.submit(common.oscillator_start, header, netlist,
                               folder / "oscillator" / "settle")
-        pump = pool.submit(pump_curves, header, netlist, folder / "pump", vdd)
+        pump = pool.submit(common.pump_curves, header, netlist, folder / "pump", vdd)
         start, pump = settled.result(), pump.result()
     osc, centre = oscillator(header, netlist, folder / "oscillator", start,
                              start[0]["vmid"], vdd)
@@ -565,8 +416,8 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = vco.corner_vdd(header)
-    filt = loop.Filter.at(corner_param(header, "rscale"), corner_param(header, "cscale"))
+    vdd = common.corner_vdd(header)
+    filt = loop.Filter.at(common.corner_param(header, "rscale"), common.corner_param(header, "cscale"))
     began = time.time()
 
     # blocks
@@ -640,7 +491,7 @@ def main():
             emit(name, float(value), ".5g")
 
     emit("wall_s", time.time() - began, ".0f")
-    emit("cpu_s", cpu_seconds(), ".0f")
+    emit("cpu_s", common.cpu_seconds(), ".0f")
     return 0
 
 

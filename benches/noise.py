@@ -25,8 +25,7 @@ import numpy as np  # noqa: E402
 
 from model import loop as phase_model, ngspice, noise, oscillator  # noqa: E402
 
-import settle  # noqa: E402
-import vco  # noqa: E402
+import common  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -81,7 +80,7 @@ def corner(header):
 
 
 def nodeset_lines(nodes):
-    return [line.replace(".ic ", ".nodeset ", 1) for line in settle.ic_lines(nodes)]
+    return [line.replace(".ic ", ".nodeset ", 1) for line in common.ic_lines(nodes)]
 
 
 def band_levels(band, vdd):
@@ -176,12 +175,12 @@ def device_noise(spectra, spot):
 # Lock point
 # ----------------------------------------------------------------------------
 def ring_points(header, netlist, folder, start, points):
-    return vco.run_points(header, netlist, folder, points, start)
+    return common.run_points(header, netlist, folder, points, start)
 
 
 def nearest_band(header, netlist, folder, start, vmid):
     """Band whose frequency at vmid lies nearest the target, by bisection."""
-    low, high = 0, max(vco.BANDS)
+    low, high = 0, max(common.BANDS)
     measured = {}
 
     def freq(band):
@@ -259,7 +258,7 @@ def isf_run(header, netlist, folder, start, vdd, band, vctrl, freq):
     times, charges = kick_schedule(period, charge)
     stop = times[-1] + (KICK_SPACING + 1) * period
     step = f"{period / STEPS_CYCLE:.4e}"
-    lines = vco.deck_head(header, netlist, vdd, start[0])
+    lines = common.deck_head(header, netlist, vdd, start[0])
     control = lines.index(".control")
     lines[control:control] = kick_source(times, charges)
     lines += band_levels(band, vdd)
@@ -443,7 +442,7 @@ def stage_noise_checked(header, netlist, folder, vdd, band, waves, times, period
 # ----------------------------------------------------------------------------
 def mirror_deck(header, cells, start, vdd, vctrl, drains, gains=None):
     """Bias, V-to-I and the ring's mirrors with a replica of each starving device."""
-    top = vco.top_lines(vdd, quiet=True)
+    top = common.top_lines(vdd, quiet=True)
     top = [f"Vctrl vctrl 0 dc {vctrl:.6f} ac 1" if line.startswith("Vctrl") else line
            for line in top]
     lines = ["V-to-I and mirrors at the lock point", f".include {header}", f".include {cells}"]
@@ -479,7 +478,7 @@ def mirror_noise(header, netlist, folder, start, vdd, vctrl, drains):
     cells = folder / "cells.sp"
     # a naiad_ring in the netlist comes first, as it does in ngspice
     rings = Path(netlist).read_text() + (ROOT / "spice" / "naiad_ring.sp").read_text()
-    cells.write_text(Path(netlist).read_text() + settle.ring_mirrors(rings))
+    cells.write_text(Path(netlist).read_text() + common.ring_mirrors(rings))
     figures = ngspice.run(mirror_deck(header, cells, start, vdd, vctrl, drains), folder, "op")
     current_p, current_n = figures["rep_p"], -figures["rep_n"]
     if current_p <= 0 or current_n <= 0:
@@ -600,7 +599,7 @@ def scaled_cells(netlist, path, factor, quiet=False):
     lines = [f"* ring and V-to-I scaled by {factor}{', gates filtered' if quiet else ''}"
              " by benches/noise.py"]
     for cell, devices in SCALED.items():
-        block = scaled_cell(settle.subcircuit(sources, cell), factor, devices)
+        block = scaled_cell(common.subcircuit(sources, cell), factor, devices)
         lines += quiet_gates(block) if quiet and cell != "naiad_ring_stage" else block
     Path(path).write_text("\n".join(lines) + "\n" + text)
     return path
@@ -608,8 +607,8 @@ def scaled_cells(netlist, path, factor, quiet=False):
 
 def range_ends(header, netlist, folder, vdd):
     """Lowest band at the low end of the span and highest at the high end."""
-    start = vco.operating_point(header, netlist, Path(folder) / "settle")
-    points = [(min(vco.BANDS), vco.SPAN_LOW), (max(vco.BANDS), vco.SPAN_HIGH)]
+    start = common.oscillator_start(header, netlist, Path(folder) / "settle")
+    points = [(min(common.BANDS), common.SPAN_LOW), (max(common.BANDS), common.SPAN_HIGH)]
     freqs = ring_points(header, netlist, Path(folder) / "ends", start, points)
     return freqs[points[0]], freqs[points[1]]
 
@@ -644,7 +643,7 @@ def transition_drains(waves, vdd):
 def measure(header, netlist, folder, vdd, table=None):
     """Every simulated input of the estimate, at the lock point."""
     folder = Path(folder)
-    start = vco.operating_point(header, netlist, folder / "settle")
+    start = common.oscillator_start(header, netlist, folder / "settle")
     band, vctrl, freq, kvco = lock_point(header, netlist, folder / "lock", start, vdd, table)
 
     # ISF
@@ -812,7 +811,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = vco.corner_vdd(header)
+    vdd = common.corner_vdd(header)
     if args.ring_scale != 1 or args.quiet_floors:
         folder.mkdir(parents=True, exist_ok=True)
         netlist = scaled_cells(netlist, folder / "scaled_cells.sp", args.ring_scale,

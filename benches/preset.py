@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import settle  # noqa: E402
+import common  # noqa: E402
 from model import measure, ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -149,7 +149,7 @@ def preset_deck(header, cells, case, start, rail, vdd):
     lines = [f"naiad-step preset, {case}", f".include {header}", f".include {cells}", ""]
     lines += top_lines(case)
     lines += ["", "* settled bias, filter at the rail, detector in reset"]
-    lines += settle.ic_lines(start)
+    lines += common.ic_lines(start)
     lines += [
         f".ic v(vctrl)={rail:.4f} v(xlpf.series)={rail:.4f}",
         f".ic v(xpfd.up_pre)={vdd:.4f} v(xpfd.dn_pre)={vdd:.4f}",
@@ -260,7 +260,7 @@ def run_case(header, cells, folder, case, vdd):
     start = {}
     if case.startswith("settled"):
         top = top_lines(case, quiet=True) + [f"Vhold vctrl 0 {rail:.4f}"]
-        start, _ = settle.operating_point(header, cells, top, folder / "settle", SETTLED)
+        start, _ = common.operating_point(header, cells, top, folder / "settle", SETTLED)
     deck, stop = preset_deck(header, cells, case, start, rail, vdd)
     ngspice.run(deck, folder, timeout=1800)
     waves = ngspice.read_wrdata(folder / "waves.txt", COLUMNS)

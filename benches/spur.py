@@ -21,9 +21,7 @@ from model import measure, ngspice, spur  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
 
-import loop  # noqa: E402
-import settle  # noqa: E402
-import vco  # noqa: E402
+import common  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -48,7 +46,7 @@ WORKERS      = 2
 TIMEOUT      = 1800
 VECTORS      = ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(xlpf.series)"]
 COLUMNS      = ["ref", "div", "vctrl", "series"]
-HELD         = ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl") + settle.TIMER_NODES
+HELD         = ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl") + common.TIMER_NODES
 
 
 # ----------------------------------------------------------------------------
@@ -64,24 +62,24 @@ def lock_band(header, netlist, folder, start, vmid):
 
     def rate(band):
         if band not in measured:
-            measured[band] = vco.run_points(header, netlist, folder / f"band{band:02d}",
+            measured[band] = common.run_points(header, netlist, folder / f"band{band:02d}",
                                             [(band, vmid)], start)[(band, vmid)]
         return measured[band]
 
-    low, high = min(vco.BANDS), max(vco.BANDS)
+    low, high = min(common.BANDS), max(common.BANDS)
     while low < high:
         middle = (low + high) // 2
         if rate(middle) < TARGET_HZ:
             low = middle + 1
         else:
             high = middle
-    candidates = [low] + ([low - 1] if low > min(vco.BANDS) else [])
+    candidates = [low] + ([low - 1] if low > min(common.BANDS) else [])
     return min(candidates, key=lambda band: abs(math.log(rate(band) / TARGET_HZ)))
 
 
 def gain(header, netlist, folder, start, band, points):
     """Frequencies at `points` in one band, two decks side by side."""
-    measured = vco.run_split(header, netlist, folder, [(band, value) for value in points], start)
+    measured = common.run_split(header, netlist, folder, [(band, value) for value in points], start)
     return {value: measured[(band, value)] for value in points}
 
 
@@ -105,7 +103,7 @@ def lock_voltage(curve):
 # ----------------------------------------------------------------------------
 def lock_cells(netlist, folder):
     text = Path(netlist).read_text() + (ROOT / "spice" / "naiad_cp.sp").read_text()
-    text += settle.ring_mirrors((ROOT / "spice" / "naiad_ring.sp").read_text())
+    text += common.ring_mirrors((ROOT / "spice" / "naiad_ring.sp").read_text())
     path = Path(folder) / "lock_cells.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -136,12 +134,12 @@ def lock_top(band, offset=None):
     else:
         lines += clock("ref_clk", FIRST_EDGE) + clock("div_clk", FIRST_EDGE + offset)
         lines.append("Xpfd ref_clk div_clk preset_en up upb dn dnb vdd 0 naiad_pfd")
-    lines.append(loop.driven("preset_en", [(0, 0)], quiet).rstrip())
-    lines.append(loop.driven("pd", [(0, 0)], quiet).rstrip())
+    lines.append(common.driven("preset_en", [(0, 0)], quiet).rstrip())
+    lines.append(common.driven("pd", [(0, 0)], quiet).rstrip())
     for bit in range(3):
-        lines.append(loop.driven(f"gear{bit}", [(0, NARROW_CODE >> bit & 1)], quiet).rstrip())
+        lines.append(common.driven(f"gear{bit}", [(0, NARROW_CODE >> bit & 1)], quiet).rstrip())
     for bit in range(4):
-        lines.append(loop.driven(f"band{bit}", [(0, band >> bit & 1)], quiet).rstrip())
+        lines.append(common.driven(f"band{bit}", [(0, band >> bit & 1)], quiet).rstrip())
     lines += [
         "Xbias  ibias_cp ibias_vi ibias_ring vmid pd vdd 0 naiad_bias",
         "Xcp    up upb dn dnb gear0 gear1 gear2 vctrl ibias_cp vdd 0 naiad_cp",
@@ -159,7 +157,7 @@ def lock_top(band, offset=None):
 
 def lock_start(header, cells, folder, band, vctrl):
     top = lock_top(band) + [f"Vhold vctrl 0 {vctrl:.6f}", f".ic v(xlpf.series)={vctrl:.6f}"]
-    nodes, _ = settle.operating_point(header, cells, top, folder, HELD)
+    nodes, _ = common.operating_point(header, cells, top, folder, HELD)
     return nodes
 
 
@@ -168,14 +166,14 @@ def lock_deck(header, cells, band, start, offset, cycles):
     lines = ["naiad-step detector, pump and filter in lock", f".include {header}",
              f".include {cells}", ""]
     lines += lock_top(band, offset)
-    lines += settle.ic_lines(start)
+    lines += common.ic_lines(start)
     lines += [
         ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd}",
         "* The net charge a cycle is a few hundred attocoulombs, so the pump's",
         "* switching charge must be under step control.",
         ".option method=trap rshunt=1e10 chgtol=1e-16",
     ]
-    lines += ngspice.transient_control(VECTORS, stop, loop.steps()[1])
+    lines += ngspice.transient_control(VECTORS, stop, common.steps()[1])
     return "\n".join(lines) + "\n", stop
 
 
@@ -215,11 +213,11 @@ def run_lock(header, cells, folder, band, start, offsets, cycles):
     decks = {name: lock_deck(header, cells, band, start, offset, cycles)
              for name, offset in offsets.items()}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {name: pool.submit(loop.run_timed, deck, folder / name, TIMEOUT)
+        jobs = {name: pool.submit(common.run_timed, deck, folder / name, TIMEOUT)
                 for name, (deck, _) in decks.items()}
         for job in jobs.values():
             job.result()
-    return {name: loop.read_waves(folder / name, COLUMNS, decks[name][1]) for name in decks}
+    return {name: common.read_waves(folder / name, COLUMNS, decks[name][1]) for name in decks}
 
 
 def main():
@@ -230,7 +228,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # band and gain about the lock voltage
-    start = vco.operating_point(header, netlist, folder / "settle")
+    start = common.oscillator_start(header, netlist, folder / "settle")
     vmid = start[0]["vmid"]
     band = lock_band(header, netlist, folder / "bands", start, vmid)
     curve = gain(header, netlist, folder / "gain", start, band,

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_loop.py : run records of the closed-loop bench
+# test_loop.py : run records of the closed-loop bench and the shared readers
 # ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import common  # noqa: E402
 import loop  # noqa: E402
 from model import ngspice  # noqa: E402
 
@@ -27,7 +28,7 @@ def write_waves(folder, stop, columns=loop.SETTLING_COLUMNS):
 
 def test_whole_record_is_read(tmp_path):
     write_waves(tmp_path, 700e-9)
-    waves = loop.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
+    waves = common.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
     assert waves["time"][-1] == pytest.approx(700e-9)
     assert list(waves) == ["time"] + loop.SETTLING_COLUMNS
 
@@ -35,29 +36,29 @@ def test_whole_record_is_read(tmp_path):
 def test_truncated_record_fails(tmp_path):
     write_waves(tmp_path, 281.7e-9)
     with pytest.raises(ngspice.SimulationError, match="stopped"):
-        loop.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
+        common.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
 
 
 def test_record_with_missing_columns_fails(tmp_path):
     write_waves(tmp_path, 700e-9, columns=loop.SETTLING_COLUMNS[:-1])
     with pytest.raises(ngspice.SimulationError, match="columns"):
-        loop.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
+        common.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
 
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="missing"):
-        loop.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
+        common.read_waves(tmp_path, loop.SETTLING_COLUMNS, 700e-9)
 
 
 def test_run_cost_is_read(tmp_path):
     (tmp_path / "run.log").write_text(COSTS)
-    assert loop.run_cost(tmp_path / "run.log") == (12.5, 3044)
+    assert common.run_cost(tmp_path / "run.log") == (12.5, 3044)
 
 
 def test_run_cost_missing_fails(tmp_path):
     (tmp_path / "run.log").write_text(COSTS.replace("Accepted", "Taken"))
     with pytest.raises(ngspice.SimulationError):
-        loop.run_cost(tmp_path / "run.log")
+        common.run_cost(tmp_path / "run.log")
 
 
 def test_stale_measure_after_an_abort_fails():
@@ -87,7 +88,7 @@ def test_reference_pulses_are_ordered():
 
 
 def test_driven_code_steps_once():
-    line = loop.driven("gear0", [(0, 0), (5e-9, 1)]).splitlines()[0]
+    line = common.driven("gear0", [(0, 0), (5e-9, 1)]).splitlines()[0]
     values = line.split("PWL(")[1].rstrip(")").split()
     assert values == ["0.000000e+00", "{vdd}", "5.000000e-09", "{vdd}", "5.020000e-09", "0"]
 
@@ -133,4 +134,4 @@ def test_step_limits_by_corner_and_run(monkeypatch, process, full, expected):
         monkeypatch.setenv("NAIAD_LOOP_FULL", full)
     else:
         monkeypatch.delenv("NAIAD_LOOP_FULL", raising=False)
-    assert loop.steps() == expected
+    assert common.steps() == expected

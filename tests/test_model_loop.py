@@ -13,6 +13,7 @@ from model import loop, ngspice
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "benches"))
 
+import common  # noqa: E402
 import model_bench as bench  # noqa: E402
 
 PERIOD = loop.REF_PERIOD
@@ -410,7 +411,7 @@ def write_sweeps(folder, vdd=0.7, points=13, codes=(1, 4), bias=20e-6, drop=0.0)
 
 def test_pump_records_give_magnitudes(tmp_path):
     write_sweeps(tmp_path)
-    pump = bench.read_curves(tmp_path, (1, 4), 0.7, 13, 20e-6)
+    pump = common.read_curves(tmp_path, (1, 4), 0.7, 13, 20e-6)
     assert pump.vctrl == pytest.approx(np.linspace(0, 0.7, 13))
     assert pump.current(4, 0.35, True, False) == pytest.approx(80e-6)
     assert pump.current(1, 0.35, False, True) == pytest.approx(-20e-6)
@@ -426,7 +427,7 @@ def test_bad_pump_records_fail(tmp_path, change):
     if change == "missing":
         (tmp_path / "up_1.txt").unlink()
     with pytest.raises((ngspice.SimulationError, ValueError)):
-        bench.read_curves(tmp_path, (1, 4), 0.7, 13, 20e-6)
+        common.read_curves(tmp_path, (1, 4), 0.7, 13, 20e-6)
 
 
 def pulses(time_axis, starts, width, level=0.7):
@@ -488,13 +489,13 @@ def test_corner_parameter_from_header_or_signoff(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n")
     monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
-    assert bench.corner_param(header, "rscale") == pytest.approx(1.2)
+    assert common.corner_param(header, "rscale") == pytest.approx(1.2)
     monkeypatch.setenv("SIGNOFF_RSCALE", "0.8")
-    assert bench.corner_param(header, "rscale") == pytest.approx(0.8)
+    assert common.corner_param(header, "rscale") == pytest.approx(0.8)
     header.write_text(".param vdd=0.665\n")
     monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
     with pytest.raises(ngspice.SimulationError):
-        bench.corner_param(header, "cscale")
+        common.corner_param(header, "cscale")
 
 
 def test_pump_stops_at_the_rails():
