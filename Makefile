@@ -5,16 +5,21 @@ CONFIG  := signoff/naiad_step.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 BLOCKS  := pfd pump lpf vi ring div bias outbuf
+JOBS    ?= $(shell nproc)
 SIMDIR  := build/signoff/naiad_step.sim
 FULLDIR := build/loop_full
 
-.PHONY: test unit signoff run loop loop-full plots blocks vco model pump-mc preset divider spur \
+.PHONY: deps test unit signoff run loop loop-full plots blocks vco model pump-mc preset divider spur \
         logic lock-copy
 
 # ----------------------------------------------------------------------------
 # CI entry
 # ----------------------------------------------------------------------------
-test: unit signoff
+test: deps unit signoff
+
+# Python packages of the model, benches and tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 unit:
 	$(PYTHON) -m pytest
@@ -23,12 +28,12 @@ signoff:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-run: loop plots
+run: deps loop plots
 
 # settling run and the two transistor runs started in lock
 loop:

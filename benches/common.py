@@ -59,7 +59,6 @@ SETTLE      = 0.4e-9        # ring start skipped before counting edges
 MIN_EDGES   = 5             # the first and last two periods compared for drift
 SLOWEST_HZ  = 1.2e9         # lowest band, 0 V, slow corner, with margin
 BAND_RATIO  = 2.7           # highest band over lowest, least over corners
-WORKERS     = 2
 LOAD_CAP    = "20f"         # tile clock buffer
 SENSED      = ("vsense_vi", "vsense_ring")
 HELD        = ("xbias.", "bias_", "ibias_", "vmid") + TIMER_NODES
@@ -105,6 +104,19 @@ def corner_param(header, name):
     if not match:
         raise ngspice.SimulationError(f"{header}: no {name} parameter")
     return float(match.group(1))
+
+
+def pool_size():
+    """ngspice runs that a bench keeps going at once: the cores it was given.
+
+    signoff starts each bench's command on one core of its -j and says so in
+    OMP_NUM_THREADS, so under signoff run a bench runs its decks one after
+    another, and the processes at once stay at signoff's core count.
+    """
+    text = os.environ.get("OMP_NUM_THREADS", "1")
+    if not text.isdigit() or int(text) < 1:
+        raise ngspice.SimulationError(f"OMP_NUM_THREADS = {text!r} is not a core count")
+    return int(text)
 
 
 def cpu_seconds():
@@ -410,8 +422,9 @@ def run_points(header, netlist, folder, points, start, step=STEP, name="sweep",
     return result
 
 
-def run_split(header, netlist, folder, points, start, workers=WORKERS, **options):
+def run_split(header, netlist, folder, points, start, workers=None, **options):
     """Share the points between decks run side by side, one a worker."""
+    workers = workers or pool_size()
     groups = [points[index::workers] for index in range(workers)]
     groups = [group for group in groups if group]
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -45,7 +45,6 @@ TOP_SLOW     = 0.98         # least ring rate with the divider, of the oscillato
 SNAPSHOT_AT  = 0.4e-9
 CLOCKED      = ("xring.ring", "xring.tap", "out", "clk_out", "xoutbuf.", "xdiv.", "div",
                 "n_ack", "detector", "clock_root", "ack_load")
-WORKERS      = 3
 TIMEOUT      = 1800
 
 
@@ -312,7 +311,7 @@ def main():
                       ["fin", "div", "ack"], schedule)
 
     results, failed = {}, []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         futures = {name: pool.submit(common.run_timed, deck, folder / name, TIMEOUT)
                    for name, (deck, *_) in jobs.items()}
         for name, future in futures.items():

@@ -519,7 +519,7 @@ class Bench:
     def run_decks(self, decks):
         """Run decks side by side; a failed run gives None and a message."""
         results = {}
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        with ThreadPoolExecutor(max_workers=min(len(decks), common.pool_size())) as pool:
             futures = {name: pool.submit(common.run_timed, deck, self.folder / name, 3600)
                        for name, (deck, _) in decks.items()}
             for name, future in futures.items():

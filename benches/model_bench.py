@@ -43,7 +43,6 @@ LOAD_AFTER    = 24e-9           # request to load, relock budget
 FAST_CYCLES   = 64
 RELOCK_TOL    = 1e-3
 RELOCK_STOP   = 5e-6
-WORKERS       = 4
 # The jitter row is judged at the slow corner alone, and the noise runs
 # there keep the bench within its CPU budget.
 JITTER_CORNERS = ("ss",)
@@ -248,15 +247,14 @@ def oscillator(header, netlist, folder, start, vmid, vdd):
     """
     folder = Path(folder)
     measured = common.run_split(header, netlist, folder / "centre",
-                             [(band, vmid) for band in common.BANDS], start, workers=WORKERS)
+                                [(band, vmid) for band in common.BANDS], start)
     centre = {band: measured[(band, vmid)] for band in common.BANDS}
     used = {pick_band(centre, ratio * REF_HZ) for ratio in RATIOS}
     middle = np.sqrt(RELOCK_FROM * RELOCK_TO) * REF_HZ
     used |= {band for band, freq in centre.items() if abs(np.log(freq / middle)) < RELOCK_WINDOW}
     vctrl = sorted(set(common.EXTRA_LOW + common.GAIN_POINTS + (vdd,)))
     curves = common.run_split(header, netlist, folder / "curves",
-                           [(band, value) for band in sorted(used) for value in vctrl], start,
-                           workers=WORKERS)
+                              [(band, value) for band in sorted(used) for value in vctrl], start)
     table = {band: [curves[(band, value)] for value in vctrl] for band in sorted(used)}
     return loop.Oscillator(vctrl, table), centre
 
@@ -373,15 +371,15 @@ def emit(name, value, form=".4f"):
 
 
 def measure_blocks(header, netlist, folder, vdd):
-    """Every block run at the corner, at most WORKERS ngspice runs at once."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    """Every block run at the corner, as many ngspice runs at once as the bench has cores."""
+    with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         settled = pool.submit(common.oscillator_start, header, netlist,
                               folder / "oscillator" / "settle")
         pump = pool.submit(common.pump_curves, header, netlist, folder / "pump", vdd)
         start, pump = settled.result(), pump.result()
     osc, centre = oscillator(header, netlist, folder / "oscillator", start,
                              start[0]["vmid"], vdd)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         detector = pool.submit(reset_delay, header, netlist, folder / "detector", vdd)
         divider = pool.submit(divider_delay, header, netlist, folder / "divider", vdd)
         detector, divider = detector.result(), divider.result()

@@ -13,7 +13,6 @@ series node is judged. Start-up holds the preset through the band search.
 """
 
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -43,7 +42,6 @@ PRESET_AT    = 2e-9         # settled bias
 CLOCKS_AFTER = 1e-9         # first clock edges after preset_en
 GEAR         = 4            # fast gear, in which the preset is released
 STEP         = "50p"
-WORKERS      = 2
 CASES        = ("settled_low", "settled_high", "wake_low", "wake_high")
 VECTORS      = ["v(preset_en)", "v(vctrl)", "v(vmid)", "v(xlpf.series)", "v(up)", "v(dn)"]
 COLUMNS      = ["preset_en", "vctrl", "vmid", "series", "up", "dn"]
@@ -273,12 +271,6 @@ def run_case(header, cells, folder, case, vdd):
     return preset_figures(waves, vdd, release=release_of(case))
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     ngspice.background()
     header = os.environ["SIGNOFF_HEADER"]
@@ -290,7 +282,7 @@ def main():
     cells = preset_cells(netlist, folder)
 
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         futures = {case: pool.submit(run_case, header, cells, folder, case, vdd)
                    for case in CASES}
         for case, future in futures.items():
@@ -326,7 +318,7 @@ def main():
         print(f"late_presets = {late}")
         print(f"late_releases = {unsettled}")
         print(f"detector_pulses = {sum(figures['pulses'] for figures in results.values())}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {common.cpu_seconds():.0f}")
     print(f"wall_s = {time.monotonic() - began:.0f}")
     if failures:
         raise ngspice.SimulationError("; ".join(failures))

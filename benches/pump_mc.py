@@ -9,7 +9,6 @@ so the mismatch and its definition are those of the pump bench.
 """
 
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +18,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import common  # noqa: E402
 from model import ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -27,7 +28,6 @@ from model import ngspice  # noqa: E402
 # ----------------------------------------------------------------------------
 SEEDS     = tuple(range(1, 21))
 REPEAT    = SEEDS[0]        # run twice, both runs must agree exactly
-WORKERS   = 2
 CODES     = tuple(range(1, 8))
 VCTRL     = np.round(np.arange(0.15, 0.55 + 1e-9, 0.025), 4)
 PUMP_DECK = ROOT / "benches" / "pump.sp"
@@ -127,7 +127,7 @@ def run_all(header, netlist, folder):
     jobs = {seed: Path(folder) / f"seed{seed:02d}" for seed in SEEDS}
     jobs["repeat"] = Path(folder) / f"seed{REPEAT:02d}_repeat"
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         futures = {key: pool.submit(run_seed, pump_text, header, netlist, path,
                                     REPEAT if key == "repeat" else key)
                    for key, path in jobs.items()}
@@ -145,12 +145,6 @@ def run_all(header, netlist, folder):
     if len({value[0] for value in results.values()}) < 2:
         raise ngspice.SimulationError("every seed gave the same mismatch, so none was applied")
     return results
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -172,7 +166,7 @@ def main():
     print(f"worst_seed = {seed}")
     print(f"worst_code = {code}")
     print(f"worst_vctrl_v = {vctrl:.3f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {common.cpu_seconds():.0f}")
     print(f"wall_s = {time.monotonic() - start:.0f}")
 
 

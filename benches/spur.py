@@ -42,7 +42,6 @@ RIPPLE_CYCLES = 32          # last cycles of the final run
 SAMPLE_AT    = 2.5e-9       # filter sampled this long after each reference edge
 GAIN_SPAN    = 0.05         # V, first gain points at vmid -/+ this
 GAIN_NEAR    = 0.025        # V, second pair about the lock voltage
-WORKERS      = 2
 TIMEOUT      = 1800
 VECTORS      = ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(xlpf.series)"]
 COLUMNS      = ["ref", "div", "vctrl", "series"]
@@ -212,7 +211,7 @@ def edge_offset(waves, vdd):
 def run_lock(header, cells, folder, band, start, offsets, cycles):
     decks = {name: lock_deck(header, cells, band, start, offset, cycles)
              for name, offset in offsets.items()}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         jobs = {name: pool.submit(common.run_timed, deck, folder / name, TIMEOUT)
                 for name, (deck, _) in decks.items()}
         for job in jobs.values():
