@@ -5,7 +5,9 @@ CONFIG  := signoff/naiad_step.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 BLOCKS  := pfd pump lpf vi ring div bias outbuf
+# cores of the machine, shared as benches side by side times each bench's pool
 JOBS    ?= $(shell nproc)
+POOL    ?= $(shell [ $(JOBS) -ge 4 ] && echo 2 || echo 1)
 SIMDIR  := build/signoff/naiad_step.sim
 FULLDIR := build/loop_full
 
@@ -28,7 +30,7 @@ signoff:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
-	signoff run -j $(JOBS) $(CONFIG)
+	NAIAD_POOL=$(POOL) signoff run -j $$(( $(JOBS) / $(POOL) )) $(CONFIG)
 
 # ----------------------------------------------------------------------------
 # Closed loop

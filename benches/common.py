@@ -107,15 +107,15 @@ def corner_param(header, name):
 
 
 def pool_size():
-    """ngspice runs that a bench keeps going at once: the cores it was given.
+    """ngspice runs that a bench keeps going at once, NAIAD_POOL (1 if unset).
 
-    signoff starts each bench's command on one core of its -j and says so in
-    OMP_NUM_THREADS, so under signoff run a bench runs its decks one after
-    another, and the processes at once stay at signoff's core count.
+    make test gives signoff the machine's cores over this pool as its -j, so
+    the benches that signoff runs side by side, each with its own pool, keep
+    about one ngspice run a core.
     """
-    text = os.environ.get("OMP_NUM_THREADS", "1")
+    text = os.environ.get("NAIAD_POOL", "1")
     if not text.isdigit() or int(text) < 1:
-        raise ngspice.SimulationError(f"OMP_NUM_THREADS = {text!r} is not a core count")
+        raise ngspice.SimulationError(f"NAIAD_POOL = {text!r} is not a count of runs")
     return int(text)
 
 

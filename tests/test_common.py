@@ -13,16 +13,16 @@ from model import ngspice  # noqa: E402
 
 
 @pytest.mark.parametrize("given, expected", [(None, 1), ("1", 1), ("3", 3)])
-def test_pool_follows_the_cores_given(monkeypatch, given, expected):
+def test_pool_follows_the_setting(monkeypatch, given, expected):
     if given is None:
-        monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
+        monkeypatch.delenv("NAIAD_POOL", raising=False)
     else:
-        monkeypatch.setenv("OMP_NUM_THREADS", given)
+        monkeypatch.setenv("NAIAD_POOL", given)
     assert common.pool_size() == expected
 
 
 @pytest.mark.parametrize("given", ["0", "two", "", "-1"])
-def test_garbled_core_count_fails(monkeypatch, given):
-    monkeypatch.setenv("OMP_NUM_THREADS", given)
+def test_garbled_pool_fails(monkeypatch, given):
+    monkeypatch.setenv("NAIAD_POOL", given)
     with pytest.raises(ngspice.SimulationError):
         common.pool_size()
