@@ -221,13 +221,13 @@ def operating_point(header, cells_file, top, folder, prefixes, floating=()):
         ".control",
         f"tran 1n {SETTLE_STOP:.4e} {SETTLE_CHECK:.4e} 1n uic",
         "set filetype=ascii",
-        "write raw",
+        "write settle.raw",
         "echo naiad_run_complete",
         ".endc",
         ".end",
     ]
     ngspice.run("\n".join(lines) + "\n", folder, name="settle")
-    voltages, currents = ngspice.read_raw(folder / "raw")
+    voltages, currents = ngspice.read_raw(folder / "settle.raw")
     waves = {name: wave for name, wave in voltages.items()
              if name.lower().startswith(tuple(prefixes)) and name.lower() not in floating}
     if not waves:

@@ -575,7 +575,7 @@ The loop bench (benches/loop.py, sign-off bench loop) judges the closed loop
 at N = 15 by two runs, because the whole transistor loop takes over an hour
 a corner. Every run starts from the operating point of the bias, pump,
 filter and V-to-I at its corner, settled in a 600 ns run of those blocks
-alone (benches/settle.py) and held while ngspice finds the run's own
+alone (benches/common.py) and held while ngspice finds the run's own
 operating point.
 
 1. The band and a first control voltage for 3.75 GHz come from the

@@ -102,7 +102,7 @@ The folders below hold the sources.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file, named as the cell, and the wire-load and mismatch parameters |
-| benches/ | ngspice decks of each block, the command benches (vco, loop, model_bench, noise, pump_mc, divider, spur, preset, logic), the settled start (settle.py) and the settling run's stand-in oscillator and divider |
+| benches/ | ngspice decks of each block, the command benches (vco, loop, model_bench with its noise runs in noise.py, pump_mc, divider, spur, preset, logic), what they share (common.py: deck heads, settled starts, the ring's start, oscillator points, pump curves) and the settling run's stand-in oscillator and divider |
 | rtl/ | the logic, synthesisable SystemVerilog |
 | tb/ | the logic's cocotb bench around the model and its Icarus reset test |
 | model/ | the phase-domain model, the noise estimate and the measurement code (Python) |
