@@ -6,8 +6,8 @@
 
 import math
 import os
-import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,8 +28,14 @@ import common  # noqa: E402
 # ----------------------------------------------------------------------------
 IN_PERIOD    = 1 / 3.75e9   # highest output of the PLL
 EDGE         = 20e-12
-PHASES       = 8            # request phases a ratio pair, in steps of IN_PERIOD / 8
-CHAINS       = {"wide": (8, 15), "near": (12, 13)}
+ROUND        = (8, 15, 8, 9)   # the widest step and a step of one, both ways
+# The held bits change on a retimer edge two edges after the one that
+# samples n_req, so the 2/3 cells meet a new ratio at the same point of
+# their count whatever the request's phase. The phase only sets the
+# request's lead on the sampling edge within an input period, and two
+# phases put it on either side of that edge, which follows a rising input
+# edge by the divider's delay (65 to 110 ps, under half a period).
+PHASES       = 2            # request phases a round, in steps of IN_PERIOD / 2
 FIRST_AT     = 0.3e-9       # first request, loads the chain's first ratio
 P_LEAD       = 0.3e-9       # ratio bits change ahead of their request
 ACK_GAP      = 0.5e-9       # from the latest possible acknowledge to the next request
@@ -38,7 +44,10 @@ TAIL         = 2            # whole periods after the last load
 CHAIN_STEP   = "5p"         # 20 ps stalled at ss
 TOP_BAND     = 15
 TOP_RATIOS   = (15, 8)
-TOP_PERIODS  = 20
+# Once loaded, the ring and divider repeat every divided period, so a
+# miscount at the top band shows in each one. Three periods a ratio leave
+# a steady one after the two that follow the load.
+TOP_PERIODS  = 3
 TOP_LOAD     = 3 * 15 + 2   # ring periods to load a ratio from any held value
 TOP_MARGIN   = 1            # divided periods past TOP_PERIODS
 TOP_SLOW     = 0.98         # least ring rate with the divider, of the oscillator bench's
@@ -102,23 +111,24 @@ def div_loads(supply):
 # ----------------------------------------------------------------------------
 # Ratio changes at 3.75 GHz
 # ----------------------------------------------------------------------------
-def chain_schedule(low, high):
-    """Requests [(time, ratio)] of a chain low, high, low, ... of 2 PHASES changes.
+def chain_schedule():
+    """Requests [(time, ratio)] of PHASES rounds of ROUND, and the stop time.
 
-    Change k (from 1) is requested at input phase (k - 1) // 2 eighths, so
-    each direction meets every phase. Each request waits for the latest
-    possible acknowledge of the one before.
+    Change k (from 1) is requested at input phase (k - 1) // 4 of PHASES, so
+    each of the four changes of a round meets every phase. Each request
+    waits for the latest possible acknowledge of the one before.
 
     Note that this costs almost nothing over a request right after n_ack.
     n_ack toggles on a retimer edge, so such a request always meets the
     longest wait of three edges, and the ratio bits must still change after
     the acknowledge.
     """
-    ratios = [low if index % 2 == 0 else high for index in range(2 * PHASES + 1)]
+    changes = len(ROUND) * PHASES
+    ratios = [ROUND[index % len(ROUND)] for index in range(changes + 1)]
     schedule = [(FIRST_AT, ratios[0])]
     ready = FIRST_AT + SYNC_EDGES * 15 * IN_PERIOD + ACK_GAP
     for change in range(1, len(ratios)):
-        phase = (change - 1) // 2
+        phase = (change - 1) // len(ROUND)
         at = (math.ceil(ready / IN_PERIOD) + phase / PHASES) * IN_PERIOD
         schedule.append((at, ratios[change]))
         ready = at + SYNC_EDGES * ratios[change - 1] * IN_PERIOD + ACK_GAP
@@ -243,7 +253,7 @@ def top_deck(header, cells, start, vdd, schedule, stop, step, snapshot=False):
         "* The held nodes fix the operating point: the divider's dynamic nodes",
         "* have no DC solution of their own, and the 1 Gohm shunt alone failed",
         "* at ss.",
-        ".option method=trap rshunt=1e10 chgtol=1e-16",
+        ".option method=trap klu rshunt=1e10 chgtol=1e-16",
     ]
     lines += ngspice.transient_control(["v(out)", "v(div)", "v(n_ack)"], stop, step)
     return "\n".join(lines) + "\n"
@@ -285,6 +295,7 @@ def top_figures(waves, schedule, vdd):
 # Main
 # ----------------------------------------------------------------------------
 def main():
+    begin = time.monotonic()
     ngspice.background()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -305,18 +316,17 @@ def main():
                      step)
     jobs["top"] = (top_deck(header, netlist, held, vdd, schedule, stop, step), stop,
                    ["ring", "div", "ack"], schedule)
-    for name, (low, high) in CHAINS.items():
-        schedule, stop = chain_schedule(low, high)
-        jobs[name] = (chain_deck(header, netlist, schedule, stop), stop,
-                      ["fin", "div", "ack"], schedule)
+    schedule, stop = chain_schedule()
+    jobs["chain"] = (chain_deck(header, netlist, schedule, stop), stop,
+                     ["fin", "div", "ack"], schedule)
 
-    results, failed = {}, []
+    results, costs, failed = {}, {}, []
     with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         futures = {name: pool.submit(common.run_timed, deck, folder / name, TIMEOUT)
                    for name, (deck, *_) in jobs.items()}
         for name, future in futures.items():
             try:
-                future.result()
+                costs[name] = future.result()
                 results[name] = common.read_waves(folder / name, jobs[name][2], jobs[name][1])
             except ngspice.SimulationError as error:
                 print(f"divider.py: {name} run failed: {error}", file=sys.stderr)
@@ -325,23 +335,15 @@ def main():
         raise ngspice.SimulationError(f"runs failed: {', '.join(failed)}")
 
     # ratio changes
-    short = errors = 0
-    delays, shortest, narrowest = [], [], []
-    for name in CHAINS:
-        figures = chain_figures(results[name], jobs[name][3], vdd)
-        short += figures["short"]
-        errors += figures["errors"]
-        delays.append(figures["delay"])
-        shortest.append(figures["shortest"])
-        narrowest.append(figures["narrowest"])
-        for ratio, (high, low) in sorted(figures["steady"].items()):
-            print(f"steady_high_n{ratio}_ps = {high * 1e12:.2f}")
-            print(f"steady_low_n{ratio}_ps = {low * 1e12:.2f}")
-    print(f"short_pulses = {short}")
-    print(f"ratio_errors = {errors}")
-    print(f"shortest_steady_phase_ps = {min(shortest) * 1e12:.2f}")
-    print(f"narrowest_phase_ps = {min(narrowest) * 1e12:.2f}")
-    print(f"delay_ps = {float(np.mean(delays)) * 1e12:.2f}")
+    figures = chain_figures(results["chain"], jobs["chain"][3], vdd)
+    for ratio, (high, low) in sorted(figures["steady"].items()):
+        print(f"steady_high_n{ratio}_ps = {high * 1e12:.2f}")
+        print(f"steady_low_n{ratio}_ps = {low * 1e12:.2f}")
+    print(f"short_pulses = {figures['short']}")
+    print(f"ratio_errors = {figures['errors']}")
+    print(f"shortest_steady_phase_ps = {figures['shortest'] * 1e12:.2f}")
+    print(f"narrowest_phase_ps = {figures['narrowest'] * 1e12:.2f}")
+    print(f"delay_ps = {figures['delay'] * 1e12:.2f}")
 
     # top band
     wrong, frequency = top_figures(results["top"], jobs["top"][3], vdd)
@@ -350,9 +352,12 @@ def main():
     print(f"top_band_ghz = {frequency / 1e9:.4f}")
     print(f"top_band_count_errors = {sum(wrong)}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-    return 1 if errors else 0
+    for name, (seconds, points) in costs.items():
+        print(f"{name}_analysis_s = {seconds:.0f}")
+        print(f"{name}_points = {points}")
+    print(f"cpu_s = {common.cpu_seconds():.0f}")
+    print(f"wall_s = {time.monotonic() - begin:.0f}")
+    return 1 if figures["errors"] else 0
 
 
 if __name__ == "__main__":
