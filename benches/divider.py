@@ -28,13 +28,13 @@ import common  # noqa: E402
 # ----------------------------------------------------------------------------
 IN_PERIOD    = 1 / 3.75e9   # highest output of the PLL
 EDGE         = 20e-12
-ROUND        = (8, 15, 8, 9)   # the widest step and a step of one, both ways
-# The held bits change on a retimer edge two edges after the one that
+ROUND        = (8, 15, 8, 9)  # the widest step and a step of one, both ways
+# The held bits change on the retimer edge two edges after the one that
 # samples n_req, so the 2/3 cells meet a new ratio at the same point of
-# their count whatever the request's phase. The phase only sets the
-# request's lead on the sampling edge within an input period, and two
-# phases put it on either side of that edge, which follows a rising input
-# edge by the divider's delay (65 to 110 ps, under half a period).
+# their count whatever the request's phase. The phase only sets where the
+# request falls against the sampling edge, which follows a rising input
+# edge by about the divider's delay (65 to 110 ps, under half a period),
+# and two phases put it on either side.
 PHASES       = 2            # request phases a round, in steps of IN_PERIOD / 2
 FIRST_AT     = 0.3e-9       # first request, loads the chain's first ratio
 P_LEAD       = 0.3e-9       # ratio bits change ahead of their request
@@ -44,9 +44,8 @@ TAIL         = 2            # whole periods after the last load
 CHAIN_STEP   = "5p"         # 20 ps stalled at ss
 TOP_BAND     = 15
 TOP_RATIOS   = (15, 8)
-# Once loaded, the ring and divider repeat every divided period, so a
-# miscount at the top band shows in each one. Three periods a ratio leave
-# a steady one after the two that follow the load.
+# Once a ratio is loaded, the ring and divider repeat every divided period,
+# so a miscount at the top band recurs in every period.
 TOP_PERIODS  = 3
 TOP_LOAD     = 3 * 15 + 2   # ring periods to load a ratio from any held value
 TOP_MARGIN   = 1            # divided periods past TOP_PERIODS
