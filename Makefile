@@ -10,9 +10,10 @@ JOBS    ?= $(shell nproc)
 POOL    ?= $(shell [ $(JOBS) -ge 4 ] && echo 2 || echo 1)
 SIMDIR  := build/signoff/naiad_step.sim
 FULLDIR := build/loop_full
+TABLES  := build/band_table
 
 .PHONY: deps test unit signoff run loop loop-full plots blocks vco model pump-mc preset divider spur \
-        logic lock-copy
+        logic lock-copy band-table
 
 # ----------------------------------------------------------------------------
 # CI entry
@@ -65,6 +66,14 @@ blocks:
 
 vco:
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+# Every band at every control point from 0 V to vdd, for the band tables in
+# tests/cases. It takes about 15 CPU-minutes a corner, so the CI run measures
+# the tuning window's edges only.
+band-table:
+	NAIAD_VCO_TABLE=1 signoff sim $(CONFIG) vco --corner $(CORNER) --out $(TABLES)/$(CORNER)
+	$(PYTHON) benches/vco.py --table $(TABLES)/$(CORNER)/spec/vco/$(CORNER) \
+		tests/cases/band_table_$(CORNER).csv
 
 # ----------------------------------------------------------------------------
 # Logic
