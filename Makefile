@@ -68,8 +68,8 @@ vco:
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
 # Every band at every control point from 0 V to vdd, for the band tables in
-# tests/cases. It takes about 15 CPU-minutes a corner, so the CI run measures
-# the tuning window's edges only.
+# tests/cases. It takes 15 to 25 CPU-minutes a corner on one core, close to
+# the bench's 30 minutes, so the CI run measures the tuning window's edges only.
 band-table:
 	NAIAD_VCO_TABLE=1 signoff sim $(CONFIG) vco --corner $(CORNER) --out $(TABLES)/$(CORNER)
 	$(PYTHON) benches/vco.py --table $(TABLES)/$(CORNER)/spec/vco/$(CORNER) \

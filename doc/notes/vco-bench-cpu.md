@@ -19,9 +19,9 @@ The table below gives what was tried at ff, on decks cut from the bench's own ru
 
 The bench runs every band at 0.15 and 0.55 V only. Each run lasts five periods of a guide, a point measured just before it that is slower: the next lower band at the same control voltage, or band 0 at 0.15 V for band 0 at 0.55 V. The first run, band 0 at 0.15 V, takes five periods of SLOWEST_HZ. Edges are counted from the first rising edge, because the ring starts from alternating nodes and its first rising edge came 0.47 to 0.55 of a period in, with every later period steady (tt and ff runs of the landed bench). Exactly the first five edges are counted, four periods, so the alternation of about 0.3 % that the divider's first cell leaves on the periods cancels. The bias share is taken at the first of them and the drift compares its first and last two periods, as before.
 
-The local Kvco/f needs the inner points and has moved to the model bench. The whole table, every band at every point from 0 V to vdd with the landed run lengths, is still measured by `make band-table` (NAIAD_VCO_TABLE=1), which writes tests/cases/band_table_CORNER.csv.
+The local Kvco/f needs the inner points and has moved to the model bench. The whole table, every band at every point from 0 V to vdd with the landed run lengths, is still measured by `make band-table` (NAIAD_VCO_TABLE=1), which writes tests/cases/band_table_CORNER.csv. At tt it took 1396 s of CPU for 186,907 time points, in one ngspice run beside other benches, and wrote a table identical to the committed one, with the landed figures (fmin 1.7566 GHz, fmax 5.4471 GHz, overlap 49.49 %, span 17.001 %).
 
-The table below gives `signoff sim` of the vco bench at each corner after the change, run beside other benches (load average 4 to 8 on 8 cores), so its CPU seconds vary by tens of percent from run to run. The time points do not. The landed run lengths come to about 186,000 time points for the 112 points at any corner, and the 32 window points at ff took 53,402 of them.
+The table below gives `signoff sim` of the vco bench at each corner after the change, run beside other benches (load average 4 to 8 on 8 cores), so its CPU seconds vary by tens of percent from run to run. The time points do not. The landed bench's 112 points took 186,907 time points at tt, and its 32 window points at ff took 53,402.
 
 | Corner | Time points | cpu_s | Largest change of a band frequency, % | freq_drift_max_pct |
 |---|---|---|---|---|
