@@ -25,7 +25,7 @@ The table below gives `signoff sim` of the vco bench at each corner after the ch
 
 | Corner | Time points | cpu_s | Largest change of a band frequency, % | freq_drift_max_pct |
 |---|---|---|---|---|
-| tt | 32,122 | 308 | 0.008 against 21 points of the landed run, 0.029 against the committed table | 0.045 |
+| tt | 32,122 | 308 | 0.029 against the band table run | 0.045 |
 | ss | 36,579 | 419 | 0.031 against the committed table | 0.046 |
 | ff | 29,191 | 274 | 0.020 against the landed run | 0.044 |
 
