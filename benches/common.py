@@ -637,3 +637,102 @@ def pump_curves(header, netlist, folder, vdd, codes=PUMP_CODES, points=PUMP_POIN
     return read_curves(folder, codes, vdd, points, figures["bias_op_a"])
 
 
+
+
+# ----------------------------------------------------------------------------
+# Stepped control levels
+# ----------------------------------------------------------------------------
+LEVEL_START   = 0.25e-9     # ring start skipped before the first level
+LEVEL_SETTLE  = 0.3e-9      # skipped after each step of vctrl
+LEVEL_RAMP    = 20e-12
+LEVEL_PAIRS   = 1           # pairs of periods counted at each level
+LEVEL_SPARE   = 1.1         # periods allowed before the first counted edge
+# Without gmin stepping the operating point took 170 Newton iterations
+# instead of about 1,400 at ss, with the same frequencies. Where source
+# stepping fails instead, the deck is run again with the default options.
+GMIN_OFF      = ".option gminsteps=0"
+
+
+def level_windows(bounds):
+    """(start, end) of each level's counting window, from a lower bound on
+    the frequency at each level."""
+    windows, time = [], 0.0
+    for index, bound in enumerate(bounds):
+        if not bound > 0:
+            raise ValueError("a level needs a positive frequency bound")
+        start = time + (LEVEL_START if index == 0 else LEVEL_SETTLE)
+        end = start + (2 * LEVEL_PAIRS + LEVEL_SPARE) / bound
+        windows.append((start, end))
+        time = end
+    return windows
+
+
+def level_source(levels, windows):
+    """PWL control source that holds each level over its window."""
+    points = [f"0 {levels[0]:.6f}"]
+    for index in range(1, len(levels)):
+        step = windows[index - 1][1]
+        points += [f"{step:.6e} {levels[index - 1]:.6f}",
+                   f"{step + LEVEL_RAMP:.6e} {levels[index]:.6f}"]
+    return f"Vctrl vctrl 0 PWL({' '.join(points)})"
+
+
+def pair_frequency(edges):
+    """Frequency over the most whole pairs of periods among rising edges.
+
+    The divider's first cell loads every other ring period, so a pair
+    holds one period of each kind.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} rising edges, a pair of periods needs 3")
+    last = 2 * ((edges.size - 1) // 2)
+    return last / (edges[last] - edges[0])
+
+
+def level_deck(header, netlist, vdd, start, band, levels, windows, gmin=True):
+    lines = deck_head(header, netlist, vdd, start)
+    control = lines.index(".control")
+    head = [level_source(levels, windows) if line.startswith("Vctrl") else line
+            for line in lines[:control]]
+    if not gmin:
+        head.append(GMIN_OFF)
+    lines = head + [".control"]
+    lines += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
+    lines += [f"tran {STEP} {windows[-1][1]:.6e} 0 {STEP}",
+              "wrdata levels.txt v(out)",
+              "echo naiad_run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_levels(header, netlist, folder, band, levels, bounds, start):
+    """Frequencies of one band at several control voltages in one transient.
+
+    levels are visited in the order given, each held until a pair of
+    periods has passed at its lower bound in bounds (Hz). start is (node
+    voltages, settled sense currents). Returns one frequency a level.
+    """
+    folder = Path(folder)
+    vdd = corner_vdd(header)
+    if not levels or len(levels) != len(bounds):
+        raise ValueError("every level needs one frequency bound")
+    windows = level_windows(bounds)
+    try:
+        ngspice.run(level_deck(header, netlist, vdd, start[0], band, levels, windows,
+                               gmin=False), folder, name="levels")
+    except ngspice.SimulationError:
+        ngspice.run(level_deck(header, netlist, vdd, start[0], band, levels, windows),
+                    folder, name="levels")
+    waves = ngspice.read_wrdata(folder / "levels.txt", ["out"])
+    keep = np.append(np.diff(waves["time"]) > 0, True)
+    if waves["time"][-1] < windows[-1][1] * (1 - 1e-6):
+        raise ngspice.SimulationError(f"{folder}: the run stopped at {waves['time'][-1]:.4e} s")
+    edges = oscillator.rising_crossings(waves["time"][keep], waves["out"][keep], vdd / 2)
+    result = []
+    for level, (begin, end) in zip(levels, windows):
+        try:
+            result.append(pair_frequency(edges[(edges >= begin) & (edges <= end)]))
+        except ValueError as error:
+            raise ngspice.SimulationError(
+                f"{folder}: band {band} at {level:.4f} V: {error}") from error
+    return result

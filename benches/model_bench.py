@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 """Oscillator, pump, detector and divider runs feed model.loop.
 
-The oscillator's band table comes from the oscillator runs that the benches
-share, the pump's currents from DC sweeps of naiad_cp fed by naiad_bias, and
-the two delays from short transients. Margins, bandwidths and the relock are then
-computed by the model with those parts.
+Every band is taken at vmid for the band search. Each ratio's lock point and
+local gain come from two control levels around it in its picked band, and
+the relock band's whole curve from 0 V to vdd, all stepped within one
+transient a band. The pump's currents come from DC sweeps of naiad_cp fed by
+naiad_bias, and the two delays from short transients. Margins, bandwidths
+and the relock are then computed by the model with those parts.
 """
 
 import os
@@ -21,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 # The package comes first, as benches/ holds the bench's entry of the same name.
-from model import loop, measure, ngspice  # noqa: E402
+from model import loop, measure, ngspice, oscillator  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
 
@@ -34,6 +36,7 @@ REF_HZ        = 1 / loop.REF_PERIOD
 RATIOS        = range(8, 16)
 FAST_CODES    = (4,)            # the logic clamps the fast code to 4
 NARROW_CODES  = (1, 2, 3, 4)    # and the narrow code to 1 to 4
+PUMP_CODES    = (1, 2, 3, 4)    # every code that the logic can drive
 SPAN          = (0.15, 0.55)    # V, usable span of a band
 RELOCK_FROM   = 12
 RELOCK_TO     = 13
@@ -47,18 +50,28 @@ RELOCK_STOP   = 5e-6
 # there keep the bench within its CPU budget.
 JITTER_CORNERS = ("ss",)
 DRIFT_RESERVE  = 3 / 64         # the logic's reserve, 3 counts of a 64-cycle window
-RELOCK_WINDOW  = 0.15           # bands centred this near the relock pair get curves
+RELOCK_WINDOW  = 0.15           # bands centred this near the relock pair may get curves
 EDGE          = "20p"
 
-# detector run: in-phase edges at 1, 5 and 9 ns, hold released at 0.3 ns
-PFD_STOP      = 10e-9
+# oscillator levels
+GAIN_STEP     = 0.02            # V either side of a lock point
+LOCK_TRIES    = 3
+LOCK_FLOOR    = 0.93            # least frequency at a level over the one expected
+CURVE_FLOOR   = 0.75            # least frequency at 0 V over that at vmid, 0.84 at ff
+BAND_FLOOR    = 0.85            # least frequency of a band over the band above, at vmid
+
+# detector run: in-phase edges at 1 and 5 ns, hold released at 0.3 ns; the
+# pulse at 5 ns came within 0.01 ps of the one at 9 ns at ss
+PFD_STOP      = 6e-9
 PFD_STEP      = "2p"
 PFD_COUNTED   = 2e-9            # edges before this are left out
-PFD_EDGES     = 2
+PFD_EDGES     = 1
 
 # divider run: driven at the relock's target, uic start
 DIV_HZ        = RELOCK_TO * REF_HZ
-DIV_STOP      = 14e-9
+# The first divided period after the uic start holds 15 input periods at ss,
+# and the next ones 13, so two edges come after DIV_COUNTED at 5.06 and 9.06 ns.
+DIV_STOP      = 9.5e-9
 DIV_STEP      = "3p"
 DIV_COUNTED   = 3e-9
 DIV_EDGES     = 2
@@ -238,25 +251,144 @@ def divider_delay(header, netlist, folder, vdd):
 # ----------------------------------------------------------------------------
 # Oscillator
 # ----------------------------------------------------------------------------
-def oscillator(header, netlist, folder, start, vmid, vdd):
-    """Every band at vmid, and whole curves of the bands that the model uses.
+def centre_frequencies(measure):
+    """Every band at vmid, from the top band down.
 
-    Those are the band that the band search picks for each ratio and the
-    bands near the relock pair, from which relock_band chooses. Returns the
-    Oscillator and {band: frequency at vmid}.
+    measure(band, bound) returns the band's frequency at vmid, counted over
+    a window sized for the lower bound. Each band is bounded first by the
+    band above it, and a band that falls short of that is taken again with
+    its bound from the slowest corner at 0 V.
+    """
+    centre, above = {}, None
+    for band in sorted(common.BANDS, reverse=True):
+        slowest = common.SLOWEST_HZ * common.BAND_RATIO ** (band / max(common.BANDS))
+        bound = slowest if above is None else max(slowest, BAND_FLOOR * above)
+        try:
+            centre[band] = measure(band, bound)
+        except ngspice.SimulationError:
+            if bound == slowest:
+                raise
+            centre[band] = measure(band, slowest)
+        above = centre[band]
+    return centre
+
+
+def curve_levels(vdd):
+    return sorted(set(common.EXTRA_LOW + common.GAIN_POINTS + (vdd,)))
+
+
+def band_curve(header, netlist, folder, start, band, centre_hz, vmid, vdd):
+    """Whole curve of one band, 0 V to vdd, in one stepped run."""
+    levels = curve_levels(vdd)
+    bounds = [centre_hz * (CURVE_FLOOR if level < vmid else 0.97) for level in levels]
+    return common.run_levels(header, netlist, Path(folder) / f"band{band:02d}", band,
+                             levels, bounds, start)
+
+
+def lock_point(measure, band, target, guess, vdd, predict):
+    """Control voltage and Kvco/f of band at target, from two levels around it.
+
+    measure(band, levels, bounds, attempt) returns the frequencies, and
+    predict(level) the frequency expected at a level on the first attempt.
+    The two levels lie GAIN_STEP either side of the guess, and the guess
+    moves to the interpolated lock point until the two hold it.
+    """
+    for attempt in range(LOCK_TRIES):
+        guess = min(max(guess, GAIN_STEP), vdd - GAIN_STEP)
+        low, high = round(guess - GAIN_STEP, 4), round(guess + GAIN_STEP, 4)
+        bounds = [LOCK_FLOOR * predict(level) for level in (low, high)]
+        f_low, f_high = measure(band, [low, high], bounds, attempt)
+        slope = np.log(f_high / f_low) / (high - low)
+        if not slope > 0:
+            raise ValueError(f"band {band} does not rise with vctrl near {guess:.3f} V")
+        vctrl = low + np.log(target / f_low) / slope
+        if low - 1e-9 <= vctrl <= high + 1e-9:
+            return {"band": band, "vctrl": round(float(vctrl), 4), "gain": float(slope),
+                    "low": (low, f_low), "high": (high, f_high)}
+        if not 0 <= vctrl <= vdd:
+            break
+        guess = vctrl
+
+        def predict(level, low=low, f_low=f_low, slope=slope):
+            return f_low * np.exp(slope * (level - low))
+    raise ValueError(f"band {band} does not reach {target / 1e9:.3f} GHz near {guess:.3f} V")
+
+
+def relock_choice(centre, candidates, low_hz, high_hz, vmid, levels, curve, span=SPAN):
+    """Relock band, measuring whole curves nearest the pair first.
+
+    curve(band) returns the band's frequencies at levels. A band that holds
+    both frequencies inside span ends the search, since every band left is
+    centred farther from the pair. Returns the band (None when no band
+    holds both) and the Oscillator of every curve measured.
+    """
+    middle = np.sqrt(low_hz * high_hz)
+    curves, osc = {}, None
+    for band in sorted(candidates, key=lambda code: (abs(np.log(centre[code] / middle)), code)):
+        curves[band] = curve(band)
+        osc = loop.Oscillator(levels, curves)
+        low, high = osc.vctrl_for(band, low_hz), osc.vctrl_for(band, high_hz)
+        if low is not None and high is not None and span[0] <= low and high <= span[1]:
+            return band, osc
+    if osc is None:
+        raise ValueError("no band to measure for the relock")
+    return relock_band(osc, low_hz, high_hz, vmid, span), osc
+
+
+def curve_gains(osc, low, high):
+    """Least and greatest local Kvco/f over every band of osc, within [low, high]."""
+    inside = (osc.vctrl >= low - 1e-9) & (osc.vctrl <= high + 1e-9)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two control points in {low} to {high} V")
+    gains = np.concatenate([oscillator.local_gain(osc.vctrl[inside], freqs[inside])[1]
+                            for freqs in osc.table.values()])
+    return float(gains.min()), float(gains.max())
+
+
+def oscillator_runs(header, netlist, folder, start, vmid, vdd):
+    """Centre frequencies, the relock band's curve and every ratio's lock point.
+
+    The lock points of N from 8 to 15 lie in the bands that the band search
+    picks, and the first guess of each comes from the shape of the relock
+    band's curve. Returns (centre, relock band, Oscillator of the curves,
+    {ratio: lock point}).
     """
     folder = Path(folder)
-    measured = common.run_split(header, netlist, folder / "centre",
-                                [(band, vmid) for band in common.BANDS], start)
-    centre = {band: measured[(band, vmid)] for band in common.BANDS}
-    used = {pick_band(centre, ratio * REF_HZ) for ratio in RATIOS}
-    middle = np.sqrt(RELOCK_FROM * RELOCK_TO) * REF_HZ
-    used |= {band for band, freq in centre.items() if abs(np.log(freq / middle)) < RELOCK_WINDOW}
-    vctrl = sorted(set(common.EXTRA_LOW + common.GAIN_POINTS + (vdd,)))
-    curves = common.run_split(header, netlist, folder / "curves",
-                              [(band, value) for band in sorted(used) for value in vctrl], start)
-    table = {band: [curves[(band, value)] for value in vctrl] for band in sorted(used)}
-    return loop.Oscillator(vctrl, table), centre
+    centre = centre_frequencies(
+        lambda band, bound: common.run_levels(header, netlist,
+                                              folder / "centre" / f"band{band:02d}",
+                                              band, [vmid], [bound], start)[0])
+    picked = {ratio: pick_band(centre, ratio * REF_HZ) for ratio in RATIOS}
+    low_hz, high_hz = RELOCK_FROM * REF_HZ, RELOCK_TO * REF_HZ
+    middle = np.sqrt(low_hz * high_hz)
+    candidates = set(picked.values())
+    candidates |= {band for band, freq in centre.items()
+                   if abs(np.log(freq / middle)) < RELOCK_WINDOW}
+    levels = curve_levels(vdd)
+    band, osc = relock_choice(
+        centre, candidates, low_hz, high_hz, vmid, levels,
+        lambda code: band_curve(header, netlist, folder / "curves", start, code,
+                                centre[code], vmid, vdd))
+    if band is None:
+        raise ValueError(f"no band holds both {low_hz / 1e9:g} and {high_hz / 1e9:g} GHz")
+
+    def measure(code, values, bounds, attempt):
+        return common.run_levels(header, netlist,
+                                 folder / "locks" / f"band{code:02d}_try{attempt}",
+                                 code, values, bounds, start)
+
+    shape = osc.table[band]
+    locks = {}
+    for ratio, code in picked.items():
+        target = ratio * REF_HZ
+        # the relock band's curve, scaled to this band's centre
+        scaled = loop.Oscillator(levels, {code: shape * centre[code] / osc.freq(band, vmid)})
+        guess = scaled.vctrl_for(code, target)
+        if guess is None:
+            guess = 0.0 if target < scaled.table[code][0] else vdd
+        locks[ratio] = lock_point(measure, code, target, guess, vdd,
+                                  lambda level, code=code, scaled=scaled: scaled.freq(code, level))
+    return centre, band, osc, locks
 
 
 def write_pump(pump, path):
@@ -288,32 +420,21 @@ def pick_band(centre, target_hz, reserve=DRIFT_RESERVE):
     return min(sorted(centre), key=distance)
 
 
-def preset_band(osc, target_hz, vmid, reserve=DRIFT_RESERVE):
-    """pick_band over every band of osc, read at vmid."""
-    return pick_band({band: osc.freq(band, vmid) for band in osc.table}, target_hz, reserve)
+def lock_rows(parts, codes, locks):
+    """Current, bandwidth and margin at every code and every ratio's lock point.
 
-
-def gear_sweep(parts, codes, ratios=RATIOS, centre=None):
-    """Lock point, gain, current, bandwidth and margin at every code and ratio.
-
-    centre, {band: frequency at vmid}, chooses the bands where given.
+    locks is {ratio: {band, vctrl, gain}}, the gain as Kvco/f.
     """
-    osc, rows = parts.oscillator, []
-    for ratio in ratios:
-        target = ratio * REF_HZ
-        band = (pick_band(centre, target) if centre is not None
-                else preset_band(osc, target, parts.vmid))
-        if band not in osc.table:
-            raise ValueError(f"band {band} was picked but has no curve")
-        vctrl = osc.vctrl_for(band, target)
-        if vctrl is None:
-            raise ValueError(f"band {band} does not reach {target / 1e9:.3f} GHz")
-        kvco = osc.kvco(band, vctrl)
+    rows = []
+    for ratio in sorted(locks):
+        lock, target = locks[ratio], ratio * REF_HZ
+        kvco = lock["gain"] * target
         for code in codes:
-            icp = parts.pump.mean(code, vctrl)
+            icp = parts.pump.mean(code, lock["vctrl"])
             ugb, margin = loop.crossover(icp, parts.filt, kvco, ratio)
-            rows.append({"code": code, "ratio": ratio, "band": band, "vctrl": vctrl,
-                         "gain": kvco / target, "icp": icp, "ugb": ugb, "margin": margin})
+            rows.append({"code": code, "ratio": ratio, "band": lock["band"],
+                         "vctrl": lock["vctrl"], "gain": lock["gain"], "icp": icp,
+                         "ugb": ugb, "margin": margin})
     if not rows:
         raise ValueError("no code or ratio to sweep")
     return rows
@@ -375,29 +496,34 @@ def measure_blocks(header, netlist, folder, vdd):
     with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         settled = pool.submit(common.oscillator_start, header, netlist,
                               folder / "oscillator" / "settle")
-        pump = pool.submit(common.pump_curves, header, netlist, folder / "pump", vdd)
+        pump = pool.submit(common.pump_curves, header, netlist, folder / "pump", vdd,
+                           codes=PUMP_CODES)
         start, pump = settled.result(), pump.result()
-    osc, centre = oscillator(header, netlist, folder / "oscillator", start,
-                             start[0]["vmid"], vdd)
+    runs = oscillator_runs(header, netlist, folder / "oscillator", start,
+                           start[0]["vmid"], vdd)
     with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         detector = pool.submit(reset_delay, header, netlist, folder / "detector", vdd)
         divider = pool.submit(divider_delay, header, netlist, folder / "divider", vdd)
         detector, divider = detector.result(), divider.result()
-    return start, osc, centre, pump, detector, divider
+    return start, runs, pump, detector, divider
 
 
-def jitter_figures(header, netlist, folder, vdd, osc, centre, reset):
-    """Figures of benches/noise.py at this corner, or None where it is not run."""
+def jitter_figures(header, netlist, folder, vdd, start, lock, reset):
+    """Figures of benches/noise.py at this corner, or None where it is not run.
+
+    lock is the lock point at N = 15, which is the estimate's own.
+    """
     corner = os.environ.get("SIGNOFF_CORNER")
     if corner is not None and corner not in JITTER_CORNERS:
         print(f"model_bench.py: no jitter estimate at {corner}, the row is judged at "
               f"{', '.join(JITTER_CORNERS)}", file=sys.stderr)
         return None
     import noise
-    # the estimate's band is the one the band search picks for 3.75 GHz
-    band = pick_band(centre, max(RATIOS) * REF_HZ)
-    picked = loop.Oscillator(osc.vctrl, {band: osc.table[band]})
-    result = noise.jitter(header, netlist, folder, vdd, table=picked, reset_delay=reset)
+    if abs(max(RATIOS) * REF_HZ / noise.TARGET_HZ - 1) > 1e-9:
+        raise ValueError("the jitter estimate's target is not the top ratio's")
+    kvco = lock["gain"] * noise.TARGET_HZ
+    result = noise.jitter(header, netlist, folder, vdd, reset_delay=reset, start=start,
+                          lock=(lock["band"], lock["vctrl"], noise.TARGET_HZ, kvco))
     figures = result["figures"]
     if "jitter_ps" not in figures:
         raise ngspice.SimulationError("noise.jitter gave no jitter_ps")
@@ -407,6 +533,18 @@ def jitter_figures(header, netlist, folder, vdd, osc, centre, reset):
     if "curves" in result:
         noise.write_curves(result["curves"], Path(folder) / "phase_noise.csv")
     return figures
+
+
+def write_locks(centre, locks, path):
+    lines = ["# lock points written by benches/model_bench.py",
+             "ratio,band,centre_ghz,low_v,low_ghz,high_v,high_ghz,vctrl_v,kvco_per_v"]
+    for ratio in sorted(locks):
+        lock = locks[ratio]
+        lines.append(f"{ratio},{lock['band']},{centre[lock['band']] / 1e9:.5f},"
+                     f"{lock['low'][0]:.4f},{lock['low'][1] / 1e9:.5f},"
+                     f"{lock['high'][0]:.4f},{lock['high'][1] / 1e9:.5f},"
+                     f"{lock['vctrl']:.4f},{lock['gain']:.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -419,11 +557,13 @@ def main():
     began = time.time()
 
     # blocks
-    start, osc, centre, pump, detector, divider = measure_blocks(header, netlist, folder, vdd)
+    start, runs, pump, detector, divider = measure_blocks(header, netlist, folder, vdd)
+    centre, band, osc, locks = runs
     vmid = start[0]["vmid"]
     parts = loop.Parts(osc, pump, filt, vmid=vmid, reset_delay=detector["reset"],
                        divider_delay=divider)
-    osc.to_csv(folder / "band_table.csv", "band table written by benches/model_bench.py")
+    osc.to_csv(folder / "band_table.csv", "band curves written by benches/model_bench.py")
+    write_locks(centre, locks, folder / "locks.csv")
     write_pump(pump, folder / "pump.csv")
     emit("vmid_v", vmid)
     emit("reset_delay_ps", detector["reset"] * 1e12, ".2f")
@@ -433,13 +573,21 @@ def main():
     emit("icp_fast_ua", pump.mean(FAST_CODE, vmid) * 1e6, ".3f")
     emit("icp_narrow_ua", pump.mean(NARROW_CODE, vmid) * 1e6, ".3f")
 
+    # gain of the whole curves
+    kvco_full, _ = curve_gains(osc, osc.vctrl[0], osc.vctrl[-1])
+    kvco_min, kvco_max = curve_gains(osc, SPAN[0], SPAN[1])
+    emit("kvco_min_full", kvco_full)
+    emit("kvco_min", kvco_min)
+    emit("kvco_max", kvco_max)
+    emit("curve_bands", len(osc.table), "d")
+
     # margins and bandwidths
-    fast = gear_sweep(parts, FAST_CODES, centre=centre)
-    narrow = gear_sweep(parts, NARROW_CODES, centre=centre)
+    fast = lock_rows(parts, FAST_CODES, locks)
+    narrow = lock_rows(parts, NARROW_CODES, locks)
     write_sweep(fast + narrow, folder / "sweep.csv")
     gains = [row["gain"] for row in fast]
-    emit("kvco_min", min(gains))
-    emit("kvco_max", max(gains))
+    emit("kvco_lock_min", min(gains))
+    emit("kvco_lock_max", max(gains))
     worst, widest = worst_margin(fast), highest_bandwidth(fast)
     emit("pm_fast_deg", worst["margin"], ".2f")
     emit("pm_fast_ratio", worst["ratio"], "d")
@@ -456,9 +604,6 @@ def main():
 
     # relock, N from 12 to 13
     low_hz, high_hz = RELOCK_FROM * REF_HZ, RELOCK_TO * REF_HZ
-    band = relock_band(osc, low_hz, high_hz, vmid)
-    if band is None:
-        raise ValueError(f"no band holds both {low_hz / 1e9:g} and {high_hz / 1e9:g} GHz")
     emit("relock_band", band, "d")
     emit("relock_vctrl_from_v", osc.vctrl_for(band, low_hz))
     emit("relock_vctrl_to_v", osc.vctrl_for(band, high_hz))
@@ -480,7 +625,7 @@ def main():
                    header="reference_edge_s,vctrl_v")
 
     # jitter; the noise runs' inputs are named apart from this bench's figures
-    jitter = jitter_figures(header, netlist, folder / "noise", vdd, osc, centre,
+    jitter = jitter_figures(header, netlist, folder / "noise", vdd, start, locks[max(RATIOS)],
                             detector["reset"])
     if jitter is not None:
         for name, value in jitter.items():

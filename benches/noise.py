@@ -38,13 +38,19 @@ BAND_HIGH     = 125e6
 STAGES        = 5
 GAIN_STEP     = 0.02        # V either side of the lock point
 KICK_PHASES   = 20          # each kicked with both signs
-KICK_SPACING  = 6           # cycles between kicks
-KICK_SETTLE   = 2           # cycles skipped after a kick
+KICK_SPACING  = 3           # cycles between kicks
+KICK_SETTLE   = 1           # cycles skipped after a kick
 KICK_SHARE    = 0.015       # of the node's charge at mid-rail
 KICK_LINEAR   = 0.2         # largest gap of a kick pair over the ISF's peak
 KICK_HALF     = 2e-12       # half the base of the triangular kick
-KICK_START    = 3e-9
-STEPS_CYCLE   = 200
+KICK_START    = 2e-9
+STEPS_CYCLE   = 100
+# The stage's bias points and its edges come from a free-running stretch at
+# twice the kicks' step density, as the ring stage's .noise at 16 bias points
+# moved by 0.3 dB when they were read at 100 steps a cycle.
+FREE_STEPS    = 200         # a cycle
+FREE_START    = 0.4e-9
+FREE_CYCLES   = 4
 BIAS_POINTS   = 16
 CAP_SPREAD    = 4           # a bias point's capacitance over the cycle's median
 NOISE_SPREAD  = 100         # and its white noise
@@ -230,6 +236,16 @@ ISF_VECTORS = ["v(xring.ring1)", "v(xring.ring5)", "v(xring.ring2)", "v(itune)",
 ISF_COLUMNS = ["ring1", "ring5", "ring2", "itune", "nbias", "top", "bot", "supply"]
 
 
+def run_quick_start(lines, folder, name):
+    """Run an oscillator deck without gmin stepping, and with it where that fails."""
+    control = lines.index(".control")
+    try:
+        ngspice.run("\n".join(lines[:control] + [common.GMIN_OFF] + lines[control:]), folder,
+                    name=name)
+    except ngspice.SimulationError:
+        ngspice.run("\n".join(lines), folder, name=name)
+
+
 def kick_schedule(period, charge):
     """Kick times and charges: pairs of opposite sign at stepped phases."""
     times, charges = [], []
@@ -266,7 +282,7 @@ def isf_run(header, netlist, folder, start, vdd, band, vctrl, freq):
               f"tran {step} {stop:.6e} 0 {step}",
               "wrdata isf.txt " + " ".join(ISF_VECTORS),
               "echo naiad_run_complete", ".endc", ".end", ""]
-    ngspice.run("\n".join(lines), folder, name="isf")
+    run_quick_start(lines, folder, "isf")
     waves = ngspice.read_wrdata(Path(folder) / "isf.txt", ISF_COLUMNS)
     # the kicks' breakpoints repeat a few time points
     fresh = np.concatenate([[True], np.diff(waves["time"]) > 0])
@@ -274,6 +290,25 @@ def isf_run(header, netlist, folder, start, vdd, band, vctrl, freq):
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise ngspice.SimulationError(f"{folder}: the ISF run stopped at {waves['time'][-1]:g} s")
     return waves, times, charges
+
+
+def free_run(header, netlist, folder, start, vdd, band, vctrl, freq):
+    """The ring running free at the lock point, FREE_CYCLES after FREE_START."""
+    period = 1 / freq
+    stop = FREE_START + FREE_CYCLES * period
+    step = f"{period / FREE_STEPS:.4e}"
+    lines = common.deck_head(header, netlist, vdd, start[0])
+    lines += band_levels(band, vdd)
+    lines += [f"alter vctrl dc={vctrl:.6f}",
+              f"tran {step} {stop:.6e} 0 {step}",
+              "wrdata free.txt " + " ".join(ISF_VECTORS),
+              "echo naiad_run_complete", ".endc", ".end", ""]
+    run_quick_start(lines, folder, "free")
+    waves = ngspice.read_wrdata(Path(folder) / "free.txt", ISF_COLUMNS)
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise ngspice.SimulationError(f"{folder}: the free run stopped at {waves['time'][-1]:g} s")
+    keep = (waves["time"] >= FREE_START) & np.append(np.diff(waves["time"]) > 0, True)
+    return {name: wave[keep] for name, wave in waves.items()}
 
 
 def isf_figures(waves, times, charges, vdd):
@@ -640,23 +675,31 @@ def transition_drains(waves, vdd):
             float(np.median(np.interp(falls, time, waves["bot"]))))
 
 
-def measure(header, netlist, folder, vdd, table=None):
-    """Every simulated input of the estimate, at the lock point."""
+def measure(header, netlist, folder, vdd, table=None, start=None, lock=None):
+    """Every simulated input of the estimate, at the lock point.
+
+    start, the settled start, and lock, (band, vctrl, frequency, Kvco in
+    Hz/V) at the target, are taken where a caller has measured them.
+    """
     folder = Path(folder)
-    start = common.oscillator_start(header, netlist, folder / "settle")
-    band, vctrl, freq, kvco = lock_point(header, netlist, folder / "lock", start, vdd, table)
+    if start is None:
+        start = common.oscillator_start(header, netlist, folder / "settle")
+    if lock is None:
+        lock = lock_point(header, netlist, folder / "lock", start, vdd, table)
+    band, vctrl, freq, kvco = lock
 
     # ISF
     waves, times, charges = isf_run(header, netlist, folder / "isf", start, vdd, band, vctrl,
                                     freq)
     phases, sensitivity, period, asymmetry = isf_figures(waves, times, charges, vdd)
 
-    # ring stage at the cycle's bias points
+    # ring stage at the cycle's bias points, from the free run's last cycle
+    free = free_run(header, netlist, folder / "free", start, vdd, band, vctrl, freq)
     points_phase, caps, stage_sources, stage_rejected, moved = stage_noise_checked(
-        header, netlist, folder / "stage", vdd, band, waves, times, period)
+        header, netlist, folder / "stage", vdd, band, free, free["time"][-1:], period)
 
     # common-mode sources of the ring's current
-    drains = transition_drains(waves, vdd)
+    drains = transition_drains(free, vdd)
     mirror_freq, mirror_groups, model_gain, replica, mirror_rejected = mirror_noise(
         header, netlist, folder / "mirrors", start, vdd, vctrl, drains)
 
@@ -664,7 +707,7 @@ def measure(header, netlist, folder, vdd, table=None):
     pump_freq, pump_psd, icp = pump_noise(header, netlist, folder / "pump", start, vdd, vctrl)
     # Every node of the path is read at the ring node's slower edge, which
     # is slower than any gate edge of the divider or detector.
-    slew = slower_slew(waves["time"], waves["ring1"], vdd / 2)
+    slew = slower_slew(free["time"], free["ring1"], vdd / 2)
     supply = supply_current(waves, times, vdd)
 
     return {
@@ -774,16 +817,18 @@ def estimate(measured, reset_delay=RESET_DELAY, icp=None):
     return {"figures": figures, "curves": curves}
 
 
-def jitter(header, netlist, folder, vdd, table=None, reset_delay=RESET_DELAY):
+def jitter(header, netlist, folder, vdd, table=None, reset_delay=RESET_DELAY, start=None,
+           lock=None):
     """Integrated jitter at the target in the narrow gear, by source.
 
     table, a phase-domain Oscillator measured at this corner, only chooses
-    the band and the first guess of the control voltage. Returns figures
-    (jitter_ps, jitter_<source>_ps, share_<source>_pct and the inputs) and
-    the output phase noise of every source on CURVE_HZ, with cpu_s.
+    the band and the first guess of the control voltage; start and lock
+    are passed on to measure. Returns figures (jitter_ps, jitter_<source>_ps,
+    share_<source>_pct and the inputs) and the output phase noise of every
+    source on CURVE_HZ, with cpu_s.
     """
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = estimate(measure(header, netlist, folder, vdd, table), reset_delay)
+    result = estimate(measure(header, netlist, folder, vdd, table, start, lock), reset_delay)
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["figures"]["cpu_s"] = ((spent.ru_utime + spent.ru_stime)
                                   - (used.ru_utime + used.ru_stime))

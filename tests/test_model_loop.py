@@ -322,19 +322,18 @@ def test_relock_outside_the_band_fails():
 # ----------------------------------------------------------------------------
 # Bench: choices and worst picks
 # ----------------------------------------------------------------------------
-def test_preset_band_is_nearest_at_vmid_in_either_order():
-    osc = straight_oscillator(centre=2.5e9, bands=(0, 1, 2, 3), step=1.1)
-    reordered = loop.Oscillator(osc.vctrl, dict(reversed(list(osc.table.items()))))
-    for table in (osc, reordered):
-        assert bench.preset_band(table, 2.5e9 * 1.1 ** 2 * 1.02, 0.35) == 2
-        assert bench.preset_band(table, 2.5e9 * 1.1 * 0.97, 0.35) == 1
+def test_pick_band_is_nearest_at_vmid_in_either_order():
+    centre = {band: 2.5e9 * 1.1 ** band for band in range(4)}
+    for order in (centre, dict(reversed(list(centre.items())))):
+        assert bench.pick_band(order, 2.5e9 * 1.1 ** 2 * 1.02) == 2
+        assert bench.pick_band(order, 2.5e9 * 1.1 * 0.97) == 1
 
 
 def test_drift_reserve_prefers_the_band_above():
-    osc = straight_oscillator(centre=2.5e9, bands=(0, 1, 2, 3), step=1.1)
+    centre = {band: 2.5e9 * 1.1 ** band for band in range(4)}
     target = 2.5e9 * 1.1 ** 2 * 1.04
-    assert bench.preset_band(osc, target, 0.35, reserve=0.0) == 2
-    assert bench.preset_band(osc, target, 0.35) == 3
+    assert bench.pick_band(centre, target, reserve=0.0) == 2
+    assert bench.pick_band(centre, target) == 3
 
 
 def test_pick_band_from_centre_frequencies():
@@ -343,13 +342,6 @@ def test_pick_band_from_centre_frequencies():
     assert bench.pick_band(dict(reversed(list(centre.items()))), 2.2e9) == 1
     with pytest.raises(ValueError):
         bench.pick_band({}, 2.2e9)
-
-
-def test_gear_sweep_fails_on_a_picked_band_without_curve():
-    parts = loop.Parts(straight_oscillator(centre=2.0e9, bands=(0,)), loop.Pump.nominal(),
-                       loop.Filter.at())
-    with pytest.raises(ValueError):
-        bench.gear_sweep(parts, (4,), ratios=(8,), centre={0: 1.5e9, 1: 2.0e9})
 
 
 def test_relock_band_prefers_both_points_inside_the_span():
@@ -363,27 +355,6 @@ def test_relock_band_prefers_both_points_inside_the_span():
     without = loop.Oscillator(vctrl, {4: table[4], 6: table[6]})
     assert bench.relock_band(without, 3.0e9, 3.25e9, 0.35) == 4
     assert bench.relock_band(loop.Oscillator(vctrl, {6: table[6]}), 3.0e9, 3.25e9, 0.35) is None
-
-
-def test_gear_sweep_matches_the_crossover():
-    parts = loop.Parts(straight_oscillator(centre=2.0e9, bands=range(8), step=1.08),
-                       loop.Pump.nominal(), loop.Filter.at())
-    rows = bench.gear_sweep(parts, (1, 4))
-    assert len(rows) == 16
-    for row in rows:
-        target = row["ratio"] / PERIOD
-        assert parts.oscillator.freq(row["band"], row["vctrl"]) == pytest.approx(target)
-        assert row["gain"] == pytest.approx(0.5, rel=1e-3)
-        assert row["icp"] == pytest.approx(20e-6 * row["code"])
-        ugb, margin = loop.crossover(row["icp"], parts.filt, 0.5 * target, row["ratio"])
-        assert row["ugb"] == pytest.approx(ugb, rel=1e-3)
-        assert row["margin"] == pytest.approx(margin, abs=0.05)
-
-
-def test_gear_sweep_outside_every_band_fails():
-    parts = loop.Parts(straight_oscillator(centre=1e9), loop.Pump.nominal(), loop.Filter.at())
-    with pytest.raises(ValueError):
-        bench.gear_sweep(parts, (4,))
 
 
 def test_worst_picks_in_either_order():
@@ -438,24 +409,26 @@ def pulses(time_axis, starts, width, level=0.7):
 
 
 def test_reset_delay_from_in_phase_pulses():
-    time_axis = np.arange(0, 10e-9, 0.5e-12)
+    time_axis = np.arange(0, bench.PFD_STOP, 0.5e-12)
     waves = {"time": time_axis,
-             "up": pulses(time_axis, [1.03e-9, 5.03e-9, 9.03e-9], 40e-12),
-             "dn": pulses(time_axis, [1.03e-9, 5.03e-9, 9.03e-9], 44e-12)}
-    figures = bench.reset_figures(waves, 0.7, stop=10e-9 - 0.5e-12)
+             "up": pulses(time_axis, [1.03e-9, 5.03e-9], 40e-12),
+             "dn": pulses(time_axis, [1.03e-9, 5.03e-9], 44e-12)}
+    figures = bench.reset_figures(waves, 0.7, stop=bench.PFD_STOP - 0.5e-12)
     assert figures["up"] == pytest.approx(40e-12, abs=1e-12)
     assert figures["down"] == pytest.approx(44e-12, abs=1e-12)
     assert figures["reset"] == pytest.approx(42e-12, abs=1e-12)
 
 
 def test_detector_run_cut_short_or_missing_a_pulse_fails():
-    time_axis = np.arange(0, 10e-9, 0.5e-12)
-    waves = {"time": time_axis, "up": pulses(time_axis, [1.03e-9, 5.03e-9], 40e-12),
-             "dn": pulses(time_axis, [1.03e-9, 5.03e-9, 9.03e-9], 40e-12)}
+    time_axis = np.arange(0, bench.PFD_STOP, 0.5e-12)
+    waves = {"time": time_axis, "up": pulses(time_axis, [1.03e-9], 40e-12),
+             "dn": pulses(time_axis, [1.03e-9, 5.03e-9], 40e-12)}
     with pytest.raises(ngspice.SimulationError):
-        bench.reset_figures(waves, 0.7, stop=10e-9 - 0.5e-12)
+        bench.reset_figures(waves, 0.7, stop=bench.PFD_STOP - 0.5e-12)
+    waves["up"] = waves["dn"]
+    bench.reset_figures(waves, 0.7, stop=bench.PFD_STOP - 0.5e-12)
     with pytest.raises(ngspice.SimulationError):
-        bench.reset_figures(waves, 0.7, stop=12e-9)
+        bench.reset_figures(waves, 0.7, stop=bench.PFD_STOP + 2e-9)
 
 
 def divider_waves(delay, stop=bench.DIV_STOP, ratio=13):
@@ -509,3 +482,127 @@ def test_pump_stops_at_the_rails():
     assert pump.rails(0.9) == 0.7
     assert pump.rails(-0.1) == 0.0
     assert pump.rails(0.3) == 0.3
+
+
+# ----------------------------------------------------------------------------
+# Bench: lock points and relock curves from stepped levels
+# ----------------------------------------------------------------------------
+def straight_band(centre=3e9, gain=0.4, vmid=0.35):
+    """measure() of a band whose ln f rises by gain a volt, and its call log."""
+    calls = []
+
+    def measure(band, levels, bounds, attempt):
+        calls.append(list(levels))
+        freqs = [centre * np.exp(gain * (level - vmid)) for level in levels]
+        assert all(bound < freq for bound, freq in zip(bounds, freqs))
+        return freqs
+
+    return measure, calls
+
+
+@pytest.mark.parametrize("guess", [0.35, 0.1, 0.6])
+def test_lock_point_finds_the_target_and_gain(guess):
+    measure, calls = straight_band()
+    target = 3e9 * np.exp(0.4 * (0.42 - 0.35))
+    lock = bench.lock_point(measure, 3, target, guess, 0.7,
+                            lambda level: 3e9 * np.exp(0.38 * (level - 0.35)))
+    assert lock["vctrl"] == pytest.approx(0.42, abs=1e-4)
+    assert lock["gain"] == pytest.approx(0.4, rel=1e-6)
+    assert lock["band"] == 3
+    low, high = calls[-1]
+    assert low <= 0.42 <= high and high - low == pytest.approx(2 * bench.GAIN_STEP)
+
+
+def test_lock_point_outside_the_band_fails():
+    measure, _ = straight_band()
+    with pytest.raises(ValueError):
+        bench.lock_point(measure, 3, 3e9 * 1.5, 0.35, 0.7, lambda level: 3e9)
+    falling, _ = straight_band(gain=-0.4)
+    with pytest.raises(ValueError):
+        bench.lock_point(falling, 3, 3e9, 0.35, 0.7, lambda level: 3e9)
+
+
+def test_relock_choice_stops_at_the_nearest_band_inside_the_span():
+    vctrl = [0.0, 0.15, 0.55, 0.7]
+    table = {4: [2.70e9, 2.90e9, 3.22e9, 3.40e9],    # 3.25 GHz past 0.55 V, nearest
+             5: [2.85e9, 2.99e9, 3.60e9, 3.75e9],    # both inside
+             6: [3.01e9, 3.10e9, 3.60e9, 3.80e9],    # 3.0 GHz not held
+             7: [2.88e9, 2.95e9, 3.50e9, 3.60e9]}    # both inside, farther
+    centre = {4: 3.10e9, 5: 3.20e9, 6: 3.30e9, 7: 3.45e9}
+    for order in (list(table), list(table)[::-1]):
+        measured = []
+
+        def curve(band):
+            measured.append(band)
+            return table[band]
+
+        band, osc = bench.relock_choice(centre, order, 3.0e9, 3.25e9, 0.35, vctrl, curve)
+        assert band == 5
+        assert measured == [4, 5]
+        assert sorted(osc.table) == [4, 5]
+
+
+def test_relock_choice_falls_back_to_a_band_holding_both():
+    vctrl = [0.0, 0.15, 0.55, 0.7]
+    table = {4: [2.70e9, 2.90e9, 3.22e9, 3.40e9], 6: [3.01e9, 3.10e9, 3.60e9, 3.80e9]}
+    centre = {4: 3.10e9, 6: 3.30e9}
+    band, osc = bench.relock_choice(centre, [6, 4], 3.0e9, 3.25e9, 0.35, vctrl, table.get)
+    assert band == 4 and sorted(osc.table) == [4, 6]
+    band, _ = bench.relock_choice({6: 3.3e9}, [6], 3.0e9, 3.25e9, 0.35, vctrl, table.get)
+    assert band is None
+    with pytest.raises(ValueError):
+        bench.relock_choice(centre, [], 3.0e9, 3.25e9, 0.35, vctrl, table.get)
+
+
+def test_curve_gains_over_the_span_and_the_whole_curve():
+    vctrl = [0.0, 0.15, 0.35, 0.55, 0.7]
+    gains = {2: [0.1, 0.3, 0.4, 0.5], 3: [0.2, 0.35, 0.45, 0.25]}
+    table = {}
+    for band, steps in gains.items():
+        logs = np.concatenate([[0.0], np.cumsum(np.array(steps) * np.diff(vctrl))])
+        table[band] = 3e9 * np.exp(logs)
+    for order in (table, dict(reversed(list(table.items())))):
+        osc = loop.Oscillator(vctrl, order)
+        assert bench.curve_gains(osc, 0.0, 0.7) == pytest.approx((0.1, 0.5))
+        assert bench.curve_gains(osc, 0.15, 0.55) == pytest.approx((0.3, 0.45))
+    with pytest.raises(ValueError):
+        bench.curve_gains(loop.Oscillator(vctrl, table), 0.2, 0.3)
+
+
+def test_lock_rows_match_the_crossover():
+    parts = loop.Parts(straight_oscillator(), loop.Pump.nominal(), loop.Filter.at())
+    locks = {15: {"band": 9, "vctrl": 0.3, "gain": 0.4},
+             8: {"band": 2, "vctrl": 0.5, "gain": 0.3}}
+    rows = bench.lock_rows(parts, (1, 4), locks)
+    assert [(row["ratio"], row["code"]) for row in rows] == [(8, 1), (8, 4), (15, 1), (15, 4)]
+    for row in rows:
+        target = row["ratio"] / PERIOD
+        gain = locks[row["ratio"]]["gain"]
+        ugb, margin = loop.crossover(20e-6 * row["code"], parts.filt, gain * target, row["ratio"])
+        assert row["ugb"] == pytest.approx(ugb) and row["margin"] == pytest.approx(margin)
+    with pytest.raises(ValueError):
+        bench.lock_rows(parts, (4,), {})
+
+
+def test_centre_bounds_each_band_by_the_one_above():
+    freqs = {band: 1.7e9 * 1.06 ** band for band in common.BANDS}
+    freqs[6] = freqs[4]     # a band that falls short of its bound
+    calls = []
+
+    def measure(band, bound):
+        calls.append((band, bound))
+        if freqs[band] < bound:
+            raise ngspice.SimulationError("too few edges")
+        return freqs[band]
+
+    assert bench.centre_frequencies(measure) == freqs
+    bands = [band for band, _ in calls]
+    assert bands[:10] == [15, 14, 13, 12, 11, 10, 9, 8, 7, 6] and bands.count(6) == 2
+    for band, bound in calls:
+        assert bound <= bench.BAND_FLOOR * freqs.get(band + 1, 1e12) or band == 6
+
+    def short(band, bound):
+        raise ngspice.SimulationError("too few edges")
+
+    with pytest.raises(ngspice.SimulationError):
+        bench.centre_frequencies(short)
