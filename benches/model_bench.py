@@ -58,7 +58,7 @@ GAIN_STEP     = 0.02            # V either side of a lock point
 LOCK_TRIES    = 3
 LOCK_FLOOR    = 0.93            # least frequency at a level over the one expected
 CURVE_FLOOR   = 0.75            # least frequency at 0 V over that at vmid, 0.84 at ff
-BAND_FLOOR    = 0.85            # least frequency of a band over the band above, at vmid
+BAND_FLOOR    = 0.9             # least frequency of a band over the band above, at vmid
 
 # detector run: in-phase edges at 1 and 5 ns, hold released at 0.3 ns; the
 # pulse at 5 ns came within 0.01 ps of the one at 9 ns at ss

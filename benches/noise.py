@@ -37,6 +37,8 @@ BAND_LOW      = 10e3        # integration band
 BAND_HIGH     = 125e6
 STAGES        = 5
 GAIN_STEP     = 0.02        # V either side of the lock point
+# One cycle after a kick was enough for the phase to settle, and 100 steps a
+# cycle moved Gamma_rms by 1.1 % against 200 (ss), so the ISF run is short.
 KICK_PHASES   = 20          # each kicked with both signs
 KICK_SPACING  = 3           # cycles between kicks
 KICK_SETTLE   = 1           # cycles skipped after a kick
@@ -45,12 +47,6 @@ KICK_LINEAR   = 0.2         # largest gap of a kick pair over the ISF's peak
 KICK_HALF     = 2e-12       # half the base of the triangular kick
 KICK_START    = 2e-9
 STEPS_CYCLE   = 100
-# The stage's bias points and its edges come from a free-running stretch at
-# twice the kicks' step density, as the ring stage's .noise at 16 bias points
-# moved by 0.3 dB when they were read at 100 steps a cycle.
-FREE_STEPS    = 200         # a cycle
-FREE_START    = 0.4e-9
-FREE_CYCLES   = 4
 BIAS_POINTS   = 16
 CAP_SPREAD    = 4           # a bias point's capacitance over the cycle's median
 NOISE_SPREAD  = 100         # and its white noise
@@ -290,25 +286,6 @@ def isf_run(header, netlist, folder, start, vdd, band, vctrl, freq):
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise ngspice.SimulationError(f"{folder}: the ISF run stopped at {waves['time'][-1]:g} s")
     return waves, times, charges
-
-
-def free_run(header, netlist, folder, start, vdd, band, vctrl, freq):
-    """The ring running free at the lock point, FREE_CYCLES after FREE_START."""
-    period = 1 / freq
-    stop = FREE_START + FREE_CYCLES * period
-    step = f"{period / FREE_STEPS:.4e}"
-    lines = common.deck_head(header, netlist, vdd, start[0])
-    lines += band_levels(band, vdd)
-    lines += [f"alter vctrl dc={vctrl:.6f}",
-              f"tran {step} {stop:.6e} 0 {step}",
-              "wrdata free.txt " + " ".join(ISF_VECTORS),
-              "echo naiad_run_complete", ".endc", ".end", ""]
-    run_quick_start(lines, folder, "free")
-    waves = ngspice.read_wrdata(Path(folder) / "free.txt", ISF_COLUMNS)
-    if waves["time"][-1] < stop * (1 - 1e-6):
-        raise ngspice.SimulationError(f"{folder}: the free run stopped at {waves['time'][-1]:g} s")
-    keep = (waves["time"] >= FREE_START) & np.append(np.diff(waves["time"]) > 0, True)
-    return {name: wave[keep] for name, wave in waves.items()}
 
 
 def isf_figures(waves, times, charges, vdd):
@@ -693,13 +670,12 @@ def measure(header, netlist, folder, vdd, table=None, start=None, lock=None):
                                     freq)
     phases, sensitivity, period, asymmetry = isf_figures(waves, times, charges, vdd)
 
-    # ring stage at the cycle's bias points, from the free run's last cycle
-    free = free_run(header, netlist, folder / "free", start, vdd, band, vctrl, freq)
+    # ring stage at the cycle's bias points
     points_phase, caps, stage_sources, stage_rejected, moved = stage_noise_checked(
-        header, netlist, folder / "stage", vdd, band, free, free["time"][-1:], period)
+        header, netlist, folder / "stage", vdd, band, waves, times, period)
 
     # common-mode sources of the ring's current
-    drains = transition_drains(free, vdd)
+    drains = transition_drains(waves, vdd)
     mirror_freq, mirror_groups, model_gain, replica, mirror_rejected = mirror_noise(
         header, netlist, folder / "mirrors", start, vdd, vctrl, drains)
 
@@ -707,7 +683,7 @@ def measure(header, netlist, folder, vdd, table=None, start=None, lock=None):
     pump_freq, pump_psd, icp = pump_noise(header, netlist, folder / "pump", start, vdd, vctrl)
     # Every node of the path is read at the ring node's slower edge, which
     # is slower than any gate edge of the divider or detector.
-    slew = slower_slew(free["time"], free["ring1"], vdd / 2)
+    slew = slower_slew(waves["time"], waves["ring1"], vdd / 2)
     supply = supply_current(waves, times, vdd)
 
     return {
