@@ -251,10 +251,10 @@ def divider_delay(header, netlist, folder, vdd):
 # ----------------------------------------------------------------------------
 # Oscillator
 # ----------------------------------------------------------------------------
-def centre_frequencies(measure):
+def centre_frequencies(sample):
     """Every band at vmid, from the top band down.
 
-    measure(band, bound) returns the band's frequency at vmid, counted over
+    sample(band, bound) returns the band's frequency at vmid, counted over
     a window sized for the lower bound. Each band is bounded first by the
     band above it, and a band that falls short of that is taken again with
     its bound from the slowest corner at 0 V.
@@ -264,11 +264,11 @@ def centre_frequencies(measure):
         slowest = common.SLOWEST_HZ * common.BAND_RATIO ** (band / max(common.BANDS))
         bound = slowest if above is None else max(slowest, BAND_FLOOR * above)
         try:
-            centre[band] = measure(band, bound)
+            centre[band] = sample(band, bound)
         except ngspice.SimulationError:
             if bound == slowest:
                 raise
-            centre[band] = measure(band, slowest)
+            centre[band] = sample(band, slowest)
         above = centre[band]
     return centre
 
@@ -285,10 +285,10 @@ def band_curve(header, netlist, folder, start, band, centre_hz, vmid, vdd):
                              levels, bounds, start)
 
 
-def lock_point(measure, band, target, guess, vdd, predict):
+def lock_point(sample, band, target, guess, vdd, predict):
     """Control voltage and Kvco/f of band at target, from two levels around it.
 
-    measure(band, levels, bounds, attempt) returns the frequencies, and
+    sample(band, levels, bounds, attempt) returns the frequencies, and
     predict(level) the frequency expected at a level on the first attempt.
     The two levels lie GAIN_STEP either side of the guess, and the guess
     moves to the interpolated lock point until the two hold it.
@@ -297,7 +297,7 @@ def lock_point(measure, band, target, guess, vdd, predict):
         guess = min(max(guess, GAIN_STEP), vdd - GAIN_STEP)
         low, high = round(guess - GAIN_STEP, 4), round(guess + GAIN_STEP, 4)
         bounds = [LOCK_FLOOR * predict(level) for level in (low, high)]
-        f_low, f_high = measure(band, [low, high], bounds, attempt)
+        f_low, f_high = sample(band, [low, high], bounds, attempt)
         slope = np.log(f_high / f_low) / (high - low)
         if not slope > 0:
             raise ValueError(f"band {band} does not rise with vctrl near {guess:.3f} V")
@@ -372,7 +372,7 @@ def oscillator_runs(header, netlist, folder, start, vmid, vdd):
     if band is None:
         raise ValueError(f"no band holds both {low_hz / 1e9:g} and {high_hz / 1e9:g} GHz")
 
-    def measure(code, values, bounds, attempt):
+    def sample(code, values, bounds, attempt):
         return common.run_levels(header, netlist,
                                  folder / "locks" / f"band{code:02d}_try{attempt}",
                                  code, values, bounds, start)
@@ -386,7 +386,7 @@ def oscillator_runs(header, netlist, folder, start, vmid, vdd):
         guess = scaled.vctrl_for(code, target)
         if guess is None:
             guess = 0.0 if target < scaled.table[code][0] else vdd
-        locks[ratio] = lock_point(measure, code, target, guess, vdd,
+        locks[ratio] = lock_point(sample, code, target, guess, vdd,
                                   lambda level, code=code, scaled=scaled: scaled.freq(code, level))
     return centre, band, osc, locks
 
