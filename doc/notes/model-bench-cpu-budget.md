@@ -48,14 +48,16 @@ The jitter estimate was run at the same lock point with the ISF settings before 
 
 Cut from the same 200-step waveform, one skipped cycle and two fitted edges gave Gamma_rms within 0.03 % of the whole fit. Taken with the same bias points, the 100-step ISF raised the ring stages' noise at 1 MHz by 0.1 dB. The rest of the ring's 3 % comes from the bias points. The kit's BSIM-CMG gives a glitching series-resistance generator at a few of them, which the estimate rejects, and with the 200-step waveform a 0.09 % change of the period that places the points turned 7 rejected points into none and raised the stages' noise by 0.3 dB. Both estimates therefore lie within that spread.
 
-The bench takes 360 s of CPU at ss on one core, within the 8 minutes that the V-to-I fault's rerun allows. That run met a load of about 3 on the machine. Its CPU time grows with the load: the same ISF deck took 97 s there and 121 s beside 6 to 16 other processes, and earlier versions of these cuts took 463 to 467 s of CPU under that load. With tests/faults/vi_floor_bypass.patch applied to a copy of the project, the bench at ss gave 6.61 ps (V-to-I and bias 5.61 ps, 71.9 %) in 380 s, so the fault still fails the jitter row. The table below gives the bench's figures at the corners.
+The bench takes 360 s of CPU at ss on one core, within the 8 minutes that the V-to-I fault's rerun allows. That run met a load of about 3 on the machine. Its CPU time grows with the load: the same ISF deck took 97 s there and 121 s beside 6 to 16 other processes, and earlier versions of these cuts took 463 to 467 s of CPU under that load. With tests/faults/vi_floor_bypass.patch applied to a copy of the project, the bench at ss gave 6.61 ps (V-to-I and bias 5.61 ps, 71.9 %) in 380 s, so the fault still fails the jitter row. The table below gives the bench's figures at the corners (signoff sim, one corner at a time). The jitter estimate runs at ss alone, as its row is judged there.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fast-gear margin, worst (deg) | | 67.75 | |
-| fast-gear bandwidth, highest (MHz) | | 8.650 | |
-| narrow-gear margin, worst (deg) | | 65.09 | |
-| kvco_min_full (/V) | | 0.312 | |
-| relock 12 to 13 (us) | | 0.834 | |
-| jitter (ps) | | 3.82 | |
-| CPU (s) | | 360 | |
+| fast-gear margin, worst (deg) | 66.20 | 67.75 | 65.53 |
+| fast-gear bandwidth, highest (MHz) | 11.463 | 8.650 | 13.567 |
+| narrow-gear margin, worst (deg) | 62.63 | 65.09 | 59.62 |
+| kvco_min_full (/V) | 0.313 | 0.312 | 0.304 |
+| relock 12 to 13 (us) | 0.658 | 0.834 | 0.486 |
+| jitter (ps) | not run | 3.82 | not run |
+| CPU (s) | 321 | 360 | 354 |
+
+The margins and bandwidths moved by up to 0.5 deg and 2 % against the CI run's 66.30 / 67.67 / 65.68 deg and 11.37 / 8.71 / 13.38 MHz, because the gain is now taken over 40 mV around each lock point instead of over the 0.1 V segment that holds it. At ss the worst fast-gear ratio moved from 14 to 9 with it. The relock times are unchanged (0.658, 0.834 and 0.486 us).
