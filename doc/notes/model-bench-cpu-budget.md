@@ -60,4 +60,4 @@ The bench takes 360 s of CPU at ss on one core, within the 8 minutes that the V-
 | jitter (ps) | not run | 3.82 | not run |
 | CPU (s) | 321 | 360 | 354 |
 
-The margins and bandwidths moved by up to 0.5 deg and 2 % against the CI run's 66.30 / 67.67 / 65.68 deg and 11.37 / 8.71 / 13.38 MHz, because the gain is now taken over 40 mV around each lock point instead of over the 0.1 V segment that holds it. At ss the worst fast-gear ratio moved from 14 to 9 with it. The relock times are unchanged (0.658, 0.834 and 0.486 us).
+Against the CI run in the naiad-step datasheet, Section 8 (fast-gear margin 66.30 / 67.67 / 65.68 deg, highest bandwidth 11.37 / 8.71 / 13.38 MHz, narrow-gear margin 62.63 / 64.57 / 60.15 deg at tt / ss / ff), the margins moved by up to 0.53 deg and the bandwidths by up to 3.4 %, because the gain is now taken over 40 mV around each lock point instead of over the 0.1 V segment that holds it. At ss the worst fast-gear ratio moved from 14 to 9 with it. The relock times are unchanged (0.658, 0.834 and 0.486 us).
