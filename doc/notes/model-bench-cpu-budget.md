@@ -22,14 +22,14 @@ The model needs every band's frequency at vmid for the band search, the lock poi
 | Centre frequencies | 16 points, 5 counted edges | 16 runs, one pair of periods each, window bounded by the band above | every band for the band search, as the logic counts them all |
 | Lock points | 7-point curves of every picked band, gain over the 0.1 V segment holding the lock point | two levels 20 mV either side of each lock point, from a guess scaled from the relock band's curve, moved until they hold it | the local gain at the lock point, now over 40 mV |
 | Relock | 7-point curves of every band within 15 % of the pair | the same curve of the band nearest the pair first, and the next nearest only while no band holds both inside 0.15 to 0.55 V | the same band choice and the curve from 0 V to vdd |
-| Operating points | gmin stepping | without gmin stepping, with it where source stepping fails | frequencies within 4e-6 |
+| Operating points | gmin stepping, about 1,300 iterations | source stepping, 173 iterations, and gmin stepping where that fails | the same solution; frequencies moved under 4e-6 in an earlier trial (doc/notes, CI run over its 30 minutes) |
 | Pump | codes 1 to 7 | codes 1 to 4 | every code the logic can drive |
 | Detector | pulses at 5 and 9 ns counted | the pulse at 5 ns, stop at 6 ns | the two pulses agreed within 0.01 ps at ss |
 | Divider | stop at 14 ns | stop at 9.5 ns | the two divided edges after 3 ns |
 | Noise lock point | its own settle and two gain points | the settled start and the N = 15 lock point of the model | the same lock point (band 15, 0.2225 V at ss) |
 | ISF | 40 kicks 6 cycles apart, 2 skipped, 200 steps a cycle, first kick at 3 ns | 40 kicks 3 cycles apart, 1 skipped, 100 steps a cycle, first kick at 2 ns | 20 phases with both signs |
 
-The bench now prints kvco_min_full, the least local Kvco/f from 0 V to vdd over the bands with whole curves, and kvco_min and kvco_max over 0.15 to 0.55 V of those bands, since the oscillator bench no longer measures inner points. The gains at the lock points are printed as kvco_lock_min and kvco_lock_max.
+The review's R10 figure is printed here: kvco_min_full, the least local Kvco/f from 0 V to vdd over the bands with whole curves, with kvco_min and kvco_max over 0.15 to 0.55 V of those bands. The gains at the lock points are printed as kvco_lock_min and kvco_lock_max.
 
 The jitter estimate was run at the same lock point with the ISF settings before and after (ss). The table below compares them.
 
