@@ -4,11 +4,13 @@
 # ----------------------------------------------------------------------------
 """The pump bench's deck with threshold mismatch on every device, one run a seed.
 
-Each run is benches/pump.sp as it stands, fed by naiad_bias, with mm set to 1,
-so the mismatch and its definition are those of the pump bench.
+Each run is benches/pump.sp fed by naiad_bias, with mm set to 1 and its
+control section cut to the up and down sweeps of every code, so the mismatch
+and its definition are those of the pump bench.
 """
 
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -33,6 +35,13 @@ VCTRL     = np.round(np.arange(0.15, 0.55 + 1e-9, 0.025), 4)
 PUMP_DECK = ROOT / "benches" / "pump.sp"
 CURVE     = "mismatch_code{code}"
 AGREEMENT = 1e-4            # relative, curves against the printed worst (6 digits)
+# Each DC sweep of the deck starts again from zero volts, where the direct
+# Newton attempt never converges. Source stepping finds the first point in
+# about half the iterations of gmin stepping, so both of those are left out.
+SOLVER    = ".option noopiter gminsteps=0"
+IDLE      = re.compile(r"^  \* Dummy tracking is read.*?(?=^end$)", re.M | re.S)
+TAIL      = re.compile(r"^\* -+\n\* Currents of the narrow.*?(?=^\.endc$)", re.M | re.S)
+PRINTED   = 'echo "mismatch_pct = $&const.mismatch"'
 
 
 # ----------------------------------------------------------------------------
@@ -50,6 +59,7 @@ def seed_deck(pump_text, header, netlist, seed):
     body = "\n".join(lines[1:])
     if body.count(".endc") != 1:
         raise ngspice.SimulationError(f"{PUMP_DECK}: expected one control section")
+    body = mismatch_sweeps(body)
     body = body.replace(".endc", f"echo {ngspice.DONE}\n.endc")
     head = [
         f"{lines[0].strip()}, mismatch seed {seed}",
@@ -57,8 +67,25 @@ def seed_deck(pump_text, header, netlist, seed):
         f".include {header}",
         f".include {netlist}",
         ".param mm=1",
+        SOLVER,
     ]
     return "\n".join(head) + "\n" + body + "\n"
+
+
+def mismatch_sweeps(body):
+    """The deck's control section cut to the up and down sweeps of each code.
+
+    The idle sweep (dummy tracking) and the operating points after the code
+    loop give no part of the mismatch, so they are left out, and only the
+    mismatch is printed.
+    """
+    for pattern, part in ((IDLE, "idle-state sweep"), (TAIL, "figures after the code loop")):
+        if len(pattern.findall(body)) != 1:
+            raise ngspice.SimulationError(f"{PUMP_DECK}: no single {part} to leave out")
+    body = IDLE.sub("", body)
+    if PRINTED not in TAIL.search(body).group(0):
+        raise ngspice.SimulationError(f"{PUMP_DECK}: the mismatch is not printed after the loop")
+    return TAIL.sub(PRINTED + "\n", body)
 
 
 # ----------------------------------------------------------------------------

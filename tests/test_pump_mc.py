@@ -114,3 +114,26 @@ def test_seed_goes_ahead_of_the_header():
 def test_deck_without_title_fails():
     with pytest.raises(ngspice.SimulationError, match="title"):
         pump_mc.seed_deck(".include x.sp\n.control\n.endc\n", "h", "c", 1)
+
+
+def test_seed_deck_keeps_only_the_up_and_down_sweeps():
+    deck = pump_mc.seed_deck(pump_mc.PUMP_DECK.read_text(), "head.spice", "cells.spice", 7)
+    control = deck[deck.index(".control"):]
+    assert control.count("dc vout") == 2
+    assert "wrdata mismatch_code$code error" in control
+    assert "xcp.dummy" not in control
+    assert "pump_power_uw" not in control
+    assert control.index(pump_mc.PRINTED) < control.index(ngspice.DONE)
+    assert pump_mc.SOLVER in deck.splitlines()
+
+
+def test_pump_deck_without_idle_sweep_fails():
+    text = pump_mc.PUMP_DECK.read_text().replace("* Dummy tracking is read", "* Dummy check")
+    with pytest.raises(ngspice.SimulationError, match="idle"):
+        pump_mc.seed_deck(text, "h", "c", 1)
+
+
+def test_pump_deck_without_printed_mismatch_fails():
+    text = pump_mc.PUMP_DECK.read_text().replace('echo "mismatch_pct', 'echo "worst_pct')
+    with pytest.raises(ngspice.SimulationError, match="printed"):
+        pump_mc.seed_deck(text, "h", "c", 1)
