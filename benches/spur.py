@@ -6,8 +6,8 @@
 
 import math
 import os
-import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,15 +32,16 @@ NARROW_CODE  = 1
 EDGE         = 20e-12
 FIRST_EDGE   = 2e-9         # first reference edge at its source
 PROBES       = (-10e-12, 0.0)  # div minus ref at the sources, first search runs
-PROBE_CYCLES = 12
+LOCK_CYCLES  = 6            # every run in lock, the last one at the balance
 SEARCH_STEPS = 4
 BALANCE_TOL  = 0.5e-12      # offset left, from the drift and the last slope
 SEARCH_SPAN  = 200e-12      # largest offset tried
-DRIFT_FROM   = 3            # cycles skipped before the drift fit
-FINAL_CYCLES = 36
-RIPPLE_CYCLES = 32          # last cycles of the final run
+DRIFT_FROM   = 2            # cycles skipped before the drift fit
+RIPPLE_CYCLES = 4           # last cycles of the run at the balance
 SAMPLE_AT    = 2.5e-9       # filter sampled this long after each reference edge
-GAIN_SPAN    = 0.05         # V, first gain points at vmid -/+ this
+LOCK_STEP    = "20p"        # step limit of the lock runs
+LOCK_TRTOL   = 1
+GAIN_SPAN    = 0.05         # V, second gain point from vmid
 GAIN_NEAR    = 0.025        # V, second pair about the lock voltage
 TIMEOUT      = 1800
 VECTORS      = ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "v(xlpf.series)"]
@@ -52,10 +53,10 @@ HELD         = ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl") + common.T
 # Oscillator gain
 # ----------------------------------------------------------------------------
 def lock_band(header, netlist, folder, start, vmid):
-    """Band whose frequency at vmid lies nearest the target, by bisection.
+    """Band whose frequency at vmid lies nearest the target, and that frequency.
 
-    Frequency rises with the band code, so the nearest band is the first at
-    or above the target or the one under it.
+    The band is found by bisection. Frequency rises with the band code, so
+    the nearest band is the first at or above the target or the one under it.
     """
     measured = {}
 
@@ -73,11 +74,17 @@ def lock_band(header, netlist, folder, start, vmid):
         else:
             high = middle
     candidates = [low] + ([low - 1] if low > min(common.BANDS) else [])
-    return min(candidates, key=lambda band: abs(math.log(rate(band) / TARGET_HZ)))
+    band = min(candidates, key=lambda band: abs(math.log(rate(band) / TARGET_HZ)))
+    return band, rate(band)
+
+
+def second_point(vmid, rate):
+    """Gain point GAIN_SPAN from vmid on the side where the band meets the target."""
+    return round(vmid + (GAIN_SPAN if rate < TARGET_HZ else -GAIN_SPAN), 4)
 
 
 def gain(header, netlist, folder, start, band, points):
-    """Frequencies at `points` in one band, two decks side by side."""
+    """Frequencies at `points` in one band, in decks side by side."""
     measured = common.run_split(header, netlist, folder, [(band, value) for value in points], start)
     return {value: measured[(band, value)] for value in points}
 
@@ -169,10 +176,12 @@ def lock_deck(header, cells, band, start, offset, cycles):
     lines += [
         ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd}",
         "* The net charge a cycle is a few hundred attocoulombs, so the pump's",
-        "* switching charge must be under step control.",
-        ".option method=trap rshunt=1e10 chgtol=1e-16",
+        "* switching charge must be under step control. A trtol of 1 keeps the",
+        "* steps at the edges small enough that the drift and the ripple no",
+        "* longer move with them, and the rest of each cycle takes up to 20 ps.",
+        f".option method=trap rshunt=1e10 chgtol=1e-16 trtol={LOCK_TRTOL}",
     ]
-    lines += ngspice.transient_control(VECTORS, stop, common.steps()[1])
+    lines += ngspice.transient_control(VECTORS, stop, LOCK_STEP)
     return "\n".join(lines) + "\n", stop
 
 
@@ -225,13 +234,15 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    began = time.monotonic()
 
     # band and gain about the lock voltage
     start = common.oscillator_start(header, netlist, folder / "settle")
     vmid = start[0]["vmid"]
-    band = lock_band(header, netlist, folder / "bands", start, vmid)
-    curve = gain(header, netlist, folder / "gain", start, band,
-                 (round(vmid - GAIN_SPAN, 4), round(vmid + GAIN_SPAN, 4)))
+    band, rate = lock_band(header, netlist, folder / "bands", start, vmid)
+    curve = {vmid: rate}
+    curve.update(gain(header, netlist, folder / "gain", start, band,
+                      (second_point(vmid, rate),)))
     vctrl = lock_voltage(curve)
     if not min(curve) < vctrl < max(curve):
         curve = gain(header, netlist, folder / "gain_near", start, band,
@@ -243,36 +254,34 @@ def main():
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
 
-    # balance offset by secant steps on short runs, then the locked run
+    # balance offset by secant steps, the last run at the balance in lock
     cells = lock_cells(netlist, folder / "lock")
     held = lock_start(header, cells, folder / "lock" / "settle", band, vctrl)
     probes = run_lock(header, cells, folder / "lock", band, held,
                       {f"probe{index}": offset for index, offset in enumerate(PROBES)},
-                      PROBE_CYCLES)
-    trials = [(offset, filter_drift(probes[f"probe{index}"], PROBE_CYCLES))
+                      LOCK_CYCLES)
+    trials = [(offset, filter_drift(probes[f"probe{index}"], LOCK_CYCLES))
               for index, offset in enumerate(PROBES)]
     balance, slope = secant(trials)
     for step in range(SEARCH_STEPS):
         name = f"search{step}"
-        waves = run_lock(header, cells, folder / "lock", band, held, {name: balance},
-                         PROBE_CYCLES)[name]
-        trials.append((balance, filter_drift(waves, PROBE_CYCLES)))
-        if abs(trials[-1][1] / slope) < BALANCE_TOL:
+        final = run_lock(header, cells, folder / "lock", band, held, {name: balance},
+                         LOCK_CYCLES)[name]
+        residual = filter_drift(final, LOCK_CYCLES)
+        trials.append((balance, residual))
+        if abs(residual / slope) < BALANCE_TOL:
             break
         balance, slope = secant(trials[-2:])
     else:
         raise ngspice.SimulationError(
             f"no balance within {BALANCE_TOL * 1e12:g} ps after {SEARCH_STEPS} steps")
-    final = run_lock(header, cells, folder / "lock", band, held, {"final": balance},
-                     FINAL_CYCLES)["final"]
-    residual = filter_drift(final, FINAL_CYCLES)
     print(f"balance_offset_ps = {balance * 1e12:.3f}")
     print(f"input_offset_ps = {edge_offset(final, vdd) * 1e12:.3f}")
     print(f"residual_offset_ps = {-residual / slope * 1e12:.4f}")
     print(f"search_runs = {len(trials)}")
 
     # ripple and spur
-    begin = FIRST_EDGE + (FINAL_CYCLES - RIPPLE_CYCLES) * REF_PERIOD - REF_PERIOD / 2
+    begin = FIRST_EDGE + (LOCK_CYCLES - RIPPLE_CYCLES) * REF_PERIOD - REF_PERIOD / 2
     amplitude = spur.tone_amplitude(final["time"], final["vctrl"], 1 / REF_PERIOD, begin,
                                     RIPPLE_CYCLES)
     window = (final["time"] >= begin) & (final["time"] <= begin + RIPPLE_CYCLES * REF_PERIOD)
@@ -280,8 +289,8 @@ def main():
     print(f"ripple_pp_uv = {np.ptp(final['vctrl'][window]) * 1e6:.1f}")
     print(f"ref_spur_dbc = {spur.spur_dbc(kvco, amplitude, 1 / REF_PERIOD):.2f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_s = {common.cpu_seconds():.0f}")
+    print(f"wall_s = {time.monotonic() - began:.0f}")
     return 0
 
 
