@@ -36,9 +36,10 @@ PUMP_DECK = ROOT / "benches" / "pump.sp"
 CURVE     = "mismatch_code{code}"
 AGREEMENT = 1e-4            # relative, curves against the printed worst (6 digits)
 # Each DC sweep of the deck starts again from zero volts, where the direct
-# Newton attempt never converges. Source stepping finds the first point in
-# about half the iterations of gmin stepping, so both of those are left out.
-SOLVER    = ".option noopiter gminsteps=0"
+# Newton attempt never converges, so it is skipped and gmin stepping starts
+# at once. Source stepping would take half the iterations, but at ff it failed
+# on six of the first seventeen seeds.
+SOLVER    = ".option noopiter"
 IDLE      = re.compile(r"^  \* Dummy tracking is read.*?(?=^end$)", re.M | re.S)
 TAIL      = re.compile(r"^\* -+\n\* Currents of the narrow.*?(?=^\.endc$)", re.M | re.S)
 PRINTED   = 'echo "mismatch_pct = $&const.mismatch"'
