@@ -23,3 +23,12 @@ The seed runs leave out the idle sweep and the operating points after the code l
 Source stepping in place of gmin stepping (gminsteps=0) halves the time, and moved the worst mismatch of a seed by at most 9.0e-5 % at tt. It ran at tt and ss in 135 and 123 s, but at ff source stepping failed on the first point of a sweep in 7 of the 20 seeds, and the transient operating point that ngspice falls back on then stopped with a time step too small on pd in 5 of them (pump_mc bench, tt, ss and ff, signoff/naiad_step.toml). It was not kept.
 
 With the cut deck and noopiter the bench took 280 s of CPU at tt, and printed every figure exactly as before: all 20 seeds, the median, the worst seed, code and control voltage (pump_mc bench, tt, signoff/naiad_step.toml). The worst mismatch of a seed moved by at most 5.3e-6 %, and a point of a curve by at most 2.9e-4 %.
+
+The table below gives the bench at every corner after the change (pump_mc bench, signoff/naiad_step.toml). At ss and ff the landed bench was not rerun, and its worst figures of 53 and 75 % in the note on random up/down mismatch agree. It stays over the plan's 5 CPU-minutes at ff, where each sweep's gmin stepping takes about twice the iterations it takes at tt.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| mismatch_pct | 63.1626 | 53.1653 | 74.5081 |
+| worst seed, code, vctrl | 18, 2, 0.150 V | 18, 2, 0.150 V | 18, 2, 0.150 V |
+| mismatch_median_pct | 22.5805 | 20.6428 | 26.2842 |
+| cpu_s | 280 | 245 | 372 |
