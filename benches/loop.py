@@ -13,6 +13,8 @@ reference cycles from lock, the reference 20 ps early and 20 ps late.
 import argparse
 import os
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -51,8 +53,8 @@ GEAR_AFTER    = 1.2e-9      # pump enabled after a divided edge
 STANDIN_FIRST = 2e-9        # first divided edge of the settling run
 PILOT_TOL     = 5e-4        # relative frequency error that asks for a new preset
 PILOT_RUNS    = 3
-PRESET_STEP   = "1p"
 PRESET_TOL    = 0.5e-3        # V, half the required 1 mV
+CURVE_GAP     = 5e-3          # V, curve points nearer a measured one are skipped
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
@@ -85,23 +87,25 @@ def pulses(name, edges):
     return f"V{name} {name} 0 PWL({' '.join(points)})\n"
 
 
-def reference(edges):
+def reference(edges, probe=True):
     """ref_clk through two of the project's inverters, and a probe chain.
 
     The probe chain is driven alike and loaded like ref_clk, and its edge in
-    the pilot gives the drivers' delay.
+    the pilot gives the drivers' delay. The settling run leaves it out.
     """
-    return (pulses("ref", edges)
-            + "Xref1 ref ref_bar vdrive 0 naiad_inv\n"
-            + "Xref2 ref_bar ref_clk vdrive 0 naiad_inv\n"
-            + pulses("probe", [1e-9])
-            + "Xprobe1 probe probe_bar vdrive 0 naiad_inv\n"
-            + "Xprobe2 probe_bar ref_probe vdrive 0 naiad_inv\n"
-            + "Xprobe3 ref_probe probe_load vdd 0 naiad_inv\n"
-            + "Cw_ref_bar ref_bar 0 {cwire}\n"
-            + "Cw_probe_bar probe_bar 0 {cwire}\n"
-            + "Cw_ref_probe ref_probe 0 {cwire}\n"
-            + "Cw_probe_load probe_load 0 {cwire}\n")
+    lines = (pulses("ref", edges)
+             + "Xref1 ref ref_bar vdrive 0 naiad_inv\n"
+             + "Xref2 ref_bar ref_clk vdrive 0 naiad_inv\n"
+             + "Cw_ref_bar ref_bar 0 {cwire}\n")
+    if probe:
+        lines += (pulses("probe", [1e-9])
+                  + "Xprobe1 probe probe_bar vdrive 0 naiad_inv\n"
+                  + "Xprobe2 probe_bar ref_probe vdrive 0 naiad_inv\n"
+                  + "Xprobe3 ref_probe probe_load vdd 0 naiad_inv\n"
+                  + "Cw_probe_bar probe_bar 0 {cwire}\n"
+                  + "Cw_ref_probe ref_probe 0 {cwire}\n"
+                  + "Cw_probe_load probe_load 0 {cwire}\n")
+    return lines
 
 
 def gear_levels(schedule, index):
@@ -215,20 +219,55 @@ def pll_deck(header, cells, band, start, vdd, gears, edges, stop):
 # ----------------------------------------------------------------------------
 # Preset search
 # ----------------------------------------------------------------------------
-def find_preset(header, netlist, folder, target_hz, start, vmid):
+def nearest_band(frequency, target_hz):
+    """Band whose frequency lies nearest target_hz in ratio, by bisection.
+
+    frequency(band) is measured on demand. The bank steps the frequency up
+    with the band code, so the two bands that bracket the target hold the
+    nearest one. Returns the band and every frequency measured.
+    """
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            measured[band] = frequency(band)
+        return measured[band]
+
+    low, high = min(common.BANDS), max(common.BANDS)
+    if at(low) >= target_hz:
+        return low, measured
+    if at(high) <= target_hz:
+        return high, measured
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda code: abs(np.log(at(code) / target_hz)))
+    return band, measured
+
+
+def find_preset(header, netlist, folder, target_hz, start, vmid, step):
     """Band and control voltage that give target_hz, vctrl within 1 mV.
 
     The band is the one whose frequency at vmid lies nearest the target, as
-    the band search chooses it. Returns the band, the control voltage and
-    every (vctrl, frequency) measured in that band.
+    the band search chooses it. Every point runs at `step`, the whole PLL's
+    step limit, since the ring's frequency moves with the step limit (0.25 %
+    slower at 5 ps than at 1 ps, tt). Returns the band, the control voltage
+    and every (vctrl, frequency) measured in that band.
     """
     folder = Path(folder)
-    at_vmid = common.run_split(header, netlist, folder / "bands",
-                               [(band, vmid) for band in common.BANDS], start)
-    band = min(common.BANDS, key=lambda code: abs(np.log(at_vmid[(code, vmid)] / target_hz)))
+
+    def band_point(band):
+        return common.run_points(header, netlist, folder / f"band{band:02d}", [(band, vmid)],
+                                 start, step=step)[(band, vmid)]
+
+    band, at_vmid = nearest_band(band_point, target_hz)
     measured = common.run_split(header, netlist, folder / "edges",
-                                [(band, common.SPAN_LOW), (band, common.SPAN_HIGH)], start)
-    measured[(band, vmid)] = at_vmid[(band, vmid)]
+                                [(band, common.SPAN_LOW), (band, common.SPAN_HIGH)], start,
+                                step=step)
+    measured[(band, vmid)] = at_vmid[band]
     curve = {vctrl: freq for (_, vctrl), freq in measured.items()}
     if not curve[common.SPAN_LOW] <= target_hz <= curve[common.SPAN_HIGH]:
         raise ngspice.SimulationError(
@@ -247,7 +286,7 @@ def find_preset(header, netlist, folder, target_hz, start, vmid):
             return band, round(float(guess), 4), curve
         vctrl = round(float(guess), 5)
         freq = common.run_points(header, netlist, folder / f"trial{trial}", [(band, vctrl)],
-                                 start, step=PRESET_STEP)[(band, vctrl)]
+                                 start, step=step)[(band, vctrl)]
         curve[vctrl] = freq
         error = np.log(freq / target_hz)
         if abs(error) < 1e-4:
@@ -265,6 +304,15 @@ def find_preset(header, netlist, folder, target_hz, start, vmid):
         if high - low < PRESET_TOL:
             return band, round(vctrl, 4), curve
     raise ngspice.SimulationError(f"preset search for {target_hz:g} Hz did not converge")
+
+
+def curve_points(wanted, measured):
+    """Points of the fit curve still to run, those near a measured one left out."""
+    points = []
+    for value in sorted(wanted):
+        if all(abs(value - other) >= CURVE_GAP for other in list(measured) + points):
+            points.append(value)
+    return points
 
 
 # ----------------------------------------------------------------------------
@@ -322,7 +370,7 @@ def settling_top(gears, edges, osc):
     """The settling run's deck; without osc, its quiet copy for the operating point."""
     quiet = not osc
     lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
-    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges))
+    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges, probe=False))
     lines.append(common.driven("preset_en", [(0, 0)], quiet))
     lines.append(common.driven("pd", [(0, 0)], quiet))
     for index in range(3):
@@ -466,6 +514,9 @@ class Bench:
         self.header, self.netlist, self.folder, self.vdd = header, netlist, Path(folder), vdd
         self.cpu = {}
         self.gain = None
+        # every step that runs ngspice holds a slot, so the runs at once stay
+        # within the bench's pool
+        self.slots = threading.BoundedSemaphore(common.pool_size())
 
     def emit(self, name, value, form=".4f"):
         print(f"{name} = {value:{form}}", flush=True)
@@ -473,24 +524,26 @@ class Bench:
     # oscillator and preset
     def preset(self):
         folder = self.folder / "oscillator"
+        step = common.steps()[0]
         start = common.oscillator_start(self.header, self.netlist, folder / "settle")
         vmid = start[0]["vmid"]
         band, vctrl, curve = find_preset(self.header, self.netlist, folder / "preset",
-                                             TARGET_HZ, start, vmid)
-        points = sorted(set(common.EXTRA_LOW + common.GAIN_POINTS + (self.vdd,)) - set(curve))
+                                         TARGET_HZ, start, vmid, step)
+        points = curve_points(common.EXTRA_LOW + common.GAIN_POINTS + (self.vdd,), curve)
         curve.update({value: freq for (_, value), freq in common.run_split(
             self.header, self.netlist, folder / "curve",
-            [(band, value) for value in points], start).items()})
+            [(band, value) for value in points], start, step=step).items()})
         return band, vctrl, curve
 
     # whole PLL
     def pilot(self, run, band, vctrl, cells):
         """Settled start and pilot figures of the whole PLL at vctrl."""
         folder = self.folder / f"pilot{run}"
-        start = pll_start(self.header, self.netlist, cells, folder / "settle", band, vctrl, 0,
-                          self.vdd)
-        deck = pll_deck(self.header, cells, band, start, self.vdd, [(0, 0)], [], PILOT_STOP)
-        self.cpu[f"pilot{run}"] = common.run_timed(deck, folder, 1800)
+        with self.slots:
+            start = pll_start(self.header, self.netlist, cells, folder / "settle", band, vctrl,
+                              0, self.vdd)
+            deck = pll_deck(self.header, cells, band, start, self.vdd, [(0, 0)], [], PILOT_STOP)
+            self.cpu[f"pilot{run}"] = common.run_timed(deck, folder, 1800)
         return start, pilot_figures(common.read_waves(folder, COLUMNS, PILOT_STOP), self.vdd)
 
     def transistor_decks(self, band, start, pilot, cells, gear, offsets, cycles, stop=None,
@@ -516,11 +569,15 @@ class Bench:
                                     end), end)
         return decks
 
+    def run_timed(self, deck, folder, timeout):
+        with self.slots:
+            return common.run_timed(deck, folder, timeout)
+
     def run_decks(self, decks):
         """Run decks side by side; a failed run gives None and a message."""
         results = {}
         with ThreadPoolExecutor(max_workers=min(len(decks), common.pool_size())) as pool:
-            futures = {name: pool.submit(common.run_timed, deck, self.folder / name, 3600)
+            futures = {name: pool.submit(self.run_timed, deck, self.folder / name, 3600)
                        for name, (deck, _) in decks.items()}
             for name, future in futures.items():
                 try:
@@ -532,6 +589,10 @@ class Bench:
         return results
 
     def settling_run(self, curve, pilot, scale, vctrl):
+        with self.slots:
+            return self.settle_and_run(curve, pilot, scale, vctrl)
+
+    def settle_and_run(self, curve, pilot, scale, vctrl):
         folder = self.folder / "settling"
         folder.mkdir(parents=True, exist_ok=True)
         cells = settling_cells(self.netlist, folder)
@@ -564,6 +625,7 @@ def main():
         report_full(args.report)
         return 0
 
+    began = time.monotonic()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -573,6 +635,7 @@ def main():
 
     # preset band and control voltage for N = 15
     band, vctrl, curve = bench.preset()
+    bench.emit("cpu_preset_s", common.cpu_seconds(), ".0f")
     near = sorted(curve, key=lambda value: abs(value - vctrl))[:2]
     bench.gain = abs(np.log(curve[near[0]] / curve[near[1]]) / (near[0] - near[1]))
     bench.emit("preset_band", band, "d")
@@ -589,11 +652,15 @@ def main():
     bench.emit("div_rise_ps", pilot["rise"] * 1e12, ".2f")
     bench.emit("div_duty", pilot["duty"], ".4f")
 
+    # The settling run needs only the first pilot. With a pool of one it runs
+    # before the pump curves and any further pilot, one run at a time.
     full = os.environ.get("NAIAD_LOOP_FULL")
     with ThreadPoolExecutor(max_workers=1) as pool:
         if not full:
             settling = pool.submit(bench.settling_run, curve, pilot, scale, lock)
-        pump = common.pump_curves(header, netlist, folder / "pump", vdd, MODEL_CODES, MODEL_POINTS)
+        with bench.slots:
+            pump = common.pump_curves(header, netlist, folder / "pump", vdd, MODEL_CODES,
+                                      MODEL_POINTS)
 
         # the whole PLL again until it runs within PILOT_TOL of 3.75 GHz
         run = 0
@@ -664,6 +731,8 @@ def main():
     for name, (seconds, points) in bench.cpu.items():
         bench.emit(f"cpu_{name}_s", seconds, ".0f")
         bench.emit(f"timepoints_{name}", points, "d")
+    bench.emit("cpu_s", common.cpu_seconds(), ".0f")
+    bench.emit("wall_s", time.monotonic() - began, ".0f")
     if any(value is None for value in measured.values()) or max(counts):
         return 1
     return 0

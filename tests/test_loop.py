@@ -135,3 +135,69 @@ def test_step_limits_by_corner_and_run(monkeypatch, process, full, expected):
     else:
         monkeypatch.delenv("NAIAD_LOOP_FULL", raising=False)
     assert common.steps() == expected
+
+
+# ----------------------------------------------------------------------------
+# Preset and run order
+# ----------------------------------------------------------------------------
+def bank(band):
+    return 3.0e9 * 1.07 ** band
+
+
+@pytest.mark.parametrize("target, expected", [
+    (bank(9) * 1.03, 9),
+    (bank(9) * 1.04, 10),
+    (bank(3) * 0.999, 3),
+    (bank(14) * 1.001, 14),
+])
+def test_band_nearest_in_ratio(target, expected):
+    band, measured = loop.nearest_band(bank, target)
+    assert band == expected
+    assert len(measured) <= 6
+    assert all(measured[code] == bank(code) for code in measured)
+
+
+def test_band_beyond_the_bank_takes_its_end():
+    assert loop.nearest_band(bank, bank(0) * 0.9)[0] == 0
+    assert loop.nearest_band(bank, bank(15) * 1.1)[0] == 15
+
+
+def test_band_agrees_with_a_full_search():
+    for target in np.geomspace(bank(0), bank(15), 97):
+        full = min(range(16), key=lambda code: abs(np.log(bank(code) / target)))
+        assert loop.nearest_band(bank, target)[0] == full
+
+
+def test_curve_skips_points_near_measured_ones():
+    measured = {0.15: 1, 0.349605: 1, 0.36709: 1, 0.55: 1}
+    wanted = (0.0, 0.15, 0.25, 0.35, 0.45, 0.55, 0.7)
+    assert loop.curve_points(wanted, measured) == [0.0, 0.25, 0.45, 0.7]
+    assert loop.curve_points((0.3, 0.302), {}) == [0.3]
+
+
+@pytest.mark.parametrize("cores", [1, 2])
+def test_runs_at_once_stay_within_the_pool(monkeypatch, tmp_path, cores):
+    import threading
+    import time
+
+    monkeypatch.setenv("OMP_NUM_THREADS", str(cores))
+    running, peak, lock = [0], [0], threading.Lock()
+
+    def fake_run(deck, folder, timeout):
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return 1.0, 10
+
+    monkeypatch.setattr(common, "run_timed", fake_run)
+    monkeypatch.setattr(common, "read_waves", lambda folder, columns, stop: {})
+    bench = loop.Bench("header", "netlist", tmp_path, 0.7)
+    with loop.ThreadPoolExecutor(max_workers=1) as pool:
+        other = pool.submit(bench.run_timed, "deck", tmp_path / "other", 10)
+        bench.run_decks({"early": ("deck", 1e-9), "late": ("deck", 1e-9)})
+        other.result()
+    assert peak[0] == cores
+    assert set(bench.cpu) == {"early", "late"}
