@@ -55,6 +55,7 @@ PILOT_TOL     = 5e-4        # relative frequency error that asks for a new prese
 PILOT_RUNS    = 3
 PRESET_TOL    = 0.5e-3        # V, half the required 1 mV
 CURVE_GAP     = 5e-3          # V, curve points nearer a measured one are skipped
+FINE_STEP     = "1p"          # second step limit at the preset, for the step offset
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
@@ -248,25 +249,22 @@ def nearest_band(frequency, target_hz):
     return band, measured
 
 
-def find_preset(header, netlist, folder, target_hz, start, vmid, step):
+def find_preset(header, netlist, folder, target_hz, start, vmid):
     """Band and control voltage that give target_hz, vctrl within 1 mV.
 
     The band is the one whose frequency at vmid lies nearest the target, as
-    the band search chooses it. Every point runs at `step`, the whole PLL's
-    step limit, since the ring's frequency moves with the step limit (0.25 %
-    slower at 5 ps than at 1 ps, tt). Returns the band, the control voltage
-    and every (vctrl, frequency) measured in that band.
+    the band search chooses it. Returns the band, the control voltage and
+    every (vctrl, frequency) measured in that band.
     """
     folder = Path(folder)
 
     def band_point(band):
         return common.run_points(header, netlist, folder / f"band{band:02d}", [(band, vmid)],
-                                 start, step=step)[(band, vmid)]
+                                 start)[(band, vmid)]
 
     band, at_vmid = nearest_band(band_point, target_hz)
     measured = common.run_split(header, netlist, folder / "edges",
-                                [(band, common.SPAN_LOW), (band, common.SPAN_HIGH)], start,
-                                step=step)
+                                [(band, common.SPAN_LOW), (band, common.SPAN_HIGH)], start)
     measured[(band, vmid)] = at_vmid[band]
     curve = {vctrl: freq for (_, vctrl), freq in measured.items()}
     if not curve[common.SPAN_LOW] <= target_hz <= curve[common.SPAN_HIGH]:
@@ -286,7 +284,7 @@ def find_preset(header, netlist, folder, target_hz, start, vmid, step):
             return band, round(float(guess), 4), curve
         vctrl = round(float(guess), 5)
         freq = common.run_points(header, netlist, folder / f"trial{trial}", [(band, vctrl)],
-                                 start, step=step)[(band, vctrl)]
+                                 start)[(band, vctrl)]
         curve[vctrl] = freq
         error = np.log(freq / target_hz)
         if abs(error) < 1e-4:
@@ -313,6 +311,27 @@ def curve_points(wanted, measured):
         if all(abs(value - other) >= CURVE_GAP for other in list(measured) + points):
             points.append(value)
     return points
+
+
+def picoseconds(step):
+    if not step.endswith("p"):
+        raise ValueError(f"step limit {step!r} is not in ps")
+    return float(step[:-1])
+
+
+def step_offset(coarse_hz, fine_hz, coarse, fine, target):
+    """ln of the ring's frequency at step limit `target` over that at `coarse`.
+
+    The trapezoidal ring runs slow by a share that grows as the square of the
+    step limit (0.03, 0.08 and 0.25 % at 2, 3 and 5 ps against 1 ps, tt), so
+    two runs at the coarse and fine limits give the whole PLL's frequency at
+    its own limit before its pilot is run.
+    """
+    coarse, fine, target = picoseconds(coarse), picoseconds(fine), picoseconds(target)
+    if not coarse > fine > 0 or coarse_hz <= 0 or fine_hz <= 0:
+        raise ValueError("the step offset needs a coarse and a finer run")
+    slow = (1 - coarse_hz / fine_hz) / (coarse ** 2 - fine ** 2 * coarse_hz / fine_hz)
+    return float(np.log((1 - slow * target ** 2) / (1 - slow * coarse ** 2)))
 
 
 # ----------------------------------------------------------------------------
@@ -523,17 +542,19 @@ class Bench:
 
     # oscillator and preset
     def preset(self):
+        """Band, control voltage and curve, and the frequency at FINE_STEP there."""
         folder = self.folder / "oscillator"
-        step = common.steps()[0]
         start = common.oscillator_start(self.header, self.netlist, folder / "settle")
         vmid = start[0]["vmid"]
         band, vctrl, curve = find_preset(self.header, self.netlist, folder / "preset",
-                                         TARGET_HZ, start, vmid, step)
+                                         TARGET_HZ, start, vmid)
+        fine = common.run_points(self.header, self.netlist, folder / "fine", [(band, vctrl)],
+                                 start, step=FINE_STEP)[(band, vctrl)]
         points = curve_points(common.EXTRA_LOW + common.GAIN_POINTS + (self.vdd,), curve)
         curve.update({value: freq for (_, value), freq in common.run_split(
             self.header, self.netlist, folder / "curve",
-            [(band, value) for value in points], start, step=step).items()})
-        return band, vctrl, curve
+            [(band, value) for value in points], start).items()})
+        return band, vctrl, curve, fine
 
     # whole PLL
     def pilot(self, run, band, vctrl, cells):
@@ -634,12 +655,18 @@ def main():
     cells = transistor_cells(netlist, folder)
 
     # preset band and control voltage for N = 15
-    band, vctrl, curve = bench.preset()
+    band, vctrl, curve, fine = bench.preset()
     bench.emit("cpu_preset_s", common.cpu_seconds(), ".0f")
     near = sorted(curve, key=lambda value: abs(value - vctrl))[:2]
     bench.gain = abs(np.log(curve[near[0]] / curve[near[1]]) / (near[0] - near[1]))
     bench.emit("preset_band", band, "d")
     bench.emit("preset_vctrl_v", vctrl)
+
+    # first pilot where the oscillator deck puts the whole PLL's step limit
+    table = np.interp(vctrl, sorted(curve), [curve[value] for value in sorted(curve)])
+    offset = step_offset(table, fine, common.STEP, FINE_STEP, common.steps()[0])
+    vctrl = round(vctrl - offset / bench.gain, 5)
+    bench.emit("step_offset_pct", 100 * np.expm1(offset), ".4f")
 
     # pilot on the whole PLL, and the stand-in fitted to it
     start, pilot = bench.pilot(0, band, vctrl, cells)

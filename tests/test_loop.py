@@ -201,3 +201,26 @@ def test_runs_at_once_stay_within_the_pool(monkeypatch, tmp_path, cores):
         other.result()
     assert peak[0] == cores
     assert set(bench.cpu) == {"early", "late"}
+
+
+def ring(step, slow=1e-4):
+    return 3.75e9 * (1 - slow * step ** 2)
+
+
+@pytest.mark.parametrize("target", ["5p", "3p", "2p"])
+def test_step_offset_of_a_quadratic_ring(target):
+    offset = loop.step_offset(ring(2), ring(1), "2p", "1p", target)
+    step = loop.picoseconds(target)
+    assert offset == pytest.approx(np.log(ring(step) / ring(2)), rel=1e-9)
+
+
+def test_step_offset_sign_and_size():
+    assert np.expm1(loop.step_offset(ring(2), ring(1), "2p", "1p", "5p")) == pytest.approx(
+        -21e-4, rel=0.01)
+    assert loop.step_offset(ring(2), ring(1), "2p", "1p", "1p") > 0
+
+
+@pytest.mark.parametrize("coarse, fine", [("1p", "2p"), ("2p", "2p"), ("2n", "1p")])
+def test_step_offset_needs_a_finer_run(coarse, fine):
+    with pytest.raises(ValueError):
+        loop.step_offset(ring(2), ring(1), coarse, fine, "5p")
