@@ -65,6 +65,8 @@ CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xout.", "xpll.xpfd.", "xpll.ring_o
            "xpll.dn")
 MIRRORS = ("xpll.xring.nbias", "xpll.xring.ibias", "xpll.xring.bank")
 SNAPSHOT_AT   = 0.4e-9
+PROBE_AT      = 1e-9
+RESTART_AFTER = 0.3e-9      # transistor runs start this long after a pilot's divided edge
 VECTORS = ["v(ref_clk)", "v(div_clk)", "v(xpll.vctrl)", "v(xpll.xlpf.series)", "i(vdd)",
            "v(xpll.ring_out)", "v(n_ack)", "v(ref_probe)"]
 COLUMNS = ["ref", "div", "vctrl", "series", "supply", "ring", "ack", "probe"]
@@ -88,18 +90,19 @@ def pulses(name, edges):
     return f"V{name} {name} 0 PWL({' '.join(points)})\n"
 
 
-def reference(edges, probe=True):
+def reference(edges, probe=(PROBE_AT,)):
     """ref_clk through two of the project's inverters, and a probe chain.
 
     The probe chain is driven alike and loaded like ref_clk, and its edge in
-    the pilot gives the drivers' delay. The settling run leaves it out.
+    the pilot gives the drivers' delay. probe lists its edges; the settling
+    run leaves the chain out (None).
     """
     lines = (pulses("ref", edges)
              + "Xref1 ref ref_bar vdrive 0 naiad_inv\n"
              + "Xref2 ref_bar ref_clk vdrive 0 naiad_inv\n"
              + "Cw_ref_bar ref_bar 0 {cwire}\n")
-    if probe:
-        lines += (pulses("probe", [1e-9])
+    if probe is not None:
+        lines += (pulses("probe", list(probe))
                   + "Xprobe1 probe probe_bar vdrive 0 naiad_inv\n"
                   + "Xprobe2 probe_bar ref_probe vdrive 0 naiad_inv\n"
                   + "Xprobe3 ref_probe probe_load vdd 0 naiad_inv\n"
@@ -134,20 +137,26 @@ def quiet_cells(netlist, folder):
     return path
 
 
-def pll_top(band, gears, edges, quiet=False):
+def pll_top(band, gears, edges, quiet=False, restart=False):
     """Codes, reference and the PLL with its tile clock load.
 
     gears is [(time, code)], edges the reference's rising edges. quiet
     leaves the reference out and holds the codes from ideal sources.
+    restart holds n_req high and the probe low, for a deck that starts from
+    a pilot's state.
     """
     ratio = RATIO - 8
     lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
-    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges))
+    if quiet:
+        lines.append("Vref_clk ref_clk 0 0")
+    else:
+        lines.append(reference(edges, probe=() if restart else (PROBE_AT,)))
     for index in range(3):
         lines.append(common.driven(f"p{index}", [(0, (ratio >> index) & 1)], quiet))
     for index in range(4):
         lines.append(common.driven(f"band{index}", [(0, (band >> index) & 1)], quiet))
-    lines.append(common.driven("n_req", [(0, 0), (REQUEST_AT, 1)], quiet))
+    lines.append(common.driven("n_req", [(0, 1)] if restart else [(0, 0), (REQUEST_AT, 1)],
+                               quiet))
     lines.append(common.driven("preset_en", [(0, 0)], quiet))
     lines.append(common.driven("pd", [(0, 0)], quiet))
     for index in range(3):
@@ -203,18 +212,81 @@ def pfd_ring_ic(vdd):
             common.ring_start_ic("xpll.xring", vdd)]
 
 
-def pll_deck(header, cells, band, start, vdd, gears, edges, stop):
+def pll_deck(header, cells, band, start, vdd, gears, edges, stop, restart=False, state=False):
+    """The whole PLL from a settled start; restart starts from a pilot's state.
+
+    state also writes every node of the run to state.raw (binary), from
+    which the transistor runs start.
+    """
     lines = ["naiad-step whole PLL", f".include {header}", f".include {cells}", ""]
-    lines += pll_top(band, gears, edges)
-    lines += ["", "* settled bias and pump, snapshot of the clocked blocks"]
+    top = pll_top(band, gears, edges, restart=restart)
+    lines += top
+    if restart:
+        driven = {line.split()[1].lower() for line in "\n".join(top).splitlines()
+                  if line[:1] in ("V", "v")}
+        start = {name: value for name, value in start.items() if name not in driven}
+        lines += ["", "* every node from the pilot's state"]
+    else:
+        lines += ["", "* settled bias and pump, snapshot of the clocked blocks"]
     lines += common.ic_lines(start)
     lines += [
         "* The operating point is found with the .ic nodes held; the shunt",
         "* gives the floating nodes a path at DC.",
         ".option method=trap rshunt=1e10",
     ]
-    lines += ngspice.transient_control(VECTORS, stop, common.steps()[0])
+    control = ngspice.transient_control(VECTORS, stop, common.steps()[0])
+    if state:
+        control.insert(1, "save all")
+        control[control.index("rusage all"):control.index("rusage all")] = [
+            "set filetype=binary", "write state.raw"]
+    lines += control
     return "\n".join(lines) + "\n"
+
+
+def read_state(path, after):
+    """Node voltages at the first time point at or after `after` of a binary raw.
+
+    Returns that time and the voltages by node name; device-internal nodes
+    (names with '#') are left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"missing raw file {path}")
+    with open(path, "rb") as raw:
+        head = raw.read(1 << 20)
+    mark = head.find(b"Binary:\n")
+    if mark < 0:
+        raise ngspice.SimulationError(f"{path}: not a binary raw file")
+    lines = head[:mark].decode(errors="replace").splitlines()
+    header = dict(line.split(":", 1) for line in lines if ":" in line and not line[:1].isspace())
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        listed = lines.index("Variables:") + 1
+    except (KeyError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: unreadable header") from error
+    names = [line.split() for line in lines[listed:listed + count]]
+    if len(names) != count or any(len(words) != 3 for words in names) or \
+            header.get("Flags", "").strip() != "real":
+        raise ngspice.SimulationError(f"{path}: garbled variable list")
+    offset = mark + len(b"Binary:\n")
+    if path.stat().st_size != offset + 8 * count * points:
+        raise ngspice.SimulationError(f"{path}: {path.stat().st_size} bytes for {points} "
+                                      f"points of {count} variables")
+    table = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
+    later = np.flatnonzero(table[:, 0] >= after)
+    if later.size == 0:
+        raise ngspice.SimulationError(f"{path}: the run ends at {table[-1, 0]:.4e} s, "
+                                      f"before {after:.4e} s")
+    row = np.array(table[later[0]])
+    nodes = {}
+    for (_, name, kind), value in zip(names, row):
+        if kind != "voltage" or "#" in name:
+            continue
+        if name[:2] == "v(" and name.endswith(")"):
+            name = name[2:-1]
+        nodes[name] = float(value)
+    return float(row[0]), nodes
 
 
 # ----------------------------------------------------------------------------
@@ -235,10 +307,6 @@ def nearest_band(frequency, target_hz):
         return measured[band]
 
     low, high = min(common.BANDS), max(common.BANDS)
-    if at(low) >= target_hz:
-        return low, measured
-    if at(high) <= target_hz:
-        return high, measured
     while high - low > 1:
         middle = (low + high) // 2
         if at(middle) < target_hz:
@@ -370,7 +438,7 @@ def pilot_figures(waves, vdd):
         "duty": float(np.median(highs) / REF_PERIOD),
         "rise": measure.transition_time(time_axis, waves["div"], 0.1 * vdd, 0.9 * vdd, "rise"),
         "fall": measure.transition_time(time_axis, waves["div"], 0.1 * vdd, 0.9 * vdd, "fall"),
-        "driver": float(probe[0] - 1e-9),
+        "driver": float(probe[0] - PROBE_AT),
     }
 
 
@@ -389,7 +457,7 @@ def settling_top(gears, edges, osc):
     """The settling run's deck; without osc, its quiet copy for the operating point."""
     quiet = not osc
     lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
-    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges, probe=False))
+    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges, probe=None))
     lines.append(common.driven("preset_en", [(0, 0)], quiet))
     lines.append(common.driven("pd", [(0, 0)], quiet))
     for index in range(3):
@@ -563,9 +631,12 @@ class Bench:
         with self.slots:
             start = pll_start(self.header, self.netlist, cells, folder / "settle", band, vctrl,
                               0, self.vdd)
-            deck = pll_deck(self.header, cells, band, start, self.vdd, [(0, 0)], [], PILOT_STOP)
+            deck = pll_deck(self.header, cells, band, start, self.vdd, [(0, 0)], [], PILOT_STOP,
+                            state=True)
             self.cpu[f"pilot{run}"] = common.run_timed(deck, folder, 1800)
-        return start, pilot_figures(common.read_waves(folder, COLUMNS, PILOT_STOP), self.vdd)
+        figures = pilot_figures(common.read_waves(folder, COLUMNS, PILOT_STOP), self.vdd)
+        figures["state"] = folder / "state.raw"
+        return start, figures
 
     def transistor_decks(self, band, start, pilot, cells, gear, offsets, cycles, stop=None,
                          switch=None):
@@ -588,6 +659,33 @@ class Bench:
             end = stop or first + (cycles + 0.5) * REF_PERIOD + pilot["driver"]
             decks[name] = (pll_deck(self.header, cells, band, start, self.vdd, gears, ref_edges,
                                     end), end)
+        return decks
+
+    def restart_decks(self, band, pilot, cells, offsets, cycles):
+        """Decks from the pilot's state just after a divided edge, one per offset.
+
+        The pilot has loaded N = 15 and its detector holds that divided edge,
+        as the runs from the settled start hold theirs before the clearing
+        edge, so the runs take the pilot's state there and skip its first
+        20 ns. Returns {name: (deck, stop time)}.
+        """
+        edges = pilot["edges"][pilot["edges"] + RESTART_AFTER < PILOT_STOP]
+        if edges.size == 0:
+            raise ngspice.SimulationError("pilot: no divided edge to start the runs from")
+        anchor = edges[-1]
+        began, state = read_state(pilot["state"], anchor + RESTART_AFTER)
+        clear = anchor + CLEAR_AFTER - pilot["driver"] - began
+        if clear <= 0:
+            raise ngspice.SimulationError(f"pilot state at {began:.4e} s is past the clearing edge")
+        gears = [(0, 0), (anchor + GEAR_AFTER - began, NARROW_CODE)]
+        period = RATIO / pilot["frequency"]
+        decks = {}
+        for name, shift in offsets.items():
+            first = anchor + period - shift - pilot["driver"] - began
+            ref_edges = [clear] + [first + index * REF_PERIOD for index in range(cycles)]
+            end = first + (cycles + 0.5) * REF_PERIOD + pilot["driver"]
+            decks[name] = (pll_deck(self.header, cells, band, state, self.vdd, gears, ref_edges,
+                                    end, restart=True), end)
         return decks
 
     def run_timed(self, deck, folder, timeout):
@@ -704,9 +802,11 @@ def main():
             write_full(bench, band, start, pilot, cells, full, parts, vctrl)
             return 0
 
-        runs = bench.run_decks(bench.transistor_decks(
-            band, start, pilot, cells, NARROW_CODE,
-            {"early": SIGN_STEP, "late": -SIGN_STEP}, SIGN_CYCLES))
+        decks = bench.restart_decks(band, pilot, cells, {"early": SIGN_STEP, "late": -SIGN_STEP},
+                                    SIGN_CYCLES)
+        for path in folder.glob("pilot*/state.raw"):
+            path.unlink()
+        runs = bench.run_decks(decks)
         figures, cycle_times, errors = settling.result()
 
     for name in ("locked_cycles", "static_phase_error_ps", "decay_tau_ns", "first_error_ps"):

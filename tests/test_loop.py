@@ -153,7 +153,7 @@ def bank(band):
 def test_band_nearest_in_ratio(target, expected):
     band, measured = loop.nearest_band(bank, target)
     assert band == expected
-    assert len(measured) <= 6
+    assert len(measured) <= 5
     assert all(measured[code] == bank(code) for code in measured)
 
 
@@ -224,3 +224,75 @@ def test_step_offset_sign_and_size():
 def test_step_offset_needs_a_finer_run(coarse, fine):
     with pytest.raises(ValueError):
         loop.step_offset(ring(2), ring(1), coarse, fine, "5p")
+
+
+# ----------------------------------------------------------------------------
+# Transistor runs from the pilot's state
+# ----------------------------------------------------------------------------
+STATE_NAMES = [("time", "time"), ("v(ref_clk)", "voltage"), ("v(n_req)", "voltage"),
+               ("v(n_req_src)", "voltage"), ("v(xpll.vctrl)", "voltage"),
+               ("v(n.xack.nn#di)", "voltage"), ("i(vdd)", "current")]
+
+
+def write_state(path, times, points=None):
+    rows = np.array([[at, 0.7, 0.7, 0.0, 0.30 + at * 1e6, 0.1, -1e-3] for at in times])
+    lines = ["Title: state", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(STATE_NAMES)}",
+             f"No. Points: {len(times) if points is None else points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(STATE_NAMES)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+
+
+def test_state_is_read_at_the_first_point_after(tmp_path):
+    write_state(tmp_path / "state.raw", [0, 10e-9, 20.2e-9, 20.405e-9, 23e-9])
+    began, nodes = loop.read_state(tmp_path / "state.raw", 20.4e-9)
+    assert began == pytest.approx(20.405e-9)
+    assert nodes["xpll.vctrl"] == pytest.approx(0.30 + 20.405e-3)
+    assert set(nodes) == {"ref_clk", "n_req", "n_req_src", "xpll.vctrl"}
+
+
+@pytest.mark.parametrize("points, after", [(6, 1e-9), (5, 30e-9)])
+def test_short_or_truncated_state_fails(tmp_path, points, after):
+    write_state(tmp_path / "state.raw", [0, 10e-9, 20.2e-9, 20.405e-9, 23e-9], points)
+    with pytest.raises(ngspice.SimulationError):
+        loop.read_state(tmp_path / "state.raw", after)
+
+
+def test_missing_state_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        loop.read_state(tmp_path / "state.raw", 1e-9)
+
+
+def test_runs_start_from_the_pilot_state(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.delenv("NAIAD_LOOP_FULL", raising=False)
+    write_state(tmp_path / "state.raw", [0, 10e-9, 20.2e-9, 20.405e-9, 23e-9])
+    pilot = {"edges": np.array([12.1e-9, 16.1e-9, 20.1e-9]), "frequency": 15 / 4.001e-9,
+             "driver": 9e-12, "state": tmp_path / "state.raw"}
+    bench = loop.Bench("header.spice", "cells.spice", tmp_path, 0.7)
+    decks = bench.restart_decks(12, pilot, "pll_cells.sp", {"early": 20e-12, "late": -20e-12},
+                                10)
+    began = 20.405e-9
+    first = 20.1e-9 + 4.001e-9 - 9e-12 - began
+    for name, shift in (("early", 20e-12), ("late", -20e-12)):
+        deck, stop = decks[name]
+        assert stop == pytest.approx(first - shift + 10.5 * 4e-9 + 9e-12)
+        ref = deck.split("Vref ref 0 PWL(")[1].split(")")[0].split()
+        rises = [float(value) for value in ref[0::2][2::4]]
+        assert rises[0] == pytest.approx(20.1e-9 + 0.8e-9 - 9e-12 - began + 10e-12)
+        assert rises[1] == pytest.approx(first - shift + 10e-12)
+        assert len(rises) == 11
+        assert "v(xpll.vctrl)=0.320405" in deck
+        assert "v(n_req_src)" not in deck and "#" not in deck.split(".control")[0].split(
+            "every node")[1]
+        assert "Vn_req n_req_src 0 PWL(0.000000e+00 0)" in deck
+        assert "Vprobe probe 0 0" in deck
+
+
+def test_runs_fail_without_a_divided_edge_before_the_state(tmp_path):
+    write_state(tmp_path / "state.raw", [0, 10e-9])
+    pilot = {"edges": np.array([22.9e-9]), "frequency": 3.75e9, "driver": 9e-12,
+             "state": tmp_path / "state.raw"}
+    bench = loop.Bench("header.spice", "cells.spice", tmp_path, 0.7)
+    with pytest.raises(ngspice.SimulationError):
+        bench.restart_decks(12, pilot, "pll_cells.sp", {"early": 20e-12}, 10)
