@@ -631,11 +631,14 @@ class Bench:
         with self.slots:
             start = pll_start(self.header, self.netlist, cells, folder / "settle", band, vctrl,
                               0, self.vdd)
+            # the whole run starts from the settled start, so only the bench keeps a state
+            state = not os.environ.get("NAIAD_LOOP_FULL")
             deck = pll_deck(self.header, cells, band, start, self.vdd, [(0, 0)], [], PILOT_STOP,
-                            state=True)
+                            state=state)
             self.cpu[f"pilot{run}"] = common.run_timed(deck, folder, 1800)
         figures = pilot_figures(common.read_waves(folder, COLUMNS, PILOT_STOP), self.vdd)
-        figures["state"] = folder / "state.raw"
+        if state:
+            figures["state"] = folder / "state.raw"
         return start, figures
 
     def transistor_decks(self, band, start, pilot, cells, gear, offsets, cycles, stop=None,

@@ -296,3 +296,17 @@ def test_runs_fail_without_a_divided_edge_before_the_state(tmp_path):
     bench = loop.Bench("header.spice", "cells.spice", tmp_path, 0.7)
     with pytest.raises(ngspice.SimulationError):
         bench.restart_decks(12, pilot, "pll_cells.sp", {"early": 20e-12}, 10)
+
+
+def test_pilot_deck_keeps_its_state(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.delenv("NAIAD_LOOP_FULL", raising=False)
+    args = ("header.spice", "pll_cells.sp", 12, {"xpll.vctrl": 0.37}, 0.7, [(0, 0)], [], 23e-9)
+    control = loop.pll_deck(*args, state=True).split(".control\n")[1].splitlines()
+    assert control[0] == "save all"
+    assert control.index("write state.raw") < control.index("rusage all")
+    assert control.index("set filetype=binary") < control.index("write state.raw")
+    assert control.index("wrdata waves.txt " + " ".join(loop.VECTORS)) < control.index(
+        "set filetype=binary")
+    plain = loop.pll_deck(*args)
+    assert "save all" not in plain and "state.raw" not in plain
