@@ -94,22 +94,19 @@ def reference(edges, probe=(PROBE_AT,)):
     """ref_clk through two of the project's inverters, and a probe chain.
 
     The probe chain is driven alike and loaded like ref_clk, and its edge in
-    the pilot gives the drivers' delay. probe lists its edges; the settling
-    run leaves the chain out (None).
+    the pilot gives the drivers' delay. probe lists its edges.
     """
-    lines = (pulses("ref", edges)
-             + "Xref1 ref ref_bar vdrive 0 naiad_inv\n"
-             + "Xref2 ref_bar ref_clk vdrive 0 naiad_inv\n"
-             + "Cw_ref_bar ref_bar 0 {cwire}\n")
-    if probe is not None:
-        lines += (pulses("probe", list(probe))
-                  + "Xprobe1 probe probe_bar vdrive 0 naiad_inv\n"
-                  + "Xprobe2 probe_bar ref_probe vdrive 0 naiad_inv\n"
-                  + "Xprobe3 ref_probe probe_load vdd 0 naiad_inv\n"
-                  + "Cw_probe_bar probe_bar 0 {cwire}\n"
-                  + "Cw_ref_probe ref_probe 0 {cwire}\n"
-                  + "Cw_probe_load probe_load 0 {cwire}\n")
-    return lines
+    return (pulses("ref", edges)
+            + "Xref1 ref ref_bar vdrive 0 naiad_inv\n"
+            + "Xref2 ref_bar ref_clk vdrive 0 naiad_inv\n"
+            + pulses("probe", list(probe))
+            + "Xprobe1 probe probe_bar vdrive 0 naiad_inv\n"
+            + "Xprobe2 probe_bar ref_probe vdrive 0 naiad_inv\n"
+            + "Xprobe3 ref_probe probe_load vdd 0 naiad_inv\n"
+            + "Cw_ref_bar ref_bar 0 {cwire}\n"
+            + "Cw_probe_bar probe_bar 0 {cwire}\n"
+            + "Cw_ref_probe ref_probe 0 {cwire}\n"
+            + "Cw_probe_load probe_load 0 {cwire}\n")
 
 
 def gear_levels(schedule, index):
@@ -457,7 +454,9 @@ def settling_top(gears, edges, osc):
     """The settling run's deck; without osc, its quiet copy for the operating point."""
     quiet = not osc
     lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
-    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges, probe=None))
+    # The probe chain stays in, although only the pilot reads it: without it
+    # the settling run at ff stopped at 58 ns with a time step too small.
+    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges))
     lines.append(common.driven("preset_en", [(0, 0)], quiet))
     lines.append(common.driven("pd", [(0, 0)], quiet))
     for index in range(3):
