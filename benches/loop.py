@@ -56,6 +56,7 @@ PILOT_RUNS    = 3
 PRESET_TOL    = 0.5e-3        # V, half the required 1 mV
 CURVE_GAP     = 5e-3          # V, curve points nearer a measured one are skipped
 FINE_STEP     = "1p"          # second step limit at the preset, for the step offset
+RETRY_STEP    = 1.0           # ps off the settling run's step limit after a stall
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
@@ -498,7 +499,7 @@ def standin_lines(curve, pilot, scale):
     ]
 
 
-def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop):
+def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop, step):
     lines = ["naiad-step settling run", f".include {header}", f".include {cells}", ""]
     lines += standin_lines(curve, pilot, scale)
     lines += settling_top(gears, edges, osc=True)
@@ -507,7 +508,7 @@ def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop)
         ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0",
         ".option method=trap rshunt=1e10",
     ]
-    lines += ngspice.transient_control(SETTLING_VECTORS, stop, common.steps()[1])
+    lines += ngspice.transient_control(SETTLING_VECTORS, stop, step)
     return "\n".join(lines) + "\n"
 
 
@@ -709,6 +710,26 @@ class Bench:
                     results[name] = None
         return results
 
+    def run_settling(self, deck, folder):
+        """Run the settling deck, deck(step), and once more at a smaller limit after a stall.
+
+        At some stand-in fits the step stalls at a detector event at the
+        corner's limit and runs through at a smaller one (doc/notes, loop
+        bench over its CPU budget).
+        """
+        step = common.steps()[1]
+        try:
+            self.cpu["settling"] = common.run_timed(deck(step), folder, 3600)
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            self.cpu["settling_stalled"] = common.run_cost(Path(folder) / "run.log")
+            step = f"{picoseconds(step) - RETRY_STEP:g}p"
+            print(f"loop.py: settling run stalled, run again at {step}: {error}",
+                  file=sys.stderr)
+            self.cpu["settling"] = common.run_timed(deck(step), folder, 3600)
+        self.emit("settling_step_ps", picoseconds(step), ".1f")
+
     def settling_run(self, curve, pilot, scale, vctrl):
         with self.slots:
             return self.settle_and_run(curve, pilot, scale, vctrl)
@@ -723,9 +744,8 @@ class Bench:
                  for index in range(int((STOP - first_ref) / REF_PERIOD) + 1)]
         switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
         gears = [(0, FAST_CODE), (switch_at, NARROW_CODE)]
-        deck = settling_deck(self.header, cells, start, curve,
-                             pilot, scale, gears, edges, STOP)
-        self.cpu["settling"] = common.run_timed(deck, folder, 3600)
+        self.run_settling(lambda step: settling_deck(self.header, cells, start, curve, pilot,
+                                                     scale, gears, edges, STOP, step), folder)
         waves = common.read_waves(folder, SETTLING_COLUMNS, STOP)
         figures, cycle_times, errors = lock_figures(waves, self.vdd)
         step = max(1, waves["time"].size // 4000)

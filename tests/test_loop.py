@@ -310,3 +310,51 @@ def test_pilot_deck_keeps_its_state(monkeypatch):
         "set filetype=binary")
     plain = loop.pll_deck(*args)
     assert "save all" not in plain and "state.raw" not in plain
+
+
+# ----------------------------------------------------------------------------
+# Settling run after a stall
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("process, first, second", [("ff", "4p", "3p"), ("tt", "5p", "4p")])
+def test_settling_run_is_repeated_once_after_a_stall(monkeypatch, tmp_path, process, first,
+                                                     second):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    monkeypatch.delenv("NAIAD_LOOP_FULL", raising=False)
+    steps = []
+
+    def fake_run(deck, folder, timeout):
+        steps.append(deck)
+        if len(steps) == 1:
+            (tmp_path / "run.log").write_text(COSTS)
+            raise ngspice.SimulationError("run.sp: doAnalyses: TRAN:  Timestep too small; "
+                                          "time = 1.10262e-07")
+        return 99.0, 1000
+
+    monkeypatch.setattr(common, "run_timed", fake_run)
+    bench = loop.Bench("header", "netlist", tmp_path, 0.7)
+    bench.run_settling(lambda step: step, tmp_path)
+    assert steps == [first, second]
+    assert bench.cpu == {"settling_stalled": (12.5, 3044), "settling": (99.0, 1000)}
+
+
+def test_settling_run_stops_on_a_second_stall_or_another_failure(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    (tmp_path / "run.log").write_text(COSTS)
+
+    def stalled(deck, folder, timeout):
+        raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(common, "run_timed", stalled)
+    with pytest.raises(ngspice.SimulationError):
+        loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(lambda step: step, tmp_path)
+
+    calls = []
+
+    def broken(deck, folder, timeout):
+        calls.append(deck)
+        raise ngspice.SimulationError("run.sp: the run did not reach its end")
+
+    monkeypatch.setattr(common, "run_timed", broken)
+    with pytest.raises(ngspice.SimulationError, match="did not reach"):
+        loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(lambda step: step, tmp_path)
+    assert calls == ["4p"]
