@@ -57,6 +57,9 @@ PRESET_TOL    = 0.5e-3        # V, half the required 1 mV
 CURVE_GAP     = 5e-3          # V, curve points nearer a measured one are skipped
 FINE_STEP     = "1p"          # second step limit at the preset, for the step offset
 RETRY_STEP    = 1.0           # ps off the settling run's step limit after a stall
+# The settling run at ff stopped at 58 and 110 ns at common's 4 ps with the
+# preset's own fit, and ran through at 3 ps.
+SETTLING_STEPS = {"ff": "3p"}
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
@@ -717,7 +720,7 @@ class Bench:
         corner's limit and runs through at a smaller one (doc/notes, loop
         bench over its CPU budget).
         """
-        step = common.steps()[1]
+        step = SETTLING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), common.steps()[1])
         try:
             self.cpu["settling"] = common.run_timed(deck(step), folder, 3600)
         except ngspice.SimulationError as error:

@@ -315,7 +315,8 @@ def test_pilot_deck_keeps_its_state(monkeypatch):
 # ----------------------------------------------------------------------------
 # Settling run after a stall
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("process, first, second", [("ff", "4p", "3p"), ("tt", "5p", "4p")])
+@pytest.mark.parametrize("process, first, second", [("ff", "3p", "2p"), ("tt", "5p", "4p"),
+                                                    ("ss", "5p", "4p")])
 def test_settling_run_is_repeated_once_after_a_stall(monkeypatch, tmp_path, process, first,
                                                      second):
     monkeypatch.setenv("SIGNOFF_PROCESS", process)
@@ -357,4 +358,4 @@ def test_settling_run_stops_on_a_second_stall_or_another_failure(monkeypatch, tm
     monkeypatch.setattr(common, "run_timed", broken)
     with pytest.raises(ngspice.SimulationError, match="did not reach"):
         loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(lambda step: step, tmp_path)
-    assert calls == ["4p"]
+    assert calls == ["3p"]
