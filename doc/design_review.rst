@@ -45,8 +45,9 @@ fails at a corner, and low where only a budget moves.
      - high
      - Local Kvco/f held between 0.35 and 0.75 /V, fast gear at code 4
        (80 uA), filter of 7 kohm, 22 pF and 0.37 pF.
-     - vco bench prints kvco_min and kvco_max. The model bench's rows
-       fast_gear_bandwidth and fast_gear_phase_margin at every corner.
+     - model bench prints kvco_lock_min and kvco_lock_max, the local
+       Kvco/f at every lock point, and its rows fast_gear_bandwidth and
+       fast_gear_phase_margin at every corner.
    * - R2
      - With cscale at 0.8 the narrow-gear zero sat under the crossover,
        leaving 40 to 47 deg.
@@ -109,8 +110,8 @@ fails at a corner, and low where only a budget moves.
        reverse the loop's sign.
      - medium
      - V-to-I monotonic from 0 V to vdd.
-     - vco bench prints kvco_min_full, the least local Kvco/f from 0 V to
-       vdd.
+     - model bench prints kvco_min_full, the least local Kvco/f from 0 V to
+       vdd over the relock band's whole curve, which the relock uses.
    * - R11
      - Request to load took 16 to 24 ns and a 100-cycle hold put the 0.5 us
        stretch out of reach.

@@ -180,7 +180,7 @@ def test_runs_at_once_stay_within_the_pool(monkeypatch, tmp_path, cores):
     import threading
     import time
 
-    monkeypatch.setenv("OMP_NUM_THREADS", str(cores))
+    monkeypatch.setenv("NAIAD_POOL", str(cores))
     running, peak, lock = [0], [0], threading.Lock()
 
     def fake_run(deck, folder, timeout):
