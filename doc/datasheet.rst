@@ -407,15 +407,22 @@ supply with pd high.
 
 The vco bench (benches/vco.py, sign-off bench vco) runs the ring with the
 V-to-I, naiad_bias, the output buffer into 20 fF and the divider's first 2/3
-cell, for all 16 bands at seven control voltages (0, 0.15, 0.25, 0.35, 0.45,
-0.55 V and vdd). Local Kvco/f is d(ln f)/dV between neighbouring points.
+cell, for all 16 bands at the edges of the tuning window, 0.15 and 0.55 V,
+which give the range and overlap rows. Each run lasts five periods of a
+slower point measured before it (the next lower band at the same control
+voltage), and the frequency is counted over the first four periods from the
+first rising edge. Ring periods alternate by about 0.3 %, because the
+divider's first cell loads every other period, so an even count cancels it.
 Every run starts from the settled bias: a 600 ns run of the bias, V-to-I and
 ring mirrors gives their node voltages, which are held while ngspice finds
 the operating point. The bench prints the bias outputs at the first counted
 edge as a share of their settled values, and the change of frequency between
-the first and the last two ring periods. Ring periods alternate by about
-0.3 %, because the divider's first cell loads every other period, so they are
-compared in pairs.
+the first and the last two counted periods. The local Kvco/f needs inner
+points and is measured by the model bench on the curves that the model uses
+(Section 8). ``make band-table`` runs every band at 0, 0.15, 0.25, 0.35,
+0.45, 0.55 V and vdd and writes the band table of tests/cases for the logic
+bench; at tt it reproduced the committed table exactly (1396 s of CPU, run
+outside sign-off).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -513,14 +520,20 @@ preset leaves C1 far from vmid).
 
 The divider bench (benches/divider.py, sign-off bench divider) drives
 naiad_div at 3.75 GHz through naiad_inv with its div_clk load, and changes
-N through n_req and n_ack in two chains, 8 to 15 and 12 to 13 and back,
-sixteen changes each, so that every direction meets eight phases of the
-input clock. Every divided period must hold its loaded N, and no high or low
-phase may be shorter than 95 % of the shortest steady-state phase of the
-ratios involved. A last run drives the divider from the ring itself in its
-top band at vctrl = vdd and counts 20 divided periods at N = 15 and then at
-N = 8 (design review R29). The table gives the CI run of Section 5 (divider
-bench, schematic).
+N through n_req and n_ack in one chain, 8, 15, 8, 9, 8, run twice, so that
+the widest step and a step of one, up and down, each meet two request
+phases: on the rising input edge and half an input period later. The
+retimer samples n_req about 80 to 105 ps after a rising input edge and loads
+the held bits two of its edges later, so the 2/3 cells meet a new ratio at
+the same point of their count whatever the request's phase, and the two
+phases put the request on either side of the sampling edge. Every divided
+period must hold its loaded N, and no high or low phase may be shorter than
+95 % of the shortest steady-state phase of the ratios involved. A second
+run drives the divider from the ring itself in its top band at vctrl = vdd
+and counts three divided periods at N = 15 and then at N = 8, each loaded
+through n_req (design review R29). Once a ratio is loaded the ring and
+divider repeat every divided period, so a miscount recurs in each. The
+table gives the CI run of Section 5 (divider bench, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -550,11 +563,17 @@ The spur bench (benches/spur.py, sign-off bench spur) runs the detector,
 the pump at code 1 fed by naiad_bias and the filter on transistors, loaded by
 the V-to-I, with reference and divided edges from sources through naiad_inv
 at the offset at which the net charge a cycle balances, found by a short
-secant search on the drift of the series node. The ripple on vctrl over the
-last 32 of 36 locked cycles gives the component at 250 MHz, and the ring in
-the band that holds 3.75 GHz gives Kvco in the same bench, from two control
-voltages about the lock point. The spur is 20 log10(Kvco A1 / 2 fref), from
-the fundamental alone. The table gives the CI run of Section 5 (spur bench,
+secant search on the drift of the series node over runs of 6 cycles. The
+ripple on vctrl over the last 4 cycles of the run at the balance gives the
+component at 250 MHz, and the ring in the band that holds 3.75 GHz gives
+Kvco in the same bench, from the band search's point at vmid and one 50 mV
+towards the target. The spur is 20 log10(Kvco A1 / 2 fref), from the
+fundamental alone. The runs in lock take trtol 1 and a 20 ps step limit.
+At the default trtol and the loop decks' 5 ps limit the drift and ripple had
+not converged in the step, so the search balanced a numerical charge error
+with the real one and read the ripple about six times high at tt; at the
+new setting a 2 ps run agrees within 0.3 % at tt and 0.1 % at ss (doc/notes,
+spur bench's ripple followed the time step). The table gives the CI run of Section 5 (spur bench,
 schematic).
 
 ========================================== ======== ======== ========
@@ -579,16 +598,21 @@ alone (benches/common.py) and held while ngspice finds the run's own
 operating point.
 
 1. The band and a first control voltage for 3.75 GHz come from the
-   oscillator bench's deck: the band whose frequency at vmid lies nearest
-   3.75 GHz, as the band search chooses it, and the control voltage to within
-   0.5 mV by false position on ln f. The same deck then gives the band's
-   frequency at 0, 0.15, 0.25, 0.35, 0.45, 0.55 V and vdd.
-2. A pilot runs the whole naiad_pll from that point with ref_clk low and the
-   pump at code 0. n_req toggles at 0.5 ns, and every divided period after
-   n_ack must hold 15 ring periods, or the bench fails. The pilot gives the
+   oscillator deck that the benches share: the band whose frequency at vmid
+   lies nearest 3.75 GHz, found by bisection over the 16 bands, as the band
+   search would choose it, and the control voltage to within 0.5 mV by false
+   position on ln f, at a 2 ps step limit. One more point at 1 ps gives the
+   share by which the ring runs slow at a coarser step limit. The same deck
+   then gives the band's frequency at 0, 0.15, 0.25, 0.35, 0.45, 0.55 V and
+   vdd, leaving out a point within 5 mV of one already measured.
+2. A pilot runs the whole naiad_pll from that point, moved by the step
+   offset to the whole PLL's own step limit, with ref_clk low and the pump
+   at code 0. n_req toggles at 0.5 ns, and every divided period after n_ack
+   must hold 15 ring periods, or the bench fails. The pilot gives the
    divided edges, the divider's delay, duty and edge into the div_clk load,
-   and the frequency of the whole PLL. Where that is more than 0.05 % from
-   3.75 GHz, the control voltage is corrected and the pilot repeated.
+   and the frequency of the whole PLL, and it keeps every node voltage of
+   its run. Where its frequency is more than 0.05 % from 3.75 GHz, the
+   control voltage is corrected and the pilot repeated.
 3. The settling run has the detector, pump (both amplifiers), filter and
    bias on transistors, and a phase integrator in place of the oscillator
    and divider (benches/standins/naiad_osc_div.sp). Its frequency against
@@ -597,8 +621,9 @@ operating point.
    for lock with a 250 ps phase error in the fast gear (code 4), returns to
    the narrow gear (code 1) after 64 cycles, and ends at 700 ns.
 4. The transistor runs are the whole naiad_pll started in lock from the
-   pilot's divided edges, the reference 20 ps early and, as a separate job,
-   20 ps late, for ten reference cycles in the narrow gear. A first reference
+   pilot's state 0.3 ns after its last divided edge, with the reference 20 ps
+   early and, as a separate job, 20 ps late, for ten reference cycles in the
+   narrow gear. A first reference
    edge clears the detector while the pump is still off, so no divided edge
    waits in it, and the pump is enabled before the first counted cycle. The
    two runs are identical up to the early run's first counted edge, so the
@@ -749,10 +774,15 @@ Icp R reaches 0.56 V, is simulated with the pump current and the frequency
 taken at the control voltage of the moment.
 
 The model bench (benches/model_bench.py, sign-off bench model) measures
-every band at vmid and the whole curves of the bands that the band search
-picks for N = 8 to 15 and of the bands near the relock pair, the pump fed by
-naiad_bias (13 points from 0 V to vdd, codes 1 to 7), the detector into the
-pump's inputs and the divider at 3.25 GHz. The band for each N is the one
+every band at vmid, the local gain at the lock point of each N from 8 to 15
+in the band that the band search picks for it, from two control levels
+20 mV either side of the lock point, and the whole curve from 0 V to vdd of
+the band that holds the relock pair, the pump fed by naiad_bias (13 points
+from 0 V to vdd, codes 1 to 4, every code that the logic can drive), the
+detector into the pump's inputs and the divider at 3.25 GHz. The control
+levels of a band are stepped within one transient, and each frequency is
+counted over a pair of periods after the step has settled (doc/notes, model
+bench over its CPU budget). The band for each N is the one
 the logic picks, nearest the target at vmid with the drift reserve charged
 to bands centred below it. The margins are taken at the lock point's local
 Kvco and the mean of the up and down currents there. The relock steps N from
@@ -786,8 +816,7 @@ bench CPU, s                        662          964          719
 The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most
 of it is the narrow gear's settling to 0.1 %, which follows the filter's
 large capacitor through R. The bench's CPU at ss includes the jitter
-estimate's runs (221 s). The bench runs up to four ngspice processes side by
-side.
+estimate's runs.
 
 8.1 Jitter estimate
 -------------------
@@ -796,7 +825,8 @@ The jitter is an estimate, not a simulation of noise (benches/noise.py,
 model/noise.py), at 3.75 GHz, ss, narrow gear, integrated from 10 kHz to
 125 MHz, with the reference taken as noiseless. The ring's part comes from
 its impulse sensitivity function, measured with 40 small charge kicks in one
-transient, and from .noise of its devices at bias points of the cycle. The
+transient (20 phases with both signs, three cycles apart, 100 steps a
+cycle), and from .noise of its devices at bias points of the cycle. The
 pump, V-to-I and bias, filter resistor, divider and detector come from
 .noise of their blocks, each shaped by its own transfer to the output. The
 table gives the CI run's estimate by source against the plan's budget
