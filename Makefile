@@ -8,6 +8,7 @@ BLOCKS  := pfd pump lpf vi ring div bias outbuf
 # cores of the machine, shared as benches side by side times each bench's pool
 JOBS    ?= $(shell nproc)
 POOL    ?= $(shell [ $(JOBS) -ge 4 ] && echo 2 || echo 1)
+export NAIAD_POOL = $(POOL)
 SIMDIR  := build/signoff/naiad_step.sim
 FULLDIR := build/loop_full
 TABLES  := build/band_table
@@ -31,7 +32,7 @@ signoff:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
-	NAIAD_POOL=$(POOL) signoff run -j $$(( $(JOBS) / $(POOL) )) $(CONFIG)
+	signoff run -j $$(( $(JOBS) / $(POOL) )) $(CONFIG)
 
 # ----------------------------------------------------------------------------
 # Closed loop

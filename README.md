@@ -68,18 +68,23 @@ reasons.
 
 ## 3. Commands
 
-`make run` runs the closed loop's two runs at the typical corner (15 to 25
-minutes, as the machine is loaded), prints their figures and writes the
-lock-transient plot to doc/plots/.
+`make run` installs the Python packages of requirements.txt, runs the closed
+loop's two runs at the typical corner (about 17 minutes with two ngspice runs
+at a time), prints their figures and writes the lock-transient plot to
+doc/plots/.
 
-`make test` runs the unit tests (pytest), then `signoff run
-signoff/naiad_step.toml` whole. CI (.ci/run) installs the packages and runs
-`make test`.
+`make test` installs the same packages, runs the unit tests (pytest), then
+`signoff run signoff/naiad_step.toml` whole. It shares the machine's cores
+(`JOBS`, nproc by default) between the benches that signoff runs side by
+side and each bench's own pool of ngspice runs (`POOL`, 2 from four cores
+up), which the benches read as NAIAD_POOL. CI (.ci/run) installs the system
+packages and runs `make test`.
 
 Other targets run one bench at one corner (`CORNER=tt` by default): `make
 blocks` each block's own bench, and `make vco`, `make model`, `make pump-mc`,
 `make divider`, `make spur` and `make preset` the benches of those names.
-`make logic` runs the logic's bench, and `make loop-full CORNER=tt` the whole
+`make logic` runs the logic's bench, `make band-table` the whole band table
+of one corner for tests/cases, and `make loop-full CORNER=tt` the whole
 700 ns transistor loop, which takes about an hour and runs outside sign-off.
 
 ## 4. Sign-off

@@ -16,6 +16,10 @@ The table below gives what was tried, on scratch decks cut from the benches' own
 | Oscillator step limit 4 ps | frequency within 0.03 % at ss, 18 % less time, but at ff the transient stopped at 0.23 to 0.27 ns with a time step too small on xvi.pd_b and xbias.pd_b | no |
 | Operating point without gmin stepping (gminsteps=0) | same frequencies within 4e-6, operating point about 170 iterations a point at ss, but only 3 % less time on six points at ff, and no fallback if source stepping fails | no |
 
+A later clean-clone run of the same design ended with four benches stopped at their 30-minute limit (the vco bench at every corner and the model bench at ss). Every bench had started at once and each started two to five ngspice runs of its own, so about 20 processes shared the eight cores, and the run used 420 CPU-minutes of user time.
+
 ## Fix
 
-None yet. The figure stands in signoff/pending (plan-ci-time).
+The benches now share their code through benches/common.py, and each keeps NAIAD_POOL ngspice runs going at once. make test gives signoff the machine's cores over that pool as its -j (4 benches of 2 runs on 8 cores, 2 benches of 1 run on 2 cores), so about one ngspice run goes a core. Every command bench prints cpu_s, and the loop bench one figure a run. The benches were cut where their time bought no figure, each kept to what its rows, the review's findings and the planted faults need (doc/notes: oscillator bench over its CPU share, model bench over its CPU budget, loop bench over its CPU budget, divider bench ran past its time limit at ss, spur bench's ripple followed the time step, pump mismatch run over its CPU budget).
+
+A clean-clone run after the cuts took about 38.8 minutes on the eight cores, 32.3 for the rows and 5.8 for the faults, and about 170 CPU-minutes for the rows. Every bench but the loop finished within 30 minutes of the start. The loop bench at ff set the run's length: it starts once the oscillator and model benches have freed a slot, about ten minutes in, and its preset, pilot and 700 ns settling run at a 3 ps step limit follow one another for about 25 minutes. The settling run cannot take a coarser step (doc/notes, settling run not converged in its time step), so the run stays over its 30 minutes, and plan-ci-time stays in signoff/pending.
