@@ -56,10 +56,14 @@ PILOT_RUNS    = 3
 PRESET_TOL    = 0.5e-3        # V, half the required 1 mV
 CURVE_GAP     = 5e-3          # V, curve points nearer a measured one are skipped
 FINE_STEP     = "1p"          # second step limit at the preset, for the step offset
-RETRY_STEP    = 1.0           # ps off the settling run's step limit after a stall
-# The settling run at ff stopped at 58 and 110 ns at common's 4 ps with the
-# preset's own fit, and ran through at 3 ps.
-SETTLING_STEPS = {"ff": "3p"}
+# Settling run, (step limit, options) in turn, the next after a stall. With
+# chgtol 1e-16 and trtol 1 a 10 ps run follows a 5 ps one within 0.1 ps a
+# cycle, where the default options at 5 ps drift several ps from a 2 ps run
+# (doc/notes, settling run not converged in its time step). At ff the
+# default options stopped at 58 and 110 ns at 4 ps and ran through at 3 ps.
+TIGHT         = "chgtol=1e-16 trtol=1"
+SETTLING_RUNS = {"ff": (("10p", TIGHT), ("3p", ""))}
+DEFAULT_SETTLING_RUNS = (("10p", TIGHT), ("5p", ""))
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
@@ -502,14 +506,15 @@ def standin_lines(curve, pilot, scale):
     ]
 
 
-def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop, step):
+def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop, step,
+                  options=""):
     lines = ["naiad-step settling run", f".include {header}", f".include {cells}", ""]
     lines += standin_lines(curve, pilot, scale)
     lines += settling_top(gears, edges, osc=True)
     lines += common.ic_lines(start)
     lines += [
         ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0",
-        ".option method=trap rshunt=1e10",
+        f".option method=trap rshunt=1e10 {options}".rstrip(),
     ]
     lines += ngspice.transient_control(SETTLING_VECTORS, stop, step)
     return "\n".join(lines) + "\n"
@@ -714,24 +719,24 @@ class Bench:
         return results
 
     def run_settling(self, deck, folder):
-        """Run the settling deck, deck(step), and once more at a smaller limit after a stall.
+        """Run the settling deck, deck(step, options), at each setting in turn after a stall.
 
-        At some stand-in fits the step stalls at a detector event at the
-        corner's limit and runs through at a smaller one (doc/notes, loop
-        bench over its CPU budget).
+        A stall is a time step too small; any other failure, or a stall at
+        the last setting, fails the bench.
         """
-        step = SETTLING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), common.steps()[1])
-        try:
-            self.cpu["settling"] = common.run_timed(deck(step), folder, 3600)
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.cpu["settling_stalled"] = common.run_cost(Path(folder) / "run.log")
-            step = f"{picoseconds(step) - RETRY_STEP:g}p"
-            print(f"loop.py: settling run stalled, run again at {step}: {error}",
-                  file=sys.stderr)
-            self.cpu["settling"] = common.run_timed(deck(step), folder, 3600)
+        runs = SETTLING_RUNS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_SETTLING_RUNS)
+        for attempt, (step, options) in enumerate(runs, start=1):
+            try:
+                self.cpu["settling"] = common.run_timed(deck(step, options), folder, 3600)
+                break
+            except ngspice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(runs):
+                    raise
+                self.cpu[f"settling_stalled{attempt}"] = common.run_cost(Path(folder) / "run.log")
+                print(f"loop.py: settling run stalled at {step} {options}, "
+                      f"run again at {runs[attempt][0]}: {error}", file=sys.stderr)
         self.emit("settling_step_ps", picoseconds(step), ".1f")
+        self.emit("settling_attempt", attempt, "d")
 
     def settling_run(self, curve, pilot, scale, vctrl):
         with self.slots:
@@ -747,8 +752,9 @@ class Bench:
                  for index in range(int((STOP - first_ref) / REF_PERIOD) + 1)]
         switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
         gears = [(0, FAST_CODE), (switch_at, NARROW_CODE)]
-        self.run_settling(lambda step: settling_deck(self.header, cells, start, curve, pilot,
-                                                     scale, gears, edges, STOP, step), folder)
+        self.run_settling(lambda step, options: settling_deck(
+            self.header, cells, start, curve, pilot, scale, gears, edges, STOP, step, options),
+            folder)
         waves = common.read_waves(folder, SETTLING_COLUMNS, STOP)
         figures, cycle_times, errors = lock_figures(waves, self.vdd)
         step = max(1, waves["time"].size // 4000)

@@ -315,17 +315,16 @@ def test_pilot_deck_keeps_its_state(monkeypatch):
 # ----------------------------------------------------------------------------
 # Settling run after a stall
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("process, first, second", [("ff", "3p", "2p"), ("tt", "5p", "4p"),
-                                                    ("ss", "5p", "4p")])
-def test_settling_run_is_repeated_once_after_a_stall(monkeypatch, tmp_path, process, first,
-                                                     second):
+@pytest.mark.parametrize("process, second", [("ff", ("3p", "")), ("tt", ("5p", "")),
+                                             ("ss", ("5p", ""))])
+def test_settling_run_is_repeated_once_after_a_stall(monkeypatch, tmp_path, process, second):
     monkeypatch.setenv("SIGNOFF_PROCESS", process)
     monkeypatch.delenv("NAIAD_LOOP_FULL", raising=False)
-    steps = []
+    settings = []
 
     def fake_run(deck, folder, timeout):
-        steps.append(deck)
-        if len(steps) == 1:
+        settings.append(deck)
+        if len(settings) == 1:
             (tmp_path / "run.log").write_text(COSTS)
             raise ngspice.SimulationError("run.sp: doAnalyses: TRAN:  Timestep too small; "
                                           "time = 1.10262e-07")
@@ -333,9 +332,34 @@ def test_settling_run_is_repeated_once_after_a_stall(monkeypatch, tmp_path, proc
 
     monkeypatch.setattr(common, "run_timed", fake_run)
     bench = loop.Bench("header", "netlist", tmp_path, 0.7)
-    bench.run_settling(lambda step: step, tmp_path)
-    assert steps == [first, second]
-    assert bench.cpu == {"settling_stalled": (12.5, 3044), "settling": (99.0, 1000)}
+    bench.run_settling(lambda step, options: (step, options), tmp_path)
+    assert settings == [("10p", loop.TIGHT), second]
+    assert bench.cpu == {"settling_stalled1": (12.5, 3044), "settling": (99.0, 1000)}
+
+
+def test_settling_run_takes_the_first_setting_that_runs(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    settings = []
+
+    def fake_run(deck, folder, timeout):
+        settings.append(deck)
+        return 99.0, 1000
+
+    monkeypatch.setattr(common, "run_timed", fake_run)
+    loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(
+        lambda step, options: (step, options), tmp_path)
+    assert settings == [("10p", loop.TIGHT)]
+    assert "settling_step_ps = 10.0" in capsys.readouterr().out
+
+
+def test_settling_deck_carries_the_options():
+    args = ("header", "cells", {"vctrl": 0.35}, {0.0: 3e9, 0.7: 4e9},
+            {"delay": 80e-12, "rise": 8e-12, "duty": 0.27, "driver": 30e-12,
+             "frequency": 3.75e9, "fall": 8e-12}, 1.0, [(0, 4)], [2e-9], 10e-9)
+    tight = loop.settling_deck(*args, "10p", loop.TIGHT)
+    plain = loop.settling_deck(*args, "5p")
+    assert ".option method=trap rshunt=1e10 chgtol=1e-16 trtol=1" in tight
+    assert ".option method=trap rshunt=1e10\n" in plain
 
 
 def test_settling_run_stops_on_a_second_stall_or_another_failure(monkeypatch, tmp_path):
@@ -347,7 +371,8 @@ def test_settling_run_stops_on_a_second_stall_or_another_failure(monkeypatch, tm
 
     monkeypatch.setattr(common, "run_timed", stalled)
     with pytest.raises(ngspice.SimulationError):
-        loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(lambda step: step, tmp_path)
+        loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(
+            lambda step, options: (step, options), tmp_path)
 
     calls = []
 
@@ -357,5 +382,6 @@ def test_settling_run_stops_on_a_second_stall_or_another_failure(monkeypatch, tm
 
     monkeypatch.setattr(common, "run_timed", broken)
     with pytest.raises(ngspice.SimulationError, match="did not reach"):
-        loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(lambda step: step, tmp_path)
-    assert calls == ["3p"]
+        loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(
+            lambda step, options: (step, options), tmp_path)
+    assert calls == [("10p", loop.TIGHT)]
