@@ -437,6 +437,31 @@ def run_split(header, netlist, folder, points, start, workers=None, **options):
     return result
 
 
+def nearest_band(frequency, target_hz):
+    """Band whose frequency lies nearest target_hz in ratio, by bisection.
+
+    frequency(band) is measured on demand. The bank steps the frequency up
+    with the band code, so the two bands that bracket the target hold the
+    nearest one. Returns the band and every frequency measured.
+    """
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            measured[band] = frequency(band)
+        return measured[band]
+
+    low, high = min(BANDS), max(BANDS)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda code: abs(np.log(at(code) / target_hz)))
+    return band, measured
+
+
 # ----------------------------------------------------------------------------
 # Codes, step limits and transient records of the loop decks
 # ----------------------------------------------------------------------------

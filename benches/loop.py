@@ -297,31 +297,6 @@ def read_state(path, after):
 # ----------------------------------------------------------------------------
 # Preset search
 # ----------------------------------------------------------------------------
-def nearest_band(frequency, target_hz):
-    """Band whose frequency lies nearest target_hz in ratio, by bisection.
-
-    frequency(band) is measured on demand. The bank steps the frequency up
-    with the band code, so the two bands that bracket the target hold the
-    nearest one. Returns the band and every frequency measured.
-    """
-    measured = {}
-
-    def at(band):
-        if band not in measured:
-            measured[band] = frequency(band)
-        return measured[band]
-
-    low, high = min(common.BANDS), max(common.BANDS)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) < target_hz:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda code: abs(np.log(at(code) / target_hz)))
-    return band, measured
-
-
 def find_preset(header, netlist, folder, target_hz, start, vmid):
     """Band and control voltage that give target_hz, vctrl within 1 mV.
 
@@ -335,7 +310,7 @@ def find_preset(header, netlist, folder, target_hz, start, vmid):
         return common.run_points(header, netlist, folder / f"band{band:02d}", [(band, vmid)],
                                  start)[(band, vmid)]
 
-    band, at_vmid = nearest_band(band_point, target_hz)
+    band, at_vmid = common.nearest_band(band_point, target_hz)
     measured = common.run_split(header, netlist, folder / "edges",
                                 [(band, common.SPAN_LOW), (band, common.SPAN_HIGH)], start)
     measured[(band, vmid)] = at_vmid[band]

@@ -182,22 +182,11 @@ def ring_points(header, netlist, folder, start, points):
 
 def nearest_band(header, netlist, folder, start, vmid):
     """Band whose frequency at vmid lies nearest the target, by bisection."""
-    low, high = 0, max(common.BANDS)
-    measured = {}
-
     def freq(band):
-        if band not in measured:
-            measured[band] = ring_points(header, netlist, folder / f"band{band:02d}", start,
-                                         [(band, vmid)])[(band, vmid)]
-        return measured[band]
+        return ring_points(header, netlist, folder / f"band{band:02d}", start,
+                           [(band, vmid)])[(band, vmid)]
 
-    while high - low > 1:
-        middle = (low + high) // 2
-        if freq(middle) < TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    return min((low, high), key=lambda band: abs(np.log(freq(band) / TARGET_HZ)))
+    return common.nearest_band(freq, TARGET_HZ)[0]
 
 
 def lock_point(header, netlist, folder, start, vdd, table=None):

@@ -151,21 +151,21 @@ def bank(band):
     (bank(14) * 1.001, 14),
 ])
 def test_band_nearest_in_ratio(target, expected):
-    band, measured = loop.nearest_band(bank, target)
+    band, measured = common.nearest_band(bank, target)
     assert band == expected
     assert len(measured) <= 5
     assert all(measured[code] == bank(code) for code in measured)
 
 
 def test_band_beyond_the_bank_takes_its_end():
-    assert loop.nearest_band(bank, bank(0) * 0.9)[0] == 0
-    assert loop.nearest_band(bank, bank(15) * 1.1)[0] == 15
+    assert common.nearest_band(bank, bank(0) * 0.9)[0] == 0
+    assert common.nearest_band(bank, bank(15) * 1.1)[0] == 15
 
 
 def test_band_agrees_with_a_full_search():
     for target in np.geomspace(bank(0), bank(15), 97):
         full = min(range(16), key=lambda code: abs(np.log(bank(code) / target)))
-        assert loop.nearest_band(bank, target)[0] == full
+        assert common.nearest_band(bank, target)[0] == full
 
 
 def test_curve_skips_points_near_measured_ones():

@@ -29,4 +29,6 @@ A coarser step would have cut the bench's longest run, and the table below gives
 
 ## Fix
 
-None yet. The static phase error row (at most 10 ps) holds at either step. The settling run keeps its step limits, and the datasheet states the 2 ps figure beside the bench's at tt. Closing the gap to the whole run is the R40 work, and a finer settling run would cost about 2.7 times the present one.
+In a later clean-clone CI run on a loaded machine, the settling run at ff had reached 249 ns of its 700 ns at 3 ps after 12 minutes, which put the loop bench past its 30 minutes, and that run was stopped. So the step had to be looked at again. With chgtol 1e-16 and trtol 1, the settling deck of that run at ff ran through 700 ns at a 10 ps limit in 542 s (105,345 time points, 16,612 rejected) and at 5 ps in 757 s, and the two agreed within 0.08 ps in every cycle (170 locked cycles and 7.40 ps of static phase error in both). The default options had stopped at 4 ps (110.25 ns, as in the loop bench's own trial) and took about 1,100 s at 3 ps.
+
+The settling run now takes a 10 ps limit with chgtol 1e-16 and trtol 1 at every corner, and after a stall the earlier setting (5 ps, or 3 ps at ff, with the default options). The bench prints settling_step_ps and settling_attempt. The static phase error now reads higher than before, nearer the 2 ps run at tt and the whole transistor run, and the row holds. The tt and ss decks of the same CI run at the new setting were run once outside sign-off before it was taken.
