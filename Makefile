@@ -7,7 +7,7 @@ PYTHON  ?= python3
 BLOCKS  := pfd pump lpf vi ring div bias outbuf
 # cores of the machine, shared as benches side by side times each bench's pool
 JOBS    ?= $(shell nproc)
-POOL    ?= $(shell [ $(JOBS) -ge 4 ] && echo 2 || echo 1)
+POOL    ?= $(shell [ $(JOBS) -ge 2 ] && echo 2 || echo 1)
 export NAIAD_POOL = $(POOL)
 SIMDIR  := build/signoff/naiad_step.sim
 FULLDIR := build/loop_full

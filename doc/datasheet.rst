@@ -194,8 +194,8 @@ The table below gives every row of the specification, and the project's own
 rows, with its state in the sign-off configuration signoff/naiad_step.toml.
 Figures are at tt / ss / ff from the bench named in the first column, as
 printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
-clean clone of the commit that scaled the ring and V-to-I, 2026-12-21, 39.1
-minutes in all). The model rows come from the phase-domain model with
+clean clone of the commit that runs the settling run at 10 ps, 2026-12-21,
+31.7 minutes in all). The model rows come from the phase-domain model with
 parameters from the schematic (Section 8), the logic rows from a behavioural
 run (Section 9), and every other row from the schematic. The loop rows come
 from the loop bench's two runs (Section 7): lock and static phase error from
@@ -206,23 +206,23 @@ Row (bench)                 Limit                 State
 =========================== ===================== ==========================
 range_low (vco)             at most 2.0 GHz       met: 1.757 / 1.584 / 1.859
                                                   GHz
-range_high (vco)            at least 3.75 GHz     met: 5.447 / 4.333 / 6.873
+range_high (vco)            at least 3.75 GHz     met: 5.446 / 4.332 / 6.872
                                                   GHz
-band_overlap (vco)          at least 10 %         met: 49.5 / 50.4 / 46.6 %
-fast_gear_phase_margin      at least 50 deg       met: 66.30 / 67.67 / 65.68
+band_overlap (vco)          at least 10 %         met: 49.5 / 50.3 / 46.7 %
+fast_gear_phase_margin      at least 50 deg       met: 66.20 / 67.75 / 65.53
 (model)                                           deg
-fast_gear_bandwidth (model) at most 25 MHz        met: 11.37 / 8.71 / 13.38
+fast_gear_bandwidth (model) at most 25 MHz        met: 11.46 / 8.65 / 13.57
                                                   MHz
-narrow_gear_phase_margin    at least 45 deg       met: 62.63 / 64.57 / 60.15
+narrow_gear_phase_margin    at least 45 deg       met: 62.63 / 65.09 / 59.62
 (model, project row)                              deg
 relock (model)              at most 1.0 us at ss  met: 0.834 us
 relock_stretch (model)      at most 0.5 us at ss  missed: 0.834 us (stretch)
-jitter (model)              at most 5.0 ps at ss  met: 3.72 ps
-jitter_stretch (model)      at most 4.0 ps at ss  met: 3.72 ps (stretch)
+jitter (model)              at most 5.0 ps at ss  met: 3.82 ps
+jitter_stretch (model)      at most 4.0 ps at ss  met: 3.82 ps (stretch)
 pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.79 / 0.045 %
 pump_mismatch_run (pump_mc) at most 5 %           missed: 63.2 / 53.2 / 74.5
                                                   %, pending
-reference_spur (spur)       at most -35 dBc       met: -86.3 / -81.8 / -85.7
+reference_spur (spur)       at most -35 dBc       met: -102.0 / -83.3 / -98.2
                                                   dBc
 divider_no_short_pulse      0 pulses              met: 0 / 0 / 0
 (divider)
@@ -231,9 +231,9 @@ project row)
 lock_typical (loop)         at least 32 cycles    met: 169 cycles at tt
 lock_corners (loop)         at least 32 cycles    met: 169 / 168 / 170
                                                   cycles
-static_phase_error (loop)   at most 10 ps         met: 0.93 / 0.31 / 1.20
+static_phase_error (loop)   at most 10 ps         met: 6.96 / 2.43 / 7.40
                                                   ps
-model_agreement (loop)      at most 20 %          met: 5.42 / 5.32 / 5.73 %
+model_agreement (loop)      at most 20 %          met: 5.05 / 5.14 / 5.51 %
 loop_transistor_count       0 periods             met: 0 / 0 / 0
 (loop)
 loop_transistor_sign (loop) 0 checks              met: 0 / 0 / 0
@@ -249,23 +249,80 @@ logic_route (flow)
 The power row is the supply power of the whole transistor PLL at 3.75 GHz
 into 20 fF, over the ten periods of the transistor runs, and includes no
 logic. The three planted faults of the configuration were caught in the same
-run: a swap of the pump's servo inputs (pump_mismatch, 200 % at tt), a lock
-detector that follows the sequencer's registered state (lock_in_band_change,
-4 cycles) and swapped gates on the V-to-I's floor filter bypass, which leaves
-the floor gate unfiltered in operation (jitter, 6.57 ps at ss).
+run: a swap of the pump's servo inputs (pump_mismatch), a lock detector that
+follows the sequencer's registered state (lock_in_band_change) and swapped
+gates on the V-to-I's floor filter bypass, which leaves the floor gate
+unfiltered in operation (jitter, 6.61 ps at ss in the model bench's own trial
+of the patch).
 
-The run took 39.1 minutes on the eight cores, 33.9 for the rows and 5.1 for
-the faults, against the 30 minutes that the plan aims at. The wall time of
-each bench, from its first file to its last, was 12.5 to 15.4 minutes for the
-loop, 21.8 to 25.4 for vco, 12.7 to 21.0 for model, 11.4 to 12.3 for divider,
-12.2 to 13.8 for spur, 4.6 to 7.2 for pump_mc and 2.4 for logic, against 30
-minutes each (10 for logic). The benches beside the loop run at a lower
-scheduling priority, so that the loop keeps its cores. The oscillator bench
-is the longest: run alone on the scaled ring with its two ngspice runs, it
-took 419 to 452 s a corner (``signoff sim`` of the vco bench at tt, ss and ff
-before the CI run), about 15 CPU-minutes, and with the model bench and the
-loop it fills the first half of the run (Section 11, doc/notes, CI run over
-its 30 minutes).
+5.1 CI run and CPU budget
+-------------------------
+
+CI runs ``make test`` on a clean clone: the Python packages, pytest, then
+``signoff run`` whole. make test gives signoff the machine's cores over each
+bench's pool as its -j, four benches side by side with two ngspice runs each
+on eight cores and one bench with two runs on two cores, so that about one
+ngspice run goes a core. signoff runs the rows first and then reruns the
+rows of the planted faults. Every command bench prints cpu_s, its own CPU and
+that of its ngspice runs, and the loop bench one figure a run.
+
+The CI run of this section took 31.7 minutes on the eight cores: 0.4 for
+pytest, 27.6 for the rows and 3.6 for the faults, with 160 CPU-minutes of
+user time in all and a load average of about 5, at most 8. Two ngspice runs
+outside CI shared the machine in its first six minutes. The rows end with
+the loop bench at ff, which starts about 8 minutes in, once the oscillator
+and model benches have freed a slot, and whose preset, pilot and settling run
+follow one another for 19.6 minutes. The run stays over the 30 minutes that
+the plan aims at, and the item stands in signoff/pending (plan-ci-time).
+
+The table below gives each bench's CPU in that run beside its share. The
+shares are the plan's (naiad-step architecture, Section 10), moved where a
+bench now needs less, and the last column says what each bench keeps. The
+loop and divider benches stay over the plan's shares and stand in
+signoff/pending (plan-loop-cpu, plan-divider-cpu).
+
+================ ========= ===================== ==================================
+Bench            Share a   CI run, CPU-minutes   What the bench keeps
+                 corner    tt / ss / ff
+================ ========= ===================== ==================================
+vco              6         3.6 / 4.8 / 3.4       every band at 0.15 and 0.55 V,
+                                                 five periods of a slower point
+                                                 a run; Kvco/f moved to model
+model            7         3.8 / 5.6 / 4.4       every band at vmid, the gain at
+                                                 each lock point, the relock
+                                                 band's whole curve, codes 1 to
+                                                 4, the jitter estimate at ss
+loop             20        24.4 / 23.2 / 31.9    the two runs as the plan gives
+                                                 them; one pilot, transistor runs
+                                                 from its state; over its share
+pump_mc          5         4.0 / 3.0 / 3.7       20 seeds and the repeat, the up
+                                                 and down sweeps of every code
+spur             4         1.9 / 2.1 / 2.1       balanced lock in runs of 6
+                                                 cycles at trtol 1, gain from two
+                                                 points
+divider          6         8.5 / 7.5 / 9.9       one chain, 8 to 15 and 8 to 9
+                                                 both ways at two request phases,
+                                                 three top-band periods a ratio;
+                                                 over its share
+pump (deck)      1         under 1               the pump bench's DC sweeps
+logic            5         3.8 (tt only)         the cocotb bench and reset test
+faults                     3.6 minutes of wall   pump deck at every corner, logic
+                           time                  bench, model bench at ss
+================ ========= ===================== ==================================
+
+The clkgate, drift and flow benches are not built yet, and their shares
+stay those of the plan (2, 4 and 20 CPU-minutes). The oscillator, model,
+spur and pump_mc benches each finish within 6 CPU-minutes at any corner, the
+divider within 10, and the loop within 32, which is over the 20 that the
+plan sets for every bench on one core (doc/notes, loop bench over its CPU
+budget). On one core the loop bench at ff would pass its 30 minutes, so a
+two-core machine runs one bench at a time with two ngspice runs. The benches'
+wall times in this run add up to about 104 minutes, so such a run would take
+about 110 minutes of the 120 that CI allows; it was not run. The move of the
+benches' shared code into benches/common.py was checked with the spur bench
+at tt, run before and after outside sign-off on the same header and cells:
+every printed figure and every deck but the settled start's record name was
+the same.
 
 6. Block benches
 ================
@@ -428,26 +485,23 @@ outside sign-off).
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
 lowest band at 0.15 V, GHz                 1.757    1.584    1.859
-highest band at 0.55 V, GHz                5.447    4.333    6.873
-least overlap of adjacent bands, %         49.5     50.4     46.6
+highest band at 0.55 V, GHz                5.446    4.332    6.872
+least overlap of adjacent bands, %         49.5     50.3     46.7
 least band span, % of centre               17.0     14.6     20.1
-local Kvco/f over 0.15 to 0.55 V, /V       0.384 to 0.304 to 0.451 to
-                                           0.542    0.483    0.624
-least local Kvco/f from 0 V to vdd, /V     0.296    0.284    0.296
 bias outputs at the first edge, % of       99.999   99.997   100.011
 settled, least
-frequency change, first to last periods,   0.011    0.017    0.044
+frequency change, first to last periods,   0.045    0.046    0.044
 %, largest
 settled ibias_vi and ibias_ring, uA        20.13    19.80    20.78
+bench CPU, s                               218      290      206
 ========================================== ======== ======== ========
 
 The table gives the CI run of Section 5 (vco bench, schematic), on the ring
 and V-to-I scaled by 14. range_low, range_high and band_overlap hold at every
 corner; the highest band at ss clears 3.75 GHz by 15.5 %. The narrowest band
 spans 14.6 to 20.1 % of its centre, short of the 22 % of the plan's range
-budget, and the local Kvco/f at ss falls to 0.30 /V, under the 0.35 /V that
-the loop budget assumes. The model's margins are taken at the measured gain
-and hold (Section 8). The operating point at ff is found with the bypass
+budget. Within 0.05 % the frequencies are those of the earlier bench's runs
+of every point (doc/notes, oscillator bench over its CPU share). The operating point at ff is found with the bypass
 timers' wake nodes held at their settled rail as well as the bias (doc/notes,
 oscillator operating point fails at ff).
 
@@ -476,7 +530,7 @@ worst mismatch over 20 seeds, %            63.16    53.17    74.51
 median over the seeds, %                   22.58    20.64    26.28
 worst seed, code, vctrl                    18, 2,   18, 2,   18, 2,
                                            0.15 V   0.15 V   0.15 V
-bench CPU, s                               274      229      333
+bench CPU, s                               242      179      224
 ========================================== ======== ======== ========
 
 The row misses its 5 % at every corner. Most of the error is the threshold
@@ -538,23 +592,22 @@ table gives the CI run of Section 5 (divider bench, schematic).
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-short phases over 32 changes               0        0        0
+short phases over 8 changes                0        0        0
 divided periods with a wrong count         0        0        0
-shortest steady phase / narrowest seen, ps 1062.8 / 1062.0 / 1064.3 /
-                                           1062.2   1061.5   1064.1
-delay, input edge to div, ps               84.17    110.00   64.85
-top band at vdd, GHz                       5.731    4.496    7.319
+shortest steady phase / narrowest seen, ps 1062.8 / 1061.7 / 1064.2 /
+                                           1062.2   1061.4   1064.2
+delay, input edge to div, ps               84.33    110.05   64.84
+top band at vdd, GHz                       5.732    4.496    7.321
 wrong counts from the top band             0        0        0
-bench CPU, s                               1117     999      1110
+bench CPU, s                               507      452      593
 ========================================== ======== ======== ========
 
-The bench takes 17 to 19 CPU-minutes a corner, against the 6 that the plan
-shares between the spur, divider and preset benches. Its chains run at a
-5 ps step limit, and a wider limit or a looser chgtol stopped them at ss with
-a time step too small on clkb (doc/notes, divider bench CPU budget). The
-top-band run follows the ring's rate, 7.3 GHz at ff with the scaled ring, at
-50 steps a ring period. Its three runs go side by side, so that the bench's
-wall time is that of its longest run.
+The bench takes 7.5 to 9.9 CPU-minutes a corner, against the 6 of the plan.
+Its chain runs at a 5 ps step limit, and a wider limit or a looser chgtol
+stopped it at ss with a time step too small on clkb (doc/notes, divider bench
+CPU budget). The top-band run follows the ring's rate, 7.3 GHz at ff with the
+scaled ring, at 50 steps a ring period. The chain and the top-band run go
+side by side (doc/notes, divider bench ran past its time limit at ss).
 
 6.10 Reference spur
 -------------------
@@ -579,12 +632,12 @@ schematic).
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-reference spur, dBc                        -86.31   -81.78   -85.73
-Kvco, GHz/V                                1.883    1.744    2.133
-ripple at 250 MHz, peak, uV                12.84    23.36    12.13
-ripple, peak to peak, uV                   1439     1478     2549
-balance offset at the sources, ps          -7.53    -6.03    -8.70
-bench CPU, s                               435      489      444
+reference spur, dBc                        -101.98  -83.29   -98.19
+Kvco, GHz/V                                1.950    1.745    2.146
+ripple at 250 MHz, peak, uV                2.04     19.63    2.87
+ripple, peak to peak, uV                   1803     1914     2528
+balance offset at the sources, ps          -9.30    -9.85    -8.61
+bench CPU, s                               112      125      126
 ========================================== ======== ======== ========
 
 7. Closed loop
@@ -637,36 +690,40 @@ named in Section 5.
 Figure                              tt           ss           ff
 =================================== ============ ============ ============
 preset band                         12           14           10
-preset vctrl from the vco deck, V   0.3671       0.4216       0.3910
-vctrl for lock after the pilot, V   0.3718       0.4273       0.3925
-pilot's error from 3.75 GHz, %      0.01293      0.00550      0.00073
-n_ack after the start, ns           9.187        9.199        9.169
-divider delay, ps                   84.06        109.24       64.65
-divided edge into div_clk's load,   8.18         10.83        5.55
+preset vctrl from the vco deck, V   0.3677       0.4222       0.3916
+step offset at the whole PLL's      -0.212       -0.185       -0.051
+limit, %
+vctrl for lock after the pilot, V   0.3719       0.4264       0.3924
+pilot's error from 3.75 GHz, %      0.00699      -0.02956     -0.00852
+n_ack after the start, ns           9.187        9.204        9.169
+divider delay, ps                   84.01        109.32       64.72
+divided edge into div_clk's load,   8.29         10.77        5.40
 ps
-divided duty                        0.2665       0.2662       0.2664
-first phase error, ps               -250.02      -249.99      -250.30
+divided duty                        0.2659       0.2655       0.2661
+first phase error, ps               -250.22      -249.46      -249.46
 locked cycles, of 175               169          168          170
-static phase error, ps              0.930        0.308        1.204
-decay constant, ns                  11.63        13.96        8.86
+static phase error, ps              6.964        2.426        7.402
+decay constant, ns                  11.26        13.33        24.80
 count errors, of 10 cycles          0            0            0
-phase gap early minus late, first   41.13 /      40.12 /      39.90 /
-/ last cycle, ps                    20.02        20.98        15.27
-vctrl gap early minus late, mV      0.253        0.195        0.394
+phase gap early minus late, first   40.59 /      39.98 /      39.91 /
+/ last cycle, ps                    19.32        20.17        15.00
+vctrl gap early minus late, mV      0.261        0.196        0.407
 sign errors, of 2 checks            0            0            0
 power, mW                           4.27         3.09         6.28
-model against the settling run, %   5.38         5.32         5.73
-model's gap, last cycle, ps         18.54        21.60        14.21
-model against the runs' gap, %      5.42         1.54         3.24
-model_error_pct, worse of the two   5.42         5.32         5.73
-step limit, whole PLL / settling    5 / 5        5 / 5        3 / 4
+model against the settling run, %   5.05         5.14         5.51
+model's gap, last cycle, ps         18.43        21.27        14.14
+model against the runs' gap, %      2.23         2.76         3.23
+model_error_pct, worse of the two   5.05         5.14         5.51
+step limit, whole PLL / settling    5 / 10       5 / 10       3 / 10
 run, ps
-CPU of the two pilots, s            102 + 101    93 + 95      129 + 131
-CPU early / late run, s             233 / 230    219 / 221    367 / 368
-CPU of the settling run, s          507          508          647
-time points early run / settling    11,781 /     11,782 /     19,530 /
-run                                 142,124      142,128      177,123
-bench's wall time, minutes          12.6         12.5         15.4
+CPU of the preset, s                127          187          170
+CPU of the pilot, s                 152          151          219
+CPU early / late run, s             280 / 244    244 / 233    354 / 439
+CPU of the settling run, s          631          556          703
+time points early run / settling    9,284 /      9,284 /      15,383 /
+run                                 100,883      96,731       105,345
+bench CPU, s                        1465         1391         1914
+bench's wall time, minutes          15.2         14.6         19.6
 =================================== ============ ============ ============
 
 The sign row holds when the early run ends with the higher voltage on the
@@ -687,21 +744,26 @@ is the model's default of 40 ps here, since the loop bench does not measure
 it.
 
 Run times are the analysis seconds that ngspice reports for each run of one
-thread, while every bench of the CI run shared the eight cores. The wall
-time is that of the bench from its start to its last line, against the 30
-minutes that the configuration gives it. The other benches ran at a lower
-scheduling priority (Section 5). On one core the tt corner's five runs take
-1,173 s (20 minutes) of analysis, plus the preset's oscillator runs, the pump
-sweep and the settled starts, which are not timed on their own. The bench
-runs the settling run beside the pilots and the early and late runs side by
-side.
+thread, while the CI run kept about one ngspice run on each of the eight
+cores. The wall time is that of the bench from its start to its last line,
+against the 30 minutes that the configuration gives it. The bench keeps two
+ngspice runs going at a time in the CI run (Section 5.1): the settling run
+beside the pump sweep and the early run, then the late run.
 
 The static phase error is the mean over the last 32 cycles, as the row
 defines it.
 
-At ff the whole PLL takes a 3 ps step limit and the settling run a 4 ps
-limit, because at 5 ps both stopped with a time step too small at a
-divided edge (doc/notes, whole PLL at ff stops at its first divided edge).
+At ff the whole PLL takes a 3 ps step limit, because at 5 ps it stopped with
+a time step too small at a divided edge (doc/notes, whole PLL at ff stops at
+its first divided edge). The settling run takes a 10 ps limit with chgtol
+1e-16 and trtol 1 at every corner. With the default options it had to run
+at 5 ps (3 ps at ff), where the step limit set every step and the record
+had not converged: at tt a 2 ps run gave a static phase error of 5.36 ps
+against the 5 ps run's 1.89 ps, and at ff the new setting at 10 ps and at
+5 ps agree within 0.08 ps in every cycle (doc/notes, settling run not
+converged in its time step). The static phase errors of the table are
+therefore higher than those of earlier runs, and nearer the whole transistor
+run's (Section 7.1).
 
 The lock-transient plot (doc/plots/lock_transient_tt.png), written by
 ``make run``, shows the settling run at tt and the phase errors of the two
@@ -746,9 +808,10 @@ full_model_error_pct, %             4.99       --         --         --
 
 On the scaled ring, 164 of the 170 counted cycles are locked and the static
 phase error is 5.68 ps, against 169 cycles and 0.93 ps in the settling run at
-tt (CI run, Section 5), and the model follows the whole run within 4.99 % of
-the 250 ps step. The whole run's static phase error is larger than the
-settling run's. The two phase records of this run were not compared cycle by
+tt of an earlier CI run at 5 ps with the default options, and 6.96 ps in the
+CI run of Section 5 at 10 ps with chgtol 1e-16 and trtol 1. The model follows
+the whole run within 4.99 % of the 250 ps step. The earlier settling run
+read low because its record had not converged in its step (Section 7). The two phase records of this run were not compared cycle by
 cycle, and the cause of the difference has not been traced. On the first-cut
 ring, the third run stayed within 3 ps of the settling run up to cycle 75
 and then drifted by up to 7.0 ps, with no counterpart in the settling run
@@ -797,20 +860,22 @@ Figure                              tt           ss           ff
 =================================== ============ ============ ============
 pump current, narrow / fast gear,   20.51 /      16.33 /      26.98 /
 uA                                  82.04        65.04        107.91
-detector reset delay, ps            38.04        51.39        28.98
-divider delay, ps                   82.88        108.33       64.83
-Kvco/f at the lock points, /V       0.403 to     0.324 to     0.531 to
-                                    0.510        0.423        0.563
-fast-gear margin, worst, deg        66.30        67.67        65.68
-fast-gear bandwidth, MHz            8.71 to      6.61 to      12.30 to
-                                    11.37        8.71         13.38
-narrow-gear margin, worst, deg      62.63        64.57        60.15
-narrow-gear bandwidth at code 1,    2.38         1.80         3.40
+detector reset delay, ps            38.04        51.40        28.98
+divider delay, ps                   82.81        108.27       64.85
+Kvco/f at the lock points, /V       0.402 to     0.336 to     0.518 to
+                                    0.514        0.410        0.572
+least Kvco/f of the relock band,    0.313        0.312        0.304
+0 V to vdd, /V
+fast-gear margin, worst, deg        66.20        67.75        65.53
+fast-gear bandwidth, MHz            8.71 to      6.86 to      11.89 to
+                                    11.46        8.65         13.57
+narrow-gear margin, worst, deg      62.63        65.09        59.62
+narrow-gear bandwidth at code 1,    2.38         1.86         3.30
 least, MHz
 relock band                         10           12           8
 relock 12 to 13, us                 0.658        0.834        0.486
 peak vctrl in the relock, V         0.489        0.525        0.539
-bench CPU, s                        662          964          719
+bench CPU, s                        229          335          265
 =================================== ============ ============ ============
 
 The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most
@@ -835,27 +900,30 @@ table gives the CI run's estimate by source against the plan's budget
 =================================== ============ ============
 Source                              Budget, ps   Estimate, ps
 =================================== ============ ============
-ring, stages and mirrors            3.5          3.29
-V-to-I and bias                     2.0          1.53
+ring, stages and mirrors            3.5          3.41
+V-to-I and bias                     2.0          1.52
 pump and its amplifiers             1.5          0.39
 filter resistor                     1.0          0.70
-divider and detector                0.5          0.20
-root sum of squares                 5.0          3.72
+divider and detector                0.5          0.19
+root sum of squares                 5.0          3.82
 =================================== ============ ============
 
 The estimate meets the 5 ps row and the 4 ps stretch. The lock point is band
 15 at 0.2225 V, where Kvco/f is 0.36 /V and the narrow gear's bandwidth is
-1.97 MHz. The ring's ISF has a Gamma_rms of 0.62 and a Gamma_dc of 0.021 on
-a node charge of 28.8 fC, and the free-running ring gives -84.5 dBc/Hz at
+1.96 MHz. The ring's ISF has a Gamma_rms of 0.63 and a Gamma_dc of 0.015 on
+a node charge of 28.9 fC, and the free-running ring gives -84.2 dBc/Hz at
 1 MHz. The first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
 (10.2 ps from the ring, 9.6 ps from the V-to-I and bias), so the ring and
 V-to-I carry 14 times its current, and the floor and offset gates, which
 copied the bias core's noise into the tuning current, are filtered at
-80 kHz (doc/notes, ring and tuning noise against the jitter row). Seven
-times, a drain or source resistance generator of the kit's model read orders
-of magnitude above its channel's noise at one frequency point, and the
-estimate took it out there, as benches/noise.py does for any such generator
-and counts (noise_rejected_generators = 7).
+80 kHz (doc/notes, ring and tuning noise against the jitter row). Where a
+drain or source resistance generator of the kit's model reads orders of
+magnitude above its channel's noise at one frequency point, the estimate
+takes it out there, as benches/noise.py does for any such generator, and
+counts it. In the CI run of Section 5 none was taken out
+(noise_rejected_generators = 0). In an earlier run at 200 steps a cycle
+seven were, and the two estimates differ by 0.1 ps (doc/notes, model bench
+over its CPU budget).
 
 9. Logic
 ========
@@ -924,20 +992,20 @@ reason, and CI prints that list. The main open items are:
 - the margins with every wire load doubled, the crossing runs and each
   band's drift over temperature against the logic's reserve,
 - the band span (14.6 % at ss against the plan's 22 %) and the local Kvco/f
-  of 0.32 /V at ss at a lock point, under the plan's 0.35 /V, which the
+  of 0.336 /V at ss at a lock point, under the plan's 0.35 /V, which the
   model's margins absorb (Section 8),
 - vctrl carried to vdd when the ring slows by 14 % in a held band, before the
   loss of lock starts a new band table, past the pump's matched range
   (Section 9),
-- the CI run's 39.1 minutes against the plan's 30 (Section 5), and the
-  oscillator and divider benches' CPU time (Sections 5 and 6.9),
+- the CI run's 31.7 minutes against the plan's 30, and the loop and divider
+  benches' CPU time (Section 5.1),
 - figures of the plan missed at ss or ff with the rows met: the narrow-gear
-  bandwidth (1.80 MHz at ss against 2.0 MHz), the fast-gear bandwidth
-  (6.61 MHz at ss against 7.6 MHz), the relock (0.834 us against the plan's
+  bandwidth (1.86 MHz at ss against 2.0 MHz), the fast-gear bandwidth
+  (6.86 MHz at ss against 7.6 MHz), the relock (0.834 us against the plan's
   630 ns) and the detector's reset delay (51.4 and 29.0 ps against 30 to
   50 ps), all from the model bench (Section 8),
 - the cause of the time-step stops on the reference's driver nodes, at ff
   and in the whole run at tt at 5 ps (Section 7), the step limit at which
   the ring's frequency converges, about 0.2 % between 5 and 3 ps, and the
-  whole run's static phase error of 5.68 ps against 0.93 ps in the settling
-  run (Section 7.1).
+  gap between the whole run's static phase error and the settling run's
+  (Section 7.1).

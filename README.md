@@ -35,7 +35,7 @@ model/ takes every block's measured behaviour at each corner.
 The table below gives the main figures of the present design. Every figure
 names the bench, corner and configuration that made it. Unless the table
 says otherwise, they were printed by the sign-off run of CI (.ci/run on a
-clean clone, 2026-12-21, 39.1 minutes), at tt / ss / ff with
+clean clone, 2026-12-21, 31.7 minutes), at tt / ss / ff with
 signoff/naiad_step.toml. Circuit figures are from the schematic (nothing is
 drawn on ASAP7), model figures from the phase-domain model with parameters
 from the schematic, and logic figures from a behavioural run. The datasheet
@@ -44,21 +44,21 @@ holds the full tables, the runs behind them and the open items.
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | Closed loop, locked cycles of 175 | 169 / 168 / 170 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run) |
-| Static phase error, narrow gear | 0.93 / 0.31 / 1.20 ps | at most 10 ps | same run |
+| Static phase error, narrow gear | 6.96 / 2.43 / 7.40 ps | at most 10 ps | same run |
 | Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs) |
-| Early minus late phase gap over ten cycles | 41.1 to 20.0 / 40.1 to 21.0 / 39.9 to 15.3 ps | must shrink | schematic, loop bench (transistor runs) |
-| Model against the loop's runs (model_error_pct) | 5.4 / 5.3 / 5.7 % | at most 20 % | model and schematic, loop bench |
+| Early minus late phase gap over ten cycles | 40.6 to 19.3 / 40.0 to 20.2 / 39.9 to 15.0 ps | must shrink | schematic, loop bench (transistor runs) |
+| Model against the loop's runs (model_error_pct) | 5.0 / 5.1 / 5.5 % | at most 20 % | model and schematic, loop bench |
 | Power at 3.75 GHz into 20 fF | 4.27 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
-| Fast-gear phase margin, worst over N = 8 to 15 | 66.3 / 67.7 / 65.7 deg | at least 50 deg | model, model bench |
-| Fast-gear bandwidth, highest | 11.4 / 8.7 / 13.4 MHz | at most 25 MHz | model, model bench |
+| Fast-gear phase margin, worst over N = 8 to 15 | 66.2 / 67.8 / 65.5 deg | at least 50 deg | model, model bench |
+| Fast-gear bandwidth, highest | 11.5 / 8.7 / 13.6 MHz | at most 25 MHz | model, model bench |
 | Relock 12 to 13 to 0.1 % | 0.834 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
-| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.72 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
-| Lowest band at 0.15 V / highest at 0.55 V | 1.757 / 1.584 / 1.859 and 5.447 / 4.333 / 6.873 GHz | at most 2.0 / at least 3.75 GHz | schematic, vco bench |
-| Least overlap of adjacent bands | 49.5 / 50.4 / 46.6 % | at least 10 % | schematic, vco bench |
+| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.82 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
+| Lowest band at 0.15 V / highest at 0.55 V | 1.757 / 1.584 / 1.859 and 5.446 / 4.332 / 6.872 GHz | at most 2.0 / at least 3.75 GHz | schematic, vco bench |
+| Least overlap of adjacent bands | 49.5 / 50.3 / 46.7 % | at least 10 % | schematic, vco bench |
 | Pump up/down mismatch, systematic | 0.109 / 0.79 / 0.045 % | at most 2 % | schematic, pump bench fed by naiad_bias |
 | Pump mismatch over 20 fixed seeds | 63.2 / 53.2 / 74.5 % | at most 5 % | schematic, pump_mc bench: missed |
-| Reference spur, narrow gear | -86.3 / -81.8 / -85.7 dBc | at most -35 dBc | schematic, spur bench |
-| Divider, short phases over 32 ratio changes / wrong counts from the top band | 0 / 0 | 0 | schematic, divider bench |
+| Reference spur, narrow gear | -102.0 / -83.3 / -98.2 dBc | at most -35 dBc | schematic, spur bench |
+| Divider, short phases over 8 ratio changes / wrong counts from the top band | 0 / 0 | 0 | schematic, divider bench |
 | Logic bench, failed checks of 330 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model) |
 | Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 164 / 5.68 ps | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit), run outside sign-off, tt |
 
@@ -76,7 +76,7 @@ doc/plots/.
 `make test` installs the same packages, runs the unit tests (pytest), then
 `signoff run signoff/naiad_step.toml` whole. It shares the machine's cores
 (`JOBS`, nproc by default) between the benches that signoff runs side by
-side and each bench's own pool of ngspice runs (`POOL`, 2 from four cores
+side and each bench's own pool of ngspice runs (`POOL`, 2 from two cores
 up), which the benches read as NAIAD_POOL. CI (.ci/run) installs the system
 packages and runs `make test`.
 

@@ -22,4 +22,6 @@ A later clean-clone run of the same design ended with four benches stopped at th
 
 The benches now share their code through benches/common.py, and each keeps NAIAD_POOL ngspice runs going at once. make test gives signoff the machine's cores over that pool as its -j (4 benches of 2 runs on 8 cores, 2 benches of 1 run on 2 cores), so about one ngspice run goes a core. Every command bench prints cpu_s, and the loop bench one figure a run. The benches were cut where their time bought no figure, each kept to what its rows, the review's findings and the planted faults need (doc/notes: oscillator bench over its CPU share, model bench over its CPU budget, loop bench over its CPU budget, divider bench ran past its time limit at ss, spur bench's ripple followed the time step, pump mismatch run over its CPU budget).
 
-A clean-clone run after the cuts took about 38.8 minutes on the eight cores, 32.3 for the rows and 5.8 for the faults, and about 170 CPU-minutes for the rows. Every bench but the loop finished within 30 minutes of the start. The loop bench at ff set the run's length: it starts once the oscillator and model benches have freed a slot, about ten minutes in, and its preset, pilot and 700 ns settling run at a 3 ps step limit follow one another for about 25 minutes. The settling run cannot take a coarser step (doc/notes, settling run not converged in its time step), so the run stays over its 30 minutes, and plan-ci-time stays in signoff/pending.
+A clean-clone run after the cuts took 38.8 minutes on the eight cores, 32.3 for the rows and 5.8 for the faults. Every bench but the loop had finished about 30 minutes in. The loop bench at ff set the run's length: it starts once the oscillator and model benches have freed a slot, and its preset, pilot and 700 ns settling run at a 3 ps step limit follow one another. In the next clean-clone run, on a machine about a third slower, that settling run would have carried the bench past its 30 minutes, and the run was stopped (doc/notes, settling run not converged in its time step).
+
+With the settling run at a 10 ps limit, chgtol 1e-16 and trtol 1, a clean-clone run took 31.7 minutes: 0.4 for pytest, 27.6 for the rows and 3.6 for the faults, 160 CPU-minutes of user time, a load average of about 5 and at most 8 (two ngspice runs outside CI shared its first six minutes). The loop bench at ff started about 8 minutes in and ran 19.6 minutes, and it still ends the rows, so plan-ci-time stays in signoff/pending. The next saving is in that bench's chain, or in starting it sooner.
