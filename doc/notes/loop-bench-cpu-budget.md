@@ -36,7 +36,7 @@ The stop above 5 ps comes with the detector's response to a divided edge, with o
 
 ## Fix
 
-The bench runs one ngspice run at a time under signoff (pool_size() of 1). The settling run, pilots, pump curves and transistor runs each hold a slot of the pool, where the settling run used to run beside the pilots. The other cuts are these:
+The bench keeps at most pool_size() ngspice runs going (NAIAD_POOL, 2 in the CI run). The settling run, pilots, pump curves and transistor runs each hold a slot of the pool, where the settling run used to run beside the pilots. The other cuts are these:
 
 - The band is found by bisection at vmid over the 16 bands, five points or fewer, since the bank's frequency rises with its code. The bracketing pair holds the band nearest in ratio, as a full search would choose it.
 - Every preset and curve point runs at the oscillator deck's 2 ps limit. One more point at 1 ps at the preset gives the step offset, the share by which the ring runs slow, which grows as the square of the step limit. The first pilot starts where that offset puts the whole PLL at its own limit (-0.21 % at 5 ps, tt), so a second pilot is needed only when the first still misses by over 0.05 %.
