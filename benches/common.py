@@ -715,13 +715,21 @@ def pair_frequency(edges):
     return last / (edges[last] - edges[0])
 
 
-def level_deck(header, netlist, vdd, start, band, levels, windows, gmin=True):
+def run_quick_start(lines, folder, name):
+    """Run an oscillator deck without gmin stepping, and with it where that fails."""
+    control = lines.index(".control")
+    try:
+        ngspice.run("\n".join(lines[:control] + [GMIN_OFF] + lines[control:]), folder,
+                    name=name)
+    except ngspice.SimulationError:
+        ngspice.run("\n".join(lines), folder, name=name)
+
+
+def level_deck(header, netlist, vdd, start, band, levels, windows):
     lines = deck_head(header, netlist, vdd, start)
     control = lines.index(".control")
     head = [level_source(levels, windows) if line.startswith("Vctrl") else line
             for line in lines[:control]]
-    if not gmin:
-        head.append(GMIN_OFF)
     lines = head + [".control"]
     lines += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
     lines += [f"tran {STEP} {windows[-1][1]:.6e} 0 {STEP}",
@@ -742,12 +750,8 @@ def run_levels(header, netlist, folder, band, levels, bounds, start):
     if not levels or len(levels) != len(bounds):
         raise ValueError("every level needs one frequency bound")
     windows = level_windows(bounds)
-    try:
-        ngspice.run(level_deck(header, netlist, vdd, start[0], band, levels, windows,
-                               gmin=False), folder, name="levels")
-    except ngspice.SimulationError:
-        ngspice.run(level_deck(header, netlist, vdd, start[0], band, levels, windows),
-                    folder, name="levels")
+    deck = level_deck(header, netlist, vdd, start[0], band, levels, windows)
+    run_quick_start(deck.split("\n"), folder, "levels")
     waves = ngspice.read_wrdata(folder / "levels.txt", ["out"])
     keep = np.append(np.diff(waves["time"]) > 0, True)
     if waves["time"][-1] < windows[-1][1] * (1 - 1e-6):

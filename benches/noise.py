@@ -221,16 +221,6 @@ ISF_VECTORS = ["v(xring.ring1)", "v(xring.ring5)", "v(xring.ring2)", "v(itune)",
 ISF_COLUMNS = ["ring1", "ring5", "ring2", "itune", "nbias", "top", "bot", "supply"]
 
 
-def run_quick_start(lines, folder, name):
-    """Run an oscillator deck without gmin stepping, and with it where that fails."""
-    control = lines.index(".control")
-    try:
-        ngspice.run("\n".join(lines[:control] + [common.GMIN_OFF] + lines[control:]), folder,
-                    name=name)
-    except ngspice.SimulationError:
-        ngspice.run("\n".join(lines), folder, name=name)
-
-
 def kick_schedule(period, charge):
     """Kick times and charges: pairs of opposite sign at stepped phases."""
     times, charges = [], []
@@ -267,7 +257,7 @@ def isf_run(header, netlist, folder, start, vdd, band, vctrl, freq):
               f"tran {step} {stop:.6e} 0 {step}",
               "wrdata isf.txt " + " ".join(ISF_VECTORS),
               "echo naiad_run_complete", ".endc", ".end", ""]
-    run_quick_start(lines, folder, "isf")
+    common.run_quick_start(lines, folder, "isf")
     waves = ngspice.read_wrdata(Path(folder) / "isf.txt", ISF_COLUMNS)
     # the kicks' breakpoints repeat a few time points
     fresh = np.concatenate([[True], np.diff(waves["time"]) > 0])
