@@ -248,52 +248,6 @@ def pll_deck(header, cells, band, start, vdd, gears, edges, stop, restart=False,
     return "\n".join(lines) + "\n"
 
 
-def read_state(path, after):
-    """Node voltages at the first time point at or after `after` of a binary raw.
-
-    Returns that time and the voltages by node name; device-internal nodes
-    (names with '#') are left out.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise ngspice.SimulationError(f"missing raw file {path}")
-    with open(path, "rb") as raw:
-        head = raw.read(1 << 20)
-    mark = head.find(b"Binary:\n")
-    if mark < 0:
-        raise ngspice.SimulationError(f"{path}: not a binary raw file")
-    lines = head[:mark].decode(errors="replace").splitlines()
-    header = dict(line.split(":", 1) for line in lines if ":" in line and not line[:1].isspace())
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-        listed = lines.index("Variables:") + 1
-    except (KeyError, ValueError) as error:
-        raise ngspice.SimulationError(f"{path}: unreadable header") from error
-    names = [line.split() for line in lines[listed:listed + count]]
-    if len(names) != count or any(len(words) != 3 for words in names) or \
-            header.get("Flags", "").strip() != "real":
-        raise ngspice.SimulationError(f"{path}: garbled variable list")
-    offset = mark + len(b"Binary:\n")
-    if path.stat().st_size != offset + 8 * count * points:
-        raise ngspice.SimulationError(f"{path}: {path.stat().st_size} bytes for {points} "
-                                      f"points of {count} variables")
-    table = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
-    later = np.flatnonzero(table[:, 0] >= after)
-    if later.size == 0:
-        raise ngspice.SimulationError(f"{path}: the run ends at {table[-1, 0]:.4e} s, "
-                                      f"before {after:.4e} s")
-    row = np.array(table[later[0]])
-    nodes = {}
-    for (_, name, kind), value in zip(names, row):
-        if kind != "voltage" or "#" in name:
-            continue
-        if name[:2] == "v(" and name.endswith(")"):
-            name = name[2:-1]
-        nodes[name] = float(value)
-    return float(row[0]), nodes
-
-
 # ----------------------------------------------------------------------------
 # Preset search
 # ----------------------------------------------------------------------------
@@ -659,7 +613,7 @@ class Bench:
         if edges.size == 0:
             raise ngspice.SimulationError("pilot: no divided edge to start the runs from")
         anchor = edges[-1]
-        began, state = read_state(pilot["state"], anchor + RESTART_AFTER)
+        began, state = ngspice.read_raw_state(pilot["state"], anchor + RESTART_AFTER)
         clear = anchor + CLEAR_AFTER - pilot["driver"] - began
         if clear <= 0:
             raise ngspice.SimulationError(f"pilot state at {began:.4e} s is past the clearing edge")

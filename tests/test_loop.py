@@ -245,7 +245,7 @@ def write_state(path, times, points=None):
 
 def test_state_is_read_at_the_first_point_after(tmp_path):
     write_state(tmp_path / "state.raw", [0, 10e-9, 20.2e-9, 20.405e-9, 23e-9])
-    began, nodes = loop.read_state(tmp_path / "state.raw", 20.4e-9)
+    began, nodes = ngspice.read_raw_state(tmp_path / "state.raw", 20.4e-9)
     assert began == pytest.approx(20.405e-9)
     assert nodes["xpll.vctrl"] == pytest.approx(0.30 + 20.405e-3)
     assert set(nodes) == {"ref_clk", "n_req", "n_req_src", "xpll.vctrl"}
@@ -255,12 +255,12 @@ def test_state_is_read_at_the_first_point_after(tmp_path):
 def test_short_or_truncated_state_fails(tmp_path, points, after):
     write_state(tmp_path / "state.raw", [0, 10e-9, 20.2e-9, 20.405e-9, 23e-9], points)
     with pytest.raises(ngspice.SimulationError):
-        loop.read_state(tmp_path / "state.raw", after)
+        ngspice.read_raw_state(tmp_path / "state.raw", after)
 
 
 def test_missing_state_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="missing"):
-        loop.read_state(tmp_path / "state.raw", 1e-9)
+        ngspice.read_raw_state(tmp_path / "state.raw", 1e-9)
 
 
 def test_runs_start_from_the_pilot_state(tmp_path, monkeypatch):
