@@ -53,29 +53,13 @@ HELD         = ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl") + common.T
 # Oscillator gain
 # ----------------------------------------------------------------------------
 def lock_band(header, netlist, folder, start, vmid):
-    """Band whose frequency at vmid lies nearest the target, and that frequency.
-
-    The band is found by bisection. Frequency rises with the band code, so
-    the nearest band is the first at or above the target or the one under it.
-    """
-    measured = {}
-
+    """Band whose frequency at vmid lies nearest the target, and that frequency."""
     def rate(band):
-        if band not in measured:
-            measured[band] = common.run_points(header, netlist, folder / f"band{band:02d}",
-                                            [(band, vmid)], start)[(band, vmid)]
-        return measured[band]
+        return common.run_points(header, netlist, folder / f"band{band:02d}",
+                                 [(band, vmid)], start)[(band, vmid)]
 
-    low, high = min(common.BANDS), max(common.BANDS)
-    while low < high:
-        middle = (low + high) // 2
-        if rate(middle) < TARGET_HZ:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [low] + ([low - 1] if low > min(common.BANDS) else [])
-    band = min(candidates, key=lambda band: abs(math.log(rate(band) / TARGET_HZ)))
-    return band, rate(band)
+    band, measured = common.nearest_band(rate, TARGET_HZ)
+    return band, measured[band]
 
 
 def second_point(vmid, rate):
