@@ -11,9 +11,13 @@ import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import common  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -31,6 +35,14 @@ EXPECTED = [
     "recalibration",
 ]
 CHECK_KEYS = ("test", "checks", "failed", "lock_in_band_change")
+# cocotb tests by name, in two groups of about 110 s each that run side by
+# side when the pool holds two: start-up, calibration and lock cases, then
+# steps and drift
+GROUPS = (
+    ("start_up", "calibration_fails", "band_counts", "consecutive_requests", "loss_of_lock",
+     "gear_and_ratio_limits", "recalibration"),
+    ("change_during_search", "ratio_steps", "jitter_skew", "band_drift"),
+)
 
 
 # ----------------------------------------------------------------------------
@@ -130,8 +142,15 @@ def sources():
     return files
 
 
-def run_cocotb(build):
-    """Child process: build with Icarus and run every cocotb test."""
+def group_filter(names):
+    """cocotb test filter that takes the named tests, each with its parameters."""
+    if not names:
+        raise ValueError("an empty group of tests")
+    return r"\.(" + "|".join(re.escape(name) for name in names) + r")(/|$)"
+
+
+def run_cocotb(build, group):
+    """Child process: build with Icarus and run one group of cocotb tests."""
     from cocotb_tools.runner import get_runner
 
     # the runner hands its own sys.path to the simulator's Python
@@ -142,21 +161,34 @@ def run_cocotb(build):
     checks = build / "checks.jsonl"
     runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=build,
                 test_dir=build, results_xml=str(build / "results.xml"),
-                extra_env={"NAIAD_CHECKS": str(checks)})
+                extra_env={"NAIAD_CHECKS": str(checks)},
+                test_filter=group_filter(GROUPS[group]))
 
 
-def run_bench(build):
+def run_group(build, group):
+    """One group in its own folder: its testcases and check records."""
+    build = build / f"group{group}"
     build.mkdir(parents=True, exist_ok=True)
     for stale in ("results.xml", "checks.jsonl"):
         (build / stale).unlink(missing_ok=True)
     with open(build / "cocotb.log", "w") as log:
-        done = subprocess.run([sys.executable, __file__, "--cocotb", str(build)],
+        done = subprocess.run([sys.executable, __file__, "--cocotb", str(build), str(group)],
                               cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                               timeout=BENCH_LIMIT)
     if done.returncode != 0:
         raise RuntimeError(f"cocotb run exited with {done.returncode}, see {build / 'cocotb.log'}")
-    cases = read_results(build / "results.xml")
-    records = read_checks(build / "checks.jsonl")
+    return read_results(build / "results.xml"), read_checks(build / "checks.jsonl")
+
+
+def run_bench(build):
+    """Every group, as many at once as the bench's pool holds."""
+    build.mkdir(parents=True, exist_ok=True)
+    cases, records = {}, []
+    with ThreadPoolExecutor(max_workers=min(len(GROUPS), common.pool_size())) as pool:
+        for group_cases, group_records in pool.map(lambda group: run_group(build, group),
+                                                   range(len(GROUPS))):
+            cases.update(group_cases)
+            records += group_records
     return cases, records
 
 
@@ -175,8 +207,8 @@ def run_reset(build):
 
 
 def main():
-    if len(sys.argv) == 3 and sys.argv[1] == "--cocotb":
-        run_cocotb(Path(sys.argv[2]))
+    if len(sys.argv) == 4 and sys.argv[1] == "--cocotb":
+        run_cocotb(Path(sys.argv[2]), int(sys.argv[3]))
         return 0
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

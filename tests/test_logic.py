@@ -178,3 +178,42 @@ def test_reset_log_cut_short():
 def test_reset_log_garbled(text):
     with pytest.raises(ValueError):
         logic.read_reset_log(text)
+
+
+# ----------------------------------------------------------------------------
+# Groups of cocotb tests run side by side
+# ----------------------------------------------------------------------------
+def cocotb_tests():
+    import ast
+
+    tree = ast.parse((Path(__file__).resolve().parents[1] / "tb" / "test_naiad_logic.py")
+                     .read_text())
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef) and any(
+                "cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list):
+            names.append(node.name)
+    return names
+
+
+def test_every_cocotb_test_is_in_one_group():
+    grouped = [name for group in logic.GROUPS for name in group]
+    assert sorted(grouped) == sorted(cocotb_tests())
+    assert len(grouped) == len(set(grouped))
+
+
+def test_group_filter_takes_the_named_tests_and_their_parameters():
+    import re
+
+    pattern = re.compile(logic.group_filter(("start_up", "band_drift")))
+    assert pattern.search("test_naiad_logic.start_up/corner=tt/ratio=8")
+    assert pattern.search("test_naiad_logic.band_drift/reserve=3")
+    assert pattern.search("test_naiad_logic.start_up")
+    for other in ("test_naiad_logic.band_counts", "test_naiad_logic.start_up_late",
+                  "test_naiad_logic.ratio_steps"):
+        assert not pattern.search(other)
+
+
+def test_empty_group_fails():
+    with pytest.raises(ValueError):
+        logic.group_filter(())
