@@ -251,25 +251,40 @@ def divider_delay(header, netlist, folder, vdd):
 # ----------------------------------------------------------------------------
 # Oscillator
 # ----------------------------------------------------------------------------
-def centre_frequencies(sample):
-    """Every band at vmid, from the top band down.
+def centre_frequencies(sample, chains=1):
+    """Every band at vmid, from the top band down, in chains side by side.
 
     sample(band, bound) returns the band's frequency at vmid, counted over
-    a window sized for the lower bound. Each band is bounded first by the
-    band above it, and a band that falls short of that is taken again with
-    its bound from the slowest corner at 0 V.
+    a window sized for the lower bound. The bands are cut into `chains`
+    runs of neighbours, each run from its top band down. Each band is
+    bounded first by the band above it in its chain, and a band that falls
+    short of that, or heads its chain, takes its bound from the slowest
+    corner at 0 V, which costs it a longer window.
     """
-    centre, above = {}, None
-    for band in sorted(common.BANDS, reverse=True):
-        slowest = common.SLOWEST_HZ * common.BAND_RATIO ** (band / max(common.BANDS))
-        bound = slowest if above is None else max(slowest, BAND_FLOOR * above)
-        try:
-            centre[band] = sample(band, bound)
-        except ngspice.SimulationError:
-            if bound == slowest:
-                raise
-            centre[band] = sample(band, slowest)
-        above = centre[band]
+    def chain(bands):
+        centre, above = {}, None
+        for band in bands:
+            slowest = common.SLOWEST_HZ * common.BAND_RATIO ** (band / max(common.BANDS))
+            bound = slowest if above is None else max(slowest, BAND_FLOOR * above)
+            try:
+                centre[band] = sample(band, bound)
+            except ngspice.SimulationError:
+                if bound == slowest:
+                    raise
+                centre[band] = sample(band, slowest)
+            above = centre[band]
+        return centre
+
+    # chains of about equal length in time: a band's run lasts about one
+    # period of its slowest point
+    bands = sorted(common.BANDS, reverse=True)
+    spans = np.cumsum([common.stop_time(band) for band in bands])
+    cuts = [0] + [int(np.searchsorted(spans, spans[-1] * index / chains)) + 1
+                  for index in range(1, chains)] + [len(bands)]
+    centre = {}
+    with ThreadPoolExecutor(max_workers=chains) as pool:
+        for part in pool.map(chain, [bands[low:high] for low, high in zip(cuts, cuts[1:])]):
+            centre.update(part)
     return centre
 
 
@@ -357,7 +372,8 @@ def oscillator_runs(header, netlist, folder, start, vmid, vdd):
     centre = centre_frequencies(
         lambda band, bound: common.run_levels(header, netlist,
                                               folder / "centre" / f"band{band:02d}",
-                                              band, [vmid], [bound], start)[0])
+                                              band, [vmid], [bound], start)[0],
+        chains=common.pool_size())
     picked = {ratio: pick_band(centre, ratio * REF_HZ) for ratio in RATIOS}
     low_hz, high_hz = RELOCK_FROM * REF_HZ, RELOCK_TO * REF_HZ
     middle = np.sqrt(low_hz * high_hz)
@@ -372,22 +388,27 @@ def oscillator_runs(header, netlist, folder, start, vmid, vdd):
     if band is None:
         raise ValueError(f"no band holds both {low_hz / 1e9:g} and {high_hz / 1e9:g} GHz")
 
-    def sample(code, values, bounds, attempt):
-        return common.run_levels(header, netlist,
-                                 folder / "locks" / f"band{code:02d}_try{attempt}",
-                                 code, values, bounds, start)
-
     shape = osc.table[band]
-    locks = {}
-    for ratio, code in picked.items():
-        target = ratio * REF_HZ
+
+    def locked(ratio):
+        # each ratio has folders of its own, as two may share a band
+        def sample(code, values, bounds, attempt):
+            return common.run_levels(header, netlist,
+                                     folder / "locks" / f"n{ratio:02d}_band{code:02d}_try{attempt}",
+                                     code, values, bounds, start)
+
+        code, target = picked[ratio], ratio * REF_HZ
         # the relock band's curve, scaled to this band's centre
         scaled = loop.Oscillator(levels, {code: shape * centre[code] / osc.freq(band, vmid)})
         guess = scaled.vctrl_for(code, target)
         if guess is None:
             guess = 0.0 if target < scaled.table[code][0] else vdd
-        locks[ratio] = lock_point(sample, code, target, guess, vdd,
-                                  lambda level, code=code, scaled=scaled: scaled.freq(code, level))
+        return lock_point(sample, code, target, guess, vdd,
+                          lambda level: scaled.freq(code, level))
+
+    # lock points side by side
+    with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
+        locks = dict(zip(picked, pool.map(locked, picked)))
     return centre, band, osc, locks
 
 
@@ -493,18 +514,18 @@ def emit(name, value, form=".4f"):
 
 def measure_blocks(header, netlist, folder, vdd):
     """Every block run at the corner, as many ngspice runs at once as the bench has cores."""
+    # the detector and divider need no oscillator figure, so they run first
     with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         settled = pool.submit(common.oscillator_start, header, netlist,
                               folder / "oscillator" / "settle")
         pump = pool.submit(common.pump_curves, header, netlist, folder / "pump", vdd,
                            codes=PUMP_CODES)
-        start, pump = settled.result(), pump.result()
-    runs = oscillator_runs(header, netlist, folder / "oscillator", start,
-                           start[0]["vmid"], vdd)
-    with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         detector = pool.submit(reset_delay, header, netlist, folder / "detector", vdd)
         divider = pool.submit(divider_delay, header, netlist, folder / "divider", vdd)
+        start, pump = settled.result(), pump.result()
         detector, divider = detector.result(), divider.result()
+    runs = oscillator_runs(header, netlist, folder / "oscillator", start,
+                           start[0]["vmid"], vdd)
     return start, runs, pump, detector, divider
 
 

@@ -606,3 +606,22 @@ def test_centre_bounds_each_band_by_the_one_above():
 
     with pytest.raises(ngspice.SimulationError):
         bench.centre_frequencies(short)
+
+
+def test_centre_chains_side_by_side_head_with_the_slowest_bound():
+    freqs = {band: 1.7e9 * 1.06 ** band for band in common.BANDS}
+    calls = []
+
+    def measure(band, bound):
+        calls.append((band, bound))
+        return freqs[band]
+
+    assert bench.centre_frequencies(measure, chains=2) == freqs
+    bounds = dict(calls)
+    assert len(calls) == len(freqs)
+    for band, bound in bounds.items():
+        slowest = common.SLOWEST_HZ * common.BAND_RATIO ** (band / max(common.BANDS))
+        if band in (15, 5):
+            assert bound == slowest
+        else:
+            assert bound == max(slowest, bench.BAND_FLOOR * freqs[band + 1])
