@@ -485,6 +485,21 @@ def driven(name, levels, quiet=False):
             f"X{name} {name}_src {name} vdrive 0 naiad_inv\n")
 
 
+def div_loads(supply):
+    """div_clk as in naiad_pll: the detector's input and the logic's clock root.
+
+    The detector's input stage is a two-fin inverter, the size of naiad_inv.
+    """
+    return ["Xdetector   div    detector    " + supply + " 0 naiad_inv",
+            "Xclock_root div    clock_root  " + supply + " 0 naiad_inv",
+            "Xack_load   n_ack  ack_load    " + supply + " 0 naiad_inv",
+            "Cw_div        div        0 {cwire}",
+            "Cw_n_ack      n_ack      0 {cwire}",
+            "Cw_detector   detector   0 {cwire}",
+            "Cw_clock_root clock_root 0 {cwire}",
+            "Cw_ack_load   ack_load   0 {cwire}"]
+
+
 def steps():
     """Step limits of the whole-PLL runs and the settling run at this corner.
 

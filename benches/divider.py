@@ -92,21 +92,6 @@ def ratio_codes(schedule, supply):
     return lines
 
 
-def div_loads(supply):
-    """div_clk as in naiad_pll: the detector's input and the logic's clock root.
-
-    The detector's input stage is a two-fin inverter, the size of naiad_inv.
-    """
-    return ["Xdetector   div    detector    " + supply + " 0 naiad_inv",
-            "Xclock_root div    clock_root  " + supply + " 0 naiad_inv",
-            "Xack_load   n_ack  ack_load    " + supply + " 0 naiad_inv",
-            "Cw_div        div        0 {cwire}",
-            "Cw_n_ack      n_ack      0 {cwire}",
-            "Cw_detector   detector   0 {cwire}",
-            "Cw_clock_root clock_root 0 {cwire}",
-            "Cw_ack_load   ack_load   0 {cwire}"]
-
-
 # ----------------------------------------------------------------------------
 # Ratio changes at 3.75 GHz
 # ----------------------------------------------------------------------------
@@ -147,7 +132,7 @@ def chain_deck(header, netlist, schedule, stop):
              "Cw_clkb clkb 0 {cwire}", "Cw_fin  fin  0 {cwire}"]
     lines += ratio_codes(schedule, "vb")
     lines += ["Xdiv fin p0 p1 p2 n_req n_ack div vdiv 0 naiad_div"]
-    lines += div_loads("vb")
+    lines += common.div_loads("vb")
     lines += [
         "* The divider's nodes hold about 0.2 fC, far under the default chgtol,",
         "* and its dynamic nodes have no DC solution, so the run starts from zero.",
@@ -237,7 +222,7 @@ def top_deck(header, cells, start, vdd, schedule, stop, step, snapshot=False):
               f"Cload   clk_out 0 {common.LOAD_CAP}",
               "Xdiv out p0 p1 p2 n_req n_ack div vdd 0 naiad_div"]
     lines += ratio_codes(schedule, "vdrive")
-    lines += div_loads("vdrive")
+    lines += common.div_loads("vdrive")
     lines += [""] + common.ic_lines(start)
     if snapshot:
         lines += [common.ring_start_ic("xring", vdd),
