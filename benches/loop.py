@@ -61,9 +61,15 @@ FINE_STEP     = "1p"          # second step limit at the preset, for the step of
 # cycle, where the default options at 5 ps drift several ps from a 2 ps run
 # (doc/notes, settling run not converged in its time step). At ff the
 # default options stopped at 58 and 110 ns at 4 ps and ran through at 3 ps.
+# The 10 ps run also stalls at some fits of the stand-in and not at others:
+# at ff, with the stand-in fitted to the divider edge run, it stalled at
+# 11.2 ns, where 7 ps ran through its 700 ns. signoff voids a run whose
+# command printed an ngspice error, so in sign-off the first setting must
+# run; the later ones give a run outside sign-off its figures and say
+# which setting to take.
 TIGHT         = "chgtol=1e-16 trtol=1"
-SETTLING_RUNS = {"ff": (("10p", TIGHT), ("3p", ""))}
-DEFAULT_SETTLING_RUNS = (("10p", TIGHT), ("5p", ""))
+SETTLING_RUNS = {"ff": (("7p", TIGHT), ("5p", TIGHT), ("3p", ""))}
+DEFAULT_SETTLING_RUNS = (("10p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("5p", ""))
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
@@ -78,6 +84,8 @@ RESTART_AFTER = 0.3e-9      # transistor runs start this long after a pilot's di
 VECTORS = ["v(ref_clk)", "v(div_clk)", "v(xpll.vctrl)", "v(xpll.xlpf.series)", "i(vdd)",
            "v(xpll.ring_out)", "v(n_ack)", "v(ref_probe)"]
 COLUMNS = ["ref", "div", "vctrl", "series", "supply", "ring", "ack", "probe"]
+EDGE_VECTORS = ["v(div)", "v(ring_out)", "v(n_ack)", "v(ref_probe)"]
+EDGE_COLUMNS = ["div", "ring", "ack", "probe"]
 SETTLING_VECTORS = ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "i(vdd)"]
 SETTLING_COLUMNS = ["ref", "div", "vctrl", "supply"]
 
@@ -339,21 +347,26 @@ def step_offset(coarse_hz, fine_hz, coarse, fine, target):
 # ----------------------------------------------------------------------------
 # Pilot: ratio load and divided edges without a reference
 # ----------------------------------------------------------------------------
-def pilot_figures(waves, vdd):
-    """Acknowledge, divided edges after it, ratio check and the divider's edge."""
+def pilot_figures(waves, vdd, run="pilot"):
+    """Acknowledge, divided edges after it, ratio check and the divider's edge.
+
+    Only an acknowledge after the request counts: the divider edge run
+    starts from zero volts, and its n_ack rises with the supply.
+    """
     time_axis = waves["time"]
     acks = measure.edge_times(time_axis, waves["ack"], vdd / 2, "rise")
+    acks = acks[acks > REQUEST_AT]
     if acks.size == 0:
-        raise ngspice.SimulationError("pilot: n_ack never followed n_req")
+        raise ngspice.SimulationError(f"{run}: n_ack never followed n_req")
     div = measure.edge_times(time_axis, waves["div"], vdd / 2, "rise")
     ring = measure.edge_times(time_axis, waves["ring"], vdd / 2, "rise")
     after = div[div > acks[0]]
     if after.size < 3:
-        raise ngspice.SimulationError(f"pilot: {after.size} divided edges after n_ack")
+        raise ngspice.SimulationError(f"{run}: {after.size} divided edges after n_ack")
     errors = measure.count_errors(after, ring, RATIO, after[0], after.size - 1)
     if errors:
         raise ngspice.SimulationError(
-            f"pilot: {errors} of {after.size - 1} divided periods after n_ack "
+            f"{run}: {errors} of {after.size - 1} divided periods after n_ack "
             f"without {RATIO} ring periods")
 
     # divider delay from the ring edge before each divided edge
@@ -363,7 +376,7 @@ def pilot_figures(waves, vdd):
     periods = np.diff(after)
     probe = measure.edge_times(time_axis, waves["probe"], vdd / 2, "rise")
     if probe.size != 1:
-        raise ngspice.SimulationError("pilot: no single edge on the reference probe")
+        raise ngspice.SimulationError(f"{run}: no single edge on the reference probe")
     return {
         "ack": float(acks[0]),
         "edges": after,
@@ -374,6 +387,48 @@ def pilot_figures(waves, vdd):
         "fall": measure.transition_time(time_axis, waves["div"], 0.1 * vdd, 0.9 * vdd, "fall"),
         "driver": float(probe[0] - PROBE_AT),
     }
+
+
+# ----------------------------------------------------------------------------
+# Divider edge: the stand-in's divided clock, run beside the preset
+# ----------------------------------------------------------------------------
+def edge_deck(header, cells, step):
+    """The divider from a clock at TARGET_HZ into the PLL's div_clk loads.
+
+    It loads N = 15 through n_req and n_ack as the pilot does, and gives
+    the divided clock's edges and duty and the reference drivers' delay
+    that the settling run's stand-in takes, so the settling run need not
+    wait for the pilot. div_clk drives the detector's two-fin input stage
+    and the logic's clock root, as in the divider bench: with naiad_pfd
+    itself on it, the start from zero volts stopped at the first divided
+    edge at ff with a time step too small.
+    """
+    period = 1 / TARGET_HZ
+    ratio = RATIO - 8
+    lines = ["naiad-step divider edge", f".include {header}", f".include {cells}", "",
+             "Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}",
+             "* the ring's output from a clock through two of the project's inverters",
+             f"Vclk   clk    0 PULSE(0 {{vdd}} 0 {EDGE:.3e} {EDGE:.3e} "
+             f"{period / 2 - EDGE:.6e} {period:.6e})",
+             "Xclk1  clk     clk_bar  vdrive 0 naiad_inv",
+             "Xclk2  clk_bar ring_out vdrive 0 naiad_inv",
+             "Cw_clk_bar  clk_bar  0 {cwire}",
+             "Cw_ring_out ring_out 0 {cwire}",
+             "* the reference drivers' probe chain, as in the pilot",
+             reference([])]
+    for index in range(3):
+        lines.append(common.driven(f"p{index}", [(0, (ratio >> index) & 1)]))
+    lines.append(common.driven("n_req", [(0, 0), (REQUEST_AT, 1)]))
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("p0", "p1", "p2", "n_req", "ref_clk")]
+    lines += ["Xdiv   ring_out p0 p1 p2 n_req n_ack div vdd 0 naiad_div"]
+    lines += common.div_loads("vdd")
+    lines += [
+        "* The divider's dynamic nodes have no DC solution, so the run starts",
+        "* from zero, as the divider bench's do.",
+        ".option method=trap klu chgtol=1e-16",
+    ]
+    lines += ngspice.transient_control(EDGE_VECTORS, PILOT_STOP, step, uic=True)
+    return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -419,26 +474,30 @@ def settling_top(gears, edges, osc):
     return lines
 
 
-def standin_lines(curve, pilot, scale):
-    """The fitted oscillator and divider: .func and params."""
+def standin_lines(curve, edge, scale):
+    """The fitted oscillator and divider: .func and params.
+
+    curve is the preset band's, scale the step offset's ratio, and edge the
+    divider edge run's figures.
+    """
     points = sorted(curve.items())
     table = ", ".join(f"{vctrl:.5f}, {freq * scale:.6e}" for vctrl, freq in points)
     period = REF_PERIOD
-    # 10 to 90 % of 0.5(1 + tanh(x/w)) spans 2.197 w
-    rise = pilot["rise"] / (2.197 * period)
-    fall = pilot["fall"] / (2.197 * period)
+    # 10 to 90 % of 0.5(1 + tanh(x/w)) spans 2.197 w, here in divided cycles
+    rise = edge["rise"] / (2.197 * period)
+    fall = edge["fall"] / (2.197 * period)
     return [
         f".func fosc(v) {{pwl(v, {table})}}",
-        f".param ndiv={RATIO} fref={1 / REF_PERIOD:.6e} duty={pilot['duty']:.5f}",
+        f".param ndiv={RATIO} fref={1 / REF_PERIOD:.6e} duty={edge['duty']:.5f}",
         f".param rise_width={rise:.6e} fall_width={fall:.6e}",
         f".param phase0={1 - STANDIN_FIRST / period:.6f}",
     ]
 
 
-def settling_deck(header, cells, start, curve, pilot, scale, gears, edges, stop, step,
+def settling_deck(header, cells, start, curve, edge, scale, gears, edges, stop, step,
                   options=""):
     lines = ["naiad-step settling run", f".include {header}", f".include {cells}", ""]
-    lines += standin_lines(curve, pilot, scale)
+    lines += standin_lines(curve, edge, scale)
     lines += settling_top(gears, edges, osc=True)
     lines += common.ic_lines(start)
     lines += [
@@ -667,22 +726,33 @@ class Bench:
         self.emit("settling_step_ps", picoseconds(step), ".1f")
         self.emit("settling_attempt", attempt, "d")
 
-    def settling_run(self, curve, pilot, scale, vctrl):
+    def divider_edge(self, cells):
+        """Figures of the divider edge run, which holds a slot of the pool."""
+        folder = self.folder / "edge"
         with self.slots:
-            return self.settle_and_run(curve, pilot, scale, vctrl)
+            self.cpu["edge"] = common.run_timed(edge_deck(self.header, cells, common.steps()[0]),
+                                                folder, 1800)
+        return pilot_figures(common.read_waves(folder, EDGE_COLUMNS, PILOT_STOP), self.vdd,
+                             "divider edge run")
 
-    def settle_and_run(self, curve, pilot, scale, vctrl):
+    def settling_run(self, curve, edge, scale, vctrl):
+        """The settling run, from the preset and the divider edge alone.
+
+        It holds no slot of the pool: it is the bench's longest run, and
+        the pilot and the transistor runs go beside it, so the bench keeps
+        at most one run more than its pool.
+        """
         folder = self.folder / "settling"
         folder.mkdir(parents=True, exist_ok=True)
         cells = settling_cells(self.netlist, folder)
         start = settling_start(self.header, cells, folder / "settle", vctrl, FAST_CODE)
-        first_ref = STANDIN_FIRST + PHASE_STEP - pilot["driver"]
+        first_ref = STANDIN_FIRST + PHASE_STEP - edge["driver"]
         edges = [first_ref + index * REF_PERIOD
                  for index in range(int((STOP - first_ref) / REF_PERIOD) + 1)]
         switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
         gears = [(0, FAST_CODE), (switch_at, NARROW_CODE)]
         self.run_settling(lambda step, options: settling_deck(
-            self.header, cells, start, curve, pilot, scale, gears, edges, STOP, step, options),
+            self.header, cells, start, curve, edge, scale, gears, edges, STOP, step, options),
             folder)
         waves = common.read_waves(folder, SETTLING_COLUMNS, STOP)
         figures, cycle_times, errors = lock_figures(waves, self.vdd)
@@ -712,42 +782,48 @@ def main():
     bench = Bench(header, netlist, folder, vdd)
     cells = transistor_cells(netlist, folder)
 
-    # preset band and control voltage for N = 15
-    band, vctrl, curve, fine = bench.preset()
+    # preset band and control voltage for N = 15, and the divider's edge beside it
+    with ThreadPoolExecutor(max_workers=1) as side:
+        edge_job = side.submit(bench.divider_edge, cells)
+        band, vctrl, curve, fine = bench.preset()
+        edge = edge_job.result()
     bench.emit("cpu_preset_s", common.cpu_seconds(), ".0f")
     near = sorted(curve, key=lambda value: abs(value - vctrl))[:2]
     bench.gain = abs(np.log(curve[near[0]] / curve[near[1]]) / (near[0] - near[1]))
     bench.emit("preset_band", band, "d")
     bench.emit("preset_vctrl_v", vctrl)
+    bench.emit("div_rise_ps", edge["rise"] * 1e12, ".2f")
+    bench.emit("div_fall_ps", edge["fall"] * 1e12, ".2f")
+    bench.emit("div_duty", edge["duty"], ".4f")
+    bench.emit("driver_delay_ps", edge["driver"] * 1e12, ".2f")
 
-    # first pilot where the oscillator deck puts the whole PLL's step limit
+    # The whole PLL runs slow of the oscillator deck by the step offset, so
+    # the stand-in takes the curve moved by it, and the pilot and the
+    # settling run both start where the offset puts 3.75 GHz.
     table = np.interp(vctrl, sorted(curve), [curve[value] for value in sorted(curve)])
     offset = step_offset(table, fine, common.STEP, FINE_STEP, common.steps()[0])
     vctrl = round(vctrl - offset / bench.gain, 5)
+    scale = float(np.exp(offset))
+    lock = vctrl
     bench.emit("step_offset_pct", 100 * np.expm1(offset), ".4f")
-
-    # pilot on the whole PLL, and the stand-in fitted to it
-    start, pilot = bench.pilot(0, band, vctrl, cells)
-    table = np.interp(vctrl, sorted(curve), [curve[value] for value in sorted(curve)])
-    scale = pilot["frequency"] / table
-    error = np.log(pilot["frequency"] / TARGET_HZ)
-    lock = round(vctrl - error / bench.gain, 5) if abs(error) > PILOT_TOL else vctrl
     bench.emit("osc_fit_scale", scale, ".5f")
-    bench.emit("divider_delay_ps", pilot["delay"] * 1e12, ".2f")
-    bench.emit("div_rise_ps", pilot["rise"] * 1e12, ".2f")
-    bench.emit("div_duty", pilot["duty"], ".4f")
 
-    # The settling run needs only the first pilot. With a pool of one it runs
-    # before the pump curves and any further pilot, one run at a time.
     full = os.environ.get("NAIAD_LOOP_FULL")
     with ThreadPoolExecutor(max_workers=1) as pool:
         if not full:
-            settling = pool.submit(bench.settling_run, curve, pilot, scale, lock)
+            settling = pool.submit(bench.settling_run, curve, edge, scale, lock)
+
+        # pilot on the whole PLL, again until it runs within PILOT_TOL of 3.75 GHz
+        start, pilot = bench.pilot(0, band, vctrl, cells)
+        table = np.interp(vctrl, sorted(curve), [curve[value] for value in sorted(curve)])
+        bench.emit("pilot_fit_scale", pilot["frequency"] / table, ".5f")
+        bench.emit("divider_delay_ps", pilot["delay"] * 1e12, ".2f")
+        bench.emit("pilot_div_rise_ps", pilot["rise"] * 1e12, ".2f")
+        bench.emit("pilot_div_duty", pilot["duty"], ".4f")
+        error = np.log(pilot["frequency"] / TARGET_HZ)
         with bench.slots:
             pump = common.pump_curves(header, netlist, folder / "pump", vdd, MODEL_CODES,
                                       MODEL_POINTS)
-
-        # the whole PLL again until it runs within PILOT_TOL of 3.75 GHz
         run = 0
         while abs(error) > PILOT_TOL and run < PILOT_RUNS - 1:
             run += 1
@@ -757,10 +833,12 @@ def main():
         bench.emit("lock_vctrl_v", vctrl)
         bench.emit("pilot_freq_error_pct", 100 * (pilot["frequency"] / TARGET_HZ - 1), ".5f")
         bench.emit("n_ack_ns", pilot["ack"] * 1e9, ".3f")
-        parts = model_parts(header, band, curve, scale, pump)
         if full:
+            table = np.interp(vctrl, sorted(curve), [curve[value] for value in sorted(curve)])
+            parts = model_parts(header, band, curve, pilot["frequency"] / table, pump)
             write_full(bench, band, start, pilot, cells, full, parts, vctrl)
             return 0
+        parts = model_parts(header, band, curve, scale, pump)
 
         decks = bench.restart_decks(band, pilot, cells, {"early": SIGN_STEP, "late": -SIGN_STEP},
                                     SIGN_CYCLES)
@@ -804,7 +882,7 @@ def main():
     np.savetxt(folder / "model_phase.csv", np.column_stack([model_times, model_errors]),
                delimiter=",", header="time_s,error_s")
     if all(value is not None for value in measured.values()):
-        gap = model_gap(parts, band, vctrl)[:cycles]
+        gap = model_gap(parts, band, lock)[:cycles]
         transistor_gap = early["errors"][:cycles] - late["errors"][:cycles]
         cycle_axis = REF_PERIOD * np.arange(cycles)
         gap_pct = phase_model.agreement_pct(cycle_axis, gap, cycle_axis, transistor_gap,

@@ -315,16 +315,20 @@ def test_pilot_deck_keeps_its_state(monkeypatch):
 # ----------------------------------------------------------------------------
 # Settling run after a stall
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("process, second", [("ff", ("3p", "")), ("tt", ("5p", "")),
-                                             ("ss", ("5p", ""))])
-def test_settling_run_is_repeated_once_after_a_stall(monkeypatch, tmp_path, process, second):
+@pytest.mark.parametrize("process, chain", [
+    ("ff", [("7p", loop.TIGHT), ("5p", loop.TIGHT), ("3p", "")]),
+    ("tt", [("10p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT), ("5p", "")]),
+    ("ss", [("10p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT), ("5p", "")])])
+@pytest.mark.parametrize("stalls", [1, 2])
+def test_settling_run_takes_the_next_setting_after_a_stall(monkeypatch, tmp_path, process, chain,
+                                                            stalls):
     monkeypatch.setenv("SIGNOFF_PROCESS", process)
     monkeypatch.delenv("NAIAD_LOOP_FULL", raising=False)
     settings = []
 
     def fake_run(deck, folder, timeout):
         settings.append(deck)
-        if len(settings) == 1:
+        if len(settings) <= stalls:
             (tmp_path / "run.log").write_text(COSTS)
             raise ngspice.SimulationError("run.sp: doAnalyses: TRAN:  Timestep too small; "
                                           "time = 1.10262e-07")
@@ -333,8 +337,10 @@ def test_settling_run_is_repeated_once_after_a_stall(monkeypatch, tmp_path, proc
     monkeypatch.setattr(common, "run_timed", fake_run)
     bench = loop.Bench("header", "netlist", tmp_path, 0.7)
     bench.run_settling(lambda step, options: (step, options), tmp_path)
-    assert settings == [("10p", loop.TIGHT), second]
-    assert bench.cpu == {"settling_stalled1": (12.5, 3044), "settling": (99.0, 1000)}
+    assert settings == chain[:stalls + 1]
+    assert bench.cpu == {**{f"settling_stalled{index}": (12.5, 3044)
+                            for index in range(1, stalls + 1)},
+                         "settling": (99.0, 1000)}
 
 
 def test_settling_run_takes_the_first_setting_that_runs(monkeypatch, tmp_path, capsys):
@@ -348,8 +354,8 @@ def test_settling_run_takes_the_first_setting_that_runs(monkeypatch, tmp_path, c
     monkeypatch.setattr(common, "run_timed", fake_run)
     loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(
         lambda step, options: (step, options), tmp_path)
-    assert settings == [("10p", loop.TIGHT)]
-    assert "settling_step_ps = 10.0" in capsys.readouterr().out
+    assert settings == [("7p", loop.TIGHT)]
+    assert "settling_step_ps = 7.0" in capsys.readouterr().out
 
 
 def test_settling_deck_carries_the_options():
@@ -362,7 +368,7 @@ def test_settling_deck_carries_the_options():
     assert ".option method=trap rshunt=1e10\n" in plain
 
 
-def test_settling_run_stops_on_a_second_stall_or_another_failure(monkeypatch, tmp_path):
+def test_settling_run_stops_on_a_stall_at_its_last_setting_or_another_failure(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     (tmp_path / "run.log").write_text(COSTS)
 
@@ -384,4 +390,114 @@ def test_settling_run_stops_on_a_second_stall_or_another_failure(monkeypatch, tm
     with pytest.raises(ngspice.SimulationError, match="did not reach"):
         loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(
             lambda step, options: (step, options), tmp_path)
-    assert calls == [("10p", loop.TIGHT)]
+    assert calls == [("7p", loop.TIGHT)]
+
+
+# ----------------------------------------------------------------------------
+# Divider figures of the pilot and the divider edge run
+# ----------------------------------------------------------------------------
+VDD = 0.7
+RING = 1 / 3.75e9
+
+
+def ramped(time, rises, falls, rise, fall):
+    """0 to VDD and back, each edge a linear ramp of the given length from its time."""
+    points = [(0.0, 0.0)]
+    for up, down in zip(rises, falls):
+        points += [(up, 0.0), (up + rise, VDD), (down, VDD), (down + fall, 0.0)]
+    at, level = zip(*sorted(points))
+    return np.interp(time, at, level)
+
+
+def divider_record(ratio_of=lambda index: 15, start_ack=True):
+    """Ring at 3.75 GHz, n_ack high from zero volts, low at 5 ns and high at 9 ns,
+    divided edges every 15 ring periods 84 ps after a ring edge, high for four
+    ring periods with 8 ps rises and 6 ps falls (10 to 90 %), probe 30 ps late."""
+    time = np.arange(0, loop.PILOT_STOP, 0.25e-12)
+    ring_edges = np.arange(0.2e-9, loop.PILOT_STOP, RING)
+    div_edges, index, position = [], 0, 2
+    while position < ring_edges.size:
+        div_edges.append(ring_edges[position] + 84e-12)
+        position += ratio_of(index)
+        index += 1
+    div_edges = np.array(div_edges)
+    ack_rises = ([0.0] if start_ack else []) + [9e-9]
+    ack_falls = ([5e-9] if start_ack else []) + [loop.PILOT_STOP * 2]
+    return {
+        "time": time,
+        "ring": ramped(time, ring_edges, ring_edges + RING / 2, 10e-12, 10e-12),
+        "div": ramped(time, div_edges, div_edges + 4 * RING, 10e-12, 7.5e-12),
+        "ack": ramped(time, ack_rises, ack_falls, 10e-12, 10e-12),
+        "probe": ramped(time, [loop.PROBE_AT + 30e-12 - 5e-12], [loop.PROBE_AT + 2e-9],
+                        10e-12, 10e-12),
+    }, div_edges
+
+
+def test_divider_figures_of_a_known_record():
+    waves, div_edges = divider_record()
+    figures = loop.pilot_figures(waves, VDD, "divider edge run")
+    # the acknowledge at zero volts is skipped; 9 ns plus half its ramp
+    assert figures["ack"] == pytest.approx(9e-9 + 5e-12, abs=0.1e-12)
+    assert figures["edges"][0] > 9e-9
+    assert figures["frequency"] == pytest.approx(3.75e9, rel=1e-6)
+    # high from the rise's crossing (5 ps in) to the fall's (3.75 ps in)
+    assert figures["duty"] == pytest.approx((4 * RING - 1.25e-12) / loop.REF_PERIOD, abs=1e-5)
+    assert figures["rise"] == pytest.approx(8e-12, abs=0.05e-12)
+    assert figures["fall"] == pytest.approx(6e-12, abs=0.05e-12)
+    assert figures["driver"] == pytest.approx(30e-12, abs=0.05e-12)
+    # from the ring's crossing (5 ps into its ramp) to the divided one
+    assert figures["delay"] == pytest.approx(84e-12, abs=0.1e-12)
+
+
+def test_divider_figures_fail_on_a_miscounted_period():
+    waves, _ = divider_record(ratio_of=lambda index: 14 if index == 3 else 15)
+    with pytest.raises(ngspice.SimulationError, match="divider edge run: 1 of"):
+        loop.pilot_figures(waves, VDD, "divider edge run")
+
+
+def test_divider_figures_fail_without_an_acknowledge_after_the_request():
+    waves, _ = divider_record(start_ack=False)
+    waves["ack"] = np.where(waves["time"] < 1e-12, 0.0, VDD)
+    with pytest.raises(ngspice.SimulationError, match="n_ack never followed n_req"):
+        loop.pilot_figures(waves, VDD)
+
+
+def test_divider_figures_fail_without_the_probe_edge():
+    waves, _ = divider_record()
+    waves["probe"] = np.zeros(waves["time"].size)
+    with pytest.raises(ngspice.SimulationError, match="reference probe"):
+        loop.pilot_figures(waves, VDD)
+
+
+def test_settling_run_holds_no_slot_of_the_pool(monkeypatch, tmp_path):
+    """With a pool of two, the settling run goes beside two other runs."""
+    import threading
+    import time
+
+    monkeypatch.setenv("NAIAD_POOL", "2")
+    running, peak, lock = [0], [0], threading.Lock()
+
+    def fake_run(deck, folder, timeout):
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.1)
+        with lock:
+            running[0] -= 1
+        return 1.0, 10
+
+    monkeypatch.setattr(common, "run_timed", fake_run)
+    monkeypatch.setattr(common, "read_waves", lambda folder, columns, stop: {})
+    bench = loop.Bench("header", "netlist", tmp_path, 0.7)
+    with loop.ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(bench.run_settling, lambda step, options: "deck", tmp_path)
+        bench.run_decks({"early": ("deck", 1e-9), "late": ("deck", 1e-9)})
+        settling.result()
+    assert peak[0] == 3
+
+
+def test_standin_takes_the_fitted_edges():
+    lines = loop.standin_lines({0.0: 3e9, 0.7: 4e9},
+                               {"rise": 8.788e-12, "fall": 4.394e-12, "duty": 0.27}, 0.998)
+    assert ".param rise_width=1.000000e-03 fall_width=5.000000e-04" in lines
+    assert lines[0] == ".func fosc(v) {pwl(v, 0.00000, 2.994000e+09, 0.70000, 3.992000e+09)}"
