@@ -9,6 +9,11 @@ BLOCKS  := pfd pump lpf vi ring div bias outbuf
 JOBS    ?= $(shell nproc)
 POOL    ?= $(shell [ $(JOBS) -ge 2 ] && echo 2 || echo 1)
 export NAIAD_POOL = $(POOL)
+# Benches side by side: half as many again as JOBS / POOL, since a bench runs
+# one deck at a time through part of its run (at JOBS / POOL, 4 on 8 cores,
+# a clean-clone CI run averaged a load of 5 on the 8 cores). The benches
+# beside the loop bench run at a lower priority, so it keeps its cores.
+BENCHES ?= $(shell echo $$(( ($(JOBS) + $(JOBS) / 2) / $(POOL) > 1 ? ($(JOBS) + $(JOBS) / 2) / $(POOL) : 1 )))
 SIMDIR  := build/signoff/naiad_step.sim
 FULLDIR := build/loop_full
 TABLES  := build/band_table
@@ -32,7 +37,7 @@ signoff:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@echo "-------------------------"
-	signoff run -j $$(( $(JOBS) / $(POOL) )) $(CONFIG)
+	signoff run -j $(BENCHES) $(CONFIG)
 
 # ----------------------------------------------------------------------------
 # Closed loop
