@@ -658,22 +658,29 @@ operating point.
    share by which the ring runs slow at a coarser step limit. The same deck
    then gives the band's frequency at 0, 0.15, 0.25, 0.35, 0.45, 0.55 V and
    vdd, leaving out a point within 5 mV of one already measured.
-2. A pilot runs the whole naiad_pll from that point, moved by the step
-   offset to the whole PLL's own step limit, with ref_clk low and the pump
-   at code 0. n_req toggles at 0.5 ns, and every divided period after n_ack
-   must hold 15 ring periods, or the bench fails. The pilot gives the
-   divided edges, the divider's delay, duty and edge into the div_clk load,
-   and the frequency of the whole PLL, and it keeps every node voltage of
-   its run. Where its frequency is more than 0.05 % from 3.75 GHz, the
-   control voltage is corrected and the pilot repeated.
-3. The settling run has the detector, pump (both amplifiers), filter and
+2. Beside step 1, a divider edge run drives naiad_div from a clock at
+   3.75 GHz through two of the project's inverters into the div_clk loads
+   of naiad_pll (the detector's two-fin input stage and the logic's clock
+   root), loads N = 15 through n_req and n_ack, and gives the divided
+   clock's duty, rise and fall and the reference drivers' delay, at the
+   whole PLL's step limit.
+3. A pilot runs the whole naiad_pll from the point of step 1, moved by the
+   step offset to the whole PLL's own step limit, with ref_clk low and the
+   pump at code 0. n_req toggles at 0.5 ns, and every divided period after
+   n_ack must hold 15 ring periods, or the bench fails. The pilot gives the
+   divided edges, the divider's delay and the frequency of the whole PLL,
+   and it keeps every node voltage of its run. Where its frequency is more
+   than 0.05 % from 3.75 GHz, the control voltage is corrected and the pilot
+   repeated.
+4. The settling run has the detector, pump (both amplifiers), filter and
    bias on transistors, and a phase integrator in place of the oscillator
    and divider (benches/standins/naiad_osc_div.sp). Its frequency against
-   vctrl is the band's curve of step 1, scaled to the pilot's frequency, and
-   its edge is the pilot's divided edge. It starts from the control voltage
-   for lock with a 250 ps phase error in the fast gear (code 4), returns to
-   the narrow gear (code 1) after 64 cycles, and ends at 700 ns.
-4. The transistor runs are the whole naiad_pll started in lock from the
+   vctrl is the band's curve of step 1, moved by the step offset, and its
+   edge is that of the divider edge run, so it starts beside the pilot and
+   does not wait for it. It starts from the control voltage of step 3's
+   first pilot with a 250 ps phase error in the fast gear (code 4), returns
+   to the narrow gear (code 1) after 64 cycles, and ends at 700 ns.
+5. The transistor runs are the whole naiad_pll started in lock from the
    pilot's state 0.3 ns after its last divided edge, with the reference 20 ps
    early and, as a separate job, 20 ps late, for ten reference cycles in the
    narrow gear. A first reference
@@ -746,9 +753,10 @@ it.
 Run times are the analysis seconds that ngspice reports for each run of one
 thread, while the CI run kept about one ngspice run on each of the eight
 cores. The wall time is that of the bench from its start to its last line,
-against the 30 minutes that the configuration gives it. The bench keeps two
-ngspice runs going at a time in the CI run (Section 5.1): the settling run
-beside the pump sweep and the early run, then the late run.
+against the 30 minutes that the configuration gives it. The bench keeps its
+pool of two ngspice runs going in the CI run (Section 5.1), and the settling
+run beside them: the divider edge run beside the preset, then the settling
+run beside the pilot, the pump sweep and the early and late runs.
 
 The static phase error is the mean over the last 32 cycles, as the row
 defines it.
@@ -756,14 +764,19 @@ defines it.
 At ff the whole PLL takes a 3 ps step limit, because at 5 ps it stopped with
 a time step too small at a divided edge (doc/notes, whole PLL at ff stops at
 its first divided edge). The settling run takes a 10 ps limit with chgtol
-1e-16 and trtol 1 at every corner. With the default options it had to run
-at 5 ps (3 ps at ff), where the step limit set every step and the record
-had not converged: at tt a 2 ps run gave a static phase error of 5.36 ps
-against the 5 ps run's 1.89 ps, and at ff the new setting at 10 ps and at
-5 ps agree within 0.08 ps in every cycle (doc/notes, settling run not
-converged in its time step). The static phase errors of the table are
-therefore higher than those of earlier runs, and nearer the whole transistor
-run's (Section 7.1).
+1e-16 and trtol 1 at tt and ss, and 7 ps at ff, where the 10 ps run with
+the stand-in fitted to the divider edge run stalled at 11.2 ns with a time
+step too small (doc/notes, CI run held by the loop bench's chain at ff).
+With the default options it had to run at 5 ps (3 ps at ff), where the step
+limit set every step and the record had not converged: at tt a 2 ps run gave
+a static phase error of 5.36 ps against the 5 ps run's 1.89 ps, and at ff
+the tight setting at 10 ps and at 5 ps agreed within 0.08 ps in every cycle
+(doc/notes, settling run not converged in its time step). The static phase
+errors of the table are therefore higher than those of earlier runs, and
+nearer the whole transistor run's (Section 7.1). After a stall the bench
+runs the next setting of its list and prints the one that ran, but signoff
+voids a run whose command printed an ngspice error, so in sign-off the first
+setting of each corner must run through.
 
 The lock-transient plot (doc/plots/lock_transient_tt.png), written by
 ``make run``, shows the settling run at tt and the phase errors of the two
