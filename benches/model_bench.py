@@ -513,24 +513,26 @@ def emit(name, value, form=".4f"):
 
 
 def measure_blocks(header, netlist, folder, vdd):
-    """Every block run at the corner, as many ngspice runs at once as the bench has cores."""
-    # the detector and divider need no oscillator figure, so they run first
+    """Settled start, pump and oscillator, as many ngspice runs at once as the bench's pool."""
     with ThreadPoolExecutor(max_workers=common.pool_size()) as pool:
         settled = pool.submit(common.oscillator_start, header, netlist,
                               folder / "oscillator" / "settle")
         pump = pool.submit(common.pump_curves, header, netlist, folder / "pump", vdd,
                            codes=PUMP_CODES)
-        detector = pool.submit(reset_delay, header, netlist, folder / "detector", vdd)
-        divider = pool.submit(divider_delay, header, netlist, folder / "divider", vdd)
         start, pump = settled.result(), pump.result()
-        detector, divider = detector.result(), divider.result()
     runs = oscillator_runs(header, netlist, folder / "oscillator", start,
                            start[0]["vmid"], vdd)
-    return start, runs, pump, detector, divider
+    return start, runs, pump
 
 
-def jitter_figures(header, netlist, folder, vdd, start, lock, reset):
-    """Figures of benches/noise.py at this corner, or None where it is not run.
+def detector_and_divider(header, netlist, folder, vdd):
+    """The detector's reset delay and the divider's delay, one run after the other."""
+    return (reset_delay(header, netlist, folder / "detector", vdd),
+            divider_delay(header, netlist, folder / "divider", vdd))
+
+
+def jitter_inputs(header, netlist, folder, vdd, start, lock):
+    """Runs of benches/noise.py at this corner, or None where it is not run.
 
     lock is the lock point at N = 15, which is the estimate's own.
     """
@@ -543,14 +545,23 @@ def jitter_figures(header, netlist, folder, vdd, start, lock, reset):
     if abs(max(RATIOS) * REF_HZ / noise.TARGET_HZ - 1) > 1e-9:
         raise ValueError("the jitter estimate's target is not the top ratio's")
     kvco = lock["gain"] * noise.TARGET_HZ
-    result = noise.jitter(header, netlist, folder, vdd, reset_delay=reset, start=start,
-                          lock=(lock["band"], lock["vctrl"], noise.TARGET_HZ, kvco))
-    figures = result["figures"]
+    began = time.time()
+    measured = noise.measure(header, netlist, folder, vdd, start=start,
+                             lock=(lock["band"], lock["vctrl"], noise.TARGET_HZ, kvco))
+    measured["wall_s"] = time.time() - began
+    return measured
+
+
+def jitter_figures(folder, measured, reset):
+    """The jitter estimate from its runs and the detector's reset delay."""
+    import noise
+    result = noise.estimate(measured, reset)
+    figures = result["figures"] | {"wall_s": measured["wall_s"]}
     if "jitter_ps" not in figures:
-        raise ngspice.SimulationError("noise.jitter gave no jitter_ps")
+        raise ngspice.SimulationError("noise.estimate gave no jitter_ps")
     for name, value in figures.items():
         if not np.isfinite(float(value)):
-            raise ngspice.SimulationError(f"noise.jitter gave {name} = {value}")
+            raise ngspice.SimulationError(f"noise.estimate gave {name} = {value}")
     if "curves" in result:
         noise.write_curves(result["curves"], Path(folder) / "phase_noise.csv")
     return figures
@@ -577,9 +588,16 @@ def main():
     filt = loop.Filter.at(common.corner_param(header, "rscale"), common.corner_param(header, "cscale"))
     began = time.time()
 
-    # blocks
-    start, runs, pump, detector, divider = measure_blocks(header, netlist, folder, vdd)
+    # blocks; the detector and divider runs go beside the jitter estimate's own
+    # runs, which need only the lock point at N = 15, and the estimate then
+    # takes the detector's reset delay
+    start, runs, pump = measure_blocks(header, netlist, folder, vdd)
     centre, band, osc, locks = runs
+    with ThreadPoolExecutor(max_workers=1) as side:
+        blocks = side.submit(detector_and_divider, header, netlist, folder, vdd)
+        measured = jitter_inputs(header, netlist, folder / "noise", vdd, start,
+                                 locks[max(RATIOS)])
+        detector, divider = blocks.result()
     vmid = start[0]["vmid"]
     parts = loop.Parts(osc, pump, filt, vmid=vmid, reset_delay=detector["reset"],
                        divider_delay=divider)
@@ -646,8 +664,8 @@ def main():
                    header="reference_edge_s,vctrl_v")
 
     # jitter; the noise runs' inputs are named apart from this bench's figures
-    jitter = jitter_figures(header, netlist, folder / "noise", vdd, start, locks[max(RATIOS)],
-                            detector["reset"])
+    jitter = None if measured is None else jitter_figures(folder / "noise", measured,
+                                                           detector["reset"])
     if jitter is not None:
         for name, value in jitter.items():
             if not name.startswith(("jitter_", "share_")):
