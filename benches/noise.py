@@ -15,6 +15,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -221,13 +222,15 @@ ISF_VECTORS = ["v(xring.ring1)", "v(xring.ring5)", "v(xring.ring2)", "v(itune)",
 ISF_COLUMNS = ["ring1", "ring5", "ring2", "itune", "nbias", "top", "bot", "supply"]
 
 
-def kick_schedule(period, charge):
-    """Kick times and charges: pairs of opposite sign at stepped phases."""
+def kick_schedule(period, charge, steps=range(KICK_PHASES)):
+    """Kick times and charges: pairs of opposite sign at the stepped phases of steps."""
     times, charges = [], []
-    for number in range(2 * KICK_PHASES):
-        step = number // 2
-        times.append(KICK_START + number * KICK_SPACING * period + step * period / KICK_PHASES)
-        charges.append(charge if number % 2 == 0 else -charge)
+    for index, step in enumerate(steps):
+        for sign in (1, -1):
+            number = 2 * index + (sign < 0)
+            times.append(KICK_START + number * KICK_SPACING * period
+                         + step * period / KICK_PHASES)
+            charges.append(sign * charge)
     return np.array(times), np.array(charges)
 
 
@@ -243,10 +246,24 @@ def kick_source(times, charges):
     return lines
 
 
-def isf_run(header, netlist, folder, start, vdd, band, vctrl, freq):
+def isf_runs(header, netlist, folder, start, vdd, band, vctrl, freq):
+    """The kicks' phase steps shared between runs side by side, one a slot of
+    the pool, each from the same start. Returns [(waves, times, charges)]."""
     period = 1 / freq
     charge = kick_charge(header, netlist, folder, vdd, band)
-    times, charges = kick_schedule(period, charge)
+    parts = min(common.pool_size(), KICK_PHASES)
+    cuts = [round(index * KICK_PHASES / parts) for index in range(parts + 1)]
+    schedules = [kick_schedule(period, charge, range(low, high))
+                 for low, high in zip(cuts, cuts[1:])]
+    folders = [Path(folder)] if parts == 1 else [Path(folder) / f"part{index}"
+                                                 for index in range(parts)]
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        return list(pool.map(lambda job: isf_run(header, netlist, job[0], start, vdd, band,
+                                                 vctrl, period, *job[1]),
+                             zip(folders, schedules)))
+
+
+def isf_run(header, netlist, folder, start, vdd, band, vctrl, period, times, charges):
     stop = times[-1] + (KICK_SPACING + 1) * period
     step = f"{period / STEPS_CYCLE:.4e}"
     lines = common.deck_head(header, netlist, vdd, start[0])
@@ -644,10 +661,15 @@ def measure(header, netlist, folder, vdd, table=None, start=None, lock=None):
         lock = lock_point(header, netlist, folder / "lock", start, vdd, table)
     band, vctrl, freq, kvco = lock
 
-    # ISF
-    waves, times, charges = isf_run(header, netlist, folder / "isf", start, vdd, band, vctrl,
-                                    freq)
-    phases, sensitivity, period, asymmetry = isf_figures(waves, times, charges, vdd)
+    # ISF, its kicks shared between runs; the first run's record gives the
+    # free-running cycle that the bias points, slew and supply are read from
+    runs = isf_runs(header, netlist, folder / "isf", start, vdd, band, vctrl, freq)
+    parts = [isf_figures(*run, vdd) for run in runs]
+    phases = np.concatenate([part[0] for part in parts])
+    sensitivity = np.concatenate([part[1] for part in parts])
+    period = parts[0][2]
+    asymmetry = max(part[3] for part in parts)
+    waves, times, charges = runs[0]
 
     # ring stage at the cycle's bias points
     points_phase, caps, stage_sources, stage_rejected, moved = stage_noise_checked(

@@ -410,3 +410,33 @@ def test_supply_current_before_the_ring_runs_fails():
     waves = ring_waves(lambda t: -1e-3 + 0 * t)
     with pytest.raises(ValueError):
         bench.supply_current(waves, [0.5e-9], 0.7)
+
+
+# ----------------------------------------------------------------------------
+# ISF kicks shared between runs
+# ----------------------------------------------------------------------------
+def test_kick_schedule_pairs_opposite_kicks_at_stepped_phases():
+    period = 1 / 3.75e9
+    times, charges = bench.kick_schedule(period, 2e-15)
+    spacing = bench.KICK_SPACING * period
+    assert times.size == charges.size == 2 * bench.KICK_PHASES
+    assert times[:3] == pytest.approx([bench.KICK_START,
+                                       bench.KICK_START + spacing,
+                                       bench.KICK_START + 2 * spacing
+                                       + period / bench.KICK_PHASES], abs=1e-18)
+    assert list(charges[:4]) == [2e-15, -2e-15, 2e-15, -2e-15]
+
+
+def test_kick_schedules_of_parts_cover_every_phase_step_once():
+    period = 1 / 3.75e9
+    spacing = bench.KICK_SPACING * period
+    steps = []
+    for part in (range(0, 10), range(10, 20)):
+        times, charges = bench.kick_schedule(period, 2e-15, part)
+        # each part starts at KICK_START, a phase step after it
+        assert times[0] == pytest.approx(bench.KICK_START
+                                         + part[0] * period / bench.KICK_PHASES, abs=1e-18)
+        offsets = times - bench.KICK_START - spacing * np.arange(times.size)
+        steps += list(np.round(offsets / (period / bench.KICK_PHASES)).astype(int)[::2])
+        assert np.all(charges[::2] > 0) and np.all(charges[1::2] < 0)
+    assert steps == list(range(bench.KICK_PHASES))
