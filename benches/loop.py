@@ -63,12 +63,12 @@ FINE_STEP     = "1p"          # second step limit at the preset, for the step of
 # default options stopped at 58 and 110 ns at 4 ps and ran through at 3 ps.
 # The 10 ps run also stalls at some fits of the stand-in and not at others:
 # at ff, with the stand-in fitted to the divider edge run, it stalled at
-# 11.2 ns, where 7 ps ran through its 700 ns. signoff voids a run whose
-# command printed an ngspice error, so in sign-off the first setting must
-# run; the later ones give a run outside sign-off its figures and say
-# which setting to take.
+# 11.2 ns, where 9 and 7 ps ran through their 700 ns and agreed within
+# 0.07 ps in every cycle. signoff voids a run whose command printed an
+# ngspice error, so in sign-off the first setting must run; the later ones
+# give a run outside sign-off its figures and say which setting to take.
 TIGHT         = "chgtol=1e-16 trtol=1"
-SETTLING_RUNS = {"ff": (("7p", TIGHT), ("5p", TIGHT), ("3p", ""))}
+SETTLING_RUNS = {"ff": (("9p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("3p", ""))}
 DEFAULT_SETTLING_RUNS = (("10p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("5p", ""))
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar

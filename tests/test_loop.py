@@ -316,7 +316,7 @@ def test_pilot_deck_keeps_its_state(monkeypatch):
 # Settling run after a stall
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("process, chain", [
-    ("ff", [("7p", loop.TIGHT), ("5p", loop.TIGHT), ("3p", "")]),
+    ("ff", [("9p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT), ("3p", "")]),
     ("tt", [("10p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT), ("5p", "")]),
     ("ss", [("10p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT), ("5p", "")])])
 @pytest.mark.parametrize("stalls", [1, 2])
@@ -354,8 +354,8 @@ def test_settling_run_takes_the_first_setting_that_runs(monkeypatch, tmp_path, c
     monkeypatch.setattr(common, "run_timed", fake_run)
     loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(
         lambda step, options: (step, options), tmp_path)
-    assert settings == [("7p", loop.TIGHT)]
-    assert "settling_step_ps = 7.0" in capsys.readouterr().out
+    assert settings == [("9p", loop.TIGHT)]
+    assert "settling_step_ps = 9.0" in capsys.readouterr().out
 
 
 def test_settling_deck_carries_the_options():
@@ -390,7 +390,7 @@ def test_settling_run_stops_on_a_stall_at_its_last_setting_or_another_failure(mo
     with pytest.raises(ngspice.SimulationError, match="did not reach"):
         loop.Bench("header", "netlist", tmp_path, 0.7).run_settling(
             lambda step, options: (step, options), tmp_path)
-    assert calls == [("7p", loop.TIGHT)]
+    assert calls == [("9p", loop.TIGHT)]
 
 
 # ----------------------------------------------------------------------------
