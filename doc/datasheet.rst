@@ -194,8 +194,8 @@ The table below gives every row of the specification, and the project's own
 rows, with its state in the sign-off configuration signoff/naiad_step.toml.
 Figures are at tt / ss / ff from the bench named in the first column, as
 printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
-clean clone of the commit that runs the settling run at 10 ps, 2026-12-21,
-31.7 minutes in all). The model rows come from the phase-domain model with
+clean clone of the commit that runs the settling run at 9 ps at ff,
+2026-12-21, 27.1 minutes in all). The model rows come from the phase-domain model with
 parameters from the schematic (Section 8), the logic rows from a behavioural
 run (Section 9), and every other row from the schematic. The loop rows come
 from the loop bench's two runs (Section 7): lock and static phase error from
@@ -217,8 +217,8 @@ narrow_gear_phase_margin    at least 45 deg       met: 62.63 / 65.09 / 59.62
 (model, project row)                              deg
 relock (model)              at most 1.0 us at ss  met: 0.834 us
 relock_stretch (model)      at most 0.5 us at ss  missed: 0.834 us (stretch)
-jitter (model)              at most 5.0 ps at ss  met: 3.82 ps
-jitter_stretch (model)      at most 4.0 ps at ss  met: 3.82 ps (stretch)
+jitter (model)              at most 5.0 ps at ss  met: 3.80 ps
+jitter_stretch (model)      at most 4.0 ps at ss  met: 3.80 ps (stretch)
 pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.79 / 0.045 %
 pump_mismatch_run (pump_mc) at most 5 %           missed: 63.2 / 53.2 / 74.5
                                                   %, pending
@@ -231,9 +231,9 @@ project row)
 lock_typical (loop)         at least 32 cycles    met: 169 cycles at tt
 lock_corners (loop)         at least 32 cycles    met: 169 / 168 / 170
                                                   cycles
-static_phase_error (loop)   at most 10 ps         met: 6.96 / 2.43 / 7.40
+static_phase_error (loop)   at most 10 ps         met: 6.76 / 3.42 / 7.34
                                                   ps
-model_agreement (loop)      at most 20 %          met: 5.05 / 5.14 / 5.51 %
+model_agreement (loop)      at most 20 %          met: 5.02 / 5.20 / 5.53 %
 loop_transistor_count       0 periods             met: 0 / 0 / 0
 (loop)
 loop_transistor_sign (loop) 0 checks              met: 0 / 0 / 0
@@ -252,77 +252,96 @@ logic. The three planted faults of the configuration were caught in the same
 run: a swap of the pump's servo inputs (pump_mismatch), a lock detector that
 follows the sequencer's registered state (lock_in_band_change) and swapped
 gates on the V-to-I's floor filter bypass, which leaves the floor gate
-unfiltered in operation (jitter, 6.61 ps at ss in the model bench's own trial
-of the patch).
+unfiltered in operation (jitter, 6.60 ps at ss in the same run's rerun of the
+model bench with the patch).
 
 5.1 CI run and CPU budget
 -------------------------
 
 CI runs ``make test`` on a clean clone: the Python packages, pytest, then
-``signoff run`` whole. make test gives signoff the machine's cores over each
-bench's pool as its -j, four benches side by side with two ngspice runs each
-on eight cores and one bench with two runs on two cores, so that about one
-ngspice run goes a core. signoff runs the rows first and then reruns the
-rows of the planted faults. Every command bench prints cpu_s, its own CPU and
-that of its ngspice runs, and the loop bench one figure a run.
+``signoff run`` whole. make test gives signoff half as many benches again as
+the cores hold at each bench's pool (``BENCHES``: six benches side by side
+with two ngspice runs each on eight cores, one bench with two runs on two
+cores), since a bench runs a single deck through part of its run: with four
+benches on eight cores, an earlier CI run averaged a load of 5. The benches
+beside the loop bench run at a lower priority, so it keeps its cores. signoff
+runs the rows first and then reruns the rows of the planted faults. Every
+command bench prints cpu_s, its own CPU and that of its ngspice runs, and
+the loop bench one figure a run.
 
-The CI run of this section took 31.7 minutes on the eight cores: 0.4 for
-pytest, 27.6 for the rows and 3.6 for the faults, with 160 CPU-minutes of
-user time in all and a load average of about 5, at most 8. Two ngspice runs
-outside CI shared the machine in its first six minutes. The rows end with
-the loop bench at ff, which starts about 8 minutes in, once the oscillator
-and model benches have freed a slot, and whose preset, pilot and settling run
-follow one another for 19.6 minutes. The run stays over the 30 minutes that
-the plan aims at, and the item stands in signoff/pending (plan-ci-time).
+The CI run of this section took 27.1 minutes on the eight cores: 0.6 for
+the packages and pytest, 23.2 for the rows and 3.3 for the faults, with 183
+CPU-minutes of user time in all and a one-minute load average of 9 to 12
+through the rows. The rows end with the divider bench, which starts once the
+loop benches free their slots; the loop bench at ff starts 4.2 minutes in
+and runs 17.1 minutes, its settling run beside its pilot and transistor
+runs. The rows' benches printed 170 CPU-minutes. The run is now CPU-bound:
+with every core busy, each ngspice run takes more CPU than on a quieter
+machine (the oscillator bench at tt took 288 CPU-seconds here against 218 in
+an earlier run with four benches side by side), so a further saving lies in
+the benches' own runs. An earlier clean-clone run of the commit before the
+model bench's and jitter estimate's runs went side by side, with the
+settling run at 7 ps at ff, took 27.8 minutes (22.8 for the rows, 4.4 for the
+faults, 181 CPU-minutes). The changes are recorded in doc/notes (CI run held
+by the loop bench's chain at ff).
 
 The table below gives each bench's CPU in that run beside its share. The
 shares are the plan's (naiad-step architecture, Section 10), moved where a
 bench now needs less, and the last column says what each bench keeps. The
 loop and divider benches stay over the plan's shares and stand in
-signoff/pending (plan-loop-cpu, plan-divider-cpu).
+signoff/pending (plan-loop-cpu, plan-divider-cpu). Under this run's load the
+oscillator bench at ss passed its share of this table (6.3 against 6) but
+not the plan's 8, and the pump_mc bench at ff passed the plan's 5 (5.3; it
+took 3.7 in the earlier run with four benches side by side), which stands in
+signoff/pending too (plan-pump-mc-cpu).
 
 ================ ========= ===================== ==================================
 Bench            Share a   CI run, CPU-minutes   What the bench keeps
                  corner    tt / ss / ff
 ================ ========= ===================== ==================================
-vco              6         3.6 / 4.8 / 3.4       every band at 0.15 and 0.55 V,
+vco              6         4.8 / 6.3 / 4.5       every band at 0.15 and 0.55 V,
                                                  five periods of a slower point
                                                  a run; Kvco/f moved to model
-model            7         3.8 / 5.6 / 4.4       every band at vmid, the gain at
-                                                 each lock point, the relock
-                                                 band's whole curve, codes 1 to
-                                                 4, the jitter estimate at ss
-loop             20        24.4 / 23.2 / 31.9    the two runs as the plan gives
-                                                 them; one pilot, transistor runs
-                                                 from its state; over its share
-pump_mc          5         4.0 / 3.0 / 3.7       20 seeds and the repeat, the up
+model            8         5.1 / 7.2 / 5.5       every band at vmid in two chains,
+                                                 the gain at each lock point, the
+                                                 relock band's whole curve, codes
+                                                 1 to 4, the jitter estimate at ss
+                                                 with its kicks in two runs
+loop             20        27.8 / 27.2 / 37.3    the two runs as the plan gives
+                                                 them; a divider edge run for the
+                                                 stand-in, one pilot, transistor
+                                                 runs from its state; over its
+                                                 share
+pump_mc          5         4.3 / 3.4 / 5.3       20 seeds and the repeat, the up
                                                  and down sweeps of every code
-spur             4         1.9 / 2.1 / 2.1       balanced lock in runs of 6
+spur             4         2.5 / 3.2 / 2.5       balanced lock in runs of 6
                                                  cycles at trtol 1, gain from two
                                                  points
-divider          6         8.5 / 7.5 / 9.9       one chain, 8 to 15 and 8 to 9
+divider          6         7.3 / 6.1 / 7.0       one chain, 8 to 15 and 8 to 9
                                                  both ways at two request phases,
                                                  three top-band periods a ratio;
                                                  over its share
 pump (deck)      1         under 1               the pump bench's DC sweeps
-logic            5         3.8 (tt only)         the cocotb bench and reset test
-faults                     3.6 minutes of wall   pump deck at every corner, logic
+logic            5         3.4 (tt only)         the cocotb bench in two groups
+                                                 side by side, the reset test
+faults                     3.3 minutes of wall   pump deck at every corner, logic
                            time                  bench, model bench at ss
 ================ ========= ===================== ==================================
 
 The clkgate, drift and flow benches are not built yet, and their shares
 stay those of the plan (2, 4 and 20 CPU-minutes). The oscillator, model,
-spur and pump_mc benches each finish within 6 CPU-minutes at any corner, the
-divider within 10, and the loop within 32, which is over the 20 that the
-plan sets for every bench on one core (doc/notes, loop bench over its CPU
-budget). On one core the loop bench at ff would pass its 30 minutes, so a
-two-core machine runs one bench at a time with two ngspice runs. The benches'
-wall times in this run add up to about 104 minutes, so such a run would take
-about 110 minutes of the 120 that CI allows; it was not run. The move of the
-benches' shared code into benches/common.py was checked with the spur bench
-at tt, run before and after outside sign-off on the same header and cells:
-every printed figure and every deck but the settled start's record name was
-the same.
+spur and pump_mc benches each finish within 8 CPU-minutes at any corner, the
+divider within 8, and the loop within 38, which is over the 20 that the plan
+sets for every bench on one core (doc/notes, loop bench over its CPU
+budget). The loop bench keeps its pool of two runs and its settling run
+beside them, so on a two-core machine, which runs one bench at a time, it
+keeps three ngspice runs on the two cores; its CPU at ff, 37 minutes, would
+then take about 20 minutes of wall time, inside its 30. The rows' 170
+CPU-minutes take at least 85 minutes on two cores by the CPU alone, of the
+120 that CI allows; such a run was not made. The move of the benches' shared code into
+benches/common.py was checked with the spur bench at tt, run before and
+after outside sign-off on the same header and cells: every printed figure
+and every deck but the settled start's record name was the same.
 
 6. Block benches
 ================
@@ -700,37 +719,44 @@ preset band                         12           14           10
 preset vctrl from the vco deck, V   0.3677       0.4222       0.3916
 step offset at the whole PLL's      -0.212       -0.185       -0.051
 limit, %
+stand-in's frequency over the vco   0.99788      0.99815      0.99949
+deck's (step offset)
+the pilot's over the vco deck's     0.99787      0.99776      0.99941
 vctrl for lock after the pilot, V   0.3719       0.4264       0.3924
 pilot's error from 3.75 GHz, %      0.00699      -0.02956     -0.00852
 n_ack after the start, ns           9.187        9.204        9.169
-divider delay, ps                   84.01        109.32       64.72
-divided edge into div_clk's load,   8.29         10.77        5.40
-ps
-divided duty                        0.2659       0.2655       0.2661
-first phase error, ps               -250.22      -249.46      -249.46
+divider delay in the pilot, ps      84.01        109.32       64.72
+divided edge into div_clk's load,   7.01 / 7.42  8.62 / 7.64  5.00 / 4.81
+rise / fall, divider edge run, ps
+the pilot's rise, ps                8.29         10.77        5.40
+divided duty, divider edge run /    0.2658 /     0.2656 /     0.2661 /
+pilot                               0.2659       0.2655       0.2661
+reference drivers' delay, ps        9.04         11.29        7.66
+first phase error, ps               -250.26      -250.23      -249.68
 locked cycles, of 175               169          168          170
-static phase error, ps              6.964        2.426        7.402
-decay constant, ns                  11.26        13.33        24.80
+static phase error, ps              6.764        3.422        7.343
+decay constant, ns                  11.28        13.71        24.71
 count errors, of 10 cycles          0            0            0
 phase gap early minus late, first   40.59 /      39.98 /      39.91 /
 / last cycle, ps                    19.32        20.17        15.00
 vctrl gap early minus late, mV      0.261        0.196        0.407
 sign errors, of 2 checks            0            0            0
 power, mW                           4.27         3.09         6.28
-model against the settling run, %   5.05         5.14         5.51
-model's gap, last cycle, ps         18.43        21.27        14.14
-model against the runs' gap, %      2.23         2.76         3.23
-model_error_pct, worse of the two   5.05         5.14         5.51
-step limit, whole PLL / settling    5 / 10       5 / 10       3 / 10
+model against the settling run, %   5.02         5.20         5.53
+model's gap, last cycle, ps         18.43        21.29        14.13
+model against the runs' gap, %      2.23         2.81         3.23
+model_error_pct, worse of the two   5.02         5.20         5.53
+step limit, whole PLL / settling    5 / 10       5 / 10       3 / 9
 run, ps
-CPU of the preset, s                127          187          170
-CPU of the pilot, s                 152          151          219
-CPU early / late run, s             280 / 244    244 / 233    354 / 439
-CPU of the settling run, s          631          556          703
+CPU of the preset, s                238          250          276
+CPU of the divider edge run, s      74           66           93
+CPU of the pilot, s                 146          144          221
+CPU early / late run, s             314 / 317    317 / 315    481 / 476
+CPU of the settling run, s          747          721          868
 time points early run / settling    9,284 /      9,284 /      15,383 /
-run                                 100,883      96,731       105,345
-bench CPU, s                        1465         1391         1914
-bench's wall time, minutes          15.2         14.6         19.6
+run                                 100,922      96,403       113,112
+bench CPU, s                        1666         1634         2235
+bench's wall time, minutes          14.7         14.6         17.1
 =================================== ============ ============ ============
 
 The sign row holds when the early run ends with the higher voltage on the
@@ -741,7 +767,7 @@ run here), and the model's gap grows with the pump reversed in its tests.
 
 model_error_pct is the worse of two comparisons. The model is run from the
 settling run's start, gear switch included, with this bench's oscillator
-curve as fitted to the pilot and the pump's up and down currents at codes 1
+curve as the stand-in takes it and the pump's up and down currents at codes 1
 and 4, which the bench measures with naiad_bias (8 points from 0 V to vdd),
 and its phase error is compared with the settling run's cycle by cycle, as a
 share of the 250 ps step. The model's early-minus-late gap, from lock with
@@ -795,7 +821,7 @@ also writes the model's run from the same start beside the deck, and the
 report compares the two (full_model_error_pct).
 
 The record is the run on the ring and V-to-I scaled by 14, made at tt after
-the CI run of Section 5 on a clone of the same commit. Block benches shared
+an earlier CI run (stand-in fitted to the pilot) on a clone of its commit. Block benches shared
 the machine with it for its first 20 minutes. The table gives its outcome as
 its report printed it (``python3 benches/loop.py --report``), beside the
 three earlier runs on the first-cut ring, which were made before the model
@@ -821,8 +847,10 @@ full_model_error_pct, %             4.99       --         --         --
 
 On the scaled ring, 164 of the 170 counted cycles are locked and the static
 phase error is 5.68 ps, against 169 cycles and 0.93 ps in the settling run at
-tt of an earlier CI run at 5 ps with the default options, and 6.96 ps in the
-CI run of Section 5 at 10 ps with chgtol 1e-16 and trtol 1. The model follows
+tt of an earlier CI run at 5 ps with the default options, 6.96 ps in a later
+one at 10 ps with chgtol 1e-16 and trtol 1 and the stand-in fitted to the
+pilot, and 6.76 ps in the CI run of Section 5, whose stand-in takes the
+divider edge run's edge. The model follows
 the whole run within 4.99 % of the 250 ps step. The earlier settling run
 read low because its record had not converged in its step (Section 7). The two phase records of this run were not compared cycle by
 cycle, and the cause of the difference has not been traced. On the first-cut
@@ -888,7 +916,7 @@ least, MHz
 relock band                         10           12           8
 relock 12 to 13, us                 0.658        0.834        0.486
 peak vctrl in the relock, V         0.489        0.525        0.539
-bench CPU, s                        229          335          265
+bench CPU, s                        307          433          331
 =================================== ============ ============ ============
 
 The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most
@@ -902,9 +930,11 @@ estimate's runs.
 The jitter is an estimate, not a simulation of noise (benches/noise.py,
 model/noise.py), at 3.75 GHz, ss, narrow gear, integrated from 10 kHz to
 125 MHz, with the reference taken as noiseless. The ring's part comes from
-its impulse sensitivity function, measured with 40 small charge kicks in one
-transient (20 phases with both signs, three cycles apart, 100 steps a
-cycle), and from .noise of its devices at bias points of the cycle. The
+its impulse sensitivity function, measured with 40 small charge kicks (20
+phases with both signs, three cycles apart, 100 steps a cycle) shared
+between two transients from the same start, run side by side, and from
+.noise of its devices at bias points of the cycle, read from the first
+transient's free-running cycle. The
 pump, V-to-I and bias, filter resistor, divider and detector come from
 .noise of their blocks, each shaped by its own transfer to the output. The
 table gives the CI run's estimate by source against the plan's budget
@@ -913,19 +943,20 @@ table gives the CI run's estimate by source against the plan's budget
 =================================== ============ ============
 Source                              Budget, ps   Estimate, ps
 =================================== ============ ============
-ring, stages and mirrors            3.5          3.41
+ring, stages and mirrors            3.5          3.39
 V-to-I and bias                     2.0          1.52
 pump and its amplifiers             1.5          0.39
 filter resistor                     1.0          0.70
 divider and detector                0.5          0.19
-root sum of squares                 5.0          3.82
+root sum of squares                 5.0          3.80
 =================================== ============ ============
 
 The estimate meets the 5 ps row and the 4 ps stretch. The lock point is band
 15 at 0.2225 V, where Kvco/f is 0.36 /V and the narrow gear's bandwidth is
-1.96 MHz. The ring's ISF has a Gamma_rms of 0.63 and a Gamma_dc of 0.015 on
-a node charge of 28.9 fC, and the free-running ring gives -84.2 dBc/Hz at
-1 MHz. The first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
+1.96 MHz. The ring's ISF has a Gamma_rms of 0.63 and a Gamma_dc of 0.024 on
+a node charge of 28.9 fC, and the free-running ring gives -84.3 dBc/Hz at
+1 MHz. With the 40 kicks in one transient, as before, the estimate read
+3.82 ps; the kicks now meet the ring at other points of its phase. The first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
 (10.2 ps from the ring, 9.6 ps from the V-to-I and bias), so the ring and
 V-to-I carry 14 times its current, and the floor and offset gates, which
 copied the bias core's noise into the tuning current, are filtered at
@@ -1010,8 +1041,8 @@ reason, and CI prints that list. The main open items are:
 - vctrl carried to vdd when the ring slows by 14 % in a held band, before the
   loss of lock starts a new band table, past the pump's matched range
   (Section 9),
-- the CI run's 31.7 minutes against the plan's 30, and the loop and divider
-  benches' CPU time (Section 5.1),
+- the loop, divider and pump_mc benches' CPU time against the plan's shares
+  (Section 5.1); the CI run's 27.1 minutes meet the plan's 30,
 - figures of the plan missed at ss or ff with the rows met: the narrow-gear
   bandwidth (1.86 MHz at ss against 2.0 MHz), the fast-gear bandwidth
   (6.86 MHz at ss against 7.6 MHz), the relock (0.834 us against the plan's

@@ -35,7 +35,7 @@ model/ takes every block's measured behaviour at each corner.
 The table below gives the main figures of the present design. Every figure
 names the bench, corner and configuration that made it. Unless the table
 says otherwise, they were printed by the sign-off run of CI (.ci/run on a
-clean clone, 2026-12-21, 31.7 minutes), at tt / ss / ff with
+clean clone, 2026-12-21, 27.1 minutes), at tt / ss / ff with
 signoff/naiad_step.toml. Circuit figures are from the schematic (nothing is
 drawn on ASAP7), model figures from the phase-domain model with parameters
 from the schematic, and logic figures from a behavioural run. The datasheet
@@ -44,15 +44,15 @@ holds the full tables, the runs behind them and the open items.
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | Closed loop, locked cycles of 175 | 169 / 168 / 170 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run) |
-| Static phase error, narrow gear | 6.96 / 2.43 / 7.40 ps | at most 10 ps | same run |
+| Static phase error, narrow gear | 6.76 / 3.42 / 7.34 ps | at most 10 ps | same run |
 | Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs) |
 | Early minus late phase gap over ten cycles | 40.6 to 19.3 / 40.0 to 20.2 / 39.9 to 15.0 ps | must shrink | schematic, loop bench (transistor runs) |
-| Model against the loop's runs (model_error_pct) | 5.0 / 5.1 / 5.5 % | at most 20 % | model and schematic, loop bench |
+| Model against the loop's runs (model_error_pct) | 5.0 / 5.2 / 5.5 % | at most 20 % | model and schematic, loop bench |
 | Power at 3.75 GHz into 20 fF | 4.27 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
 | Fast-gear phase margin, worst over N = 8 to 15 | 66.2 / 67.8 / 65.5 deg | at least 50 deg | model, model bench |
 | Fast-gear bandwidth, highest | 11.5 / 8.7 / 13.6 MHz | at most 25 MHz | model, model bench |
 | Relock 12 to 13 to 0.1 % | 0.834 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
-| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.82 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
+| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.80 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
 | Lowest band at 0.15 V / highest at 0.55 V | 1.757 / 1.584 / 1.859 and 5.446 / 4.332 / 6.872 GHz | at most 2.0 / at least 3.75 GHz | schematic, vco bench |
 | Least overlap of adjacent bands | 49.5 / 50.3 / 46.7 % | at least 10 % | schematic, vco bench |
 | Pump up/down mismatch, systematic | 0.109 / 0.79 / 0.045 % | at most 2 % | schematic, pump bench fed by naiad_bias |
@@ -69,15 +69,16 @@ reasons.
 ## 3. Commands
 
 `make run` installs the Python packages of requirements.txt, runs the closed
-loop's two runs at the typical corner (about 17 minutes with two ngspice runs
-at a time), prints their figures and writes the lock-transient plot to
-doc/plots/.
+loop's two runs at the typical corner (about 15 minutes with two ngspice runs
+at a time and the settling run beside them), prints their figures and
+writes the lock-transient plot to doc/plots/.
 
 `make test` installs the same packages, runs the unit tests (pytest), then
 `signoff run signoff/naiad_step.toml` whole. It shares the machine's cores
 (`JOBS`, nproc by default) between the benches that signoff runs side by
-side and each bench's own pool of ngspice runs (`POOL`, 2 from two cores
-up), which the benches read as NAIAD_POOL. CI (.ci/run) installs the system
+side (`BENCHES`, half as many again as JOBS / POOL: 6 on 8 cores, 1 on 2)
+and each bench's own pool of ngspice runs (`POOL`, 2 from two cores up),
+which the benches read as NAIAD_POOL. CI (.ci/run) installs the system
 packages and runs `make test`.
 
 Other targets run one bench at one corner (`CORNER=tt` by default): `make

@@ -24,4 +24,4 @@ The benches now share their code through benches/common.py, and each keeps NAIAD
 
 A clean-clone run after the cuts took 38.8 minutes on the eight cores, 32.3 for the rows and 5.8 for the faults. Every bench but the loop had finished about 30 minutes in. The loop bench at ff set the run's length: it starts once the oscillator and model benches have freed a slot, and its preset, pilot and 700 ns settling run at a 3 ps step limit follow one another. In the next clean-clone run, on a machine about a third slower, that settling run would have carried the bench past its 30 minutes, and the run was stopped (doc/notes, settling run not converged in its time step).
 
-With the settling run at a 10 ps limit, chgtol 1e-16 and trtol 1, a clean-clone run took 31.7 minutes: 0.4 for pytest, 27.6 for the rows and 3.6 for the faults, 160 CPU-minutes of user time, a load average of about 5 and at most 8 (two ngspice runs outside CI shared its first six minutes). The loop bench at ff started about 8 minutes in and ran 19.6 minutes, and it still ends the rows, so plan-ci-time stays in signoff/pending. The next saving is in that bench's chain, or in starting it sooner.
+With the settling run at a 10 ps limit, chgtol 1e-16 and trtol 1, a clean-clone run took 31.7 minutes: 0.4 for pytest, 27.6 for the rows and 3.6 for the faults, 160 CPU-minutes of user time, a load average of about 5 and at most 8 (two ngspice runs outside CI shared its first six minutes). The loop bench at ff started about 8 minutes in and ran 19.6 minutes, and it still ends the rows, so plan-ci-time stays in signoff/pending. The next saving is in that bench's chain, or in starting it sooner. Both were taken up next (doc/notes, CI run held by the loop bench's chain at ff).
