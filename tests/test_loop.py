@@ -175,25 +175,31 @@ def test_curve_skips_points_near_measured_ones():
     assert loop.curve_points((0.3, 0.302), {}) == [0.3]
 
 
-@pytest.mark.parametrize("cores", [1, 2])
-def test_runs_at_once_stay_within_the_pool(monkeypatch, tmp_path, cores):
+def counted_runs(monkeypatch, seconds):
+    """Stand in for ngspice runs that last `seconds`; returns [most at once]."""
     import threading
     import time
 
-    monkeypatch.setenv("NAIAD_POOL", str(cores))
     running, peak, lock = [0], [0], threading.Lock()
 
     def fake_run(deck, folder, timeout):
         with lock:
             running[0] += 1
             peak[0] = max(peak[0], running[0])
-        time.sleep(0.05)
+        time.sleep(seconds)
         with lock:
             running[0] -= 1
         return 1.0, 10
 
     monkeypatch.setattr(common, "run_timed", fake_run)
     monkeypatch.setattr(common, "read_waves", lambda folder, columns, stop: {})
+    return peak
+
+
+@pytest.mark.parametrize("cores", [1, 2])
+def test_runs_at_once_stay_within_the_pool(monkeypatch, tmp_path, cores):
+    monkeypatch.setenv("NAIAD_POOL", str(cores))
+    peak = counted_runs(monkeypatch, 0.05)
     bench = loop.Bench("header", "netlist", tmp_path, 0.7)
     with loop.ThreadPoolExecutor(max_workers=1) as pool:
         other = pool.submit(bench.run_timed, "deck", tmp_path / "other", 10)
@@ -471,23 +477,8 @@ def test_divider_figures_fail_without_the_probe_edge():
 
 def test_settling_run_holds_no_slot_of_the_pool(monkeypatch, tmp_path):
     """With a pool of two, the settling run goes beside two other runs."""
-    import threading
-    import time
-
     monkeypatch.setenv("NAIAD_POOL", "2")
-    running, peak, lock = [0], [0], threading.Lock()
-
-    def fake_run(deck, folder, timeout):
-        with lock:
-            running[0] += 1
-            peak[0] = max(peak[0], running[0])
-        time.sleep(0.1)
-        with lock:
-            running[0] -= 1
-        return 1.0, 10
-
-    monkeypatch.setattr(common, "run_timed", fake_run)
-    monkeypatch.setattr(common, "read_waves", lambda folder, columns, stop: {})
+    peak = counted_runs(monkeypatch, 0.1)
     bench = loop.Bench("header", "netlist", tmp_path, 0.7)
     with loop.ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(bench.run_settling, lambda step, options: "deck", tmp_path)
