@@ -956,7 +956,8 @@ The estimate meets the 5 ps row and the 4 ps stretch. The lock point is band
 1.96 MHz. The ring's ISF has a Gamma_rms of 0.63 and a Gamma_dc of 0.024 on
 a node charge of 28.9 fC, and the free-running ring gives -84.3 dBc/Hz at
 1 MHz. With the 40 kicks in one transient, as before, the estimate read
-3.82 ps; the kicks now meet the ring at other points of its phase. The first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
+3.82 ps; the kicks now meet the ring at other points of its phase. The
+first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
 (10.2 ps from the ring, 9.6 ps from the V-to-I and bias), so the ring and
 V-to-I carry 14 times its current, and the floor and offset gates, which
 copied the bias core's noise into the tuning current, are filtered at

@@ -374,7 +374,7 @@ def test_settling_deck_carries_the_options():
     assert ".option method=trap rshunt=1e10\n" in plain
 
 
-def test_settling_run_stops_on_a_stall_at_its_last_setting_or_another_failure(monkeypatch, tmp_path):
+def test_settling_run_stops_on_a_last_stall_or_another_failure(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     (tmp_path / "run.log").write_text(COSTS)
 
