@@ -126,19 +126,12 @@ def read_wrdata(path, names):
     return waves
 
 
-def read_raw(path):
-    """Node voltages and branch currents of an ASCII raw file, as arrays.
+def raw_variables(lines, path):
+    """Header, point count and (name, kind) of each variable of a raw file.
 
-    Returns two dicts by name, voltages by node and currents by source, and
-    the time axis under the key "time" among the voltages. Device-internal
-    nodes (names with '#') are left out.
+    lines are the file's lines up to its values; also returns the index of
+    the line after the variable list.
     """
-    import numpy as np
-
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"missing raw file {path}")
-    lines = path.read_text(errors="replace").splitlines()
     header = {}
     for number, line in enumerate(lines):
         if line.startswith("Variables:"):
@@ -153,17 +146,43 @@ def read_raw(path):
         points = int(header["No. Points"])
     except (KeyError, ValueError) as error:
         raise SimulationError(f"{path}: unreadable header") from error
-    if "Values:" not in lines[start + count:start + count + 1]:
-        raise SimulationError(f"{path}: the variable list does not end as its header says")
-
     names = []
     for line in lines[start:start + count]:
         words = line.split()
         if len(words) != 3:
             raise SimulationError(f"{path}: garbled variable line {line!r}")
         names.append((words[1], words[2]))
+    if len(names) != count:
+        raise SimulationError(f"{path}: {len(names)} variables listed of {count}")
+    return header, points, names, start + count
 
-    values = " ".join(lines[start + count + 1:]).split()
+
+def _signal_name(name):
+    """A node or source name without ngspice's v( ) or i( ) around it."""
+    if name[:2] in ("v(", "i(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_raw(path):
+    """Node voltages and branch currents of an ASCII raw file, as arrays.
+
+    Returns two dicts by name, voltages by node and currents by source, and
+    the time axis under the key "time" among the voltages. Device-internal
+    nodes (names with '#') are left out.
+    """
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    _, points, names, end = raw_variables(lines, path)
+    count = len(names)
+    if "Values:" not in lines[end:end + 1]:
+        raise SimulationError(f"{path}: the variable list does not end as its header says")
+
+    values = " ".join(lines[end + 1:]).split()
     if len(values) != points * (count + 1) or points < 1:
         raise SimulationError(f"{path}: {len(values)} numbers for {points} points "
                               f"of {count} variables")
@@ -179,8 +198,7 @@ def read_raw(path):
         column = table[:, index + 1]
         if "#" in name and kind == "voltage":
             continue
-        if name[:2] in ("v(", "i(") and name.endswith(")"):
-            name = name[2:-1]
+        name = _signal_name(name)
         if kind in ("voltage", "time"):
             voltages[name] = column
         elif kind == "current":
@@ -213,17 +231,10 @@ def read_raw_state(path, after):
     if mark < 0:
         raise SimulationError(f"{path}: not a binary raw file")
     lines = head[:mark].decode(errors="replace").splitlines()
-    header = dict(line.split(":", 1) for line in lines if ":" in line and not line[:1].isspace())
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-        listed = lines.index("Variables:") + 1
-    except (KeyError, ValueError) as error:
-        raise SimulationError(f"{path}: unreadable header") from error
-    names = [line.split() for line in lines[listed:listed + count]]
-    if len(names) != count or any(len(words) != 3 for words in names) or \
-            header.get("Flags", "").strip() != "real":
-        raise SimulationError(f"{path}: garbled variable list")
+    header, points, names, _ = raw_variables(lines, path)
+    count = len(names)
+    if header.get("Flags") != "real":
+        raise SimulationError(f"{path}: not a file of real values")
     offset = mark + len(b"Binary:\n")
     if path.stat().st_size != offset + 8 * count * points:
         raise SimulationError(f"{path}: {path.stat().st_size} bytes for {points} "
@@ -235,10 +246,8 @@ def read_raw_state(path, after):
                                       f"before {after:.4e} s")
     row = np.array(table[later[0]])
     nodes = {}
-    for (_, name, kind), value in zip(names, row):
+    for (name, kind), value in zip(names, row):
         if kind != "voltage" or "#" in name:
             continue
-        if name[:2] == "v(" and name.endswith(")"):
-            name = name[2:-1]
-        nodes[name] = float(value)
+        nodes[_signal_name(name)] = float(value)
     return float(row[0]), nodes

@@ -264,6 +264,14 @@ def test_short_or_truncated_state_fails(tmp_path, points, after):
         ngspice.read_raw_state(tmp_path / "state.raw", after)
 
 
+def test_state_of_complex_values_fails(tmp_path):
+    write_state(tmp_path / "state.raw", [0, 10e-9, 20.2e-9, 20.405e-9, 23e-9])
+    text = (tmp_path / "state.raw").read_bytes().replace(b"Flags: real", b"Flags: complex")
+    (tmp_path / "state.raw").write_bytes(text)
+    with pytest.raises(ngspice.SimulationError, match="real values"):
+        ngspice.read_raw_state(tmp_path / "state.raw", 1e-9)
+
+
 def test_missing_state_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="missing"):
         ngspice.read_raw_state(tmp_path / "state.raw", 1e-9)
