@@ -485,6 +485,16 @@ def driven(name, levels, quiet=False):
             f"X{name} {name}_src {name} vdrive 0 naiad_inv\n")
 
 
+def clock_lines(period, out, supply, edge=20e-12):
+    """A clock at 1/period on out, from a source through two of the project's
+    inverters on supply, as the divider's input in its benches."""
+    return [f"Vclk   clk   0 PULSE(0 {{vdd}} 0 {edge:.3e} {edge:.3e} "
+            f"{period / 2 - edge:.6e} {period:.6e})",
+            f"Xclk1  clk   clkb {supply} 0 naiad_inv",
+            f"Xclk2  clkb  {out}  {supply} 0 naiad_inv",
+            "Cw_clkb clkb 0 {cwire}", f"Cw_{out}  {out}  0 {{cwire}}"]
+
+
 def div_loads(supply):
     """div_clk as in naiad_pll: the detector's input and the logic's clock root.
 

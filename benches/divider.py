@@ -124,12 +124,8 @@ def chain_deck(header, netlist, schedule, stop):
     lines = ["naiad_div ratio changes at stepped input phases",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'naiad_div.sp'}", "",
-             "Vdiv   vdiv  0 {vdd}", "Vbench vb    0 {vdd}",
-             f"Vclk   clk   0 PULSE(0 {{vdd}} 0 {EDGE:.3e} {EDGE:.3e} "
-             f"{IN_PERIOD / 2 - EDGE:.6e} {IN_PERIOD:.6e})",
-             "Xclk1  clk   clkb vb 0 naiad_inv",
-             "Xclk2  clkb  fin  vb 0 naiad_inv",
-             "Cw_clkb clkb 0 {cwire}", "Cw_fin  fin  0 {cwire}"]
+             "Vdiv   vdiv  0 {vdd}", "Vbench vb    0 {vdd}"]
+    lines += common.clock_lines(IN_PERIOD, "fin", "vb", EDGE)
     lines += ratio_codes(schedule, "vb")
     lines += ["Xdiv fin p0 p1 p2 n_req n_ack div vdiv 0 naiad_div"]
     lines += common.div_loads("vb")

@@ -407,15 +407,9 @@ def edge_deck(header, cells, step):
     ratio = RATIO - 8
     lines = ["naiad-step divider edge", f".include {header}", f".include {cells}", "",
              "Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}",
-             "* the ring's output from a clock through two of the project's inverters",
-             f"Vclk   clk    0 PULSE(0 {{vdd}} 0 {EDGE:.3e} {EDGE:.3e} "
-             f"{period / 2 - EDGE:.6e} {period:.6e})",
-             "Xclk1  clk     clk_bar  vdrive 0 naiad_inv",
-             "Xclk2  clk_bar ring_out vdrive 0 naiad_inv",
-             "Cw_clk_bar  clk_bar  0 {cwire}",
-             "Cw_ring_out ring_out 0 {cwire}",
-             "* the reference drivers' probe chain, as in the pilot",
-             reference([])]
+             "* the ring's output from a clock through two of the project's inverters"]
+    lines += common.clock_lines(period, "ring_out", "vdrive", EDGE)
+    lines += ["* the reference drivers' probe chain, as in the pilot", reference([])]
     for index in range(3):
         lines.append(common.driven(f"p{index}", [(0, (ratio >> index) & 1)]))
     lines.append(common.driven("n_req", [(0, 0), (REQUEST_AT, 1)]))
