@@ -1036,6 +1036,9 @@ reason, and CI prints that list. The main open items are:
   constraints,
 - the margins with every wire load doubled, the crossing runs and each
   band's drift over temperature against the logic's reserve,
+- the plan's safe-mode parts: the output gate naiad_clkgate with clk_en and
+  its runt-pulse bench, the relock timeout, the keep test's window, the
+  ring's power-down and the step's peak output frequency, none built yet,
 - the band span (14.6 % at ss against the plan's 22 %) and the local Kvco/f
   of 0.336 /V at ss at a lock point, under the plan's 0.35 /V, which the
   model's margins absorb (Section 8),
