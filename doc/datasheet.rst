@@ -512,7 +512,7 @@ settled, least
 frequency change, first to last periods,   0.045    0.046    0.044
 %, largest
 settled ibias_vi and ibias_ring, uA        20.13    19.80    20.78
-bench CPU, s                               218      290      206
+bench CPU, s                               288      378      267
 ========================================== ======== ======== ========
 
 The table gives the CI run of Section 5 (vco bench, schematic), on the ring
@@ -549,7 +549,7 @@ worst mismatch over 20 seeds, %            63.16    53.17    74.51
 median over the seeds, %                   22.58    20.64    26.28
 worst seed, code, vctrl                    18, 2,   18, 2,   18, 2,
                                            0.15 V   0.15 V   0.15 V
-bench CPU, s                               242      179      224
+bench CPU, s                               259      202      319
 ========================================== ======== ======== ========
 
 The row misses its 5 % at every corner. Most of the error is the threshold
@@ -618,10 +618,11 @@ shortest steady phase / narrowest seen, ps 1062.8 / 1061.7 / 1064.2 /
 delay, input edge to div, ps               84.33    110.05   64.84
 top band at vdd, GHz                       5.732    4.496    7.321
 wrong counts from the top band             0        0        0
-bench CPU, s                               507      452      593
+bench CPU, s                               435      364      422
 ========================================== ======== ======== ========
 
-The bench takes 7.5 to 9.9 CPU-minutes a corner, against the 6 of the plan.
+The bench takes 6.1 to 7.3 CPU-minutes a corner in that run, against the 6
+of the plan.
 Its chain runs at a 5 ps step limit, and a wider limit or a looser chgtol
 stopped it at ss with a time step too small on clkb (doc/notes, divider bench
 CPU budget). The top-band run follows the ring's rate, 7.3 GHz at ff with the
@@ -656,7 +657,7 @@ Kvco, GHz/V                                1.950    1.745    2.146
 ripple at 250 MHz, peak, uV                2.04     19.63    2.87
 ripple, peak to peak, uV                   1803     1914     2528
 balance offset at the sources, ps          -9.30    -9.85    -8.61
-bench CPU, s                               112      125      126
+bench CPU, s                               147      189      152
 ========================================== ======== ======== ========
 
 7. Closed loop
