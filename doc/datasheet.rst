@@ -282,8 +282,15 @@ an earlier run with four benches side by side), so a further saving lies in
 the benches' own runs. An earlier clean-clone run of the commit before the
 model bench's and jitter estimate's runs went side by side, with the
 settling run at 7 ps at ff, took 27.8 minutes (22.8 for the rows, 4.4 for the
-faults, 181 CPU-minutes). The changes are recorded in doc/notes (CI run held
-by the loop bench's chain at ff).
+faults, 181 CPU-minutes). A later clean-clone run, of a commit whose
+changes since are a shared raw-file reader and a shared clock for the
+divider decks, printed the same value for every row but took 30.2 minutes
+(26.6 for the rows, 3.1 for the faults, 204 CPU-minutes): the benches' CPU
+moved by -18 to +38 % on the same decks (loop bench 1922 / 1901 / 2618
+CPU-seconds against 1666 / 1634 / 2235, divider 600 / 541 / 596 against
+435 / 364 / 422). The run's length on this machine thus spans 27 to 30
+minutes, and the item stands in signoff/pending (plan-ci-time). The changes
+are recorded in doc/notes (CI run held by the loop bench's chain at ff).
 
 The table below gives each bench's CPU in that run beside its share. The
 shares are the plan's (naiad-step architecture, Section 10), moved where a
@@ -1046,8 +1053,9 @@ reason, and CI prints that list. The main open items are:
 - vctrl carried to vdd when the ring slows by 14 % in a held band, before the
   loss of lock starts a new band table, past the pump's matched range
   (Section 9),
-- the loop, divider and pump_mc benches' CPU time against the plan's shares
-  (Section 5.1); the CI run's 27.1 minutes meet the plan's 30,
+- the loop, divider and pump_mc benches' CPU time against the plan's shares,
+  and the CI run's length, 27.1 and 30.2 minutes in two runs of the same
+  design against the plan's 30 (Section 5.1),
 - figures of the plan missed at ss or ff with the rows met: the narrow-gear
   bandwidth (1.86 MHz at ss against 2.0 MHz), the fast-gear bandwidth
   (6.86 MHz at ss against 7.6 MHz), the relock (0.834 us against the plan's

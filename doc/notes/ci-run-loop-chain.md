@@ -31,4 +31,4 @@ The loop bench's figures before (the CI run of 31.7 minutes) and after (`signoff
 | bench CPU, s | 1465 | 1625 | 1391 | 1560 | 1914 | 2117 |
 | bench wall time, s | 912 | 774 | 873 | 774 | 1174 | 942 |
 
-A clean-clone CI run after these changes took 27.1 minutes on the eight cores: 23.2 for the rows and 3.3 for the faults, 183 CPU-minutes of user time. The rows end with the divider bench, and the loop bench at ff ran 17.1 minutes from 4.2 minutes in. With every core busy, each run takes more CPU than on a quieter machine (the oscillator bench at tt took 288 CPU-seconds against 218 in the run with four benches side by side), so the run is now bound by the benches' CPU rather than by one bench's chain. Its figures are in the datasheet's Section 5.1.
+A clean-clone CI run after these changes took 27.1 minutes on the eight cores: 23.2 for the rows and 3.3 for the faults, 183 CPU-minutes of user time. The rows end with the divider bench, and the loop bench at ff ran 17.1 minutes from 4.2 minutes in. With every core busy, each run takes more CPU than on a quieter machine (the oscillator bench at tt took 288 CPU-seconds against 218 in the run with four benches side by side), so the run is now bound by the benches' CPU rather than by one bench's chain. Its figures are in the datasheet's Section 5.1. A later clean-clone run of the same design (every row's value the same) took 30.2 minutes, 204 CPU-minutes: the loop bench took 1922 / 1901 / 2618 CPU-seconds against 1666 / 1634 / 2235 on the same decks. The run's length on this machine spans 27 to 30 minutes, so the 30-minute aim is not held with margin, and the item stays in signoff/pending.
