@@ -275,12 +275,9 @@ CPU-minutes of user time in all and a one-minute load average of 9 to 12
 through the rows. The rows end with the divider bench, which starts once the
 loop benches free their slots; the loop bench at ff starts 4.2 minutes in
 and runs 17.1 minutes, its settling run beside its pilot and transistor
-runs. The rows' benches printed 170 CPU-minutes. The run is now CPU-bound:
-with every core busy, each ngspice run takes more CPU than on a quieter
-machine (the oscillator bench at tt took 288 CPU-seconds here against 218 in
-an earlier run with four benches side by side), so a further saving lies in
-the benches' own runs. An earlier clean-clone run of the commit before the
-model bench's and jitter estimate's runs went side by side, with the
+runs. The rows' benches printed 170 CPU-minutes. The run is now CPU-bound,
+so a further saving lies in the benches' own runs. An earlier clean-clone
+run of the commit before the model bench's and jitter estimate's runs went side by side, with the
 settling run at 7 ps at ff, took 27.8 minutes (22.8 for the rows, 4.4 for the
 faults, 181 CPU-minutes). A later clean-clone run, of a commit whose
 changes since are a shared raw-file reader and a shared clock for the
@@ -288,18 +285,33 @@ divider decks, printed the same value for every row but took 30.2 minutes
 (26.6 for the rows, 3.1 for the faults, 204 CPU-minutes): the benches' CPU
 moved by -18 to +38 % on the same decks (loop bench 1922 / 1901 / 2618
 CPU-seconds against 1666 / 1634 / 2235, divider 600 / 541 / 596 against
-435 / 364 / 422). The run's length on this machine thus spans 27 to 30
-minutes, and the item stands in signoff/pending (plan-ci-time). The changes
-are recorded in doc/notes (CI run held by the loop bench's chain at ff).
+435 / 364 / 422). The run's own load does not explain that move: the
+first 60 ns of the tt settling deck, run on the same machine outside CI,
+took 79.0 CPU-seconds alone, 76 to 82 each with eight copies at once and 76
+to 81 each with fourteen copies at once on the eight cores, so the CPU that
+a deck takes moves with the machine, not with the benches beside it. A third
+clean-clone run here, of the commit that follows with this section's first
+text and the pending list changed (2026-12-21, 18:19 to 18:45 UTC), printed
+the same value for every row again and took 26.0 minutes: 0.5 for the
+packages and pytest, 22.4 for the rows and 3.0 for the faults, 171 CPU-minutes of user time, a one-minute load
+average of 6 to 15 through the rows. Its benches printed, tt / ss / ff in
+CPU-seconds: vco 272 / 342 / 252, model 291 / 406 / 314, loop 1584 / 1530 /
+1997, pump_mc 231 / 183 / 255, spur 109 / 137 / 136, divider 472 / 421 /
+490, logic 216, 161 CPU-minutes for the rows. CI on the landing machine
+took 26.3 minutes for that commit. Of the four clean-clone runs of this
+design, three ended under the plan's 30 minutes and one 0.2 minutes over
+it. The changes are recorded in doc/notes (CI run held by the loop bench's
+chain at ff).
 
-The table below gives each bench's CPU in that run beside its share. The
+The table below gives each bench's CPU in the 27.1-minute run beside its
+share. The
 shares are the plan's (naiad-step architecture, Section 10), moved where a
 bench now needs less, and the last column says what each bench keeps. The
 loop and divider benches stay over the plan's shares and stand in
-signoff/pending (plan-loop-cpu, plan-divider-cpu). Under this run's load the
+signoff/pending (plan-loop-cpu, plan-divider-cpu). In that run the
 oscillator bench at ss passed its share of this table (6.3 against 6) but
 not the plan's 8, and the pump_mc bench at ff passed the plan's 5 (5.3; it
-took 3.7 in the earlier run with four benches side by side), which stands in
+took 3.7 in an earlier run and 4.3 in the 26.0-minute run), which stands in
 signoff/pending too (plan-pump-mc-cpu).
 
 ================ ========= ===================== ==================================
@@ -1053,9 +1065,8 @@ reason, and CI prints that list. The main open items are:
 - vctrl carried to vdd when the ring slows by 14 % in a held band, before the
   loss of lock starts a new band table, past the pump's matched range
   (Section 9),
-- the loop, divider and pump_mc benches' CPU time against the plan's shares,
-  and the CI run's length, 27.1 and 30.2 minutes in two runs of the same
-  design against the plan's 30 (Section 5.1),
+- the loop, divider and pump_mc benches' CPU time against the plan's shares
+  (Section 5.1),
 - figures of the plan missed at ss or ff with the rows met: the narrow-gear
   bandwidth (1.86 MHz at ss against 2.0 MHz), the fast-gear bandwidth
   (6.86 MHz at ss against 7.6 MHz), the relock (0.834 us against the plan's

@@ -35,8 +35,8 @@ model/ takes every block's measured behaviour at each corner.
 The table below gives the main figures of the present design. Every figure
 names the bench, corner and configuration that made it. Unless the table
 says otherwise, they were printed by the sign-off run of CI (.ci/run on a
-clean clone, 2026-12-21, 27.1 minutes; a later run of the same design took
-30.2), at tt / ss / ff with
+clean clone, 2026-12-21, 27.1 minutes; later runs of the same design took
+30.2 and 26.0), at tt / ss / ff with
 signoff/naiad_step.toml. Circuit figures are from the schematic (nothing is
 drawn on ASAP7), model figures from the phase-domain model with parameters
 from the schematic, and logic figures from a behavioural run. The datasheet

@@ -31,4 +31,6 @@ The loop bench's figures before (the CI run of 31.7 minutes) and after (`signoff
 | bench CPU, s | 1465 | 1625 | 1391 | 1560 | 1914 | 2117 |
 | bench wall time, s | 912 | 774 | 873 | 774 | 1174 | 942 |
 
-A clean-clone CI run after these changes took 27.1 minutes on the eight cores: 23.2 for the rows and 3.3 for the faults, 183 CPU-minutes of user time. The rows end with the divider bench, and the loop bench at ff ran 17.1 minutes from 4.2 minutes in. With every core busy, each run takes more CPU than on a quieter machine (the oscillator bench at tt took 288 CPU-seconds against 218 in the run with four benches side by side), so the run is now bound by the benches' CPU rather than by one bench's chain. Its figures are in the datasheet's Section 5.1. A later clean-clone run of the same design (every row's value the same) took 30.2 minutes, 204 CPU-minutes: the loop bench took 1922 / 1901 / 2618 CPU-seconds against 1666 / 1634 / 2235 on the same decks. The run's length on this machine spans 27 to 30 minutes, so the 30-minute aim is not held with margin, and the item stays in signoff/pending.
+A clean-clone CI run after these changes took 27.1 minutes on the eight cores: 23.2 for the rows and 3.3 for the faults, 183 CPU-minutes of user time. The rows end with the divider bench, and the loop bench at ff ran 17.1 minutes from 4.2 minutes in. With every core busy, the run is now bound by the benches' CPU rather than by one bench's chain. Its figures are in the datasheet's Section 5.1. A later clean-clone run of the same design (every row's value the same) took 30.2 minutes, 204 CPU-minutes: the loop bench took 1922 / 1901 / 2618 CPU-seconds against 1666 / 1634 / 2235 on the same decks.
+
+That move does not come from the run's own load. The first 60 ns of the tt settling deck, run on this machine outside CI, took 79.0 CPU-seconds alone, 76 to 82 each with eight copies at once and 76 to 81 each with fourteen copies at once on the eight cores. An earlier reading here, that a run takes more CPU with every core busy (the oscillator bench at tt at 288 CPU-seconds against 218 in a run with four benches side by side), put down to the load what this test shows comes from the machine. A third clean-clone run, of the commit after with only the pending list and docs changed, printed the same value for every row and took 26.0 minutes (22.4 for the rows, 3.0 for the faults, 171 CPU-minutes of user time, loop bench 1584 / 1530 / 1997 CPU-seconds), and CI on the landing machine took 26.3 minutes for that commit. Three of the four clean-clone runs of this design ended under 30 minutes and one 0.2 minutes over it, with the same figures in each.
