@@ -294,7 +294,7 @@ clean-clone run here, of the commit that follows with this section's first
 text and the pending list changed (2026-12-21, 18:19 to 18:45 UTC), printed
 the same value for every row again and took 26.0 minutes: 0.5 for the
 packages and pytest, 22.4 for the rows and 3.0 for the faults, 171 CPU-minutes of user time, a one-minute load
-average of 6 to 15 through the rows. Its benches printed, tt / ss / ff in
+average of 6 to 15 through the rows after their first minute. Its benches printed, tt / ss / ff in
 CPU-seconds: vco 272 / 342 / 252, model 291 / 406 / 314, loop 1584 / 1530 /
 1997, pump_mc 231 / 183 / 255, spur 109 / 137 / 136, divider 472 / 421 /
 490, logic 216, 161 CPU-minutes for the rows. CI on the landing machine
