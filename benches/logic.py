@@ -32,16 +32,16 @@ EXPECTED = [
     "start_up_ff_8", "start_up_ff_15", "calibration_fails", "band_counts",
     "consecutive_requests", "change_during_search", "ratio_steps", "loss_of_lock",
     "jitter_skew", "gear_and_ratio_limits", "band_drift_reserve_3", "band_drift_reserve_0",
-    "recalibration",
+    "recalibration", "relock_timeout", "keep_window_tt", "keep_window_ss", "keep_window_ff",
 ]
 CHECK_KEYS = ("test", "checks", "failed", "lock_in_band_change")
-# cocotb tests by name, in two groups of about 110 s each that run side by
-# side when the pool holds two: start-up, calibration and lock cases, then
-# steps and drift
+# cocotb tests by name, in two groups of about 80 s each that run side by
+# side when the pool holds two: start-up, calibration, lock and keep cases,
+# then steps, drift and the relock timeout
 GROUPS = (
     ("start_up", "calibration_fails", "band_counts", "consecutive_requests", "loss_of_lock",
-     "gear_and_ratio_limits", "recalibration"),
-    ("change_during_search", "ratio_steps", "jitter_skew", "band_drift"),
+     "gear_and_ratio_limits", "recalibration", "keep_window"),
+    ("change_during_search", "ratio_steps", "jitter_skew", "band_drift", "relock_timeout"),
 )
 
 
@@ -231,6 +231,8 @@ def main():
     print(f"failures = {failures}")
     print(f"lock_in_band_change = {lock_cycles}")
     print(f"band_changes = {sum(record.get('band_changes', 0) for record in records)}")
+    print(f"steps_of_one = {sum(record.get('steps_of_one', 0) for record in records)}")
+    print(f"steps_of_one_kept = {sum(len(record.get('kept_of_one', [])) for record in records)}")
     print(f"unknown_after_reset = {unknown}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0

@@ -7,10 +7,12 @@ module naiad_analog_out (
   input  logic [3:0] band_next,
   input  logic [2:0] gear_next,
   input  logic       preset_next,
+  input  logic       enable,
   output logic [3:0] band,
   output logic [2:0] gear_sel,
   output logic       preset_en,
-  output logic       pd
+  output logic       pd,
+  output logic       clk_en
 );
 
   // The falling edge keeps code changes away from the detector's pulses,
@@ -21,11 +23,13 @@ module naiad_analog_out (
       gear_sel  <= 3'd4;
       preset_en <= 1'b0;
       pd        <= 1'b1;
+      clk_en    <= 1'b0;
     end else begin
       band      <= band_next;
       gear_sel  <= gear_next;
       preset_en <= preset_next;
       pd        <= 1'b0;
+      clk_en    <= enable;
     end
   end
 

@@ -14,10 +14,12 @@ module naiad_lock_detect #(
 
   localparam int WINDOW = 256;
   localparam int EQUAL  = 4;
+  localparam int WAIT   = 8;
 
   logic [7:0]       cycle;
   logic [WIDTH-1:0] snap;
   logic [2:0]       equal;
+  logic [2:0]       waited;
   logic signed [7:0] slip;
 
   logic [WIDTH-1:0]  edges;
@@ -49,6 +51,7 @@ module naiad_lock_detect #(
       cycle     <= '0;
       snap      <= '0;
       equal     <= '0;
+      waited    <= '0;
       slip      <= '0;
       lock      <= 1'b0;
       lol_event <= 1'b0;
@@ -56,6 +59,7 @@ module naiad_lock_detect #(
       cycle     <= '0;
       snap      <= div_count;
       equal     <= '0;
+      waited    <= '0;
       slip      <= '0;
       lock      <= 1'b0;
       lol_event <= 1'b0;
@@ -74,16 +78,22 @@ module naiad_lock_detect #(
           end else begin
             slip <= slip_next;
           end
-        end else if (error == 0) begin
-          if (equal == 3'(EQUAL - 1)) begin
-            lock  <= 1'b1;
-            slip  <= '0;
-            equal <= '0;
-          end else begin
-            equal <= equal + 1'b1;
-          end
+        end else if (error == 0 && equal == 3'(EQUAL - 1)) begin
+          lock   <= 1'b1;
+          slip   <= '0;
+          equal  <= '0;
+          waited <= '0;
         end else begin
-          equal <= '0;
+          equal <= (error == 0) ? equal + 1'b1 : '0;
+
+          // A relock that cannot reach its frequency never qualifies, so
+          // eight windows of tracking without lock count as a loss of lock.
+          if (waited == 3'(WAIT - 1)) begin
+            lol_event <= 1'b1;
+            waited    <= '0;
+          end else begin
+            waited <= waited + 1'b1;
+          end
         end
       end
     end

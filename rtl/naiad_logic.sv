@@ -21,7 +21,8 @@ module naiad_logic (
   output logic       lock,
   output logic       lol,
   output logic       cal_fail,
-  output logic       bad_ratio
+  output logic       bad_ratio,
+  output logic       clk_en
 );
 
   localparam int WIDTH = 12;
@@ -42,6 +43,7 @@ module naiad_logic (
   logic [7:0]       preset_hold;
   logic [7:0]       span_half;
   logic [7:0]       keep_limit;
+  logic [7:0]       gate_ratio;
   logic [7:0]       reserve;
   logic [3:0]       table_index;
   logic [7:0]       table_count;
@@ -51,6 +53,7 @@ module naiad_logic (
   logic [3:0]       band_next;
   logic [2:0]       gear_next;
   logic             preset_next;
+  logic             enable;
   logic [3:0]       state_code;
 
   // narrow code 0 opens the loop, above 4 the bandwidth grows past its budget
@@ -100,6 +103,7 @@ module naiad_logic (
     .wanted      (wanted),
     .recal       (recal),
     .lol_event   (lol_event),
+    .lock        (lock),
     .reselect_en (reselect_en),
     .fast_code   (fast_code),
     .narrow_code (narrow_code),
@@ -107,11 +111,13 @@ module naiad_logic (
     .preset_hold (preset_hold),
     .span_half   (span_half),
     .keep_limit  (keep_limit),
+    .gate_ratio  (gate_ratio),
     .reserve     (reserve),
     .table_index (table_index),
     .band_next   (band_next),
     .gear_next   (gear_next),
     .preset_next (preset_next),
+    .enable      (enable),
     .ratio       (ratio),
     .table_ratio (table_ratio),
     .n_req       (n_req),
@@ -147,6 +153,7 @@ module naiad_logic (
     .cal_fail    (cal_fail),
     .preset_en   (preset_en),
     .pd          (pd),
+    .clk_en      (clk_en),
     .band        (band_held),
     .ratio       (ratio),
     .table_ratio (table_ratio),
@@ -160,6 +167,7 @@ module naiad_logic (
     .preset_hold (preset_hold),
     .span_half   (span_half),
     .keep_limit  (keep_limit),
+    .gate_ratio  (gate_ratio),
     .reserve     (reserve),
     .table_index (table_index),
     .lol         (lol),
@@ -172,10 +180,12 @@ module naiad_logic (
     .band_next   (band_next),
     .gear_next   (gear_next),
     .preset_next (preset_next),
+    .enable      (enable),
     .band        (band),
     .gear_sel    (gear_sel),
     .preset_en   (preset_en),
-    .pd          (pd)
+    .pd          (pd),
+    .clk_en      (clk_en)
   );
 
 endmodule

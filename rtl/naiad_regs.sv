@@ -15,6 +15,7 @@ module naiad_regs (
   input  logic       cal_fail,
   input  logic       preset_en,
   input  logic       pd,
+  input  logic       clk_en,
   input  logic [3:0] band,
   input  logic [3:0] ratio,
   input  logic [3:0] table_ratio,
@@ -29,6 +30,7 @@ module naiad_regs (
   output logic [7:0] preset_hold,
   output logic [7:0] span_half,
   output logic [7:0] keep_limit,
+  output logic [7:0] gate_ratio,
   output logic [7:0] reserve,
   output logic [3:0] table_index,
   output logic       lol,
@@ -52,6 +54,7 @@ module naiad_regs (
   localparam logic [3:0] A_STATE     = 4'hB;
   localparam logic [3:0] A_RESERVE   = 4'hC;
   localparam logic [3:0] A_PRESET    = 4'hD;
+  localparam logic [3:0] A_GATE      = 4'hE;
 
   logic write_control;
   logic write_status;
@@ -69,9 +72,17 @@ module naiad_regs (
       fast_code   <= 3'd4;
       fast_hold   <= 8'd64;
       span_half   <= 8'd7;
-      // A step of one from N = 12 is 8.3 %, and every band reaches 9 % above
-      // its centre within 0.15 to 0.55 V at ss, so such steps keep their band.
-      keep_limit  <= 8'd6;
+      // Keep limit in 1/256 of the target, one count of the table charged.
+      // At 22 (8.6 %) every step that the band tables of tt, ss and ff keep
+      // locks inside 0.15 to 0.55 V, with the table counted at any N, the
+      // count rounded either way and the drift reserve at 0 or 3. At 23 a
+      // band chosen at ss without the reserve keeps a step that locks at
+      // 0.11 V.
+      keep_limit  <= 8'd22;
+      // A step up into N = 15 peaks at 3.86 to 4.01 GHz in the model and one
+      // into 14 at ff reaches 3.748 GHz, so steps up into 14 and 15 are
+      // taken behind the output gate. A step into 13 peaks near 3.5 GHz.
+      gate_ratio  <= 8'd14;
       reserve     <= 8'd3;
       preset_hold <= 8'd255;
       table_index <= '0;
@@ -98,6 +109,8 @@ module naiad_regs (
         span_half <= reg_wdata;
       if (reg_we && reg_addr == A_KEEP)
         keep_limit <= reg_wdata;
+      if (reg_we && reg_addr == A_GATE)
+        gate_ratio <= reg_wdata;
       if (reg_we && reg_addr == A_RESERVE)
         reserve <= reg_wdata;
       if (reg_we && reg_addr == A_PRESET)
@@ -123,7 +136,7 @@ module naiad_regs (
   always_comb begin
     case (reg_addr)
       A_CONTROL:   reg_rdata = {7'd0, reselect_en};
-      A_STATUS:    reg_rdata = {2'd0, pd, preset_en, bad_ratio, cal_fail, lol, lock};
+      A_STATUS:    reg_rdata = {1'b0, clk_en, pd, preset_en, bad_ratio, cal_fail, lol, lock};
       A_FAST_CODE: reg_rdata = {5'd0, fast_code};
       A_FAST_HOLD: reg_rdata = fast_hold;
       A_SPAN_HALF: reg_rdata = span_half;
@@ -136,6 +149,7 @@ module naiad_regs (
       A_STATE:     reg_rdata = {4'd0, state_code};
       A_RESERVE:   reg_rdata = reserve;
       A_PRESET:    reg_rdata = preset_hold;
+      A_GATE:      reg_rdata = gate_ratio;
       default:     reg_rdata = 8'd0;
     endcase
   end

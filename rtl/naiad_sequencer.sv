@@ -11,6 +11,7 @@ module naiad_sequencer #(
   input  logic [3:0]       wanted,
   input  logic             recal,
   input  logic             lol_event,
+  input  logic             lock,
   input  logic             reselect_en,
   input  logic [2:0]       fast_code,
   input  logic [2:0]       narrow_code,
@@ -18,11 +19,13 @@ module naiad_sequencer #(
   input  logic [7:0]       preset_hold,
   input  logic [7:0]       span_half,
   input  logic [7:0]       keep_limit,
+  input  logic [7:0]       gate_ratio,
   input  logic [7:0]       reserve,
   input  logic [3:0]       table_index,
   output logic [3:0]       band_next,
   output logic [2:0]       gear_next,
   output logic             preset_next,
+  output logic             enable,
   output logic [3:0]       ratio,
   output logic [3:0]       table_ratio,
   output logic             n_req,
@@ -42,6 +45,7 @@ module naiad_sequencer #(
   localparam logic [7:0] BAND_COUNT    = 8'd64;
   localparam logic [7:0] ACK_TIMEOUT   = 8'd255;
   localparam logic [7:0] START_EDGES   = 8'd8;
+  localparam logic [1:0] GATE_CYCLES   = 2'd3;
 
   typedef enum logic [3:0] {
     S_BIAS   = 4'd0,
@@ -51,7 +55,8 @@ module naiad_sequencer #(
     S_SETTLE = 4'd4,
     S_FAST   = 4'd5,
     S_RUN    = 4'd6,
-    S_FAIL   = 4'd7
+    S_FAIL   = 4'd7,
+    S_GATE   = 4'd8
   } state_t;
 
   typedef enum logic [1:0] {
@@ -75,12 +80,17 @@ module naiad_sequencer #(
   logic             best_valid;
   logic             requested;
   logic             reselect;
+  logic [1:0]       gate_age;
 
   logic             request_busy;
   logic             ack_idle;
   logic             running;
+  logic             deciding;
   logic             pending;
   logic             keep;
+  logic             gated;
+  logic             quiet;
+  logic             gate_wait;
   logic             restart;
   logic             take_reselect;
   logic             issue;
@@ -88,11 +98,12 @@ module naiad_sequencer #(
   logic [WIDTH-1:0] edges;
   logic [7:0]       measured;
   logic [11:0]      keep_distance;
+  logic [13:0]      keep_charged;
   logic [11:0]      scan_distance;
   logic [12:0]      scan_weight;
   logic             scan_below;
   logic             scan_eligible;
-  logic [11:0]      keep_bound;
+  logic [13:0]      keep_bound;
   logic [11:0]      span_bound;
   logic [11:0]      reserve_bound;
 
@@ -110,7 +121,8 @@ module naiad_sequencer #(
 
   assign keep_distance = distance(counts[band], table_ratio, wanted);
   assign scan_distance = distance(counts[timer[3:0]], table_ratio, choose_ratio);
-  assign keep_bound    = keep_limit * wanted;
+  assign keep_charged  = 14'(keep_distance + 12'(table_ratio)) << 2;
+  assign keep_bound    = 14'(keep_limit) * 14'(wanted);
   assign span_bound    = span_half * choose_ratio;
   assign reserve_bound = reserve * choose_ratio;
 
@@ -123,13 +135,23 @@ module naiad_sequencer #(
   assign request_busy = (request != R_IDLE);
   assign ack_idle     = (ack_sync == n_req);
   assign running      = (state == S_FAST) || (state == S_RUN);
+  assign deciding     = running || (state == S_GATE);
   assign edges        = div_count - snap;
   assign measured     = (edges > 255) ? 8'd255 : edges[7:0];
 
-  assign take_reselect = running && reselect && !request_busy;
+  // A kept step is charged one count of the table, so that its lock point
+  // lies inside the pump's matched range whichever way the count rounded.
+  assign keep          = (keep_charged <= keep_bound);
+
+  // A step up to a high ratio overshoots past 3.75 GHz in its first cycles,
+  // so it waits behind the output gate as a band change does.
+  assign gated         = (wanted > ratio) && (8'(wanted) >= gate_ratio);
+  assign quiet         = !enable && (gate_age == GATE_CYCLES);
+
+  assign take_reselect = deciding && reselect && !request_busy;
   assign pending       = (wanted != ratio) && !request_busy;
-  assign keep          = (keep_distance <= keep_bound);
-  assign restart       = running && !take_reselect && pending && keep;
+  assign gate_wait     = !quiet && (take_reselect || (pending && (!keep || gated)));
+  assign restart       = deciding && !gate_wait && !take_reselect && pending && keep;
 
   // ----------------------------------------------------------------------------
   // Next state
@@ -158,13 +180,17 @@ module naiad_sequencer #(
       S_SETTLE:
         if (timer >= PRESET_CYCLES - 1 && preset_age >= preset_hold && !request_busy)
           state_next = S_FAST;
-      S_FAST, S_RUN:
-        if (take_reselect)
+      S_FAST, S_RUN, S_GATE:
+        if (gate_wait)
+          state_next = S_GATE;
+        else if (take_reselect)
           state_next = S_SEARCH;
         else if (pending && keep)
           state_next = S_FAST;
         else if (pending)
           state_next = S_CHOOSE;
+        else if (state == S_GATE)
+          state_next = S_FAST;
         else if (state == S_FAST && timer >= fast_hold - 1)
           state_next = S_RUN;
       S_FAIL:
@@ -243,6 +269,8 @@ module naiad_sequencer #(
       requested     <= 1'b0;
       reselect      <= 1'b0;
       cal_fail      <= 1'b0;
+      enable        <= 1'b0;
+      gate_age      <= '0;
       for (int index = 0; index < 16; index++)
         counts[index] <= '0;
     end else begin
@@ -260,9 +288,21 @@ module naiad_sequencer #(
       else if (preset_age != 8'hff)
         preset_age <= preset_age + 1'b1;
 
+      // Output enable. A step that goes out as lock rises restarts the count,
+      // so the enable waits for the next lock.
+      if (lol_event || !(state_next == S_FAST || state_next == S_RUN))
+        enable <= 1'b0;
+      else if (lock && !restart)
+        enable <= 1'b1;
+
+      if (enable)
+        gate_age <= '0;
+      else if (!quiet)
+        gate_age <= gate_age + 1'b1;
+
       if (recal || (lol_event && reselect_en))
         reselect <= 1'b1;
-      else if (take_reselect || (state == S_FAIL && reselect))
+      else if ((take_reselect && state_next == S_SEARCH) || (state == S_FAIL && reselect))
         reselect <= 1'b0;
 
       case (state)

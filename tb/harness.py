@@ -6,6 +6,7 @@
 Times are in seconds unless a name ends in _ps or _ns.
 """
 
+import bisect
 import json
 import math
 import os
@@ -32,6 +33,8 @@ DIVIDER_DELAY = 100e-12
 ACK_DELAY     = 60e-12      # retimer flop to n_ack
 WINDOW        = 256
 REQUALIFY     = 4 * WINDOW - 4
+TIMEOUT       = 8 * WINDOW  # tracking without lock before a loss of lock
+GATE_LEAD     = 2           # cycles from clk_en low to a band, preset or gated ratio change
 PRESET_LENGTH = 256         # preset of a band change, PRESET_HOLD at reset plus one
 CORNERS = {
     "tt": {"rscale": 1.0, "cscale": 1.0, "vdd": 0.700},
@@ -41,33 +44,86 @@ CORNERS = {
 
 # register addresses
 CONTROL, STATUS, FAST_CODE, FAST_HOLD, SPAN_HALF, KEEP = range(6)
-BAND, RATIO, INDEX, COUNT, NARROW, STATE, RESERVE, PRESET_HOLD = range(6, 14)
-SPAN_COUNTS    = 7          # reset values of SPAN_HALF and RESERVE
+BAND, RATIO, INDEX, COUNT, NARROW, STATE, RESERVE, PRESET_HOLD, GATE = range(6, 15)
+SPAN_COUNTS    = 7          # reset values of SPAN_HALF, RESERVE, KEEP and GATE
 RESERVE_COUNTS = 3
+KEEP_LIMIT     = 22         # 1/256 of the target
+GATE_RATIO     = 14
 S_SEARCH, S_FAST, S_RUN, S_FAIL = 2, 5, 6, 7
 
 
 # ----------------------------------------------------------------------------
 # Parts of a corner
 # ----------------------------------------------------------------------------
+class FastOscillator(Oscillator):
+    """Band table with scalar look-ups in plain Python.
+
+    The loop asks for one frequency at a time, several times a piece, and
+    NumPy's call overhead then sets the bench's pace. The interpolation is
+    the same, ln f linear between points and held outside them.
+    """
+
+    def __post_init__(self):
+        super().__post_init__()
+        self._points = [float(value) for value in self.vctrl]
+        self._logs = {band: [float(value) for value in logs] for band, logs in self._log.items()}
+
+    def freq(self, band, vctrl):
+        points, logs = self._points, self._logs[band]
+        if vctrl <= points[0]:
+            return math.exp(logs[0])
+        if vctrl >= points[-1]:
+            return math.exp(logs[-1])
+        index = bisect.bisect_right(points, vctrl) - 1
+        slope = (logs[index + 1] - logs[index]) / (points[index + 1] - points[index])
+        return math.exp(logs[index] + slope * (vctrl - points[index]))
+
+
+class FastPump(Pump):
+    """Pump of equal, constant branch currents, looked up in plain Python."""
+
+    def __post_init__(self):
+        super().__post_init__()
+        if any(len(set(self.up[code])) != 1 or len(set(self.down[code])) != 1
+               for code in self.up):
+            raise ValueError("FastPump takes currents that do not vary with vctrl")
+        self._up = {code: float(values[0]) for code, values in self.up.items()}
+        self._down = {code: float(values[0]) for code, values in self.down.items()}
+        self._low, self._high = float(self.vctrl[0]), float(self.vctrl[-1])
+
+    def current(self, code, vctrl, up, down):
+        total = (self._up[code] if up else 0.0) - (self._down[code] if down else 0.0)
+        if (vctrl >= self._high and total > 0) or (vctrl <= self._low and total < 0):
+            return 0.0
+        return total
+
+    def rails(self, vctrl):
+        return min(max(float(vctrl), self._low), self._high)
+
+
 def table_path(corner):
     return ROOT / "tests" / "cases" / f"band_table_{corner}.csv"
+
+
+def oscillator_at(corner):
+    plain = Oscillator.from_csv(table_path(corner))
+    return FastOscillator(plain.vctrl, plain.table)
 
 
 def parts_at(corner, scale=1.0):
     """Model parts at a corner, every band's frequency multiplied by scale."""
     settings = CORNERS[corner]
-    oscillator = Oscillator.from_csv(table_path(corner))
+    oscillator = oscillator_at(corner)
     if scale != 1.0:
         oscillator = scaled(oscillator, scale)
-    return Parts(oscillator=oscillator, pump=Pump.nominal(vdd=settings["vdd"]),
+    return Parts(oscillator=oscillator, pump=FastPump.nominal(vdd=settings["vdd"]),
                  filt=Filter.at(settings["rscale"], settings["cscale"]),
                  divider_delay=DIVIDER_DELAY)
 
 
 def scaled(oscillator, scale):
-    return Oscillator(oscillator.vctrl,
-                      {band: freqs * scale for band, freqs in oscillator.table.items()})
+    return FastOscillator(oscillator.vctrl,
+                          {band: freqs * scale for band, freqs in oscillator.table.items()})
 
 
 def ideal_counts(parts, ratio, vmid=0.35):
@@ -144,14 +200,16 @@ class ModelSource:
 
 class DirectSource:
     """div_clk driven directly: edge k at first + k period + skew + jitter,
-    or from a per-band period when rate_of_band is given."""
+    from a per-band period when rate_of_band is given, or from the ring's
+    frequency (ring, or ring_of_band for each band) and the loaded ratio."""
 
     def __init__(self, period=REF_PERIOD, skew=0.0, jitter=0.0, rng=None,
-                 rate_of_band=None, ring=None, ratio=12):
+                 rate_of_band=None, ring=None, ratio=12, ring_of_band=None):
         self.period, self.skew, self.jitter = period, skew, jitter
         self.rng = rng or random.Random(1)
         self.rate_of_band = rate_of_band
         self.ring, self.ratio = ring, ratio
+        self.ring_of_band = ring_of_band
         self.band, self.pd = 0, True
         self.phase_start, self.index = None, 0
         self.next_edge = None
@@ -188,6 +246,8 @@ class DirectSource:
     def _step(self):
         if self.rate_of_band is not None:
             return REF_PERIOD / self.rate_of_band(self.band)
+        if self.ring_of_band is not None:
+            return self.ratio / self.ring_of_band(self.band)
         if self.ring is not None:
             return self.ratio / self.ring
         return None
@@ -250,6 +310,17 @@ class Bench:
         self.late_loads = 0
         self.toggles = 0
         self.n_req_last = None
+        self.gate_ratio = GATE_RATIO
+        self.clk_en_last = 0
+        self.clk_en_low_since = 0
+        self.clk_en_falls = 0
+        self.clk_en_rises = 0
+        self.lock_run = 0
+        self.lock_gated = 0
+        self.p_last = None
+        self.band_last = None
+        self.gated_steps = 0
+        self.watched = 0
 
     # -- checks ---------------------------------------------------------------
     def check(self, condition, text):
@@ -261,6 +332,7 @@ class Bench:
 
     def finish(self, **figures):
         self.check(self.late_loads == 0, f"{self.late_loads} ratio loads came after the next edge")
+        self.check(self.watched > 0, "clk_en never watched")
         record = {"test": self.name, "checks": self.checks, "failed": len(self.failed),
                   "lock_in_band_change": self.lock_in_band_change,
                   "band_changes": self.band_changes, "messages": self.failed[:20]}
@@ -307,16 +379,15 @@ class Bench:
             await ReadOnly()
             now = get_sim_time("ps") * 1e-12
             rising = int(dut.ref_clk.value) == 1
-            n_req = int(dut.n_req.value)
-            p = int(dut.p.value)
-            if self.n_req_last is not None and n_req != self.n_req_last:
-                self.toggles += 1
-            self.n_req_last = n_req
             if not rising:
+                # n_req and p move on rising edges only, one toggle a request
                 self._monitor()
-                self.source.controls(int(dut.band.value), int(dut.gear_sel.value),
-                                     int(dut.preset_en.value), int(dut.pd.value))
+                self.source.controls(self.band_last, int(dut.gear_sel.value),
+                                     self.preset_last, int(dut.pd.value))
             edges = self.source.advance(now + HALF)
+            if edges:
+                n_req = int(dut.n_req.value)
+                p = int(dut.p.value)
             for index, edge in enumerate(edges):
                 width = self.source.width()
                 self._schedule(edge, dut.div_clk, 1)
@@ -338,11 +409,20 @@ class Bench:
         preset = int(dut.preset_en.value)
         lock = int(dut.lock.value)
         band = int(dut.band.value)
+        n_req = int(dut.n_req.value)
+        if self.n_req_last is not None and n_req != self.n_req_last:
+            self.toggles += 1
+        self.n_req_last = n_req
+        self._watch_gate(preset, lock, band, int(dut.p.value), int(dut.clk_en.value),
+                         int(dut.rst_n.value))
         if preset and not self.preset_last:
             self.preset_rises += 1
             self.preset_start = self.cycle
             self.window_end = math.inf
             self.band_before = self.run_band
+            # a band change starts when clk_en falls ahead of its preset
+            self.lock_in_band_change += self.lock_gated
+            self.lock_gated = 0
         if not preset and self.preset_last:
             self.window_end = self.cycle + REQUALIFY
             if self.preset_start is not None:
@@ -358,6 +438,46 @@ class Bench:
             self.lock_cycles += 1
             self.run_band = band
         self.preset_last = preset
+
+    def _watch_gate(self, preset, lock, band, p, clk_en, rst_n):
+        """clk_en against lock, presets, band changes and gated steps.
+
+        The values are those after a falling edge, where the analog controls
+        change; p changed on the rising edge half a cycle before.
+        """
+        self.watched += 1
+        self.lock_run = self.lock_run + 1 if lock else 0
+        if not rst_n:
+            clk_en = 0
+        elif self.p_last is not None:
+            low = self.cycle - self.clk_en_low_since
+            if clk_en and not self.clk_en_last and not lock:
+                self.check(False, f"cycle {self.cycle}: clk_en rose with lock low")
+            if clk_en and preset:
+                self.check(False, f"cycle {self.cycle}: clk_en high with preset_en high")
+            if preset and not self.preset_last and (clk_en or low < GATE_LEAD):
+                self.check(False, f"cycle {self.cycle}: preset_en rose {low} cycles after clk_en fell")
+            if band != self.band_last and (clk_en or low < GATE_LEAD):
+                self.check(False, f"cycle {self.cycle}: band moved {low} cycles after clk_en fell")
+            old, new = 8 + self.p_last, 8 + p
+            if new > old and new >= self.gate_ratio:
+                self.gated_steps += 1
+                if clk_en or low - 0.5 < GATE_LEAD:
+                    self.check(False, f"cycle {self.cycle}: step up to {new} went out "
+                               f"{low - 0.5} cycles after clk_en fell")
+            if self.lock_run >= 2 and not clk_en:
+                self.check(False, f"cycle {self.cycle}: clk_en low with lock high")
+        if clk_en and not self.clk_en_last:
+            self.clk_en_rises += 1
+        if self.clk_en_last and not clk_en:
+            self.clk_en_falls += 1
+            self.lock_gated = 0
+        if not clk_en and self.lock_run >= 2:
+            self.lock_gated += 1
+        if clk_en or self.clk_en_last:
+            self.clk_en_low_since = self.cycle
+        self.clk_en_last = clk_en
+        self.p_last, self.band_last = p, band
 
     # -- time -----------------------------------------------------------------
     async def cycles(self, count):

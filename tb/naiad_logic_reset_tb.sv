@@ -6,7 +6,7 @@
 module naiad_logic_reset_tb;
 
   localparam int RUN_CYCLES = 1800;
-  localparam int OUTPUTS    = 12;
+  localparam int OUTPUTS    = 13;
 
   logic       ref_clk   = 1'b0;
   logic       div_clk   = 1'b0;
@@ -31,6 +31,7 @@ module naiad_logic_reset_tb;
   logic       lol;
   logic       cal_fail;
   logic       bad_ratio;
+  logic       clk_en;
 
   logic [OUTPUTS-1:0] unknown;
   logic               checking = 1'b0;
@@ -69,7 +70,7 @@ module naiad_logic_reset_tb;
                             is_unknown({7'd0, preset_en}), is_unknown({7'd0, pd}),
                             is_unknown({7'd0, lock}), is_unknown({7'd0, lol}),
                             is_unknown({7'd0, cal_fail}), is_unknown({7'd0, bad_ratio}),
-                            1'b0};
+                            is_unknown({7'd0, clk_en}), 1'b0};
       reg_addr <= reg_addr + 1'b1;
     end
   end
@@ -102,7 +103,7 @@ module naiad_logic_reset_tb;
     $display("reset_samples = %0d", samples);
     $display("unknown_after_reset = %0d", $countones(unknown));
     if (unknown != '0)
-      $display("unknown outputs (reg_rdata p n_req band gear_sel preset_en pd lock lol cal_fail bad_ratio): %b",
+      $display("unknown outputs (reg_rdata p n_req band gear_sel preset_en pd lock lol cal_fail bad_ratio clk_en): %b",
                unknown[OUTPUTS-1:1]);
     $display("reset_test_complete");
     $finish;

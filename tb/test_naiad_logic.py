@@ -6,15 +6,17 @@ import math
 
 import cocotb
 
-from harness import (CONTROL, FAST_CODE, FAST_HOLD, KEEP, NARROW, PRESET_HOLD,
-                     PRESET_LENGTH, RATIO, REF_PERIOD, RESERVE, RESERVE_COUNTS, SPAN_COUNTS,
-                     STATUS, WINDOW, Bench, DirectSource, ModelSource, ideal_counts, parts_at,
-                     scaled)
+from harness import (CONTROL, FAST_CODE, FAST_HOLD, GATE, GATE_RATIO, KEEP, KEEP_LIMIT, NARROW,
+                     PRESET_HOLD, PRESET_LENGTH, RATIO, REF_PERIOD, RESERVE, RESERVE_COUNTS,
+                     SPAN_COUNTS, STATUS, TIMEOUT, WINDOW, Bench, DirectSource, ModelSource,
+                     ideal_counts, oscillator_at, parts_at, scaled)
 
 START_LIMIT   = 1600        # reset release to preset release, cycles
 LOCK_LIMIT    = 8 * WINDOW  # preset release to lock, cycles
 VMID_ERROR    = 5e-3        # V, filter at the release of a band change
 DRIFT_RELOCKS = 3           # tries at a held lock after the drift
+VMID          = 0.35        # V, where the band table is counted
+PUMP_RANGE    = (0.15, 0.55)
 
 
 # ----------------------------------------------------------------------------
@@ -31,6 +33,12 @@ async def released(bench, limit=START_LIMIT):
 
 async def locked(bench, limit=LOCK_LIMIT):
     return await bench.until(lambda: bench.value("lock") == 1, limit)
+
+
+async def enabled(bench, tag):
+    """clk_en follows a new lock within two cycles."""
+    taken = await bench.until(lambda: bench.value("clk_en") == 1, 3)
+    bench.check(taken is not None, f"{tag}: clk_en low after lock")
 
 
 def weight(count):
@@ -102,6 +110,8 @@ async def start_up(dut, corner, ratio):
     taken = await released(bench)
     bench.check(taken is not None, "preset never released")
     bench.check(bench.value("cal_fail") == 0, "cal_fail set")
+    bench.check(bench.clk_en_rises == 0 and bench.value("clk_en") == 0,
+                "clk_en high before the first lock")
     band = bench.value("band")
     check_band(bench, parts, ratio, band, "start-up")
 
@@ -114,6 +124,7 @@ async def start_up(dut, corner, ratio):
     bench.check(taken is not None, "no lock")
     vctrl = None
     if taken is not None:
+        await enabled(bench, "start-up")
         check_locked_loop(bench, ratio, "lock")
         vctrl = round(bench.source.loop.vctrl, 3)
         bench.check(0.15 <= vctrl <= 0.55, f"locked at {vctrl} V, outside 0.15 to 0.55 V")
@@ -137,6 +148,7 @@ async def calibration_fails(dut):
     seen = await locked(bench, 5 * WINDOW)
     bench.check(seen is None, f"lock flagged {seen} cycles after cal_fail")
     bench.check(bench.lock_cycles == 0, f"lock high for {bench.lock_cycles} cycles")
+    bench.check(bench.clk_en_rises == 0, "clk_en rose after cal_fail")
     bench.check(bench.value("cal_fail") == 1, "cal_fail cleared with no new request")
 
     # a ratio the scaled bands do reach clears it
@@ -147,6 +159,7 @@ async def calibration_fails(dut):
     taken = await locked(bench)
     bench.check(taken is not None, "no lock at N = 8 after the failed calibration")
     if taken is not None:
+        await enabled(bench, "after cal_fail")
         check_locked_loop(bench, 8, "after cal_fail")
     bench.finish()
 
@@ -190,8 +203,11 @@ async def consecutive_requests(dut):
     bench = Bench(dut, "consecutive_requests", seed=41)
     source = DirectSource(ring=3e9, ratio=bench.divider.ratio)
     await bench.start(source, ratio=12)
-    # a wider keep limit sends every step here down the timed path
-    await bench.write(KEEP, 8)
+    # A wider keep limit (12.5 %) keeps N = 11 to 13 in the band, so most
+    # steps here take the timed path. The ring is never retuned, so
+    # re-selection is off to keep timeouts from starting band tables.
+    await bench.write(KEEP, 32)
+    await bench.write(CONTROL, 0)
 
     taken = await released(bench)
     bench.check(taken is not None, "preset never released")
@@ -255,17 +271,18 @@ async def change_during_search(dut):
 
 
 # ----------------------------------------------------------------------------
-# Steps between N = 8 and 15, and a step inside a band
+# Steps between N = 8 and 15, steps inside a band and a gated step
 # ----------------------------------------------------------------------------
 async def step_to(bench, ratio, tag):
     """Request ratio and follow the loop back to lock.
 
-    Returns whether the band changed and, on a change, how far from vmid
-    the model's filter was released. The preset must last until C1 has
-    reached vmid through R1, so that the filter, once C1 and C2 share their
-    charge, starts the loop within VMID_ERROR of vmid.
+    Returns whether the band changed, whether clk_en stayed high and, on a
+    change, how far from vmid the model's filter was released. The preset
+    must last until C1 has reached vmid through R1, so that the filter, once
+    C1 and C2 share their charge, starts the loop within VMID_ERROR of vmid.
     """
     rises = bench.preset_rises
+    falls = bench.clk_en_falls
     releases = len(bench.source.releases)
     await bench.set_ratio(ratio)
     dropped = await bench.until(lambda: bench.value("lock") == 0, 8)
@@ -273,6 +290,7 @@ async def step_to(bench, ratio, tag):
     taken = await locked(bench, 12 * WINDOW)
     bench.check(taken is not None, f"{tag}: no lock after the step")
     if taken is not None:
+        await enabled(bench, tag)
         check_locked_loop(bench, ratio, tag)
 
     changed = bench.preset_rises > rises
@@ -287,7 +305,7 @@ async def step_to(bench, ratio, tag):
             error = abs(released[-1] - vmid)
             bench.check(error <= VMID_ERROR,
                         f"{tag}: filter released {error * 1e3:.1f} mV from vmid")
-    return changed, error
+    return changed, bench.clk_en_falls == falls, error
 
 
 @cocotb.test()
@@ -297,27 +315,39 @@ async def ratio_steps(dut):
     await bench.start(ModelSource(parts, bench.divider, bench.rng), ratio=8)
     taken = await bench.until(lambda: bench.value("lock") == 1, START_LIMIT + LOCK_LIMIT)
     bench.check(taken is not None, "no lock at N = 8")
+    await enabled(bench, "N = 8")
 
+    # The table is counted at N = 8. Band changes go behind the gate, the
+    # step down from 15 keeps clk_en high, and the step back up to 15 is
+    # gated inside its band.
     errors = {}
-    up, errors["8 to 15"] = await step_to(bench, 15, "8 to 15")
-    bench.check(up, "no band change from 8 to 15")
-    down, errors["15 to 8"] = await step_to(bench, 8, "15 to 8")
-    bench.check(down, "no band change from 15 to 8")
-    _, errors["8 to 12"] = await step_to(bench, 12, "8 to 12")
-    check_band(bench, parts, 12, bench.value("band"), "N = 12", table_ratio=8)
+    for start, ratio, band_change, closes in ((8, 15, True, True), (15, 14, False, False),
+                                              (14, 15, False, True), (15, 8, True, True),
+                                              (8, 11, True, True)):
+        tag = f"{start} to {ratio}"
+        gated_before = bench.gated_steps
+        changed, held, errors[tag] = await step_to(bench, ratio, tag)
+        bench.check(changed == band_change,
+                    f"{tag}: band {'kept' if band_change else 'changed'}")
+        bench.check(held != closes, f"{tag}: clk_en {'high' if closes else 'low'} through the step")
+        if closes and not band_change:
+            bench.check(bench.gated_steps == gated_before + 1, f"{tag}: no gated step seen")
+    check_band(bench, parts, 11, bench.value("band"), "N = 11", table_ratio=8)
 
-    # the relock case: 12 to 13 inside one band
-    rises = bench.preset_rises
-    await bench.set_ratio(13)
+    # the relock case: 11 to 12 inside one band, clk_en high throughout
+    rises, falls = bench.preset_rises, bench.clk_en_falls
+    await bench.set_ratio(12)
     fast = await bench.until(lambda: bench.value("gear_sel") == 4, 8)
     narrow = await bench.until(lambda: bench.value("gear_sel") != 4, 200)
     bench.check(fast is not None and narrow is not None and abs(narrow + 1 - 64) <= 1,
                 f"fast gear held {narrow} cycles after the step, not 64")
     taken = await locked(bench, 12 * WINDOW)
-    bench.check(taken is not None, "12 to 13: no lock")
+    bench.check(taken is not None, "11 to 12: no lock")
     if taken is not None:
-        check_locked_loop(bench, 13, "12 to 13")
-    bench.check(bench.preset_rises == rises, "12 to 13 changed band")
+        check_locked_loop(bench, 12, "11 to 12")
+    bench.check(bench.preset_rises == rises, "11 to 12 changed band")
+    bench.check(bench.clk_en_falls == falls and bench.value("clk_en") == 1,
+                "11 to 12: clk_en fell inside the band")
     bench.finish(release_error_mv={tag: None if error is None else round(error * 1e3, 3)
                                    for tag, error in errors.items()})
 
@@ -344,12 +374,15 @@ async def loss_of_lock(dut):
         bench.check(taken is not None, f"{tag}: preset never released")
         taken = await locked(bench)
         bench.check(taken is not None, f"{tag}: no lock before the offset")
+        await enabled(bench, tag)
         source.retime(period=REF_PERIOD * (1 + offset))
 
         taken = await bench.until(lambda: bench.value("lol") == 1, windows * WINDOW + 16)
         trips[tag] = taken
         bench.check(taken is not None, f"{tag}: lol not set within {windows} windows")
         bench.check(bench.value("lock") == 0, f"{tag}: lock still high with lol set")
+        bench.check(bench.value("clk_en") == 0, f"{tag}: clk_en high with lol set")
+        rises = bench.clk_en_rises
         if reselect:
             start = await bench.until(lambda: bench.value("preset_en") == 1, 8)
             bench.check(start is not None, f"{tag}: no new band table after lol")
@@ -358,10 +391,159 @@ async def loss_of_lock(dut):
             bench.check(start is None, f"{tag}: band table restarted with re-selection off")
         relock = await locked(bench, 3 * WINDOW)
         bench.check(relock is None, f"{tag}: lock flagged {relock} cycles after lol")
+        bench.check(bench.clk_en_rises == rises, f"{tag}: clk_en rose after lol with no lock")
         await bench.write(STATUS, 0x02)
         await bench.cycles(2)
         bench.check(bench.value("lol") == 0, f"{tag}: lol not cleared by a write")
     bench.finish(lol_cycles={tag: taken for tag, taken in trips.items()})
+
+
+# ----------------------------------------------------------------------------
+# Relock that cannot reach its frequency
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def relock_timeout(dut):
+    """Table counted cold at N = 11, ring then 8 % slower, step to 12.
+
+    Band 8 keeps the step with its lock point at 0.48 V of the cold curve,
+    but the slowed ring tops out at 2.976 GHz, short of 3.0 GHz.
+    """
+    bench = Bench(dut, "relock_timeout", seed=121)
+    parts = parts_at("tt")
+    source = ModelSource(parts, bench.divider, bench.rng)
+    await bench.start(source, ratio=11)
+    await bench.cycles(3)
+    await bench.write(CONTROL, 0)
+    taken = await bench.until(lambda: bench.value("lock") == 1, START_LIMIT + LOCK_LIMIT)
+    bench.check(taken is not None, "no lock at N = 11")
+    await enabled(bench, "N = 11")
+    band = bench.value("band")
+
+    # re-selection off: lol set, lock never flagged
+    rises = bench.preset_rises
+    source.loop.parts = dataclasses.replace(parts, oscillator=scaled(parts.oscillator, 0.92))
+    await bench.set_ratio(12)
+    dropped = await bench.until(lambda: bench.value("lock") == 0, 8)
+    bench.check(dropped is not None, "lock still high after the request")
+    lock_cycles = bench.lock_cycles
+    first = await bench.until(lambda: bench.value("lol") == 1, TIMEOUT + WINDOW)
+    bench.check(first is not None and first >= TIMEOUT,
+                f"re-selection off: lol set {first} cycles after the step, not after "
+                f"{TIMEOUT}")
+    bench.check(bench.preset_rises == rises and bench.value("band") == band,
+                "the step to 12 left its band")
+    bench.check(bench.clk_en_falls == 1 and bench.value("clk_en") == 0,
+                "clk_en did not fall once, at lol")
+    quiet = await bench.until(lambda: bench.value("preset_en") == 1
+                              or bench.value("lock") == 1, 2 * WINDOW)
+    bench.check(quiet is None, "re-selection off: band table or lock after lol")
+
+    # re-selection on: the next timeout starts a band table, and the loop locks
+    await bench.write(STATUS, 0x02)
+    await bench.write(CONTROL, 1)
+    second = await bench.until(lambda: bench.value("lol") == 1, TIMEOUT)
+    bench.check(second is not None, "re-selection on: no second lol")
+    bench.check(bench.lock_cycles == lock_cycles,
+                f"lock flagged for {bench.lock_cycles - lock_cycles} cycles without the "
+                "frequency")
+    search = await bench.until(lambda: bench.value("preset_en") == 1, 8)
+    bench.check(search is not None, "re-selection on: no band table after lol")
+    taken = await released(bench, 2 * START_LIMIT)
+    bench.check(taken is not None, "preset never released after the new table")
+    bench.check(bench.clk_en_rises == 1, "clk_en rose before the new lock")
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock after the new table")
+    if taken is not None:
+        await enabled(bench, "new table")
+        slowed = source.loop.parts
+        check_band(bench, slowed, 12, bench.value("band"), "new table")
+        check_locked_loop(bench, 12, "new table")
+    bench.finish(first_band=band, last_band=bench.value("band"), lol_cycles=first)
+
+
+# ----------------------------------------------------------------------------
+# Keep test over each corner's band table
+# ----------------------------------------------------------------------------
+def keeps(count, table_ratio, ratio, limit):
+    """The keep rule: distance plus one count within limit / 256 of the target."""
+    return 4 * (abs(count * table_ratio - 64 * ratio) + table_ratio) <= limit * ratio
+
+
+async def move(bench, ratio, limit=400):
+    """Request ratio; wait until it is out with the preset released."""
+    await bench.set_ratio(ratio)
+    return await bench.until(lambda: bench.value("p") == ratio - 8
+                             and bench.value("preset_en") == 0, limit)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"])
+async def keep_window(dut, corner):
+    """A band table at every N, counted from the corner's curve at vmid.
+
+    From the band chosen at each N the bench steps one up and one down,
+    then through N = 8 to 15 and back, and every step that keeps its band
+    must lock inside 0.15 to 0.55 V of that band's curve.
+    """
+    bench = Bench(dut, f"keep_window_{corner}", seed=131)
+    oscillator = oscillator_at(corner)
+    source = DirectSource(ring_of_band=lambda band: oscillator.freq(band, VMID),
+                          ratio=bench.divider.ratio)
+    await bench.start(source, ratio=8)
+    await bench.cycles(3)
+    # nothing here rests on the filter, and the ring never locks
+    await bench.write(CONTROL, 0)
+    await bench.write(PRESET_HOLD, 16)
+    limit = await bench.read(KEEP)
+    bench.check(limit == KEEP_LIMIT, f"KEEP reads {limit} at reset, not {KEEP_LIMIT}")
+    gate = await bench.read(GATE)
+    bench.check(gate == GATE_RATIO, f"GATE reads {gate} at reset, not {GATE_RATIO}")
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+
+    kept_of_one, steps_of_one, kept, lowest, highest = [], 0, 0, None, None
+    for table_ratio in range(8, 16):
+        if table_ratio > 8:
+            moved = await move(bench, table_ratio)
+            bench.check(moved is not None, f"N = {table_ratio} never went out")
+            await bench.write(CONTROL, 0x02)
+            taken = await released(bench)
+            bench.check(taken is not None, f"no band table at N = {table_ratio}")
+        counts = await bench.table()
+        reported = await bench.read(RATIO)
+        bench.check(reported >> 4 == table_ratio,
+                    f"table counted at N = {reported >> 4}, not {table_ratio}")
+        home = bench.value("band")
+        probes = [ratio for ratio in (table_ratio + 1, table_ratio, table_ratio - 1, table_ratio)
+                  if 8 <= ratio <= 15]
+        plan = probes + list(range(8, 16)) + list(range(14, 7, -1))
+        ratio = table_ratio
+        for index, target in enumerate(plan):
+            if target == ratio:
+                continue
+            band, rises = bench.value("band"), bench.preset_rises
+            tag = f"table at {table_ratio}, band {band}, {ratio} to {target}"
+            moved = await move(bench, target)
+            bench.check(moved is not None, f"{tag}: ratio never went out")
+            held = bench.preset_rises == rises
+            bench.check(held == keeps(counts[band], table_ratio, target, limit),
+                        f"{tag}: count {counts[band]} {'kept' if held else 'left'} the band")
+            if held:
+                kept += 1
+                point = oscillator.vctrl_for(band, target / REF_PERIOD)
+                bench.check(point is not None and PUMP_RANGE[0] <= point <= PUMP_RANGE[1],
+                            f"{tag}: kept with its lock point at {point} V")
+                if point is not None:
+                    lowest = point if lowest is None else min(lowest, point)
+                    highest = point if highest is None else max(highest, point)
+            if index < len(probes) and ratio == table_ratio:
+                steps_of_one += 1
+                if held:
+                    kept_of_one.append(f"{ratio}>{target}")
+            ratio = target
+    bench.finish(kept_steps=kept, steps_of_one=steps_of_one, kept_of_one=kept_of_one,
+                 lock_point_range=[None if lowest is None else round(lowest, 3),
+                                   None if highest is None else round(highest, 3)])
 
 
 # ----------------------------------------------------------------------------

@@ -217,3 +217,121 @@ def test_group_filter_takes_the_named_tests_and_their_parameters():
 def test_empty_group_fails():
     with pytest.raises(ValueError):
         logic.group_filter(())
+
+
+# ----------------------------------------------------------------------------
+# Look-ups of the bench's model, and the keep rule
+# ----------------------------------------------------------------------------
+def bench_modules():
+    root = Path(__file__).resolve().parents[1]
+    sys.path[:0] = [str(root / "tb"), str(root)]
+    import harness
+    import test_naiad_logic
+
+    return harness, test_naiad_logic
+
+
+def test_fast_oscillator_matches_the_table():
+    harness, _ = bench_modules()
+    from model.loop import Oscillator
+
+    plain = Oscillator.from_csv(harness.table_path("ss"))
+    fast = harness.oscillator_at("ss")
+    for band in (0, 7, 15):
+        for vctrl in (-0.1, 0.0, 0.07, 0.15, 0.3499, 0.35, 0.5, 0.6650, 0.9):
+            assert fast.freq(band, vctrl) == pytest.approx(plain.freq(band, vctrl), rel=1e-12)
+    # between two points the frequency is geometric, not arithmetic
+    low, high = plain.freq(3, 0.25), plain.freq(3, 0.35)
+    assert fast.freq(3, 0.30) == pytest.approx((low * high) ** 0.5, rel=1e-12)
+
+
+def test_scaled_oscillator_stays_fast():
+    harness, _ = bench_modules()
+    fast = harness.oscillator_at("tt")
+    slow = harness.scaled(fast, 0.92)
+    assert isinstance(slow, harness.FastOscillator)
+    assert slow.freq(9, 0.7) == pytest.approx(0.92 * fast.freq(9, 0.7), rel=1e-12)
+
+
+def test_fast_pump_matches_the_nominal_pump():
+    harness, _ = bench_modules()
+    from model.loop import Pump
+
+    plain, fast = Pump.nominal(vdd=0.7), harness.FastPump.nominal(vdd=0.7)
+    for code in (1, 4):
+        for vctrl in (-0.05, 0.0, 0.2, 0.7, 0.75):
+            for up, down in ((1, 0), (0, 1), (1, 1), (0, 0)):
+                assert fast.current(code, vctrl, up, down) == plain.current(code, vctrl, up, down)
+            assert fast.rails(vctrl) == plain.rails(vctrl)
+    assert fast.current(4, 0.3, 1, 0) == pytest.approx(80e-6)
+    assert fast.current(4, 0.3, 0, 1) == pytest.approx(-80e-6)
+
+
+def test_fast_pump_refuses_currents_that_vary():
+    harness, _ = bench_modules()
+    with pytest.raises(ValueError):
+        harness.FastPump([0.0, 0.7], {1: [20e-6, 18e-6]}, {1: [20e-6, 20e-6]})
+
+
+@pytest.mark.parametrize("count, table_ratio, ratio, limit, kept", [
+    (64, 12, 13, 22, False),     # 64 below, 76 with the count, 304 against 286
+    (64, 12, 13, 24, True),      # 304 against 312
+    (64, 12, 12, 22, True),      # on target, 48 against 264
+    (70, 12, 13, 22, True),      # 8 above, 80 against 286
+    (52, 12, 11, 22, False),     # 80 below, 368 against 242
+    (59, 12, 11, 22, True),      # 4 above, 64 against 242
+    (96, 8, 13, 22, False),      # band 9 at tt counted at N = 8
+])
+def test_keep_rule(count, table_ratio, ratio, limit, kept):
+    _, tests = bench_modules()
+    assert tests.keeps(count, table_ratio, ratio, limit) is kept
+
+
+# ----------------------------------------------------------------------------
+# Keep limit over the band tables of tests/cases
+# ----------------------------------------------------------------------------
+def choose(counts, table_ratio, ratio, reserve, span=7):
+    """The logic's band choice: nearest count, bands below charged the reserve."""
+    best, weight = None, None
+    for band, count in enumerate(counts):
+        gap = count * table_ratio - 64 * ratio
+        if abs(gap) > span * ratio:
+            continue
+        charged = abs(gap) + (reserve * ratio if gap < 0 else 0)
+        if best is None or charged < weight:
+            best, weight = band, charged
+    return best
+
+
+def kept_lock_points(limit):
+    """Lock points of every step kept from a band the logic can choose."""
+    harness, tests = bench_modules()
+    points = []
+    for corner in ("tt", "ss", "ff"):
+        oscillator = harness.oscillator_at(corner)
+        for table_ratio in range(8, 16):
+            for vmid in (0.345, 0.35, 0.355):
+                exact = [64 * oscillator.freq(band, vmid) * harness.REF_PERIOD / table_ratio
+                         for band in range(16)]
+                for rounded in ([int(value) for value in exact],
+                                [int(value) + 1 for value in exact]):
+                    bands = {choose(rounded, table_ratio, ratio, reserve)
+                             for ratio in range(8, 16) for reserve in (0, 3)} - {None}
+                    for band in bands:
+                        for ratio in range(8, 16):
+                            if tests.keeps(rounded[band], table_ratio, ratio, limit):
+                                points.append(oscillator.vctrl_for(band, ratio / harness.REF_PERIOD))
+    return points
+
+
+def test_keep_limit_holds_on_every_table():
+    harness, _ = bench_modules()
+    points = kept_lock_points(harness.KEEP_LIMIT)
+    assert points and None not in points
+    assert 0.15 <= min(points) and max(points) <= 0.55
+
+
+def test_keep_limit_one_higher_fails_a_table():
+    harness, _ = bench_modules()
+    points = kept_lock_points(harness.KEEP_LIMIT + 1)
+    assert None in points or min(points) < 0.15 or max(points) > 0.55

@@ -7,3 +7,5 @@ With the ring at 14 times its first-cut current, the tt band table places band 9
 ## Fix
 
 The KEEP reset value is 6 counts (9.4 %). A step of one from N = 12 is 8.3 %, and every band reaches at least 9 % above its centre between vmid and 0.55 V at ss (vco bench, band table at ss), so such a step keeps its band wherever the search placed it. A step down of the same size can take vctrl under 0.15 V, inside the band's curve but outside the range over which the pump is matched.
+
+The keep test now charges one count of the table and KEEP is in 1/256 of the target (doc/notes, keep test admitted lock points outside the pump's range).
