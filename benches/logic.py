@@ -32,16 +32,17 @@ EXPECTED = [
     "start_up_ff_8", "start_up_ff_15", "calibration_fails", "band_counts",
     "consecutive_requests", "change_during_search", "ratio_steps", "loss_of_lock",
     "jitter_skew", "gear_and_ratio_limits", "band_drift_reserve_3", "band_drift_reserve_0",
-    "recalibration", "relock_timeout", "keep_window_tt", "keep_window_ss", "keep_window_ff",
+    "recalibration", "relock_timeout", "gate_paths", "keep_window_tt", "keep_window_ss", "keep_window_ff",
 ]
 CHECK_KEYS = ("test", "checks", "failed", "lock_in_band_change")
-# cocotb tests by name, in two groups of about 80 s each that run side by
+# cocotb tests by name, in two groups of about 60 s each that run side by
 # side when the pool holds two: start-up, calibration, lock and keep cases,
 # then steps, drift and the relock timeout
 GROUPS = (
     ("start_up", "calibration_fails", "band_counts", "consecutive_requests", "loss_of_lock",
      "gear_and_ratio_limits", "recalibration", "keep_window"),
-    ("change_during_search", "ratio_steps", "jitter_skew", "band_drift", "relock_timeout"),
+    ("change_during_search", "ratio_steps", "jitter_skew", "band_drift", "relock_timeout",
+     "gate_paths"),
 )
 
 

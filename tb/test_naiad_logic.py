@@ -462,6 +462,63 @@ async def relock_timeout(dut):
 
 
 # ----------------------------------------------------------------------------
+# Gated, withdrawn and recalibrated steps
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def gate_paths(dut):
+    """div_clk from a 3.5 GHz ring in every band, so only N = 14 locks."""
+    bench = Bench(dut, "gate_paths", seed=141)
+    source = DirectSource(ring=3.5e9, ratio=bench.divider.ratio)
+    await bench.start(source, ratio=14)
+    await bench.cycles(3)
+    await bench.write(CONTROL, 0)
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock at N = 14")
+    await enabled(bench, "N = 14")
+
+    # 14 to 15 keeps the band behind the gate, and 15 to 14 relocks
+    falls, gated, rises = bench.clk_en_falls, bench.gated_steps, bench.preset_rises
+    await bench.set_ratio(15)
+    moved = await bench.until(lambda: bench.value("p") == 7, 16)
+    bench.check(moved is not None, "14 to 15 never went out")
+    bench.check(bench.gated_steps == gated + 1 and bench.clk_en_falls == falls + 1,
+                "14 to 15 went out without clk_en falling first")
+    await bench.set_ratio(14)
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock back at N = 14")
+    await enabled(bench, "back at 14")
+    bench.check(bench.preset_rises == rises, "the steps between 14 and 15 left the band")
+
+    # a request withdrawn while clk_en is falling never reaches the divider
+    falls, loads = bench.clk_en_falls, bench.divider.loads
+    await bench.set_ratio(15)
+    await bench.cycles(1)
+    await bench.set_ratio(14)
+    await bench.cycles(8)
+    bench.check(bench.clk_en_falls == falls + 1, "no gate wait for the withdrawn step")
+    bench.check(bench.value("p") == 6 and bench.divider.loads == loads,
+                "the withdrawn step reached the divider")
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock after the withdrawn step")
+    await enabled(bench, "after the withdrawn step")
+
+    # a recalibration written during the wait goes first, the step after it
+    rises = bench.preset_rises
+    await bench.set_ratio(15)
+    fell = await bench.until(lambda: bench.value("clk_en") == 0, 8)
+    bench.check(fell is not None, "clk_en did not fall for 14 to 15")
+    await bench.write(CONTROL, 0x02)
+    taken = await released(bench, 2 * 16 * 80)
+    bench.check(taken is not None and bench.preset_rises == rises + 1,
+                "no band table after the recalibration")
+    reported = await bench.read(RATIO)
+    bench.check(reported == 0xEF, f"RATIO reads {reported:#x}, not a table at 14 and N = 15")
+    bench.finish()
+
+
+# ----------------------------------------------------------------------------
 # Keep test over each corner's band table
 # ----------------------------------------------------------------------------
 def keeps(count, table_ratio, ratio, limit):

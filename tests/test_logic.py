@@ -224,7 +224,9 @@ def test_empty_group_fails():
 # ----------------------------------------------------------------------------
 def bench_modules():
     root = Path(__file__).resolve().parents[1]
-    sys.path[:0] = [str(root / "tb"), str(root)]
+    for folder in (str(root), str(root / "tb")):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
     import harness
     import test_naiad_logic
 
