@@ -7,10 +7,12 @@ Every band is taken at vmid for the band search. Each ratio's lock point and
 local gain come from two control levels around it in its picked band, and
 the relock band's whole curve from 0 V to vdd, all stepped within one
 transient a band. The pump's currents come from DC sweeps of naiad_cp fed by
-naiad_bias, and the two delays from short transients. Margins, bandwidths
-and the relock are then computed by the model with those parts.
+naiad_bias, and the two delays from short transients. Margins, bandwidths,
+the relock and the peaks of the ratio steps that keep their band are then
+computed by the model with those parts.
 """
 
+import dataclasses
 import os
 import sys
 import time
@@ -23,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 # The package comes first, as benches/ holds the bench's entry of the same name.
-from model import loop, measure, ngspice, oscillator  # noqa: E402
+from model import bands, loop, measure, ngspice, oscillator  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
 
@@ -49,8 +51,11 @@ RELOCK_STOP   = 5e-6
 # The jitter row is judged at the slow corner alone, and the noise runs
 # there keep the bench within its CPU budget.
 JITTER_CORNERS = ("ss",)
-DRIFT_RESERVE  = 3 / 64         # the logic's reserve, 3 counts of a 64-cycle window
 RELOCK_WINDOW  = 0.15           # bands centred this near the relock pair may get curves
+# Each ratio step runs well past the narrow gear's settling, and again with
+# pieces of half the length, which checks the integration.
+STEP_STOP      = 1.5e-6
+STEP_HALVED    = 0.5
 EDGE          = "20p"
 
 # oscillator levels
@@ -374,7 +379,7 @@ def oscillator_runs(header, netlist, folder, start, vmid, vdd):
                                               folder / "centre" / f"band{band:02d}",
                                               band, [vmid], [bound], start)[0],
         chains=common.pool_size())
-    picked = {ratio: pick_band(centre, ratio * REF_HZ) for ratio in RATIOS}
+    picked = {ratio: search_band(centre, ratio) for ratio in RATIOS}
     low_hz, high_hz = RELOCK_FROM * REF_HZ, RELOCK_TO * REF_HZ
     middle = np.sqrt(low_hz * high_hz)
     candidates = set(picked.values())
@@ -412,6 +417,62 @@ def oscillator_runs(header, netlist, folder, start, vmid, vdd):
     return centre, band, osc, locks
 
 
+def anchored_curve(levels, shape, points):
+    """A band's curve from another band's shape, scaled through its own points.
+
+    shape holds the other band's frequencies at levels, and points the
+    band's measured (vctrl, frequency) pairs. ln f is the shape's plus an
+    offset interpolated between the points and held past the outer ones.
+    Returns the control voltages (the levels and the points' own) and the
+    frequencies there.
+    """
+    levels = np.asarray(levels, dtype=float)
+    shape = np.asarray(shape, dtype=float)
+    if (levels.ndim != 1 or levels.size < 2 or levels.size != shape.size
+            or np.any(np.diff(levels) <= 0) or not np.all(shape > 0)):
+        raise ValueError("the shape needs positive frequencies at rising levels")
+    if not points:
+        raise ValueError("a band needs at least one measured point")
+    anchors, freqs = [], []
+    for vctrl, freq in sorted(points):
+        if not (np.isfinite(vctrl) and np.isfinite(freq) and freq > 0):
+            raise ValueError(f"measured point ({vctrl}, {freq}) is not a frequency")
+        if anchors and vctrl - anchors[-1] < 1e-4:
+            continue
+        anchors.append(vctrl)
+        freqs.append(freq)
+    anchors = np.array(anchors)
+
+    def shape_at(vctrl):
+        return np.interp(vctrl, levels, np.log(shape))
+
+    offset = np.log(freqs) - shape_at(anchors)
+    grid = np.union1d(levels, anchors)
+    return grid, np.exp(shape_at(grid) + np.interp(grid, anchors, offset))
+
+
+def step_curves(centre, osc, shape_band, locks, steps, vmid):
+    """Curve of every band that keeps a step, as a loop.Oscillator by band.
+
+    A band with a whole curve of its own takes it. Any other band takes the
+    relock band's curve scaled through its own measured points, which are
+    its frequency at vmid and the two levels of each of its lock runs, so no
+    run is added for the steps.
+    """
+    curves = {}
+    for band in sorted({step["band"] for step in steps if step["kept"]}):
+        if band in osc.table:
+            curves[band] = loop.Oscillator(osc.vctrl, {band: osc.table[band]})
+            continue
+        points = [(vmid, centre[band])]
+        for lock in locks.values():
+            if lock["band"] == band:
+                points += [lock["low"], lock["high"]]
+        grid, freqs = anchored_curve(osc.vctrl, osc.table[shape_band], points)
+        curves[band] = loop.Oscillator(grid, {band: freqs})
+    return curves
+
+
 def write_pump(pump, path):
     codes = sorted(pump.up)
     lines = ["# pump currents written by benches/model_bench.py, uA",
@@ -426,19 +487,67 @@ def write_pump(pump, path):
 # ----------------------------------------------------------------------------
 # Loop figures
 # ----------------------------------------------------------------------------
-def pick_band(centre, target_hz, reserve=DRIFT_RESERVE):
-    """Band that the band search picks from {band: frequency at vmid}.
+def search_band(centre, ratio):
+    """Band that the band search takes for ratio, from a table counted at ratio."""
+    band = bands.choose_band(bands.table_counts(centre, ratio), ratio, ratio)
+    if band is None:
+        raise ValueError(f"no band within half a span of N = {ratio}")
+    return band
 
-    The nearest wins, and a band centred below the target is charged the
-    logic's drift reserve, since the ring slows as it heats.
+
+def step_runs(parts, steps, curves, fast_code=FAST_CODE, narrow_code=NARROW_CODE):
+    """Peak of every step that keeps its band, and again with halved pieces.
+
+    steps are those of bands.steps_up and curves the Oscillator of each
+    band kept. Each step comes back with peak (Hz), peak_time from the
+    request, halved (the peak with pieces of half the length), vctrl_peak
+    and overshoot, in percent of the step.
     """
-    def distance(band):
-        freq = centre[band]
-        return abs(freq / target_hz - 1) + (reserve if freq < target_hz else 0.0)
+    records = []
+    for step in steps:
+        record = dict(step)
+        if step["kept"]:
+            band_parts = dataclasses.replace(parts, oscillator=curves[step["band"]])
+            args = (band_parts, step["band"], step["ratio"], step["new_ratio"], fast_code,
+                    narrow_code)
+            settings = {"load_after": LOAD_AFTER, "fast_cycles": FAST_CYCLES,
+                        "stop": STEP_STOP}
+            peak, after, run = loop.step_peak(*args, **settings)
+            halved, _, _ = loop.step_peak(*args, **settings,
+                                          max_piece=loop.MAX_PIECE * STEP_HALVED,
+                                          idle_piece=loop.IDLE_PIECE * STEP_HALVED)
+            size = (step["new_ratio"] - step["ratio"]) * REF_HZ
+            record |= {"peak": peak, "peak_time": after, "halved": halved,
+                       "vctrl_peak": run.vctrl_peak,
+                       "overshoot": 100 * (peak - step["new_ratio"] * REF_HZ) / size}
+        records.append(record)
+    return records
 
-    if not centre:
-        raise ValueError("no band to pick from")
-    return min(sorted(centre), key=distance)
+
+def highest_step(records, gated, key="peak"):
+    """Kept step with the highest key, among the gated or the open ones, or None."""
+    kept = [record for record in records if record["kept"] and record["gated"] == gated]
+    return max(kept, key=lambda record: record[key]) if kept else None
+
+
+def write_steps(records, path):
+    lines = ["# ratio steps written by benches/model_bench.py; a step that is not kept "
+             "changes band behind the gate",
+             "from,to,band,count,kept,gated,peak_ghz,peak_after_ns,overshoot_pct,"
+             "halved_peak_ghz,vctrl_peak_v"]
+    for record in records:
+        head = (f"{record['ratio']},{record['new_ratio']},"
+                f"{'' if record['band'] is None else record['band']},"
+                f"{'' if record['count'] is None else record['count']},"
+                f"{int(record['kept'])},{int(record['gated'])}")
+        if record["kept"]:
+            head += (f",{record['peak'] / 1e9:.5f},{record['peak_time'] * 1e9:.3f},"
+                     f"{record['overshoot']:.2f},{record['halved'] / 1e9:.5f},"
+                     f"{record['vctrl_peak']:.4f}")
+        else:
+            head += ",,,,,"
+        lines.append(head)
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def lock_rows(parts, codes, locks):
@@ -662,6 +771,36 @@ def main():
         emit("relock_vctrl_peak_v", run.vctrl_peak)
         np.savetxt(folder / "relock.csv", np.array(run.history), delimiter=",",
                    header="reference_edge_s,vctrl_v")
+
+    # ratio steps inside the band
+    began_steps = time.process_time()
+    steps = bands.steps_up(centre, RATIOS)
+    curves = step_curves(centre, osc, band, locks, steps, vmid)
+    records = step_runs(parts, steps, curves)
+    write_steps(records, folder / "steps.csv")
+    for code, curve in curves.items():
+        curve.to_csv(folder / f"step_band{code:02d}.csv",
+                     f"band {code} of the ratio steps written by benches/model_bench.py")
+    emit("step_kept", sum(record["kept"] and not record["gated"] for record in records), "d")
+    emit("step_gated", sum(record["kept"] and record["gated"] for record in records), "d")
+    worst = highest_step(records, gated=False)
+    if worst is None:
+        print("model_bench.py: no step keeps its band with clk_en high", file=sys.stderr)
+    else:
+        emit("step_peak_ghz", worst["peak"] / 1e9)
+        emit("step_peak_from", worst["ratio"], "d")
+        worst = highest_step(records, gated=False, key="overshoot")
+        emit("step_overshoot_pct", worst["overshoot"], ".1f")
+        emit("step_overshoot_from", worst["ratio"], "d")
+    worst = highest_step(records, gated=True)
+    if worst is not None:
+        emit("step_peak_gated_ghz", worst["peak"] / 1e9)
+        emit("step_peak_gated_from", worst["ratio"], "d")
+    kept = [record for record in records if record["kept"]]
+    if kept:
+        emit("step_peak_halved_mhz",
+             max(abs(record["halved"] - record["peak"]) for record in kept) / 1e6, ".3f")
+    emit("step_cpu_s", time.process_time() - began_steps, ".1f")
 
     # jitter; the noise runs' inputs are named apart from this bench's figures
     jitter = None if measured is None else jitter_figures(folder / "noise", measured,

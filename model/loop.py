@@ -263,12 +263,15 @@ class Loop:
     """
 
     def __init__(self, parts, band, ratio, vctrl, gear, vseries=None, phase=0.0,
-                 time=0.0, ref_start=0.0, period=REF_PERIOD):
+                 time=0.0, ref_start=0.0, period=REF_PERIOD, max_piece=MAX_PIECE,
+                 idle_piece=IDLE_PIECE):
         self.parts = parts
         self.band, self.ratio, self.gear = band, ratio, gear
         self.counting = ratio        # ratio of the divided period under way
         self.vctrl = float(vctrl)
         self.vseries = float(vctrl if vseries is None else vseries)
+        self.max_piece = _positive(max_piece, "max_piece")
+        self.idle_piece = _positive(idle_piece, "idle_piece")
         self.vctrl_peak = self.vctrl
         self.phase = float(phase)
         self.time = float(time)
@@ -278,6 +281,8 @@ class Loop:
         self.ref_index = int(np.floor((self.time - self.ref_start) / self.period)) + 1
         self.preset = False
         self.pd = False
+        self.frequency_peak = self.frequency()    # read at the end of every piece
+        self.peak_time = self.time
         self.up = self.down = False
         self.reset_at = None
         self.pending = []            # divided edges counted, not yet out
@@ -316,6 +321,8 @@ class Loop:
         f_end = self.frequency()
         self.time += dt
         self.vctrl_peak = max(self.vctrl_peak, self.vctrl)
+        if f_end > self.frequency_peak:
+            self.frequency_peak, self.peak_time = f_end, self.time
         return f_start, f_end
 
     def _edge_within(self, dt):
@@ -348,7 +355,7 @@ class Loop:
                 candidates.append(self.pending[0])
             if self.reset_at is not None:
                 candidates.append(self.reset_at)
-            limit = MAX_PIECE if (self.up or self.down or self.preset) else IDLE_PIECE
+            limit = self.max_piece if (self.up or self.down or self.preset) else self.idle_piece
             candidates.append(self.time + limit)
             target = min(candidates)
             dt = target - self.time
@@ -411,28 +418,25 @@ def phase_errors(ref_edges, div_edges, period=REF_PERIOD):
     return ref[keep], errors[keep]
 
 
-def relock(parts, band, start_ratio, new_ratio, fast_code, narrow_code,
-           request_at=0.0, load_after=24e-9, fast_cycles=64, tolerance=1e-3,
-           stop=3e-6):
-    """Time from the request to the last entry within tolerance of the new
-    frequency, no earlier than the return to the narrow gear.
+def stepped(parts, band, start_ratio, new_ratio, fast_code, narrow_code, request_at=0.0,
+            load_after=24e-9, fast_cycles=64, **pieces):
+    """Loop locked at start_ratio in band, run through a ratio step's fast gear.
 
-    The loop starts locked at start_ratio in band. The new ratio loads
-    load_after the request (acceptance, n_req toggle, retiming), and the
-    fast gear holds for fast_cycles reference cycles from the request.
-    Returns the relock time and the Loop for its record.
+    The new ratio loads load_after the request (acceptance, n_req toggle,
+    retiming), and the fast gear holds for fast_cycles reference cycles from
+    the request. Returns the Loop, back in the narrow gear, and that time.
     """
-    target = new_ratio / REF_PERIOD
-    start = start_ratio / REF_PERIOD
-    osc = parts.oscillator
-    vctrl = osc.vctrl_for(band, start)
-    if vctrl is None or osc.vctrl_for(band, target) is None:
-        raise ValueError(f"band {band} does not hold both {start:g} and {target:g} Hz")
+    if band not in parts.oscillator.table:
+        raise ValueError(f"band {band} has no curve")
+    vctrl = parts.oscillator.vctrl_for(band, start_ratio / REF_PERIOD)
+    if vctrl is None:
+        raise ValueError(f"band {band} does not hold N = {start_ratio}")
 
     # in lock the divided edge meets the reference
+    start = start_ratio / REF_PERIOD
     loop = Loop(parts, band, start_ratio, vctrl, narrow_code,
                 phase=start_ratio / 2 + parts.divider_delay * start, time=-REF_PERIOD / 2,
-                ref_start=0.0)
+                ref_start=0.0, **pieces)
     loop.advance(request_at)
     loop.gear = fast_code
     loop.advance(request_at + load_after)
@@ -440,6 +444,25 @@ def relock(parts, band, start_ratio, new_ratio, fast_code, narrow_code,
     narrow_at = request_at + fast_cycles * REF_PERIOD
     loop.advance(narrow_at)
     loop.gear = narrow_code
+    return loop, narrow_at
+
+
+def relock(parts, band, start_ratio, new_ratio, fast_code, narrow_code,
+           request_at=0.0, load_after=24e-9, fast_cycles=64, tolerance=1e-3,
+           stop=3e-6):
+    """Time from the request to the last entry within tolerance of the new
+    frequency, no earlier than the return to the narrow gear.
+
+    The loop starts locked at start_ratio in band and steps as stepped()
+    does. Returns the relock time and the Loop for its record.
+    """
+    target = new_ratio / REF_PERIOD
+    if parts.oscillator.vctrl_for(band, start_ratio / REF_PERIOD) is None \
+            or parts.oscillator.vctrl_for(band, target) is None:
+        raise ValueError(f"band {band} does not hold both {start_ratio / REF_PERIOD:g} "
+                         f"and {target:g} Hz")
+    loop, narrow_at = stepped(parts, band, start_ratio, new_ratio, fast_code, narrow_code,
+                              request_at, load_after, fast_cycles)
 
     times, freqs = [], []
     while loop.time < stop:
@@ -452,6 +475,23 @@ def relock(parts, band, start_ratio, new_ratio, fast_code, narrow_code,
         raise ValueError(f"no relock within {stop:g} s")
     settled = times[np.nonzero(outside)[0][-1] + 1] if outside.any() else times[0]
     return max(settled, narrow_at) - request_at, loop
+
+
+def step_peak(parts, band, start_ratio, new_ratio, fast_code, narrow_code,
+              request_at=0.0, load_after=24e-9, fast_cycles=64, stop=1.5e-6, **pieces):
+    """Highest output frequency from the request to stop, as stepped() runs.
+
+    The frequency is read from vctrl at the end of every piece of the
+    integration, not at reference edges, since the pump's pulses through R
+    lift vctrl for a few nanoseconds at a time. Returns the peak in Hz, its
+    time from the request and the Loop for its record.
+    """
+    if not stop > request_at + fast_cycles * REF_PERIOD:
+        raise ValueError("the run must reach past the return to the narrow gear")
+    loop, _ = stepped(parts, band, start_ratio, new_ratio, fast_code, narrow_code,
+                      request_at, load_after, fast_cycles, **pieces)
+    loop.advance(stop)
+    return loop.frequency_peak, loop.peak_time - request_at, loop
 
 
 def step_response(parts, band, ratio, vctrl, first_div, first_ref, stop, gears):

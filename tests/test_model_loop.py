@@ -320,28 +320,162 @@ def test_relock_outside_the_band_fails():
 
 
 # ----------------------------------------------------------------------------
+# Step peak
+# ----------------------------------------------------------------------------
+def charged(filt, current, width):
+    """vctrl's rise after a pump pulse of width from rest, from the circuit."""
+    ctot = filt.c1 + filt.c2
+    return (current * width / ctot
+            + current * filt.tau * filt.c1 / (filt.c2 * ctot) * (1 - np.exp(-width / filt.tau)))
+
+
+def test_frequency_peak_follows_a_pump_pulse():
+    # A shallow band keeps the divided edge where it was started. Up and down
+    # cancel through the reset delay, so the net pulse is the edge's lag.
+    gain = 0.01
+    parts = loop.Parts(straight_oscillator(gain=gain), loop.Pump.nominal(), loop.Filter.at(),
+                       reset_delay=40e-12)
+    run = locked_loop(parts, 300e-12)
+    run.advance(PERIOD / 2)
+    rise = charged(parts.filt, 80e-6, 300e-12)
+    start = parts.oscillator.freq(0, 0.35)
+    assert run.frequency_peak - start == pytest.approx(start * np.expm1(gain * rise), rel=0.01)
+    assert run.peak_time == pytest.approx(300e-12, abs=2e-12)
+    assert run.frequency() < run.frequency_peak
+
+
+def test_down_pulse_leaves_the_peak_at_the_start():
+    parts = step_parts()
+    run = locked_loop(parts, -300e-12)
+    start = run.frequency()
+    run.advance(PERIOD / 2)
+    assert run.frequency_peak == start
+    assert run.frequency() < start
+
+
+def test_step_peak_rises_with_the_fast_current():
+    parts = relock_parts(20e-6)
+    low, after, run = loop.step_peak(parts, 13, 12, 13, 2, 1)
+    high, _, _ = loop.step_peak(parts, 13, 12, 13, 4, 1)
+    assert 3.25e9 < low < high
+    assert 24e-9 < after < 64 * PERIOD
+    assert run.frequency() == pytest.approx(3.25e9, rel=1e-3)
+
+
+def test_step_peak_holds_with_halved_pieces():
+    parts = relock_parts(20e-6)
+    peak, _, _ = loop.step_peak(parts, 13, 12, 13, 4, 1, stop=400e-9)
+    halved, _, _ = loop.step_peak(parts, 13, 12, 13, 4, 1, stop=400e-9,
+                                  max_piece=loop.MAX_PIECE / 2, idle_piece=loop.IDLE_PIECE / 2)
+    assert halved == pytest.approx(peak, abs=1e6)
+
+
+@pytest.mark.parametrize("band, stop, piece", [(16, 1.5e-6, loop.MAX_PIECE),
+                                               (0, 1.5e-6, loop.MAX_PIECE),
+                                               (13, 200e-9, loop.MAX_PIECE),
+                                               (13, 1.5e-6, 0.0)])
+def test_step_peak_without_its_inputs_fails(band, stop, piece):
+    with pytest.raises(ValueError):
+        loop.step_peak(relock_parts(20e-6), band, 12, 13, 4, 1, stop=stop, max_piece=piece)
+
+
+def test_anchored_curve_passes_through_its_points():
+    levels = [0.0, 0.35, 0.7]
+    shape = [2.0e9, 2.4e9, 2.8e9]
+    grid, freqs = bench.anchored_curve(levels, shape, [(0.35, 3.0e9), (0.5, 3.5e9)])
+    assert list(grid) == [0.0, 0.35, 0.5, 0.7]
+    assert freqs[1] == pytest.approx(3.0e9) and freqs[2] == pytest.approx(3.5e9)
+    # held past the outer points: the shape times 1.25 below, 3.5 / f_shape(0.5) above
+    assert freqs[0] == pytest.approx(2.5e9)
+    above = 3.5e9 / np.exp(np.interp(0.5, levels, np.log(shape)))
+    assert freqs[3] == pytest.approx(2.8e9 * above)
+
+
+def test_anchored_curve_with_one_point_scales_the_shape():
+    grid, freqs = bench.anchored_curve([0.0, 0.7], [2.0e9, 3.0e9], [(0.35, 5.0e9)])
+    assert freqs / np.exp(np.interp(grid, [0.0, 0.7], np.log([2.0e9, 3.0e9]))) \
+        == pytest.approx(np.full(3, 5.0e9 / np.sqrt(6.0e18)))
+
+
+@pytest.mark.parametrize("levels, shape, points", [
+    ([0.0, 0.7], [2.0e9, 3.0e9], []),
+    ([0.0, 0.7], [2.0e9, 3.0e9], [(0.35, -1.0)]),
+    ([0.0, 0.7], [2.0e9, 3.0e9], [(float("nan"), 2.5e9)]),
+    ([0.7, 0.0], [2.0e9, 3.0e9], [(0.35, 2.5e9)]),
+    ([0.0, 0.7], [2.0e9], [(0.35, 2.5e9)])])
+def test_anchored_curve_without_its_inputs_fails(levels, shape, points):
+    with pytest.raises(ValueError):
+        bench.anchored_curve(levels, shape, points)
+
+
+def test_step_band_takes_its_whole_curve_or_its_points():
+    osc = loop.Oscillator([0.0, 0.35, 0.7], {10: [2.8e9, 3.2e9, 3.7e9]})
+    centre = {8: 2.8e9, 10: 3.2e9}
+    locks = {11: {"band": 8, "low": (0.28, 2.74e9), "high": (0.32, 2.78e9)},
+             13: {"band": 10, "low": (0.37, 3.22e9), "high": (0.41, 3.28e9)}}
+    steps = [{"band": 8, "kept": True}, {"band": 10, "kept": True}, {"band": 5, "kept": False}]
+    curves = bench.step_curves(centre, osc, 10, locks, steps, 0.35)
+    assert sorted(curves) == [8, 10]
+    assert list(curves[10].table[10]) == [2.8e9, 3.2e9, 3.7e9]
+    assert curves[8].freq(8, 0.28) == pytest.approx(2.74e9)
+    assert curves[8].freq(8, 0.35) == pytest.approx(2.8e9)
+    assert curves[8].freq(8, 0.7) == pytest.approx(3.7e9 * 2.8e9 / 3.2e9)
+
+
+def step_records():
+    return [{"ratio": 10, "new_ratio": 11, "kept": True, "gated": False, "peak": 2.85e9,
+             "overshoot": 40.0},
+            {"ratio": 11, "new_ratio": 12, "kept": True, "gated": False, "peak": 3.05e9,
+             "overshoot": 20.0},
+            {"ratio": 12, "new_ratio": 13, "kept": False, "gated": False},
+            {"ratio": 14, "new_ratio": 15, "kept": True, "gated": True, "peak": 3.95e9,
+             "overshoot": 80.0}]
+
+
+def test_highest_step_in_either_order():
+    for order in (step_records(), step_records()[::-1]):
+        assert bench.highest_step(order, gated=False)["ratio"] == 11
+        assert bench.highest_step(order, gated=False, key="overshoot")["ratio"] == 10
+        assert bench.highest_step(order, gated=True)["ratio"] == 14
+    assert bench.highest_step(step_records()[2:3], gated=False) is None
+
+
+def test_step_runs_and_their_record(tmp_path):
+    parts = relock_parts(20e-6)
+    steps = [{"ratio": 12, "new_ratio": 13, "band": 13, "count": 64, "kept": True,
+              "gated": False},
+             {"ratio": 13, "new_ratio": 14, "band": 9, "count": 70, "kept": False,
+              "gated": True}]
+    records = bench.step_runs(parts, steps, {13: parts.oscillator})
+    peak, _, _ = loop.step_peak(parts, 13, 12, 13, bench.FAST_CODE, bench.NARROW_CODE,
+                                load_after=bench.LOAD_AFTER, stop=bench.STEP_STOP)
+    assert records[0]["peak"] == peak
+    assert records[0]["overshoot"] == pytest.approx((peak - 3.25e9) / 2.5e6)
+    assert "peak" not in records[1]
+    bench.write_steps(records, tmp_path / "steps.csv")
+    lines = (tmp_path / "steps.csv").read_text().splitlines()
+    assert lines[2].startswith("12,13,13,64,1,0,")
+    assert float(lines[2].split(",")[6]) == pytest.approx(peak / 1e9, abs=1e-5)
+    assert lines[3] == "13,14,9,70,0,1,,,,,"
+
+
+# ----------------------------------------------------------------------------
 # Bench: choices and worst picks
 # ----------------------------------------------------------------------------
-def test_pick_band_is_nearest_at_vmid_in_either_order():
-    centre = {band: 2.5e9 * 1.1 ** band for band in range(4)}
+def test_search_band_from_centre_frequencies():
+    # counted at N = 12: 2.99 GHz reads 63 and 3.15 GHz 67, so the reserve
+    # takes the band above
+    centre = {9: 2.99e9, 10: 3.15e9, 8: 2.82e9}
     for order in (centre, dict(reversed(list(centre.items())))):
-        assert bench.pick_band(order, 2.5e9 * 1.1 ** 2 * 1.02) == 2
-        assert bench.pick_band(order, 2.5e9 * 1.1 * 0.97) == 1
+        assert bench.search_band(order, 12) == 10
+        assert bench.search_band(order, 11) == 8
 
 
-def test_drift_reserve_prefers_the_band_above():
-    centre = {band: 2.5e9 * 1.1 ** band for band in range(4)}
-    target = 2.5e9 * 1.1 ** 2 * 1.04
-    assert bench.pick_band(centre, target, reserve=0.0) == 2
-    assert bench.pick_band(centre, target) == 3
-
-
-def test_pick_band_from_centre_frequencies():
-    centre = {0: 2.0e9, 1: 2.2e9, 2: 2.45e9}
-    assert bench.pick_band(centre, 2.2e9) == 1
-    assert bench.pick_band(dict(reversed(list(centre.items()))), 2.2e9) == 1
+def test_search_without_a_band_in_reach_fails():
     with pytest.raises(ValueError):
-        bench.pick_band({}, 2.2e9)
+        bench.search_band({0: 2.0e9}, 12)
+    with pytest.raises(ValueError):
+        bench.search_band({}, 12)
 
 
 def test_relock_band_prefers_both_points_inside_the_span():

@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# test_bands.py : band choice, keep test and gate of the logic
+# ----------------------------------------------------------------------------
+import pytest
+
+from model import bands
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+def test_count_is_whole_edges_over_the_window():
+    # 2.99 GHz over 64 cycles of 4 ns at N = 12 is 63.79 edges
+    assert bands.table_counts({9: 2.99e9}, 12) == {9: 63}
+    assert bands.table_counts({9: 2.99e9}, 6) == {9: 127}
+    assert bands.table_counts({15: 6.2e9}, 1) == {15: bands.COUNT_MAX}
+
+
+@pytest.mark.parametrize("centre, ratio", [({}, 12), ({3: -2e9}, 12), ({3: float("nan")}, 12),
+                                           ({3: 2e9}, 0), ({3: 2e9}, 12.5), ({3: 2e9}, "12")])
+def test_garbled_table_fails(centre, ratio):
+    with pytest.raises(ValueError):
+        bands.table_counts(centre, ratio)
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+def test_nearest_band_wins_in_either_order():
+    counts = {7: 60, 8: 65, 9: 70}
+    for order in (counts, dict(reversed(list(counts.items())))):
+        assert bands.choose_band(order, 12, 12) == 8
+        assert bands.choose_band(order, 12, 12, reserve=0) == 8
+
+
+def test_reserve_charges_the_band_below():
+    # band 9 is 12 below 768 and band 10 is 24 above it
+    counts = {9: 63, 10: 66}
+    assert bands.choose_band(counts, 12, 12) == 10
+    assert bands.choose_band(counts, 12, 12, reserve=0) == 9
+    assert bands.choose_band(dict(reversed(list(counts.items()))), 12, 12, reserve=0) == 9
+
+
+def test_lower_band_wins_a_tie():
+    assert bands.choose_band({5: 66, 3: 66}, 12, 12) == 3
+
+
+def test_no_band_within_half_a_span():
+    # 7 counts a unit of N is 84 at N = 12: 57 and 71 lie 84 away
+    assert bands.choose_band({2: 57, 3: 71}, 12, 12) == 3
+    assert bands.choose_band({2: 57, 3: 71}, 12, 12, reserve=0) == 2
+    assert bands.choose_band({2: 56, 3: 72}, 12, 12) is None
+
+
+def test_table_counted_at_another_ratio():
+    # counted at N = 8, band 4 reads 96 (768 of 768 for N = 12)
+    assert bands.choose_band({3: 90, 4: 96, 5: 102}, 8, 12) == 4
+
+
+# ----------------------------------------------------------------------------
+# Keep test and gate
+# ----------------------------------------------------------------------------
+def test_keep_charges_one_count_of_the_table():
+    # 12 to 13 from a count of 63: 76 away against 78, and 88 with the count
+    assert not bands.keeps(63, 12, 13)
+    assert bands.keeps(63, 12, 13, limit=7)
+    # 11 to 12 from 65: 53 away, 64 with the count, against 72
+    assert bands.keeps(65, 11, 12)
+    assert not bands.keeps(65, 11, 12, limit=5)
+
+
+def test_keep_is_symmetric_about_the_target():
+    assert bands.keeps(64 + 5, 12, 12) == bands.keeps(64 - 5, 12, 12)
+    assert bands.keeps(60, 12, 12) and not bands.keeps(58, 12, 12)
+
+
+def test_gate_closes_for_steps_up_into_the_top_ratios():
+    assert bands.gated(13, 14) and bands.gated(14, 15)
+    assert not bands.gated(12, 13)
+    assert not bands.gated(15, 14)
+
+
+@pytest.mark.parametrize("count, ratio, target", [(63, 0, 13), (63, 12, 13.0), (63, True, 13)])
+def test_garbled_keep_fails(count, ratio, target):
+    with pytest.raises(ValueError):
+        bands.keeps(count, ratio, target)
+
+
+def test_steps_follow_the_search_and_the_keep_test():
+    centre = {7: 2.614e9, 8: 2.819e9, 9: 2.992e9, 10: 3.193e9, 11: 3.420e9, 12: 3.716e9}
+    steps = {step["ratio"]: step for step in bands.steps_up(centre, range(10, 16))}
+    assert sorted(steps) == [10, 11, 12, 13, 14]
+    assert [steps[ratio]["band"] for ratio in range(10, 15)] == [7, 8, 9, 11, 12]
+    assert [steps[ratio]["kept"] for ratio in range(10, 15)] == [True, True, False, True, True]
+    assert [steps[ratio]["gated"] for ratio in range(10, 15)] == [False, False, False, True, True]
+    assert steps[12]["count"] == 63
+
+
+def test_step_without_a_band_is_not_kept():
+    steps = bands.steps_up({0: 2.0e9}, [8, 9, 12, 13])
+    assert [(step["ratio"], step["band"], step["kept"]) for step in steps] == \
+        [(8, 0, False), (12, None, False)]
