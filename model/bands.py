@@ -2,9 +2,10 @@
 # bands.py : band choice, keep test and output gate of the logic
 # ----------------------------------------------------------------------------
 """A count is the whole div_clk edges over COUNT_CYCLES reference cycles with
-the band at vmid, taken at the table's ratio r. Limits are in counts a unit
-of the target N, as the sequencer scales them, so every comparison is in
-count times ratio against COUNT_CYCLES times N.
+the band at vmid, taken at the table's ratio r. The search's limits are in
+counts a unit of the target N and the keep limit in 1/256 of the target, as
+the sequencer scales them, so every comparison is in count times ratio
+against COUNT_CYCLES times N.
 """
 
 import numpy as np
@@ -15,7 +16,7 @@ COUNT_CYCLES  = 64          # reference cycles of a band count
 COUNT_MAX     = 255         # the count saturates at 8 bits
 SPAN_HALF     = 7           # SPAN_HALF reset value, band search
 DRIFT_RESERVE = 3           # RESERVE reset value, charged below the target
-KEEP_LIMIT    = 6           # KEEP reset value
+KEEP_LIMIT    = 22          # KEEP reset value, in 1/256 of the target
 GATE_RATIO    = 14          # a step up into this N or above lowers clk_en
 
 
@@ -76,10 +77,11 @@ def keeps(count, table_ratio, target, limit=KEEP_LIMIT):
     """Whether a step to target keeps the band of this count.
 
     One count of the table's quantisation, table_ratio in these units, is
-    charged against the band.
+    charged against the band. The limit is in 1/256 of the target, and the
+    target spans COUNT_CYCLES * target = 64 target, hence the factor 4.
     """
     table_ratio, target = _ratio(table_ratio, "table ratio"), _ratio(target, "target")
-    return distance(count, table_ratio, target) + table_ratio <= limit * target
+    return 4 * (distance(count, table_ratio, target) + table_ratio) <= limit * target
 
 
 def gated(ratio, new_ratio, gate=GATE_RATIO):

@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_bands.py : band choice, keep test and gate of the logic
 # ----------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import pytest
 
 from model import bands
@@ -61,12 +64,13 @@ def test_table_counted_at_another_ratio():
 # Keep test and gate
 # ----------------------------------------------------------------------------
 def test_keep_charges_one_count_of_the_table():
-    # 12 to 13 from a count of 63: 76 away against 78, and 88 with the count
+    # 12 to 13 from a count of 63: 76 away, 88 with the count, four times
+    # that against 22 x 13
     assert not bands.keeps(63, 12, 13)
-    assert bands.keeps(63, 12, 13, limit=7)
-    # 11 to 12 from 65: 53 away, 64 with the count, against 72
+    assert bands.keeps(63, 12, 13, limit=28)
+    # 11 to 12 from 65: 53 away, 64 with the count, 256 against 264
     assert bands.keeps(65, 11, 12)
-    assert not bands.keeps(65, 11, 12, limit=5)
+    assert not bands.keeps(65, 11, 12, limit=20)
 
 
 def test_keep_is_symmetric_about_the_target():
@@ -100,3 +104,13 @@ def test_step_without_a_band_is_not_kept():
     steps = bands.steps_up({0: 2.0e9}, [8, 9, 12, 13])
     assert [(step["ratio"], step["band"], step["kept"]) for step in steps] == \
         [(8, 0, False), (12, None, False)]
+
+
+def test_reset_values_are_those_of_the_registers():
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "naiad_regs.sv").read_text()
+    resets = {name: int(value) for name, value in
+              re.findall(r"^\s*(\w+)\s*<=\s*8'd(\d+);", text, re.MULTILINE)}
+    assert resets["span_half"] == bands.SPAN_HALF
+    assert resets["reserve"] == bands.DRIFT_RESERVE
+    assert resets["keep_limit"] == bands.KEEP_LIMIT
+    assert resets["gate_ratio"] == bands.GATE_RATIO
