@@ -19,7 +19,7 @@ FULLDIR := build/loop_full
 TABLES  := build/band_table
 
 .PHONY: deps test unit signoff run loop loop-full plots blocks vco model pump-mc preset divider spur \
-        logic lock-copy band-table
+        ring-pd logic lock-copy band-table
 
 # ----------------------------------------------------------------------------
 # CI entry
@@ -112,6 +112,13 @@ divider:
 
 spur:
 	signoff sim $(CONFIG) spur --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Ring power-down
+# ----------------------------------------------------------------------------
+# clk_out edges after pd rises on the running ring
+ring-pd:
+	signoff sim $(CONFIG) ring_pd --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Locked limits

@@ -37,7 +37,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SETTLE_STOP = 600e-9
 SETTLE_CHECK = 500e-9
 SETTLE_TOL = 0.2e-3         # V, largest move over the last 100 ns
-RING_CUT = {"ring1", "ring2", "ring3", "ring4", "ring5", "tap", "out"}
+RING_CUT = {"ring1", "ring2", "ring3", "ring4", "ring5", "tap", "tap_top", "out"}
 CLOCKED = ("xpfd", "xdiv", "xout")
 SUPPLIES = ("vdd", "vdrive")
 # The bypass timers' latch nodes, held at their settled rail with the bias:
@@ -292,8 +292,9 @@ def load_lines(netlist):
     return includes, lines
 
 
-def top_lines(vdd, quiet=False):
-    """Bias, V-to-I and ring; quiet cuts the ring to its mirrors."""
+def top_lines(vdd, quiet=False, pd="0"):
+    """Bias, V-to-I and ring with their pd on net pd; quiet cuts the ring to
+    its mirrors."""
     ring = "naiad_ring_bias" if quiet else "naiad_ring"
     lines = [
         f"Vdd   vdd   0 {vdd}",
@@ -302,12 +303,12 @@ def top_lines(vdd, quiet=False):
     lines += [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
     lines += [
         "* Unused bias output parked on a source so its mirror stays in saturation",
-        "Xbias       ibias_cp bias_vi bias_ring vmid 0 vdd 0 naiad_bias",
+        f"Xbias       ibias_cp bias_vi bias_ring vmid {pd} vdd 0 naiad_bias",
         "Vpark_cp    ibias_cp  0 0.3",
         "Vsense_vi   bias_vi   ibias_vi   0",
         "Vsense_ring bias_ring ibias_ring 0",
-        "Xvi   vctrl itune ibias_vi 0 vdd 0 naiad_vi",
-        f"Xring band0 band1 band2 band3 itune ibias_ring out vdd 0 {ring}",
+        f"Xvi   vctrl itune ibias_vi {pd} vdd 0 naiad_vi",
+        f"Xring band0 band1 band2 band3 itune ibias_ring {pd} out vdd 0 {ring}",
     ]
     lines += [f"Cw_{net} {net} 0 {{cwire}}"
               for net in ("bias_vi", "bias_ring", "ibias_vi", "ibias_ring", "itune", "out",
@@ -327,7 +328,7 @@ def oscillator_start(header, netlist, folder):
     return nodes, {name: currents[name] for name in SENSED}
 
 
-def deck_head(header, netlist, vdd, start):
+def deck_head(header, netlist, vdd, start, pd="0"):
     includes, loads = load_lines(netlist)
     lines = [
         "vco oscillator with its loads",
@@ -336,7 +337,7 @@ def deck_head(header, netlist, vdd, start):
         f".include {ROOT / 'spice' / 'naiad_ring.sp'}",
     ]
     lines += [f".include {path}" for path in includes]
-    lines += [""] + top_lines(vdd) + loads
+    lines += [""] + top_lines(vdd, pd=pd) + loads
     lines += [
         "",
         "* The bias nodes are held at their settled values while the operating",

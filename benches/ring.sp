@@ -31,7 +31,7 @@ Cw_pd     pd        0  {cwire}
 * Oscillator and its loads
 * ----------------------------------------------------------------------------
 Xvi       vctrl itune ibias_vi pd vdd 0 naiad_vi
-Xring     band0 band1 band2 band3 itune ibias_ring out vdd 0 naiad_ring
+Xring     band0 band1 band2 band3 itune ibias_ring pd out vdd 0 naiad_ring
 
 * the divider's and the output buffer's input inverters
 Xload1    out  load1  vdd 0 naiad_inv

@@ -135,7 +135,7 @@ def lock_top(band, offset=None):
         "Xcp    up upb dn dnb gear0 gear1 gear2 vctrl ibias_cp vdd 0 naiad_cp",
         "Xlpf   vctrl preset_en vmid vdd 0 naiad_lpf",
         "Xvi    vctrl itune ibias_vi pd vdd 0 naiad_vi",
-        "Xring  band0 band1 band2 band3 itune ibias_ring ring_out vdd 0 naiad_ring_bias",
+        "Xring  band0 band1 band2 band3 itune ibias_ring pd ring_out vdd 0 naiad_ring_bias",
         "Xlogic div_clk logic_clk vdd 0 naiad_inv",
     ]
     nets = ["ibias_cp", "ibias_vi", "ibias_ring", "vmid", "up", "upb", "dn", "dnb", "vctrl",

@@ -228,6 +228,24 @@ def decay_constant(cycle_times, errors, start):
     return float(span / rate)
 
 
+def edge_count(time, wave, level, start, stop):
+    """Crossings of level, rising and falling, from start to stop.
+
+    The record must reach stop, so a run cut short fails rather than
+    reading as a quiet output.
+    """
+    time, wave = _waveform(time, wave, "wave")
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if not time[0] <= start < stop:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or starts before the data")
+    if time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"the record ends at {time[-1]:g} s, before {stop:g} s")
+    edges = np.concatenate((edge_times(time, wave, level, "rise"),
+                            edge_times(time, wave, level, "fall")))
+    return int(np.count_nonzero((edges >= start) & (edges <= stop)))
+
+
 # -- Power -------------------------------------------------------------------
 
 def supply_power(time, current, vdd, t_start, t_stop):

@@ -14,7 +14,7 @@ Xlpf   vctrl preset_en vmid vdd vss naiad_lpf
 
 * oscillator
 Xvi    vctrl itune ibias_vi pd vdd vss naiad_vi
-Xring  band0 band1 band2 band3 itune ibias_ring ring_out vdd vss naiad_ring
+Xring  band0 band1 band2 band3 itune ibias_ring pd ring_out vdd vss naiad_ring
 
 * divider and output
 Xdiv   ring_out p0 p1 p2 n_req n_ack div_clk vdd vss naiad_div

@@ -2,7 +2,7 @@
 * naiad_ring.sp : five-stage banded ring with starving mirrors
 * ----------------------------------------------------------------------------
 
-.subckt naiad_ring band0 band1 band2 band3 itune ibias out vdd vss
+.subckt naiad_ring band0 band1 band2 band3 itune ibias pd out vdd vss
 
 * starving mirrors
 Ndiop            itune      itune      vdd        vdd        pmos_slvt  nfin=672  l=42n   delvtrand={mm*mmsig1/sqrt(672)*agauss(0,1,1)}      $ x14 with the stages, takes the tuning current
@@ -37,6 +37,15 @@ Nbypass_n        bypass     wake       vss        vss        nmos_lvt   nfin=1  
 Nbypass_b_p      bypass_b   bypass     vdd        vdd        pmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
 Nbypass_b_n      bypass_b   bypass     vss        vss        nmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
 
+* power-down
+* The V-to-I's gate filters keep sinking from itune for tens of nanoseconds
+* after pd, so pd stops the nmos starving devices directly. The floor diode
+* is clamped and the timer cleared, so the floor filter drains through its
+* bypass and the timer restarts at every release.
+Noff_nbias       nbias      pd         vss        vss        nmos_lvt   nfin=96           delvtrand={mm*mmsig1/sqrt(96)*agauss(0,1,1)}       $ clamp, holds nbias near 50 mV against the mirror's current while itune drains
+Noff_ibias       ibias      pd         vss        vss        nmos_lvt   nfin=4            delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}        $ clamp, as wide as the floor diode
+Nwake_off        wake       pd         vss        vss        nmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ resets the timer in power-down, as Nwake_clear
+
 * band code inversion
 Nbkp0            bank0      band0      vdd        vdd        pmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
 Nbkn0            bank0      band0      vss        vss        nmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ static logic
@@ -55,8 +64,12 @@ Xstage4 ring3 ring4 bank0 bank1 bank2 bank3 itune nbias vdd vss naiad_ring_stage
 Xstage5 ring4 ring5 bank0 bank1 bank2 bank3 itune nbias vdd vss naiad_ring_stage
 
 * output tap
-Ntap1p           tap        ring5      vdd        vdd        pmos_slvt  nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ light load on the ring node
+* The first inverter is a nor with pd. A stopped ring can leave ring5 near
+* the tap's threshold, where leakage would move out slowly through it.
+Ntap_on          tap_top    pd         vdd        vdd        pmos_slvt  nfin=8            delvtrand={mm*mmsig1/sqrt(8)*agauss(0,1,1)}        $ four times the pull-up below it, so the tap's edge barely slows
+Ntap1p           tap        ring5      tap_top    vdd        pmos_slvt  nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ light load on the ring node
 Ntap1n           tap        ring5      vss        vss        nmos_slvt  nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ light load on the ring node
+Ntap_off         tap        pd         vss        vss        nmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ holds the tap low in power-down, so out stays high
 Ntap2p           out        tap        vdd        vdd        pmos_slvt  nfin=4            delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}        $ drives the divider and output buffer
 Ntap2n           out        tap        vss        vss        nmos_slvt  nfin=3            delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)}        $ drives the divider and output buffer
 
@@ -78,5 +91,6 @@ Cw_ring3         ring3      vss        {cwire}
 Cw_ring4         ring4      vss        {cwire}
 Cw_ring5         ring5      vss        {cwire}
 Cw_tap           tap        vss        {cwire}
+Cw_tap_top       tap_top    vss        {cwire}
 
 .ends naiad_ring

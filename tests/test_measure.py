@@ -291,6 +291,40 @@ def test_power_rejects_bad_input(time, current, vdd):
         supply_power(time, current, vdd, 0.5, 1.5)
 
 
+# -- edge_count --------------------------------------------------------------
+
+def test_edge_count_takes_both_directions():
+    time, wave = clock([0.5 * NS, 1.5 * NS, 2.5 * NS, 3.5 * NS], 10 * NS, width=0.5 * NS)
+    assert measure.edge_count(time, wave, 0.35, 1.2 * NS, 10 * NS) == 6
+    assert measure.edge_count(time, wave, 0.35, 0.0, 10 * NS) == 8
+
+
+def test_edge_count_of_a_stopped_output_is_zero():
+    time, wave = clock([0.5 * NS, 1.5 * NS], 10 * NS, width=0.5 * NS)
+    assert measure.edge_count(time, wave, 0.35, 3 * NS, 10 * NS) == 0
+    assert measure.edge_count(time, 0.7 - wave, 0.35, 3 * NS, 10 * NS) == 0
+
+
+def test_edge_count_catches_one_late_edge():
+    time = np.linspace(0, 10 * NS, 2001)
+    wave = np.clip((time - 8 * NS) / (1 * NS), 0, 1) * 0.7
+    assert measure.edge_count(time, wave, 0.35, 1 * NS, 10 * NS) == 1
+    assert measure.edge_count(time, 0.7 - wave, 0.35, 1 * NS, 10 * NS) == 1
+    assert measure.edge_count(time, wave, 0.35, 1 * NS, 8.4 * NS) == 0
+
+
+@pytest.mark.parametrize("time, wave, start, stop", [
+    (np.linspace(0, 5 * NS, 11), np.zeros(11), 1 * NS, 10 * NS),
+    (np.linspace(0, 10 * NS, 11), np.zeros(11), 3 * NS, 3 * NS),
+    (np.linspace(1 * NS, 10 * NS, 11), np.zeros(11), 0.0, 10 * NS),
+    (np.linspace(0, 10 * NS, 11), np.r_[np.zeros(10), np.nan], 1 * NS, 10 * NS),
+    (np.linspace(0, 10 * NS, 11), np.zeros(10), 1 * NS, 10 * NS),
+])
+def test_edge_count_bad_input_fails(time, wave, start, stop):
+    with pytest.raises(ValueError):
+        measure.edge_count(time, wave, 0.35, start, stop)
+
+
 # -- Transistor runs started in lock -----------------------------------------
 
 def _ring_and_div(ratio, periods, bad=None):
