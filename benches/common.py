@@ -38,7 +38,7 @@ SETTLE_STOP = 600e-9
 SETTLE_CHECK = 500e-9
 SETTLE_TOL = 0.2e-3         # V, largest move over the last 100 ns
 RING_CUT = {"ring1", "ring2", "ring3", "ring4", "ring5", "tap", "out"}
-CLOCKED = ("xpfd", "xdiv", "xout")
+CLOCKED = ("xpfd", "xdiv", "xgate", "xout")
 SUPPLIES = ("vdd", "vdrive")
 # The bypass timers' latch nodes, held at their settled rail with the bias:
 # left free, they stopped the oscillator's operating point at ff.

@@ -73,10 +73,11 @@ DEFAULT_SETTLING_RUNS = (("10p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("5p", ""
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
-QUIET_FLOATING = ("xpll.div_clk", "xpll.clk_out", "xpll.n_ack", "xpll.clock_root")
-CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xout.", "xpll.xpfd.", "xpll.ring_out",
-           "xpll.div_clk", "xpll.clk_out", "xpll.n_ack", "xpll.clock_root", "xpll.up",
-           "xpll.dn")
+QUIET_FLOATING = ("xpll.div_clk", "xpll.gated", "xpll.clk_out", "xpll.n_ack",
+                  "xpll.clock_root")
+CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xgate.", "xpll.xout.", "xpll.xpfd.",
+           "xpll.ring_out", "xpll.div_clk", "xpll.gated", "xpll.clk_out", "xpll.n_ack",
+           "xpll.clock_root", "xpll.up", "xpll.dn")
 MIRRORS = ("xpll.xring.nbias", "xpll.xring.ibias", "xpll.xring.bank")
 SNAPSHOT_AT   = 0.4e-9
 PROBE_AT      = 1e-9
@@ -134,7 +135,7 @@ def gear_levels(schedule, index):
 # ----------------------------------------------------------------------------
 def transistor_cells(netlist, folder):
     text = Path(netlist).read_text()
-    for cell in ("naiad_cp", "naiad_ring", "naiad_div", "naiad_pll"):
+    for cell in ("naiad_cp", "naiad_ring", "naiad_div", "naiad_clkgate", "naiad_pll"):
         text += (ROOT / "spice" / f"{cell}.sp").read_text()
     path = Path(folder) / "pll_cells.sp"
     path.write_text(text)
@@ -172,11 +173,12 @@ def pll_top(band, gears, edges, quiet=False, restart=False):
                                quiet))
     lines.append(common.driven("preset_en", [(0, 0)], quiet))
     lines.append(common.driven("pd", [(0, 0)], quiet))
+    lines.append(common.driven("clk_en", [(0, 1)], quiet))
     for index in range(3):
         lines.append(common.driven(f"gear{index}", gear_levels(gears, index), quiet))
     lines += [
         "Xpll ref_clk p0 p1 p2 n_req n_ack gear0 gear1 gear2 band0 band1 band2 band3",
-        "+ preset_en pd clk_out div_clk vdd 0 naiad_pll",
+        "+ preset_en pd clk_en clk_out div_clk vdd 0 naiad_pll",
         f"Cload clk_out 0 {LOAD}",
         "Xack n_ack ack_load vdd 0 naiad_inv",
         "Cw_ack_load ack_load 0 {cwire}",

@@ -329,3 +329,45 @@ def transition_time(time, wave, low, high, direction="rise"):
     if not durations:
         raise ValueError(f"no complete {direction} transition")
     return float(np.median(durations))
+
+
+# -- Output gate -------------------------------------------------------------
+
+def phases(time, wave, level):
+    """Start, length and level of every complete phase of wave, in time order.
+
+    A phase runs from one crossing of level to the next; the stretch before
+    the first crossing and after the last is not complete and is left out.
+    high is True for a phase that begins with a rising crossing.
+    """
+    rises = edge_times(time, wave, level, "rise")
+    falls = edge_times(time, wave, level, "fall")
+    crossings = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    order = np.argsort(crossings, kind="stable")
+    crossings, rising = crossings[order], rising[order]
+    return crossings[:-1], np.diff(crossings), rising[:-1]
+
+
+def runt_pulses(lengths, reference, fraction=0.9):
+    """Phases in lengths shorter than fraction of the shortest in reference.
+
+    reference holds the phases of the ungated ring in the same run, and
+    lengths those of the gated output.
+    """
+    lengths = _vector(lengths, "lengths")
+    reference = _vector(reference, "reference")
+    fraction = _scalar(fraction, "fraction", positive=True)
+    if np.any(lengths <= 0) or np.any(reference <= 0):
+        raise ValueError("a phase length must be positive")
+    return int(np.count_nonzero(lengths < fraction * reference.min()))
+
+
+def gate_delays(source_edges, gated_edges):
+    """Delay of each gated edge after the latest source edge before it."""
+    source = _increasing(source_edges, "source_edges")
+    gated = _increasing(gated_edges, "gated_edges")
+    index = np.searchsorted(source, gated, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("a gated edge comes before every source edge")
+    return gated - source[index]

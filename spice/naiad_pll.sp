@@ -2,7 +2,7 @@
 * naiad_pll.sp : analog top of the clock generator
 * ----------------------------------------------------------------------------
 .subckt naiad_pll ref_clk p0 p1 p2 n_req n_ack gear0 gear1 gear2
-+ band0 band1 band2 band3 preset_en pd clk_out div_clk vdd vss
++ band0 band1 band2 band3 preset_en pd clk_en clk_out div_clk vdd vss
 
 * bias and vmid
 Xbias  ibias_cp ibias_vi ibias_ring vmid pd vdd vss naiad_bias
@@ -16,9 +16,10 @@ Xlpf   vctrl preset_en vmid vdd vss naiad_lpf
 Xvi    vctrl itune ibias_vi pd vdd vss naiad_vi
 Xring  band0 band1 band2 band3 itune ibias_ring ring_out vdd vss naiad_ring
 
-* divider and output
+* divider, output gate and buffer
 Xdiv   ring_out p0 p1 p2 n_req n_ack div_clk vdd vss naiad_div
-Xout   ring_out clk_out vdd vss naiad_outbuf
+Xgate  ring_out clk_en gated vdd vss naiad_clkgate
+Xout   gated clk_out vdd vss naiad_outbuf
 
 * logic clock root
 * The logic's root clock buffer stands for its clock pins on div_clk.
@@ -40,6 +41,7 @@ Cw_band2       band2       vss {cwire}
 Cw_band3       band3       vss {cwire}
 Cw_preset_en   preset_en   vss {cwire}
 Cw_pd          pd          vss {cwire}
+Cw_clk_en      clk_en      vss {cwire}
 Cw_clk_out     clk_out     vss {cwire}
 Cw_div_clk     div_clk     vss {cwire}
 
@@ -52,6 +54,7 @@ Cw_vctrl       vctrl       vss {cwire}
 Cw_vmid        vmid        vss {cwire}
 Cw_itune       itune       vss {cwire}
 Cw_ring_out    ring_out    vss {cwire}
+Cw_gated       gated       vss {cwire}
 Cw_ibias_cp    ibias_cp    vss {cwire}
 Cw_ibias_vi    ibias_vi    vss {cwire}
 Cw_ibias_ring  ibias_ring  vss {cwire}
