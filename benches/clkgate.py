@@ -4,11 +4,9 @@
 # ----------------------------------------------------------------------------
 """Runt pulses and delay of naiad_clkgate on the running ring.
 
-The ring, V-to-I and bias start from the shared settled start. Each band
-runs one transient in which clk_en, from a source that knows nothing of
-the ring, rises and falls STEPS times. Its edges move by 1/STEPS of the
-ring's period, measured just before, from one rise to the next, so the
-rises and the falls each cross one whole period.
+clk_en comes from a source that knows nothing of the ring. Its edges move
+by 1/STEPS of the ring's period from one rise to the next, so that in one
+transient a band its rises and its falls each cross a whole period.
 """
 
 import os
@@ -50,8 +48,8 @@ RUNT_SHARE   = 0.9          # of the ungated ring's shortest phase
 # (ff, 4.85 ns); at 4 ps with chgtol 1e-18 it ran through.
 SETTINGS     = {"low": ("4p", "chgtol=1e-18"), "top": ("2.5p", "")}
 TIMEOUT      = 1800
-VECTORS      = ["v(out)", "v(gated)", "v(clk_out)", "v(clk_en)"]
-COLUMNS      = ["ring", "gated", "clk_out", "enable"]
+VECTORS      = ["v(out)", "v(gated)", "v(clk_out)", "v(clk_en)", "v(xgate.held_b)"]
+COLUMNS      = ["ring", "gated", "clk_out", "enable", "held_b"]
 
 
 # ----------------------------------------------------------------------------
@@ -156,6 +154,24 @@ def band_figures(waves, vdd, rises, falls, stop, period):
         phase = np.sort((edges - ring_falls[index]) / period % 1)
         gaps[direction] = float(np.max(np.diff(np.append(phase, phase[0] + 1))))
 
+    # the latch's output settles ahead of the ring's next rising edge
+    ring_rises = measure.edge_times(time_axis, waves["ring"], level, "rise")
+    held = np.sort(np.concatenate([measure.edge_times(time_axis, waves["held_b"], level,
+                                                      direction)
+                                   for direction in ("rise", "fall")]))
+    held = held[held >= begin]
+    if held.size != 2 * len(rises):
+        raise ngspice.SimulationError(
+            f"the gate's enable moved {held.size} times, expected {2 * len(rises)}")
+    after = np.searchsorted(ring_rises, held)
+    if np.any(after >= ring_rises.size) or np.any(after < 1):
+        raise ngspice.SimulationError("the gate's enable moved outside the ring's run")
+    # a move while the ring is high counts as negative, from the rise before it
+    falls_before = np.searchsorted(ring_falls, held)
+    low = ring_falls[np.maximum(falls_before - 1, 0)] > ring_rises[after - 1]
+    margin = float(np.min(np.where(low, ring_rises[after] - held,
+                                   ring_rises[after - 1] - held)))
+
     # delay through the gate while it passes the ring
     delays = []
     for direction in ("rise", "fall"):
@@ -169,6 +185,7 @@ def band_figures(waves, vdd, rises, falls, stop, period):
         "out_phases": int(out_lengths.size),
         "enable_phase_gap": max(gaps.values()),
         "gate_delay_ps": max(delays) * 1e12,
+        "enable_margin_ps": margin * 1e12,
     }
 
 
@@ -230,6 +247,7 @@ def main():
         print(f"shortest_out_phase_{name}_ps = {figures['shortest_out_phase_ps']:.2f}")
         print(f"enable_phase_gap_{name}_pct = {100 * figures['enable_phase_gap']:.2f}")
         print(f"gate_delay_{name}_ps = {figures['gate_delay_ps']:.2f}")
+        print(f"enable_margin_{name}_ps = {figures['enable_margin_ps']:.2f}")
     print(f"runt_pulses = {sum(figures['runt_pulses'] for figures in results.values()):d}")
     print(f"gate_delay_ps = {max(figures['gate_delay_ps'] for figures in results.values()):.2f}")
     print(f"wall_s = {time.monotonic() - began:.0f}")

@@ -52,7 +52,7 @@ def waves(synchronise=True, open_gate=True):
     out = np.interp(time - 20 * PS, time, gated.astype(float))
     enable = enable_high(time - 15 * PS, rises, falls)
     named = {"time": time, "ring": VDD * ring_high(time), "gated": VDD * gated,
-             "clk_out": VDD * out, "enable": VDD * enable}
+             "clk_out": VDD * out, "enable": VDD * enable, "held_b": VDD * ~held}
     return named, rises, falls, stop
 
 
@@ -78,6 +78,9 @@ def test_synchronised_gate_gives_no_runt():
     assert figures["gate_delay_ps"] == pytest.approx(DELAY / PS, abs=0.5)
     assert figures["enable_phase_gap"] == pytest.approx(1 / bench.STEPS, abs=0.005)
     assert figures["shortest_out_phase_ps"] == pytest.approx(100, abs=1)
+    # held moves CLOCK_TO_OUT after a falling edge, seen DELAY late
+    assert figures["enable_margin_ps"] == pytest.approx(
+        (PERIOD / 2 - CLOCK_TO_OUT - DELAY) / PS, abs=1)
 
 
 def test_plain_and_gate_gives_runts():
@@ -102,6 +105,13 @@ def test_gate_that_never_closes_fails():
         bench.band_figures(named, VDD, rises, falls, stop, PERIOD)
 
 
+def test_stuck_latch_fails():
+    named, rises, falls, stop = waves()
+    named["held_b"] = np.full(named["time"].size, VDD)
+    with pytest.raises(ngspice.SimulationError):
+        bench.band_figures(named, VDD, rises, falls, stop, PERIOD)
+
+
 def test_missing_enable_edge_fails():
     named, rises, falls, stop = waves()
     named["enable"] = np.where(named["time"] > falls[-1] - PERIOD, VDD, named["enable"])
@@ -119,3 +129,10 @@ def test_ring_period_fails_on_a_stopped_ring():
     time = np.arange(0, 3e-9, GRID)
     with pytest.raises(ngspice.SimulationError):
         bench.ring_period({"time": time, "ring": np.zeros(time.size)}, VDD)
+
+
+def test_latch_moving_while_the_ring_is_high_gives_a_negative_margin():
+    named, rises, falls, stop = waves()
+    named["held_b"] = np.interp(named["time"] + 0.3 * PERIOD, named["time"], named["held_b"])
+    figures = bench.band_figures(named, VDD, rises, falls, stop, PERIOD)
+    assert figures["enable_margin_ps"] < 0
