@@ -2,7 +2,7 @@
 
 ## Cause
 
-The clkgate bench runs the ring, V-to-I and bias with the gate for 143 ring periods a band, so that clk_en can rise and fall 20 times with 3.5 periods on and off each time. In the lowest band at 0.15 V that is 77 to 90 ns. At a 2 ps step limit the first cut took 58,788 time points and 374 s for that band alone at tt. Wider limits stopped the start with a time step too small on a node of the pd inputs, which the bench ties low: at 5 ps (tt, 0.86 ns, bias_vi), 4 ps (ff, 0.81 ns, the bias cell's pd_b) and 3 ps (ff, 2.96 ns, the same node) under the default chgtol, and at 10 ps with chgtol 1e-16 or 1e-17 or with chgtol 1e-18 and a looser reltol or trtol. With chgtol 1e-18 a 10 ps limit ran at tt and stopped at ff (4.85 ns, the V-to-I's pd_b). This is the same stall that the divider bench met on xvi.pd_b at a 7 ps limit, and the node it names does not locate the cause.
+The clkgate bench runs the ring, V-to-I and bias with the gate for 143 ring periods a band, so that clk_en can rise and fall 20 times with 3.5 periods on and off each time. In the lowest band at 0.15 V that is 77 to 90 ns. At a 2 ps step limit the first cut took 58,788 time points and 374 s for that band alone at tt. Wider limits stopped the start with a time step too small on a node of the pd inputs, which the bench ties low: at 10 ps (tt, 0.27 ns, the bias cell's core_ngate), 5 ps (tt, 0.86 ns, bias_vi), 4 ps (ff, 0.81 ns, the bias cell's pd_b) and 3 ps (ff, 2.96 ns, the same node) under the default chgtol, and at 10 ps with chgtol 1e-16 or 1e-17 or with chgtol 1e-18 and a looser reltol or trtol. With chgtol 1e-18 a 10 ps limit ran at tt and stopped at ff (4.85 ns, the V-to-I's pd_b). This is the same stall that the divider bench met on xvi.pd_b at a 7 ps limit, and the node it names does not locate the cause.
 
 ## Fix
 

@@ -6,4 +6,4 @@ The first naiad_clkgate took the flops' clock from the gated path's inverter thr
 
 ## Fix
 
-The flops and the latch take their clock from an inverter of their own on the ring's output, one stage from the edge, so their load stays off the gated path. The latch is an inverting latch whose clocked inverter drives the nor's input directly. In the same transient the nor's enable input settles 56 ps after the falling edge at ss and 33 ps after it at ff at 7.1 GHz, against low phases of 110 and 70 ps. The ring sees two two-fin inverters where it saw the output buffer's one.
+The flops and the latch take their clock from an inverter of their own on the ring's output, one stage from the edge, so their load stays off the gated path. The latch is an inverting latch whose clocked inverter drives the nor's input directly. In the same transient the nor's enable input settles 56 ps after the falling edge at ss and 33 ps after it at ff at 7.1 GHz, against low phases of 110 and 70 ps. In the clkgate bench's top band it settles 38, 44 and 31 ps before the ring's next rising edge at tt, ss and ff (4.5 to 7.3 GHz). The ring sees two two-fin inverters where it saw the output buffer's one.
