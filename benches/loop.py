@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import common  # noqa: E402
-from model import loop as phase_model, measure, ngspice  # noqa: E402
+from model import cycles, loop as phase_model, measure, ngspice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -78,6 +78,7 @@ CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xout.", "xpll.xpfd.", "xpll.ring_o
            "xpll.div_clk", "xpll.clk_out", "xpll.n_ack", "xpll.clock_root", "xpll.up",
            "xpll.dn")
 MIRRORS = ("xpll.xring.nbias", "xpll.xring.ibias", "xpll.xring.bank")
+GATE_FILTERS = ("xpll.xvi.floor", "xpll.xvi.offset", "xpll.xring.floor")
 SNAPSHOT_AT   = 0.4e-9
 PROBE_AT      = 1e-9
 RESTART_AFTER = 0.3e-9      # transistor runs start this long after a pilot's divided edge
@@ -87,6 +88,12 @@ COLUMNS = ["ref", "div", "vctrl", "series", "supply", "ring", "ack", "probe"]
 EDGE_VECTORS = ["v(div)", "v(ring_out)", "v(n_ack)", "v(ref_probe)"]
 EDGE_COLUMNS = ["div", "ring", "ack", "probe"]
 SETTLING_VECTORS = ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "i(vdd)"]
+# whole run's slow nodes: the floor and offset gate filters, bias and tuning
+SLOW_VECTORS = ["v(xpll.xring.floor)", "v(xpll.ibias_ring)", "v(xpll.xvi.floor)",
+                "v(xpll.ibias_vi)", "v(xpll.xvi.offset)", "v(xpll.xvi.pd_b)", "v(xpll.itune)",
+                "v(xpll.xring.nbias)", "v(xpll.vmid)", "v(xpll.ibias_cp)",
+                "v(xpll.xring.bypass)", "v(xpll.xvi.bypass)", "v(xpll.xvi.tune_gate)",
+                "v(xpll.xcp.reference)", "v(xpll.xbias.half)", "v(xpll.xbias.core_pgate)"]
 SETTLING_COLUMNS = ["ref", "div", "vctrl", "supply"]
 
 
@@ -192,6 +199,11 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
     snapshot of the whole deck run briefly from that point with uic: with
     the divider free the operating point did not converge at ss, and with
     the detector's latches free the ff run stopped at 0.14 ns.
+
+    The floor and offset gate filters (2 us at tt) are left to the run's own
+    operating point, which puts them at their inputs' DC value. Held from
+    the 600 ns settle, the V-to-I's offset gate started 0.55 mV short of it
+    and the ring sped up through the whole 700 ns run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -216,7 +228,8 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
                if name.startswith(CLOCKED) and not name.startswith(MIRRORS)}
     if not any(name.startswith("xpll.xdiv.") for name in clocked):
         raise ngspice.SimulationError(f"{folder}: no divider node in the snapshot")
-    return nodes | clocked
+    return {name: value for name, value in (nodes | clocked).items()
+            if name not in GATE_FILTERS}
 
 
 def pfd_ring_ic(vdd):
@@ -912,6 +925,10 @@ def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
     deck, _ = bench.transistor_decks(band, start, pilot, cells, FAST_CODE, {"full": -PHASE_STEP},
                                      int((STOP - pilot["edges"][1]) / REF_PERIOD), stop=STOP,
                                      switch=FAST_CYCLES)["full"]
+    save = f"save {' '.join(VECTORS)}"
+    record = f"wrdata waves.txt {' '.join(VECTORS)}"
+    deck = deck.replace(save, f"{save} {' '.join(SLOW_VECTORS)}")
+    deck = deck.replace(record, f"{record}\nwrdata slow.txt {' '.join(SLOW_VECTORS)}")
     deck = deck.replace(str(bench.header), Path(bench.header).name)
     deck = deck.replace(str(cells), Path(cells).name)
     (folder / "full.sp").write_text(deck)
@@ -948,6 +965,12 @@ def report_full(folder):
     figures, cycle_times, errors = lock_figures(waves, vdd, skip=1)
     for name, value in figures.items():
         print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")
+    np.savetxt(folder / "phase.csv", np.column_stack([cycle_times, errors]), delimiter=",",
+               header="time_s,error_s")
+    earlier, last = cycles.window_means(errors, FINAL_CYCLES) * 1e12
+    print(f"full_window_before_ps = {earlier:.3f}")
+    print(f"full_window_last_ps = {last:.3f}")
+    print(f"full_static_phase_drift_ps = {last - earlier:.3f}")
     model = np.loadtxt(folder / "model_phase.csv", delimiter=",", ndmin=2)
     print(f"full_model_error_pct = "
           f"{phase_model.agreement_pct(model[:, 0], model[:, 1], cycle_times, errors, PHASE_STEP):.3f}")
