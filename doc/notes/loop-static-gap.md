@@ -22,7 +22,7 @@ The two runs at tt were compared cycle by cycle (`python3 -m model.cycles`), the
 | whole run, filters at DC | 0.16 | -5.39 | -5.55 | 5.387 |
 | settling run | -3.37 | -6.52 | -3.15 | 6.764 (cycles 143 to 174) |
 
-At tt the two runs therefore end within 2 ps of each other, and the gap of about 5 ps has not come back. The row's figures differ by 1.0 ps for two reasons. The settling run counts five cycles more, on a tail still falling by about 0.025 ps a cycle (R44), which is worth 0.24 ps, and the whole run's late steps leave it 0.75 ps above the settling run over cycles 138 to 169. The earlier gap moved with the settling run's step setting while the whole run's figure stayed near 5.7 ps (0.93 ps at 5 ps with the default options, 6.76 ps at 10 ps with chgtol 1e-16 and trtol 1), so it was the settling run's step error (doc/notes, settling run not converged in its time step) and not a drift. The whole run keeps the default options at its 3 ps limit, the setting under which the settling run at 5 ps held plateaus with hops of about 4.6 ps (doc/notes, loop bench over its CPU budget), so its plateau and steps are likely its own step error. A whole run at a tighter setting was not made. Neither were whole runs at ss and ff, so the gaps that R40 recorded there have not been checked against the present settling runs.
+At tt the two runs therefore end within 2 ps of each other, and the gap of about 5 ps has not come back. The row's figures differ by 1.0 ps for two reasons. The settling run counts five cycles more, on a tail still falling by about 0.025 ps a cycle (design review, R44), which is worth 0.24 ps, and the whole run's late steps leave it 0.75 ps above the settling run over cycles 138 to 169. The earlier gap moved with the settling run's step setting while the whole run's figure stayed near 5.7 ps (0.93 ps at 5 ps with the default options, 6.76 ps at 10 ps with chgtol 1e-16 and trtol 1), so it was the settling run's step error (doc/notes, settling run not converged in its time step) and not a drift. The whole run keeps the default options at its 3 ps limit, the setting under which the settling run at 5 ps held plateaus with hops of about 4.6 ps (doc/notes, loop bench over its CPU budget), so its plateau and steps are likely its own step error. A whole run at a tighter setting was not made. Neither were whole runs at ss and ff, so the gaps that R40 recorded there have not been checked against the present settling runs.
 
 ## Fix
 
@@ -42,3 +42,5 @@ The start of every run of the whole PLL (pilots, early and late runs, whole run)
 | time points | 235,645 | 235,609 |
 
 The whole deck now also writes the filter nodes, the bias outputs, itune and the tuning gate to slow.txt, and its report writes phase.csv and prints the means of the last two 32-cycle windows and their drift.
+
+The loop bench at tt was run on the same commit with and without this start, with its pool of two. The settling run, which has no V-to-I or ring, gave the same record point for point (100,922 time points, 169 locked cycles, static phase error 6.764 ps). The pilot now runs 0.0145 % fast of 3.75 GHz against 0.0070 %, and the control voltage for lock stays at 0.3719 V. The early and late runs' gap moved from 40.59 to 39.91 ps in the first cycle and from 19.32 to 18.93 ps in the last, with the same count and sign, and the model follows that gap within 4.67 % against 2.23 %, under the 5.02 % of its settling comparison, which sets model_error_pct. Power moved from 4.2688 to 4.2691 mW.
