@@ -25,7 +25,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import common  # noqa: E402
-from model import cycles, loop as phase_model, measure, ngspice  # noqa: E402
+from model import loop as phase_model, measure, ngspice  # noqa: E402
+from model.cycles import window_means  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -201,9 +202,9 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
     the detector's latches free the ff run stopped at 0.14 ns.
 
     The floor and offset gate filters (2 us at tt) are left to the run's own
-    operating point, which puts them at their inputs' DC value. Held from
-    the 600 ns settle, the V-to-I's offset gate started 0.55 mV short of it
-    and the ring sped up through the whole 700 ns run.
+    operating point. Held from the settle and the snapshot, they started
+    0.1 to 0.3 mV from their DC values at tt and moved the ring's frequency
+    through the whole 700 ns run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -967,7 +968,7 @@ def report_full(folder):
         print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")
     np.savetxt(folder / "phase.csv", np.column_stack([cycle_times, errors]), delimiter=",",
                header="time_s,error_s")
-    earlier, last = cycles.window_means(errors, FINAL_CYCLES) * 1e12
+    earlier, last = window_means(errors, FINAL_CYCLES) * 1e12
     print(f"full_window_before_ps = {earlier:.3f}")
     print(f"full_window_last_ps = {last:.3f}")
     print(f"full_static_phase_drift_ps = {last - earlier:.3f}")
