@@ -10,11 +10,11 @@ The whole 700 ns transistor run (`make loop-full CORNER=tt`) read a static phase
 | xpll.xring.floor | 0.309596 | 0.309360 | -0.065 |
 | xpll.xvi.floor | 0.309438 | 0.309360 | -0.021 |
 
-The settle releases each filter's bypass about 170 ns after the bias appears, and the filters then need microseconds, so the offset gate was still 0.28 mV short at 600 ns. The ring's floor sat 0.24 mV high, 0.09 mV of it from the settle and 0.15 mV from the snapshot, whose start with uic kicks the node. The DC values lie 0.09 to 0.27 mV under the filters' inputs (0.309455 V on ibias, 0.699998 V on pd_b) because of the gate leakage of the floor and offset devices through the 1 Mohm resistors.
+The settle releases each filter's bypass about 170 ns after the bias appears, and the filters then need microseconds, so the offset gate was still 0.28 mV short at 600 ns. The ring's floor sat 0.24 mV high, 0.09 mV of it from the settle and 0.15 mV from the snapshot, whose start with uic kicks the node. The DC values lie 0.09 to 0.27 mV under the filters' inputs (0.309455 V on ibias, 0.699998 V on pd_b) by the current that the floor and offset devices' gates and the decks' 10 Gohm shunts draw through the 1 Mohm resistors.
 
 Pilots of the whole PLL at the same control voltage (0.3687 V, 23 ns at 3 ps) give the weight of each node. The ring ran at 3.750445 GHz from the landed start, at 3.749514 GHz with only the offset gate held at its landed value, and at 3.750770 GHz with all three nodes at their DC value. The offset's 0.28 mV is therefore worth 1.26 MHz and the two floors' 0.24 and 0.08 mV are worth 0.93 MHz, in opposite directions. With their 2 us time constant the offset sped the ring up by about 0.6 MHz a microsecond in the whole run and the floors slowed it by about 0.5, so the net drift at tt was about 0.1 MHz a microsecond, a tenth of what a 5 ps gap needs.
 
-The two runs at tt were compared cycle by cycle (`python3 -m model.cycles`), the whole run against the settling run of the loop bench at tt from the same commit. The whole run follows the settling run within 1.9 ps a cycle through the fast gear and up to cycle 88. From there the settling run's error decays smoothly, while the whole run's holds near +4 ps to cycle 100 and then falls in two steps (cycles 100 to 108 and 124 to 140), up to 4.2 ps behind. From cycle 160 on the two agree within 0.1 ps, and at cycle 169, the whole run's last, they read -7.21 and -7.17 ps. The table below gives the means of the last two 32-cycle windows of the cycles that both runs hold, with the row's figure of each run over its own last 32 cycles.
+The two runs at tt were compared cycle by cycle (`python3 -m model.cycles`), the whole run against the settling run of the loop bench at tt from the same commit. The whole run follows the settling run within 2.2 ps a cycle through the fast gear and up to cycle 88. From there the settling run's error decays smoothly, while the whole run's holds near +4 ps to cycle 100 and then falls in two steps (cycles 100 to 108 and 124 to 140), up to 4.2 ps behind. From cycle 160 on the two agree within 0.1 ps, and at cycle 169, the whole run's last, they read -7.21 and -7.17 ps. The table below gives the means of the last two 32-cycle windows of the cycles that both runs hold, with the row's figure of each run over its own last 32 cycles.
 
 | Record | Cycles 106 to 137, ps | Cycles 138 to 169, ps | Drift, ps | Row's figure, ps |
 |---|---|---|---|---|
@@ -22,7 +22,7 @@ The two runs at tt were compared cycle by cycle (`python3 -m model.cycles`), the
 | whole run, filters at DC | 0.16 | -5.39 | -5.55 | 5.387 |
 | settling run | -3.37 | -6.52 | -3.15 | 6.764 (cycles 143 to 174) |
 
-At tt the two runs therefore end within 2 ps of each other, and the gap of about 5 ps has not come back. The row's figures differ by 1.0 ps for two reasons. The settling run counts five cycles more, on a tail still falling by about 0.025 ps a cycle (design review, R44), which is worth 0.24 ps, and the whole run's late steps leave it 0.75 ps above the settling run over cycles 138 to 169. The earlier gap moved with the settling run's step setting while the whole run's figure stayed near 5.7 ps (0.93 ps at 5 ps with the default options, 6.76 ps at 10 ps with chgtol 1e-16 and trtol 1), so it was the settling run's step error (doc/notes, settling run not converged in its time step) and not a drift. The whole run keeps the default options at its 3 ps limit, the setting under which the settling run at 5 ps held plateaus with hops of about 4.6 ps (doc/notes, loop bench over its CPU budget), so its plateau and steps are likely its own step error. A whole run at a tighter setting was not made. Neither were whole runs at ss and ff, so the gaps that R40 recorded there have not been checked against the present settling runs.
+At tt the two runs therefore end within 2 ps of each other, and the gap of about 5 ps has not come back. The row's figures differ by 1.0 ps for two reasons. The settling run counts five cycles more, on a tail still falling by about 0.025 ps a cycle (design review, R44), which is worth 0.24 ps, and the whole run's late steps leave it 0.75 ps above the settling run over cycles 138 to 169. The earlier gap moved with the settling run's step setting (0.93 ps at 5 ps with the default options, 6.76 ps at 10 ps with chgtol 1e-16 and trtol 1), while the whole run's figure stayed near 5.7 ps, so it was the settling run's step error (doc/notes, settling run not converged in its time step) and not a drift. The whole run keeps the default options at its 3 ps limit, the setting under which the settling run at 5 ps held plateaus with hops of about 4.6 ps (doc/notes, loop bench over its CPU budget), so its plateau and steps are likely its own step error. A whole run at a tighter setting was not made. Neither were whole runs at ss and ff, so the gaps that R40 recorded there have not been checked against the present settling runs.
 
 ## Fix
 
@@ -43,4 +43,4 @@ The start of every run of the whole PLL (pilots, early and late runs, whole run)
 
 The whole deck now also writes the filter nodes, the bias outputs, itune and the tuning gate to slow.txt, and its report writes phase.csv and prints the means of the last two 32-cycle windows and their drift.
 
-The loop bench at tt was run on the same commit with and without this start, with its pool of two. The settling run, which has no V-to-I or ring, gave the same record point for point (100,922 time points, 169 locked cycles, static phase error 6.764 ps). The pilot now runs 0.0145 % fast of 3.75 GHz against 0.0070 %, and the control voltage for lock stays at 0.3719 V. The early and late runs' gap moved from 40.59 to 39.91 ps in the first cycle and from 19.32 to 18.93 ps in the last, with the same count and sign, and the model follows that gap within 4.67 % against 2.23 %, under the 5.02 % of its settling comparison, which sets model_error_pct. Power moved from 4.2688 to 4.2691 mW.
+The loop bench at tt was run with this start (pool of one) and without it (pool of two). The settling run, which has no V-to-I or ring, gave the same waveforms point for point (100,922 time points, 169 locked cycles, static phase error 6.764 ps). The pilot now runs 0.0145 % fast of 3.75 GHz against 0.0070 %, and the control voltage for lock stays at 0.3719 V. The early and late runs' gap moved from 40.59 to 39.91 ps in the first cycle and from 19.32 to 18.93 ps in the last, with the same count and sign, and the model follows that gap within 4.67 % against 2.23 %, under the 5.02 % of its settling comparison, which sets model_error_pct. Power moved from 4.2688 to 4.2691 mW.
