@@ -10,7 +10,7 @@ The whole 700 ns transistor run (`make loop-full CORNER=tt`) read a static phase
 | xpll.xring.floor | 0.309596 | 0.309360 | -0.065 |
 | xpll.xvi.floor | 0.309438 | 0.309360 | -0.021 |
 
-The settle releases each filter's bypass about 170 ns after the bias appears, and the filters then need microseconds, so the offset gate was still 0.28 mV short at 600 ns. The ring's floor sat 0.24 mV high, 0.09 mV of it from the settle and 0.15 mV from the snapshot, whose start with uic kicks the node. The DC values lie 0.09 to 0.27 mV under the filters' inputs (0.309455 V on ibias, 0.699998 V on pd_b) by the current that the floor and offset devices' gates and the decks' 10 Gohm shunts draw through the 1 Mohm resistors.
+The settle releases each filter's bypass about 170 ns after the bias appears, and the filters then need microseconds, so the offset gate was still 0.28 mV short at 600 ns. The ring's floor sat 0.24 mV high, 0.09 mV of it from the settle and 0.15 mV from the snapshot, whose start with uic kicks the node. The DC values lie 0.09 to 0.27 mV under the filters' inputs (0.309455 V on ibias, 0.699998 V on pd_b) by the current that the devices on each node and the decks' 10 Gohm shunts draw through the 1 Mohm resistors.
 
 Pilots of the whole PLL at the same control voltage (0.3687 V, 23 ns at 3 ps) give the weight of each node. The ring ran at 3.750445 GHz from the landed start, at 3.749514 GHz with only the offset gate held at its landed value, and at 3.750770 GHz with all three nodes at their DC value. The offset's 0.28 mV is therefore worth 1.26 MHz and the two floors' 0.24 and 0.08 mV are worth 0.93 MHz, in opposite directions. With their 2 us time constant the offset sped the ring up by about 0.6 MHz a microsecond in the whole run and the floors slowed it by about 0.5, so the net drift at tt was about 0.1 MHz a microsecond, a tenth of what a 5 ps gap needs.
 
