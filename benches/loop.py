@@ -229,8 +229,12 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
                if name.startswith(CLOCKED) and not name.startswith(MIRRORS)}
     if not any(name.startswith("xpll.xdiv.") for name in clocked):
         raise ngspice.SimulationError(f"{folder}: no divider node in the snapshot")
-    return {name: value for name, value in (nodes | clocked).items()
-            if name not in GATE_FILTERS}
+    return held_start(nodes | clocked)
+
+
+def held_start(nodes):
+    """The nodes that a run of the whole PLL holds, the gate filters left out."""
+    return {name: value for name, value in nodes.items() if name not in GATE_FILTERS}
 
 
 def pfd_ring_ic(vdd):
@@ -926,10 +930,7 @@ def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
     deck, _ = bench.transistor_decks(band, start, pilot, cells, FAST_CODE, {"full": -PHASE_STEP},
                                      int((STOP - pilot["edges"][1]) / REF_PERIOD), stop=STOP,
                                      switch=FAST_CYCLES)["full"]
-    save = f"save {' '.join(VECTORS)}"
-    record = f"wrdata waves.txt {' '.join(VECTORS)}"
-    deck = deck.replace(save, f"{save} {' '.join(SLOW_VECTORS)}")
-    deck = deck.replace(record, f"{record}\nwrdata slow.txt {' '.join(SLOW_VECTORS)}")
+    deck = with_slow_nodes(deck)
     deck = deck.replace(str(bench.header), Path(bench.header).name)
     deck = deck.replace(str(cells), Path(cells).name)
     (folder / "full.sp").write_text(deck)
@@ -944,6 +945,16 @@ def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
     np.savetxt(folder / "model_phase.csv", np.column_stack([times, errors]), delimiter=",",
                header="time_s,error_s")
     bench.emit("full_deck_written", 1, "d")
+
+
+def with_slow_nodes(deck):
+    """The whole deck, also saving SLOW_VECTORS and writing them to slow.txt."""
+    save = f"save {' '.join(VECTORS)}"
+    record = f"wrdata waves.txt {' '.join(VECTORS)}"
+    if deck.count(save) != 1 or deck.count(record) != 1:
+        raise ValueError("the whole deck has no single save and wrdata of its vectors")
+    deck = deck.replace(save, f"{save} {' '.join(SLOW_VECTORS)}")
+    return deck.replace(record, f"{record}\nwrdata slow.txt {' '.join(SLOW_VECTORS)}")
 
 
 def report_full(folder):

@@ -500,3 +500,19 @@ def test_standin_takes_the_fitted_edges():
                                {"rise": 8.788e-12, "fall": 4.394e-12, "duty": 0.27}, 0.998)
     assert ".param rise_width=1.000000e-03 fall_width=5.000000e-04" in lines
     assert lines[0] == ".func fosc(v) {pwl(v, 0.00000, 2.994000e+09, 0.70000, 3.992000e+09)}"
+
+
+def test_whole_start_leaves_gate_filters_free():
+    nodes = {"xpll.xvi.offset": 0.6994, "xpll.xring.floor": 0.3096, "xpll.xvi.floor": 0.3094,
+             "xpll.xvi.pd_b": 0.7, "xpll.ibias_ring": 0.3095}
+    assert loop.held_start(nodes) == {"xpll.xvi.pd_b": 0.7, "xpll.ibias_ring": 0.3095}
+
+
+def test_whole_deck_writes_slow_nodes():
+    control = "\n".join(ngspice.transient_control(loop.VECTORS, 700e-9, "3p"))
+    deck = loop.with_slow_nodes(control)
+    assert "v(xpll.xvi.offset)" in deck.split("\n")[1]
+    record = [line for line in deck.split("\n") if line.startswith("wrdata slow.txt")]
+    assert record == [f"wrdata slow.txt {' '.join(loop.SLOW_VECTORS)}"]
+    with pytest.raises(ValueError):
+        loop.with_slow_nodes(control.replace("wrdata", "print"))
