@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import common  # noqa: E402
 from model import loop as phase_model, measure, ngspice  # noqa: E402
+from model.cycles import window_means  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -79,6 +80,7 @@ CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xgate.", "xpll.xout.", "xpll.xpfd.
            "xpll.ring_out", "xpll.div_clk", "xpll.gated", "xpll.clk_out", "xpll.n_ack",
            "xpll.clock_root", "xpll.up", "xpll.dn")
 MIRRORS = ("xpll.xring.nbias", "xpll.xring.ibias", "xpll.xring.bank")
+GATE_FILTERS = ("xpll.xvi.floor", "xpll.xvi.offset", "xpll.xring.floor")
 SNAPSHOT_AT   = 0.4e-9
 PROBE_AT      = 1e-9
 RESTART_AFTER = 0.3e-9      # transistor runs start this long after a pilot's divided edge
@@ -88,6 +90,12 @@ COLUMNS = ["ref", "div", "vctrl", "series", "supply", "ring", "ack", "probe"]
 EDGE_VECTORS = ["v(div)", "v(ring_out)", "v(n_ack)", "v(ref_probe)"]
 EDGE_COLUMNS = ["div", "ring", "ack", "probe"]
 SETTLING_VECTORS = ["v(ref_clk)", "v(div_clk)", "v(vctrl)", "i(vdd)"]
+# whole run's slow nodes: the floor and offset gate filters, bias and tuning
+SLOW_VECTORS = ["v(xpll.xring.floor)", "v(xpll.ibias_ring)", "v(xpll.xvi.floor)",
+                "v(xpll.ibias_vi)", "v(xpll.xvi.offset)", "v(xpll.xvi.pd_b)", "v(xpll.itune)",
+                "v(xpll.xring.nbias)", "v(xpll.vmid)", "v(xpll.ibias_cp)",
+                "v(xpll.xring.bypass)", "v(xpll.xvi.bypass)", "v(xpll.xvi.tune_gate)",
+                "v(xpll.xcp.reference)", "v(xpll.xbias.half)", "v(xpll.xbias.core_pgate)"]
 SETTLING_COLUMNS = ["ref", "div", "vctrl", "supply"]
 
 
@@ -194,6 +202,11 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
     snapshot of the whole deck run briefly from that point with uic: with
     the divider free the operating point did not converge at ss, and with
     the detector's latches free the ff run stopped at 0.14 ns.
+
+    The floor and offset gate filters (2 us at tt) are left to the run's own
+    operating point. Held from the settle and the snapshot, they started
+    0.1 to 0.3 mV from their DC values at tt and moved the ring's frequency
+    through the whole 700 ns run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -218,7 +231,12 @@ def pll_start(header, netlist, cells, folder, band, vctrl, code, vdd):
                if name.startswith(CLOCKED) and not name.startswith(MIRRORS)}
     if not any(name.startswith("xpll.xdiv.") for name in clocked):
         raise ngspice.SimulationError(f"{folder}: no divider node in the snapshot")
-    return nodes | clocked
+    return held_start(nodes | clocked)
+
+
+def held_start(nodes):
+    """The nodes that a run of the whole PLL holds, the gate filters left out."""
+    return {name: value for name, value in nodes.items() if name not in GATE_FILTERS}
 
 
 def pfd_ring_ic(vdd):
@@ -914,6 +932,7 @@ def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
     deck, _ = bench.transistor_decks(band, start, pilot, cells, FAST_CODE, {"full": -PHASE_STEP},
                                      int((STOP - pilot["edges"][1]) / REF_PERIOD), stop=STOP,
                                      switch=FAST_CYCLES)["full"]
+    deck = with_slow_nodes(deck)
     deck = deck.replace(str(bench.header), Path(bench.header).name)
     deck = deck.replace(str(cells), Path(cells).name)
     (folder / "full.sp").write_text(deck)
@@ -928,6 +947,16 @@ def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
     np.savetxt(folder / "model_phase.csv", np.column_stack([times, errors]), delimiter=",",
                header="time_s,error_s")
     bench.emit("full_deck_written", 1, "d")
+
+
+def with_slow_nodes(deck):
+    """The whole deck, also saving SLOW_VECTORS and writing them to slow.txt."""
+    save = f"save {' '.join(VECTORS)}"
+    record = f"wrdata waves.txt {' '.join(VECTORS)}"
+    if deck.count(save) != 1 or deck.count(record) != 1:
+        raise ValueError("the whole deck has no single save and wrdata of its vectors")
+    deck = deck.replace(save, f"{save} {' '.join(SLOW_VECTORS)}")
+    return deck.replace(record, f"{record}\nwrdata slow.txt {' '.join(SLOW_VECTORS)}")
 
 
 def report_full(folder):
@@ -950,6 +979,12 @@ def report_full(folder):
     figures, cycle_times, errors = lock_figures(waves, vdd, skip=1)
     for name, value in figures.items():
         print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")
+    np.savetxt(folder / "phase.csv", np.column_stack([cycle_times, errors]), delimiter=",",
+               header="time_s,error_s")
+    earlier, last = window_means(errors, FINAL_CYCLES) * 1e12
+    print(f"full_window_before_ps = {earlier:.3f}")
+    print(f"full_window_last_ps = {last:.3f}")
+    print(f"full_static_phase_drift_ps = {last - earlier:.3f}")
     model = np.loadtxt(folder / "model_phase.csv", delimiter=",", ndmin=2)
     print(f"full_model_error_pct = "
           f"{phase_model.agreement_pct(model[:, 0], model[:, 1], cycle_times, errors, PHASE_STEP):.3f}")
