@@ -19,7 +19,7 @@ FULLDIR := build/loop_full
 TABLES  := build/band_table
 
 .PHONY: deps test unit signoff run loop loop-full plots blocks vco model pump-mc preset divider spur \
-        ring-pd logic lock-copy band-table
+        ring-pd clkgate logic lock-copy band-table
 
 # ----------------------------------------------------------------------------
 # CI entry
@@ -114,11 +114,15 @@ spur:
 	signoff sim $(CONFIG) spur --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
-# Ring power-down
+# Ring power-down and output gate
 # ----------------------------------------------------------------------------
 # clk_out edges after pd rises on the running ring
 ring-pd:
 	signoff sim $(CONFIG) ring_pd --corner $(CORNER)
+
+# runt pulses with clk_en stepped across a ring period
+clkgate:
+	signoff sim $(CONFIG) clkgate --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Locked limits

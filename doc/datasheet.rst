@@ -45,7 +45,9 @@ n_req, n_ack    in,   ratio request toggle and its acknowledge from the divider
 gear0 to gear2  in    pump branches of 20, 40 and 80 uA (narrow code 1, fast code 4)
 band0 to band3  in    band code, a higher code gives a higher frequency
 preset_en       in    holds the detector in reset and ties vctrl to vmid
-pd              in    powers the bias and the V-to-I down, which stops the ring
+pd              in    powers the bias, the V-to-I and the ring down
+clk_en          in    output enable, retimed onto the ring's falling edge by
+                      naiad_clkgate, so clk_out carries whole ring phases only
 clk_out         out   tile clock, 2.0 to 3.75 GHz into 20 fF
 div_clk         out   divided clock, high for four output periods each cycle
 vdd, vss        --    0.665 to 0.735 V supply and ground
@@ -72,6 +74,9 @@ band, gear_sel, preset_en, pd   out    4, 3, analog controls
                                        1, 1
 lock, lol, cal_fail, bad_ratio  out    1     locked, sticky loss of lock, no band reaches
                                              the target, rejected ratio
+clk_en                          out    1     output enable, low from reset, high from lock
+                                             until a band search, band change, gated
+                                             step or loss of lock
 =============================== ====== ===== ==============================================
 
 The registers are listed below. Addresses not listed read 0.
@@ -81,13 +86,14 @@ Address Name        Reset    Function
 ======= =========== ======== ==========================================================
 0x0     CONTROL     0x01     bit 0 starts a new band table on loss of lock, bit 1
                              (write 1) starts one now
-0x1     STATUS      0x20     lock, lol, cal_fail, bad_ratio, preset_en and pd in bits
-                             0 to 5, lol and bad_ratio cleared by writing 1
+0x1     STATUS      0x20     lock, lol, cal_fail, bad_ratio, preset_en, pd and clk_en
+                             in bits 0 to 6, lol and bad_ratio cleared by writing 1
 0x2     FAST_CODE   4        fast-gear code, writes clamped to 1 to 4
 0x3     FAST_HOLD   64       reference cycles in the fast gear after a ratio change
 0x4     SPAN_HALF   7        counts of a 64-cycle window by which the nearest band may
                              miss the target before cal_fail is set
-0x5     KEEP        6        counts within which a ratio change keeps its band
+0x5     KEEP        22       bound, in 1/256 of the target, within which a ratio
+                             change keeps its band, one count of the table charged
 0x6     BAND        0        band in use (read only)
 0x7     RATIO       0x88     applied N and the N at which the table was counted
 0x8     INDEX       0        band table index
@@ -98,6 +104,8 @@ Address Name        Reset    Function
                              the target
 0xD     PRESET_HOLD 255      preset length after a band change, minus one, in
                              reference cycles
+0xE     GATE        14       a step up into this N or above is taken with clk_en
+                             low
 ======= =========== ======== ==========================================================
 
 3. Operation
@@ -129,20 +137,39 @@ the pump returns to the narrow gear.
 
 A new ratio is accepted once it has been stable for two cycles and the
 previous request has been acknowledged, and it is held through a band
-search. If the band table places the new frequency within KEEP counts of the
-band in use, the band is kept: the fast gear is selected, p changes, and
-n_req toggles one cycle later. Otherwise lock is cleared, preset_en is
-asserted, the band is switched, and the preset is held for 256 cycles
-(PRESET_HOLD), so that the filter's large capacitor reaches vmid through the
-series resistor (doc/notes, preset leaves C1 far from vmid), before the loop
-restarts in the fast gear.
+search. The band in use is kept when its count, with one count of the
+table's quantisation charged, lies within KEEP/256 of the new target: the
+fast gear is selected, p changes, and n_req toggles one cycle later. At the
+reset value of 22 every step kept on the band tables of tt, ss and ff locks
+inside 0.15 to 0.55 V, over which the pump is matched (doc/notes, keep test
+admitted lock points outside the pump's range). Otherwise lock is cleared,
+preset_en is asserted, the band is switched, and the preset is held for 256
+cycles (PRESET_HOLD), so that the filter's large capacitor reaches vmid
+through the series resistor (doc/notes, preset leaves C1 far from vmid),
+before the loop restarts in the fast gear.
+
+The tile sees the ring through naiad_clkgate, which passes whole ring phases
+only. clk_en is low from reset and rises on the falling ref_clk edge after
+lock is flagged. Before a band search, a band change or a gated step the
+sequencer lowers clk_en and waits until it has been low for three cycles, so
+the band and preset move four cycles and the new ratio three and a half
+cycles after its fall. A step up into N of GATE or above is gated, because in
+its first cycles the fast gear's pulses through R lift vctrl for a few
+nanoseconds and a step from 14 to 15 peaks at 3.86 to 4.01 GHz in the model
+(Section 8, doc/notes, ratio steps past 3.75 GHz with the output gate open).
+Steps down and steps up into a lower N keep clk_en high. Inside the gate
+the enable passes two flip-flops on the ring's falling edge and a latch that
+is open while the ring's output is low, so an enable launched at any phase
+of the ring changes the output only while it is low.
 
 Lock asserts after four consecutive 256-cycle windows in which the div_clk
 and ref_clk counts agree. It is cleared at once by a ratio change, a band
 change, a preset or reset. Loss of lock is a window whose difference, summed
-with the differences of the windows before it, reaches two. It sets the
-sticky lol flag and clears lock, and with CONTROL bit 0 set it starts a new
-band table, which is how the design answers a drift larger than the reserve
+with the differences of the windows before it, reaches two, or eight windows
+(2,048 cycles) of tracking without lock, which is how a relock that cannot
+reach its frequency shows (doc/notes, relock that cannot reach its frequency
+was never flagged). It sets the sticky lol flag, clears lock, lowers clk_en,
+and with CONTROL bit 0 set it starts a new band table, which is how the design answers a drift larger than the reserve
 (band 7 drifts 14 % from -40 to 100 C, Section 6.6).
 
 4. Blocks
@@ -167,7 +194,8 @@ naiad_vi          offset NMOS gated by pd, complementary tuning pair behind a   
 naiad_ring_stage  current-starved inverter of 168 and 84 fins, l = 42 nm,              in the ring
                   MOS-capacitor band bank whose switched-off plates are parked at vdd
 naiad_ring        five stages, starving mirrors, filtered floor gate with its own      4.24 mW
-                  bypass timer, two-inverter output tap
+                  bypass timer, two-inverter output tap; pd clamps ibias and nbias,
+                  clears the timer and holds the tap's output high
 naiad_div23       TSPC 2/3 cell with one-period count and modulus states               in naiad_div
 naiad_dff         static master-slave flip-flop of clocked inverters                   in naiad_div
 naiad_xor2,       static gates of the retimer                                          in naiad_div
@@ -175,6 +203,10 @@ naiad_mux2
 naiad_div         three cells, retimer of six naiad_dff, output buffer                 8.2 uW
 naiad_bias        resistor-referred pump current, self-cascode device-referred         204 uW
                   currents, buffered vmid, start-up leg
+naiad_clkgate     two naiad_dff on the ring's falling edge, naiad_latch open while the in the PLL
+                  ring is low, naiad_nor2 gating the ring's inverted output
+naiad_latch,      static inverting latch and two-input NOR of the gate                in the gate
+naiad_nor2
 naiad_outbuf      four tapered inverters                                               51 uW
 naiad_inv         static inverter, the drivers and loads of the benches                --
 naiad_logic       SystemVerilog in rtl/, 360 flip-flops (33 on the falling edge) and   not measured
@@ -1018,6 +1050,19 @@ of the oscillator bench at tt, ss and ff, written by ``benches/vco.py
   the lock capture
 - out-of-range ratios and gear writes
 - a ring that slows by 14 % while locked, as band 7 does from -40 to 100 C
+- a table counted at N = 11 on the tt table, the ring then 8 % slower and a
+  step to 12 that keeps its band but cannot reach its frequency, with and
+  without re-selection (relock timeout)
+- the keep test on every corner's table, counted at every N, with steps of
+  one up and down and a sweep through N = 8 to 15 and back, each kept step's
+  lock point read from the table's curve and checked inside 0.15 to 0.55 V
+- a gated step from 14 to 15, a request withdrawn while clk_en waits, and a
+  re-selection written while it waits
+
+A monitor checks clk_en on every falling ref_clk edge of every case: it
+never rises without lock, follows lock within two cycles, is never high with
+preset_en, and has been low for at least two cycles when preset_en rises, the
+band moves or a gated step goes out.
 
 An Icarus reset test checks every output after reset. In the CI run of
 Section 5 the bench ran 17 tests and 330 checks with no failure, no
@@ -1027,9 +1072,11 @@ With the tt table of the scaled ring, N = 12 takes band 9, centred 0.25 %
 below the target, with or without the drift reserve. As the ring slows, the
 loop follows it until vctrl reaches vdd, loses lock once, and the new band
 table moves it to band 11 at 0.39 V. The model's pump gives no current past
-the rails (doc/notes, model control voltage past the supply). The step from
-N = 12 to 13 keeps band 9, since KEEP is 6 counts (doc/notes, keep limit too
-tight for a step of one in N). Beyond
+the rails (doc/notes, model control voltage past the supply). With one count charged the step from N = 12 to 13 is a band change at tt,
+because band 9's lock point for 13 lies at 0.529 V and the count puts it past
+KEEP (doc/notes, keep test admitted lock points outside the pump's range). Of
+the 42 steps of one from the band chosen at start-up on the three tables, 13
+are kept (logic bench, keep_window cases). Beyond
 ±1.5 ns of skew the div_clk edges sit on the capture edge, and with jitter
 lock is not reached (doc/notes, logic bench clock phase).
 

@@ -19,7 +19,11 @@ first transistor loop was being built. Findings R18 to R24 came from a review
 of the first transistor loop once it had landed, by reading every netlist,
 the loop and oscillator benches and the design notes, and by rerunning the
 sign-off whole. Findings R25 to R29 came from a reading of the plan as
-changed by them. Each finding names its failing case,
+changed by them. Findings R30 to R34 came from a review of the second landing
+(model, logic and corner benches), by rerunning the sign-off whole on a clean
+clone and reading the changed cells, the logic and the pending list, and
+R35 to R40 from a second reading of the plan as changed by them. Each
+finding names its failing case,
 its severity, the fix, and the test or run that covers it. A cover marked
 pending is listed in signoff/pending with its reason and is printed by CI.
 
@@ -277,3 +281,101 @@ fails at a corner, and low where only a budget moves.
      - The divider bench drives the divider from the top band at vctrl =
        vdd at every corner and counts wrong periods at N = 8 and 15.
      - Project row divider_top_band (divider bench, every corner).
+   * - R30
+     - A band table counted cold and a ring 8 % slower after heating: a
+       step from 12 to 13 keeps its band, the ring tops out below the
+       target, lock never qualifies and nothing is flagged.
+     - high
+     - Eight 256-cycle windows of tracking without lock raise a loss of
+       lock. lol is set, and a new band table starts when re-selection is
+       enabled.
+     - Logic bench case relock_timeout, with and without re-selection (the
+       step is 11 to 12, because the keep test of R32 no longer keeps 12 to
+       13 in that band).
+   * - R31
+     - A band search after a loss of lock steps every band with vctrl at
+       vmid, and the ungated output clocks the tile at up to 6.2 GHz (band
+       15 at ff).
+     - high
+     - naiad_clkgate between the ring and the output buffer, driven by the
+       logic's clk_en, which falls before any band search, band change or
+       preset and rises with lock.
+     - Project row clkgate_runt_pulses (clkgate bench, every corner), and
+       the logic bench's clk_en checks on every falling edge of every case.
+   * - R32
+     - The keep test ignored one count of the table's quantisation and kept
+       steps whose lock point lay at 0.05 to 0.59 V, outside the range over
+       which the pump is matched.
+     - medium
+     - One count is charged, and KEEP is set in 1/256 of the target to 22,
+       the largest value at which every kept step of every corner's table
+       locks inside 0.15 to 0.55 V.
+     - Logic bench case keep_window on the tt, ss and ff tables, and the
+       model's mirror of the rule (tests/test_bands.py).
+   * - R33
+     - Power-down left the ring running on its floor filter's charge, and
+       the ring bench's power-down run started with pd already high.
+     - low
+     - naiad_ring takes pd, which clamps its bias and clears the floor
+       filter's wake timer.
+     - Project row ring_power_down_edges (every corner).
+   * - R34
+     - The pump's mismatch run gives 63 / 53 / 75 % against 5 %.
+     - high
+     - The matching budget of the plan, stacks that always conduct, and a
+       servo amplifier of a quarter of the offset.
+     - pump_mismatch_run, pending after three recorded attempts.
+   * - R35
+     - The first matching budget gave each unit device about half the area
+       that a sigma of 1.5 % needs.
+     - high
+     - 3,300 one-fin equivalents for the unit source, 4,000 for the unit
+       sink, a replica of four units.
+     - pump_mismatch_run, pending with R34.
+   * - R36
+     - An enable launched from ref_clk reaches the gate at the same ring
+       phase on every change, inside the gate's setup window at some N.
+     - high
+     - naiad_clkgate takes clk_en through two flops on the ring's falling
+       edge before the latch that is open while the ring's output is low.
+     - clkgate bench, the enable's edge stepped across one ring period in
+       20 steps, turning on and off, in the lowest and the top band.
+   * - R37
+     - A step up drives the output past 3.75 GHz with the gate open: the
+       fast gear's pulses through R lift vctrl for a few nanoseconds, and a
+       step from 14 to 15 peaks at 3.86 to 4.01 GHz.
+     - high
+     - A step up into N of GATE (reset 14) or more is taken behind the
+       output gate, as a band change is. The ripple is not cut, so the
+       loop's margins are unchanged.
+     - Project row step_peak (model bench, every corner), with the gated
+       steps' peaks printed beside it.
+   * - R38
+     - With one count charged the keep window still admits lock points
+       that a 4 % temperature drift carries past 0.55 V.
+     - medium
+     - Drift budget of 2 % and a window of 0.15 + t to 0.55 - t.
+     - Later work: the drift bench and its model cases, pending
+       (drift-bench, case-drift-vctrl-range).
+   * - R39
+     - The CPU budget could not close with the stacked pump, and a
+       staircase would not save the oscillator's time.
+     - medium
+     - Shares in the plan from measured times, fewer oscillator points, and
+       DC sweeps from the previous point.
+     - Each bench prints cpu_s, and the CI run's time and CPU stand in the
+       datasheet (Section 5.1).
+   * - R40
+     - The whole 700 ns transistor run read the static phase error about
+       5 ps larger than the settling run, the gap opening in the narrow
+       gear.
+     - medium
+     - Every run of the whole PLL leaves the floor and offset gate filters
+       to its own operating point, where they had started 0.24 to 0.28 mV
+       off. Their drift was worth about 0.1 MHz a microsecond, a tenth of
+       the gap. The gap itself had moved with the settling run's step
+       setting while the whole run stayed near 5.7 ps, so it was the
+       settling run's step error, since removed.
+     - make loop-full CORNER=tt compared cycle by cycle with the loop
+       bench's settling run at tt (datasheet Section 7.1, doc/notes, whole
+       run's static phase error against the settling run's).

@@ -13,21 +13,25 @@ binary-weighted branches, so the loop runs in a fast gear while N changes and
 in a narrow gear once it has settled. Every analog block is a hand-written
 SPICE subcircuit of ASAP7 BSIM-CMG devices, and no kit standard cell is used
 inside it. The logic (sequencer, band search, lock detection, gears, ratio
-handshake, registers) is SystemVerilog in rtl/, and a phase-domain model in
-model/ takes every block's measured behaviour at each corner.
+handshake, registers, output enable) is SystemVerilog in rtl/, and a
+phase-domain model in model/ takes every block's measured behaviour at each
+corner. The tile sees the ring through a glitch-free gate, which the logic
+closes through band searches, band changes and steps up into N = 14 and 15,
+whose first cycles overshoot past 3.75 GHz.
 
 ## 1. Block diagram
 
 ```
- ref_clk ─►┌─────┐ up/upb ┌──────────────┐ vctrl ┌───────┐ itune ┌──────────────┐ ring ┌────────┐
-           │ PFD │───────►│ pump, 2 amps │──┬───►│ V-to-I├──────►│ ring, 5 stage├──┬──►│ outbuf ├─► clk_out
- div_clk ─►│     │ dn/dnb │ 3 branches   │  │    └───────┘       │ 4-bit bank   │  │   └────────┘   20 fF
-    ▲      └──▲──┘───────►└──────────────┘  │                    └──────────────┘  │
-    │         │ hold        ▲ gear[2:0]  ┌──┴──┐ preset      vmid   band[3:0] ▲    │
-    │         └─────────────┼────────────│ LPF │◄──── preset_en ◄── bias      │    │
-    │                       │            └─────┘                              │    │
-    │  p[2:0], n_req        │                                                 │    │
-    └──── divider: retimer + three TSPC 2/3 cells ◄────────────────────────────────┘
+ ref_clk ─►┌─────┐ up/upb ┌──────────────┐ vctrl ┌───────┐ itune ┌──────────────┐ ring ┌──────┐  ┌────────┐
+           │ PFD │───────►│ pump, 2 amps │──┬───►│ V-to-I├──────►│ ring, 5 stage├──┬──►│ gate ├─►│ outbuf ├─► clk_out
+ div_clk ─►│     │ dn/dnb │ 3 branches   │  │    └───────┘       │ 4-bit bank   │  │   └──▲───┘  └────────┘   20 fF
+    ▲      └──▲──┘───────►└──────────────┘  │                    └──────────────┘  │      │
+    │         │ hold        ▲ gear[2:0]  ┌──┴──┐ preset      vmid   band[3:0] ▲    │      │ clk_en
+    │         └─────────────┼────────────│ LPF │◄──── preset_en ◄── bias      │    │      │
+    │                       │            └─────┘                              │    │      │
+    │  p[2:0], n_req        │                                                 │    │      │
+    └──── divider: retimer + three TSPC 2/3 cells ◄────────────────────────────────┘      │
+                        logic: sequencer, band table, lock, gears, registers ──────────────┘
 ```
 
 ## 2. Results
@@ -84,7 +88,8 @@ packages and runs `make test`.
 
 Other targets run one bench at one corner (`CORNER=tt` by default): `make
 blocks` each block's own bench, and `make vco`, `make model`, `make pump-mc`,
-`make divider`, `make spur` and `make preset` the benches of those names.
+`make divider`, `make spur`, `make preset`, `make clkgate` and `make
+ring-pd` the benches of those names.
 `make logic` runs the logic's bench, `make band-table` the whole band table
 of one corner for tests/cases, and `make loop-full CORNER=tt` the whole
 700 ns transistor loop, which takes about an hour and runs outside sign-off.

@@ -6,7 +6,7 @@ In a step of N inside the band the fast gear's pulses through R lift vctrl again
 
 ## Fix
 
-A step up into N = 14 or above lowers clk_en before the new ratio goes out, as a band change does. model/bands.py holds the band search, the keep test (a step to N' keeps band b when |c_b r - 64 N'| + r <= 6 N', c_b being the band's count at table ratio r) and this gate, with the logic's reset values as named constants. The model bench takes every step N to N + 1 from the band that the search takes for N on a table counted at N, runs each step that keeps its band with the fast gear for 64 cycles, and prints the highest output frequency over the steps left open as step_peak_ghz (project row step_peak, at most 3.75 GHz). The gated steps' peaks are printed as step_peak_gated_ghz and every step goes into steps.csv in the run folder.
+A step up into N = 14 or above lowers clk_en before the new ratio goes out, as a band change does. model/bands.py holds the band search, the keep test (a step to N' keeps band b when 4 (|c_b r - 64 N'| + r) <= 22 N', c_b being the band's count at table ratio r and 22 the KEEP reset value in 1/256 of the target) and this gate, with the logic's reset values as named constants. The model bench takes every step N to N + 1 from the band that the search takes for N on a table counted at N, runs each step that keeps its band with the fast gear for 64 cycles, and prints the highest output frequency over the steps left open as step_peak_ghz (project row step_peak, at most 3.75 GHz). The gated steps' peaks are printed as step_peak_gated_ghz and every step goes into steps.csv in the run folder.
 
 The table gives each step's peak and its overshoot in percent of the step (model bench, signoff/naiad_step.toml, model with parameters from the schematic).
 
