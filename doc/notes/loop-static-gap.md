@@ -46,3 +46,5 @@ The whole deck now also writes the filter nodes, the bias outputs, itune and the
 The loop bench at tt was run with this start (pool of one) and without it (pool of two). The settling run, which has no V-to-I or ring, gave the same waveforms point for point (100,922 time points, 169 locked cycles, static phase error 6.764 ps). The pilot now runs 0.0145 % fast of 3.75 GHz against 0.0070 %, and the control voltage for lock stays at 0.3719 V. The early and late runs' gap moved from 40.59 to 39.91 ps in the first cycle and from 19.32 to 18.93 ps in the last, with the same count and sign, and the model follows that gap within 4.67 % against 2.23 %, under the 5.02 % of its settling comparison, which sets model_error_pct. Power moved from 4.2688 to 4.2691 mW.
 
 At ss, with this start, the loop bench's settling run repeated the figures of the datasheet's CI run (96,403 time points, 168 locked cycles, 3.422 ps). Its pilot ran 0.0052 % slow of 3.75 GHz, the early and late runs' gap went from 40.00 to 20.82 ps with no count or sign error, the model followed that gap within 1.18 %, and every row of the bench was met.
+
+At ff the same held: the settling run repeated the CI run's figures at 9 ps on its first setting (113,112 time points, 170 locked cycles, 7.343 ps), the pilot ran 0.0122 % slow, the early and late runs' gap went from 39.91 to 15.21 ps with no count or sign error, the model followed it within 3.03 %, and every row was met.
