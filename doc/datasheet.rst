@@ -226,8 +226,9 @@ The table below gives every row of the specification, and the project's own
 rows, with its state in the sign-off configuration signoff/naiad_step.toml.
 Figures are at tt / ss / ff from the bench named in the first column, as
 printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
-clean clone of the commit that runs the settling run at 9 ps at ff,
-2026-12-21, 27.1 minutes in all). The model rows come from the phase-domain model with
+clean clone of 3be60ee, the commit that brings the output gate, the logic's
+clk_en, keep test and relock timeout, the ring's power-down and the step
+peak, 2026-12-21 23:48 to 2026-12-22 00:16 UTC, 28.1 minutes in all). The model rows come from the phase-domain model with
 parameters from the schematic (Section 8), the logic rows from a behavioural
 run (Section 9), and every other row from the schematic. The loop rows come
 from the loop bench's two runs (Section 7): lock and static phase error from
@@ -243,34 +244,40 @@ range_high (vco)            at least 3.75 GHz     met: 5.446 / 4.332 / 6.872
 band_overlap (vco)          at least 10 %         met: 49.5 / 50.3 / 46.7 %
 fast_gear_phase_margin      at least 50 deg       met: 66.20 / 67.75 / 65.53
 (model)                                           deg
-fast_gear_bandwidth (model) at most 25 MHz        met: 11.46 / 8.65 / 13.57
+fast_gear_bandwidth (model) at most 25 MHz        met: 11.46 / 8.66 / 13.58
                                                   MHz
-narrow_gear_phase_margin    at least 45 deg       met: 62.63 / 65.09 / 59.62
+narrow_gear_phase_margin    at least 45 deg       met: 62.64 / 65.09 / 59.61
 (model, project row)                              deg
+step_peak (model, project   at most 3.75 GHz      met: 3.129 / 3.354 / 3.174
+row)                                              GHz
 relock (model)              at most 1.0 us at ss  met: 0.834 us
 relock_stretch (model)      at most 0.5 us at ss  missed: 0.834 us (stretch)
-jitter (model)              at most 5.0 ps at ss  met: 3.80 ps
-jitter_stretch (model)      at most 4.0 ps at ss  met: 3.80 ps (stretch)
+jitter (model)              at most 5.0 ps at ss  met: 3.73 ps
+jitter_stretch (model)      at most 4.0 ps at ss  met: 3.73 ps (stretch)
 pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.79 / 0.045 %
 pump_mismatch_run (pump_mc) at most 5 %           missed: 63.2 / 53.2 / 74.5
                                                   %, pending
-reference_spur (spur)       at most -35 dBc       met: -102.0 / -83.3 / -98.2
+reference_spur (spur)       at most -35 dBc       met: -101.8 / -83.3 / -97.4
                                                   dBc
 divider_no_short_pulse      0 pulses              met: 0 / 0 / 0
 (divider)
 divider_top_band (divider,  0 periods             met: 0 / 0 / 0
 project row)
+clkgate_runt_pulses         0 pulses              met: 0 / 0 / 0
+(clkgate, project row)
+ring_power_down_edges       0 edges               met: 0 / 0 / 0
+(ring_pd, project row)
 lock_typical (loop)         at least 32 cycles    met: 169 cycles at tt
 lock_corners (loop)         at least 32 cycles    met: 169 / 168 / 170
                                                   cycles
-static_phase_error (loop)   at most 10 ps         met: 6.76 / 3.42 / 7.34
+static_phase_error (loop)   at most 10 ps         met: 6.77 / 3.46 / 7.34
                                                   ps
-model_agreement (loop)      at most 20 %          met: 5.02 / 5.20 / 5.53 %
+model_agreement (loop)      at most 20 %          met: 5.02 / 5.21 / 5.54 %
 loop_transistor_count       0 periods             met: 0 / 0 / 0
 (loop)
 loop_transistor_sign (loop) 0 checks              met: 0 / 0 / 0
-power (loop)                at most 12 mW         met: 4.27 mW at tt
-logic_bench (logic)         0 checks              met: 0 of 330 checks failed
+power (loop)                at most 12 mW         met: 4.28 mW at tt
+logic_bench (logic)         0 checks              met: 0 of 1,511 checks failed
 lock_in_band_change (logic) 0 cycles              met: 0
 logic_reset (logic)         0 outputs             met: 0
 logic_setup_slack,          as the specification  pending, no flow script
@@ -279,13 +286,16 @@ logic_route (flow)
 =========================== ===================== ==========================
 
 The power row is the supply power of the whole transistor PLL at 3.75 GHz
-into 20 fF, over the ten periods of the transistor runs, and includes no
-logic. The three planted faults of the configuration were caught in the same
+into 20 fF, over the ten periods of the transistor runs, with the output
+gate open, and includes no logic. The three planted faults of the configuration were caught in the same
 run: a swap of the pump's servo inputs (pump_mismatch), a lock detector that
 follows the sequencer's registered state (lock_in_band_change) and swapped
 gates on the V-to-I's floor filter bypass, which leaves the floor gate
-unfiltered in operation (jitter, 6.60 ps at ss in the same run's rerun of the
-model bench with the patch).
+unfiltered in operation (jitter, 6.56 ps at ss in the same run's rerun of
+the model bench with the patch; lock_in_band_change read 5 cycles with the
+logic patch and pump_mismatch 200 % with the pump patch). The
+static phase error is read at 700 ns, before the settling run has settled
+at tt and ss (signoff/pending, loop-static-drift).
 
 5.1 CI run and CPU budget
 -------------------------
@@ -301,98 +311,75 @@ runs the rows first and then reruns the rows of the planted faults. Every
 command bench prints cpu_s, its own CPU and that of its ngspice runs, and
 the loop bench one figure a run.
 
-The CI run of this section took 27.1 minutes on the eight cores: 0.6 for
-the packages and pytest, 23.2 for the rows and 3.3 for the faults, with 183
-CPU-minutes of user time in all and a one-minute load average of 9 to 12
-through the rows. The rows end with the divider bench, which starts once the
-loop benches free their slots; the loop bench at ff starts 4.2 minutes in
-and runs 17.1 minutes, its settling run beside its pilot and transistor
-runs. The rows' benches printed 170 CPU-minutes. The run is now CPU-bound,
-so a further saving lies in the benches' own runs. An earlier clean-clone
-run of the commit before the model bench's and jitter estimate's runs went side by side, with the
-settling run at 7 ps at ff, took 27.8 minutes (22.8 for the rows, 4.4 for the
-faults, 181 CPU-minutes). A later clean-clone run, of a commit whose
-changes since are a shared raw-file reader and a shared clock for the
-divider decks, printed the same value for every row but took 30.2 minutes
-(26.6 for the rows, 3.1 for the faults, 204 CPU-minutes): the benches' CPU
-moved by -18 to +38 % on the same decks (loop bench 1922 / 1901 / 2618
-CPU-seconds against 1666 / 1634 / 2235, divider 600 / 541 / 596 against
-435 / 364 / 422). The run's own load does not explain that move: the
-first 60 ns of the tt settling deck, run on the same machine outside CI,
-took 79.0 CPU-seconds alone, 76 to 82 each with eight copies at once and 76
-to 81 each with fourteen copies at once on the eight cores, so the CPU that
-a deck takes moves with the machine, not with the benches beside it. A third
-clean-clone run here, of the commit that follows with this section's first
-text and the pending list changed (2026-12-21, 18:19 to 18:45 UTC), printed
-the same value for every row again and took 26.0 minutes: 0.5 for the
-packages and pytest, 22.4 for the rows and 3.0 for the faults, 171 CPU-minutes of user time, a one-minute load
-average of 6 to 15 through the rows after their first minute. Its benches printed, tt / ss / ff in
-CPU-seconds: vco 272 / 342 / 252, model 291 / 406 / 314, loop 1584 / 1530 /
-1997, pump_mc 231 / 183 / 255, spur 109 / 137 / 136, divider 472 / 421 /
-490, logic 216, 161 CPU-minutes for the rows. CI on the landing machine
-took 26.3 minutes for that commit. Of the four clean-clone runs of this
-design, three ended under the plan's 30 minutes and one 0.2 minutes over
-it. The changes are recorded in doc/notes (CI run held by the loop bench's
+The CI run of this section took 28.1 minutes on the eight cores: 0.5 for
+the packages and pytest, 25.4 for the rows and 2.3 for the faults. A whole
+transistor run (``make loop-full CORNER=tt``, one ngspice run) shared the
+machine with it from start to end, so the benches had seven cores and a
+half to themselves. The rows' benches printed 161 CPU-minutes, tt / ss / ff
+in CPU-seconds: vco 179 / 250 / 197, model 187 / 271 / 208, loop 1483 /
+1421 / 1965, pump_mc 194 / 150 / 231, spur 106 / 142 / 150, divider 386 /
+351 / 401, clkgate 373 / 368 / 375, ring_pd 42 / 39 / 42, logic 145. The
+clkgate benches, listed last, started once the loop benches had freed their
+slots and ended the rows 25.4 minutes in, 3.4 minutes after the divider
+benches. Four earlier clean-clone runs of the design before the output gate
+took 27.1, 30.2, 26.0 and 27.8 minutes here and 26.3 on the landing machine,
+with 171 to 204 CPU-minutes of user time, the benches' CPU moving by up to
+38 % between runs on the same decks; a deck's CPU moves with the machine,
+not with the benches beside it (doc/notes, CI run held by the loop bench's
 chain at ff).
 
-The table below gives each bench's CPU in the 27.1-minute run beside its
-share. The
-shares are the plan's (naiad-step architecture, Section 10), moved where a
-bench now needs less, and the last column says what each bench keeps. The
-loop and divider benches stay over the plan's shares and stand in
-signoff/pending (plan-loop-cpu, plan-divider-cpu). In that run the
-oscillator bench at ss passed its share of this table (6.3 against 6) but
-not the plan's 8, and the pump_mc bench at ff passed the plan's 5 (5.3; it
-took 3.7 in an earlier run and 4.3 in the 26.0-minute run), which stands in
-signoff/pending too (plan-pump-mc-cpu).
+The table below gives each bench's CPU in the CI run of this section beside
+its share, which is the plan's (naiad-step architecture, Section 10), and
+says what each bench keeps. The loop, divider and clkgate benches stay over
+their shares and stand in signoff/pending (plan-loop-cpu, plan-divider-cpu,
+plan-clkgate-cpu).
 
 ================ ========= ===================== ==================================
 Bench            Share a   CI run, CPU-minutes   What the bench keeps
                  corner    tt / ss / ff
 ================ ========= ===================== ==================================
-vco              6         4.8 / 6.3 / 4.5       every band at 0.15 and 0.55 V,
+vco              5         3.0 / 4.2 / 3.3       every band at 0.15 and 0.55 V,
                                                  five periods of a slower point
                                                  a run; Kvco/f moved to model
-model            8         5.1 / 7.2 / 5.5       every band at vmid in two chains,
+model            8         3.1 / 4.5 / 3.5       every band at vmid in two chains,
                                                  the gain at each lock point, the
                                                  relock band's whole curve, codes
-                                                 1 to 4, the jitter estimate at ss
-                                                 with its kicks in two runs
-loop             20        27.8 / 27.2 / 37.3    the two runs as the plan gives
+                                                 1 to 4, the ratio steps, the
+                                                 jitter estimate at ss with its
+                                                 kicks in two runs
+loop             28        24.7 / 23.7 / 32.8    the two runs as the plan gives
                                                  them; a divider edge run for the
                                                  stand-in, one pilot, transistor
                                                  runs from its state; over its
-                                                 share
-pump_mc          5         4.3 / 3.4 / 5.3       20 seeds and the repeat, the up
+                                                 share at ff
+pump_mc          5         3.2 / 2.5 / 3.9       20 seeds and the repeat, the up
                                                  and down sweeps of every code
-spur             4         2.5 / 3.2 / 2.5       balanced lock in runs of 6
+spur             3         1.8 / 2.4 / 2.5       balanced lock in runs of 6
                                                  cycles at trtol 1, gain from two
                                                  points
-divider          6         7.3 / 6.1 / 7.0       one chain, 8 to 15 and 8 to 9
+divider          6         6.4 / 5.9 / 6.7       one chain, 8 to 15 and 8 to 9
                                                  both ways at two request phases,
                                                  three top-band periods a ratio;
                                                  over its share
-pump (deck)      1         under 1               the pump bench's DC sweeps
-logic            5         3.4 (tt only)         the cocotb bench in two groups
+clkgate          2         6.2 / 6.1 / 6.3       two transients, 20 enable phases
+                                                 on and off each; over its share
+ring_pd          --        0.7 / 0.7 / 0.7       one power-down run
+pump (deck)      --        under 1               the pump bench's DC sweeps
+logic            10        2.4 (tt only)         the cocotb bench in two groups
                                                  side by side, the reset test
-faults                     3.3 minutes of wall   pump deck at every corner, logic
+faults                     2.3 minutes of wall   pump deck at every corner, logic
                            time                  bench, model bench at ss
 ================ ========= ===================== ==================================
 
-The clkgate, drift and flow benches are not built yet, and their shares
-stay those of the plan (2, 4 and 20 CPU-minutes). The oscillator, model,
-spur and pump_mc benches each finish within 8 CPU-minutes at any corner, the
-divider within 8, and the loop within 38, which is over the 20 that the plan
-sets for every bench on one core (doc/notes, loop bench over its CPU
-budget). The loop bench keeps its pool of two runs and its settling run
-beside them, so on a two-core machine, which runs one bench at a time, it
-keeps three ngspice runs on the two cores; its CPU at ff, 37 minutes, would
-then take about 20 minutes of wall time, inside its 30. The rows' 170
-CPU-minutes take at least 85 minutes on two cores by the CPU alone, of the
-120 that CI allows; such a run was not made. The move of the benches' shared code into
-benches/common.py was checked with the spur bench at tt, run before and
-after outside sign-off on the same header and cells: every printed figure
-and every deck but the settled start's record name was the same.
+The drift and flow benches are not built yet. Every bench but the loop
+finishes within 8 CPU-minutes at any corner, and the loop within 33, which is
+over the 30 that the plan sets for it on one core (doc/notes, loop bench
+over its CPU budget). The loop bench keeps its pool of two runs and its
+settling run beside them, so on a two-core machine, which runs one bench at
+a time, it keeps three ngspice runs on the two cores; its CPU at ff would
+then take about 17 minutes of wall time, inside its 30. The rows' 161
+CPU-minutes take at least 81 minutes on two cores by the CPU alone, of the
+120 that CI allows; such a run was not made.
 
 6. Block benches
 ================
@@ -502,8 +489,12 @@ The ff run shared the machine with other runs. Alone, the same deck took
 The vi bench sweeps vctrl from 0 V to vdd into a copy of the ring's tuning
 diode, with an ideal 20 uA reference. The ring bench runs bands 0, 7 and 15
 with the V-to-I and naiad_bias, and one run with pd high. The table gives
-both benches on the ring and V-to-I scaled by 14, run after the CI run of
-Section 5 (``signoff sim signoff/naiad_step.toml vi`` and ``ring``, schematic).
+both benches on the ring and V-to-I scaled by 14, run after the 27.1-minute
+CI run of Section 5.1, before the ring took its pd port (``signoff sim
+signoff/naiad_step.toml vi`` and ``ring``, schematic). With the port the ring
+bench at tt gave the same band frequencies within 0.01 %, no edge with pd
+high and 1.12 uA of supply with pd high, and the ring_pd bench gives the
+power-down from a running ring (Section 6.11).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -558,12 +549,12 @@ lowest band at 0.15 V, GHz                 1.757    1.584    1.859
 highest band at 0.55 V, GHz                5.446    4.332    6.872
 least overlap of adjacent bands, %         49.5     50.3     46.7
 least band span, % of centre               17.0     14.6     20.1
-bias outputs at the first edge, % of       99.999   99.997   100.011
+bias outputs at the first edge, % of       99.998   100.000  99.997
 settled, least
-frequency change, first to last periods,   0.045    0.046    0.044
+frequency change, first to last periods,   0.048    0.049    0.043
 %, largest
 settled ibias_vi and ibias_ring, uA        20.13    19.80    20.78
-bench CPU, s                               288      378      267
+bench CPU, s                               179      250      197
 ========================================== ======== ======== ========
 
 The table gives the CI run of Section 5 (vco bench, schematic), on the ring
@@ -600,7 +591,7 @@ worst mismatch over 20 seeds, %            63.16    53.17    74.51
 median over the seeds, %                   22.58    20.64    26.28
 worst seed, code, vctrl                    18, 2,   18, 2,   18, 2,
                                            0.15 V   0.15 V   0.15 V
-bench CPU, s                               259      202      319
+bench CPU, s                               194      150      231
 ========================================== ======== ======== ========
 
 The row misses its 5 % at every corner. Most of the error is the threshold
@@ -622,8 +613,9 @@ the bias settled or released from power-down 64 cycles before. The figures
 below are the worst over those starts: the settling of vctrl to within 5 mV
 of vmid, its error at 16 cycles, and the series node's error at the logic's
 256-cycle hold after a band change. They were printed by ``signoff sim
-signoff/naiad_step.toml preset --corner C`` at each corner on the cells of
-the CI run of Section 5, after that run (preset bench, schematic).
+signoff/naiad_step.toml preset --corner C`` at each corner after the
+27.1-minute CI run of Section 5.1, on cells that are unchanged since (preset
+bench, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -669,10 +661,10 @@ shortest steady phase / narrowest seen, ps 1062.8 / 1061.7 / 1064.2 /
 delay, input edge to div, ps               84.33    110.05   64.84
 top band at vdd, GHz                       5.732    4.496    7.321
 wrong counts from the top band             0        0        0
-bench CPU, s                               435      364      422
+bench CPU, s                               386      351      401
 ========================================== ======== ======== ========
 
-The bench takes 6.1 to 7.3 CPU-minutes a corner in that run, against the 6
+The bench takes 5.9 to 6.7 CPU-minutes a corner in that run, against the 6
 of the plan.
 Its chain runs at a 5 ps step limit, and a wider limit or a looser chgtol
 stopped it at ss with a time step too small on clkb (doc/notes, divider bench
@@ -703,12 +695,12 @@ schematic).
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-reference spur, dBc                        -101.98  -83.29   -98.19
-Kvco, GHz/V                                1.950    1.745    2.146
-ripple at 250 MHz, peak, uV                2.04     19.63    2.87
-ripple, peak to peak, uV                   1803     1914     2528
-balance offset at the sources, ps          -9.30    -9.85    -8.61
-bench CPU, s                               147      189      152
+reference spur, dBc                        -101.84  -83.32   -97.36
+Kvco, GHz/V                                1.950    1.744    2.146
+ripple at 250 MHz, peak, uV                2.07     19.56    3.16
+ripple, peak to peak, uV                   1803     1910     2528
+balance offset at the sources, ps          -9.29    -9.85    -8.61
+bench CPU, s                               106      142      150
 ========================================== ======== ======== ========
 
 7. Closed loop
@@ -719,7 +711,12 @@ at N = 15 by two runs, because the whole transistor loop takes over an hour
 a corner. Every run starts from the operating point of the bias, pump,
 filter and V-to-I at its corner, settled in a 600 ns run of those blocks
 alone (benches/common.py) and held while ngspice finds the run's own
-operating point.
+operating point. The floor and offset gate filters of the ring and the
+V-to-I are left out of the held nodes in every run of the whole PLL, so its
+own operating point puts them at their DC value, which the 600 ns settle
+leaves up to 0.28 mV short (doc/notes, whole run's static phase error
+against the settling run's). The transistor runs drive clk_en high, so
+their count and power include the output gate.
 
 1. The band and a first control voltage for 3.75 GHz come from the
    oscillator deck that the benches share: the band whose frequency at vmid
@@ -768,47 +765,47 @@ named in Section 5.
 Figure                              tt           ss           ff
 =================================== ============ ============ ============
 preset band                         12           14           10
-preset vctrl from the vco deck, V   0.3677       0.4222       0.3916
+preset vctrl from the vco deck, V   0.3677       0.4223       0.3916
 step offset at the whole PLL's      -0.212       -0.185       -0.051
 limit, %
-stand-in's frequency over the vco   0.99788      0.99815      0.99949
+stand-in's frequency over the vco   0.99788      0.99815      0.99950
 deck's (step offset)
-the pilot's over the vco deck's     0.99787      0.99776      0.99941
-vctrl for lock after the pilot, V   0.3719       0.4264       0.3924
-pilot's error from 3.75 GHz, %      0.00699      -0.02956     -0.00852
-n_ack after the start, ns           9.187        9.204        9.169
-divider delay in the pilot, ps      84.01        109.32       64.72
+the pilot's over the vco deck's     0.99793      0.99801      0.99940
+vctrl for lock after the pilot, V   0.3719       0.4265       0.3924
+pilot's error from 3.75 GHz, %      0.01387      -0.00494     -0.00884
+n_ack after the start, ns           9.186        9.202        9.171
+divider delay in the pilot, ps      84.55        109.42       64.79
 divided edge into div_clk's load,   7.01 / 7.42  8.62 / 7.64  5.00 / 4.81
 rise / fall, divider edge run, ps
-the pilot's rise, ps                8.29         10.77        5.40
+the pilot's rise, ps                8.05         10.74        5.51
 divided duty, divider edge run /    0.2658 /     0.2656 /     0.2661 /
-pilot                               0.2659       0.2655       0.2661
+pilot                               0.2657       0.2654       0.2661
 reference drivers' delay, ps        9.04         11.29        7.66
-first phase error, ps               -250.26      -250.23      -249.68
+first phase error, ps               -250.29      -250.24      -249.70
 locked cycles, of 175               169          168          170
-static phase error, ps              6.764        3.422        7.343
-decay constant, ns                  11.28        13.71        24.71
+static phase error, ps              6.768        3.462        7.341
+decay constant, ns                  11.28        13.71        24.69
 count errors, of 10 cycles          0            0            0
-phase gap early minus late, first   40.59 /      39.98 /      39.91 /
-/ last cycle, ps                    19.32        20.17        15.00
-vctrl gap early minus late, mV      0.261        0.196        0.407
+phase gap early minus late, first   40.09 /      40.01 /      40.01 /
+/ last cycle, ps                    19.28        20.77        15.33
+vctrl gap early minus late, mV      0.268        0.198        0.394
 sign errors, of 2 checks            0            0            0
-power, mW                           4.27         3.09         6.28
-model against the settling run, %   5.02         5.20         5.53
-model's gap, last cycle, ps         18.43        21.29        14.13
-model against the runs' gap, %      2.23         2.81         3.23
-model_error_pct, worse of the two   5.02         5.20         5.53
+power, mW                           4.28         3.10         6.29
+model against the settling run, %   5.02         5.21         5.54
+model's gap, last cycle, ps         18.43        21.30        14.15
+model against the runs' gap, %      4.83         1.32         3.15
+model_error_pct, worse of the two   5.02         5.21         5.54
 step limit, whole PLL / settling    5 / 10       5 / 10       3 / 9
 run, ps
-CPU of the preset, s                238          250          276
-CPU of the divider edge run, s      74           66           93
-CPU of the pilot, s                 146          144          221
-CPU early / late run, s             314 / 317    317 / 315    481 / 476
-CPU of the settling run, s          747          721          868
-time points early run / settling    9,284 /      9,284 /      15,383 /
-run                                 100,922      96,403       113,112
-bench CPU, s                        1666         1634         2235
-bench's wall time, minutes          14.7         14.6         17.1
+CPU of the preset, s                158          178          227
+CPU of the divider edge run, s      49           43           65
+CPU of the pilot, s                 132          129          244
+CPU early / late run, s             338 / 355    339 / 333    436 / 436
+CPU of the settling run, s          689          634          763
+time points early run / settling    9,285 /      9,284 /      15,383 /
+run                                 100,937      96,393       113,078
+bench CPU, s                        1483         1421         1965
+bench's wall time, minutes          13.1         12.5         15.1
 =================================== ============ ============ ============
 
 The sign row holds when the early run ends with the higher voltage on the
@@ -940,7 +937,19 @@ levels of a band are stepped within one transient, and each frequency is
 counted over a pair of periods after the step has settled (doc/notes, model
 bench over its CPU budget). The band for each N is the one
 the logic picks, nearest the target at vmid with the drift reserve charged
-to bands centred below it. The margins are taken at the lock point's local
+to bands centred below it, from the band counts that the table would hold
+(model/bands.py mirrors the logic's search, keep test and gate with its
+reset values, and a test holds them to the registers). Every step N to N + 1
+from that band that the keep test keeps is run with the fast gear for 64
+cycles and then the narrow gear, and its output frequency is read at every
+piece of the model's integration, because the fast gear's pulses through R
+lift vctrl against C2 for a few nanoseconds after each long detector pulse.
+The row step_peak takes the highest over the steps that keep clk_en high.
+Steps up into 14 and 15 are gated and reach 3.75 to 4.01 GHz, which is why
+they are (doc/notes, ratio steps past 3.75 GHz with the output gate open).
+The step bands take the relock band's curve scaled through their own
+measured points, which moved every peak by at most 5.6 MHz against whole
+curves run outside the bench. The margins are taken at the lock point's local
 Kvco and the mean of the up and down currents there. The relock steps N from
 12 to 13 in the band that holds both frequencies inside 0.15 to 0.55 V,
 with the new ratio loaded 24 ns after the request and the fast gear held 64
@@ -960,15 +969,22 @@ Kvco/f at the lock points, /V       0.402 to     0.336 to     0.518 to
 least Kvco/f of the relock band,    0.313        0.312        0.304
 0 V to vdd, /V
 fast-gear margin, worst, deg        66.20        67.75        65.53
-fast-gear bandwidth, MHz            8.71 to      6.86 to      11.89 to
-                                    11.46        8.65         13.57
-narrow-gear margin, worst, deg      62.63        65.09        59.62
+fast-gear bandwidth, MHz            8.72 to      6.86 to      11.88 to
+                                    11.46        8.66         13.58
+narrow-gear margin, worst, deg      62.64        65.09        59.61
 narrow-gear bandwidth at code 1,    2.38         1.86         3.30
 least, MHz
 relock band                         10           12           8
 relock 12 to 13, us                 0.658        0.834        0.486
 peak vctrl in the relock, V         0.489        0.525        0.539
-bench CPU, s                        307          433          331
+steps of one kept open / gated      2 / 2        2 / 2        1 / 2
+highest output with clk_en high,    3.129 (11    3.354 (12    3.174 (11
+GHz (step)                          to 12)       to 13)       to 12)
+worst overshoot of an open step,    53.8         41.4         69.6
+% of 250 MHz
+highest output of a gated step,     3.924        3.860        4.005
+GHz (14 to 15)
+bench CPU, s                        187          271          208
 =================================== ============ ============ ============
 
 The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most
@@ -990,24 +1006,28 @@ transient's free-running cycle. The
 pump, V-to-I and bias, filter resistor, divider and detector come from
 .noise of their blocks, each shaped by its own transfer to the output. The
 table gives the CI run's estimate by source against the plan's budget
-(model bench, ss, signoff/naiad_step.toml).
+(model bench, ss, signoff/naiad_step.toml, CI run of Section 5).
 
 =================================== ============ ============
 Source                              Budget, ps   Estimate, ps
 =================================== ============ ============
-ring, stages and mirrors            3.5          3.39
+ring, stages and mirrors            3.5          3.30
 V-to-I and bias                     2.0          1.52
 pump and its amplifiers             1.5          0.39
 filter resistor                     1.0          0.70
 divider and detector                0.5          0.19
-root sum of squares                 5.0          3.80
+root sum of squares                 5.0          3.73
 =================================== ============ ============
 
 The estimate meets the 5 ps row and the 4 ps stretch. The lock point is band
 15 at 0.2225 V, where Kvco/f is 0.36 /V and the narrow gear's bandwidth is
 1.96 MHz. The ring's ISF has a Gamma_rms of 0.63 and a Gamma_dc of 0.024 on
-a node charge of 28.9 fC, and the free-running ring gives -84.3 dBc/Hz at
-1 MHz. With the 40 kicks in one transient, as before, the estimate read
+a node charge of 28.8 fC, and the free-running ring gives -84.5 dBc/Hz at
+1 MHz. The earlier CI runs, before the ring took its pd port, gave 3.80 ps
+with 3.39 ps from the ring. Model bench runs at ss with the port, each with
+one of its three new clamps removed, stayed at 3.73 ps, so no one clamp
+accounts for the move. The estimate now takes out seven generators (below),
+against none before; whether that accounts for it was not checked. With the 40 kicks in one transient, as before, the estimate read
 3.82 ps; the kicks now meet the ring at other points of its phase. The
 first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
 (10.2 ps from the ring, 9.6 ps from the V-to-I and bias), so the ring and
@@ -1017,9 +1037,10 @@ copied the bias core's noise into the tuning current, are filtered at
 drain or source resistance generator of the kit's model reads orders of
 magnitude above its channel's noise at one frequency point, the estimate
 takes it out there, as benches/noise.py does for any such generator, and
-counts it. In the CI run of Section 5 none was taken out
-(noise_rejected_generators = 0). In an earlier run at 200 steps a cycle
-seven were, and the two estimates differ by 0.1 ps (doc/notes, model bench
+counts it. In the CI run of Section 5 seven were taken out
+(noise_rejected_generators = 7), against none in the 27.1-minute run of
+Section 5.1. In an earlier run at 200 steps a cycle seven were too, and the
+two estimates differed by 0.1 ps (doc/notes, model bench
 over its CPU budget).
 
 9. Logic
@@ -1065,7 +1086,7 @@ preset_en, and has been low for at least two cycles when preset_en rises, the
 band moves or a gated step goes out.
 
 An Icarus reset test checks every output after reset. In the CI run of
-Section 5 the bench ran 17 tests and 330 checks with no failure, no
+Section 5 the bench ran 22 tests and 1,511 checks with no failure, no
 reference cycle with lock flagged during a band change and no unknown
 output after reset (logic bench, signoff/naiad_step.toml, behavioural run).
 With the tt table of the scaled ring, N = 12 takes band 9, centred 0.25 %
@@ -1103,16 +1124,20 @@ reason, and CI prints that list. The main open items are:
   constraints,
 - the margins with every wire load doubled, the crossing runs and each
   band's drift over temperature against the logic's reserve,
-- the plan's safe-mode parts: the output gate naiad_clkgate with clk_en and
-  its runt-pulse bench, the relock timeout, the keep test's window, the
-  ring's power-down and the step's peak output frequency, none built yet,
+- the logic's reference watchdog, the leak of its slip count and a preset
+  held through a second band change, and a settling run that runs until it
+  has settled, with its drift printed,
+- the clkgate bench's CPU (6.1 to 6.3 CPU-minutes a corner against 2), and
+  the vco bench, which loads the ring without the output gate,
+- whole transistor runs at ss and ff since the gate filters start at their
+  operating point (Section 7.1),
 - the band span (14.6 % at ss against the plan's 22 %) and the local Kvco/f
   of 0.336 /V at ss at a lock point, under the plan's 0.35 /V, which the
   model's margins absorb (Section 8),
 - vctrl carried to vdd when the ring slows by 14 % in a held band, before the
   loss of lock starts a new band table, past the pump's matched range
   (Section 9),
-- the loop, divider and pump_mc benches' CPU time against the plan's shares
+- the loop and divider benches' CPU time against the plan's shares
   (Section 5.1),
 - figures of the plan missed at ss or ff with the rows met: the narrow-gear
   bandwidth (1.86 MHz at ss against 2.0 MHz), the fast-gear bandwidth
@@ -1122,5 +1147,5 @@ reason, and CI prints that list. The main open items are:
 - the cause of the time-step stops on the reference's driver nodes, at ff
   and in the whole run at tt at 5 ps (Section 7), the step limit at which
   the ring's frequency converges, about 0.2 % between 5 and 3 ps, and the
-  gap between the whole run's static phase error and the settling run's
+  plateaus and steps of the whole run's phase error in the narrow gear
   (Section 7.1).

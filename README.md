@@ -39,8 +39,8 @@ whose first cycles overshoot past 3.75 GHz.
 The table below gives the main figures of the present design. Every figure
 names the bench, corner and configuration that made it. Unless the table
 says otherwise, they were printed by the sign-off run of CI (.ci/run on a
-clean clone, 2026-12-21, 27.1 minutes; later runs of the same design took
-30.2 and 26.0), at tt / ss / ff with
+clean clone of 3be60ee, 2026-12-21, 28.1 minutes on 8 cores), at tt / ss / ff
+with
 signoff/naiad_step.toml. Circuit figures are from the schematic (nothing is
 drawn on ASAP7), model figures from the phase-domain model with parameters
 from the schematic, and logic figures from a behavioural run. The datasheet
@@ -49,22 +49,25 @@ holds the full tables, the runs behind them and the open items.
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | Closed loop, locked cycles of 175 | 169 / 168 / 170 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run) |
-| Static phase error, narrow gear | 6.76 / 3.42 / 7.34 ps | at most 10 ps | same run |
+| Static phase error, narrow gear, read at 700 ns | 6.77 / 3.46 / 7.34 ps | at most 10 ps | same run |
 | Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs) |
-| Early minus late phase gap over ten cycles | 40.6 to 19.3 / 40.0 to 20.2 / 39.9 to 15.0 ps | must shrink | schematic, loop bench (transistor runs) |
+| Early minus late phase gap over ten cycles | 40.1 to 19.3 / 40.0 to 20.8 / 40.0 to 15.3 ps | must shrink | schematic, loop bench (transistor runs) |
 | Model against the loop's runs (model_error_pct) | 5.0 / 5.2 / 5.5 % | at most 20 % | model and schematic, loop bench |
-| Power at 3.75 GHz into 20 fF | 4.27 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
+| Power at 3.75 GHz into 20 fF | 4.28 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
 | Fast-gear phase margin, worst over N = 8 to 15 | 66.2 / 67.8 / 65.5 deg | at least 50 deg | model, model bench |
 | Fast-gear bandwidth, highest | 11.5 / 8.7 / 13.6 MHz | at most 25 MHz | model, model bench |
 | Relock 12 to 13 to 0.1 % | 0.834 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
-| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.80 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
+| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.73 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
 | Lowest band at 0.15 V / highest at 0.55 V | 1.757 / 1.584 / 1.859 and 5.446 / 4.332 / 6.872 GHz | at most 2.0 / at least 3.75 GHz | schematic, vco bench |
 | Least overlap of adjacent bands | 49.5 / 50.3 / 46.7 % | at least 10 % | schematic, vco bench |
 | Pump up/down mismatch, systematic | 0.109 / 0.79 / 0.045 % | at most 2 % | schematic, pump bench fed by naiad_bias |
 | Pump mismatch over 20 fixed seeds | 63.2 / 53.2 / 74.5 % | at most 5 % | schematic, pump_mc bench: missed |
-| Reference spur, narrow gear | -102.0 / -83.3 / -98.2 dBc | at most -35 dBc | schematic, spur bench |
+| Reference spur, narrow gear | -101.8 / -83.3 / -97.4 dBc | at most -35 dBc | schematic, spur bench |
 | Divider, short phases over 8 ratio changes / wrong counts from the top band | 0 / 0 | 0 | schematic, divider bench |
-| Logic bench, failed checks of 330 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model) |
+| Logic bench, failed checks of 1,511 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model) |
+| Highest output with the gate open over the kept steps of one | 3.129 / 3.354 / 3.174 GHz | at most 3.75 GHz | model, model bench (steps into 14 and 15 are gated: 3.92 / 3.86 / 4.01 GHz) |
+| Output gate, runt phases with clk_en stepped across a ring period | 0 / 0 / 0 | 0 | schematic, clkgate bench (lowest band at 0.15 V, top band at vdd) |
+| Ring output edges from 1 ns after pd | 0 / 0 / 0 | 0 | schematic, ring_pd bench |
 | Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 164 / 5.68 ps | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit), run outside sign-off, tt |
 
 The pump's mismatch run misses its row, and the logic's flow is not built.
@@ -114,7 +117,7 @@ The folders below hold the sources.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file, named as the cell, and the wire-load and mismatch parameters |
-| benches/ | ngspice decks of each block, the command benches (vco, loop, model_bench with its noise runs in noise.py, pump_mc, divider, spur, preset, logic), what they share (common.py: deck heads, settled starts, the ring's start, oscillator points, pump curves) and the settling run's stand-in oscillator and divider |
+| benches/ | ngspice decks of each block, the command benches (vco, loop, model_bench with its noise runs in noise.py, pump_mc, divider, spur, clkgate, ring_pd, preset, logic), what they share (common.py: deck heads, settled starts, the ring's start, oscillator points, pump curves) and the settling run's stand-in oscillator and divider |
 | rtl/ | the logic, synthesisable SystemVerilog |
 | tb/ | the logic's cocotb bench around the model and its Icarus reset test |
 | model/ | the phase-domain model, the noise estimate and the measurement code (Python) |
