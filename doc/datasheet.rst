@@ -703,6 +703,51 @@ balance offset at the sources, ps          -9.29    -9.85    -8.61
 bench CPU, s                               106      142      150
 ========================================== ======== ======== ========
 
+6.11 Output gate and ring power-down
+-----------------------------------
+
+The clkgate bench (benches/clkgate.py, sign-off bench clkgate) drives
+naiad_clkgate from the ring itself, with the V-to-I and naiad_bias from the
+settled start, into naiad_outbuf and 20 fF, in the lowest band at 0.15 V and
+the top band at vdd. clk_en comes through naiad_inv from a source that knows
+nothing of the ring, and in one transient a band it rises and falls 20 times,
+each edge moved by a twentieth of the ring's period from the one before, so
+that the rises and the falls each cross a whole period. A runt is an output
+phase, high or low, shorter than 90 % of the shortest phase of the ungated
+ring in the same run. The enable's margin is the time from the latch's
+output settling to the ring's next rising edge, in the top band. The
+ring_pd bench (benches/ring_pd.py, sign-off bench ring_pd) runs band 7 at
+0.55 V with the V-to-I and naiad_bias, raises pd, and counts the ring
+output's edges from 1 ns after pd. The table gives the CI run of Section 5
+(clkgate and ring_pd benches, schematic).
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+lowest band at 0.15 V / top band at vdd,   1.757 /  1.584 /  1.859 /
+GHz                                        5.737    4.502    7.319
+runt phases, both bands                    0        0        0
+output phases counted in each band         139      139      139
+step of the enable's phase, % of a period  5.07 to  5.08 to  5.09 to
+                                           5.19     5.17     5.27
+delay, ring to gated output, ps            10.19    13.21    8.09
+enable's margin to the ring's rise, top    36.4     42.2     29.7
+band, ps
+ring edges from 1 to 20 ns after pd        0        0        0
+ring edges in the 2 ns before pd           9        8        11
+clkgate bench CPU, s                       373      368      375
+ring_pd bench CPU, s                       42       39       42
+========================================== ======== ======== ========
+
+The lowest band runs at a 4 ps step limit with chgtol 1e-18, because wider
+limits stopped with a time step too small on the pd nodes of the bias and
+the V-to-I, so the bench takes about three times the plan's 2 CPU-minutes
+(doc/notes, gate bench's lowest band stalls at its step limit). Left to the
+plan's clamps on ibias and the floor filter's timer, the ring kept running
+for 32 ns after pd at tt, because the V-to-I's own filters drain through
+their bypass switches, so pd also clamps the ring's nbias and holds its
+output tap high (doc/notes, ring keeps running after power-down).
+
 7. Closed loop
 ==============
 
