@@ -912,51 +912,66 @@ Section 5.
 bench writes its deck after the pilot, and ngspice runs it directly. Its
 snapshot, pilots and run take a 3 ps step limit at every corner. The target
 also writes the model's run from the same start beside the deck, and the
-report compares the two (full_model_error_pct).
+report compares the two (full_model_error_pct), writes the run's phase record
+and prints the means of its last two 32-cycle windows. ``python3 -m
+model.cycles`` compares two phase records cycle by cycle.
 
-The record is the run on the ring and V-to-I scaled by 14, made at tt after
-an earlier CI run (stand-in fitted to the pilot) on a clone of its commit. Block benches shared
-the machine with it for its first 20 minutes. The table gives its outcome as
-its report printed it (``python3 benches/loop.py --report``), beside the
-three earlier runs on the first-cut ring, which were made before the model
-existed and print no model_error_pct.
+The record of the present design (gate, ring power-down, filters started at
+their operating point) was made at tt on the commit of the CI run of
+Section 5, outside CI, from 23:34 UTC. It shared the machine with that CI
+run for 28 of its 92 minutes.
+The table gives it as its report printed it (``python3 benches/loop.py
+--report``), beside two runs of the design before the output gate, one from
+the earlier start and one with the floor and offset gate filters left to
+their operating point, and the first record on the scaled ring.
 
 =================================== ========== ========== ========== ==========
-Figure                              scaled     first cut, first cut, first cut,
-                                    ring, 3 ps 5 ps       3 ps,      3 ps
-                                                          pilot at
-                                                          5 ps
+Figure                              present    before the before the first
+                                    design     gate,      gate,      record,
+                                               earlier    filters at scaled
+                                               start      DC         ring
 =================================== ========== ========== ========== ==========
-final time, ns                      700.00     264.43     700.00     700.00
-                                               (stopped)
-analysis time, s                    3464       1054       3063       2780
-time points                         235,650    53,682     235,589    235,581
-vctrl for lock after the pilot, V   0.3686     0.2910     0.2910     0.2874
-first counted error, ps             -248.3     --         -275.6     -248.1
-locked cycles, of 170               164        --         161        163
-static phase error, ps              5.68       --         2.748      2.634
-decay constant, ns                  11.31      --         15.83      13.26
-full_model_error_pct, %             4.99       --         --         --
+final time, ns                      700.00     700.00     700.00     700.00
+analysis time, s                    5191       4827       4822       3464
+time points                         235,608    235,645    235,609    235,650
+vctrl for lock after the pilot, V   0.3687     0.3687     0.3687     0.3686
+first counted error, ps             -248.29    -248.38    -248.12    -248.3
+locked cycles, of 170               164        164        164        164
+static phase error, ps              5.245      5.769      5.387      5.68
+window of cycles 106 to 137, ps     0.295      -0.013     0.160      --
+drift to the last window, ps        -5.540     -5.756     -5.547     --
+decay constant, ns                  11.54      11.38      11.53      11.31
+full_model_error_pct, %             3.81       3.69       3.79       4.99
 =================================== ========== ========== ========== ==========
 
-On the scaled ring, 164 of the 170 counted cycles are locked and the static
-phase error is 5.68 ps, against 169 cycles and 0.93 ps in the settling run at
-tt of an earlier CI run at 5 ps with the default options, 6.96 ps in a later
-one at 10 ps with chgtol 1e-16 and trtol 1 and the stand-in fitted to the
-pilot, and 6.76 ps in the CI run of Section 5, whose stand-in takes the
-divider edge run's edge. The model follows
-the whole run within 4.99 % of the 250 ps step. The earlier settling run
-read low because its record had not converged in its step (Section 7). The two phase records of this run were not compared cycle by
-cycle, and the cause of the difference has not been traced. On the first-cut
-ring, the third run stayed within 3 ps of the settling run up to cycle 75
-and then drifted by up to 7.0 ps, with no counterpart in the settling run
-(two records read side by side, outside the bench).
+The settling run of the CI run of Section 5 at tt reads -6.527 ps over the
+same cycles 138 to 169 and -3.397 ps over cycles 106 to 137, so the two runs
+of the present design end 1.28 ps apart, within the 2 ps that the design
+review's finding R40 asks. Its row figure, over its own last 32 cycles (143
+to 174), is 6.768 ps. Cycle by cycle the runs agree within 2.2 ps through the
+fast gear, and from cycle 160 within about 0.1 ps. Between, the whole run
+holds near +4 ps to cycle 100 and falls in two steps, up to 4.5 ps behind
+the settling run. These plateaus look like the whole run's own step error
+at its 3 ps limit with the default options, which the settling run showed
+at 5 ps, but a whole run at a tighter setting was not made.
 
-On the first-cut ring, the first run stopped at 264.43 ns with a time step
-too small on ref_bar, as the ff pilot had at 5 ps (doc/notes, whole 700 ns
-run at tt stops at 264 ns), and its report failed, as it must. The second run
-exposed that the ring's frequency moves with the step limit, about 0.2 %
-between 5 and 3 ps, so the third took its pilot at 3 ps too.
+The gap of about 5 ps that earlier records showed followed the settling
+run's step setting (0.93 ps at 5 ps with the default options, 6.76 ps at
+10 ps with chgtol 1e-16 and trtol 1) while the whole run stayed near 5.7 ps,
+so it was the settling run's step error, since removed. The floor and offset
+gate filters did start up to 0.28 mV from their DC value, worth a drift of
+about 0.1 MHz a microsecond in all, and now start at it (doc/notes, whole
+run's static phase error against the settling run's). Both runs still move
+by 3 to 5.5 ps between their last two windows at 700 ns, so neither has
+settled (signoff/pending, loop-static-drift). Whole runs at ss and ff have
+not been made since (signoff/pending, loop-static-gap-corners).
+
+On the first-cut ring, a first whole run at a 5 ps limit stopped at
+264.43 ns with a time step too small on ref_bar, as the ff pilot had at 5 ps
+(doc/notes, whole 700 ns run at tt stops at 264 ns), and its report failed,
+as it must. A second exposed that the ring's frequency moves with the step
+limit, about 0.2 % between 5 and 3 ps, so the runs since take their pilot at
+3 ps too.
 
 8. Phase-domain model
 =====================

@@ -376,6 +376,8 @@ fails at a corner, and low where only a budget moves.
        the gap. The gap itself had moved with the settling run's step
        setting while the whole run stayed near 5.7 ps, so it was the
        settling run's step error, since removed.
-     - make loop-full CORNER=tt compared cycle by cycle with the loop
-       bench's settling run at tt (datasheet Section 7.1, doc/notes, whole
-       run's static phase error against the settling run's).
+     - make loop-full CORNER=tt compared cycle by cycle with the CI run's
+       settling run at tt: over cycles 138 to 169 they read -5.25 and
+       -6.53 ps, 1.28 ps apart (datasheet Section 7.1, doc/notes, whole
+       run's static phase error against the settling run's). Whole runs at
+       ss and ff are pending.

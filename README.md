@@ -68,7 +68,7 @@ holds the full tables, the runs behind them and the open items.
 | Highest output with the gate open over the kept steps of one | 3.129 / 3.354 / 3.174 GHz | at most 3.75 GHz | model, model bench (steps into 14 and 15 are gated: 3.92 / 3.86 / 4.01 GHz) |
 | Output gate, runt phases with clk_en stepped across a ring period | 0 / 0 / 0 | 0 | schematic, clkgate bench (lowest band at 0.15 V, top band at vdd) |
 | Ring output edges from 1 ns after pd | 0 / 0 / 0 | 0 | schematic, ring_pd bench |
-| Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 164 / 5.68 ps | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit), run outside sign-off, tt |
+| Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 164 / 5.25 ps (settling run over the same cycles 6.53 ps) | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit) on the commit of the CI run, outside sign-off, tt |
 
 The pump's mismatch run misses its row, and the logic's flow is not built.
 These and every other open item are listed in signoff/pending with their
