@@ -48,3 +48,5 @@ The loop bench at tt was run with this start (pool of one) and without it (pool 
 At ss, with this start, the loop bench's settling run repeated the figures of the datasheet's CI run (96,403 time points, 168 locked cycles, 3.422 ps). Its pilot ran 0.0052 % slow of 3.75 GHz, the early and late runs' gap went from 40.00 to 20.82 ps with no count or sign error, the model followed that gap within 1.18 %, and every row of the bench was met.
 
 At ff the same held: the settling run repeated the CI run's figures at 9 ps on its first setting (113,112 time points, 170 locked cycles, 7.343 ps), the pilot ran 0.0122 % slow, the early and late runs' gap went from 39.91 to 15.21 ps with no count or sign error, the model followed it within 3.03 %, and every row was met.
+
+On the design with the output gate and the ring's power-down, at the commit of the datasheet's Section 5 CI run, the whole run at tt read -5.245 ps over cycles 138 to 169 against -6.527 ps in that CI run's settling run, 1.28 ps apart, and 164 of 170 cycles locked (make loop-full CORNER=tt, 5191 s).
