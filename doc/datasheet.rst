@@ -217,7 +217,7 @@ Block powers are from each block's own bench at tt (Section 6). The ring's
 figure is its bench's mean supply current, with the V-to-I, in band 15 at
 0.55 V (5.45 GHz), above 3.75 GHz. The ring and V-to-I carry 14 times the
 current of their first cut, for the jitter row (Section 8.1). The whole PLL
-locked at 3.75 GHz draws 4.27 mW at tt (Section 7).
+locked at 3.75 GHz draws 4.28 mW at tt with the output gate open (Section 7).
 
 5. Sign-off rows
 ================
@@ -884,7 +884,7 @@ defines it.
 At ff the whole PLL takes a 3 ps step limit, because at 5 ps it stopped with
 a time step too small at a divided edge (doc/notes, whole PLL at ff stops at
 its first divided edge). The settling run takes a 10 ps limit with chgtol
-1e-16 and trtol 1 at tt and ss, and 7 ps at ff, where the 10 ps run with
+1e-16 and trtol 1 at tt and ss, and 9 ps at ff, where the 10 ps run with
 the stand-in fitted to the divider edge run stalled at 11.2 ns with a time
 step too small (doc/notes, CI run held by the loop bench's chain at ff).
 With the default options it had to run at 5 ps (3 ps at ff), where the step
