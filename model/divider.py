@@ -9,32 +9,12 @@ is (time, old ratio, new ratio), timed at its request.
 import numpy as np
 
 from model.measure import _increasing, _scalar
+from model.measure import crossing_phases as phases  # noqa: F401, the divider bench's phases
 
 SHORT_FRACTION = 0.95
 
 
 # -- Phases and counts -------------------------------------------------------
-
-def phases(rises, falls):
-    """Complete high and low phases of a clock from its crossings.
-
-    Returns (starts, widths, highs), one entry a phase, in time order. The
-    crossings must alternate, so a lost or doubled edge fails.
-    """
-    rises = _increasing(rises, "rises")
-    falls = _increasing(falls, "falls")
-    times = np.concatenate((rises, falls))
-    kinds = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
-    order = np.argsort(times, kind="stable")
-    times, kinds = times[order], kinds[order]
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("a rising and a falling crossing coincide")
-    if np.any(kinds[1:] == kinds[:-1]):
-        raise ValueError("rising and falling crossings do not alternate")
-    if times.size < 2:
-        raise ValueError("no complete phase")
-    return times[:-1], np.diff(times), kinds[:-1]
-
 
 def input_counts(div_rises, input_rises):
     """Input rising edges within each divided period [d_k, d_k+1)."""

@@ -351,6 +351,27 @@ def transition_time(time, wave, low, high, direction="rise"):
 
 # -- Output gate -------------------------------------------------------------
 
+def crossing_phases(rises, falls):
+    """Complete high and low phases of a clock from its crossings.
+
+    Returns (starts, widths, highs), one entry a phase, in time order. The
+    crossings must alternate, so a lost or doubled edge fails.
+    """
+    rises = _increasing(rises, "rises")
+    falls = _increasing(falls, "falls")
+    times = np.concatenate((rises, falls))
+    kinds = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    order = np.argsort(times, kind="stable")
+    times, kinds = times[order], kinds[order]
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("a rising and a falling crossing coincide")
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise ValueError("rising and falling crossings do not alternate")
+    if times.size < 2:
+        raise ValueError("no complete phase")
+    return times[:-1], np.diff(times), kinds[:-1]
+
+
 def phases(time, wave, level):
     """Start, length and level of every complete phase of wave, in time order.
 
@@ -358,13 +379,8 @@ def phases(time, wave, level):
     the first crossing and after the last is not complete and is left out.
     high is True for a phase that begins with a rising crossing.
     """
-    rises = edge_times(time, wave, level, "rise")
-    falls = edge_times(time, wave, level, "fall")
-    crossings = np.concatenate((rises, falls))
-    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
-    order = np.argsort(crossings, kind="stable")
-    crossings, rising = crossings[order], rising[order]
-    return crossings[:-1], np.diff(crossings), rising[:-1]
+    return crossing_phases(edge_times(time, wave, level, "rise"),
+                           edge_times(time, wave, level, "fall"))
 
 
 def runt_pulses(lengths, reference, fraction=0.9):
