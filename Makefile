@@ -19,7 +19,7 @@ FULLDIR := build/loop_full
 TABLES  := build/band_table
 
 .PHONY: deps test unit signoff run loop loop-full plots blocks vco model pump-mc preset divider spur \
-        ring-pd clkgate logic lock-copy band-table
+        ring-pd clkgate logic lock-copy band-table offset
 
 # ----------------------------------------------------------------------------
 # CI entry
@@ -112,6 +112,10 @@ divider:
 
 spur:
 	signoff sim $(CONFIG) spur --corner $(CORNER)
+
+# static phase error of the loop by source, at tt only and outside sign-off
+offset:
+	signoff sim $(CONFIG) offset --corner tt --out build/offset
 
 # ----------------------------------------------------------------------------
 # Ring power-down and output gate
