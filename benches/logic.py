@@ -33,16 +33,17 @@ EXPECTED = [
     "consecutive_requests", "change_during_search", "ratio_steps", "loss_of_lock",
     "jitter_skew", "gear_and_ratio_limits", "band_drift_reserve_3", "band_drift_reserve_0",
     "recalibration", "relock_timeout", "gate_paths", "keep_window_tt", "keep_window_ss", "keep_window_ff",
+    "reference_stop", "reference_runt_25", "reference_runt_50", "reference_runt_75", "slip_leak",
 ]
 CHECK_KEYS = ("test", "checks", "failed", "lock_in_band_change")
-# cocotb tests by name, in two groups of about 60 s each that run side by
-# side when the pool holds two: start-up, calibration, lock and keep cases,
-# then steps, drift and the relock timeout
+# cocotb tests by name, in two groups of about 90 s each that run side by
+# side when the pool holds two: start-up, calibration, lock, keep and slip
+# cases, then steps, drift, the relock timeout and the reference cases
 GROUPS = (
     ("start_up", "calibration_fails", "band_counts", "consecutive_requests", "loss_of_lock",
-     "gear_and_ratio_limits", "recalibration", "keep_window"),
+     "gear_and_ratio_limits", "recalibration", "keep_window", "slip_leak"),
     ("change_during_search", "ratio_steps", "jitter_skew", "band_drift", "relock_timeout",
-     "gate_paths"),
+     "gate_paths", "reference_stop", "reference_runt"),
 )
 
 

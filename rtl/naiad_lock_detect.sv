@@ -8,6 +8,7 @@ module naiad_lock_detect #(
   input  logic             rst_n,
   input  logic [WIDTH-1:0] div_count,
   input  logic             track,
+  input  logic             ref_ok,
   output logic             lock,
   output logic             lol_event
 );
@@ -15,12 +16,15 @@ module naiad_lock_detect #(
   localparam int WINDOW = 256;
   localparam int EQUAL  = 4;
   localparam int WAIT   = 8;
+  localparam int LEAK   = 64;
 
   logic [7:0]       cycle;
   logic [WIDTH-1:0] snap;
   logic [2:0]       equal;
   logic [2:0]       waited;
   logic signed [7:0] slip;
+  logic [5:0]       clean;
+  logic             lost;
 
   logic [WIDTH-1:0]  edges;
   logic signed [WIDTH:0] error;
@@ -53,34 +57,62 @@ module naiad_lock_detect #(
       equal     <= '0;
       waited    <= '0;
       slip      <= '0;
+      clean     <= '0;
+      lost      <= 1'b0;
       lock      <= 1'b0;
       lol_event <= 1'b0;
+    end else if (!ref_ok) begin
+      // The count moved on while the reference was away, so windows restart.
+      // The loss is flagged once, on the first edge back.
+      cycle     <= '0;
+      snap      <= div_count;
+      equal     <= '0;
+      waited    <= '0;
+      slip      <= '0;
+      clean     <= '0;
+      lost      <= 1'b1;
+      lock      <= 1'b0;
+      lol_event <= !lost;
     end else if (!track) begin
       cycle     <= '0;
       snap      <= div_count;
       equal     <= '0;
       waited    <= '0;
       slip      <= '0;
+      clean     <= '0;
+      lost      <= 1'b0;
       lock      <= 1'b0;
       lol_event <= 1'b0;
     end else begin
       cycle     <= cycle + 1'b1;
+      lost      <= 1'b0;
       lol_event <= 1'b0;
       if (window_end) begin
         snap <= div_count;
         if (lock) begin
-          // differences add up, so a slip of one a window still trips
+          // Differences add up, and a slip leaks one count toward zero only
+          // after LEAK windows without one. Every window with a difference
+          // restarts that run, so a slip of one a window, or one in every 64
+          // windows (61 ppm), still reaches two and trips.
           if (slip_next >= 2 || slip_next <= -2) begin
             lock      <= 1'b0;
             lol_event <= 1'b1;
             equal     <= '0;
             slip      <= '0;
+            clean     <= '0;
+          end else if (error != 0) begin
+            slip  <= slip_next;
+            clean <= '0;
+          end else if (clean == 6'(LEAK - 1)) begin
+            slip  <= slip - ((slip > 0) ? 8'sd1 : (slip < 0) ? -8'sd1 : 8'sd0);
+            clean <= '0;
           end else begin
-            slip <= slip_next;
+            clean <= clean + 1'b1;
           end
         end else if (error == 0 && equal == 3'(EQUAL - 1)) begin
           lock   <= 1'b1;
           slip   <= '0;
+          clean  <= '0;
           equal  <= '0;
           waited <= '0;
         end else begin

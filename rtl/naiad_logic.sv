@@ -55,6 +55,10 @@ module naiad_logic (
   logic             preset_next;
   logic             enable;
   logic [3:0]       state_code;
+  logic             ref_ok;
+  logic             locked;
+  logic             lol_held;
+  logic             clk_en_held;
 
   // narrow code 0 opens the loop, above 4 the bandwidth grows past its budget
   assign narrow_code = (gear == 3'd0) ? 3'd1 : (gear > 3'd4) ? 3'd4 : gear;
@@ -103,7 +107,7 @@ module naiad_logic (
     .wanted      (wanted),
     .recal       (recal),
     .lol_event   (lol_event),
-    .lock        (lock),
+    .lock        (locked),
     .reselect_en (reselect_en),
     .fast_code   (fast_code),
     .narrow_code (narrow_code),
@@ -133,9 +137,29 @@ module naiad_logic (
     .rst_n     (rst_n_sync),
     .div_count (div_count),
     .track     (track_next),
-    .lock      (lock),
+    .ref_ok    (ref_ok),
+    .lock      (locked),
     .lol_event (lol_event)
   );
+
+  // ----------------------------------------------------------------------------
+  // Reference watchdog
+  // ----------------------------------------------------------------------------
+  naiad_ref_watchdog watchdog (
+    .ref_clk   (ref_clk),
+    .rst_n_ref (rst_n_sync),
+    .div_clk   (div_clk),
+    .rst_n     (rst_n),
+    .ref_ok    (ref_ok)
+  );
+
+  // A stopped ref_clk leaves the flops behind these outputs as they were,
+  // so the watchdog's alarm, through ref_ok, drops lock and clk_en and
+  // raises lol here without a clock (naiad_clkgate retimes clk_en onto the
+  // ring). ref_ok is released only after those flops have caught up.
+  assign lock   = locked & ref_ok;
+  assign lol    = lol_held | !ref_ok;
+  assign clk_en = clk_en_held & ref_ok;
 
   // ----------------------------------------------------------------------------
   // Registers and analog outputs
@@ -170,7 +194,7 @@ module naiad_logic (
     .gate_ratio  (gate_ratio),
     .reserve     (reserve),
     .table_index (table_index),
-    .lol         (lol),
+    .lol         (lol_held),
     .bad_ratio   (bad_ratio)
   );
 
@@ -185,7 +209,7 @@ module naiad_logic (
     .gear_sel    (gear_sel),
     .preset_en   (preset_en),
     .pd          (pd),
-    .clk_en      (clk_en)
+    .clk_en      (clk_en_held)
   );
 
 endmodule

@@ -56,6 +56,11 @@ module naiad_regs (
   localparam logic [3:0] A_PRESET    = 4'hD;
   localparam logic [3:0] A_GATE      = 4'hE;
 
+  // Shortest preset hold less one. The preset bench puts C1 within 1 mV of
+  // vmid only after the full 256 cycles, and then at tt and ff alone
+  // (0.49 and 0.013 mV, 3.53 mV at ss), so no shorter hold is taken.
+  localparam logic [7:0] PRESET_FLOOR = 8'd255;
+
   logic write_control;
   logic write_status;
 
@@ -114,7 +119,7 @@ module naiad_regs (
       if (reg_we && reg_addr == A_RESERVE)
         reserve <= reg_wdata;
       if (reg_we && reg_addr == A_PRESET)
-        preset_hold <= reg_wdata;
+        preset_hold <= (reg_wdata < PRESET_FLOOR) ? PRESET_FLOOR : reg_wdata;
       if (reg_we && reg_addr == A_INDEX)
         table_index <= reg_wdata[3:0];
 

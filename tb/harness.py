@@ -15,9 +15,8 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -36,6 +35,9 @@ REQUALIFY     = 4 * WINDOW - 4
 TIMEOUT       = 8 * WINDOW  # tracking without lock before a loss of lock
 GATE_LEAD     = 2           # cycles from clk_en low to a band, preset or gated ratio change
 PRESET_LENGTH = 256         # preset of a band change, PRESET_HOLD at reset plus one
+RUNT_WIDTH    = 250e-12     # a runt's low and high time around its rising edge
+WATCHDOG_QUIET = 6          # quiet div_clk cycles of the reference watchdog
+WATCHDOG_EDGES = WATCHDOG_QUIET + 3   # with two synchronising flops and the compare
 CORNERS = {
     "tt": {"rscale": 1.0, "cscale": 1.0, "vdd": 0.700},
     "ss": {"rscale": 1.2, "cscale": 1.2, "vdd": 0.665},
@@ -134,6 +136,91 @@ def ideal_counts(parts, ratio, vmid=0.35):
 
 
 # ----------------------------------------------------------------------------
+# Reference
+# ----------------------------------------------------------------------------
+class Reference:
+    """ref_clk rises on multiples of REF_PERIOD, less the rises of a stop,
+    plus runt edges. A runt is an extra rise with the line low for
+    RUNT_WIDTH before it and high for RUNT_WIDTH after it."""
+
+    def __init__(self):
+        self.stops = []             # (first rise missing, first rise back)
+        self.runts = []
+        self.busy_from = math.inf   # plain periods only before this
+        self.busy_until = -math.inf # and from this on
+
+    def stop(self, start, length):
+        start = round(start / REF_PERIOD) * REF_PERIOD
+        end = start + round(length / REF_PERIOD) * REF_PERIOD
+        self.stops.append((start, end))
+        self.busy_from = min(self.busy_from, start - REF_PERIOD)
+        self.busy_until = max(self.busy_until, end + REF_PERIOD)
+
+    def runt(self, at):
+        self.runts.append(at)
+        self.runts.sort()
+        self.busy_from = min(self.busy_from, at - 2 * REF_PERIOD)
+        self.busy_until = max(self.busy_until, at + 2 * REF_PERIOD)
+
+    def plain(self, start):
+        """Whether the period from start holds one rise and one fall alone."""
+        return start + REF_PERIOD <= self.busy_from or start >= self.busy_until
+
+    def missing(self, rise):
+        return any(start - 1e-15 <= rise < end - 1e-15 for start, end in self.stops)
+
+    def next_rise(self, after):
+        """First rising edge later than after."""
+        rise = (math.floor(after / REF_PERIOD + 1e-6) + 1) * REF_PERIOD
+        for start, end in self.stops:
+            if start - 1e-15 <= rise < end - 1e-15:
+                rise = end
+        extra = [runt for runt in self.runts if runt > after + 1e-15]
+        return min([rise] + extra[:1])
+
+    def level(self, time, start):
+        """Line level at time inside the period that begins at start."""
+        for runt in self.runts:
+            if runt - RUNT_WIDTH <= time < runt:
+                return 0
+            if runt <= time < runt + RUNT_WIDTH:
+                return 1
+        if self.missing(start):
+            return 0
+        return 1 if time - start < HALF - 1e-15 else 0
+
+    def changes(self, start):
+        """(time, level) at every point of the period from start where the
+        line may move, in order."""
+        points = {start, start + HALF}
+        for runt in self.runts:
+            for point in (runt - RUNT_WIDTH, runt, runt + RUNT_WIDTH):
+                if start - 1e-15 <= point < start + REF_PERIOD - 1e-15:
+                    points.add(point)
+        return [(point, self.level(point, start)) for point in sorted(points)]
+
+
+class ReferenceLoop(Loop):
+    """Loop whose reference edges come from a Reference once it holds a
+    stop or a runt."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.reference = None
+        self._cached = (None, None)
+
+    def next_ref(self):
+        reference = self.reference
+        if reference is None or reference.busy_from == math.inf:
+            return super().next_ref()
+        count = len(self.ref_edges)
+        if self._cached[0] != count:
+            after = self.ref_edges[-1] if self.ref_edges else self.time
+            self._cached = (count, reference.next_rise(after))
+        return self._cached[1]
+
+
+# ----------------------------------------------------------------------------
 # Divider handshake
 # ----------------------------------------------------------------------------
 class Divider:
@@ -170,8 +257,12 @@ class ModelSource:
 
     def __init__(self, parts, divider, rng):
         self.divider = divider
-        self.loop = Loop(parts, band=0, ratio=divider.ratio, vctrl=rng.uniform(0.0, 0.1),
-                         gear=4, phase=rng.uniform(0, divider.ratio), time=0.0, ref_start=0.0)
+        # The loop starts at the present time, since stepping it through the
+        # earlier tests of the run, powered down, cost seconds a test.
+        self.loop = ReferenceLoop(parts, band=0, ratio=divider.ratio,
+                                  vctrl=rng.uniform(0.0, 0.1), gear=4,
+                                  phase=rng.uniform(0, divider.ratio),
+                                  time=get_sim_time("ps") * 1e-12, ref_start=0.0)
         self.loop.pd = True
         self.releases = []
 
@@ -215,6 +306,7 @@ class DirectSource:
         self.next_edge = None
         self.time = 0.0
         self.stopped = False
+        self.extra = None
 
     def controls(self, band, gear, preset, pd):
         if pd:
@@ -233,6 +325,13 @@ class DirectSource:
         if rate == 1.0:
             # in phase: the next divided edge lands on a reference edge
             self.next_edge = math.ceil(self.time / REF_PERIOD + 1e-9) * REF_PERIOD
+
+    def add_edge(self):
+        """One extra divided edge, half a period from the next one."""
+        step = self._step() or self.period
+        self.extra = self.next_edge - step / 2
+        if self.extra <= self.time:
+            self.extra = self.next_edge + step / 2
 
     def retime(self, period=None, skew=None):
         """Change period or skew from the next edge on, phase-continuous."""
@@ -271,6 +370,9 @@ class DirectSource:
                 self.index += 1
                 self.next_edge = (self.phase_start + self.index * self.period + self.skew
                                   + self.rng.gauss(0.0, self.jitter))
+        if self.extra is not None and self.extra <= stop:
+            edges = sorted(edges + [self.extra])
+            self.extra = None
         self.time = stop
         return edges
 
@@ -321,6 +423,8 @@ class Bench:
         self.band_last = None
         self.gated_steps = 0
         self.watched = 0
+        self.reference = Reference()
+        self.waiters = []
 
     # -- checks ---------------------------------------------------------------
     def check(self, condition, text):
@@ -360,8 +464,10 @@ class Bench:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
-        cocotb.start_soon(Clock(dut.ref_clk, 4, unit="ns").start(start_high=True))
-        cocotb.start_soon(self._analog())
+        if hasattr(source, "loop"):
+            source.loop.reference = self.reference
+        dut.ref_clk.value = 1
+        cocotb.start_soon(self._clock(get_sim_time("ps") * 1e-12))
         await self.cycles(5)
         dut.rst_n.value = 1
 
@@ -371,33 +477,98 @@ class Bench:
         await self.cycles(cycles)
         self.dut.rst_n.value = 1
 
-    # -- analog side, run at both edges of ref_clk ---------------------------
-    async def _analog(self):
-        dut = self.dut
+    # -- reference clock and the analog side at its edges --------------------
+    async def _clock(self, start):
+        """ref_clk from the bench's Reference, high from start.
+
+        The analog side runs once the logic has settled after each edge of
+        ref_clk. Through a stop it is stepped at the half periods instead,
+        since no edge starts it.
+        """
+        dut, reference = self.dut, self.reference
+        period_ps, half_ps = round(REF_PERIOD * 1e12), round(HALF * 1e12)
+        settled = ReadOnly()
+        timers = {}
+
+        def wait(delay_ps):
+            if delay_ps not in timers:
+                timers[delay_ps] = Timer(delay_ps, unit="ps")
+            return timers[delay_ps]
+
+        level = 1
         while True:
-            await dut.ref_clk.value_change
-            await ReadOnly()
-            now = get_sim_time("ps") * 1e-12
-            rising = int(dut.ref_clk.value) == 1
-            if not rising:
-                # n_req and p move on rising edges only, one toggle a request
-                self._monitor()
-                self.source.controls(self.band_last, int(dut.gear_sel.value),
-                                     self.preset_last, int(dut.pd.value))
-            edges = self.source.advance(now + HALF)
-            if edges:
-                n_req = int(dut.n_req.value)
-                p = int(dut.p.value)
-            for index, edge in enumerate(edges):
-                width = self.source.width()
-                self._schedule(edge, dut.div_clk, 1)
-                self._schedule(edge + width, dut.div_clk, 0)
-                if self.divider.edge(n_req, p):
-                    self.source.load(self.divider.ratio)
-                    self._schedule(edge + ACK_DELAY, dut.n_ack, self.divider.ack)
-                    # a load must reach the count before its next edge
-                    if index + 1 < len(edges):
-                        self.late_loads += 1
+            if reference.plain(start):
+                if not level:
+                    dut.ref_clk.value = level = 1
+                    await settled
+                    self._edge(1)
+                await wait(half_ps)
+                dut.ref_clk.value = level = 0
+                await settled
+                self._edge(0)
+                await wait(period_ps - half_ps)
+            else:
+                done = 0
+                stopped = reference.missing(start)
+                for time, value in reference.changes(start):
+                    offset = round((time - start) * 1e12)
+                    if offset > done:
+                        await wait(offset - done)
+                        done = offset
+                    if stopped and offset in (0, half_ps):
+                        self._advance(start + offset * 1e-12 + HALF)
+                    if value != level:
+                        dut.ref_clk.value = level = value
+                        await settled
+                        self._edge(value)
+                await wait(period_ps - done)
+            start += REF_PERIOD
+
+    def _edge(self, rising):
+        dut = self.dut
+        now = get_sim_time("ps") * 1e-12
+        if not rising:
+            # n_req and p move on rising edges only, one toggle a request
+            self._monitor()
+            self.source.controls(self.band_last, int(dut.gear_sel.value),
+                                 self.preset_last, int(dut.pd.value))
+            if self.waiters:
+                self._wake(round(now * 1e12))
+        self._advance(now + HALF)
+
+    def _wake(self, now_ps):
+        """Test every waiter's predicate after a falling edge."""
+        for waiter in list(self.waiters):
+            if waiter.since == now_ps:
+                continue
+            if waiter.predicate():
+                waiter.taken = waiter.count
+            else:
+                waiter.count += 1
+                if waiter.count < waiter.limit:
+                    continue
+            self.waiters.remove(waiter)
+            waiter.done.set()
+
+    def _advance(self, stop):
+        """Run the source to stop and drive the divided edges on the way."""
+        dut = self.dut
+        edges = self.source.advance(stop)
+        if edges:
+            n_req = int(dut.n_req.value)
+            p = int(dut.p.value)
+        for index, edge in enumerate(edges):
+            self._pulse(edge, self.source.width())
+            if self.divider.edge(n_req, p):
+                self.source.load(self.divider.ratio)
+                self._schedule(edge + ACK_DELAY, dut.n_ack, self.divider.ack)
+                # a load must reach the count before its next edge
+                if index + 1 < len(edges):
+                    self.late_loads += 1
+
+    def _pulse(self, when, width):
+        rise = max(1, round((when - get_sim_time("ps") * 1e-12) * 1e12))
+        cocotb.start_soon(_div_pulse(self.dut.div_clk, rise, max(1, round(width * 1e12))))
 
     def _schedule(self, when, handle, value):
         delay = max(1, round((when - get_sim_time("ps") * 1e-12) * 1e12))
@@ -481,19 +652,24 @@ class Bench:
 
     # -- time -----------------------------------------------------------------
     async def cycles(self, count):
-        for _ in range(count):
+        """Return on the count-th falling edge of ref_clk."""
+        if count > 1:
+            await self.until(lambda: False, count - 1)
+        if count > 0:
             await FallingEdge(self.dut.ref_clk)
 
     async def until(self, predicate, limit):
-        """Wait on falling edges until predicate() holds; cycles taken or None."""
-        for taken in range(limit):
-            await FallingEdge(self.dut.ref_clk)
-            await ReadOnly()
-            if predicate():
-                await Timer(1, unit="ps")
-                return taken
+        """Wait on falling edges until predicate() holds; cycles taken or None.
+
+        The clock's task tests the predicate once the logic has settled after
+        each falling edge, so a long wait costs no task switch a cycle.
+        """
+        waiter = Waiter(predicate, limit, round(get_sim_time("ps")))
+        if limit > 0:
+            self.waiters.append(waiter)
+            await waiter.done.wait()
         await Timer(1, unit="ps")
-        return None
+        return waiter.taken
 
     def value(self, name):
         return int(getattr(self.dut, name).value)
@@ -528,6 +704,22 @@ class Bench:
     async def set_ratio(self, ratio):
         await FallingEdge(self.dut.ref_clk)
         self.dut.n_ratio.value = ratio
+
+
+class Waiter:
+    """A predicate tested on falling edges of ref_clk, up to limit of them."""
+
+    def __init__(self, predicate, limit, since):
+        self.predicate, self.limit, self.since = predicate, limit, since
+        self.count, self.taken = 0, None
+        self.done = Event()
+
+
+async def _div_pulse(handle, rise_ps, width_ps):
+    await Timer(rise_ps, unit="ps")
+    handle.value = 1
+    await Timer(width_ps, unit="ps")
+    handle.value = 0
 
 
 async def _drive(delay_ps, handle, value):

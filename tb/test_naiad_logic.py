@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------------
 # test_naiad_logic.py : self-checking cases of the PLL logic
 # ----------------------------------------------------------------------------
+import bisect
 import dataclasses
 import math
 
 import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
 
 from harness import (CONTROL, FAST_CODE, FAST_HOLD, GATE, GATE_RATIO, KEEP, KEEP_LIMIT, NARROW,
                      PRESET_HOLD, PRESET_LENGTH, RATIO, REF_PERIOD, RESERVE, RESERVE_COUNTS,
-                     SPAN_COUNTS, STATUS, TIMEOUT, WINDOW, Bench, DirectSource, ModelSource,
-                     ideal_counts, oscillator_at, parts_at, scaled)
+                     SPAN_COUNTS, STATUS, TIMEOUT, WATCHDOG_EDGES, WINDOW, Bench, DirectSource,
+                     ModelSource, ideal_counts, oscillator_at, parts_at, scaled)
 
 START_LIMIT   = 1600        # reset release to preset release, cycles
 LOCK_LIMIT    = 8 * WINDOW  # preset release to lock, cycles
@@ -17,6 +20,8 @@ VMID_ERROR    = 5e-3        # V, filter at the release of a band change
 DRIFT_RELOCKS = 3           # tries at a held lock after the drift
 VMID          = 0.35        # V, where the band table is counted
 PUMP_RANGE    = (0.15, 0.55)
+STOP_LENGTH   = 20e-6       # s, reference stopped
+APART         = 100         # windows between two one-count slips
 
 
 # ----------------------------------------------------------------------------
@@ -548,9 +553,8 @@ async def keep_window(dut, corner):
                           ratio=bench.divider.ratio)
     await bench.start(source, ratio=8)
     await bench.cycles(3)
-    # nothing here rests on the filter, and the ring never locks
+    # the ring never locks
     await bench.write(CONTROL, 0)
-    await bench.write(PRESET_HOLD, 16)
     limit = await bench.read(KEEP)
     bench.check(limit == KEEP_LIMIT, f"KEEP reads {limit} at reset, not {KEEP_LIMIT}")
     gate = await bench.read(GATE)
@@ -651,10 +655,12 @@ async def gear_and_ratio_limits(dut):
     got = await bench.read(PRESET_HOLD)
     bench.check(got == PRESET_LENGTH - 1,
                 f"preset hold reads {got} at reset, not {PRESET_LENGTH - 1}")
-    for value in (0, 100, PRESET_LENGTH - 1):
+    # a hold shorter than the preset's settling is raised to it
+    for value in (0, 16, 100, PRESET_LENGTH - 1):
         await bench.write(PRESET_HOLD, value)
         got = await bench.read(PRESET_HOLD)
-        bench.check(got == value, f"preset hold {value} reads {got}")
+        bench.check(got == PRESET_LENGTH - 1,
+                    f"preset hold {value} reads {got}, not {PRESET_LENGTH - 1}")
 
     taken = await released(bench)
     bench.check(taken is not None, "preset never released")
@@ -778,3 +784,184 @@ async def recalibration(dut):
     taken = await locked(bench)
     bench.check(taken is not None, "no lock after recal with div_clk back")
     bench.finish()
+
+
+# ----------------------------------------------------------------------------
+# Stopped reference and runt reference edges
+# ----------------------------------------------------------------------------
+def follow(bench, names):
+    """Every change of the named outputs from now on, as (time, name, value)."""
+    changes = []
+
+    async def run(name):
+        handle = getattr(bench.dut, name)
+        while True:
+            await handle.value_change
+            changes.append((get_sim_time("ps") * 1e-12, name, int(handle.value)))
+
+    for name in names:
+        cocotb.start_soon(run(name))
+    return changes
+
+
+def first_change(changes, name, value, after=0.0, before=math.inf):
+    return next((time for time, which, level in changes
+                 if which == name and level == value and after < time < before), None)
+
+
+async def wait_until(time):
+    """Wait until a time, ref_clk running or not."""
+    delay = round((time - get_sim_time("ps") * 1e-12) * 1e12)
+    if delay > 0:
+        await Timer(delay, unit="ps")
+
+
+@cocotb.test()
+async def reference_stop(dut):
+    """Locked at N = 12, the reference stops low for 20 us and comes back."""
+    bench = Bench(dut, "reference_stop", seed=151)
+    source = ModelSource(parts_at("tt"), bench.divider, bench.rng)
+    await bench.start(source, ratio=12)
+    taken = await bench.until(lambda: bench.value("lock") == 1, START_LIMIT + LOCK_LIMIT)
+    bench.check(taken is not None, "no lock at N = 12")
+    await enabled(bench, "N = 12")
+    band, loop = bench.value("band"), source.loop
+
+    now = get_sim_time("ps") * 1e-12
+    first = (math.floor(now / REF_PERIOD) + 3) * REF_PERIOD
+    last, back = first - REF_PERIOD, first + STOP_LENGTH
+    bench.reference.stop(first, STOP_LENGTH)
+    changes = follow(bench, ("lock", "lol", "clk_en", "preset_en", "band"))
+
+    # alarm within the watchdog's count of the last reference edge
+    await wait_until(back - REF_PERIOD / 4)
+    delays, edges = {}, {}
+    for name, value in (("lock", 0), ("lol", 1), ("clk_en", 0)):
+        at = first_change(changes, name, value, last, back)
+        bench.check(at is not None, f"{name} never went to {value} with the reference stopped")
+        if at is not None:
+            delays[name] = round((at - last) * 1e9, 2)
+            # div_clk is driven on whole picoseconds, so an edge within half
+            # of one of the last reference edge counts as coincident with it
+            edges[name] = (bisect.bisect_right(loop.div_edges, at + 0.5e-12)
+                           - bisect.bisect_right(loop.div_edges, last + 0.5e-12))
+            bench.check(edges[name] <= WATCHDOG_EDGES,
+                        f"{name} moved {edges[name]} div_clk edges after the last reference "
+                        f"edge, not within {WATCHDOG_EDGES}")
+    stopped = {name: bench.value(name) for name in ("lock", "lol", "clk_en", "preset_en")}
+    bench.check(stopped == {"lock": 0, "lol": 1, "clk_en": 0, "preset_en": 0},
+                f"at the end of the stop {stopped}")
+    bench.check(bench.value("band") == band, "band moved with the reference stopped")
+    ring_low, vctrl_low = loop.frequency(), loop.vctrl
+
+    # band search once the reference is back, then lock
+    relock = await bench.until(lambda: bench.value("lock") == 1, START_LIMIT + LOCK_LIMIT)
+    bench.check(relock is not None, "no lock after the reference came back")
+    locked_at = get_sim_time("ps") * 1e-12
+    search = first_change(changes, "preset_en", 1, last)
+    bench.check(search is not None and search > back,
+                f"band search started at {search}, not after the return at {back}")
+    bench.check(first_change(changes, "band", band ^ 1, last, back) is None
+                and first_change(changes, "preset_en", 1, last, back) is None,
+                "band or preset moved with the reference stopped")
+    bench.check(first_change(changes, "lol", 0, last) is None, "lol fell after the stop")
+    early = first_change(changes, "clk_en", 1, last, locked_at)
+    bench.check(early is None, f"clk_en rose {early} s before the relock")
+    if relock is not None:
+        await enabled(bench, "after the stop")
+        check_locked_loop(bench, 12, "after the stop")
+    bench.finish(stop_us=STOP_LENGTH * 1e6, alarm_ns=delays, alarm_div_edges=edges,
+                 ring_at_return_ghz=round(ring_low / 1e9, 4),
+                 vctrl_at_return=round(vctrl_low, 3),
+                 relock_cycles=relock, band_before=band, band_after=bench.value("band"))
+
+
+@cocotb.test()
+@cocotb.parametrize(phase=[0.25, 0.5, 0.75])
+async def reference_runt(dut, phase):
+    """Locked at N = 15, one runt reference edge at phase of a period."""
+    bench = Bench(dut, f"reference_runt_{round(phase * 100)}", seed=161)
+    source = ModelSource(parts_at("tt"), bench.divider, bench.rng)
+    await bench.start(source, ratio=15)
+    taken = await bench.until(lambda: bench.value("lock") == 1, START_LIMIT + LOCK_LIMIT)
+    bench.check(taken is not None, "no lock at N = 15")
+    await enabled(bench, "N = 15")
+    loop = source.loop
+    await bench.cycles(WINDOW)
+
+    now = get_sim_time("ps") * 1e-12
+    at = (math.floor(now / REF_PERIOD) + 3 + phase) * REF_PERIOD
+    bench.reference.runt(at)
+    changes = follow(bench, ("lock", "lol", "clk_en"))
+    loop.frequency_peak, loop.peak_time = loop.frequency(), loop.time
+    before = loop.frequency()
+
+    # one count of slip is held, and the loop pulls back
+    await hold_lock(bench, 2, f"runt at {phase}")
+    bench.check(not changes, f"lock, lol or clk_en moved after the runt: {changes[:4]}")
+    check_locked_loop(bench, 15, f"runt at {phase}")
+    peak = loop.frequency_peak
+    bench.finish(phase=phase, lock=bench.value("lock"), lol=bench.value("lol"),
+                 clk_en=bench.value("clk_en"), changes=len(changes),
+                 ring_before_ghz=round(before / 1e9, 4), peak_ghz=round(peak / 1e9, 4),
+                 peak_after_runt_ns=round((loop.peak_time - at) * 1e9, 2))
+
+
+# ----------------------------------------------------------------------------
+# Slip that leaks
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def slip_leak(dut):
+    """A steady slip of one a window, then single extra divided edges apart."""
+    bench = Bench(dut, "slip_leak", seed=171)
+    source = DirectSource()
+    await bench.start(source, ratio=12)
+    await bench.cycles(3)
+    # re-selection off, so each loss of lock relocks in place
+    await bench.write(CONTROL, 0)
+    taken = await released(bench)
+    bench.check(taken is not None, "preset never released")
+    taken = await locked(bench)
+    bench.check(taken is not None, "no lock")
+    await enabled(bench, "in phase")
+
+    # steady slip of one a window
+    source.retime(period=REF_PERIOD * WINDOW / (WINDOW + 1))
+    steady = await bench.until(lambda: bench.value("lol") == 1, 3 * WINDOW + 16)
+    bench.check(steady is not None, "a slip of one a window never raised lol")
+    bench.check(bench.value("lock") == 0, "lock high with lol set")
+    await enabled_low(bench, "steady slip")
+    source.retime(period=REF_PERIOD)
+    await relock(bench, "steady slip")
+
+    # two slips ten windows apart add up
+    source.add_edge()
+    await hold_lock(bench, 10, "first of two slips near")
+    source.add_edge()
+    near = await bench.until(lambda: bench.value("lol") == 1, 2 * WINDOW + 16)
+    bench.check(near is not None, "two slips ten windows apart never raised lol")
+    bench.check(bench.value("lock") == 0, "lock high with lol set")
+    await enabled_low(bench, "near slips")
+    await relock(bench, "near slips")
+
+    # two slips far apart are forgotten
+    source.add_edge()
+    await hold_lock(bench, APART, "first of two slips far apart")
+    source.add_edge()
+    await hold_lock(bench, 2, f"second slip {APART} windows on")
+    bench.finish(steady_lol_cycles=steady, near_lol_cycles=near)
+
+
+async def enabled_low(bench, tag):
+    taken = await bench.until(lambda: bench.value("clk_en") == 0, 3)
+    bench.check(taken is not None, f"{tag}: clk_en high after lol")
+
+
+async def relock(bench, tag):
+    """Lock again in place and clear lol."""
+    taken = await locked(bench)
+    bench.check(taken is not None, f"{tag}: no relock")
+    await enabled(bench, tag)
+    await bench.write(STATUS, 0x02)
+    await bench.cycles(1)
+    bench.check(bench.value("lol") == 0, f"{tag}: lol not cleared")

@@ -23,3 +23,5 @@ The preset bench reads vctrl after the 16-cycle wait from four starts (settled b
 | ff | 3.029 | 1.499 | 0.013 |
 
 The figures come from the preset bench at tt, ss and ff (signoff/naiad_step.toml), run on the committed cells after the bench took its present form. In the ratio_steps case of the logic bench every band change now holds the preset for 256 cycles, and the model's filter is released 0.046 to 0.101 mV from vmid against a 5 mV limit (logic bench, signoff/naiad_step.toml). The hold was not simulated on the transistor loop deck.
+
+Writes below 255 are now raised to it (doc/notes, preset hold shortened by a register write).
