@@ -36,8 +36,8 @@ TIMEOUT       = 8 * WINDOW  # tracking without lock before a loss of lock
 GATE_LEAD     = 2           # cycles from clk_en low to a band, preset or gated ratio change
 PRESET_LENGTH = 256         # preset of a band change, PRESET_HOLD at reset plus one
 RUNT_WIDTH    = 250e-12     # a runt's low and high time around its rising edge
-WATCHDOG_QUIET = 6          # quiet div_clk cycles of the reference watchdog
-WATCHDOG_EDGES = WATCHDOG_QUIET + 3   # with two synchronising flops and the compare
+QUIET_CYCLES  = 6           # quiet div_clk cycles that raise the reference alarm
+ALARM_EDGES   = QUIET_CYCLES + 3  # div_clk edges from the last reference edge to it
 CORNERS = {
     "tt": {"rscale": 1.0, "cscale": 1.0, "vdd": 0.700},
     "ss": {"rscale": 1.2, "cscale": 1.2, "vdd": 0.665},
@@ -208,6 +208,7 @@ class ReferenceLoop(Loop):
         super().__init__(*args, **kwargs)
         self.reference = None
         self._cached = (None, None)
+        self._piece = self.max_piece
 
     def next_ref(self):
         reference = self.reference
@@ -217,6 +218,10 @@ class ReferenceLoop(Loop):
         if self._cached[0] != count:
             after = self.ref_edges[-1] if self.ref_edges else self.time
             self._cached = (count, reference.next_rise(after))
+        # Through a stop nothing resets the detector, and dn holds vctrl at
+        # its rail, so the loop is stepped in idle pieces there.
+        stopped = self._cached[1] - self.time > 2 * self.period
+        self.max_piece = self.idle_piece if stopped else self._piece
         return self._cached[1]
 
 

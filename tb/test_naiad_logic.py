@@ -9,9 +9,9 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
-from harness import (CONTROL, FAST_CODE, FAST_HOLD, GATE, GATE_RATIO, KEEP, KEEP_LIMIT, NARROW,
-                     PRESET_HOLD, PRESET_LENGTH, RATIO, REF_PERIOD, RESERVE, RESERVE_COUNTS,
-                     SPAN_COUNTS, STATUS, TIMEOUT, WATCHDOG_EDGES, WINDOW, Bench, DirectSource,
+from harness import (ALARM_EDGES, CONTROL, FAST_CODE, FAST_HOLD, GATE, GATE_RATIO, KEEP,
+                     KEEP_LIMIT, NARROW, PRESET_HOLD, PRESET_LENGTH, RATIO, REF_PERIOD, RESERVE,
+                     RESERVE_COUNTS, SPAN_COUNTS, STATUS, TIMEOUT, WINDOW, Bench, DirectSource,
                      ModelSource, ideal_counts, oscillator_at, parts_at, scaled)
 
 START_LIMIT   = 1600        # reset release to preset release, cycles
@@ -841,13 +841,13 @@ async def reference_stop(dut):
         bench.check(at is not None, f"{name} never went to {value} with the reference stopped")
         if at is not None:
             delays[name] = round((at - last) * 1e9, 2)
-            # div_clk is driven on whole picoseconds, so an edge within half
-            # of one of the last reference edge counts as coincident with it
+            # div_clk is driven on whole picoseconds, so an edge within half a
+            # picosecond of the last reference edge counts as coincident
             edges[name] = (bisect.bisect_right(loop.div_edges, at + 0.5e-12)
                            - bisect.bisect_right(loop.div_edges, last + 0.5e-12))
-            bench.check(edges[name] <= WATCHDOG_EDGES,
+            bench.check(edges[name] <= ALARM_EDGES,
                         f"{name} moved {edges[name]} div_clk edges after the last reference "
-                        f"edge, not within {WATCHDOG_EDGES}")
+                        f"edge, not within {ALARM_EDGES}")
     stopped = {name: bench.value(name) for name in ("lock", "lol", "clk_en", "preset_en")}
     bench.check(stopped == {"lock": 0, "lol": 1, "clk_en": 0, "preset_en": 0},
                 f"at the end of the stop {stopped}")
@@ -861,9 +861,9 @@ async def reference_stop(dut):
     search = first_change(changes, "preset_en", 1, last)
     bench.check(search is not None and search > back,
                 f"band search started at {search}, not after the return at {back}")
-    bench.check(first_change(changes, "band", band ^ 1, last, back) is None
-                and first_change(changes, "preset_en", 1, last, back) is None,
-                "band or preset moved with the reference stopped")
+    moved = [(time, which) for time, which, _ in changes
+             if which in ("band", "preset_en") and last < time < back]
+    bench.check(not moved, f"band or preset moved with the reference stopped: {moved[:4]}")
     bench.check(first_change(changes, "lol", 0, last) is None, "lol fell after the stop")
     early = first_change(changes, "clk_en", 1, last, locked_at)
     bench.check(early is None, f"clk_en rose {early} s before the relock")

@@ -104,7 +104,7 @@ def rtl_value(name, file):
 
 
 def test_watchdog_count_is_that_of_the_rtl():
-    assert harness.WATCHDOG_QUIET == rtl_value("QUIET", "naiad_ref_watchdog.sv")
+    assert harness.QUIET_CYCLES == rtl_value("QUIET", "naiad_ref_watchdog.sv")
 
 
 def test_preset_floor_is_the_reset_hold():
