@@ -24,7 +24,7 @@ import common  # noqa: E402
 # ----------------------------------------------------------------------------
 TOPLEVEL     = "naiad_logic"
 RESET_TOP    = "naiad_logic_reset_tb"
-TEST_MODULE  = "test_naiad_logic"
+TEST_MODULES = ("test_naiad_logic", "test_naiad_sequence")
 BENCH_LIMIT  = 540          # s, whole cocotb run
 RESET_LIMIT  = 120          # s
 EXPECTED = [
@@ -34,6 +34,10 @@ EXPECTED = [
     "jitter_skew", "gear_and_ratio_limits", "band_drift_reserve_3", "band_drift_reserve_0",
     "recalibration", "relock_timeout", "gate_paths", "keep_window_tt", "keep_window_ss", "keep_window_ff",
 ]
+SEQUENCE_SEEDS = (201, 202, 203, 204, 205)
+EXPECTED += ["second_request_in_settle", "reselect_in_band_change"]
+EXPECTED += [f"random_sequence_seed_{seed}" for seed in SEQUENCE_SEEDS]
+MISS_KEYS = ("seed", "event", "invariant", "text")
 CHECK_KEYS = ("test", "checks", "failed", "lock_in_band_change")
 # cocotb tests by name, in two groups of about 60 s each that run side by
 # side when the pool holds two: start-up, calibration, lock and keep cases,
@@ -44,6 +48,9 @@ GROUPS = (
     ("change_during_search", "ratio_steps", "jitter_skew", "band_drift", "relock_timeout",
      "gate_paths"),
 )
+
+# band-change sequences and the random event runs, a group of about 60 s
+GROUPS += (("second_request_in_settle", "reselect_in_band_change", "random_sequence"),)
 
 
 # ----------------------------------------------------------------------------
@@ -123,6 +130,30 @@ def tally(cases, records, expected=EXPECTED):
     return failures, lock_cycles, checks
 
 
+def sequence_figures(records):
+    """Checks, events and listed misses of the random event runs.
+
+    A run is a record with an events count. Its misses are invariants that
+    still fail at a listed seed, reported apart from the failures.
+    """
+    checks, events, misses = 0, 0, []
+    for record in records:
+        if "events" not in record:
+            continue
+        for key in ("events", "sequence_checks"):
+            if not isinstance(record.get(key), int) or record[key] < 0:
+                raise ValueError(f"{record['test']}: {key} is not a count")
+        found = record.get("misses")
+        if not isinstance(found, list) or any(
+                not isinstance(item, dict) or any(key not in item for key in MISS_KEYS)
+                for item in found):
+            raise ValueError(f"{record['test']}: misses lack {', '.join(MISS_KEYS)}")
+        checks += record["sequence_checks"]
+        events += record["events"]
+        misses += found
+    return checks, events, misses
+
+
 def read_reset_log(text):
     """unknown_after_reset from the reset test's output."""
     if "reset_test_complete" not in text:
@@ -160,7 +191,7 @@ def run_cocotb(build, group):
     runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=build,
                  timescale=("1ns", "1ps"), always=True)
     checks = build / "checks.jsonl"
-    runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=build,
+    runner.test(test_module=list(TEST_MODULES), hdl_toplevel=TOPLEVEL, build_dir=build,
                 test_dir=build, results_xml=str(build / "results.xml"),
                 extra_env={"NAIAD_CHECKS": str(checks)},
                 test_filter=group_filter(GROUPS[group]))
@@ -220,6 +251,7 @@ def main():
     cases, records = run_bench(build / "cocotb")
     unknown = run_reset(build / "reset")
     failures, lock_cycles, checks = tally(cases, records)
+    sequence_checks, events, misses = sequence_figures(records)
 
     for record in records:
         if record["failed"]:
@@ -235,6 +267,12 @@ def main():
     print(f"steps_of_one = {sum(record.get('steps_of_one', 0) for record in records)}")
     print(f"steps_of_one_kept = {sum(len(record.get('kept_of_one', [])) for record in records)}")
     print(f"unknown_after_reset = {unknown}")
+    print(f"sequence_events = {events}")
+    print(f"sequence_checks = {sequence_checks}")
+    print(f"sequence_misses = {len(misses)}")
+    for miss in misses:
+        print(f"#   miss: seed {miss['seed']}, event {miss['event']}, {miss['invariant']}: "
+              f"{miss['text']}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
 

@@ -177,8 +177,15 @@ module naiad_sequencer #(
           else
             state_next = S_SETTLE;
         end
+      // A re-selection or a change that leaves the new band goes on with
+      // the preset held, since a release would run the fast gear on a
+      // free filter until the next choice.
       S_SETTLE:
-        if (timer >= PRESET_CYCLES - 1 && preset_age >= preset_hold && !request_busy)
+        if (reselect && !request_busy)
+          state_next = S_SEARCH;
+        else if (pending && !keep)
+          state_next = S_CHOOSE;
+        else if (timer >= PRESET_CYCLES - 1 && preset_age >= preset_hold && !request_busy)
           state_next = S_FAST;
       S_FAST, S_RUN, S_GATE:
         if (gate_wait)
@@ -211,9 +218,13 @@ module naiad_sequencer #(
   always_comb begin
     issue       = 1'b0;
     issue_ratio = ratio;
+    // The divider's retimer starts from any state, and a reset returns n_req
+    // to 0 with a toggle possibly still unanswered, so the first request
+    // waits for eight divided edges and p stays at its reset value until then.
     if (state == S_PRESET && !requested && !request_busy && ack_idle
         && timer >= PRESET_CYCLES && edges >= WIDTH'(START_EDGES)) begin
-      issue = 1'b1;
+      issue       = 1'b1;
+      issue_ratio = wanted;
     end else if (restart) begin
       issue       = 1'b1;
       issue_ratio = wanted;
@@ -230,8 +241,6 @@ module naiad_sequencer #(
       ratio   <= 4'd8;
       n_req   <= 1'b0;
     end else begin
-      if (state == S_BIAS)
-        ratio <= wanted;
       case (request)
         R_IDLE:
           if (issue) begin
@@ -302,7 +311,8 @@ module naiad_sequencer #(
 
       if (recal || (lol_event && reselect_en))
         reselect <= 1'b1;
-      else if ((take_reselect && state_next == S_SEARCH) || (state == S_FAIL && reselect))
+      else if ((take_reselect && state_next == S_SEARCH) || (state == S_FAIL && reselect)
+               || (state == S_SETTLE && state_next == S_SEARCH))
         reselect <= 1'b0;
 
       case (state)

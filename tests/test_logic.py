@@ -158,6 +158,47 @@ def test_tally_repeated_or_unknown_record_fails():
     assert failures == 2
 
 
+# -- random event runs -------------------------------------------------------
+
+def run_record(test, checks=100, events=60, misses=()):
+    item = record(test, checks)
+    item.update(events=events, sequence_checks=checks, misses=list(misses))
+    return item
+
+
+def miss(seed, event, invariant):
+    return {"seed": seed, "event": event, "invariant": invariant, "text": "cycle 10"}
+
+
+def test_sequence_figures_add_runs_only():
+    records = [record("start_up", 40),
+               run_record("random_sequence_seed_1", 300, 60, [miss(1, 7, "lock_windows")]),
+               run_record("random_sequence_seed_2", 500, 60)]
+    checks, events, misses = logic.sequence_figures(records)
+    assert (checks, events) == (800, 120)
+    assert misses == [miss(1, 7, "lock_windows")]
+    assert logic.sequence_figures(records[::-1])[:2] == (800, 120)
+
+
+def test_sequence_misses_do_not_count_as_failures():
+    names = ["random_sequence_seed_1"]
+    records = [run_record(names[0], 300, 60, [miss(1, 7, "lock_windows")])]
+    assert logic.tally(cases_of(names), records, names)[0] == 0
+
+
+@pytest.mark.parametrize("change", [
+    {"events": "60"},
+    {"sequence_checks": -1},
+    {"misses": [{"seed": 1, "event": 2}]},
+    {"misses": "none"},
+])
+def test_sequence_figures_garbled(change):
+    item = run_record("random_sequence_seed_1")
+    item.update(change)
+    with pytest.raises(ValueError):
+        logic.sequence_figures([item])
+
+
 # -- reset test output -------------------------------------------------------
 
 def test_reset_log_read():
@@ -186,13 +227,14 @@ def test_reset_log_garbled(text):
 def cocotb_tests():
     import ast
 
-    tree = ast.parse((Path(__file__).resolve().parents[1] / "tb" / "test_naiad_logic.py")
-                     .read_text())
     names = []
-    for node in tree.body:
-        if isinstance(node, ast.AsyncFunctionDef) and any(
-                "cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list):
-            names.append(node.name)
+    for module in logic.TEST_MODULES:
+        tree = ast.parse((Path(__file__).resolve().parents[1] / "tb" / f"{module}.py")
+                         .read_text())
+        for node in tree.body:
+            if isinstance(node, ast.AsyncFunctionDef) and any(
+                    "cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list):
+                names.append(node.name)
     return names
 
 
@@ -337,3 +379,70 @@ def test_keep_limit_one_higher_fails_a_table():
     harness, _ = bench_modules()
     points = kept_lock_points(harness.KEEP_LIMIT + 1)
     assert None in points or min(points) < 0.15 or max(points) > 0.55
+
+
+# ----------------------------------------------------------------------------
+# Invariants of the random event runs
+# ----------------------------------------------------------------------------
+def sequence_module():
+    bench_modules()
+    import test_naiad_sequence
+
+    return test_naiad_sequence
+
+
+IDLE = {"reg_rdata": 0, "p": 4, "n_req": 0, "band": 3, "gear_sel": 4, "preset_en": 0, "pd": 0,
+        "lock": 0, "lol": 0, "cal_fail": 0, "bad_ratio": 0, "clk_en": 0, "rst_n": 1, "n_ack": 0,
+        "n_ratio": 12, "gear": 1, "rst_n_sync": 1, "wanted": 12, "fast_code": 4,
+        "narrow_code": 1, "fast_hold": 64, "preset_hold": 255, "lol_event": 0, "reselect": 0}
+
+
+def watched(runs):
+    """Violated invariants over runs of (count, changes from IDLE) samples."""
+    from types import SimpleNamespace
+
+    module = sequence_module()
+    invariants = module.Invariants(SimpleNamespace(divider=SimpleNamespace(ratio=12)), {})
+    samples = iter([dict(IDLE, **changes) for count, changes in runs for _ in range(count)])
+    invariants.read = lambda: next(samples)
+    for _ in range(sum(count for count, _ in runs)):
+        invariants.sample()
+    return sorted(item["invariant"] for item in invariants.violations)
+
+
+def test_one_cycle_release_is_caught():
+    held = {"preset_en": 1}
+    assert watched([(100, {}), (300, held), (1, {}), (300, held)]) == ["preset_release_hold"]
+
+
+def test_release_ended_by_a_new_request_passes():
+    held = {"preset_en": 1}
+    assert watched([(100, {}), (300, held), (1, {"wanted": 15}),
+                    (300, dict(held, wanted=15))]) == []
+    assert watched([(100, {}), (300, held), (64, {}), (300, held)]) == []
+
+
+def test_lock_before_four_windows_is_caught():
+    held, lock = {"preset_en": 1}, {"lock": 1, "clk_en": 1}
+    assert watched([(100, {}), (300, held), (1000, {}), (1, {"lock": 1}), (5, lock)]) == \
+        ["lock_windows"]
+    assert watched([(100, {}), (300, held), (1030, {}), (1, {"lock": 1}), (5, lock)]) == []
+
+
+def test_new_p_with_a_toggle_unanswered_is_caught():
+    assert watched([(100, {}), (3, {"n_ack": 1}), (1, {"n_ack": 1, "p": 5, "wanted": 13})]) \
+        == ["handshake_steady"]
+    assert watched([(100, {}), (40, {"n_ack": 1})]) == ["handshake_ack"] * 8
+
+
+def test_unknown_output_is_caught():
+    assert watched([(10, {}), (1, {"lock": None})]) == ["outputs_known"]
+
+
+def test_runs_cover_the_listed_seeds():
+    module = sequence_module()
+    assert logic.SEQUENCE_SEEDS == module.SEEDS and len(module.SEEDS) >= 5
+    for seed in module.SEEDS:
+        events = module.plan(seed)
+        assert len(events) >= 60 and events == module.plan(seed)
+        assert {event.kind for event in events} >= {"ratio", "recal", "gear", "reset"}
