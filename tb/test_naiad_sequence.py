@@ -54,7 +54,8 @@ INVARIANTS = {
                            "the band, or on the cycle of a loss of lock",
     "clk_en_lol":          "clk_en is low on the cycle after a loss of lock",
     "band_under_preset":   "the band moves only with preset_en high",
-    "cal_fail_quiet":      "lock and clk_en are low while cal_fail is high",
+    "cal_fail_quiet":      "lock and clk_en are low and preset_en high while cal_fail is high",
+    "lol_sticky":          "lol is set on the cycle after a loss of lock and stays set",
     "outputs_known":       "no output is unknown once reset is applied",
     "request_served":      "after the last event the last request goes out and locks",
 }
@@ -278,8 +279,10 @@ class Invariants:
             self.expect("lock_windows", quiet >= REQUALIFY,
                         f"lock rose {quiet} cycles after a release, new p, band move or reset")
         if now["cal_fail"]:
-            self.expect("cal_fail_quiet", not now["lock"] and not now["clk_en"],
-                        "lock or clk_en high with cal_fail")
+            self.expect("cal_fail_quiet", not now["lock"] and not now["clk_en"]
+                        and now["preset_en"], "lock or clk_en high or preset_en low with cal_fail")
+        if last["lol_event"] or last["lol"]:
+            self.expect("lol_sticky", now["lol"] == 1, "lol low after a loss of lock")
 
     def _clk_en(self, now, last):
         clk_en = now["clk_en"]
@@ -476,21 +479,26 @@ class SettledSource(DirectSource):
 
     With the preset held the ring runs at vmid. Released, it sits on the
     target wherever the band reaches it between 0 V and vdd, and at the
-    nearer end of the band otherwise.
+    nearer end of the band otherwise. Every band runs at scale times the
+    band table.
     """
 
     def __init__(self, oscillator, ratio):
         super().__init__(ratio=ratio)
         self.oscillator = oscillator
         self.preset = False
+        self.scale = 1.0
         self.ends = (oscillator.vctrl[0], oscillator.vctrl[-1])
+
+    def freq(self, band, vctrl):
+        return self.scale * self.oscillator.freq(band, vctrl)
 
     def controls(self, band, gear, preset, pd):
         self.preset = bool(preset)
         super().controls(band, gear, preset, pd)
 
     def _step(self):
-        freq = self.oscillator.freq
+        freq = self.freq
         if self.preset:
             return self.ratio / freq(self.band, VMID)
         target = self.ratio / REF_PERIOD
@@ -503,11 +511,12 @@ class SettledSource(DirectSource):
 SEEDS  = (201, 202, 203, 204, 205)
 EVENTS = 60
 KINDS  = (("ratio", 55), ("recal", 7), ("gear", 10), ("fast", 10), ("select", 5),
-          ("reset", 4))
+          ("reset", 4), ("ring", 2))
 # Invariants that still fail at a seed with the present design, as
 # {seed: names}. They print as misses and not as failures.
 LISTED_MISSES = {}
 SERVE_LIMIT = SEARCH + 17 + PRESET_LENGTH + 2 * LOCK_LIMIT
+SETTLE_WAIT = SEARCH + PRESET_LENGTH + 4 * WINDOW + 200
 
 
 @dataclass
@@ -515,7 +524,7 @@ class Event:
     kind: str
     value: int
     gap: int
-    settle: bool            # wait for lock and clk_en before the gap
+    settle: bool            # wait for lock and clk_en, up to SETTLE_WAIT, before the gap
 
     def text(self):
         return f"{self.kind} {self.value}"
@@ -527,13 +536,18 @@ def plan(seed, count=EVENTS):
     Short gaps land inside gate waits and band choices, middle ones inside
     the preset's settle, and some events wait for lock first, so that the
     next lands on a running loop. Half the requests are steps of one, which
-    the band often keeps.
+    the band often keeps. A ring event sets the ring's speed in percent of
+    the band table until the next event, as a drift (90) or a slow part
+    that no band can lock from N = 10 up (45), and waits for lock, so that
+    loss of lock and failed calibration are reached. Every kind appears at
+    least once.
     """
     rng = random.Random(seed)
     names, weights = zip(*KINDS)
+    kinds = list(names) + rng.choices(names, weights, k=count - len(names))
+    rng.shuffle(kinds)
     events, valid = [], 12
-    for _ in range(count):
-        kind = rng.choices(names, weights)[0]
+    for kind in kinds:
         if kind == "ratio":
             draw = rng.random()
             if draw < 0.08:
@@ -549,11 +563,13 @@ def plan(seed, count=EVENTS):
             value = rng.randint(0, 7)
         elif kind == "select":
             value = rng.choice((0, 1, 1))
+        elif kind == "ring":
+            value = rng.choice((90, 45))
         else:
             value = rng.randint(1, 6)
         draw = rng.random()
-        settle = draw >= 0.85
-        gap = rng.randint(1, 30) if draw < 0.4 else rng.randint(30, 300) if draw < 0.85 \
+        settle = draw >= 0.9 or kind == "ring"
+        gap = rng.randint(1, 30) if draw < 0.45 else rng.randint(30, 300) if draw < 0.9 \
             else rng.randint(0, 200)
         events.append(Event(kind, value, gap, settle))
     return events
@@ -561,6 +577,10 @@ def plan(seed, count=EVENTS):
 
 async def apply(bench, event):
     dut = bench.dut
+    await FallingEdge(dut.ref_clk)
+    bench.source.scale = event.value / 100 if event.kind == "ring" else 1.0
+    if event.kind == "ring":
+        return
     if event.kind == "ratio":
         await bench.set_ratio(event.value)
     elif event.kind == "recal" or event.kind == "select":
@@ -591,13 +611,15 @@ async def random_sequence(dut, seed):
             valid = event.value
         if event.settle:
             await bench.until(lambda: bench.value("lock") == 1 and bench.value("clk_en") == 1,
-                              SERVE_LIMIT)
+                              SETTLE_WAIT)
         await bench.cycles(event.gap)
 
-    # the last request must go out and lock, re-selection on
+    # The last request must go out and lock, re-selection on. A table
+    # counted with the ring slowed is counted again.
     invariants.event("settle")
+    source.scale = 1.0
     await bench.set_ratio(valid)
-    await bench.write(CONTROL, 0x01)
+    await bench.write(CONTROL, 0x03 if any(event.kind == "ring" for event in events) else 0x01)
     taken = await bench.until(lambda: bench.value("lock") == 1 and bench.value("clk_en") == 1
                               and bench.value("p") == valid - 8, SERVE_LIMIT)
     invariants.expect("request_served", taken is not None,

@@ -6,6 +6,6 @@ S_SETTLE always went on to S_FAST once the preset had been held long enough. A s
 
 ## Fix
 
-S_SETTLE tests a re-selection and a pending change that the new band does not keep on every cycle, and goes straight to S_SEARCH or S_CHOOSE with the preset held. A change that the band keeps still waits for the preset's hold and goes out in S_FAST. With the fix both cases of the logic bench see one preset pulse and one release in the model, vctrl stays at 0.355 V up to the release, clk_en stays low until the new lock, and the re-selection counts its table at N = 15.
+S_SETTLE tests a re-selection and a pending change that the new band does not keep on every cycle, and goes straight to S_SEARCH or S_CHOOSE with the preset held. A change that the band keeps still waits for the preset's hold and goes out in S_FAST. With the fix both cases of the logic bench see one preset pulse and one release in the model, vctrl peaks at 0.355 V up to the release (the ring at 3.72 GHz in the second-request case), clk_en stays low until the new lock, and the re-selection counts its table at N = 15.
 
-The random event runs of the logic bench (seeds 201 to 205, 60 events each, div_clk from a loop that settles at once on the tt band table) check that a release shorter than the fast hold ends only on a request, re-selection or loss of lock that reached the sequencer after the release. On the sequencer before the fix this failed 21 times, at 3, 6, 4, 3 and 5 events of the five seeds. With the fix it holds at every release.
+The random event runs of the logic bench (seeds 201 to 205, 60 events each, div_clk from a loop that settles at once on the tt band table) check that a release shorter than the fast hold ends only on a request, re-selection or loss of lock that reached the sequencer after the release. On the sequencer before the fix this failed 23 times, at 6, 2, 6, 4 and 5 events of the five seeds. With the fix it holds at every release.
