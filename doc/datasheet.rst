@@ -103,7 +103,7 @@ Address Name        Reset    Function
 0xC     RESERVE     3        drift reserve, in counts, charged to bands centred below
                              the target
 0xD     PRESET_HOLD 255      preset length after a band change, minus one, in
-                             reference cycles
+                             reference cycles, writes below 255 raised to 255
 0xE     GATE        14       a step up into this N or above is taken with clk_en
                              low
 ======= =========== ======== ==========================================================
@@ -146,7 +146,16 @@ admitted lock points outside the pump's range). Otherwise lock is cleared,
 preset_en is asserted, the band is switched, and the preset is held for 256
 cycles (PRESET_HOLD), so that the filter's large capacitor reaches vmid
 through the series resistor (doc/notes, preset leaves C1 far from vmid),
-before the loop restarts in the fast gear.
+before the loop restarts in the fast gear. No shorter hold is accepted,
+because the preset bench puts C1 within 1 mV of vmid only after the whole
+256 cycles, at tt and ff (0.49 and 0.013 mV), and leaves it 3.53 mV away at
+ss. A second ratio request that the new band does not keep, or a
+re-selection written during the hold, goes straight on to the next choice
+or search with the preset still held, so the preset is never released for
+less than the fast hold. The ratio bits keep their reset value through the
+bias wait, and the first request of the preset sends the requested ratio,
+because the divider's retimer keeps its state through a reset and may
+answer a toggle that was never sent (RATIO reads 8 in the bias wait).
 
 The tile sees the ring through naiad_clkgate, which passes whole ring phases
 only. clk_en is low from reset and rises on the falling ref_clk edge after
@@ -168,9 +177,23 @@ change, a preset or reset. Loss of lock is a window whose difference, summed
 with the differences of the windows before it, reaches two, or eight windows
 (2,048 cycles) of tracking without lock, which is how a relock that cannot
 reach its frequency shows (doc/notes, relock that cannot reach its frequency
-was never flagged). It sets the sticky lol flag, clears lock, lowers clk_en,
+was never flagged). While locked the sum leaks one count toward zero after
+64 windows in a row without a difference, so two isolated one-count events
+keep lock, while a steady slip of one count in every 64 windows or faster
+still trips. It sets the sticky lol flag, clears lock, lowers clk_en,
 and with CONTROL bit 0 set it starts a new band table, which is how the design answers a drift larger than the reserve
 (band 7 drifts 14 % from -40 to 100 C, Section 6.6).
+
+A stopped reference is caught by a watchdog clocked by div_clk. A three-bit
+Johnson count on ref_clk passes two div_clk flip-flops, and six div_clk
+cycles without a change raise the alarm, nine divided edges after the last
+reference edge: 9.8 ns at the fastest divided clock (band 15 at vdd at ff,
+N = 8, 915 MHz) and 89 ns at the slowest (band 0 at 0 V at ss, N = 15,
+101 MHz). At the fastest the running reference moves the count every three
+to five cycles. The alarm clears lock, forces lol and lowers clk_en at once
+through an asynchronous reset, because a stopped ref_clk clocks nothing,
+and no band search starts until the reference is back. A single runt
+reference edge is one count of slip and is not caught (Section 8).
 
 4. Blocks
 =========
@@ -1139,6 +1162,19 @@ of the oscillator bench at tt, ss and ff, written by ``benches/vco.py
   lock point read from the table's curve and checked inside 0.15 to 0.55 V
 - a gated step from 14 to 15, a request withdrawn while clk_en waits, and a
   re-selection written while it waits
+- the reference stopped for 20 us at N = 12 and restored, and one runt
+  reference edge at N = 15 at a quarter, a half and three quarters of a
+  period
+- two one-count slips 10 and 100 windows apart, and a steady slip of one
+  count a window
+- a second request during the preset's hold after a band change, and a
+  re-selection written during it
+- random sequences of ratio requests, gear and fast-code writes,
+  re-selection and CONTROL writes, resets and steps of the ring's speed, at
+  seeds 201 to 205 of 60 events each, with every invariant of the logic
+  checked on every falling ref_clk edge (tb/test_naiad_sequence.py names
+  24 of them, on the preset, gear and ratio limits, the n_req and n_ack
+  handshake, lock, clk_en, lol and the band)
 
 A monitor checks clk_en on every falling ref_clk edge of every case: it
 never rises without lock, follows lock within two cycles, is never high with
@@ -1146,9 +1182,26 @@ preset_en, and has been low for at least two cycles when preset_en rises, the
 band moves or a gated step goes out.
 
 An Icarus reset test checks every output after reset. In the CI run of
-Section 5 the bench ran 22 tests and 1,511 checks with no failure, no
+Section 5 the bench ran 34 tests and 959,385 checks with no failure, no
 reference cycle with lock flagged during a band change and no unknown
 output after reset (logic bench, signoff/naiad_step.toml, behavioural run).
+The random sequences took 300 events and 891,358 of those checks, and no
+seed is a listed miss. Run on the sequencer from before the held preset,
+the same seeds broke the preset's release hold 23 times and the
+handshake's steady ratio 12 times (doc/notes, preset released for one
+cycle by a second band change; new ratio put out with a toggle unanswered
+after reset).
+
+With the reference stopped at N = 12, lock fell, lol rose and clk_en fell
+together 38 ns (nine divided edges) after the last reference edge, while
+the model's vctrl fell to 0 V and the ring to 2.59 GHz. No band moved during
+the stop, and after the reference came back the band search relocked in
+band 9 within 9.4 us. A runt reference edge is held as one count of slip,
+and lock, lol and clk_en stay as they were while the model's ring peaks at
+4.01, 3.90 and 3.84 GHz for a runt at a quarter, a half and three quarters
+of a period (logic bench, reference_runt cases). The watchdog cannot see a
+runt, and the slip count cannot act inside the few nanoseconds of the peak,
+so the item stands in signoff/pending.
 With the tt table of the scaled ring, N = 12 takes band 9, centred 0.25 %
 below the target, with or without the drift reserve. As the ring slows, the
 loop follows it until vctrl reaches vdd, loses lock once, and the new band

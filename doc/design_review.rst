@@ -22,7 +22,10 @@ sign-off whole. Findings R25 to R29 came from a reading of the plan as
 changed by them. Findings R30 to R34 came from a review of the second landing
 (model, logic and corner benches), by rerunning the sign-off whole on a clean
 clone and reading the changed cells, the logic and the pending list, and
-R35 to R40 from a second reading of the plan as changed by them. Each
+R35 to R40 from a second reading of the plan as changed by them. Findings
+R41 to R44 came from a review of the landing of the CI budget, by rerunning
+.ci/run on a clean clone and probing the logic with stopped references,
+runt edges and random request sequences. Each
 finding names its failing case,
 its severity, the fix, and the test or run that covers it. A cover marked
 pending is listed in signoff/pending with its reason and is printed by CI.
@@ -381,3 +384,46 @@ fails at a corner, and low where only a budget moves.
        -6.53 ps, 1.28 ps apart (datasheet Section 7.1, doc/notes, whole
        run's static phase error against the settling run's). Whole runs at
        ss and ff are pending.
+   * - R41
+     - With ref_clk stopped for 20 us at N = 12, lock stayed high, lol low
+       and clk_en open, because all three are flopped on ref_clk, while
+       vctrl fell to 0 V and the ring slowed 14 to 15 %.
+     - high
+     - A watchdog on div_clk: a Johnson count on ref_clk, two div_clk
+       flip-flops and a quiet count of six cycles, whose alarm clears lock,
+       forces lol and lowers clk_en through an asynchronous reset and holds
+       off the band search until the reference is back. A lone toggle flop
+       looked still at a divided clock of 125 MHz (doc/notes, reference
+       watchdog tripped by a running reference).
+     - Logic bench, reference_stop: lock, lol and clk_en move 38 ns after
+       the last reference edge, nine divided edges, and the loop relocks
+       after the reference returns. The runt edge cases record lock, lol,
+       clk_en and the model's peak of 3.84 to 4.01 GHz, which the watchdog
+       cannot see, pending (logic-runt-edge).
+   * - R42
+     - While locked the slip count never forgot one count, so two isolated
+       one-count events any time apart raised lol and a 5 us band table.
+     - medium
+     - The count leaks one toward zero after 64 windows in a row without a
+       difference, and any difference restarts that run, so a slip of one
+       count in 64 windows or faster still trips.
+     - Logic bench, slip_leak: two events 100 windows apart keep lock,
+       two 10 windows apart and a steady slip of one a window raise lol.
+   * - R43
+     - A second request or a re-selection during the preset's hold after a
+       band change released the preset for one cycle in the fast gear
+       before the next choice or search, with the filter free (vctrl to
+       0.55 V and the ring to 4.09 GHz in the model).
+     - high
+     - The settle state tests re-selection and a pending change that the
+       new band does not keep, and goes straight to the search or choice
+       with the preset held. The ratio bits now also keep their reset
+       value through the bias wait, which the random runs found changing
+       under an unanswered toggle. PRESET_HOLD is clamped at its reset
+       value, the shortest hold that brings C1 within 1 mV of vmid at tt
+       and ff, and 3.53 mV short at ss, pending (logic-preset-hold-ss).
+     - Logic bench, second_request_in_settle and reselect_in_band_change,
+       and random sequences at five seeds of 60 events with the logic's
+       invariants checked every cycle (23 and 12 breaks on the old
+       sequencer, none now, no listed miss). The register test writes a
+       short PRESET_HOLD and reads back 255.
