@@ -996,6 +996,50 @@ as it must. A second exposed that the ring's frequency moves with the step
 limit, about 0.2 % between 5 and 3 ps, so the runs since take their pilot at
 3 ps too.
 
+7.2 Static phase error by source
+--------------------------------
+
+The settled static phase error of about -7.5 ps at tt lies in the pump.
+``make offset`` runs the settling run's detector, pump, filter and bias
+between driven clocks at tt in the narrow gear (code 1) at the settling
+run's lock point (vctrl = 0.3718 V), and searches the divided edge at which
+the net charge a cycle is zero. It then runs the pump alone with its switch
+gates timed as in the lock. A term is given as t_div - t_ref at the
+detector's inputs, the loop bench's sign, and a charge Q a cycle as
+-Q / 20.624 uA, the narrow gear's mean current there. The table below gives
+the terms (make offset at 7b68e0c, schematic, tt, 217 CPU-seconds, each run
+a folder of build/offset).
+
+============================================== ========= ===================
+Source                                         Term, ps  Run
+============================================== ========= ===================
+edges into the detector's input inverters      +0.02     loop_search0
+detector set paths (24.90 / 23.61 ps)          +1.29     loop_search0
+detector release (21.61 / 20.45 ps)            -1.16     loop_search0
+output switch drivers                          -0.82     loop_search0
+pump DC mismatch over the pulse                -0.02     pump_dc
+pump and filter leakage                        +0.10     idle
+pump switching charge, inputs aligned          +2.80     pump_aligned
+pump, down pulse leading by the static error   -0.47     pump_skew
+dummy switch timing at the lock                -9.78     pump_lock1
+sum of the terms                               -8.05
+balance of the chain, stand-in's divided clock -7.49     loop_search0
+not explained                                  +0.56
+============================================== ========= ===================
+
+The balance agrees with the settling run taken to 1.2 us (-7.49 ps), so the
+closed loop adds nothing measurable. With the divided clock driven through
+two inverters, as in the spur bench, the chain balances at -8.19 ps at the
+detector's inputs and -9.21 ps at the sources, against -8.25 and -9.29 ps
+in the spur bench. At the end of each pulse the dummy switches turn on 1.2
+(up) and 1.4 ps (down) before the output switches turn off, and the pump's
+term moves by 4.3 ps for each ps of either dummy's timing, because at code 1
+all 84 fins of switch a side toggle while 12 carry current. A hand run with
+the up dummy 0.86 ps earlier and the down dummy 0.86 ps later left the pump
+with no net charge. That change was not made. The terms at ss and ff and
+with doubled wire loads were not run (doc/notes, static phase error of the
+loop by source).
+
 8. Phase-domain model
 =====================
 

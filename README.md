@@ -94,7 +94,8 @@ blocks` each block's own bench, and `make vco`, `make model`, `make pump-mc`,
 `make divider`, `make spur`, `make preset`, `make clkgate` and `make
 ring-pd` the benches of those names.
 `make logic` runs the logic's bench, `make band-table` the whole band table
-of one corner for tests/cases, and `make loop-full CORNER=tt` the whole
+of one corner for tests/cases, `make offset` the static phase error's terms
+by source at tt, and `make loop-full CORNER=tt` the whole
 700 ns transistor loop, which takes about an hour and runs outside sign-off.
 
 ## 4. Sign-off
