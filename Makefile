@@ -48,9 +48,9 @@ run: deps loop plots
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# The whole 700 ns transistor run takes about an hour at its 3 ps step limit,
-# more than a bench may take, so the bench only writes its deck and ngspice
-# runs it here.
+# The whole transistor run stops where the corner's settling run stops
+# (900 ns at tt) and takes about two hours at its 3 ps step limit, more than
+# a bench may take, so the bench only writes its deck and ngspice runs it here.
 # The bench prints no row in this mode, so signoff sim's verdict is ignored
 # and the written deck is checked instead.
 loop-full:

@@ -514,7 +514,7 @@ def div_loads(supply):
 def steps():
     """Step limits of the whole-PLL runs and the settling run at this corner.
 
-    The whole 700 ns run takes FULL_STEP, and so do its snapshot and pilots,
+    The whole transistor run takes FULL_STEP, and so do its snapshot and pilots,
     since the ring's frequency moves with the step limit.
     """
     whole, settling = STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS)

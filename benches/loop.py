@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # loop.py : closed-loop runs of the PLL at one corner
 # ----------------------------------------------------------------------------
-"""Settling run, transistor runs started in lock, and the whole 700 ns run.
+"""Settling run, transistor runs started in lock, and the whole transistor run.
 
 The settling run has the detector, pump, filter and bias on transistors and
 a phase integrator for the oscillator and divider, fitted to this bench's
@@ -40,7 +40,6 @@ SIGN_CYCLES   = 10
 MODEL_CODES   = (1, 4)      # pump curves for the model, narrow and fast gear
 MODEL_POINTS  = 8
 FAST_CYCLES   = 64
-STOP          = 700e-9
 FAST_CODE     = 4
 NARROW_CODE   = 1
 LOAD          = "20f"
@@ -71,6 +70,12 @@ FINE_STEP     = "1p"          # second step limit at the preset, for the step of
 TIGHT         = "chgtol=1e-16 trtol=1"
 SETTLING_RUNS = {"ff": (("9p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("3p", ""))}
 DEFAULT_SETTLING_RUNS = (("10p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("5p", ""))
+# Settling run's stop by process, which the whole run at that corner takes
+# too. The narrow gear's tail after the gear switch is slowest at ss, and
+# each stop lies past the point where the last two 32-cycle means of the
+# run agree within 0.5 ps.
+SETTLING_STOPS = {"tt": 900e-9, "ss": 1200e-9, "ff": 700e-9}
+LONGEST_STOP   = max(SETTLING_STOPS.values())
 # step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
 # whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
@@ -132,6 +137,11 @@ def reference(edges, probe=(PROBE_AT,)):
             + "Cw_probe_bar probe_bar 0 {cwire}\n"
             + "Cw_ref_probe ref_probe 0 {cwire}\n"
             + "Cw_probe_load probe_load 0 {cwire}\n")
+
+
+def settling_stop():
+    """Stop of the settling run at this process; the longest where it is not listed."""
+    return SETTLING_STOPS.get(os.environ.get("SIGNOFF_PROCESS", ""), LONGEST_STOP)
 
 
 def gear_levels(schedule, index):
@@ -548,6 +558,7 @@ def lock_figures(waves, vdd, skip=0):
     return {
         "locked_cycles": measure.locked_cycles(errors, WINDOW),
         "static_phase_error_ps": measure.static_phase_error(errors, FINAL_CYCLES) * 1e12,
+        "static_phase_drift_ps": measure.static_phase_drift(errors, FINAL_CYCLES) * 1e12,
         "decay_tau_ns": measure.decay_constant(cycle_times, errors, peak) * 1e9,
         "first_error_ps": errors[0] * 1e12,
     }, cycle_times, errors
@@ -581,11 +592,11 @@ def model_parts(header, band, curve, scale, pump):
     return phase_model.Parts(oscillator, pump, filt)
 
 
-def model_settling(parts, band, vctrl):
-    """The model from the settling run's start, gear switch included."""
+def model_settling(parts, band, vctrl, stop):
+    """The model from the settling run's start to its stop, gear switch included."""
     first_ref = STANDIN_FIRST + PHASE_STEP
     gears = [(0, FAST_CODE), (first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD, NARROW_CODE)]
-    return phase_model.step_response(parts, band, RATIO, vctrl, STANDIN_FIRST, first_ref, STOP,
+    return phase_model.step_response(parts, band, RATIO, vctrl, STANDIN_FIRST, first_ref, stop,
                                      gears)
 
 
@@ -760,15 +771,16 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         cells = settling_cells(self.netlist, folder)
         start = settling_start(self.header, cells, folder / "settle", vctrl, FAST_CODE)
+        stop = settling_stop()
         first_ref = STANDIN_FIRST + PHASE_STEP - edge["driver"]
         edges = [first_ref + index * REF_PERIOD
-                 for index in range(int((STOP - first_ref) / REF_PERIOD) + 1)]
+                 for index in range(int((stop - first_ref) / REF_PERIOD) + 1)]
         switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
         gears = [(0, FAST_CODE), (switch_at, NARROW_CODE)]
         self.run_settling(lambda step, options: settling_deck(
-            self.header, cells, start, curve, edge, scale, gears, edges, STOP, step, options),
+            self.header, cells, start, curve, edge, scale, gears, edges, stop, step, options),
             folder)
-        waves = common.read_waves(folder, SETTLING_COLUMNS, STOP)
+        waves = common.read_waves(folder, SETTLING_COLUMNS, stop)
         figures, cycle_times, errors = lock_figures(waves, self.vdd)
         step = max(1, waves["time"].size // 4000)
         np.savetxt(self.folder / "vctrl.csv",
@@ -861,8 +873,13 @@ def main():
         runs = bench.run_decks(decks)
         figures, cycle_times, errors = settling.result()
 
-    for name in ("locked_cycles", "static_phase_error_ps", "decay_tau_ns", "first_error_ps"):
+    bench.emit("settling_stop_ns", settling_stop() * 1e9, ".0f")
+    for name in ("locked_cycles", "static_phase_error_ps", "static_phase_drift_ps",
+                 "decay_tau_ns", "first_error_ps"):
         bench.emit(name, figures[name], "d" if name == "locked_cycles" else ".3f")
+    earlier, last = window_means(errors, FINAL_CYCLES) * 1e12
+    bench.emit("window_before_ps", earlier, ".3f")
+    bench.emit("window_last_ps", last, ".3f")
 
     # count, sign and power of the transistor runs
     measured = {name: transistor_figures(waves, vdd) if waves is not None else None
@@ -887,12 +904,14 @@ def main():
     bench.emit("transistor_sign_errors", sign, "d")
 
     # phase-domain model against the settling run and the transistor runs' gap
-    model_times, model_errors = model_settling(parts, band, lock)
+    model_times, model_errors = model_settling(parts, band, lock, settling_stop())
     settling_pct = phase_model.agreement_pct(model_times, model_errors, cycle_times, errors,
                                              PHASE_STEP)
     bench.emit("model_settling_error_pct", settling_pct, ".3f")
     bench.emit("model_static_phase_error_ps",
                measure.static_phase_error(model_errors, FINAL_CYCLES) * 1e12, ".3f")
+    bench.emit("model_static_phase_drift_ps",
+               measure.static_phase_drift(model_errors, FINAL_CYCLES) * 1e12, ".3f")
     np.savetxt(folder / "model_phase.csv", np.column_stack([model_times, model_errors]),
                delimiter=",", header="time_s,error_s")
     if all(value is not None for value in measured.values()):
@@ -918,19 +937,20 @@ def main():
 
 
 def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
-    """Write the whole 700 ns transistor deck, to be run outside the bench.
+    """Write the whole transistor deck, to be run outside the bench.
 
     It starts as the settling run does, takes a 3 ps step limit at every
-    corner, and runs longer than a bench may take, so make runs it with
-    ngspice directly. The model's run from the same start is written beside
-    it for the report.
+    corner, stops where the settling run at the corner stops, and runs
+    longer than a bench may take, so make runs it with ngspice directly.
+    The model's run from the same start is written beside it for the report.
     """
+    stop = settling_stop()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for source in (bench.header, cells):
         (folder / Path(source).name).write_text(Path(source).read_text())
     deck, _ = bench.transistor_decks(band, start, pilot, cells, FAST_CODE, {"full": -PHASE_STEP},
-                                     int((STOP - pilot["edges"][1]) / REF_PERIOD), stop=STOP,
+                                     int((stop - pilot["edges"][1]) / REF_PERIOD), stop=stop,
                                      switch=FAST_CYCLES)["full"]
     deck = with_slow_nodes(deck)
     deck = deck.replace(str(bench.header), Path(bench.header).name)
@@ -938,12 +958,13 @@ def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
     (folder / "full.sp").write_text(deck)
     (folder / ".spiceinit").write_text((bench.folder / "pilot0" / ".spiceinit").read_text())
     (folder / "vdd.txt").write_text(f"{bench.vdd}\n")
+    (folder / "stop.txt").write_text(f"{stop:.6e}\n")
 
     # the model from the same start: fast gear, reference 250 ps late
     edges = pilot["edges"]
     gears = [(0, FAST_CODE), (edges[1] + (FAST_CYCLES - 0.5) * REF_PERIOD, NARROW_CODE)]
     times, errors = phase_model.step_response(parts, band, RATIO, vctrl, edges[1],
-                                              edges[1] + PHASE_STEP, STOP, gears)
+                                              edges[1] + PHASE_STEP, stop, gears)
     np.savetxt(folder / "model_phase.csv", np.column_stack([times, errors]), delimiter=",",
                header="time_s,error_s")
     bench.emit("full_deck_written", 1, "d")
@@ -975,7 +996,11 @@ def report_full(folder):
         print(f"full_final_ns = {np.loadtxt(path, ndmin=2)[-1, 0] * 1e9:.2f}")
     ngspice.check_log(log, str(folder / "full.log"))
     vdd = float((folder / "vdd.txt").read_text())
-    waves = common.read_waves(folder, COLUMNS, STOP)
+    if not (folder / "stop.txt").is_file():
+        raise ngspice.SimulationError(f"{folder}: no stop.txt beside the whole deck")
+    stop = float((folder / "stop.txt").read_text())
+    print(f"full_stop_ns = {stop * 1e9:.0f}")
+    waves = common.read_waves(folder, COLUMNS, stop)
     figures, cycle_times, errors = lock_figures(waves, vdd, skip=1)
     for name, value in figures.items():
         print(f"full_{name} = {value:{'d' if name == 'locked_cycles' else '.3f'}}")
@@ -984,7 +1009,6 @@ def report_full(folder):
     earlier, last = window_means(errors, FINAL_CYCLES) * 1e12
     print(f"full_window_before_ps = {earlier:.3f}")
     print(f"full_window_last_ps = {last:.3f}")
-    print(f"full_static_phase_drift_ps = {last - earlier:.3f}")
     model = np.loadtxt(folder / "model_phase.csv", delimiter=",", ndmin=2)
     print(f"full_model_error_pct = "
           f"{phase_model.agreement_pct(model[:, 0], model[:, 1], cycle_times, errors, PHASE_STEP):.3f}")

@@ -124,6 +124,17 @@ def static_phase_error(errors, last=32):
     return float(abs(np.mean(errors[-last:])))
 
 
+def static_phase_drift(errors, last=32):
+    """Magnitude of the change between the means of the last two runs of `last` errors."""
+    errors = _vector(errors, "errors")
+    if int(last) != last or last < 1:
+        raise ValueError(f"last must be a positive whole number, not {last}")
+    last = int(last)
+    if errors.size < 2 * last:
+        raise ValueError(f"need {2 * last} errors, got {errors.size}")
+    return float(abs(np.mean(errors[-last:]) - np.mean(errors[-2 * last:-last])))
+
+
 # -- Settling ----------------------------------------------------------------
 
 def _exponential(x, amplitude, rate, offset):

@@ -67,11 +67,21 @@ def test_garbled_record_fails(bad):
 # Model runs of the loop bench
 # ----------------------------------------------------------------------------
 def test_settling_start_and_decay():
-    times, errors = bench.model_settling(parts(), 13, 0.35)
+    times, errors = bench.model_settling(parts(), 13, 0.35, 700e-9)
     assert errors[0] == pytest.approx(-bench.PHASE_STEP, abs=0.05e-12)
     assert times[0] == pytest.approx(bench.STANDIN_FIRST + bench.PHASE_STEP)
     assert np.max(np.abs(errors[-32:])) < 5e-12
     assert abs(errors[-1]) < abs(errors[-32])
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_model_covers_the_settling_run(monkeypatch, process):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    stop = bench.settling_stop()
+    first_ref = bench.STANDIN_FIRST + bench.PHASE_STEP
+    times, _ = bench.model_settling(parts(), 13, 0.35, stop)
+    assert times.size == int((stop - first_ref) / PERIOD) + 1
+    assert times[-1] == pytest.approx(first_ref + (times.size - 1) * PERIOD)
 
 
 def test_gap_shrinks_with_the_right_sign():

@@ -101,8 +101,8 @@ def pulse_train(time, edges, width=1e-9):
 
 
 def test_whole_run_skips_its_clearing_edge():
-    time = np.arange(0, 170e-9, 1e-12)
-    div = 1.0e-9 + 4e-9 * np.arange(40)
+    time = np.arange(0, 290e-9, 1e-12)
+    div = 1.0e-9 + 4e-9 * np.arange(70)
     ref = np.concatenate([[0.4e-9], div + 250e-12])
     waves = {"time": time, "ref": pulse_train(time, ref), "div": pulse_train(time, div)}
     figures, _, _ = loop.lock_figures(waves, 0.7, skip=1)
@@ -139,6 +139,23 @@ def test_step_limits_by_corner_and_run(monkeypatch, process, full, expected):
 
 # ----------------------------------------------------------------------------
 # Preset and run order
+def test_settling_stop_by_process(monkeypatch):
+    for process, stop in loop.SETTLING_STOPS.items():
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
+        assert loop.settling_stop() == stop
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    assert loop.settling_stop() == max(loop.SETTLING_STOPS.values())
+    assert loop.SETTLING_STOPS["ss"] >= loop.SETTLING_STOPS["tt"] > 700e-9
+
+
+def test_report_needs_the_whole_run_stop(tmp_path):
+    (tmp_path / "full.log").write_text(COSTS + "naiad_run_complete\n")
+    (tmp_path / "vdd.txt").write_text("0.7\n")
+    write_waves(tmp_path, 1e-6, columns=loop.COLUMNS)
+    with pytest.raises(ngspice.SimulationError, match="stop.txt"):
+        loop.report_full(tmp_path)
+
+
 # ----------------------------------------------------------------------------
 def bank(band):
     return 3.0e9 * 1.07 ** band

@@ -7,7 +7,8 @@ import pytest
 
 from model import measure
 from model.measure import (decay_constant, edge_times, locked_cycles,
-                           phase_errors, static_phase_error, supply_power)
+                           phase_errors, static_phase_drift, static_phase_error,
+                           supply_power)
 
 PS = 1e-12
 NS = 1e-9
@@ -171,6 +172,36 @@ def test_static_phase_error_is_mean_not_peak():
 def test_static_phase_error_rejects_bad_input(errors, last):
     with pytest.raises(ValueError):
         static_phase_error(errors, last)
+
+
+# -- static_phase_drift ------------------------------------------------------
+
+def test_static_phase_drift_between_last_two_windows():
+    early = np.full(40, 50 * PS)
+    before = np.full(32, -7 * PS) + np.tile([-1, 1], 16) * PS
+    last = np.full(32, -4 * PS) + np.tile([2, -2], 16) * PS
+    assert static_phase_drift(np.concatenate((early, before, last))) == pytest.approx(3 * PS)
+    assert static_phase_drift(np.concatenate((early, last, before))) == pytest.approx(3 * PS)
+
+
+def test_static_phase_drift_of_a_decaying_tail():
+    # 1 ps a cycle less each cycle: means of -1.5 and -5.5 ps over windows of 4
+    errors = -np.arange(8) * PS
+    assert static_phase_drift(errors, last=4) == pytest.approx(4 * PS)
+    assert static_phase_drift(errors[::-1], last=4) == pytest.approx(4 * PS)
+    assert static_phase_drift(np.full(64, -7.5 * PS)) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, last", [
+    (np.zeros(63), 32),
+    (np.array([]), 32),
+    (np.r_[np.zeros(63), np.nan], 32),
+    (np.zeros(64), 0),
+    (np.zeros(64), 2.5),
+])
+def test_static_phase_drift_rejects_bad_input(errors, last):
+    with pytest.raises(ValueError):
+        static_phase_drift(errors, last)
 
 
 # -- decay_constant ----------------------------------------------------------
