@@ -41,7 +41,17 @@ An earlier return to the narrow gear was tried on the same decks, after 32 cycle
 
 Each entry gives the last 32 cycles' mean and its change from the 32 before. The fast gear still carries about 10 ps of its own tail at cycle 32 (3.3 ps at cycle 64, tt), so the narrow gear starts further out, overshoots the settled error by about 0.1 ps and recovers slowly. The change falls under 0.5 ps up to 50 ns sooner, but the mean is not settled to 0.1 ps any sooner, so the run keeps the 64 cycles that the logic holds the fast gear.
 
-A larger step limit in the locked tail was not tried. The settling run's figure moves by several ps with its step setting (doc/notes, settling run not converged in its time step), 20 ps stopped at a divided edge under every option tried, and a tail at another limit would need a second run started from the first one's state.
+A larger step limit was tried on the whole settling run, with the bench's options (chgtol 1e-16, trtol 1), on the bench's own settling decks at tt and ss. A limit for the locked tail alone would need a second run started from the first one's state, and was not tried. The table below gives the runs, with a tighter run at 8 ps at tt.
+
+| Run | Time points | CPU, s | Static phase error, ps | Drift, ps | Largest gap in a cycle, ps |
+|---|---|---|---|---|---|
+| tt, 8 ps | 150,349 | 927 | 7.524 | 0.221 | |
+| tt, 10 ps (the bench) | 129,600 | 901 | 7.501 | 0.215 | 0.11 from 8 ps |
+| tt, 12 ps | 115,526 | 738 | 7.519 | 0.220 | 0.08 from 8 ps |
+| ss, 10 ps (the bench) | 165,101 | 1150 | 7.192 | 0.011 | |
+| ss, 12 ps | 146,717 | 938 | 7.217 | 0.059 | 0.09 from 10 ps |
+
+A 12 ps limit ran through at tt and ss, moved the figure by under 0.03 ps and saved 11 % of the time points. It is not taken, because at ff the settling run already stalls at 10 ps with some fits of the stand-in and runs at 9 ps, and a new limit needs the bench run again at every corner. The CPU of these runs follows the machine's load as much as the time points.
 
 The loop bench was run at each corner with these stops (`signoff sim signoff/naiad_step.toml loop --corner X`, pool of one, beside the whole run at tt and other work on the machine), and every row of the bench was met. The table below gives its figures.
 
