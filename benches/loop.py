@@ -67,9 +67,14 @@ FINE_STEP     = "1p"          # second step limit at the preset, for the step of
 # 0.07 ps in every cycle. signoff voids a run whose command printed an
 # ngspice error, so in sign-off the first setting must run; the later ones
 # give a run outside sign-off its figures and say which setting to take.
+# At tt and ss the run takes 12 ps, because at 1.2 us the 10 ps run at ss
+# passed the bench's 30 minutes in a loaded CI run. On the same decks 12 ps
+# read within 0.03 ps of 10 ps and 8 ps at tt and of 10 ps at ss, with 11 %
+# fewer time points (doc/notes, settling run stopped before it had settled).
 TIGHT         = "chgtol=1e-16 trtol=1"
 SETTLING_RUNS = {"ff": (("9p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("3p", ""))}
-DEFAULT_SETTLING_RUNS = (("10p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("5p", ""))
+DEFAULT_SETTLING_RUNS = (("12p", TIGHT), ("10p", TIGHT), ("7p", TIGHT), ("5p", TIGHT),
+                         ("5p", ""))
 # Settling run's stop by process, which the whole run at that corner takes
 # too. The narrow gear's tail after the gear switch is slowest at ss, and
 # each stop lies past the point where the last two 32-cycle means of the

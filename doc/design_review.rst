@@ -427,3 +427,22 @@ fails at a corner, and low where only a budget moves.
        invariants checked every cycle (23 and 12 breaks on the old
        sequencer, none now, no listed miss). The register test writes a
        short PRESET_HOLD and reads back 255.
+   * - R44
+     - The settling run stopped at 700 ns whether or not it had settled,
+       and its tail still fell by about 1 ps per 50 ns at tt and 1.5 to
+       2 ps at ss, so the row read 6.77 and 3.46 ps against a settled
+       offset of about -7.5 and -7.2 ps whose source was not known.
+     - medium
+     - The settling run stops by corner (900 ns at tt, 1,200 ns at ss,
+       700 ns at ff), each where the change between its last two 32-cycle
+       means is at most half the 0.5 ps limit, and the whole run stops
+       where tt's does. The offset was taken apart by short runs at tt:
+       -9.8 ps of it comes from the pump's dummy switches turning on before
+       its output switches turn off, against +2.8 ps of the pump's own
+       switching charge and -0.7 ps from the detector and the drivers
+       (doc/notes, static phase error of the loop by source). The pump was
+       not changed.
+     - Project row static_phase_drift (loop bench, every corner), and the
+       table of the static phase error by source at tt from make offset
+       (datasheet Section 7.2).
+

@@ -348,8 +348,8 @@ def test_pilot_deck_keeps_its_state(monkeypatch):
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("process, chain", [
     ("ff", [("9p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT), ("3p", "")]),
-    ("tt", [("10p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT), ("5p", "")]),
-    ("ss", [("10p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT), ("5p", "")])])
+    ("tt", [("12p", loop.TIGHT), ("10p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT)]),
+    ("ss", [("12p", loop.TIGHT), ("10p", loop.TIGHT), ("7p", loop.TIGHT), ("5p", loop.TIGHT)])])
 @pytest.mark.parametrize("stalls", [1, 2])
 def test_settling_run_takes_the_next_setting_after_a_stall(monkeypatch, tmp_path, process, chain,
                                                             stalls):

@@ -51,7 +51,7 @@ A larger step limit was tried on the whole settling run, with the bench's option
 | ss, 10 ps (the bench) | 165,101 | 1150 | 7.192 | 0.011 | |
 | ss, 12 ps | 146,717 | 938 | 7.217 | 0.059 | 0.09 from 10 ps |
 
-A 12 ps limit ran through at tt and ss, moved the figure by under 0.03 ps and saved 11 % of the time points. It is not taken, because at ff the settling run already stalls at 10 ps with some fits of the stand-in and runs at 9 ps, and a new limit needs the bench run again at every corner. The CPU of these runs follows the machine's load as much as the time points.
+A 12 ps limit ran through at tt and ss, moved the figure by under 0.03 ps and saved 11 % of the time points. It was not taken at first, because at ff the settling run already stalls at 10 ps with some fits of the stand-in and runs at 9 ps, and a new limit needs the bench run again at every corner. The CPU of these runs follows the machine's load as much as the time points.
 
 The loop bench was run at each corner with these stops (`signoff sim signoff/naiad_step.toml loop --corner X`, pool of one, beside the whole run at tt and other work on the machine), and every row of the bench was met. The table below gives its figures.
 
@@ -85,3 +85,10 @@ The settling run's cost grows with its stop, at about 143 time points a nanoseco
 | the same, ff | 900 | 145,289 | 838 |
 
 The whole transistor run at tt (`make loop-full CORNER=tt`) now stops at 900 ns. At its 3 ps step limit it reached 224 ns in its first 35 CPU-minutes, so it takes about two and a half hours.
+
+## Time-out in the CI run
+
+The first clean-clone CI run with these stops (.ci/run on 0a2cfdd, 8 cores, a whole transistor run beside it) failed. The loop bench at ss passed its 30 minutes and gave no figure, so six rows at ss had none. Its settling run started 3 minutes into the bench and had reached 1,079 ns of its 1,200 ns after 27 minutes, at about 10.8 ms of CPU a time point against 7.0 ms in the runs above on a lighter machine. Device evaluation took 90 % of the run's time (matrix load 1,276 of 1,419 s in the same CI run's settling run at tt), so the time goes with the number of points and the load, not with the matrix.
+
+The settling run now takes 12 ps at tt and ss, with 10 ps as its first fallback, and ff keeps its 9 ps. The configuration sets patience to 1.5, so every time-out is taken one and a half times (45 minutes for the loop bench), because a 2-core machine runs each bench on both cores beside its own pool and a loaded 8-core machine slows every point by half again.
+
