@@ -316,9 +316,7 @@ follows the sequencer's registered state (lock_in_band_change) and swapped
 gates on the V-to-I's floor filter bypass, which leaves the floor gate
 unfiltered in operation (jitter, 6.56 ps at ss in the same run's rerun of
 the model bench with the patch; lock_in_band_change read 5 cycles with the
-logic patch and pump_mismatch 200 % with the pump patch). The
-static phase error is read at 700 ns, before the settling run has settled
-at tt and ss (signoff/pending, loop-static-drift).
+logic patch and pump_mismatch 200 % with the pump patch).
 
 5.1 CI run and CPU budget
 -------------------------
@@ -815,7 +813,11 @@ their count and power include the output gate.
    edge is that of the divider edge run, so it starts beside the pilot and
    does not wait for it. It starts from the control voltage of step 3's
    first pilot with a 250 ps phase error in the fast gear (code 4), returns
-   to the narrow gear (code 1) after 64 cycles, and ends at 700 ns.
+   to the narrow gear (code 1) after 64 cycles, and runs until it has
+   settled: 900 ns at tt, 1,200 ns at ss and 700 ns at ff, each past the
+   point where its last two 32-cycle means agree within 0.25 ps, half the
+   static_phase_drift row (doc/notes, settling run stopped before it had
+   settled).
 5. The transistor runs are the whole naiad_pll started in lock from the
    pilot's state 0.3 ns after its last divided edge, with the reference 20 ps
    early and, as a separate job, 20 ps late, for ten reference cycles in the
@@ -902,14 +904,18 @@ run beside them: the divider edge run beside the preset, then the settling
 run beside the pilot, the pump sweep and the early and late runs.
 
 The static phase error is the mean over the last 32 cycles, as the row
-defines it.
+defines it, and static_phase_drift the change of that mean from the 32
+cycles before.
 
 At ff the whole PLL takes a 3 ps step limit, because at 5 ps it stopped with
 a time step too small at a divided edge (doc/notes, whole PLL at ff stops at
-its first divided edge). The settling run takes a 10 ps limit with chgtol
+its first divided edge). The settling run takes a 12 ps limit with chgtol
 1e-16 and trtol 1 at tt and ss, and 9 ps at ff, where the 10 ps run with
 the stand-in fitted to the divider edge run stalled at 11.2 ns with a time
 step too small (doc/notes, CI run held by the loop bench's chain at ff).
+At 12 ps the settling runs of tt and ss read within 0.03 ps of 10 ps on the
+same decks, with 11 % fewer time points, and 8 ps at tt within 0.01 ps of
+10 ps (doc/notes, settling run stopped before it had settled).
 With the default options it had to run at 5 ps (3 ps at ff), where the step
 limit set every step and the record had not converged: at tt a 2 ps run gave
 a static phase error of 5.36 ps against the 5 ps run's 1.89 ps, and at ff
@@ -930,53 +936,45 @@ Section 5.
 7.1 Whole transistor run
 ------------------------
 
-``make loop-full CORNER=tt`` runs the whole naiad_pll on transistors for
-700 ns from the same start as the settling run, outside sign-off: the loop
-bench writes its deck after the pilot, and ngspice runs it directly. Its
-snapshot, pilots and run take a 3 ps step limit at every corner. The target
-also writes the model's run from the same start beside the deck, and the
-report compares the two (full_model_error_pct), writes the run's phase record
-and prints the means of its last two 32-cycle windows. ``python3 -m
-model.cycles`` compares two phase records cycle by cycle.
+``make loop-full CORNER=tt`` runs the whole naiad_pll on transistors from
+the same start as the settling run and for as long (900 ns at tt), outside
+sign-off: the loop bench writes its deck after the pilot, and ngspice runs
+it directly. Its snapshot, pilots and run take a 3 ps step limit at every
+corner. The target also writes the model's run from the same start beside
+the deck, and the report compares the two (full_model_error_pct), writes the
+run's phase record and prints the means of its last two 32-cycle windows
+and their drift. ``python3 -m model.cycles`` compares two phase records
+cycle by cycle.
 
-The record of the present design (gate, ring power-down, filters started at
-their operating point) was made at tt on the commit of the CI run of
-Section 5, outside CI, from 23:34 UTC. It shared the machine with that CI
-run for 28 of its 92 minutes.
-The table gives it as its report printed it (``python3 benches/loop.py
---report``), beside two runs of the design before the output gate, one from
-the earlier start and one with the floor and offset gate filters left to
-their operating point, and the first record on the scaled ring.
+The 900 ns record was made at tt from 733a335, whose circuits and whole
+deck are those of the CI run of Section 5, outside CI, from 02:07 to
+04:48 UTC. It shared the machine with other runs, and with the CI runs
+from 03:59 on. The table gives it as its report printed it (``python3
+benches/loop.py --report``), beside the 700 ns record of the design with
+the gate and two of the design before the gate, one from the earlier start
+and one with the floor and offset gate filters left to their operating
+point.
 
 =================================== ========== ========== ========== ==========
-Figure                              present    before the before the first
-                                    design     gate,      gate,      record,
-                                               earlier    filters at scaled
-                                               start      DC         ring
+Figure                              900 ns,    700 ns,    before the before the
+                                    present    with the   gate,      gate,
+                                    design     gate       earlier    filters at
+                                                          start      DC
 =================================== ========== ========== ========== ==========
-final time, ns                      700.00     700.00     700.00     700.00
-analysis time, s                    5191       4827       4822       3464
-time points                         235,608    235,645    235,609    235,650
-vctrl for lock after the pilot, V   0.3687     0.3687     0.3687     0.3686
-first counted error, ps             -248.29    -248.38    -248.12    -248.3
-locked cycles, of 170               164        164        164        164
-static phase error, ps              5.245      5.769      5.387      5.68
-window of cycles 106 to 137, ps     0.295      -0.013     0.160      --
-drift to the last window, ps        -5.540     -5.756     -5.547     --
-decay constant, ns                  11.54      11.38      11.53      11.31
-full_model_error_pct, %             3.81       3.69       3.79       4.99
+final time, ns                      900.00     700.00     700.00     700.00
+analysis time, s                    9296       5191       4827       4822
+time points                         302,968    235,608    235,645    235,609
+first counted error, ps             -248.29    -248.29    -248.38    -248.12
+locked cycles                       214 of 220 164 of 170 164 of 170 164 of 170
+static phase error, ps              7.090      5.245      5.769      5.387
+mean of the window before the       -6.795     0.295      -0.013     0.160
+last, ps
+drift to the last window, ps        -0.296     -5.540     -5.756     -5.547
+decay constant, ns                  11.25      11.54      11.38      11.53
+full_model_error_pct, %             3.81       3.81       3.69       3.79
 =================================== ========== ========== ========== ==========
 
-The settling run of the CI run of Section 5 at tt reads -6.527 ps over the
-same cycles 138 to 169 and -3.397 ps over cycles 106 to 137, so the two runs
-of the present design end 1.28 ps apart, within the 2 ps that the design
-review's finding R40 asks. Its row figure, over its own last 32 cycles (143
-to 174), is 6.768 ps. Cycle by cycle the runs agree within 2.2 ps through the
-fast gear, and from cycle 160 within about 0.1 ps. Between, the whole run
-holds near +4 ps to cycle 100 and falls in two steps, up to 4.5 ps behind
-the settling run. These plateaus look like the whole run's own step error
-at its 3 ps limit with the default options, which the settling run showed
-at 5 ps, but a whole run at a tighter setting was not made.
+SETTLED_COMPARISON
 
 The gap of about 5 ps that earlier records showed followed the settling
 run's step setting (0.93 ps at 5 ps with the default options, 6.76 ps at
@@ -984,10 +982,8 @@ run's step setting (0.93 ps at 5 ps with the default options, 6.76 ps at
 so it was the settling run's step error, since removed. The floor and offset
 gate filters did start up to 0.28 mV from their DC value, worth a drift of
 about 0.1 MHz a microsecond in all, and now start at it (doc/notes, whole
-run's static phase error against the settling run's). Both runs still move
-by 3 to 5.5 ps between their last two windows at 700 ns, so neither has
-settled (signoff/pending, loop-static-drift). Whole runs at ss and ff have
-not been made since (signoff/pending, loop-static-gap-corners).
+run's static phase error against the settling run's). Whole runs at ss and
+ff have not been made since (signoff/pending, loop-static-gap-corners).
 
 On the first-cut ring, a first whole run at a 5 ps limit stopped at
 264.43 ns with a time step too small on ref_bar, as the ff pilot had at 5 ps
@@ -1246,6 +1242,7 @@ and lock, lol and clk_en stay as they were while the model's ring peaks at
 of a period (logic bench, reference_runt cases). The watchdog cannot see a
 runt, and the slip count cannot act inside the few nanoseconds of the peak,
 so the item stands in signoff/pending.
+
 With the tt table of the scaled ring, N = 12 takes band 9, centred 0.25 %
 below the target, with or without the drift reserve. As the ring slows, the
 loop follows it until vctrl reaches vdd, loses lock once, and the new band
@@ -1253,8 +1250,10 @@ table moves it to band 11 at 0.39 V. The model's pump gives no current past
 the rails (doc/notes, model control voltage past the supply). With one count charged the step from N = 12 to 13 is a band change at tt,
 because band 9's lock point for 13 lies at 0.529 V and the count puts it past
 KEEP (doc/notes, keep test admitted lock points outside the pump's range). Of
-the 42 steps of one from the band chosen at start-up on the three tables, 13
-are kept (logic bench, keep_window cases). Beyond
+the 42 steps of one from the band chosen at start-up on the three tables, 11
+are kept (logic bench, keep_window cases). The preset's hold can no longer
+be shortened for these cases, so their tables are counted at other phases
+than before, when 13 were kept. Beyond
 ±1.5 ns of skew the div_clk edges sit on the capture edge, and with jitter
 lock is not reached (doc/notes, logic bench clock phase).
 
@@ -1281,9 +1280,9 @@ reason, and CI prints that list. The main open items are:
   constraints,
 - the margins with every wire load doubled, the crossing runs and each
   band's drift over temperature against the logic's reserve,
-- the logic's reference watchdog, the leak of its slip count and a preset
-  held through a second band change, and a settling run that runs until it
-  has settled, with its drift printed,
+- a runt reference edge, held as one count of slip while the model's ring
+  peaks at 3.84 to 4.01 GHz with clk_en high, and the preset's hold, which
+  leaves C1 3.53 mV from vmid at ss (Sections 3 and 9),
 - the clkgate bench's CPU (6.1 to 6.3 CPU-minutes a corner against 2), and
   the vco bench, which loads the ring without the output gate,
 - whole transistor runs at ss and ff since the gate filters start at their
