@@ -249,9 +249,9 @@ The table below gives every row of the specification, and the project's own
 rows, with its state in the sign-off configuration signoff/naiad_step.toml.
 Figures are at tt / ss / ff from the bench named in the first column, as
 printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
-clean clone of 3be60ee, the commit that brings the output gate, the logic's
-clk_en, keep test and relock timeout, the ring's power-down and the step
-peak, 2026-12-21 23:48 to 2026-12-22 00:16 UTC, 28.1 minutes in all). The model rows come from the phase-domain model with
+clean clone of 10148a8, the commit that brings the reference watchdog, the
+slip leak, the held preset and the settling run that runs until it has
+settled, 2026-12-22 04:50 to 05:28 UTC, 38.5 minutes in all). The model rows come from the phase-domain model with
 parameters from the schematic (Section 8), the logic rows from a behavioural
 run (Section 9), and every other row from the schematic. The loop rows come
 from the loop bench's two runs (Section 7): lock and static phase error from
@@ -290,17 +290,20 @@ clkgate_runt_pulses         0 pulses              met: 0 / 0 / 0
 (clkgate, project row)
 ring_power_down_edges       0 edges               met: 0 / 0 / 0
 (ring_pd, project row)
-lock_typical (loop)         at least 32 cycles    met: 169 cycles at tt
-lock_corners (loop)         at least 32 cycles    met: 169 / 168 / 170
+lock_typical (loop)         at least 32 cycles    met: 219 cycles at tt
+lock_corners (loop)         at least 32 cycles    met: 219 / 293 / 170
                                                   cycles
-static_phase_error (loop)   at most 10 ps         met: 6.77 / 3.46 / 7.34
+static_phase_error (loop)   at most 10 ps         met: 7.52 / 7.22 / 7.34
                                                   ps
-model_agreement (loop)      at most 20 %          met: 5.02 / 5.21 / 5.54 %
+static_phase_drift (loop,   at most 0.5 ps        met: 0.220 / 0.059 / 0.116
+project row)                                      ps
+model_agreement (loop)      at most 20 %          met: 4.99 / 5.21 / 5.54 %
 loop_transistor_count       0 periods             met: 0 / 0 / 0
 (loop)
 loop_transistor_sign (loop) 0 checks              met: 0 / 0 / 0
 power (loop)                at most 12 mW         met: 4.28 mW at tt
-logic_bench (logic)         0 checks              met: 0 of 1,511 checks failed
+logic_bench (logic)         0 checks              met: 0 of 959,385 checks
+                                                  failed
 lock_in_band_change (logic) 0 cycles              met: 0
 logic_reset (logic)         0 outputs             met: 0
 logic_setup_slack,          as the specification  pending, no flow script
@@ -315,7 +318,7 @@ run: a swap of the pump's servo inputs (pump_mismatch), a lock detector that
 follows the sequencer's registered state (lock_in_band_change) and swapped
 gates on the V-to-I's floor filter bypass, which leaves the floor gate
 unfiltered in operation (jitter, 6.56 ps at ss in the same run's rerun of
-the model bench with the patch; lock_in_band_change read 5 cycles with the
+the model bench with the patch; lock_in_band_change read 22 cycles with the
 logic patch and pump_mismatch 200 % with the pump patch).
 
 5.1 CI run and CPU budget
@@ -332,22 +335,26 @@ runs the rows first and then reruns the rows of the planted faults. Every
 command bench prints cpu_s, its own CPU and that of its ngspice runs, and
 the loop bench one figure a run.
 
-The CI run of this section took 28.1 minutes on the eight cores: 0.5 for
-the packages and pytest, 25.4 for the rows and 2.3 for the faults. A whole
-transistor run (``make loop-full CORNER=tt``, one ngspice run) shared the
-machine with it from start to end, so the benches had seven cores and a
-half to themselves. The rows' benches printed 161 CPU-minutes, tt / ss / ff
-in CPU-seconds: vco 179 / 250 / 197, model 187 / 271 / 208, loop 1483 /
-1421 / 1965, pump_mc 194 / 150 / 231, spur 106 / 142 / 150, divider 386 /
-351 / 401, clkgate 373 / 368 / 375, ring_pd 42 / 39 / 42, logic 145. The
-clkgate benches, listed last, started once the loop benches had freed their
-slots and ended the rows 25.4 minutes in, 3.4 minutes after the divider
-benches. Four earlier clean-clone runs of the design before the output gate
-took 27.1, 30.2, 26.0 and 27.8 minutes here and 26.3 on the landing machine,
-with 171 to 204 CPU-minutes of user time, the benches' CPU moving by up to
-38 % between runs on the same decks; a deck's CPU moves with the machine,
-not with the benches beside it (doc/notes, CI run held by the loop bench's
-chain at ff).
+The CI run of this section took 38.5 minutes on the eight cores: 0.6 for
+the packages and pytest, 35.0 for the rows and 2.9 for the faults, with
+nothing else on the machine. The rows' benches printed 252 CPU-minutes,
+tt / ss / ff in CPU-seconds: vco 297 / 412 / 310, model 323 / 457 / 352,
+loop 2344 / 2576 / 2843, pump_mc 312 / 244 / 371, spur 164 / 212 / 208,
+divider 555 / 503 / 587, clkgate 531 / 517 / 519, ring_pd 60 / 55 / 63,
+logic 306. The benches whose decks did not change took 1.38 to 1.73 times
+(1.51 times in all) the CPU that they took in the previous CI run of
+3be60ee (28.1 minutes, with a whole transistor run beside it), so the
+machine ran every deck about half as slow again. The loop bench at ss, whose
+settling run now runs to 1.2 us, was the longest chain at 25.6 minutes of
+wall time, and the clkgate benches, listed last, ended the rows 5 minutes
+after it. A first CI run of these stops at a 10 ps limit (0a2cfdd) failed:
+the loop bench at ss passed its 30 minutes with its settling run at
+1,079 ns, so the settling run takes 12 ps at tt and ss and the configuration
+sets patience to 1.5, giving every bench one and a half times its time-out
+(doc/notes, settling run stopped before it had settled). Earlier clean-clone
+runs of the design before the output gate took 26.0 to 30.2 minutes here,
+with the benches' CPU moving by up to 38 % between runs on the same decks
+(doc/notes, CI run held by the loop bench's chain at ff).
 
 The table below gives each bench's CPU in the CI run of this section beside
 its share, which is the plan's (naiad-step architecture, Section 10), and
@@ -359,48 +366,51 @@ plan-clkgate-cpu).
 Bench            Share a   CI run, CPU-minutes   What the bench keeps
                  corner    tt / ss / ff
 ================ ========= ===================== ==================================
-vco              5         3.0 / 4.2 / 3.3       every band at 0.15 and 0.55 V,
+vco              5         5.0 / 6.9 / 5.2       every band at 0.15 and 0.55 V,
                                                  five periods of a slower point
                                                  a run; Kvco/f moved to model
-model            8         3.1 / 4.5 / 3.5       every band at vmid in two chains,
+model            8         5.4 / 7.6 / 5.9       every band at vmid in two chains,
                                                  the gain at each lock point, the
                                                  relock band's whole curve, codes
                                                  1 to 4, the ratio steps, the
                                                  jitter estimate at ss with its
                                                  kicks in two runs
-loop             28        24.7 / 23.7 / 32.8    the two runs as the plan gives
-                                                 them; a divider edge run for the
-                                                 stand-in, one pilot, transistor
-                                                 runs from its state; over its
-                                                 share at ff
-pump_mc          5         3.2 / 2.5 / 3.9       20 seeds and the repeat, the up
+loop             28        39.1 / 42.9 / 47.4    the two runs as the plan gives
+                                                 them, the settling run to 900 /
+                                                 1,200 / 700 ns; a divider edge
+                                                 run for the stand-in, one pilot,
+                                                 transistor runs from its state;
+                                                 over its share
+pump_mc          5         5.2 / 4.1 / 6.2       20 seeds and the repeat, the up
                                                  and down sweeps of every code
-spur             3         1.8 / 2.4 / 2.5       balanced lock in runs of 6
+spur             3         2.7 / 3.5 / 3.5       balanced lock in runs of 6
                                                  cycles at trtol 1, gain from two
                                                  points
-divider          6         6.4 / 5.9 / 6.7       one chain, 8 to 15 and 8 to 9
+divider          6         9.3 / 8.4 / 9.8       one chain, 8 to 15 and 8 to 9
                                                  both ways at two request phases,
                                                  three top-band periods a ratio;
                                                  over its share
-clkgate          2         6.2 / 6.1 / 6.3       two transients, 20 enable phases
+clkgate          2         8.9 / 8.6 / 8.7       two transients, 20 enable phases
                                                  on and off each; over its share
-ring_pd          --        0.7 / 0.7 / 0.7       one power-down run
+ring_pd          --        1.0 / 0.9 / 1.1       one power-down run
 pump (deck)      --        under 1               the pump bench's DC sweeps
-logic            10        2.4 (tt only)         the cocotb bench in two groups
+logic            10        5.1 (tt only)         the cocotb bench in three groups
                                                  side by side, the reset test
-faults                     2.3 minutes of wall   pump deck at every corner, logic
+faults                     2.9 minutes of wall   pump deck at every corner, logic
                            time                  bench, model bench at ss
 ================ ========= ===================== ==================================
 
-The drift and flow benches are not built yet. Every bench but the loop
-finishes within 8 CPU-minutes at any corner, and the loop within 33, which is
-over the 30 that the plan sets for it on one core (doc/notes, loop bench
-over its CPU budget). The loop bench keeps its pool of two runs and its
-settling run beside them, so on a two-core machine, which runs one bench at
-a time, it keeps three ngspice runs on the two cores; its CPU at ff would
-then take about 17 minutes of wall time, inside its 30. The rows' 161
-CPU-minutes take at least 81 minutes on two cores by the CPU alone, of the
-120 that CI allows; such a run was not made.
+The drift and flow benches are not built yet. In this run every bench but
+the loop finished within 10 CPU-minutes at any corner, and the loop within
+48, over the 30 that the plan sets for it on one core (doc/notes, loop bench
+over its CPU budget). Its settling run alone took 17.5 to 22.5 CPU-minutes
+(1,050 s at ff, 1,349 s at ss), inside the bench's time-out on one core. The
+loop bench keeps its pool of two runs and its settling run beside them, so
+on a two-core machine, which runs one bench at a time, it keeps three
+ngspice runs on the two cores. The rows' 252 CPU-minutes of this run would
+take at least 126 minutes on two cores by the CPU alone, over the 120 that
+CI allows, and about 84 at the CPU of the previous run's decks. Such a run
+was not made.
 
 6. Block benches
 ================
@@ -575,7 +585,7 @@ settled, least
 frequency change, first to last periods,   0.048    0.049    0.043
 %, largest
 settled ibias_vi and ibias_ring, uA        20.13    19.80    20.78
-bench CPU, s                               179      250      197
+bench CPU, s                               297      412      310
 ========================================== ======== ======== ========
 
 The table gives the CI run of Section 5 (vco bench, schematic), on the ring
@@ -612,7 +622,7 @@ worst mismatch over 20 seeds, %            63.16    53.17    74.51
 median over the seeds, %                   22.58    20.64    26.28
 worst seed, code, vctrl                    18, 2,   18, 2,   18, 2,
                                            0.15 V   0.15 V   0.15 V
-bench CPU, s                               194      150      231
+bench CPU, s                               312      244      371
 ========================================== ======== ======== ========
 
 The row misses its 5 % at every corner. Most of the error is the threshold
@@ -682,11 +692,11 @@ shortest steady phase / narrowest seen, ps 1062.8 / 1061.7 / 1064.2 /
 delay, input edge to div, ps               84.33    110.05   64.84
 top band at vdd, GHz                       5.732    4.496    7.321
 wrong counts from the top band             0        0        0
-bench CPU, s                               386      351      401
+bench CPU, s                               555      503      587
 ========================================== ======== ======== ========
 
-The bench takes 5.9 to 6.7 CPU-minutes a corner in that run, against the 6
-of the plan.
+The bench takes 8.4 to 9.8 CPU-minutes a corner in that run, against the 6
+of the plan, and took 5.9 to 6.7 on the same decks in the CI run before.
 Its chain runs at a 5 ps step limit, and a wider limit or a looser chgtol
 stopped it at ss with a time step too small on clkb (doc/notes, divider bench
 CPU budget). The top-band run follows the ring's rate, 7.3 GHz at ff with the
@@ -721,7 +731,7 @@ Kvco, GHz/V                                1.950    1.744    2.146
 ripple at 250 MHz, peak, uV                2.07     19.56    3.16
 ripple, peak to peak, uV                   1803     1910     2528
 balance offset at the sources, ps          -9.29    -9.85    -8.61
-bench CPU, s                               106      142      150
+bench CPU, s                               164      212      208
 ========================================== ======== ======== ========
 
 6.11 Output gate and ring power-down
@@ -756,13 +766,13 @@ enable's margin to the ring's rise, top    36.4     42.2     29.7
 band, ps
 ring edges from 1 to 20 ns after pd        0        0        0
 ring edges in the 2 ns before pd           9        8        11
-clkgate bench CPU, s                       373      368      375
-ring_pd bench CPU, s                       42       39       42
+clkgate bench CPU, s                       531      517      519
+ring_pd bench CPU, s                       60       55       63
 ========================================== ======== ======== ========
 
 The lowest band runs at a 4 ps step limit with chgtol 1e-18, because wider
 limits stopped with a time step too small on the pd nodes of the bias and
-the V-to-I, so the bench takes about three times the plan's 2 CPU-minutes
+the V-to-I, so the bench takes three to four times the plan's 2 CPU-minutes
 (doc/notes, gate bench's lowest band stalls at its step limit). Left to the
 plan's clamps on ibias and the floor filter's timer, the ring kept running
 for 32 ns after pd at tt, because the V-to-I's own filters drain through
@@ -852,30 +862,34 @@ divided duty, divider edge run /    0.2658 /     0.2656 /     0.2661 /
 pilot                               0.2657       0.2654       0.2661
 reference drivers' delay, ps        9.04         11.29        7.66
 first phase error, ps               -250.29      -250.24      -249.70
-locked cycles, of 175               169          168          170
-static phase error, ps              6.768        3.462        7.341
-decay constant, ns                  11.28        13.71        24.69
+settling run's stop, ns             900          1,200        700
+locked cycles                       219 of 225   293 of 300   170 of 175
+static phase error, ps              7.519        7.217        7.341
+mean of the 32 cycles before, ps    -7.298       -7.158       -7.225
+static phase drift, ps              0.220        0.059        0.116
+model's static phase error, ps      0.085        0.165        0.161
+decay constant, ns                  28.70        13.05        24.69
 count errors, of 10 cycles          0            0            0
 phase gap early minus late, first   40.09 /      40.01 /      40.01 /
 / last cycle, ps                    19.28        20.77        15.33
 vctrl gap early minus late, mV      0.268        0.198        0.394
 sign errors, of 2 checks            0            0            0
 power, mW                           4.28         3.10         6.29
-model against the settling run, %   5.02         5.21         5.54
+model against the settling run, %   4.99         5.21         5.54
 model's gap, last cycle, ps         18.43        21.30        14.15
 model against the runs' gap, %      4.83         1.32         3.15
-model_error_pct, worse of the two   5.02         5.21         5.54
-step limit, whole PLL / settling    5 / 10       5 / 10       3 / 9
+model_error_pct, worse of the two   4.99         5.21         5.54
+step limit, whole PLL / settling    5 / 12       5 / 12       3 / 9
 run, ps
-CPU of the preset, s                158          178          227
-CPU of the divider edge run, s      49           43           65
-CPU of the pilot, s                 132          129          244
-CPU early / late run, s             338 / 355    339 / 333    436 / 436
-CPU of the settling run, s          689          634          763
+CPU of the preset, s                254          291          340
+CPU of the divider edge run, s      80           72           103
+CPU of the pilot, s                 209          203          313
+CPU early / late run, s             431 / 455    429 / 435    598 / 624
+CPU of the settling run, s          1132         1349         1050
 time points early run / settling    9,285 /      9,284 /      15,383 /
-run                                 100,937      96,393       113,078
-bench CPU, s                        1483         1421         1965
-bench's wall time, minutes          13.1         12.5         15.1
+run                                 115,526      146,717      113,078
+bench CPU, s                        2344         2576         2843
+bench's wall time, minutes          21.3         25.6         20.9
 =================================== ============ ============ ============
 
 The sign row holds when the early run ends with the higher voltage on the
@@ -974,7 +988,18 @@ decay constant, ns                  11.25      11.54      11.38      11.53
 full_model_error_pct, %             3.81       3.81       3.69       3.79
 =================================== ========== ========== ========== ==========
 
-SETTLED_COMPARISON
+Both runs have settled. The whole run's last two windows differ by 0.30 ps
+and the settling run's of the CI run of Section 5 at tt by 0.22 ps, under
+the 0.5 ps of the static_phase_drift row. Over the same cycles 188 to 219
+the whole run reads -7.090 ps and that settling run -7.510 ps, 0.42 ps
+apart, and over cycles 156 to 187 -6.795 and -7.198 ps, 0.40 ps apart
+(``python3 -m model.cycles`` on the two phase records). The settling run's
+row figure, over its own last 32 cycles (193 to 224), is 7.519 ps. The two
+700 ns records of the table had not settled, and their last windows moved
+by 5.5 to 5.8 ps. Cycle by cycle the runs still part by up to 4.5 ps in the
+early narrow gear, where the whole run holds a plateau and falls in steps,
+which look like the whole run's own step error at its 3 ps limit with the
+default options; a whole run at a tighter setting was not made.
 
 The gap of about 5 ps that earlier records showed followed the settling
 run's step setting (0.93 ps at 5 ps with the default options, 6.76 ps at
@@ -1107,7 +1132,7 @@ worst overshoot of an open step,    53.8         41.4         69.6
 % of 250 MHz
 highest output of a gated step,     3.924        3.860        4.005
 GHz (14 to 15)
-bench CPU, s                        187          271          208
+bench CPU, s                        323          457          352
 =================================== ============ ============ ============
 
 The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most
@@ -1283,7 +1308,7 @@ reason, and CI prints that list. The main open items are:
 - a runt reference edge, held as one count of slip while the model's ring
   peaks at 3.84 to 4.01 GHz with clk_en high, and the preset's hold, which
   leaves C1 3.53 mV from vmid at ss (Sections 3 and 9),
-- the clkgate bench's CPU (6.1 to 6.3 CPU-minutes a corner against 2), and
+- the clkgate bench's CPU (8.6 to 8.9 CPU-minutes a corner against 2), and
   the vco bench, which loads the ring without the output gate,
 - whole transistor runs at ss and ff since the gate filters start at their
   operating point (Section 7.1),
@@ -1293,7 +1318,9 @@ reason, and CI prints that list. The main open items are:
 - vctrl carried to vdd when the ring slows by 14 % in a held band, before the
   loss of lock starts a new band table, past the pump's matched range
   (Section 9),
-- the loop and divider benches' CPU time against the plan's shares
+- the loop, divider, clkgate, vco, pump_mc and spur benches' CPU time
+  against the plan's shares in a CI run where every deck took half as long
+  again as in the run before, and a two-core CI run, which was not made
   (Section 5.1),
 - figures of the plan missed at ss or ff with the rows met: the narrow-gear
   bandwidth (1.86 MHz at ss against 2.0 MHz), the fast-gear bandwidth

@@ -39,7 +39,7 @@ whose first cycles overshoot past 3.75 GHz.
 The table below gives the main figures of the present design. Every figure
 names the bench, corner and configuration that made it. Unless the table
 says otherwise, they were printed by the sign-off run of CI (.ci/run on a
-clean clone of 3be60ee, 2026-12-21, 28.1 minutes on 8 cores), at tt / ss / ff
+clean clone of 10148a8, 2026-12-22, 38.5 minutes on 8 cores), at tt / ss / ff
 with
 signoff/naiad_step.toml. Circuit figures are from the schematic (nothing is
 drawn on ASAP7), model figures from the phase-domain model with parameters
@@ -48,8 +48,9 @@ holds the full tables, the runs behind them and the open items.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Closed loop, locked cycles of 175 | 169 / 168 / 170 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run) |
-| Static phase error, narrow gear, read at 700 ns | 6.77 / 3.46 / 7.34 ps | at most 10 ps | same run |
+| Closed loop, locked cycles | 219 of 225 / 293 of 300 / 170 of 175 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run to 900 / 1,200 / 700 ns) |
+| Static phase error, narrow gear, settled | 7.52 / 7.22 / 7.34 ps | at most 10 ps | same run |
+| Static phase drift, last two 32-cycle means | 0.220 / 0.059 / 0.116 ps | at most 0.5 ps | same run |
 | Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs) |
 | Early minus late phase gap over ten cycles | 40.1 to 19.3 / 40.0 to 20.8 / 40.0 to 15.3 ps | must shrink | schematic, loop bench (transistor runs) |
 | Model against the loop's runs (model_error_pct) | 5.0 / 5.2 / 5.5 % | at most 20 % | model and schematic, loop bench |
@@ -64,11 +65,12 @@ holds the full tables, the runs behind them and the open items.
 | Pump mismatch over 20 fixed seeds | 63.2 / 53.2 / 74.5 % | at most 5 % | schematic, pump_mc bench: missed |
 | Reference spur, narrow gear | -101.8 / -83.3 / -97.4 dBc | at most -35 dBc | schematic, spur bench |
 | Divider, short phases over 8 ratio changes / wrong counts from the top band | 0 / 0 | 0 | schematic, divider bench |
-| Logic bench, failed checks of 1,511 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model) |
+| Logic bench, failed checks of 959,385 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model, with random sequences at five seeds) |
 | Highest output with the gate open over the kept steps of one | 3.129 / 3.354 / 3.174 GHz | at most 3.75 GHz | model, model bench (steps into 14 and 15 are gated: 3.92 / 3.86 / 4.01 GHz) |
 | Output gate, runt phases with clk_en stepped across a ring period | 0 / 0 / 0 | 0 | schematic, clkgate bench (lowest band at 0.15 V, top band at vdd) |
 | Ring output edges from 1 ns after pd | 0 / 0 / 0 | 0 | schematic, ring_pd bench |
-| Whole 700 ns transistor loop, locked cycles of 170 / static phase error | 164 / 5.25 ps (settling run over the same cycles 6.53 ps) | at least 32 / at most 10 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit) on the commit of the CI run, outside sign-off, tt |
+| Whole 900 ns transistor loop, locked cycles of 220 / static phase error / drift | 214 / 7.09 ps / 0.30 ps (settling run over the same cycles 7.51 ps) | at least 32 / at most 10 ps / at most 0.5 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit) from 733a335, whose circuits are the CI run's, outside sign-off, tt |
+| Static phase error by source at tt, largest term | -9.78 ps from the pump's dummy switch timing, -8.05 ps in all | none | schematic, `make offset` at 7b68e0c, outside sign-off |
 
 The pump's mismatch run misses its row, and the logic's flow is not built.
 These and every other open item are listed in signoff/pending with their
@@ -95,8 +97,9 @@ blocks` each block's own bench, and `make vco`, `make model`, `make pump-mc`,
 ring-pd` the benches of those names.
 `make logic` runs the logic's bench, `make band-table` the whole band table
 of one corner for tests/cases, `make offset` the static phase error's terms
-by source at tt, and `make loop-full CORNER=tt` the whole
-700 ns transistor loop, which takes about an hour and runs outside sign-off.
+by source at tt, and `make loop-full CORNER=tt` the whole transistor loop
+for as long as that corner's settling run (900 ns at tt), which takes about
+two and a half hours and runs outside sign-off.
 
 ## 4. Sign-off
 
