@@ -349,9 +349,12 @@ settling run now runs to 1.2 us, was the longest chain at 25.6 minutes of
 wall time, and the clkgate benches, listed last, ended the rows 5 minutes
 after it. A first CI run of these stops at a 10 ps limit (0a2cfdd) failed:
 the loop bench at ss passed its 30 minutes with its settling run at
-1,079 ns, so the settling run takes 12 ps at tt and ss and the configuration
-sets patience to 1.5, giving every bench one and a half times its time-out
-(doc/notes, settling run stopped before it had settled). Earlier clean-clone
+1,079 ns, so the settling run takes 12 ps at tt and ss (doc/notes, settling
+run stopped before it had settled). The run of this section also set
+patience to 1.5 in the configuration, one and a half times every bench's
+time-out. No bench came near its own (the loop bench at ss took 25.6 of its
+30 minutes), so patience has been taken out since, and the run's verdict
+and figures stand without it. Earlier clean-clone
 runs of the design before the output gate took 26.0 to 30.2 minutes here,
 with the benches' CPU moving by up to 38 % between runs on the same decks
 (doc/notes, CI run held by the loop bench's chain at ff).

@@ -90,5 +90,5 @@ The whole transistor run at tt (`make loop-full CORNER=tt`) now stops at 900 ns.
 
 The first clean-clone CI run with these stops (.ci/run on 0a2cfdd, 8 cores, a whole transistor run beside it) failed. The loop bench at ss passed its 30 minutes and gave no figure, so six rows at ss had none. Its settling run started 3 minutes into the bench and had reached 1,079 ns of its 1,200 ns after 27 minutes, at about 10.8 ms of CPU a time point against 7.0 ms in the runs above on a lighter machine. Device evaluation took 90 % of the run's time (matrix load 1,276 of 1,419 s in the same CI run's settling run at tt), so the time goes with the number of points and the load, not with the matrix.
 
-The settling run now takes 12 ps at tt and ss, with 10 ps as its first fallback, and ff keeps its 9 ps. The configuration sets patience to 1.5, so every time-out is taken one and a half times (45 minutes for the loop bench), because a 2-core machine runs each bench on both cores beside its own pool and a loaded 8-core machine slows every point by half again.
+The settling run now takes 12 ps at tt and ss, with 10 ps as its first fallback, and ff keeps its 9 ps. In the next clean-clone CI run (10148a8) the loop bench at ss took 25.6 minutes of wall time and 2,576 CPU-seconds, its settling run 1,349 s for 146,717 points (9.2 ms a point), on a machine on which every unchanged deck took about 1.5 times its CPU of the CI run the night before. That run also set patience to 1.5 in the configuration, a longer time-out for every bench. No bench came near its own time-out (the loop bench at ss was the longest, at 25.6 of its 30 minutes), so patience was taken out again, since a longer time-out would only hide CPU that the plan's Section 10 shares out. The loop bench keeps 4.4 minutes of margin at ss on such a machine, and about 12 at the speed of the run before.
 
