@@ -353,8 +353,9 @@ the loop bench at ss passed its 30 minutes with its settling run at
 run stopped before it had settled). The run of this section also set
 patience to 1.5 in the configuration, one and a half times every bench's
 time-out. No bench came near its own (the loop bench at ss took 25.6 of its
-30 minutes), so patience has been taken out since, and the run's verdict
-and figures stand without it. Earlier clean-clone
+30 minutes), so patience has been taken out since. The CI run of 64fa7cf,
+without it, was green in 39.5 minutes with the same verdict and row
+figures, the loop bench at ss taking 26.5 of its 30 minutes. Earlier clean-clone
 runs of the design before the output gate took 26.0 to 30.2 minutes here,
 with the benches' CPU moving by up to 38 % between runs on the same decks
 (doc/notes, CI run held by the loop bench's chain at ff).
