@@ -19,7 +19,7 @@ FULLDIR := build/loop_full
 TABLES  := build/band_table
 
 .PHONY: deps test unit signoff run loop loop-full plots blocks vco model pump-mc preset divider spur \
-        ring-pd clkgate logic lock-copy band-table offset
+        ring-pd clkgate logic lock-copy band-table offset slowdown
 
 # ----------------------------------------------------------------------------
 # CI entry
@@ -134,3 +134,13 @@ clkgate:
 # ----------------------------------------------------------------------------
 lock-copy:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# ----------------------------------------------------------------------------
+# Ring slowdown
+# ----------------------------------------------------------------------------
+# Largest slowdown of every band that the committed band tables still cover,
+# with the fast gear at the lock points it leaves, from the model bench's
+# figures of the CI run. MODEL_RUN names a model bench run (CORNER/command.log
+# and CORNER/pump.csv) to take its own figures and pump curves instead.
+slowdown:
+	$(PYTHON) -m model.slowdown $(if $(MODEL_RUN),--model-run $(MODEL_RUN))
