@@ -26,9 +26,9 @@ Xbias     ibias_cp ibias_vi ibias_ring vmid pd vdd 0  naiad_bias
 Vcp       ibias_cp    cp_load    0
 Vvi       ibias_vi    vi_load    0
 Vring     ibias_ring  ring_load  0
-Ncp_load    cp_load    cp_load    0  0  nmos_lvt  nfin=4
-Nvi_load    vi_load    vi_load    0  0  nmos_lvt  nfin=4
-Nring_load  ring_load  ring_load  0  0  nmos_lvt  nfin=4
+Ncp_load    cp_load    cp_load    0  0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Nvi_load    vi_load    vi_load    0  0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Nring_load  ring_load  ring_load  0  0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
 Cw_vmid     vmid  0  {cwire}
 
 * Attofarad nodes in the bias stall the solver at pd release unless chgtol

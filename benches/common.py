@@ -561,6 +561,12 @@ def run_cost(log):
 # ----------------------------------------------------------------------------
 # Pump curves, fed by naiad_bias
 # ----------------------------------------------------------------------------
+def junctions(fins):
+    """Source and drain junction areas and perimeters of a device of `fins` fins."""
+    return (f"asej={{{fins}*jarea}} adej={{{fins}*jarea}} "
+            f"psej={{{fins}*jperim}} pdej={{{fins}*jperim}}")
+
+
 def driver(name, level):
     """A static level through the project's own inverter; level is the pin's."""
     source = "0" if level else "{vdd}"
@@ -576,9 +582,9 @@ def bias_lines():
     lines += [
         "Xbias      bias_cp bias_vi bias_ring vmid pd vdd 0 naiad_bias",
         "Vsense     bias_cp ibias 0",
-        "Nvi_load   bias_vi bias_vi 0 0 nmos_slvt nfin=4 l=42n "
+        f"Nvi_load   bias_vi bias_vi 0 0 nmos_slvt nfin=4 l=42n {junctions(4)} "
         "delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}",
-        "Nring_load bias_ring bias_ring 0 0 nmos_slvt nfin=4 l=42n "
+        f"Nring_load bias_ring bias_ring 0 0 nmos_slvt nfin=4 l=42n {junctions(4)} "
         "delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}",
     ]
     lines += [f"Cw_{net} {net} 0 {{cwire}}"

@@ -39,15 +39,15 @@ Vctrl_off   vctrl_off   0  0.15
 * ----------------------------------------------------------------------------
 * Bias loads and wire
 * ----------------------------------------------------------------------------
-Ncp_low     cp_low     cp_low     0 0  nmos_lvt  nfin=4
-Nvi_low     vi_low     vi_low     0 0  nmos_lvt  nfin=4
-Nring_low   ring_low   ring_low   0 0  nmos_lvt  nfin=4
-Ncp_high    cp_high    cp_high    0 0  nmos_lvt  nfin=4
-Nvi_high    vi_high    vi_high    0 0  nmos_lvt  nfin=4
-Nring_high  ring_high  ring_high  0 0  nmos_lvt  nfin=4
-Ncp_off     cp_off     cp_off     0 0  nmos_lvt  nfin=4
-Nvi_off     vi_off     vi_off     0 0  nmos_lvt  nfin=4
-Nring_off   ring_off   ring_off   0 0  nmos_lvt  nfin=4
+Ncp_low     cp_low     cp_low     0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Nvi_low     vi_low     vi_low     0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Nring_low   ring_low   ring_low   0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Ncp_high    cp_high    cp_high    0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Nvi_high    vi_high    vi_high    0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Nring_high  ring_high  ring_high  0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Ncp_off     cp_off     cp_off     0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Nvi_off     vi_off     vi_off     0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
+Nring_off   ring_off   ring_off   0 0  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}
 Cw_vmid_low    vmid_low    0  {cwire}
 Cw_vmid_high   vmid_high   0  {cwire}
 Cw_vmid_off    vmid_off    0  {cwire}

@@ -457,9 +457,9 @@ def mirror_deck(header, cells, start, vdd, vctrl, drains, gains=None):
     lines += top
     lines += [
         "* replicas of the starving devices, drains held at their mean",
-        "Nrep_p rep_p itune vdd vdd pmos_slvt nfin=12 l=42n "
+        f"Nrep_p rep_p itune vdd vdd pmos_slvt nfin=12 l=42n {common.junctions(12)} "
         "delvtrand={mm*mmsig1/sqrt(12)*agauss(0,1,1)}",
-        "Nrep_n rep_n xring.nbias 0 0 nmos_slvt nfin=6 l=42n "
+        f"Nrep_n rep_n xring.nbias 0 0 nmos_slvt nfin=6 l=42n {common.junctions(6)} "
         "delvtrand={mm*mmsig1/sqrt(6)*agauss(0,1,1)}",
         f"Vrep_p rep_p 0 {drains[0]:.6f}",
         f"Vrep_n rep_n 0 {drains[1]:.6f}",
@@ -569,6 +569,7 @@ def scaled_cell(block, factor, devices):
             fins = int(re.search(r"nfin=(\d+)", line).group(1))
             line = re.sub(r"nfin=\d+", f"nfin={fins * factor}", line)
             line = line.replace(f"sqrt({fins})", f"sqrt({fins * factor})")
+            line = line.replace(f"{{{fins}*", f"{{{fins * factor}*")
         lines.append(line)
     return lines
 

@@ -12,14 +12,14 @@ naiad_pfd testbench: pulse widths, hold and power
 * ============================================================================
 * Four gate pairs of two fins each, about the pump switch load on one output.
 .subckt switch_load in vdd vss
-Nload1_n  out1 in vss vss nmos_lvt nfin=2
-Nload1_p  out1 in vdd vdd pmos_lvt nfin=2
-Nload2_n  out2 in vss vss nmos_lvt nfin=2
-Nload2_p  out2 in vdd vdd pmos_lvt nfin=2
-Nload3_n  out3 in vss vss nmos_lvt nfin=2
-Nload3_p  out3 in vdd vdd pmos_lvt nfin=2
-Nload4_n  out4 in vss vss nmos_lvt nfin=2
-Nload4_p  out4 in vdd vdd pmos_lvt nfin=2
+Nload1_n  out1 in vss vss nmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}
+Nload1_p  out1 in vdd vdd pmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}
+Nload2_n  out2 in vss vss nmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}
+Nload2_p  out2 in vdd vdd pmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}
+Nload3_n  out3 in vss vss nmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}
+Nload3_p  out3 in vdd vdd pmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}
+Nload4_n  out4 in vss vss nmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}
+Nload4_p  out4 in vdd vdd pmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}
 Cw_in     in   vss {cwire}
 .ends switch_load
 

@@ -20,8 +20,8 @@ Xpd       pd_in     pd  vdd vss naiad_inv
 * bias, with its other outputs in their receivers' diodes
 Xbias       bias_cp    bias_vi    bias_ring  vmid  pd  vdd_bias  vss  naiad_bias
 Vsense      bias_cp    ibias      0
-Nvi_load    bias_vi    bias_vi    vss  vss  nmos_slvt  nfin=4  l=42n  $ as the V-to-I's reference diode
-Nring_load  bias_ring  bias_ring  vss  vss  nmos_slvt  nfin=4  l=42n  $ as the ring's floor diode
+Nvi_load    bias_vi    bias_vi    vss  vss  nmos_slvt  nfin=4  l=42n  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}  $ as the V-to-I's reference diode
+Nring_load  bias_ring  bias_ring  vss  vss  nmos_slvt  nfin=4  l=42n  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}  $ as the ring's floor diode
 Cw_ibias    ibias      vss  {cwire}
 Cw_vmid     vmid       vss  {cwire}
 Cw_pd       pd         vss  {cwire}

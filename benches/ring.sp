@@ -23,7 +23,7 @@ Xpd       pd_in     pd  vdd 0 naiad_inv
 
 * bias
 Xbias     ibias_cp ibias_vi ibias_ring vmid pd vdd_bias 0 naiad_bias
-Ncp_load  ibias_cp  ibias_cp  0 0 nmos_lvt nfin=16 l=42n  $ as the pump's input diode
+Ncp_load  ibias_cp  ibias_cp  0 0 nmos_lvt  nfin=16  l=42n  asej={16*jarea} adej={16*jarea} psej={16*jperim} pdej={16*jperim}  $ as the pump's input diode
 Cw_vmid   vmid      0  {cwire}
 Cw_pd     pd        0  {cwire}
 

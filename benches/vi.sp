@@ -19,7 +19,7 @@ Xpd    pd_in  pd  vdd 0 naiad_inv
 * ----------------------------------------------------------------------------
 Xvi    vctrl itune_dut ibias_vi pd vdd 0 naiad_vi
 Vsense itune itune_dut 0
-Ndiode itune itune vdd vdd pmos_slvt nfin=672 l=42n delvtrand={mm*mmsig1/sqrt(672)*agauss(0,1,1)} $ copy of the ring's tuning diode
+Ndiode itune itune vdd vdd pmos_slvt  nfin=672  l=42n  asej={672*jarea} adej={672*jarea} psej={672*jperim} pdej={672*jperim}  delvtrand={mm*mmsig1/sqrt(672)*agauss(0,1,1)}  $ copy of the ring's tuning diode
 
 .dc vctrl 0 {vdd} 0.01
 

@@ -13,12 +13,12 @@ Xcell2 fout1 vdd  held2 fout2 mod2 vdd vss naiad_div23
 * ----------------------------------------------------------------------------
 * Output and retimer clock
 * ----------------------------------------------------------------------------
-Npda  divb    fout2  vdd  vdd  pmos_lvt  nfin=2  delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)} $ light load on the last cell
-Nnda  divb    fout2  vss  vss  nmos_lvt  nfin=2  delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)} $ light load on the last cell
-Npdb  div     divb   vdd  vdd  pmos_lvt  nfin=4  delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)} $ detector input, logic clock and wire
-Nndb  div     divb   vss  vss  nmos_lvt  nfin=4  delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)} $ detector input, logic clock and wire
-Npdc  retime  fout2  vdd  vdd  pmos_lvt  nfin=3  delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)} $ six flop clock pins
-Nndc  retime  fout2  vss  vss  nmos_lvt  nfin=3  delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)} $ six flop clock pins
+Npda  divb    fout2  vdd  vdd  pmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}  delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}  $ light load on the last cell
+Nnda  divb    fout2  vss  vss  nmos_lvt  nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}  delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}  $ light load on the last cell
+Npdb  div     divb   vdd  vdd  pmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}  delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}  $ detector input, logic clock and wire
+Nndb  div     divb   vss  vss  nmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}  delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}  $ detector input, logic clock and wire
+Npdc  retime  fout2  vdd  vdd  pmos_lvt  nfin=3  asej={3*jarea} adej={3*jarea} psej={3*jperim} pdej={3*jperim}  delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)}  $ six flop clock pins
+Nndc  retime  fout2  vss  vss  nmos_lvt  nfin=3  asej={3*jarea} adej={3*jarea} psej={3*jperim} pdej={3*jperim}  delvtrand={mm*mmsig1/sqrt(3)*agauss(0,1,1)}  $ six flop clock pins
 
 * ----------------------------------------------------------------------------
 * Request synchroniser and acknowledge

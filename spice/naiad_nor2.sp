@@ -9,14 +9,14 @@
 * ----------------------------------------------------------------------------
 * Pull-up, series
 * ----------------------------------------------------------------------------
-Npb  up_mid  b  vdd     vdd  pmos_lvt  nfin=4  delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}  $ twice the nmos, two in series
-Npa  y       a  up_mid  vdd  pmos_lvt  nfin=4  delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}  $ twice the nmos, two in series
+Npb  up_mid  b  vdd     vdd  pmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}  delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}  $ twice the nmos, two in series
+Npa  y       a  up_mid  vdd  pmos_lvt  nfin=4  asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}  delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}  $ twice the nmos, two in series
 
 * ----------------------------------------------------------------------------
 * Pull-down, parallel
 * ----------------------------------------------------------------------------
-Nna  y  a  vss  vss  nmos_lvt  nfin=2  delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}  $ a buffer's first stage and wire, near a kit x1
-Nnb  y  b  vss  vss  nmos_lvt  nfin=2  delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}  $ a buffer's first stage and wire, near a kit x1
+Nna  y  a  vss  vss  nmos_lvt          nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}  delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}  $ a buffer's first stage and wire, near a kit x1
+Nnb  y  b  vss  vss  nmos_lvt          nfin=2  asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}  delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}  $ a buffer's first stage and wire, near a kit x1
 
 * ----------------------------------------------------------------------------
 * Wire load

@@ -5,14 +5,14 @@
 .subckt naiad_vi vctrl itune ibias pd vdd vss
 
 * power-down inverter
-Npd_n            pd_b       pd         vss        vss        nmos_lvt   nfin=4            delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}        $ charges the offset filter through its bypass
-Npd_p            pd_b       pd         vdd        vdd        pmos_lvt   nfin=4            delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}        $ charges the offset filter through its bypass
+Npd_n            pd_b       pd         vss        vss        nmos_lvt   nfin=4           asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}      delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}   $ charges the offset filter through its bypass
+Npd_p            pd_b       pd         vdd        vdd        pmos_lvt   nfin=4           asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}      delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}   $ charges the offset filter through its bypass
 
 * floor and offset
-Nbias            ibias      ibias      vss        vss        nmos_slvt  nfin=4    l=42n   delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}        $ diode taking the 20 uA reference, wide to sit under the bias compliance
-Nfloor           itune      floor      vss        vss        nmos_slvt  nfin=56   l=42n   delvtrand={mm*mmsig1/sqrt(56)*agauss(0,1,1)}       $ x14 with the ring, fixed share of the offset
-Noffs            itune      offset     vss        vss        nmos_lvt   nfin=98   l=42n   delvtrand={mm*mmsig1/sqrt(98)*agauss(0,1,1)}       $ x14 with the ring, offset that tracks the tuning devices
-Nbias_off        ibias      pd         vss        vss        nmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ clamp, takes any reference left in power-down
+Nbias            ibias      ibias      vss        vss        nmos_slvt  nfin=4   l=42n   asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}      delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}   $ diode taking the 20 uA reference, wide to sit under the bias compliance
+Nfloor           itune      floor      vss        vss        nmos_slvt  nfin=56  l=42n   asej={56*jarea} adej={56*jarea} psej={56*jperim} pdej={56*jperim}  delvtrand={mm*mmsig1/sqrt(56)*agauss(0,1,1)}  $ x14 with the ring, fixed share of the offset
+Noffs            itune      offset     vss        vss        nmos_lvt   nfin=98  l=42n   asej={98*jarea} adej={98*jarea} psej={98*jperim} pdej={98*jperim}  delvtrand={mm*mmsig1/sqrt(98)*agauss(0,1,1)}  $ x14 with the ring, offset that tracks the tuning devices
+Nbias_off        ibias      pd         vss        vss        nmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ clamp, takes any reference left in power-down
 
 * floor and offset gate filters
 * The floor copies the bias core's noise and the offset the noise of the
@@ -24,30 +24,30 @@ Rfloor           ibias      floor      {1meg*rscale}
 Cfloor           floor      vss        {2p*cscale}
 Roffset          pd_b       offset     {1meg*rscale}
 Coffset          offset     vss        {2p*cscale}
-Nfloor_bypass_n  floor      bypass     ibias      vss        nmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ switch
-Nfloor_bypass_p  floor      bypass_b   ibias      vdd        pmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ switch
-Noffset_bypass_n offset     bypass     pd_b       vss        nmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ switch
-Noffset_bypass_p offset     bypass_b   pd_b       vdd        pmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ switch
+Nfloor_bypass_n  floor      bypass     ibias      vss        nmos_lvt   nfin=2           asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}      delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}   $ switch
+Nfloor_bypass_p  floor      bypass_b   ibias      vdd        pmos_lvt   nfin=2           asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}      delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}   $ switch
+Noffset_bypass_n offset     bypass     pd_b       vss        nmos_lvt   nfin=2           asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}      delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}   $ switch
+Noffset_bypass_p offset     bypass_b   pd_b       vdd        pmos_lvt   nfin=2           asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}      delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}   $ switch
 
 * bypass timer
 Rwake            pd_b       wake       {1meg*rscale}
 Cwake            wake       vss        {0.25p*cscale}
-Nwake_clear      wake       pd         vss        vss        nmos_lvt   nfin=2            delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}        $ resets the timer in power-down
-Nwake_snap       wake       bypass     vdd        vdd        pmos_lvt   nfin=1    l=336n  delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ latches wake high once it trips
-Nbypass_p        bypass     wake       vdd        vdd        pmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
-Nbypass_n        bypass     wake       vss        vss        nmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
-Nbypass_b_p      bypass_b   bypass     vdd        vdd        pmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
-Nbypass_b_n      bypass_b   bypass     vss        vss        nmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ logic only
+Nwake_clear      wake       pd         vss        vss        nmos_lvt   nfin=2           asej={2*jarea} adej={2*jarea} psej={2*jperim} pdej={2*jperim}      delvtrand={mm*mmsig1/sqrt(2)*agauss(0,1,1)}   $ resets the timer in power-down
+Nwake_snap       wake       bypass     vdd        vdd        pmos_lvt   nfin=1   l=336n  asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ latches wake high once it trips
+Nbypass_p        bypass     wake       vdd        vdd        pmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ logic only
+Nbypass_n        bypass     wake       vss        vss        nmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ logic only
+Nbypass_b_p      bypass_b   bypass     vdd        vdd        pmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ logic only
+Nbypass_b_n      bypass_b   bypass     vss        vss        nmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ logic only
 
 * tuning pair
 * The pmos half needs no switch: with every sink off it has no path to vss.
 * The nmos half takes vctrl through a transmission gate, so power-down costs
 * no headroom and no current in operation.
-Ntunn            itune      tune_gate  vss        vss        nmos_lvt   nfin=28   l=42n   delvtrand={mm*mmsig1/sqrt(28)*agauss(0,1,1)}       $ x14 with the ring, rising branch, strong above 0.3 V
-Ntunp            itune      vctrl      vdd        vdd        pmos_lvt   nfin=28   l=42n   delvtrand={mm*mmsig1/sqrt(28)*agauss(0,1,1)}       $ x14 with the ring, falling branch, strong below 0.4 V
-Npass_n          tune_gate  pd_b       vctrl      vss        nmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ carries only gate charge
-Npass_p          tune_gate  pd         vctrl      vdd        pmos_lvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ carries only gate charge
-Ngate_off        tune_gate  pd         vss        vss        nmos_rvt   nfin=1            delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}        $ clamp, rvt so that it draws little from the filter
+Ntunn            itune      tune_gate  vss        vss        nmos_lvt   nfin=28  l=42n   asej={28*jarea} adej={28*jarea} psej={28*jperim} pdej={28*jperim}  delvtrand={mm*mmsig1/sqrt(28)*agauss(0,1,1)}  $ x14 with the ring, rising branch, strong above 0.3 V
+Ntunp            itune      vctrl      vdd        vdd        pmos_lvt   nfin=28  l=42n   asej={28*jarea} adej={28*jarea} psej={28*jperim} pdej={28*jperim}  delvtrand={mm*mmsig1/sqrt(28)*agauss(0,1,1)}  $ x14 with the ring, falling branch, strong below 0.4 V
+Npass_n          tune_gate  pd_b       vctrl      vss        nmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ carries only gate charge
+Npass_p          tune_gate  pd         vctrl      vdd        pmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ carries only gate charge
+Ngate_off        tune_gate  pd         vss        vss        nmos_rvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ clamp, rvt so that it draws little from the filter
 
 * wire load
 Cw_pd_b          pd_b       vss        {cwire}

@@ -351,11 +351,13 @@ def test_slew_without_crossings_fails():
 
 def test_scaled_cell_scales_only_the_named_devices():
     block = [".subckt naiad_vi a b",
-             "Ntunn itune g vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*mmsig1/sqrt(2)*x}",
-             "Nbias ibias ibias vss vss nmos_slvt nfin=4 l=42n delvtrand={mm/sqrt(4)}",
+             "Ntunn itune g vss vss nmos_lvt nfin=2 l=42n asej={2*jarea} pdej={2*jperim} "
+             "delvtrand={mm*mmsig1/sqrt(2)*x}",
+             "Nbias ibias ibias vss vss nmos_slvt nfin=4 l=42n asej={4*jarea} delvtrand={mm/sqrt(4)}",
              ".ends naiad_vi"]
     lines = bench.scaled_cell(block, 3, ("ntunn",))
     assert "nfin=6 " in lines[1] and "sqrt(6)" in lines[1]
+    assert "asej={6*jarea}" in lines[1] and "pdej={6*jperim}" in lines[1]
     assert lines[2] == block[2]
 
 
