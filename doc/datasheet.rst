@@ -242,6 +242,33 @@ figure is its bench's mean supply current, with the V-to-I, in band 15 at
 current of their first cut, for the jitter row (Section 8.1). The whole PLL
 locked at 3.75 GHz draws 4.28 mW at tt with the output gate open (Section 7).
 
+
+4.1 Junctions and wire loads
+----------------------------
+
+Every device carries source and drain junction areas and perimeters scaled
+by its fin count, from one geometry in spice/junctions.sp, which the
+configuration includes. The kit's model cards leave the junction section
+empty, so the BSIM-CMG defaults of the model apply to these areas. The
+table below gives the geometry.
+
+================================== ===================================
+Quantity                           Value
+================================== ===================================
+fin pitch                          27 nm
+diffusion length of one fin        34 nm
+junction area of one fin           918 nm^2 (27 nm by 34 nm)
+junction perimeter of one fin      27 nm, the outer edge alone
+gate edge in the perimeter         no, and the sides are shared with
+                                   the neighbouring fins
+================================== ===================================
+
+Every local net carries 0.15 fF of wire load (spice/wires_x1.sp), doubled by
+spice/wires_x2.sp. Before the junctions
+were added, band 15 at ss and 0.55 V read 4.332 GHz and band 0 at ss and
+0.15 V 1.584 GHz (vco bench, ss, CI run of 10148a8). With them and the
+bank unchanged they read 3.964 and 1.543 GHz (vco bench, ss, 2523488).
+
 5. Sign-off rows
 ================
 

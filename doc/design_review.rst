@@ -25,8 +25,12 @@ clone and reading the changed cells, the logic and the pending list, and
 R35 to R40 from a second reading of the plan as changed by them. Findings
 R41 to R44 came from a review of the landing of the CI budget, by rerunning
 .ci/run on a clean clone and probing the logic with stopped references,
-runt edges and random request sequences. Each
-finding names its failing case,
+runt edges and random request sequences. Findings R45 to R53 came from a
+review that traced every met row back to its decks and records, and R54 to
+R57 from a reading of the plan as changed by them, with short oscillator
+runs with junction areas. R58 and R59 came from whole transistor runs at ss
+and ff and a loop bench run at the passives crossing, made at that review.
+Each finding names its failing case,
 its severity, the fix, and the test or run that covers it. A cover marked
 pending is listed in signoff/pending with its reason and is printed by CI.
 
@@ -445,4 +449,142 @@ fails at a corner, and low where only a budget moves.
      - Project row static_phase_drift (loop bench, every corner), and the
        table of the static phase error by source at tt from make offset
        (datasheet Section 7.2).
-
+   * - R45
+     - The loop and spur benches took the band nearest the target at vmid,
+       while the sequencer charges its drift reserve, so at ss they locked
+       N = 15 in band 14 at 0.4265 V where the sequencer takes band 15 at
+       0.2226 V. Every ss figure of the loop and the spur described a lock
+       point that the PLL never uses.
+     - high
+     - Every bench that locks the loop (loop, spur and the jitter
+       estimate) counts the bands at vmid with the model bench's own
+       routine and takes the band by the sequencer's rule, drift reserve
+       included, failing when it differs from the model bench's band.
+     - loop and spur benches print preset_band and sequencer_band at every
+       corner.
+   * - R46
+     - No device carried junction areas, so no node carried junction
+       capacitance. With them band 15 at ss and 0.55 V fell from 4.333 to
+       3.958 GHz, and the range's top margin at ss from 15.5 to 5.5 %.
+     - high
+     - Every device takes source and drain junction areas and perimeters
+       scaled by its fin count from one geometry (27 nm fin pitch, 34 nm
+       of diffusion a fin, the outer edge alone in the perimeter), under
+       the model's default junction parameters. Every corner is rerun.
+     - The whole configuration at tt, ss and ff, geometry in datasheet
+       Section 4.1.
+   * - R47
+     - The settling run's stop was fixed by process, so a slower lock
+       point (band 15 at ss) or a corner between the three would be read
+       before it had settled.
+     - medium
+     - The stop follows from the model's own settling run at the corner,
+       capped by the bench's time share.
+     - Project row static_phase_drift, with the stop and the model's
+       settling time printed beside it (loop bench, every corner).
+   * - R48
+     - The static phase error rests on about a picosecond of timing in the
+       pump: its dummy switches turn on 1.2 to 1.4 ps before its output
+       switches turn off, worth -9.78 ps at tt at 4.3 ps for each ps of
+       lead, so a skew of 0.6 ps moves the row by 2.5 ps.
+     - medium
+     - Only enabled branches toggle, and the dummies' coupled charge is
+       cancelled by construction rather than by timing.
+     - Pending (pump-switch-timing): make offset at every corner and with
+       doubled wire loads, and the loop's settled static phase error.
+   * - R49
+     - The settling run parked the V-to-I on a source, so vctrl carried
+       neither its gate load nor its leakage, and its divided edge was
+       fitted on a stand-in load that rises faster than the pilot's real
+       detector load.
+     - low
+     - naiad_vi with its pd on vctrl in the settling run, and the divided
+       edge fitted on the detector's own load.
+     - The settling run's static phase error beside the spur bench's
+       balance at every corner (datasheet Section 7.2).
+   * - R50
+     - The jitter estimate's divider and detector term uses 28 assumed
+       nodes of 1 fF, not the netlist.
+     - low
+     - Take the node capacitances from the netlist, or say in the row's
+       text that the term is assumed.
+     - Pending (jitter-divider-nodes).
+   * - R51
+     - The same decks took 102 CPU-minutes on one machine and 259 on
+       another, so the pending CPU rows moved by 2.6 times with no change
+       to the work.
+     - low
+     - Every CI run prints the CPU time of one fixed reference deck, and
+       the shares are judged as multiples of it.
+     - Pending (plan-cpu-reference).
+   * - R52
+     - At ss the preset leaves C1 3.53 mV from vmid after its 256-cycle
+       hold.
+     - low
+     - A stronger preset path or a wider hold.
+     - Pending (logic-preset-hold-ss): the preset bench at tt, ss and ff.
+   * - R53
+     - The lock-transient plot shows the late transistor run uncorrected,
+       because both runs share a drift from the start's frequency error.
+     - low
+     - The plot's lower panel shows the early-minus-late gap against the
+       model's.
+     - Pending (plot-sign-gap).
+   * - R54
+     - With junction areas no ring current holds both ends of the range:
+       the frequency follows the current as about I^0.61 at ss and I^0.74
+       at ff, so 4.31 GHz at the top at ss and 2.0 GHz at the bottom at ff
+       cannot both be met by the current alone.
+     - high
+     - The bank's span widens, with the ring's current as a trim.
+     - vco bench at every corner, range rows, and the top band at ss
+       against 4.31 GHz (datasheet Section 6.5).
+   * - R55
+     - A band counted above the target by more than the drift reserve won
+       and locked under the pump's matched range (band 15 at ss counting
+       67 against 64, near 0.18 V).
+     - medium
+     - Such a band is charged the reserve as a band counted below is, in
+       the RTL and in the model alike.
+     - Logic bench, every N's lock point in the sequencer's band inside
+       0.15 to 0.55 V on each corner's table, and unit tests of the rule
+       in both orders.
+   * - R56
+     - A stop set from the model by its first quiet window fires at the
+       turn of an undershoot, and at ss (about 1.9 us) passes the loop
+       bench's 30 minutes on the slowest machine recorded.
+     - high
+     - The model's condition must hold to the end of its run, at a quarter
+       of the row (0.125 ps), and the stop is capped where the bench would
+       pass its limit on the slowest machine recorded. A capped stop is
+       printed as such.
+     - loop bench prints settling_stop_ns, the model's settling time and
+       whether the stop was capped, with its wall time, at every corner.
+   * - R57
+     - Matched driver delays alone cannot null the pump's timing term: a
+       null needs the up dummy's lead about 1.6 ps above the down dummy's,
+       held within 0.23 ps, which corners and doubled wires move by 0.4 to
+       0.6 ps.
+     - medium
+     - The slope is measured with only enabled branches toggling, and the
+       dummies' coupled charge is cancelled by construction if it stays
+       above about 1 ps for each ps.
+     - Pending (pump-switch-timing).
+   * - R58
+     - The whole transistor loop settles more slowly than the settling run:
+       at ss it ends at -5.80 ps with a drift of 0.47 ps at 1,200 ns against
+       -7.22 ps, and at ff at -3.74 ps still drifting 1.1 ps at 700 ns
+       against -7.34 ps.
+     - medium
+     - Find the slow term of the transistor tuning path and give it to the
+       stand-in or start its node settled, and run the whole run until its
+       own drift is met.
+     - Pending (loop-static-gap-corners): make loop-full at tt, ss and ff.
+   * - R59
+     - At ff with rscale and cscale at 1.2 (0.735 V, -40 C) the loop bench
+       settled at 11.10 ps against the specification's 10 ps.
+     - high
+     - The pump's timing repair of R48 and R57, with the passives crossing
+       as a run that must meet the row.
+     - Pending (crossing-passives-static-phase): the loop bench at that
+       crossing as a make target, then a row of CI once met.
