@@ -15,7 +15,7 @@ from model.loop import REF_PERIOD
 COUNT_CYCLES  = 64          # reference cycles of a band count
 COUNT_MAX     = 255         # the count saturates at 8 bits
 SPAN_HALF     = 7           # SPAN_HALF reset value, band search
-DRIFT_RESERVE = 3           # RESERVE reset value, charged below the target
+DRIFT_RESERVE = 3           # RESERVE reset value, charged below the target and far above it
 KEEP_LIMIT    = 22          # KEEP reset value, in 1/256 of the target
 GATE_RATIO    = 14          # a step up into this N or above lowers clk_en
 
@@ -55,8 +55,10 @@ def choose_band(counts, table_ratio, target, span_half=SPAN_HALF, reserve=DRIFT_
     """Band that the band search takes for target, or None (cal_fail).
 
     Bands within span_half of the target are eligible. A band counted below
-    the target is charged the drift reserve, and the scan runs from band 0
-    up with a strict comparison, so the lower band wins a tie.
+    the target is charged the drift reserve, and so is a band counted above
+    it by more than the reserve, whose lock point lies so low that a cooling
+    ring takes vctrl out of the window. The scan runs from band 0 up with a
+    strict comparison, so the lower band wins a tie.
     """
     table_ratio, target = _ratio(table_ratio, "table ratio"), _ratio(target, "target")
     if not counts:
@@ -67,7 +69,8 @@ def choose_band(counts, table_ratio, target, span_half=SPAN_HALF, reserve=DRIFT_
         if gap > span_half * target:
             continue
         below = counts[band] * table_ratio < COUNT_CYCLES * target
-        weight = gap + (reserve * target if below else 0)
+        far = gap > reserve * target
+        weight = gap + (reserve * target if below or far else 0)
         if best is None or weight < best_weight:
             best, best_weight = band, weight
     return best

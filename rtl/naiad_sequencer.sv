@@ -102,6 +102,7 @@ module naiad_sequencer #(
   logic [11:0]      scan_distance;
   logic [12:0]      scan_weight;
   logic             scan_below;
+  logic             scan_far;
   logic             scan_eligible;
   logic [13:0]      keep_bound;
   logic [11:0]      span_bound;
@@ -128,9 +129,14 @@ module naiad_sequencer #(
 
   // The ring slows as it heats, so a band centred below the target is
   // charged the drift reserve, and bands centred above it win near-ties.
+  // A band centred above by more than the reserve is charged as well,
+  // since its lock point lies so low that a cooling ring takes vctrl out
+  // of the tuning window.
   assign scan_below    = (12'(counts[timer[3:0]]) * 12'(table_ratio)) < {2'b00, choose_ratio, 6'd0};
+  assign scan_far      = (scan_distance > reserve_bound);
   assign scan_eligible = (scan_distance <= span_bound);
-  assign scan_weight   = {1'b0, scan_distance} + (scan_below ? {1'b0, reserve_bound} : 13'd0);
+  assign scan_weight   = {1'b0, scan_distance}
+                         + ((scan_below || scan_far) ? {1'b0, reserve_bound} : 13'd0);
 
   assign request_busy = (request != R_IDLE);
   assign ack_idle     = (ack_sync == n_req);

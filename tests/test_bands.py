@@ -44,13 +44,51 @@ def test_reserve_charges_the_band_below():
     assert bands.choose_band(dict(reversed(list(counts.items()))), 12, 12, reserve=0) == 9
 
 
+def test_reserve_charges_a_band_far_above():
+    # at N = 15 band 15 is 4 counts above (60) and band 14 2 below (30 + 45);
+    # charged as well, band 15 weighs 105
+    counts = {14: 62, 15: 68}
+    for order in (counts, dict(reversed(list(counts.items())))):
+        assert bands.choose_band(order, 15, 15) == 14
+        assert bands.choose_band(order, 15, 15, reserve=4) == 15
+
+
+def test_far_band_below_in_the_scan_loses_as_well():
+    # codes swapped, so the charged band is scanned first
+    counts = {5: 68, 6: 62}
+    for order in (counts, dict(reversed(list(counts.items())))):
+        assert bands.choose_band(order, 15, 15) == 6
+        assert bands.choose_band(order, 15, 15, reserve=5) == 5
+
+
+def test_band_exactly_the_reserve_above_is_not_charged():
+    # 3 counts above (45) against 2 below (30 + 45)
+    counts = {14: 62, 15: 67}
+    for order in (counts, dict(reversed(list(counts.items())))):
+        assert bands.choose_band(order, 15, 15) == 15
+
+
+def test_far_band_alone_is_still_taken():
+    assert bands.choose_band({15: 70}, 15, 15) == 15
+    assert bands.choose_band({15: 72}, 15, 15) is None
+
+
+def test_far_charge_on_a_table_counted_at_another_ratio():
+    # counted at N = 8 for 12: 104 is 64 above 768, over the reserve of 36,
+    # and 92 is 32 below (68 charged); 100 is 32 above, under it, and wins
+    assert bands.choose_band({4: 92, 5: 104}, 8, 12) == 4
+    assert bands.choose_band({4: 92, 5: 100}, 8, 12) == 5
+
+
 def test_lower_band_wins_a_tie():
     assert bands.choose_band({5: 66, 3: 66}, 12, 12) == 3
 
 
 def test_no_band_within_half_a_span():
-    # 7 counts a unit of N is 84 at N = 12: 57 and 71 lie 84 away
-    assert bands.choose_band({2: 57, 3: 71}, 12, 12) == 3
+    # 7 counts a unit of N is 84 at N = 12: 57 and 71 lie 84 away, both
+    # charged, so the lower band wins the tie
+    assert bands.choose_band({2: 57, 3: 71}, 12, 12) == 2
+    assert bands.choose_band({3: 71}, 12, 12) == 3
     assert bands.choose_band({2: 57, 3: 71}, 12, 12, reserve=0) == 2
     assert bands.choose_band({2: 56, 3: 72}, 12, 12) is None
 

@@ -335,13 +335,14 @@ def test_keep_rule(count, table_ratio, ratio, limit, kept):
 # Keep limit over the band tables of tests/cases
 # ----------------------------------------------------------------------------
 def choose(counts, table_ratio, ratio, reserve, span=7):
-    """The logic's band choice: nearest count, bands below charged the reserve."""
+    """The logic's band choice: nearest count, bands below or far above
+    charged the reserve."""
     best, weight = None, None
     for band, count in enumerate(counts):
         gap = count * table_ratio - 64 * ratio
         if abs(gap) > span * ratio:
             continue
-        charged = abs(gap) + (reserve * ratio if gap < 0 else 0)
+        charged = abs(gap) + (reserve * ratio if gap < 0 or gap > reserve * ratio else 0)
         if best is None or charged < weight:
             best, weight = band, charged
     return best
