@@ -14,6 +14,8 @@ one bench cannot move another's figures. It holds:
   the end go into the run's .ic lines;
 - the oscillator deck (bias, V-to-I and ring with real loads) and its runs
   of (band, vctrl) points;
+- every band's frequency at vmid and the band that the band search takes
+  from it, which every bench that locks the loop must use;
 - the codes driven through the project's inverter, the step limits of the
   loop decks and the reading of their transient records;
 - the pump's DC curves against vctrl, fed by naiad_bias.
@@ -27,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loop, ngspice, oscillator
+from model import bands, loop, ngspice, oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -61,6 +63,7 @@ SLOWEST_HZ  = 1.2e9         # lowest band, 0 V, slow corner, with margin
 BAND_RATIO  = 2.7           # highest band over lowest, least over corners
 LOAD_CAP    = "20f"         # tile clock buffer
 SENSED      = ("vsense_vi", "vsense_ring")
+BAND_FLOOR  = 0.9           # least frequency of a band over the band above, at vmid
 HELD        = ("xbias.", "bias_", "ibias_", "vmid") + TIMER_NODES
 
 # ----------------------------------------------------------------------------
@@ -438,29 +441,77 @@ def run_split(header, netlist, folder, points, start, workers=None, **options):
     return result
 
 
-def nearest_band(frequency, target_hz):
-    """Band whose frequency lies nearest target_hz in ratio, by bisection.
+# ----------------------------------------------------------------------------
+# Band table at vmid
+# ----------------------------------------------------------------------------
+def centre_frequencies(sample, chains=1):
+    """Every band at vmid, from the top band down, in chains side by side.
 
-    frequency(band) is measured on demand. The bank steps the frequency up
-    with the band code, so the two bands that bracket the target hold the
-    nearest one. Returns the band and every frequency measured.
+    sample(band, bound) returns the band's frequency at vmid, counted over
+    a window sized for the lower bound. The bands are cut into `chains`
+    runs of neighbours, each run from its top band down. Each band is
+    bounded first by the band above it in its chain, and a band that falls
+    short of that, or heads its chain, takes its bound from the slowest
+    corner at 0 V, which costs it a longer window.
     """
-    measured = {}
+    def chain(codes):
+        centre, above = {}, None
+        for band in codes:
+            slowest = SLOWEST_HZ * BAND_RATIO ** (band / max(BANDS))
+            bound = slowest if above is None else max(slowest, BAND_FLOOR * above)
+            try:
+                centre[band] = sample(band, bound)
+            except ngspice.SimulationError:
+                if bound == slowest:
+                    raise
+                centre[band] = sample(band, slowest)
+            above = centre[band]
+        return centre
 
-    def at(band):
-        if band not in measured:
-            measured[band] = frequency(band)
-        return measured[band]
+    # chains of about equal length in time: a band's run lasts about one
+    # period of its slowest point
+    codes = sorted(BANDS, reverse=True)
+    spans = np.cumsum([stop_time(band) for band in codes])
+    cuts = [0] + [int(np.searchsorted(spans, spans[-1] * index / chains)) + 1
+                  for index in range(1, chains)] + [len(codes)]
+    centre = {}
+    with ThreadPoolExecutor(max_workers=chains) as pool:
+        for part in pool.map(chain, [codes[low:high] for low, high in zip(cuts, cuts[1:])]):
+            centre.update(part)
+    return centre
 
-    low, high = min(BANDS), max(BANDS)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) < target_hz:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda code: abs(np.log(at(code) / target_hz)))
-    return band, measured
+
+def band_centres(header, netlist, folder, start, vmid):
+    """Every band's frequency at vmid, one stepped-level run a band, in as
+    many chains as the bench's pool.
+
+    The chains follow the pool, so benches run with the same NAIAD_POOL
+    measure the same windows and read the same frequencies.
+    """
+    folder = Path(folder)
+    return centre_frequencies(
+        lambda band, bound: run_levels(header, netlist, folder / f"band{band:02d}", band,
+                                       [vmid], [bound], start)[0],
+        chains=pool_size())
+
+
+def sequencer_band(centre, ratio):
+    """Band that the band search takes for ratio, from a table counted at ratio."""
+    band = bands.choose_band(bands.table_counts(centre, ratio), ratio, ratio)
+    if band is None:
+        raise ValueError(f"no band within half a span of N = {ratio}")
+    return band
+
+
+def confirm_band(used, centre, ratio):
+    """Print the band search's own band as sequencer_band, and fail unless
+    the bench locks ratio in it."""
+    chosen = sequencer_band(centre, ratio)
+    print(f"sequencer_band = {chosen}", flush=True)
+    if used != chosen:
+        raise ValueError(f"N = {ratio} is locked in band {used}, but the band search takes "
+                         f"band {chosen} from the same table")
+    return chosen
 
 
 # ----------------------------------------------------------------------------

@@ -63,7 +63,6 @@ GAIN_STEP     = 0.02            # V either side of a lock point
 LOCK_TRIES    = 3
 LOCK_FLOOR    = 0.93            # least frequency at a level over the one expected
 CURVE_FLOOR   = 0.75            # least frequency at 0 V over that at vmid, 0.84 at ff
-BAND_FLOOR    = 0.9             # least frequency of a band over the band above, at vmid
 
 # detector run: in-phase edges at 1 and 5 ns, hold released at 0.3 ns; the
 # pulse at 5 ns came within 0.01 ps of the one at 9 ns at ss
@@ -256,43 +255,6 @@ def divider_delay(header, netlist, folder, vdd):
 # ----------------------------------------------------------------------------
 # Oscillator
 # ----------------------------------------------------------------------------
-def centre_frequencies(sample, chains=1):
-    """Every band at vmid, from the top band down, in chains side by side.
-
-    sample(band, bound) returns the band's frequency at vmid, counted over
-    a window sized for the lower bound. The bands are cut into `chains`
-    runs of neighbours, each run from its top band down. Each band is
-    bounded first by the band above it in its chain, and a band that falls
-    short of that, or heads its chain, takes its bound from the slowest
-    corner at 0 V, which costs it a longer window.
-    """
-    def chain(bands):
-        centre, above = {}, None
-        for band in bands:
-            slowest = common.SLOWEST_HZ * common.BAND_RATIO ** (band / max(common.BANDS))
-            bound = slowest if above is None else max(slowest, BAND_FLOOR * above)
-            try:
-                centre[band] = sample(band, bound)
-            except ngspice.SimulationError:
-                if bound == slowest:
-                    raise
-                centre[band] = sample(band, slowest)
-            above = centre[band]
-        return centre
-
-    # chains of about equal length in time: a band's run lasts about one
-    # period of its slowest point
-    bands = sorted(common.BANDS, reverse=True)
-    spans = np.cumsum([common.stop_time(band) for band in bands])
-    cuts = [0] + [int(np.searchsorted(spans, spans[-1] * index / chains)) + 1
-                  for index in range(1, chains)] + [len(bands)]
-    centre = {}
-    with ThreadPoolExecutor(max_workers=chains) as pool:
-        for part in pool.map(chain, [bands[low:high] for low, high in zip(cuts, cuts[1:])]):
-            centre.update(part)
-    return centre
-
-
 def curve_levels(vdd):
     return sorted(set(common.EXTRA_LOW + common.GAIN_POINTS + (vdd,)))
 
@@ -374,12 +336,8 @@ def oscillator_runs(header, netlist, folder, start, vmid, vdd):
     {ratio: lock point}).
     """
     folder = Path(folder)
-    centre = centre_frequencies(
-        lambda band, bound: common.run_levels(header, netlist,
-                                              folder / "centre" / f"band{band:02d}",
-                                              band, [vmid], [bound], start)[0],
-        chains=common.pool_size())
-    picked = {ratio: search_band(centre, ratio) for ratio in RATIOS}
+    centre = common.band_centres(header, netlist, folder / "centre", start, vmid)
+    picked = {ratio: common.sequencer_band(centre, ratio) for ratio in RATIOS}
     low_hz, high_hz = RELOCK_FROM * REF_HZ, RELOCK_TO * REF_HZ
     middle = np.sqrt(low_hz * high_hz)
     candidates = set(picked.values())
@@ -487,14 +445,6 @@ def write_pump(pump, path):
 # ----------------------------------------------------------------------------
 # Loop figures
 # ----------------------------------------------------------------------------
-def search_band(centre, ratio):
-    """Band that the band search takes for ratio, from a table counted at ratio."""
-    band = bands.choose_band(bands.table_counts(centre, ratio), ratio, ratio)
-    if band is None:
-        raise ValueError(f"no band within half a span of N = {ratio}")
-    return band
-
-
 def step_runs(parts, steps, curves, fast_code=FAST_CODE, narrow_code=NARROW_CODE):
     """Peak of every step that keeps its band, and again with halved pieces.
 
@@ -714,6 +664,7 @@ def main():
     write_locks(centre, locks, folder / "locks.csv")
     write_pump(pump, folder / "pump.csv")
     emit("vmid_v", vmid)
+    emit("sequencer_band", locks[max(RATIOS)]["band"], "d")
     emit("reset_delay_ps", detector["reset"] * 1e12, ".2f")
     emit("reset_up_ps", detector["up"] * 1e12, ".2f")
     emit("reset_down_ps", detector["down"] * 1e12, ".2f")

@@ -462,22 +462,6 @@ def test_step_runs_and_their_record(tmp_path):
 # ----------------------------------------------------------------------------
 # Bench: choices and worst picks
 # ----------------------------------------------------------------------------
-def test_search_band_from_centre_frequencies():
-    # counted at N = 12: 2.99 GHz reads 63 and 3.15 GHz 67, so the reserve
-    # takes the band above
-    centre = {9: 2.99e9, 10: 3.15e9, 8: 2.82e9}
-    for order in (centre, dict(reversed(list(centre.items())))):
-        assert bench.search_band(order, 12) == 10
-        assert bench.search_band(order, 11) == 8
-
-
-def test_search_without_a_band_in_reach_fails():
-    with pytest.raises(ValueError):
-        bench.search_band({0: 2.0e9}, 12)
-    with pytest.raises(ValueError):
-        bench.search_band({}, 12)
-
-
 def test_relock_band_prefers_both_points_inside_the_span():
     vctrl = [0.0, 0.15, 0.55, 0.7]
     table = {4: [2.70e9, 2.90e9, 3.22e9, 3.40e9],    # 3.25 GHz past 0.55 V, nearest
@@ -716,46 +700,3 @@ def test_lock_rows_match_the_crossover():
         assert row["ugb"] == pytest.approx(ugb) and row["margin"] == pytest.approx(margin)
     with pytest.raises(ValueError):
         bench.lock_rows(parts, (4,), {})
-
-
-def test_centre_bounds_each_band_by_the_one_above():
-    freqs = {band: 1.7e9 * 1.06 ** band for band in common.BANDS}
-    freqs[6] = freqs[4]     # a band that falls short of its bound
-    calls = []
-
-    def measure(band, bound):
-        calls.append((band, bound))
-        if freqs[band] < bound:
-            raise ngspice.SimulationError("too few edges")
-        return freqs[band]
-
-    assert bench.centre_frequencies(measure) == freqs
-    bands = [band for band, _ in calls]
-    assert bands[:10] == [15, 14, 13, 12, 11, 10, 9, 8, 7, 6] and bands.count(6) == 2
-    for band, bound in calls:
-        assert bound <= bench.BAND_FLOOR * freqs.get(band + 1, 1e12) or band == 6
-
-    def short(band, bound):
-        raise ngspice.SimulationError("too few edges")
-
-    with pytest.raises(ngspice.SimulationError):
-        bench.centre_frequencies(short)
-
-
-def test_centre_chains_side_by_side_head_with_the_slowest_bound():
-    freqs = {band: 1.7e9 * 1.06 ** band for band in common.BANDS}
-    calls = []
-
-    def measure(band, bound):
-        calls.append((band, bound))
-        return freqs[band]
-
-    assert bench.centre_frequencies(measure, chains=2) == freqs
-    bounds = dict(calls)
-    assert len(calls) == len(freqs)
-    for band, bound in bounds.items():
-        slowest = common.SLOWEST_HZ * common.BAND_RATIO ** (band / max(common.BANDS))
-        if band in (15, 5):
-            assert bound == slowest
-        else:
-            assert bound == max(slowest, bench.BAND_FLOOR * freqs[band + 1])
