@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import common  # noqa: E402
-from model import loop as phase_model, measure, ngspice  # noqa: E402
+from model import bands, loop as phase_model, measure, ngspice  # noqa: E402
 from model.cycles import window_means  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -294,23 +294,27 @@ def pll_deck(header, cells, band, start, vdd, gears, edges, stop, restart=False,
 # ----------------------------------------------------------------------------
 # Preset search
 # ----------------------------------------------------------------------------
-def find_preset(header, netlist, folder, target_hz, start, vmid):
-    """Band and control voltage that give target_hz, vctrl within 1 mV.
+def find_preset(header, netlist, folder, ratio, start, vmid):
+    """Band and control voltage that give ratio times the reference, vctrl
+    within 1 mV.
 
-    The band is the one whose frequency at vmid lies nearest the target, as
-    the band search chooses it. Returns the band, the control voltage and
-    every (vctrl, frequency) measured in that band.
+    The band is the one that the band search takes, by its own rule on
+    every band's count at vmid, counted at ratio. Returns the band, the
+    control voltage, every (vctrl, frequency) measured in that band and
+    every band's frequency at vmid.
     """
     folder = Path(folder)
+    target_hz = ratio / REF_PERIOD
+    centre = common.band_centres(header, netlist, folder / "centre", start, vmid)
+    band = bands.choose_band(bands.table_counts(centre, ratio), ratio, ratio)
+    if band is None:
+        raise ValueError(f"no band within half a span of N = {ratio}")
 
-    def band_point(band):
-        return common.run_points(header, netlist, folder / f"band{band:02d}", [(band, vmid)],
-                                 start)[(band, vmid)]
-
-    band, at_vmid = common.nearest_band(band_point, target_hz)
+    # The curve's points all come from the point deck, as the stand-in is
+    # fitted to it, so vmid is measured again there.
     measured = common.run_split(header, netlist, folder / "edges",
-                                [(band, common.SPAN_LOW), (band, common.SPAN_HIGH)], start)
-    measured[(band, vmid)] = at_vmid[band]
+                                [(band, common.SPAN_LOW), (band, vmid), (band, common.SPAN_HIGH)],
+                                start)
     curve = {vctrl: freq for (_, vctrl), freq in measured.items()}
     if not curve[common.SPAN_LOW] <= target_hz <= curve[common.SPAN_HIGH]:
         raise ngspice.SimulationError(
@@ -326,14 +330,14 @@ def find_preset(header, netlist, folder, target_hz, start, vmid):
     for trial in range(12):
         guess = low - error_low * (high - low) / (error_high - error_low)
         if vctrl is not None and abs(guess - vctrl) < PRESET_TOL / 2:
-            return band, round(float(guess), 4), curve
+            return band, round(float(guess), 4), curve, centre
         vctrl = round(float(guess), 5)
         freq = common.run_points(header, netlist, folder / f"trial{trial}", [(band, vctrl)],
                                  start)[(band, vctrl)]
         curve[vctrl] = freq
         error = np.log(freq / target_hz)
         if abs(error) < 1e-4:
-            return band, round(vctrl, 4), curve
+            return band, round(vctrl, 4), curve, centre
         if error > 0:
             high, error_high = vctrl, error
             if side == 1:
@@ -345,7 +349,7 @@ def find_preset(header, netlist, folder, target_hz, start, vmid):
                 error_high /= 2
             side = -1
         if high - low < PRESET_TOL:
-            return band, round(vctrl, 4), curve
+            return band, round(vctrl, 4), curve, centre
     raise ngspice.SimulationError(f"preset search for {target_hz:g} Hz did not converge")
 
 
@@ -640,15 +644,15 @@ class Bench:
         folder = self.folder / "oscillator"
         start = common.oscillator_start(self.header, self.netlist, folder / "settle")
         vmid = start[0]["vmid"]
-        band, vctrl, curve = find_preset(self.header, self.netlist, folder / "preset",
-                                         TARGET_HZ, start, vmid)
+        band, vctrl, curve, centre = find_preset(self.header, self.netlist, folder / "preset",
+                                                 RATIO, start, vmid)
         fine = common.run_points(self.header, self.netlist, folder / "fine", [(band, vctrl)],
                                  start, step=FINE_STEP)[(band, vctrl)]
         points = curve_points(common.EXTRA_LOW + common.GAIN_POINTS + (self.vdd,), curve)
         curve.update({value: freq for (_, value), freq in common.run_split(
             self.header, self.netlist, folder / "curve",
             [(band, value) for value in points], start).items()})
-        return band, vctrl, curve, fine
+        return band, vctrl, curve, fine, centre
 
     # whole PLL
     def pilot(self, run, band, vctrl, cells):
@@ -816,12 +820,13 @@ def main():
     # preset band and control voltage for N = 15, and the divider's edge beside it
     with ThreadPoolExecutor(max_workers=1) as side:
         edge_job = side.submit(bench.divider_edge, cells)
-        band, vctrl, curve, fine = bench.preset()
+        band, vctrl, curve, fine, centre = bench.preset()
         edge = edge_job.result()
     bench.emit("cpu_preset_s", common.cpu_seconds(), ".0f")
     near = sorted(curve, key=lambda value: abs(value - vctrl))[:2]
     bench.gain = abs(np.log(curve[near[0]] / curve[near[1]]) / (near[0] - near[1]))
     bench.emit("preset_band", band, "d")
+    common.confirm_band(band, centre, RATIO)
     bench.emit("preset_vctrl_v", vctrl)
     bench.emit("div_rise_ps", edge["rise"] * 1e12, ".2f")
     bench.emit("div_fall_ps", edge["fall"] * 1e12, ".2f")

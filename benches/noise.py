@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
-from model import loop as phase_model, ngspice, noise, oscillator  # noqa: E402
+from model import bands, loop as phase_model, ngspice, noise, oscillator  # noqa: E402
 
 import common  # noqa: E402
 
@@ -181,23 +181,27 @@ def ring_points(header, netlist, folder, start, points):
     return common.run_points(header, netlist, folder, points, start)
 
 
-def nearest_band(header, netlist, folder, start, vmid):
-    """Band whose frequency at vmid lies nearest the target, by bisection."""
-    def freq(band):
-        return ring_points(header, netlist, folder / f"band{band:02d}", start,
-                           [(band, vmid)])[(band, vmid)]
-
-    return common.nearest_band(freq, TARGET_HZ)[0]
+def lock_band(centre):
+    """Band that the band search takes for RATIO from every band at vmid."""
+    band = bands.choose_band(bands.table_counts(centre, RATIO), RATIO, RATIO)
+    if band is None:
+        raise ValueError(f"no band within half a span of N = {RATIO}")
+    common.confirm_band(band, centre, RATIO)
+    return band
 
 
 def lock_point(header, netlist, folder, start, vdd, table=None):
-    """Band, control voltage, frequency and local gain (Hz/V) at the target."""
+    """Band, control voltage, frequency and local gain (Hz/V) at the target.
+
+    The band is the band search's, from table's curves at vmid where a
+    table is given and from every band measured at vmid otherwise.
+    """
     vmid = start[0]["vmid"]
     if table is not None:
-        band = min(table.table, key=lambda code: abs(np.log(table.freq(code, vmid) / TARGET_HZ)))
+        band = lock_band({code: table.freq(code, vmid) for code in table.table})
         guess = table.vctrl_for(band, TARGET_HZ) or vmid
     else:
-        band = nearest_band(header, netlist, folder / "bands", start, vmid)
+        band = lock_band(common.band_centres(header, netlist, folder / "bands", start, vmid))
         guess = vmid
     for attempt in range(3):
         low, high = round(guess - GAIN_STEP, 4), round(guess + GAIN_STEP, 4)

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 # The package comes first, as benches/ holds a script of the same name.
-from model import measure, ngspice, spur  # noqa: E402
+from model import bands, measure, ngspice, spur  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
 
@@ -27,7 +27,8 @@ import common  # noqa: E402
 # Settings
 # ----------------------------------------------------------------------------
 REF_PERIOD   = 4e-9
-TARGET_HZ    = 3.75e9
+RATIO        = 15
+TARGET_HZ    = RATIO / REF_PERIOD
 NARROW_CODE  = 1
 EDGE         = 20e-12
 FIRST_EDGE   = 2e-9         # first reference edge at its source
@@ -52,14 +53,12 @@ HELD         = ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl") + common.T
 # ----------------------------------------------------------------------------
 # Oscillator gain
 # ----------------------------------------------------------------------------
-def lock_band(header, netlist, folder, start, vmid):
-    """Band whose frequency at vmid lies nearest the target, and that frequency."""
-    def rate(band):
-        return common.run_points(header, netlist, folder / f"band{band:02d}",
-                                 [(band, vmid)], start)[(band, vmid)]
-
-    band, measured = common.nearest_band(rate, TARGET_HZ)
-    return band, measured[band]
+def lock_band(centre):
+    """Band that the band search takes for RATIO from every band at vmid."""
+    band = bands.choose_band(bands.table_counts(centre, RATIO), RATIO, RATIO)
+    if band is None:
+        raise ValueError(f"no band within half a span of N = {RATIO}")
+    return band
 
 
 def second_point(vmid, rate):
@@ -223,10 +222,16 @@ def main():
     # band and gain about the lock voltage
     start = common.oscillator_start(header, netlist, folder / "settle")
     vmid = start[0]["vmid"]
-    band, rate = lock_band(header, netlist, folder / "bands", start, vmid)
-    curve = {vmid: rate}
-    curve.update(gain(header, netlist, folder / "gain", start, band,
-                      (second_point(vmid, rate),)))
+    centre = common.band_centres(header, netlist, folder / "bands", start, vmid)
+    band = lock_band(centre)
+    print(f"band = {band}")
+    common.confirm_band(band, centre, RATIO)
+    print(f"cpu_band_s = {common.cpu_seconds():.0f}")
+
+    # The gain pair comes from the point deck alone, as a frequency counted
+    # by the band table's own deck is not read the same way.
+    curve = gain(header, netlist, folder / "gain", start, band,
+                 (vmid, second_point(vmid, centre[band])))
     vctrl = lock_voltage(curve)
     if not min(curve) < vctrl < max(curve):
         curve = gain(header, netlist, folder / "gain_near", start, band,
@@ -234,7 +239,6 @@ def main():
         vctrl = lock_voltage(curve)
     low, high = sorted(curve)
     kvco = (curve[high] - curve[low]) / (high - low)
-    print(f"band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
 

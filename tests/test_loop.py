@@ -157,32 +157,42 @@ def test_report_needs_the_whole_run_stop(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-def bank(band):
-    return 3.0e9 * 1.07 ** band
+# Preset band
+# ----------------------------------------------------------------------------
+# band 14 and 15 at vmid in the loop bench's own runs at ss (design review
+# R45), the bands below 8 % apart; band 14 lies nearer 3.75 GHz in ratio
+SS_CENTRE = {band: 3.594e9 / 1.08 ** (14 - band) for band in range(15)} | {15: 3.920e9}
+GAIN = 0.35     # Kvco/f, /V
 
 
-@pytest.mark.parametrize("target, expected", [
-    (bank(9) * 1.03, 9),
-    (bank(9) * 1.04, 10),
-    (bank(3) * 0.999, 3),
-    (bank(14) * 1.001, 14),
-])
-def test_band_nearest_in_ratio(target, expected):
-    band, measured = common.nearest_band(bank, target)
-    assert band == expected
-    assert len(measured) <= 5
-    assert all(measured[code] == bank(code) for code in measured)
+def fake_ring(monkeypatch, centre, vmid=0.35):
+    """Stand in for the oscillator runs with ln f linear in vctrl about centre."""
+    def freq(band, vctrl):
+        return centre[band] * np.exp(GAIN * (vctrl - vmid))
+
+    monkeypatch.setattr(common, "band_centres", lambda *args: dict(centre))
+    monkeypatch.setattr(common, "run_split", lambda header, netlist, folder, points, start:
+                        {point: freq(*point) for point in points})
+    monkeypatch.setattr(common, "run_points", lambda header, netlist, folder, points, start:
+                        {point: freq(*point) for point in points})
 
 
-def test_band_beyond_the_bank_takes_its_end():
-    assert common.nearest_band(bank, bank(0) * 0.9)[0] == 0
-    assert common.nearest_band(bank, bank(15) * 1.1)[0] == 15
+def test_preset_takes_the_band_search_band(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, SS_CENTRE)
+    nearest = min(SS_CENTRE, key=lambda band: abs(np.log(SS_CENTRE[band] / loop.TARGET_HZ)))
+    assert nearest == 14
+    for order in (SS_CENTRE, dict(reversed(list(SS_CENTRE.items())))):
+        fake_ring(monkeypatch, order)
+        band, vctrl, curve, centre = loop.find_preset("h", "n", tmp_path, 15, None, 0.35)
+        assert band == 15 == common.sequencer_band(centre, 15)
+        assert vctrl == pytest.approx(0.35 + np.log(3.75 / 3.92) / GAIN, abs=1e-3)
+        assert curve[0.35] == pytest.approx(3.920e9)
 
 
-def test_band_agrees_with_a_full_search():
-    for target in np.geomspace(bank(0), bank(15), 97):
-        full = min(range(16), key=lambda code: abs(np.log(bank(code) / target)))
-        assert common.nearest_band(bank, target)[0] == full
+def test_preset_without_a_band_in_reach_fails(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, {band: freq * 0.8 for band, freq in SS_CENTRE.items()})
+    with pytest.raises(ValueError, match="N = 15"):
+        loop.find_preset("h", "n", tmp_path, 15, None, 0.35)
 
 
 def test_curve_skips_points_near_measured_ones():

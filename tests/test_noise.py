@@ -442,3 +442,40 @@ def test_kick_schedules_of_parts_cover_every_phase_step_once():
         steps += list(np.round(offsets / (period / bench.KICK_PHASES)).astype(int)[::2])
         assert np.all(charges[::2] > 0) and np.all(charges[1::2] < 0)
     assert steps == list(range(bench.KICK_PHASES))
+
+
+# ----------------------------------------------------------------------------
+# Lock point's band
+# ----------------------------------------------------------------------------
+# band 14 and 15 at vmid at ss (design review R45): band 14 lies nearer
+# 3.75 GHz in ratio, and the band search takes band 15
+R45_CENTRE = {13: 3.33e9, 14: 3.594e9, 15: 3.920e9}
+
+
+def test_lock_band_is_the_band_search_band(capsys):
+    for order in (R45_CENTRE, dict(reversed(list(R45_CENTRE.items())))):
+        assert bench.lock_band(order) == 15
+        assert capsys.readouterr().out == "sequencer_band = 15\n"
+
+
+def test_lock_point_from_a_table_takes_the_band_search_band(monkeypatch, tmp_path, capsys):
+    table = loop.Oscillator([0.15, 0.35, 0.55],
+                            {band: [freq * 0.95, freq, freq * 1.05]
+                             for band, freq in R45_CENTRE.items()})
+    gains = []
+
+    def ring_points(header, netlist, folder, start, points):
+        gains.append(points)
+        return {(band, vctrl): table.freq(band, vctrl) for band, vctrl in points}
+
+    monkeypatch.setattr(bench, "ring_points", ring_points)
+    band, vctrl, freq, kvco = bench.lock_point("h", "n", tmp_path, ({"vmid": 0.35}, {}), 0.7,
+                                               table)
+    assert band == 15 and all(code == 15 for points in gains for code, _ in points)
+    assert table.freq(15, vctrl) == pytest.approx(3.75e9, rel=1e-3)
+    assert "sequencer_band = 15" in capsys.readouterr().out
+
+
+def test_lock_band_out_of_reach_fails():
+    with pytest.raises(ValueError, match="N = 15"):
+        bench.lock_band({band: freq * 0.8 for band, freq in R45_CENTRE.items()})

@@ -41,3 +41,18 @@ def test_secant_rejects_a_wrong_sign_no_slope_or_a_far_balance(trials):
 def test_lock_runs_and_ripple_window_fit():
     assert bench.DRIFT_FROM + 3 <= bench.LOCK_CYCLES
     assert bench.RIPPLE_CYCLES <= bench.LOCK_CYCLES - 1
+
+
+# band 14 and 15 at vmid at ss (design review R45): band 14 lies nearer
+# 3.75 GHz in ratio, and the band search takes band 15
+R45_CENTRE = {13: 3.33e9, 14: 3.594e9, 15: 3.920e9}
+
+
+def test_lock_band_is_the_band_search_band():
+    for order in (R45_CENTRE, dict(reversed(list(R45_CENTRE.items())))):
+        assert bench.lock_band(order) == 15
+
+
+def test_lock_band_out_of_reach_fails():
+    with pytest.raises(ValueError, match="N = 15"):
+        bench.lock_band({band: freq * 0.8 for band, freq in R45_CENTRE.items()})
