@@ -30,6 +30,7 @@ RESET_LIMIT  = 120          # s
 EXPECTED = [
     "start_up_tt_8", "start_up_tt_15", "start_up_ss_8", "start_up_ss_15",
     "start_up_ff_8", "start_up_ff_15", "calibration_fails", "band_counts",
+    "band_counts_far_above_last", "band_counts_far_above_first",
     "consecutive_requests", "change_during_search", "ratio_steps", "loss_of_lock",
     "jitter_skew", "gear_and_ratio_limits", "band_drift_reserve_3", "band_drift_reserve_0",
     "recalibration", "relock_timeout", "gate_paths", "keep_window_tt", "keep_window_ss", "keep_window_ff",

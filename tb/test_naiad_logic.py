@@ -14,6 +14,8 @@ from harness import (ALARM_EDGES, CONTROL, FAST_CODE, FAST_HOLD, GATE, GATE_RATI
                      RESERVE_COUNTS, SPAN_COUNTS, STATUS, TIMEOUT, WINDOW, Bench, DirectSource,
                      ModelSource, ideal_counts, oscillator_at, parts_at, scaled)
 
+from model import bands
+
 START_LIMIT   = 1600        # reset release to preset release, cycles
 LOCK_LIMIT    = 8 * WINDOW  # preset release to lock, cycles
 VMID_ERROR    = 5e-3        # V, filter at the release of a band change
@@ -46,23 +48,26 @@ async def enabled(bench, tag):
     bench.check(taken is not None, f"{tag}: clk_en low after lock")
 
 
-def weight(count):
-    """Distance from the target, a band centred below it charged the reserve."""
-    return abs(count - 64) + (RESERVE_COUNTS if count < 64 else 0)
+def weight(count, slack=0.0):
+    """Distance from the target, a band centred below it or above it by more
+    than the reserve charged the reserve. A count within slack of either
+    edge is not charged."""
+    charged = count + slack < 64 or count - slack > 64 + RESERVE_COUNTS
+    return abs(count - 64) + (RESERVE_COUNTS if charged else 0)
 
 
 def check_band(bench, parts, ratio, band, tag, table_ratio=None):
     """The band chosen must be the best by the reserve rule, within the
     quantisation of the table it was chosen from.
 
-    A count within the quantisation of 64 may have been read on either side
-    of it, so such a band is not charged the reserve here.
+    A count within the quantisation of an edge of the charge may have been
+    read on either side of it, so such a band is not charged here.
     """
     counts = ideal_counts(parts, ratio)
     slack = max(1.0, (table_ratio or ratio) / ratio)
     eligible = [count for count in counts.values() if abs(count - 64) <= SPAN_COUNTS + slack]
     best = min(weight(count) for count in eligible)
-    chosen = weight(counts[band]) if counts[band] + slack < 64 else abs(counts[band] - 64)
+    chosen = weight(counts[band], slack)
     bench.check(chosen <= best + slack + 0.5,
                 f"{tag}: band {band} reads {counts[band]:.1f} of 64, best weight {best:.1f}")
     bench.check(abs(counts[band] - 64) <= SPAN_COUNTS + slack,
@@ -172,26 +177,42 @@ async def calibration_fails(dut):
 # ----------------------------------------------------------------------------
 # Band counts of a directly driven div_clk
 # ----------------------------------------------------------------------------
-RATES = {3: 1.05, 7: 1.00, 11: 0.95}
+# Rates of div_clk over ref_clk by band (0.70 elsewhere) and the band taken
+# at N = 12. A rate of 1.07 counts 68 or 69, more than the reserve above 64,
+# and 0.96 counts 61 or 62, so the band below wins whichever code it has.
+RATES = {
+    "centred":         ({3: 1.05, 7: 1.00, 11: 0.95}, 7),
+    "far_above_last":  ({5: 0.96, 6: 1.07}, 5),
+    "far_above_first": ({5: 1.07, 6: 0.96}, 6),
+}
 
 
 @cocotb.test()
-async def band_counts(dut):
-    bench = Bench(dut, "band_counts", seed=31)
-    source = DirectSource(rate_of_band=lambda band: RATES.get(band, 0.70))
+@cocotb.parametrize(case=list(RATES))
+async def band_counts(dut, case):
+    rates, wanted = RATES[case]
+    name = "band_counts" if case == "centred" else f"band_counts_{case}"
+    bench = Bench(dut, name, seed=31)
+    source = DirectSource(rate_of_band=lambda band: rates.get(band, 0.70))
     await bench.start(source, ratio=12)
 
     taken = await released(bench)
     bench.check(taken is not None, "preset never released")
     counts = await bench.table()
-    expected = {band: 64 * RATES.get(band, 0.70) for band in range(16)}
+    expected = {band: 64 * rates.get(band, 0.70) for band in range(16)}
     for band, count in enumerate(counts):
         low, high = math.floor(expected[band]), math.ceil(expected[band])
         bench.check(low <= count <= high,
                     f"band {band} counted {count}, expected {expected[band]:.1f}")
-    bench.check(counts[7] == 64, f"in-phase band counted {counts[7]}, not 64")
-    bench.check(bench.value("band") == 7, f"band {bench.value('band')} chosen, not 7")
+    band = bench.value("band")
+    bench.check(band == wanted, f"band {band} chosen, not {wanted}")
+    model = bands.choose_band(dict(enumerate(counts)), 12, 12)
+    bench.check(band == model, f"band {band} chosen, model.bands takes {model} on the same table")
+    if case != "centred":
+        bench.finish(counts=counts, band=band)
+        return
 
+    bench.check(counts[7] == 64, f"in-phase band counted {counts[7]}, not 64")
     taken = await locked(bench)
     bench.check(taken is not None and taken <= 4 * WINDOW + 8,
                 f"in-phase div_clk locked after {taken} cycles")
@@ -543,9 +564,11 @@ async def move(bench, ratio, limit=400):
 async def keep_window(dut, corner):
     """A band table at every N, counted from the corner's curve at vmid.
 
-    From the band chosen at each N the bench steps one up and one down,
-    then through N = 8 to 15 and back, and every step that keeps its band
-    must lock inside 0.15 to 0.55 V of that band's curve.
+    The band chosen at each N must be the one that model.bands takes from
+    the same counts, and its lock point at that N must lie inside 0.15 to
+    0.55 V of its curve. From it the bench steps one up and one down, then
+    through N = 8 to 15 and back, and every step that keeps its band must
+    lock inside the same range.
     """
     bench = Bench(dut, f"keep_window_{corner}", seed=131)
     oscillator = oscillator_at(corner)
@@ -563,6 +586,7 @@ async def keep_window(dut, corner):
     bench.check(taken is not None, "preset never released")
 
     kept_of_one, steps_of_one, kept, lowest, highest = [], 0, 0, None, None
+    chosen, chosen_points = {}, {}
     for table_ratio in range(8, 16):
         if table_ratio > 8:
             moved = await move(bench, table_ratio)
@@ -575,6 +599,14 @@ async def keep_window(dut, corner):
         bench.check(reported >> 4 == table_ratio,
                     f"table counted at N = {reported >> 4}, not {table_ratio}")
         home = bench.value("band")
+        model = bands.choose_band(dict(enumerate(counts)), table_ratio, table_ratio)
+        bench.check(home == model, f"table at {table_ratio}: band {home} chosen, model.bands "
+                                   f"takes {model} from the same counts")
+        point = oscillator.vctrl_for(home, table_ratio / REF_PERIOD)
+        bench.check(point is not None and PUMP_RANGE[0] <= point <= PUMP_RANGE[1],
+                    f"table at {table_ratio}: band {home} locks at {point} V")
+        chosen[table_ratio] = home
+        chosen_points[table_ratio] = None if point is None else round(point, 3)
         probes = [ratio for ratio in (table_ratio + 1, table_ratio, table_ratio - 1, table_ratio)
                   if 8 <= ratio <= 15]
         plan = probes + list(range(8, 16)) + list(range(14, 7, -1))
@@ -602,9 +634,12 @@ async def keep_window(dut, corner):
                 if held:
                     kept_of_one.append(f"{ratio}>{target}")
             ratio = target
+    found = [point for point in chosen_points.values() if point is not None]
     bench.finish(kept_steps=kept, steps_of_one=steps_of_one, kept_of_one=kept_of_one,
                  lock_point_range=[None if lowest is None else round(lowest, 3),
-                                   None if highest is None else round(highest, 3)])
+                                   None if highest is None else round(highest, 3)],
+                 chosen_bands=chosen, chosen_lock_points=chosen_points,
+                 chosen_lock_range=[min(found), max(found)] if found else [None, None])
 
 
 # ----------------------------------------------------------------------------
