@@ -382,6 +382,41 @@ def test_keep_limit_one_higher_fails_a_table():
     assert None in points or min(points) < 0.15 or max(points) > 0.55
 
 
+def chosen_lock_points():
+    """Lock point of the band chosen at every N, on every table, with the
+    table counted at that N, rounded down and up, vmid 5 mV either side."""
+    harness, _ = bench_modules()
+    from model import bands
+
+    points = []
+    for corner in ("tt", "ss", "ff"):
+        oscillator = harness.oscillator_at(corner)
+        for ratio in range(8, 16):
+            for vmid in (0.345, 0.35, 0.355):
+                exact = [64 * oscillator.freq(band, vmid) * harness.REF_PERIOD / ratio
+                         for band in range(16)]
+                for rounded in ([int(value) for value in exact],
+                                [int(value) + 1 for value in exact]):
+                    band = choose(rounded, ratio, ratio, harness.RESERVE_COUNTS)
+                    assert band == bands.choose_band(dict(enumerate(rounded)), ratio, ratio)
+                    points.append(oscillator.vctrl_for(band, ratio / harness.REF_PERIOD))
+    return points
+
+
+def test_chosen_band_locks_inside_the_window_on_every_table():
+    points = chosen_lock_points()
+    assert len(points) == 3 * 8 * 3 * 2 and None not in points
+    assert 0.15 <= min(points) and max(points) <= 0.55
+
+
+def test_choice_charges_a_band_far_above():
+    # 68 is 4 counts above 64 at N = 15 and charged, 62 is 2 below
+    for counts in ([62, 68], [62, 67]):
+        charged = choose(counts, 15, 15, 3)
+        assert charged == (0 if counts[1] == 68 else 1)
+    assert choose([68, 62], 15, 15, 3) == 1
+
+
 # ----------------------------------------------------------------------------
 # Invariants of the random event runs
 # ----------------------------------------------------------------------------
