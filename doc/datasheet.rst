@@ -101,7 +101,7 @@ Address Name        Reset    Function
 0xA     NARROW      --       narrow code in use, the clamped gear input (read only)
 0xB     STATE       0        sequencer state (read only)
 0xC     RESERVE     3        drift reserve, in counts, charged to bands centred below
-                             the target
+                             the target and to bands more than RESERVE above it
 0xD     PRESET_HOLD 255      preset length after a band change, minus one, in
                              reference cycles, writes below 255 raised to 255
 0xE     GATE        14       a step up into this N or above is taken with clk_en
@@ -130,7 +130,9 @@ is counted. Each band then settles for 16 cycles and its div_clk edges are
 counted for 64 cycles by a counter clocked by div_clk, whose Gray-coded value
 is captured on the falling ref_clk edge. The band whose count lies nearest
 the target wins, and a band centred below the target is charged the drift
-reserve, because the ring slows as it heats. If no band comes within
+reserve, because the ring slows as it heats. A band counted more than the
+reserve above the target is charged the same, because its lock point would
+lie near the bottom of the pump's matched range. If no band comes within
 SPAN_HALF counts, cal_fail is set and lock is never flagged. Otherwise the
 preset is released in the fast gear, held there for FAST_HOLD cycles, and
 the pump returns to the narrow gear.
