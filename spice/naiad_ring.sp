@@ -5,7 +5,7 @@
 .subckt naiad_ring band0 band1 band2 band3 itune ibias pd out vdd vss
 
 * starving mirrors
-Ndiop            itune      itune      vdd        vdd        pmos_slvt  nfin=672  l=42n   asej={672*jarea} adej={672*jarea} psej={672*jperim} pdej={672*jperim}  delvtrand={mm*mmsig1/sqrt(672)*agauss(0,1,1)}  $ x14 with the stages, takes the tuning current
+Ndiop            itune      itune      vdd        vdd        pmos_slvt  nfin=588  l=42n   asej={588*jarea} adej={588*jarea} psej={588*jperim} pdej={588*jperim}  delvtrand={mm*mmsig1/sqrt(588)*agauss(0,1,1)}  $ 2/7 of the tuning current to each stage, for the top band at ss
 Nmirp            nbias      itune      vdd        vdd        pmos_slvt  nfin=168  l=42n   asej={168*jarea} adej={168*jarea} psej={168*jperim} pdej={168*jperim}  delvtrand={mm*mmsig1/sqrt(168)*agauss(0,1,1)}  $ x14 with the stages, copies to the nmos side
 Ndion            nbias      nbias      vss        vss        nmos_slvt  nfin=84   l=42n   asej={84*jarea} adej={84*jarea} psej={84*jperim} pdej={84*jperim}      delvtrand={mm*mmsig1/sqrt(84)*agauss(0,1,1)}   $ x14 with the stages, pull-down diode
 Ndiof            ibias      ibias      vss        vss        nmos_slvt  nfin=4    l=42n   asej={4*jarea} adej={4*jarea} psej={4*jperim} pdej={4*jperim}          delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}    $ takes the 20 uA floor current, wide to sit under the bias compliance

@@ -43,8 +43,8 @@ Nbypass_b_n      bypass_b   bypass     vss        vss        nmos_lvt   nfin=1  
 * The pmos half needs no switch: with every sink off it has no path to vss.
 * The nmos half takes vctrl through a transmission gate, so power-down costs
 * no headroom and no current in operation.
-Ntunn            itune      tune_gate  vss        vss        nmos_lvt   nfin=28  l=42n   asej={28*jarea} adej={28*jarea} psej={28*jperim} pdej={28*jperim}  delvtrand={mm*mmsig1/sqrt(28)*agauss(0,1,1)}  $ x14 with the ring, rising branch, strong above 0.3 V
-Ntunp            itune      vctrl      vdd        vdd        pmos_lvt   nfin=28  l=42n   asej={28*jarea} adej={28*jarea} psej={28*jperim} pdej={28*jperim}  delvtrand={mm*mmsig1/sqrt(28)*agauss(0,1,1)}  $ x14 with the ring, falling branch, strong below 0.4 V
+Ntunn            itune      tune_gate  vss        vss        nmos_lvt   nfin=35  l=42n   asej={35*jarea} adej={35*jarea} psej={35*jperim} pdej={35*jperim}  delvtrand={mm*mmsig1/sqrt(35)*agauss(0,1,1)}  $ rising branch, strong above 0.3 V, sized with Ntunp to hold Kvco/f near 0.4 to 0.7 /V
+Ntunp            itune      vctrl      vdd        vdd        pmos_lvt   nfin=37  l=42n   asej={37*jarea} adej={37*jarea} psej={37*jperim} pdej={37*jperim}  delvtrand={mm*mmsig1/sqrt(37)*agauss(0,1,1)}  $ falling branch, strong below 0.4 V, lifts the low-end gain and lowers the bottom band at ff
 Npass_n          tune_gate  pd_b       vctrl      vss        nmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ carries only gate charge
 Npass_p          tune_gate  pd         vctrl      vdd        pmos_lvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ carries only gate charge
 Ngate_off        tune_gate  pd         vss        vss        nmos_rvt   nfin=1           asej={1*jarea} adej={1*jarea} psej={1*jperim} pdej={1*jperim}      delvtrand={mm*mmsig1/sqrt(1)*agauss(0,1,1)}   $ clamp, rvt so that it draws little from the filter
