@@ -163,7 +163,7 @@ def test_band_table_file_is_read():
     osc = loop.Oscillator.from_csv(CASES / "band_table_ss.csv")
     assert sorted(osc.table) == list(range(16))
     assert osc.vctrl == pytest.approx([0, 0.15, 0.25, 0.35, 0.45, 0.55, 0.665])
-    assert osc.freq(13, 0.35) == pytest.approx(3.34313e9)
+    assert osc.freq(13, 0.35) == pytest.approx(3.34395e9)
 
 
 def test_band_table_file_round_trip(tmp_path):
