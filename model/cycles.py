@@ -71,6 +71,36 @@ def drift(errors, window=WINDOW):
     return float(last - earlier)
 
 
+def settled_from(times, errors, tolerance, window=WINDOW):
+    """Time from which the drift stays within tolerance to the end of the record.
+
+    The drift at a cycle is the mean of the window ending there less the
+    mean of the window before it. Returns the time of the first cycle from
+    which every drift to the record's end lies within tolerance, or None
+    when the last one does not. A drift that passes through zero at the turn
+    of an undershoot and grows again does not count.
+    """
+    times = _increasing(times, "times")
+    errors = _vector(errors, "errors")
+    tolerance = _scalar(tolerance, "tolerance", positive=True)
+    if int(window) != window or window < 1:
+        raise ValueError(f"window must be a positive whole number, not {window}")
+    window = int(window)
+    if times.size != errors.size:
+        raise ValueError(f"{times.size} times but {errors.size} errors")
+    if errors.size < 2 * window:
+        raise ValueError(f"need {2 * window} errors, got {errors.size}")
+
+    sums = np.concatenate(([0.0], np.cumsum(errors)))
+    means = (sums[window:] - sums[:-window]) / window
+    drifts = means[window:] - means[:-window]
+    outside = np.flatnonzero(np.abs(drifts) > tolerance)
+    if outside.size and outside[-1] == drifts.size - 1:
+        return None
+    first = outside[-1] + 1 if outside.size else 0
+    return float(times[2 * window - 1 + first])
+
+
 def compare(first, second, window=WINDOW, period=REF_PERIOD):
     """Window means of two records over the same cycles, and their gaps.
 

@@ -95,3 +95,40 @@ def test_read_record_garbled(tmp_path):
         cycles.read_record(path)
     with pytest.raises(OSError):
         cycles.read_record(tmp_path / "missing.csv")
+
+
+# -- settling ----------------------------------------------------------------
+
+def test_settled_from_a_decay_of_known_length():
+    # For A exp(-k/tau) the drift at cycle k is A G (exp(w/tau) - 1) exp(-k/tau) / w,
+    # with G the window's sum of exp(i/tau), so it falls under the tolerance at k0.
+    amplitude, tau, window, tolerance = 100.0, 50.0, 32, 0.125
+    growth = np.sum(np.exp(np.arange(window) / tau))
+    k0 = tau * np.log(amplitude * growth * np.expm1(window / tau) / window / tolerance)
+    times, errors = record(10e-9, amplitude * np.exp(-np.arange(600) / tau) * PS)
+    settled = cycles.settled_from(times, errors, tolerance * PS, window)
+    assert settled == pytest.approx(10e-9 + np.ceil(k0) * PERIOD)
+
+
+def test_settled_from_holds_to_the_end():
+    # settled, then a step of 1 ps that the last windows still see
+    errors = np.zeros(300)
+    errors[260:] = 1.0
+    times, errors = record(0.0, errors * PS)
+    assert cycles.settled_from(times, errors, 0.125 * PS, 32) is None
+    settled = cycles.settled_from(times[:250], errors[:250], 0.125 * PS, 32)
+    assert settled == pytest.approx(63 * PERIOD)
+
+
+def test_settled_from_fails_on_garbled_records():
+    times, errors = record(0.0, np.zeros(100))
+    with pytest.raises(ValueError):
+        cycles.settled_from(times[:-1], errors, 0.1 * PS)
+    with pytest.raises(ValueError):
+        cycles.settled_from(times[:63], errors[:63], 0.1 * PS)
+    with pytest.raises(ValueError):
+        cycles.settled_from(times, np.where(np.arange(100) == 50, np.nan, 0.0), 0.1 * PS)
+    with pytest.raises(ValueError):
+        cycles.settled_from(times[::-1], errors, 0.1 * PS)
+    with pytest.raises(ValueError):
+        cycles.settled_from(times, errors, -0.1 * PS)
