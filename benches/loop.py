@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import common  # noqa: E402
 from model import loop as phase_model, measure, ngspice  # noqa: E402
-from model.cycles import window_means  # noqa: E402
+from model.cycles import settled_from, window_means  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -75,15 +75,40 @@ TIGHT         = "chgtol=1e-16 trtol=1"
 SETTLING_RUNS = {"ff": (("9p", TIGHT), ("7p", TIGHT), ("5p", TIGHT), ("3p", ""))}
 DEFAULT_SETTLING_RUNS = (("12p", TIGHT), ("10p", TIGHT), ("7p", TIGHT), ("5p", TIGHT),
                          ("5p", ""))
-# Settling run's stop by process, which the whole run at that corner takes
-# too. The narrow gear's tail after the gear switch is slowest at ss, and
-# each stop lies past the point where the last two 32-cycle means of the
-# run agree within 0.5 ps.
-SETTLING_STOPS = {"tt": 900e-9, "ss": 1200e-9, "ff": 700e-9}
-LONGEST_STOP   = max(SETTLING_STOPS.values())
-# step limits, (whole PLL, settling run) by process; at ff 5 ps stopped both
-# whole 700 ns run: at 5 ps the tt run stopped at 264.4 ns on ref_bar
+# Settling run's stop, from the model's own settling run to MODEL_HORIZON:
+# the first time from which the drift of its last two 32-cycle means stays
+# within a quarter of the 0.5 ps row to the end, plus two windows, so that
+# the transistor run's last two windows both lie where the model has
+# settled. The model's drift reads higher than the transistor run's at the
+# same stop (design review R56), so the rule errs long.
+SETTLE_TOLERANCE = 0.125e-12
+MODEL_HORIZON    = 4e-6
+STOP_GRID        = 10e-9
+# Longest stop by process, where the bench would pass its 30 minutes on the
+# slowest machine recorded, which took 2.6 times the CPU of the review's
+# machine. There (CI run of 64fa7cf) the bench took 1284 / 1591 / 1339 s of
+# wall time at tt / ss / ff, and its settling run 1140 / 1413 / 1128 CPU-s
+# for stops of 900 / 1200 / 700 ns at 12 / 12 / 9 ps, or 1.267 / 1.178 /
+# 1.611 s a ns, so the rest of its chain took 144 / 178 / 211 s and the
+# settling run may take 1656 / 1622 / 1589 s. Side by side on one machine,
+# on this bench's settling decks, one run at the head's limit took 0.529 /
+# 0.504 / 0.644 s a ns (to 1220 / 1500 / 1150 ns), so the slowest machine
+# takes 2.39 / 2.34 / 2.50 times as long. The split run's head to 291 ns
+# took 165 / 144 s and its tail 0.430 / 0.407 s a ns at tt / ss, so the
+# settling run meets its share at the stops below.
+SETTLING_CAPS = {"tt": 1510e-9, "ss": 1640e-9, "ff": 980e-9}
+# The narrow gear's tail restarts from the head's state TAIL_CYCLES
+# reference cycles after the first, in the low half of the reference, at a
+# longer step limit, and falls back to the head's settings after a stall.
+# On the same decks a tail at 20 ps at tt and at 24 ps at ss read the
+# settled error within 0.027 and 0.006 ps of one run at 12 ps, and every
+# cycle within 0.06 ps. At tt a tail at 24 ps, and at ff tails at 24, 20
+# and 16 ps, stalled on a divided falling edge, so ff runs whole at 9 ps.
+TAIL_CYCLES   = 72
+TAIL_RUNS     = {"tt": ("20p", TIGHT), "ss": ("24p", TIGHT)}
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
+STANDIN_DRIVEN = ("xosc.phase", "xosc.centre", "div_clk")
+SETTLED = ("xbias.", "xcp.", "xlpf.", "xvi.", "xring.", "ibias_", "itune", "vmid", "vctrl")
 QUIET_FLOATING = ("xpll.div_clk", "xpll.gated", "xpll.clk_out", "xpll.n_ack",
                   "xpll.clock_root")
 CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xgate.", "xpll.xout.", "xpll.xpfd.",
@@ -91,6 +116,7 @@ CLOCKED = ("xpll.xring.", "xpll.xdiv.", "xpll.xgate.", "xpll.xout.", "xpll.xpfd.
            "xpll.clock_root", "xpll.up", "xpll.dn")
 MIRRORS = ("xpll.xring.nbias", "xpll.xring.ibias", "xpll.xring.bank")
 GATE_FILTERS = ("xpll.xvi.floor", "xpll.xvi.offset", "xpll.xring.floor")
+SETTLING_FILTERS = tuple(name.removeprefix("xpll.") for name in GATE_FILTERS)
 SNAPSHOT_AT   = 0.4e-9
 PROBE_AT      = 1e-9
 RESTART_AFTER = 0.3e-9      # transistor runs start this long after a pilot's divided edge
@@ -113,15 +139,20 @@ SETTLING_COLUMNS = ["ref", "div", "vctrl", "supply"]
 # Stimulus
 # ----------------------------------------------------------------------------
 def pulses(name, edges):
-    """A clock from its rising edges, high for half a reference period."""
+    """A clock from its rising edges, high for half a reference period.
+
+    Times are written to the femtosecond, because at seven digits the edges
+    past 1 us fell on a 1 ps grid and moved the reference's phase by up to
+    0.5 ps.
+    """
     if not edges:
         return f"V{name} {name} 0 0\n"
     points = ["0 0"]
     for edge in edges:
         start = edge - EDGE / 2
-        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {{vdd}}",
-                   f"{start + REF_PERIOD / 2:.6e} {{vdd}}",
-                   f"{start + REF_PERIOD / 2 + EDGE:.6e} 0"]
+        points += [f"{start:.9e} 0", f"{start + EDGE:.9e} {{vdd}}",
+                   f"{start + REF_PERIOD / 2:.9e} {{vdd}}",
+                   f"{start + REF_PERIOD / 2 + EDGE:.9e} 0"]
     return f"V{name} {name} 0 PWL({' '.join(points)})\n"
 
 
@@ -144,9 +175,39 @@ def reference(edges, probe=(PROBE_AT,)):
             + "Cw_probe_load probe_load 0 {cwire}\n")
 
 
-def settling_stop():
-    """Stop of the settling run at this process; the longest where it is not listed."""
-    return SETTLING_STOPS.get(os.environ.get("SIGNOFF_PROCESS", ""), LONGEST_STOP)
+def settling_cap():
+    """Longest stop of the settling run at this process; the shortest where it is not listed."""
+    return SETTLING_CAPS.get(os.environ.get("SIGNOFF_PROCESS", ""), min(SETTLING_CAPS.values()))
+
+
+def settling_plan(times, errors, cap):
+    """Stop of the settling run from the model's run from the same start.
+
+    Returns the stop, the time from which the model has settled (None if it
+    has not by the end of its run) and whether the stop was capped.
+    """
+    cap = float(cap)
+    if not cap > 0:
+        raise ValueError("the stop's cap must be positive")
+    if np.asarray(times, dtype=float)[-1] < cap:
+        raise ValueError("the model's run ends before the cap")
+    settled = settled_from(times, errors, SETTLE_TOLERANCE, FINAL_CYCLES)
+    if settled is None:
+        return cap, None, True
+    stop = settled + 2 * FINAL_CYCLES * REF_PERIOD
+    stop = STOP_GRID * np.ceil(stop / STOP_GRID - 1e-6)
+    if stop > cap:
+        return cap, settled, True
+    return float(stop), settled, False
+
+
+def settling_runs():
+    """Settings of the settling run, in turn after a stall, and its tail's first setting.
+
+    The tail's setting is None where the run is not split.
+    """
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    return SETTLING_RUNS.get(process, DEFAULT_SETTLING_RUNS), TAIL_RUNS.get(process)
 
 
 def gear_levels(schedule, index):
@@ -283,11 +344,7 @@ def pll_deck(header, cells, band, start, vdd, gears, edges, stop, restart=False,
         ".option method=trap rshunt=1e10",
     ]
     control = ngspice.transient_control(VECTORS, stop, common.steps()[0])
-    if state:
-        control.insert(1, "save all")
-        control[control.index("rusage all"):control.index("rusage all")] = [
-            "set filetype=binary", "write state.raw"]
-    lines += control
+    lines += with_state(control) if state else control
     return "\n".join(lines) + "\n"
 
 
@@ -433,10 +490,9 @@ def edge_deck(header, cells, step):
     It loads N = 15 through n_req and n_ack as the pilot does, and gives
     the divided clock's edges and duty and the reference drivers' delay
     that the settling run's stand-in takes, so the settling run need not
-    wait for the pilot. div_clk drives the detector's two-fin input stage
-    and the logic's clock root, as in the divider bench: with naiad_pfd
-    itself on it, the start from zero volts stopped at the first divided
-    edge at ff with a time step too small.
+    wait for the pilot. div_clk drives naiad_pfd and the logic's clock
+    root, and the reference stays low, so the detector holds its down
+    state after the first divided edge as in the pilot.
     """
     period = 1 / TARGET_HZ
     ratio = RATIO - 8
@@ -448,12 +504,21 @@ def edge_deck(header, cells, step):
     for index in range(3):
         lines.append(common.driven(f"p{index}", [(0, (ratio >> index) & 1)]))
     lines.append(common.driven("n_req", [(0, 0), (REQUEST_AT, 1)]))
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("p0", "p1", "p2", "n_req", "ref_clk")]
-    lines += ["Xdiv   ring_out p0 p1 p2 n_req n_ack div vdd 0 naiad_div"]
-    lines += common.div_loads("vdd")
+    lines.append(common.driven("preset_en", [(0, 0)]))
+    lines += [
+        "Xdiv        ring_out p0 p1 p2 n_req n_ack div vdd 0 naiad_div",
+        "Xpfd        ref_clk div preset_en up upb dn dnb vdd 0 naiad_pfd",
+        "Xclock_root div clock_root vdd 0 naiad_inv",
+        "Xack_load   n_ack ack_load vdd 0 naiad_inv",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}"
+              for net in ("p0", "p1", "p2", "n_req", "ref_clk", "preset_en", "div", "n_ack",
+                          "up", "upb", "dn", "dnb", "clock_root", "ack_load")]
     lines += [
         "* The divider's dynamic nodes have no DC solution, so the run starts",
-        "* from zero, as the divider bench's do.",
+        "* from zero, as the divider bench's do, with the detector idle as in",
+        "* the pilot.",
+        ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd}",
         ".option method=trap klu chgtol=1e-16",
     ]
     lines += ngspice.transient_control(EDGE_VECTORS, PILOT_STOP, step, uic=True)
@@ -465,30 +530,41 @@ def edge_deck(header, cells, step):
 # ----------------------------------------------------------------------------
 def settling_cells(netlist, folder):
     text = Path(netlist).read_text() + (ROOT / "spice" / "naiad_cp.sp").read_text()
+    text += common.ring_mirrors((ROOT / "spice" / "naiad_ring.sp").read_text())
     text += STANDIN.read_text()
     path = Path(folder) / "settling_cells.sp"
     path.write_text(text)
     return path
 
 
-def settling_top(gears, edges, osc):
-    """The settling run's deck; without osc, its quiet copy for the operating point."""
+def settling_top(band, gears, edges, osc, restart=False):
+    """The settling run's deck; without osc, its quiet copy for the operating point.
+
+    restart leaves the probe's pulse out, for a deck that starts from an
+    earlier run's state.
+    """
     quiet = not osc
     lines = ["Vdd    vdd    0 {vdd}", "Vdrive vdrive 0 {vdd}"]
     # The probe chain stays in, although only the pilot reads it: without it
     # the settling run at ff stopped at 58 ns with a time step too small.
-    lines.append("Vref_clk ref_clk 0 0" if quiet else reference(edges))
+    if quiet:
+        lines.append("Vref_clk ref_clk 0 0")
+    else:
+        lines.append(reference(edges, probe=() if restart else (PROBE_AT,)))
     lines.append(common.driven("preset_en", [(0, 0)], quiet))
     lines.append(common.driven("pd", [(0, 0)], quiet))
     for index in range(3):
         lines.append(common.driven(f"gear{index}", gear_levels(gears, index), quiet))
+    bands = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(4))
     lines += [
-        "* the V-to-I's and ring's bias inputs parked on sources",
         "Xbias  ibias_cp ibias_vi ibias_ring vmid pd vdd 0 naiad_bias",
-        "Vpark_vi   ibias_vi   0 0.3",
-        "Vpark_ring ibias_ring 0 0.3",
         "Xcp    up upb dn dnb gear0 gear1 gear2 vctrl ibias_cp vdd 0 naiad_cp",
         "Xlpf   vctrl preset_en vmid vdd 0 naiad_lpf",
+        "* the filter's next stage, loaded by the ring's mirrors",
+        "* The band pins are tied, since they reach only the stages that the",
+        "* mirrors leave out.",
+        "Xvi    vctrl itune ibias_vi pd vdd 0 naiad_vi",
+        f"Xring  {bands} itune ibias_ring pd ring_out vdd 0 naiad_ring_bias",
         "Xlogic div_clk logic_clk vdd 0 naiad_inv",
     ]
     if osc:
@@ -499,15 +575,17 @@ def settling_top(gears, edges, osc):
                   "Vidle_dn dn 0 0", "Vidle_dnb dnb 0 {vdd}", "Vidle_div div_clk 0 0"]
     lines += [f"Cw_{net} {net} 0 {{cwire}}"
               for net in ("ibias_cp", "ibias_vi", "ibias_ring", "vmid", "up", "upb", "dn",
-                          "dnb", "vctrl", "div_clk", "logic_clk", "ref_clk")]
+                          "dnb", "vctrl", "itune", "ring_out", "div_clk", "logic_clk",
+                          "ref_clk")]
     return lines
 
 
-def standin_lines(curve, edge, scale):
+def standin_lines(curve, edge, scale, shift=0.0):
     """The fitted oscillator and divider: .func and params.
 
     curve is the preset band's, scale the step offset's ratio, and edge the
-    divider edge run's figures.
+    divider edge run's figures. shift is the time of an earlier run at which
+    this one starts, so the divided clock keeps its phase.
     """
     points = sorted(curve.items())
     table = ", ".join(f"{vctrl:.5f}, {freq * scale:.6e}" for vctrl, freq in points)
@@ -515,36 +593,82 @@ def standin_lines(curve, edge, scale):
     # 10 to 90 % of 0.5(1 + tanh(x/w)) spans 2.197 w, here in divided cycles
     rise = edge["rise"] / (2.197 * period)
     fall = edge["fall"] / (2.197 * period)
+    phase0 = (1 - STANDIN_FIRST / period + shift / period) % 1
     return [
         f".func fosc(v) {{pwl(v, {table})}}",
         f".param ndiv={RATIO} fref={1 / REF_PERIOD:.6e} duty={edge['duty']:.5f}",
         f".param rise_width={rise:.6e} fall_width={fall:.6e}",
-        f".param phase0={1 - STANDIN_FIRST / period:.6f}",
+        f".param phase0={phase0:.9f}",
     ]
+
+
+def with_state(control):
+    """A control section that also writes every node of the run to state.raw."""
+    control = list(control)
+    control.insert(1, "save all")
+    at = control.index("rusage all")
+    control[at:at] = ["set filetype=binary", "write state.raw"]
+    return control
 
 
 def settling_deck(header, cells, start, curve, edge, scale, gears, edges, stop, step,
-                  options=""):
+                  options="", band=0, restart=None, state=False):
+    """The settling run from its start, or from an earlier run's state.
+
+    restart is the time of that earlier run at which this one starts, with
+    start its node voltages there; gears and edges are then given in this
+    run's time. state writes every node to state.raw at the end.
+    """
     lines = ["naiad-step settling run", f".include {header}", f".include {cells}", ""]
-    lines += standin_lines(curve, edge, scale)
-    lines += settling_top(gears, edges, osc=True)
-    lines += common.ic_lines(start)
-    lines += [
-        ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0",
-        f".option method=trap rshunt=1e10 {options}".rstrip(),
-    ]
-    lines += ngspice.transient_control(SETTLING_VECTORS, stop, step)
+    lines += standin_lines(curve, edge, scale, restart or 0.0)
+    top = settling_top(band, gears, edges, osc=True, restart=restart is not None)
+    lines += top
+    if restart is None:
+        lines += common.ic_lines(start)
+        lines.append(".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0")
+    else:
+        driven = {line.split()[1].lower() for line in "\n".join(top).splitlines()
+                  if line[:1] in ("V", "v")}
+        driven.update(STANDIN_DRIVEN)
+        lines += ["", "* every node from the earlier run's state"]
+        lines += common.ic_lines({name: value for name, value in start.items()
+                                  if name.lower() not in driven})
+    lines.append(f".option method=trap rshunt=1e10 {options}".rstrip())
+    control = ngspice.transient_control(SETTLING_VECTORS, stop, step)
+    lines += with_state(control) if state else control
     return "\n".join(lines) + "\n"
 
 
-def settling_start(header, cells, folder, vctrl, code):
+def settling_start(header, cells, folder, band, vctrl, code):
+    """Bias, pump, filter, V-to-I and the ring's mirrors settled at vctrl.
+
+    The gate filters are left to the run's own operating point, as in the
+    whole PLL's start.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    top = settling_top([(0, code)], [], osc=False)
+    top = settling_top(band, [(0, code)], [], osc=False)
     top += [f"Vhold vctrl 0 {vctrl:.6f}", f".ic v(xlpf.series)={vctrl:.6f}"]
-    nodes, _ = common.operating_point(header, cells, top, folder,
-                                      ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl"))
-    return nodes
+    nodes, _ = common.operating_point(header, cells, top, folder, SETTLED)
+    return {name: value for name, value in nodes.items() if name not in SETTLING_FILTERS}
+
+
+def shifted(gears, edges, at):
+    """Gear schedule and reference edges of a run that starts at time `at`."""
+    codes = [code for time, code in gears if time <= at]
+    if not codes:
+        raise ValueError("the gear schedule must start at time 0")
+    later = [(time - at, code) for time, code in gears if time > at]
+    return [(0, codes[-1])] + later, [edge - at for edge in edges if edge > at]
+
+
+def joined(head, tail, at):
+    """Waves of a run and of the run restarted from its state at `at`, as one record."""
+    if set(head) != set(tail):
+        raise ValueError("the two runs hold different columns")
+    keep = tail["time"] > 0
+    return {name: np.concatenate([head[name], tail[name][keep] + (at if name == "time" else 0)])
+            for name in head}
 
 
 # ----------------------------------------------------------------------------
@@ -736,25 +860,27 @@ class Bench:
                     results[name] = None
         return results
 
-    def run_settling(self, deck, folder):
-        """Run the settling deck, deck(step, options), at each setting in turn after a stall.
+    def run_settling(self, deck, folder, runs=None, name="settling"):
+        """Run a settling deck, deck(step, options), at each setting in turn after a stall.
 
         A stall is a time step too small; any other failure, or a stall at
-        the last setting, fails the bench.
+        the last setting, fails the bench. runs defaults to the head's
+        settings at this process. Returns the number of the setting that ran.
         """
-        runs = SETTLING_RUNS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_SETTLING_RUNS)
+        runs = runs or settling_runs()[0]
         for attempt, (step, options) in enumerate(runs, start=1):
             try:
-                self.cpu["settling"] = common.run_timed(deck(step, options), folder, 3600)
+                self.cpu[name] = common.run_timed(deck(step, options), folder, 3600)
                 break
             except ngspice.SimulationError as error:
                 if "timestep too small" not in str(error).lower() or attempt == len(runs):
                     raise
-                self.cpu[f"settling_stalled{attempt}"] = common.run_cost(Path(folder) / "run.log")
-                print(f"loop.py: settling run stalled at {step} {options}, "
+                self.cpu[f"{name}_stalled{attempt}"] = common.run_cost(Path(folder) / "run.log")
+                print(f"loop.py: {name.replace('_', ' ')} run stalled at {step} {options}, "
                       f"run again at {runs[attempt][0]}: {error}", file=sys.stderr)
-        self.emit("settling_step_ps", picoseconds(step), ".1f")
-        self.emit("settling_attempt", attempt, "d")
+        self.emit(f"{name}_step_ps", picoseconds(step), ".1f")
+        self.emit(f"{name}_attempt", attempt, "d")
+        return attempt
 
     def divider_edge(self, cells):
         """Figures of the divider edge run, which holds a slot of the pool."""
@@ -765,27 +891,47 @@ class Bench:
         return pilot_figures(common.read_waves(folder, EDGE_COLUMNS, PILOT_STOP), self.vdd,
                              "divider edge run")
 
-    def settling_run(self, curve, edge, scale, vctrl):
-        """The settling run, from the preset and the divider edge alone.
+    def pump_curves(self):
+        """The pump's curves for the model, narrow and fast gear, on a slot of the pool."""
+        with self.slots:
+            return common.pump_curves(self.header, self.netlist, self.folder / "pump", self.vdd,
+                                      MODEL_CODES, MODEL_POINTS)
+
+    def settling_run(self, band, curve, edge, scale, vctrl, stop):
+        """The settling run, from the preset, the divider edge and the model's stop.
 
         It holds no slot of the pool: it is the bench's longest run, and
         the pilot and the transistor runs go beside it, so the bench keeps
-        at most one run more than its pool.
+        at most one run more than its pool. Where the process has a tail
+        setting, the head runs through the fast gear and the first cycles of
+        the narrow one, and the tail restarts from its state at a longer
+        step limit.
         """
         folder = self.folder / "settling"
         folder.mkdir(parents=True, exist_ok=True)
         cells = settling_cells(self.netlist, folder)
-        start = settling_start(self.header, cells, folder / "settle", vctrl, FAST_CODE)
-        stop = settling_stop()
+        start = settling_start(self.header, cells, folder / "settle", band, vctrl, FAST_CODE)
         first_ref = STANDIN_FIRST + PHASE_STEP - edge["driver"]
         edges = [first_ref + index * REF_PERIOD
                  for index in range(int((stop - first_ref) / REF_PERIOD) + 1)]
         switch_at = first_ref + (FAST_CYCLES - 0.5) * REF_PERIOD
         gears = [(0, FAST_CODE), (switch_at, NARROW_CODE)]
-        self.run_settling(lambda step, options: settling_deck(
-            self.header, cells, start, curve, edge, scale, gears, edges, stop, step, options),
-            folder)
-        waves = common.read_waves(folder, SETTLING_COLUMNS, stop)
+        restart = round(first_ref + (TAIL_CYCLES + 0.75) * REF_PERIOD, 12)
+        runs, tail_setting = settling_runs()
+        head_stop = restart if tail_setting and restart < stop else stop
+
+        def deck(step, options, **run):
+            return settling_deck(self.header, cells, start, curve, edge, scale, gears, edges,
+                                 head_stop, step, options, band=band, **run)
+
+        attempt = self.run_settling(lambda step, options: deck(step, options,
+                                                               state=head_stop < stop),
+                                    folder, runs)
+        waves = common.read_waves(folder, SETTLING_COLUMNS, head_stop)
+        if head_stop < stop:
+            waves = joined(waves, self.settling_tail(
+                folder, cells, curve, edge, scale, band, gears, edges, restart, stop,
+                (tail_setting,) + tuple(runs[attempt - 1:])), restart)
         figures, cycle_times, errors = lock_figures(waves, self.vdd)
         step = max(1, waves["time"].size // 4000)
         np.savetxt(self.folder / "vctrl.csv",
@@ -794,6 +940,22 @@ class Bench:
         np.savetxt(self.folder / "phase.csv", np.column_stack([cycle_times, errors]),
                    delimiter=",", header="time_s,error_s")
         return figures, cycle_times, errors
+
+    def settling_tail(self, folder, cells, curve, edge, scale, band, gears, edges, restart,
+                      stop, runs):
+        """The settling run's tail from the head's state at `restart`, in its own time."""
+        state = Path(folder) / "state.raw"
+        began, nodes = ngspice.read_raw_state(state, restart - 0.05e-12)
+        state.unlink()
+        if abs(began - restart) > 0.05e-12:
+            raise ngspice.SimulationError(f"{state}: the head ends at {began:.6e} s, "
+                                          f"not {restart:.6e} s")
+        tail_gears, tail_edges = shifted(gears, edges, restart)
+        self.run_settling(lambda step, options: settling_deck(
+            self.header, cells, nodes, curve, edge, scale, tail_gears, tail_edges,
+            stop - restart, step, options, band=band, restart=restart),
+            Path(folder) / "tail", runs, "settling_tail")
+        return common.read_waves(Path(folder) / "tail", SETTLING_COLUMNS, stop - restart)
 
 
 def main():
@@ -813,11 +975,14 @@ def main():
     bench = Bench(header, netlist, folder, vdd)
     cells = transistor_cells(netlist, folder)
 
-    # preset band and control voltage for N = 15, and the divider's edge beside it
+    # preset band and control voltage for N = 15, the divider's edge and the
+    # pump's curves beside it
     with ThreadPoolExecutor(max_workers=1) as side:
         edge_job = side.submit(bench.divider_edge, cells)
+        pump_job = side.submit(bench.pump_curves)
         band, vctrl, curve, fine = bench.preset()
         edge = edge_job.result()
+        pump = pump_job.result()
     bench.emit("cpu_preset_s", common.cpu_seconds(), ".0f")
     near = sorted(curve, key=lambda value: abs(value - vctrl))[:2]
     bench.gain = abs(np.log(curve[near[0]] / curve[near[1]]) / (near[0] - near[1]))
@@ -839,10 +1004,17 @@ def main():
     bench.emit("step_offset_pct", 100 * np.expm1(offset), ".4f")
     bench.emit("osc_fit_scale", scale, ".5f")
 
+    # the settling run's stop from the model's own settling run
+    parts = model_parts(header, band, curve, scale, pump)
+    stop, settled, capped = settling_plan(*model_settling(parts, band, lock, MODEL_HORIZON),
+                                          settling_cap())
+    print(f"loop.py: settling run to {stop * 1e9:.0f} ns"
+          f"{', capped' if capped else ''}", file=sys.stderr)
+
     full = os.environ.get("NAIAD_LOOP_FULL")
     with ThreadPoolExecutor(max_workers=1) as pool:
         if not full:
-            settling = pool.submit(bench.settling_run, curve, edge, scale, lock)
+            settling = pool.submit(bench.settling_run, band, curve, edge, scale, lock, stop)
 
         # pilot on the whole PLL, again until it runs within PILOT_TOL of 3.75 GHz
         start, pilot = bench.pilot(0, band, vctrl, cells)
@@ -852,9 +1024,6 @@ def main():
         bench.emit("pilot_div_rise_ps", pilot["rise"] * 1e12, ".2f")
         bench.emit("pilot_div_duty", pilot["duty"], ".4f")
         error = np.log(pilot["frequency"] / TARGET_HZ)
-        with bench.slots:
-            pump = common.pump_curves(header, netlist, folder / "pump", vdd, MODEL_CODES,
-                                      MODEL_POINTS)
         run = 0
         while abs(error) > PILOT_TOL and run < PILOT_RUNS - 1:
             run += 1
@@ -867,9 +1036,8 @@ def main():
         if full:
             table = np.interp(vctrl, sorted(curve), [curve[value] for value in sorted(curve)])
             parts = model_parts(header, band, curve, pilot["frequency"] / table, pump)
-            write_full(bench, band, start, pilot, cells, full, parts, vctrl)
+            write_full(bench, band, start, pilot, cells, full, parts, vctrl, stop)
             return 0
-        parts = model_parts(header, band, curve, scale, pump)
 
         decks = bench.restart_decks(band, pilot, cells, {"early": SIGN_STEP, "late": -SIGN_STEP},
                                     SIGN_CYCLES)
@@ -878,7 +1046,10 @@ def main():
         runs = bench.run_decks(decks)
         figures, cycle_times, errors = settling.result()
 
-    bench.emit("settling_stop_ns", settling_stop() * 1e9, ".0f")
+    bench.emit("settling_stop_ns", stop * 1e9, ".0f")
+    if settled is not None:
+        bench.emit("model_settle_ns", settled * 1e9, ".0f")
+    bench.emit("settling_stop_capped", int(capped), "d")
     for name in ("locked_cycles", "static_phase_error_ps", "static_phase_drift_ps",
                  "decay_tau_ns", "first_error_ps"):
         bench.emit(name, figures[name], "d" if name == "locked_cycles" else ".3f")
@@ -909,7 +1080,7 @@ def main():
     bench.emit("transistor_sign_errors", sign, "d")
 
     # phase-domain model against the settling run and the transistor runs' gap
-    model_times, model_errors = model_settling(parts, band, lock, settling_stop())
+    model_times, model_errors = model_settling(parts, band, lock, stop)
     settling_pct = phase_model.agreement_pct(model_times, model_errors, cycle_times, errors,
                                              PHASE_STEP)
     bench.emit("model_settling_error_pct", settling_pct, ".3f")
@@ -941,7 +1112,7 @@ def main():
     return 0
 
 
-def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
+def write_full(bench, band, start, pilot, cells, folder, parts, vctrl, stop):
     """Write the whole transistor deck, to be run outside the bench.
 
     It starts as the settling run does, takes a 3 ps step limit at every
@@ -949,7 +1120,6 @@ def write_full(bench, band, start, pilot, cells, folder, parts, vctrl):
     longer than a bench may take, so make runs it with ngspice directly.
     The model's run from the same start is written beside it for the report.
     """
-    stop = settling_stop()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for source in (bench.header, cells):

@@ -77,7 +77,7 @@ def test_settling_start_and_decay():
 @pytest.mark.parametrize("process", ["tt", "ss", "ff"])
 def test_model_covers_the_settling_run(monkeypatch, process):
     monkeypatch.setenv("SIGNOFF_PROCESS", process)
-    stop = bench.settling_stop()
+    stop = bench.settling_cap()
     first_ref = bench.STANDIN_FIRST + bench.PHASE_STEP
     times, _ = bench.model_settling(parts(), 13, 0.35, stop)
     assert times.size == int((stop - first_ref) / PERIOD) + 1

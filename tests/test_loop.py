@@ -87,6 +87,12 @@ def test_reference_pulses_are_ordered():
     assert times[1] == pytest.approx(2e-9 - loop.EDGE / 2)
 
 
+@pytest.mark.parametrize("edge", [0.9983183e-6, 1.0023183e-6, 1.4987e-6 + 0.37e-12])
+def test_reference_edges_past_a_microsecond_keep_their_phase(edge):
+    values = loop.pulses("ref", [edge]).split("PWL(")[1].rstrip(")\n").split()
+    assert float(values[2]) == pytest.approx(edge - loop.EDGE / 2, abs=1e-15)
+
+
 def test_driven_code_steps_once():
     line = common.driven("gear0", [(0, 0), (5e-9, 1)]).splitlines()[0]
     values = line.split("PWL(")[1].rstrip(")").split()
@@ -139,13 +145,69 @@ def test_step_limits_by_corner_and_run(monkeypatch, process, full, expected):
 
 # ----------------------------------------------------------------------------
 # Preset and run order
-def test_settling_stop_by_process(monkeypatch):
-    for process, stop in loop.SETTLING_STOPS.items():
+def model_record(errors, first=2.25e-9):
+    errors = np.asarray(errors, dtype=float)
+    return first + loop.REF_PERIOD * np.arange(errors.size), errors
+
+
+def test_stop_of_a_decay_of_known_length():
+    # the drift of 100 ps exp(-k/50) falls under 0.125 ps at cycle 345.1
+    times, errors = model_record(100e-12 * np.exp(-np.arange(1000) / 50))
+    stop, settled, capped = loop.settling_plan(times, errors, 3e-6)
+    assert settled == pytest.approx(times[346])
+    # two windows later, on the 10 ns grid: 2.25 + 1384 + 256 ns
+    assert stop == pytest.approx(1650e-9)
+    assert not capped
+
+
+def test_stop_passes_the_turn_of_an_undershoot():
+    # A decay that swings through zero: at the turn of its undershoot the
+    # drift passes through zero and then grows again past the tolerance.
+    cycle = np.arange(1000)
+    times, errors = model_record(-20e-12 * np.exp(-cycle / 120) * np.cos(cycle / 90))
+    sums = np.concatenate(([0.0], np.cumsum(errors)))
+    means = (sums[32:] - sums[:-32]) / 32
+    drifts = np.abs(means[32:] - means[:-32])
+    first_inside = np.flatnonzero(drifts <= 0.125e-12)[0] + 63
+    stop, settled, capped = loop.settling_plan(times, errors, 3.5e-6)
+    assert settled > times[first_inside] + 100 * loop.REF_PERIOD
+    assert np.all(drifts[np.searchsorted(times[63:], settled):] <= 0.125e-12)
+    assert not capped and stop > settled
+
+
+def test_stop_of_a_run_that_never_settles_is_capped():
+    cycle = np.arange(1000)
+    times, errors = model_record(1e-12 * np.sin(2 * np.pi * cycle / 100))
+    assert loop.settling_plan(times, errors, 1.4e-6) == (1.4e-6, None, True)
+
+
+@pytest.mark.parametrize("cap, expected", [(1.6e-6, (1.6e-6, True)), (1.7e-6, (1.65e-6, False))])
+def test_stop_past_its_cap_is_capped(cap, expected):
+    times, errors = model_record(100e-12 * np.exp(-np.arange(1000) / 50))
+    stop, settled, capped = loop.settling_plan(times, errors, cap)
+    assert (stop, capped) == (pytest.approx(expected[0]), expected[1])
+    assert settled == pytest.approx(times[346])
+
+
+def test_stop_from_a_garbled_or_short_model_run_fails():
+    times, errors = model_record(np.zeros(500))
+    with pytest.raises(ValueError):
+        loop.settling_plan(times, errors, 2.5e-6)
+    with pytest.raises(ValueError):
+        loop.settling_plan(times, np.where(np.arange(500) == 400, np.nan, 0.0), 1e-6)
+    with pytest.raises(ValueError):
+        loop.settling_plan(times[:-1], errors, 1e-6)
+    with pytest.raises(ValueError):
+        loop.settling_plan(times, errors, 0.0)
+
+
+def test_stop_cap_by_process(monkeypatch):
+    for process, cap in loop.SETTLING_CAPS.items():
         monkeypatch.setenv("SIGNOFF_PROCESS", process)
-        assert loop.settling_stop() == stop
+        assert loop.settling_cap() == cap
     monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
-    assert loop.settling_stop() == max(loop.SETTLING_STOPS.values())
-    assert loop.SETTLING_STOPS["ss"] >= loop.SETTLING_STOPS["tt"] > 700e-9
+    assert loop.settling_cap() == min(loop.SETTLING_CAPS.values())
+    assert loop.MODEL_HORIZON > max(loop.SETTLING_CAPS.values())
 
 
 def test_report_needs_the_whole_run_stop(tmp_path):
@@ -533,3 +595,108 @@ def test_whole_deck_writes_slow_nodes():
     assert record == [f"wrdata slow.txt {' '.join(loop.SLOW_VECTORS)}"]
     with pytest.raises(ValueError):
         loop.with_slow_nodes(control.replace("wrdata", "print"))
+
+
+# ----------------------------------------------------------------------------
+# Settling run's tail from the head's state
+# ----------------------------------------------------------------------------
+SETTLING_ARGS = ("header", "cells", {"vctrl": 0.35}, {0.0: 3e9, 0.7: 4e9},
+                 {"rise": 8e-12, "fall": 8e-12, "duty": 0.27, "driver": 30e-12}, 1.0)
+
+
+def test_tail_schedule_in_its_own_time():
+    gears = [(0, 4), (258e-9, 1)]
+    edges = [2.2e-9 + 4e-9 * index for index in range(100)]
+    tail_gears, tail_edges = loop.shifted(gears, edges, 291e-9)
+    assert tail_gears == [(0, 1)]
+    assert tail_edges[0] == pytest.approx(3.2e-9)
+    assert len(tail_edges) == 100 - 73
+    early_gears, _ = loop.shifted(gears, edges, 100e-9)
+    assert early_gears == [(0, 4), (pytest.approx(158e-9), 1)]
+
+
+def test_tail_keeps_the_divided_phase():
+    # 291 ns is 72.75 reference periods: the phase moves on by 0.75 of a cycle
+    head = loop.standin_lines(*SETTLING_ARGS[3:])
+    tail = loop.standin_lines(*SETTLING_ARGS[3:], 291e-9)
+    assert head[-1] == ".param phase0=0.500000000"
+    assert tail[-1] == ".param phase0=0.250000000"
+
+
+def test_tail_deck_starts_from_the_state_without_driven_nodes():
+    state = {"vctrl": 0.3512, "xosc.excess": 0.02, "xosc.phase": 70.1, "div_clk": 0.0,
+             "ref": 0.0, "gear0_src": 0.7, "ref_clk": 0.0, "xcp.reference": 0.35}
+    deck = loop.settling_deck(*SETTLING_ARGS[:2], state, *SETTLING_ARGS[3:], [(0, 1)],
+                              [3.2e-9, 7.2e-9], 1e-6, "24p", loop.TIGHT, restart=291e-9)
+    held = " ".join(line for line in deck.splitlines() if line.startswith((".ic", "+ v(")))
+    assert "v(vctrl)=0.351200" in held and "v(xosc.excess)=0.020000" in held
+    assert "v(ref_clk)=0.000000" in held and "v(xcp.reference)=0.350000" in held
+    for name in ("xosc.phase", "div_clk", "v(ref)", "gear0_src", "xpfd.up_pre"):
+        assert name not in held
+    assert "Vprobe probe 0 0" in deck
+    assert "tran 1p 1.000000e-06 0 24p" in deck
+
+
+def test_head_deck_writes_its_state():
+    deck = loop.settling_deck(*SETTLING_ARGS, [(0, 4)], [2.2e-9], 291e-9, "12p", loop.TIGHT,
+                              state=True)
+    control = deck.split(".control\n")[1].splitlines()
+    assert control[0] == "save all"
+    assert control.index("write state.raw") < control.index("rusage all")
+    assert ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0" in deck
+
+
+def test_settling_deck_has_the_filter_s_next_stage():
+    deck = loop.settling_deck(*SETTLING_ARGS, [(0, 4)], [2.2e-9], 10e-9, "12p", band=13)
+    assert "Xvi    vctrl itune ibias_vi pd vdd 0 naiad_vi" in deck
+    assert "Xring  vdd 0 vdd vdd itune ibias_ring pd ring_out vdd 0 naiad_ring_bias" in deck
+    assert "Vpark" not in deck
+    assert "Cw_itune itune 0 {cwire}" in deck
+
+
+def test_edge_run_loads_div_with_the_detector():
+    deck = loop.edge_deck("header", "cells", "5p")
+    assert "Xpfd        ref_clk div preset_en up upb dn dnb vdd 0 naiad_pfd" in deck
+    assert "Xdetector" not in deck
+    assert ".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd}" in deck
+
+
+def test_joined_record_drops_the_repeated_point():
+    head = {"time": np.array([0.0, 1.0, 2.0]), "vctrl": np.array([1.0, 2.0, 3.0])}
+    tail = {"time": np.array([0.0, 0.5, 1.0]), "vctrl": np.array([3.0, 4.0, 5.0])}
+    whole = loop.joined(head, tail, 2.0)
+    assert list(whole["time"]) == [0.0, 1.0, 2.0, 2.5, 3.0]
+    assert list(whole["vctrl"]) == [1.0, 2.0, 3.0, 4.0, 5.0]
+    with pytest.raises(ValueError):
+        loop.joined(head, {"time": tail["time"]}, 2.0)
+
+
+def test_tail_after_a_stall_falls_back_to_the_head_setting(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    settings = []
+
+    def fake_run(deck, folder, timeout):
+        settings.append(deck)
+        if len(settings) == 1:
+            (Path(folder) / "run.log").write_text(COSTS)
+            raise ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+        return 50.0, 500
+
+    monkeypatch.setattr(common, "run_timed", fake_run)
+    head_runs, tail_setting = loop.settling_runs()
+    bench = loop.Bench("header", "netlist", tmp_path, 0.7)
+    bench.run_settling(lambda step, options: (step, options), tmp_path,
+                       (tail_setting,) + tuple(head_runs), "settling_tail")
+    assert settings == [tail_setting, head_runs[0]]
+    assert bench.cpu == {"settling_tail_stalled1": (12.5, 3044), "settling_tail": (50.0, 500)}
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "nokit"])
+def test_tail_takes_a_longer_limit_or_none(monkeypatch, process):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    head, tail = loop.settling_runs()
+    if process in ("ff", "nokit"):
+        assert tail is None
+    else:
+        assert loop.picoseconds(tail[0]) > loop.picoseconds(head[0][0])
+        assert tail[1] == head[0][1]
