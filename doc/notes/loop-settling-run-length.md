@@ -92,3 +92,30 @@ The first clean-clone CI run with these stops (.ci/run on 0a2cfdd, 8 cores, a wh
 
 The settling run now takes 12 ps at tt and ss, with 10 ps as its first fallback, and ff keeps its 9 ps. In the next clean-clone CI run (10148a8) the loop bench at ss took 25.6 minutes of wall time and 2,576 CPU-seconds, its settling run 1,349 s for 146,717 points (9.2 ms a point), on a machine on which every unchanged deck took about 1.5 times its CPU of the CI run the night before. That run also set patience to 1.5 in the configuration, a longer time-out for every bench. No bench came near its own time-out (the loop bench at ss was the longest, at 25.6 of its 30 minutes), so patience was taken out again, since a longer time-out would only hide CPU that the plan's Section 10 shares out. The loop bench keeps 4.4 minutes of margin at ss on such a machine, and about 12 at the speed of the run before.
 
+
+## Stop from the model
+
+The stops by process above were read at band 14 at ss, and a lock point with a slower narrow gear (band 15 at ss, 1.96 MHz against 2.64 MHz) or a corner between the three would be read before it had settled (design review, R47). The stop now follows from the model's own settling run at the corner. The model runs from the settling run's start, gear switch included, to 4 us. The stop is the first time from which the drift between the model's last two 32-cycle means stays within 0.125 ps, a quarter of the row, to the end of that run, plus two windows (256 ns), rounded up to 10 ns. The condition must hold to the end, because the drift passes through zero at the turn of an undershoot and grows again after it (R56). The model's drift reads higher than the transistor run's, so the rule errs long. The bench prints the stop (settling_stop_ns), the model's settling time (model_settle_ns) and settling_stop_capped.
+
+The stop is capped where the bench would pass its 30 minutes on the slowest machine recorded, the CI run of 64fa7cf, in which every deck took 2.6 times its CPU on the review's machine. The bench's settling run may take there its 30 minutes less the rest of the bench's chain, and its cost a nanosecond was scaled from runs of the same decks side by side on one machine. The derivation is beside SETTLING_CAPS in the bench. The table below gives the caps and the model's stops at 663c7e2 (loop bench's preset, edge and pump runs with the model, outside sign-off, signoff/naiad_step.toml). The band is the one nearest the target at vmid, which is band 15 at ss with junction areas.
+
+| Corner | Band | Model settled from, ns | Stop by the rule, ns | Cap, ns | Stop taken, ns |
+|---|---|---|---|---|---|
+| tt | 13 | 954 | 1,220 | 1,510 | 1,220 |
+| ss | 15 | 1,242 | 1,500 | 1,640 | 1,500 |
+| ff | 11 | 890 | 1,150 | 980 | 980, capped |
+
+The narrow gear's tail can take a longer step limit than the fast gear's start. The settling run is therefore split at tt and ss. The head runs at the corner's limit to 72.75 reference cycles from the first, in the low half of the reference nine cycles after the gear switch, and writes every node to a state file. The tail restarts from that state with every node held by .ic, the stand-in's phase carried over and the reference and gear sources shifted to its own time, at a longer limit. A stall in the tail runs it again at the head's settings. The settling decks of the loop bench at 663c7e2 were run outside sign-off as one run and split, and the table below gives them.
+
+| Run | Time points | CPU, s | Static phase error, ps | Drift, ps |
+|---|---|---|---|---|
+| tt, one run at 12 ps to 1,220 ns | 154,221 | 646 | 2.511 | 0.014 |
+| tt, head at 12 ps, tail at 20 ps | 37,891 + 87,683 | 165 + 400 | 2.484 | 0.039 |
+| ss, one run at 12 ps to 1,500 ns | 180,089 | 756 | 2.120 | 0.010 |
+| ss, head at 12 ps, tail at 24 ps | 35,853 + 99,446 | 144 + 492 | 2.115 | 0.001 |
+| ss, head at 12 ps, tail at 30 ps | 35,853 + 90,939 | 144 + 475 | 2.112 | 0.005 |
+| ff, one run at 9 ps to 1,150 ns | 182,263 | 740 | 2.150 | 0.000 |
+
+The split runs follow the single runs within 0.059 ps (tt) and 0.055 ps (ss, 24 ps) in every cycle, and the settled figure moves by 0.027 and 0.006 ps. A tail at 24 ps at tt stalled 22 ns in, and at ff tails at 24 and 20 ps stalled in the first 6 ns and one at 16 ps at 366 ns, each with a time step too small on a divided falling edge of the stand-in, as the head did at 10 ps at ff (doc/notes, CI run held by the loop bench's chain at ff). The tail therefore takes 20 ps at tt and 24 ps at ss, where it ran through, and ff runs whole at 9 ps. The tail at 30 ps at ss saved only 3 % of CPU against 24 ps and was not taken, and one at 40 ps stalled at once. The split saves 13 % of the settling run's CPU at tt and 16 % at ss.
+
+The settling run's deck now also carries naiad_vi with its pd on vctrl and the ring's mirrors as its load, in place of sources on the V-to-I's and ring's bias inputs, and the divider edge run loads div_clk with naiad_pfd. Its start from zero volts with the detector idle ran at ff (rise 5.69 ps, against 5.74 ps with the two-fin stage and 5.81 ps in the pilot). On the same settling decks the V-to-I and mirrors moved the CPU of a time point by less than the run-to-run spread (60.9 and 68.1 s against 62.5 and 72.2 s for the same 12,392 points in two pairs of runs side by side).
