@@ -128,8 +128,8 @@ def top_lines(case, quiet=False):
         "Xlpf   vctrl preset_en vmid vdd 0 naiad_lpf",
         "Xvi    vctrl itune ibias_vi pd vdd 0 naiad_vi",
         "* the ring's tuning and floor diodes",
-        f"Nitune_load itune      itune      vdd vdd pmos_slvt nfin=672 l=42n {common.junctions(672)} "
-        "delvtrand={mm*mmsig1/sqrt(672)*agauss(0,1,1)}",
+        f"Nitune_load itune      itune      vdd vdd pmos_slvt nfin=588 l=42n {common.junctions(588)} "
+        "delvtrand={mm*mmsig1/sqrt(588)*agauss(0,1,1)}",
         f"Nfloor_load ibias_ring ibias_ring 0   0   nmos_slvt nfin=4  l=42n {common.junctions(4)} "
         "delvtrand={mm*mmsig1/sqrt(4)*agauss(0,1,1)}",
     ]
