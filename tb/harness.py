@@ -283,12 +283,20 @@ class ModelSource:
         return ((filt.c1 * self.loop.vseries + filt.c2 * self.loop.vctrl)
                 / (filt.c1 + filt.c2))
 
+    @property
+    def time(self):
+        return self.loop.time
+
     def advance(self, stop):
         return self.loop.advance(stop)
 
-    def width(self):
+    def divided_period(self):
         frequency = self.loop.frequency()
-        return 0.45 * self.loop.ratio / frequency if frequency > 0 else 1e-9
+        return self.loop.ratio / frequency if frequency > 0 else math.inf
+
+    def width(self):
+        period = self.divided_period()
+        return 0.45 * period if period < math.inf else 1e-9
 
     def load(self, ratio):
         self.loop.ratio = ratio
@@ -381,9 +389,12 @@ class DirectSource:
         self.time = stop
         return edges
 
-    def width(self):
+    def divided_period(self):
         step = self._step()
-        return 0.45 * (step if step is not None else self.period)
+        return step if step is not None else self.period
+
+    def width(self):
+        return 0.45 * self.divided_period()
 
     def load(self, ratio):
         self.ratio = ratio
@@ -556,20 +567,33 @@ class Bench:
             waiter.done.set()
 
     def _advance(self, stop):
-        """Run the source to stop and drive the divided edges on the way."""
+        """Run the source to stop and drive the divided edges on the way.
+
+        A ratio loaded on one edge must reach the source before it places
+        the next, so a divided period shorter than a reference period is run
+        in pieces of half of it, one edge at most each.
+        """
         dut = self.dut
-        edges = self.source.advance(stop)
-        if edges:
-            n_req = int(dut.n_req.value)
-            p = int(dut.p.value)
-        for index, edge in enumerate(edges):
-            self._pulse(edge, self.source.width())
-            if self.divider.edge(n_req, p):
-                self.source.load(self.divider.ratio)
-                self._schedule(edge + ACK_DELAY, dut.n_ack, self.divider.ack)
-                # a load must reach the count before its next edge
-                if index + 1 < len(edges):
-                    self.late_loads += 1
+        start = max(get_sim_time("ps") * 1e-12, self.source.time)
+        n_req = p = None
+        while True:
+            period = self.source.divided_period()
+            end = min(stop, start + period / 2) if period < REF_PERIOD else stop
+            edges = self.source.advance(end)
+            if edges and n_req is None:
+                n_req = int(dut.n_req.value)
+                p = int(dut.p.value)
+            for index, edge in enumerate(edges):
+                self._pulse(edge, self.source.width())
+                if self.divider.edge(n_req, p):
+                    self.source.load(self.divider.ratio)
+                    self._schedule(edge + ACK_DELAY, dut.n_ack, self.divider.ack)
+                    # a load must reach the count before its next edge
+                    if index + 1 < len(edges):
+                        self.late_loads += 1
+            if end >= stop:
+                return
+            start = end
 
     def _pulse(self, when, width):
         rise = max(1, round((when - get_sim_time("ps") * 1e-12) * 1e12))

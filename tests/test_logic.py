@@ -317,6 +317,47 @@ def test_fast_pump_refuses_currents_that_vary():
         harness.FastPump([0.0, 0.7], {1: [20e-6, 18e-6]}, {1: [20e-6, 20e-6]})
 
 
+def stepped_bench(monkeypatch, source):
+    """Bench of a stand-in logic whose divider loads p = 7 on its next edge."""
+    from types import SimpleNamespace
+
+    harness, _ = bench_modules()
+    monkeypatch.setattr(harness, "get_sim_time", lambda unit: 0)
+    monkeypatch.setattr(harness.cocotb, "start_soon", lambda coroutine: coroutine.close())
+    dut = SimpleNamespace(n_req=SimpleNamespace(value=1), p=SimpleNamespace(value=7), n_ack=None)
+    bench = harness.Bench(dut, "stepped", seed=1)
+    divider = bench.divider
+    divider.ratio, divider.ack, divider.sync, divider.armed = 8, 0, [1, 1], 1
+    source.pd = False
+    bench.source = source
+    edges = []
+    bench._pulse = lambda when, width: edges.append(when)
+    for step in range(1, 8):
+        bench._advance(step * harness.HALF)
+    return bench, edges
+
+
+def test_fast_source_takes_a_load_before_its_next_edge(monkeypatch):
+    # 5 GHz at N = 8 puts two edges, 4.1 and 5.7 ns, inside one half cycle
+    harness, _ = bench_modules()
+    source = harness.DirectSource(ring=5e9, ratio=8, skew=0.1e-9)
+    bench, edges = stepped_bench(monkeypatch, source)
+    assert bench.late_loads == 0 and bench.divider.ratio == 15
+    gaps = [round((later - earlier) * 1e12) for earlier, later in zip(edges, edges[1:])]
+    assert gaps == [1600, 3000, 3000]
+
+
+def test_slow_source_runs_in_half_cycles(monkeypatch):
+    harness, _ = bench_modules()
+    source = harness.DirectSource(ring=2e9, ratio=12)
+    calls = []
+    advance = source.advance
+    source.advance = lambda stop: calls.append(stop) or advance(stop)
+    bench, edges = stepped_bench(monkeypatch, source)
+    assert len(calls) == 7 and bench.late_loads == 0
+    assert [round(edge * 1e12) for edge in edges] == [4000, 10000]
+
+
 @pytest.mark.parametrize("count, table_ratio, ratio, limit, kept", [
     (64, 12, 13, 22, False),     # 64 below, 76 with the count, 304 against 286
     (64, 12, 13, 24, True),      # 304 against 312
