@@ -92,7 +92,7 @@ Address Name        Reset    Function
 0x3     FAST_HOLD   64       reference cycles in the fast gear after a ratio change
 0x4     SPAN_HALF   7        counts of a 64-cycle window by which the nearest band may
                              miss the target before cal_fail is set
-0x5     KEEP        22       bound, in 1/256 of the target, within which a ratio
+0x5     KEEP        24       bound, in 1/256 of the target, within which a ratio
                              change keeps its band, one count of the table charged
 0x6     BAND        0        band in use (read only)
 0x7     RATIO       0x88     applied N and the N at which the table was counted
@@ -142,9 +142,10 @@ previous request has been acknowledged, and it is held through a band
 search. The band in use is kept when its count, with one count of the
 table's quantisation charged, lies within KEEP/256 of the new target: the
 fast gear is selected, p changes, and n_req toggles one cycle later. At the
-reset value of 22 every step kept on the band tables of tt, ss and ff locks
-inside 0.15 to 0.55 V, over which the pump is matched (doc/notes, keep test
-admitted lock points outside the pump's range). Otherwise lock is cleared,
+reset value of 24 every step kept on the band tables of tt, ss and ff locks
+inside 0.15 to 0.55 V, over which the pump is matched, and at 25 one locks
+outside it (doc/notes, keep test admitted lock points outside the pump's
+range). Otherwise lock is cleared,
 preset_en is asserted, the band is switched, and the preset is held for 256
 cycles (PRESET_HOLD), so that the filter's large capacitor reaches vmid
 through the series resistor (doc/notes, preset leaves C1 far from vmid),

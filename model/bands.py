@@ -16,7 +16,7 @@ COUNT_CYCLES  = 64          # reference cycles of a band count
 COUNT_MAX     = 255         # the count saturates at 8 bits
 SPAN_HALF     = 7           # SPAN_HALF reset value, band search
 DRIFT_RESERVE = 3           # RESERVE reset value, charged below the target and far above it
-KEEP_LIMIT    = 22          # KEEP reset value, in 1/256 of the target
+KEEP_LIMIT    = 24          # KEEP reset value, in 1/256 of the target
 GATE_RATIO    = 14          # a step up into this N or above lowers clk_en
 
 

@@ -78,12 +78,13 @@ module naiad_regs (
       fast_hold   <= 8'd64;
       span_half   <= 8'd7;
       // Keep limit in 1/256 of the target, one count of the table charged.
-      // At 22 (8.6 %) every step that the band tables of tt, ss and ff keep
-      // locks inside 0.15 to 0.55 V, with the table counted at any N, the
-      // count rounded either way and the drift reserve at 0 or 3. At 23 a
-      // band chosen at ss without the reserve keeps a step that locks at
-      // 0.11 V.
-      keep_limit  <= 8'd22;
+      // At 24 (9.4 %) every step that the band tables of tt, ss and ff keep
+      // locks inside 0.15 to 0.55 V (0.176 to 0.534 V), with the table
+      // counted at any N, the count rounded either way and the drift
+      // reserve at 0 or 3, vmid 5 mV either side. At 25 band 5 at ss, its
+      // count at N = 8 rounded up 5 mV above vmid, keeps the step from 8
+      // to 9 with its lock point at 0.612 V.
+      keep_limit  <= 8'd24;
       // A step up into N = 15 peaks at 3.86 to 4.01 GHz in the model and one
       // into 14 at ff reaches 3.748 GHz, so steps up into 14 and 15 are
       // taken behind the output gate. A step into 13 peaks near 3.5 GHz.

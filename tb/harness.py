@@ -49,7 +49,7 @@ CONTROL, STATUS, FAST_CODE, FAST_HOLD, SPAN_HALF, KEEP = range(6)
 BAND, RATIO, INDEX, COUNT, NARROW, STATE, RESERVE, PRESET_HOLD, GATE = range(6, 15)
 SPAN_COUNTS    = 7          # reset values of SPAN_HALF, RESERVE, KEEP and GATE
 RESERVE_COUNTS = 3
-KEEP_LIMIT     = 22         # 1/256 of the target
+KEEP_LIMIT     = 24         # 1/256 of the target
 GATE_RATIO     = 14
 S_SEARCH, S_FAST, S_RUN, S_FAIL = 2, 5, 6, 7
 

@@ -103,12 +103,16 @@ def test_table_counted_at_another_ratio():
 # ----------------------------------------------------------------------------
 def test_keep_charges_one_count_of_the_table():
     # 12 to 13 from a count of 63: 76 away, 88 with the count, four times
-    # that against 22 x 13
+    # that against 24 x 13
     assert not bands.keeps(63, 12, 13)
     assert bands.keeps(63, 12, 13, limit=28)
-    # 11 to 12 from 65: 53 away, 64 with the count, 256 against 264
+    # 11 to 12 from 65: 53 away, 64 with the count, 256 against 288
     assert bands.keeps(65, 11, 12)
     assert not bands.keeps(65, 11, 12, limit=20)
+    # 15 to 14 from 121 counted at N = 8: 72 away, 80 with the count, 320
+    # against 336
+    assert bands.keeps(121, 8, 14)
+    assert not bands.keeps(121, 8, 14, limit=22)
 
 
 def test_keep_is_symmetric_about_the_target():

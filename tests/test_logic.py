@@ -366,6 +366,8 @@ def test_slow_source_runs_in_half_cycles(monkeypatch):
     (52, 12, 11, 22, False),     # 80 below, 368 against 242
     (59, 12, 11, 22, True),      # 4 above, 64 against 242
     (96, 8, 13, 22, False),      # band 9 at tt counted at N = 8
+    (121, 8, 14, 24, True),      # band 12 at tt counted at N = 8, 15 to 14, 320 against 336
+    (121, 8, 14, 22, False),     # the same against 308
 ])
 def test_keep_rule(count, table_ratio, ratio, limit, kept):
     _, tests = bench_modules()
@@ -417,11 +419,9 @@ def test_keep_limit_holds_on_every_table():
     assert 0.15 <= min(points) and max(points) <= 0.55
 
 
-def test_keep_limit_three_higher_fails_a_table():
-    # The band tables with junction areas keep every lock point inside up to
-    # KEEP_LIMIT + 2, so the limit has two counts of headroom.
+def test_keep_limit_one_higher_fails_a_table():
     harness, _ = bench_modules()
-    points = kept_lock_points(harness.KEEP_LIMIT + 3)
+    points = kept_lock_points(harness.KEEP_LIMIT + 1)
     assert None in points or min(points) < 0.15 or max(points) > 0.55
 
 
