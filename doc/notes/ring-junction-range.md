@@ -61,4 +61,4 @@ The ring and V-to-I draw 3.90 mW at tt at the N = 15 lock point (band 12, 0.348 
 
 The band tables in tests/cases were written again by `make band-table` on this ring (636 / 644 / 660 CPU-s at tt / ss / ff). On them band 11 at ss and 0 V stood 0.5 % under the run-length bound of SLOWEST_HZ and BAND_RATIO, so BAND_RATIO is now 2.55, which leaves at least 3.7 % at every band and corner. The lock points of N = 9 and 15 at ss sit at 0.210 and 0.221 V, close to the window's lower edge once a drift reserve is charged (R55).
 
-The logic bench on the new tables (signoff/naiad_step.toml, commit 9eef446) failed 5 of its checks. In the ratio_steps case band 12 at tt stands 0.09 % above 3.75 GHz at vmid, so its count at N = 8 reads 120 or 121 with the phase of the window, and at 121 the step from 15 to 14 passed the keep limit of 22. The keep limit's criterion, run again on the new tables, allows 24, which is now KEEP's reset value (doc/notes, keep test admitted lock points outside the pump's range). Two random sequences (seeds 204 and 205) each counted one ratio load after the next divided edge, a fault of the bench's source at the faster top bands (doc/notes, ratio load placed after the next edge by the logic harness). The logic bench passes at 4c34c1e.
+The logic bench on the new tables (signoff/naiad_step.toml, commit 9eef446) failed 5 of its checks. In the ratio_steps case band 12 at tt stands 0.09 % above 3.75 GHz at vmid, so its count at N = 8 reads 120 or 121 with the phase of the window, and at 121 the step from 15 to 14 passed the keep limit of 22. The keep limit's criterion, run again on the new tables, allows 24, which is now KEEP's reset value (doc/notes, keep test admitted lock points outside the pump's range). Two random sequences (seeds 204 and 205) each counted one ratio load after the next divided edge, a fault of the bench's source at the faster top bands (doc/notes, ratio loads placed after the next divided edge). The logic bench passes at 4c34c1e.
