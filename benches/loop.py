@@ -94,18 +94,20 @@ STOP_GRID        = 10e-9
 # on this bench's settling decks, one run at the head's limit took 0.529 /
 # 0.504 / 0.644 s a ns (to 1220 / 1500 / 1150 ns), so the slowest machine
 # takes 2.39 / 2.34 / 2.50 times as long. The split run's head to 291 ns
-# took 165 / 144 s and its tail 0.430 / 0.407 s a ns at tt / ss, so the
-# settling run meets its share at the stops below.
-SETTLING_CAPS = {"tt": 1510e-9, "ss": 1640e-9, "ff": 980e-9}
+# took 165 / 144 s and its tail 0.487 / 0.407 s a ns at tt / ss (16 and
+# 24 ps), so the settling run meets its share at the stops below.
+SETTLING_CAPS = {"tt": 1370e-9, "ss": 1640e-9, "ff": 980e-9}
 # The narrow gear's tail restarts from the head's state TAIL_CYCLES
 # reference cycles after the first, in the low half of the reference, at a
 # longer step limit, and falls back to the head's settings after a stall.
-# On the same decks a tail at 20 ps at tt and at 24 ps at ss read the
-# settled error within 0.027 and 0.006 ps of one run at 12 ps, and every
-# cycle within 0.06 ps. At tt a tail at 24 ps, and at ff tails at 24, 20
-# and 16 ps, stalled on a divided falling edge, so ff runs whole at 9 ps.
+# On the same decks a tail at 24 ps at ss read the settled error within
+# 0.006 ps of one run at 12 ps, and every cycle within 0.06 ps. At tt the
+# tail takes 16 ps: on the ring with junction areas a tail at 20 ps stalled
+# 190 ns in on ref_bar, while 14, 16 and 18 ps ran through and read within
+# 0.01 ps of 12 ps (doc/notes, settling tail stalled at tt). At ff tails at
+# 24, 20 and 16 ps stalled on a divided falling edge, so ff runs whole at 9 ps.
 TAIL_CYCLES   = 72
-TAIL_RUNS     = {"tt": ("20p", TIGHT), "ss": ("24p", TIGHT)}
+TAIL_RUNS     = {"tt": ("16p", TIGHT), "ss": ("24p", TIGHT)}
 STANDIN = ROOT / "benches" / "standins" / "naiad_osc_div.sp"
 STANDIN_DRIVEN = ("xosc.phase", "xosc.centre", "div_clk")
 SETTLED = ("xbias.", "xcp.", "xlpf.", "xvi.", "xring.", "ibias_", "itune", "vmid", "vctrl")
