@@ -49,9 +49,9 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The whole transistor run stops where the corner's settling run stops
-# (900 ns at tt) and takes about two and a half hours at its 3 ps step limit,
-# more than a bench may take, so the bench only writes its deck and ngspice
-# runs it here.
+# (the model's settling time plus two windows, capped) and takes hours at its
+# 3 ps step limit, more than a bench may take, so the bench only writes its
+# deck and ngspice runs it here.
 # The bench prints no row in this mode, so signoff sim's verdict is ignored
 # and the written deck is checked instead.
 loop-full:
