@@ -26,9 +26,11 @@ ratio handshake, and a phase-domain model in model/ gives the loop's margins,
 relock and jitter from the blocks' own benches at each corner.
 
 All figures in this datasheet are from schematic simulation in ngspice 45
-with the kit's BSIM-CMG models, 0.15 fF of wire load on every local net
-(spice/wires_x1.sp) and no mismatch, unless a table says otherwise. Nothing is
-drawn, so no figure comes from an extracted layout.
+with the kit's BSIM-CMG models, junction areas on every device (Section
+4.1), 0.15 fF of wire load on every local net (spice/wires_x1.sp) and no
+mismatch, unless a table says otherwise. A table run before the junction
+areas were added says so. Nothing is drawn, so no figure comes from an
+extracted layout.
 
 2. Ports
 ========
@@ -129,7 +131,7 @@ the requested ratio is loaded through n_req and n_ack before the first band
 is counted. Each band then settles for 16 cycles and its div_clk edges are
 counted for 64 cycles by a counter clocked by div_clk, whose Gray-coded value
 is captured on the falling ref_clk edge. The band whose count lies nearest
-the target wins, and a band centred below the target is charged the drift
+the target wins, and a band counted below the target is charged the drift
 reserve, because the ring slows as it heats. A band counted more than the
 reserve above the target is charged the same, because its lock point would
 lie near the bottom of the pump's matched range. If no band comes within
@@ -167,8 +169,10 @@ sequencer lowers clk_en and waits until it has been low for three cycles, so
 the band and preset move four cycles and the new ratio three and a half
 cycles after its fall. A step up into N of GATE or above is gated, because in
 its first cycles the fast gear's pulses through R lift vctrl for a few
-nanoseconds and a step from 14 to 15 peaks at 3.86 to 4.01 GHz in the model
-(Section 8, doc/notes, ratio steps past 3.75 GHz with the output gate open).
+nanoseconds, and before the junction areas a step from 14 to 15 peaked at
+3.86 to 4.01 GHz in the model (doc/notes, ratio steps past 3.75 GHz with the
+output gate open). The gated steps that the band tables now keep peak at
+GATED_PEAKS (Section 8).
 Steps down and steps up into a lower N keep clk_en high. Inside the gate
 the enable passes two flip-flops on the ring's falling edge and a latch that
 is open while the ring's output is low, so an enable launched at any phase
@@ -190,13 +194,13 @@ and with CONTROL bit 0 set it starts a new band table, which is how the design a
 A stopped reference is caught by a watchdog clocked by div_clk. A three-bit
 Johnson count on ref_clk passes two div_clk flip-flops, and six div_clk
 cycles without a change raise the alarm, nine divided edges after the last
-reference edge: 9.8 ns at the fastest divided clock (band 15 at vdd at ff,
-N = 8, 915 MHz) and 89 ns at the slowest (band 0 at 0 V at ss, N = 15,
-101 MHz). At the fastest the running reference moves the count every three
+reference edge: 9.4 ns at the fastest divided clock (band 15 at vdd at ff,
+N = 8, 962 MHz) and 94 ns at the slowest (band 0 at 0 V at ss, N = 15,
+95.3 MHz), from the band tables in tests/cases (make band-table at 8b08235). At the fastest the running reference moves the count every three
 to five cycles. The alarm clears lock, forces lol and lowers clk_en at once
 through an asynchronous reset, because a stopped ref_clk clocks nothing,
 and no band search starts until the reference is back. A single runt
-reference edge is one count of slip and is not caught (Section 8).
+reference edge is one count of slip and is not caught (Section 9).
 
 4. Blocks
 =========
@@ -213,15 +217,17 @@ naiad_cp_amp      single-stage amplifier with complementary slvt input pairs    
 naiad_cp          three branches, dummy node held by amplifier 1, PMOS gate servoed    159 uW
                   through a replica by amplifier 2
 naiad_lpf         7 kohm, 22 pF and 0.37 pF, transmission-gate preset to vmid          none
-naiad_vi          offset NMOS gated by pd, complementary tuning pair behind a          in the ring
-                  transmission gate, floor mirrored 14 times from the 20 uA bias,
-                  floor and offset gates filtered at 80 kHz, filters bypassed for
-                  about 170 ns after power-down by a latched RC timer
-naiad_ring_stage  current-starved inverter of 168 and 84 fins, l = 42 nm,              in the ring
-                  MOS-capacitor band bank whose switched-off plates are parked at vdd
-naiad_ring        five stages, starving mirrors, filtered floor gate with its own      4.24 mW
-                  bypass timer, two-inverter output tap; pd clamps ibias and nbias,
-                  clears the timer and holds the tap's output high
+naiad_vi          offset NMOS gated by pd, tuning pair of 37 (PMOS) and 35 (NMOS)      in the ring
+                  fins, the NMOS behind a transmission gate, floor mirrored 14 times
+                  from the 20 uA bias, floor and offset gates filtered at 80 kHz,
+                  filters bypassed for about 170 ns after power-down by a latched RC
+                  timer
+naiad_ring_stage  current-starved inverter of 168 and 84 fins, l = 42 nm, band bank    in the ring
+                  of slvt MOS capacitors whose switched-off plates are parked at vdd
+naiad_ring        five stages, starving mirrors from a 588-fin diode (2/7 of itune     4.24 mW
+                  to a stage), filtered floor gate with its own bypass timer,
+                  two-inverter output tap; pd clamps ibias and nbias, clears the
+                  timer and holds the tap's output high
 naiad_div23       TSPC 2/3 cell with one-period count and modulus states               in naiad_div
 naiad_dff         static master-slave flip-flop of clocked inverters                   in naiad_div
 naiad_xor2,       static gates of the retimer                                          in naiad_div
@@ -239,11 +245,14 @@ naiad_logic       SystemVerilog in rtl/, 360 flip-flops (33 on the falling edge)
                   2,938 generic cells in a Yosys synthesis, no latch
 ================= ==================================================================== =============
 
-Block powers are from each block's own bench at tt (Section 6). The ring's
-figure is its bench's mean supply current, with the V-to-I, in band 15 at
-0.55 V (5.45 GHz), above 3.75 GHz. The ring and V-to-I carry 14 times the
+Block powers are from each block's own bench at tt (Sections 6.1 to 6.5),
+run before the junction areas were added and before the ring's redesign for
+them, since no bench of the CI run prints a block's power. The ring's figure
+is its bench's mean supply current, with the V-to-I, in band 15 at 0.55 V
+(5.45 GHz then), above 3.75 GHz. The ring and V-to-I carry 14 times the
 current of their first cut, for the jitter row (Section 8.1). The whole PLL
-locked at 3.75 GHz draws 4.28 mW at tt with the output gate open (Section 7).
+locked at 3.75 GHz draws POWER_TT mW at tt with the output gate open (loop
+bench, CI run of 8469fcc, Section 7).
 
 
 4.1 Junctions and wire loads
