@@ -837,20 +837,25 @@ leaves up to 0.28 mV short (doc/notes, whole run's static phase error
 against the settling run's). The transistor runs drive clk_en high, so
 their count and power include the output gate.
 
-1. The band and a first control voltage for 3.75 GHz come from the
-   oscillator deck that the benches share: the band whose frequency at vmid
-   lies nearest 3.75 GHz, found by bisection over the 16 bands, as the band
-   search would choose it, and the control voltage to within 0.5 mV by false
-   position on ln f, at a 2 ps step limit. One more point at 1 ps gives the
-   share by which the ring runs slow at a coarser step limit. The same deck
-   then gives the band's frequency at 0, 0.15, 0.25, 0.35, 0.45, 0.55 V and
-   vdd, leaving out a point within 5 mV of one already measured.
+1. The band is the one the sequencer would take. Every band is counted at
+   vmid with the model bench's own routine (one stepped-level run a band),
+   and the sequencer's rule on those counts at N = 15, drift reserve
+   included, picks the band (model.bands). The bench prints it as
+   preset_band beside sequencer_band, the model bench's choice from the
+   same table, and stops with an error if the two differ (doc/notes, loop
+   and spur benches locked in a band the logic does not pick). The control
+   voltage for 3.75 GHz is then found on the oscillator deck that the
+   benches share, to within 0.5 mV by false position on ln f at a 2 ps
+   step limit. One more point at 1 ps gives the share by which the ring
+   runs slow at a coarser step limit. The same deck then gives the band's
+   frequency at 0, 0.15, 0.25, 0.35, 0.45, 0.55 V and vdd, leaving out a
+   point within 5 mV of one already measured.
 2. Beside step 1, a divider edge run drives naiad_div from a clock at
    3.75 GHz through two of the project's inverters into the div_clk loads
-   of naiad_pll (the detector's two-fin input stage and the logic's clock
-   root), loads N = 15 through n_req and n_ack, and gives the divided
-   clock's duty, rise and fall and the reference drivers' delay, at the
-   whole PLL's step limit.
+   of naiad_pll (naiad_pfd itself and the logic's clock root), loads
+   N = 15 through n_req and n_ack, and gives the divided clock's duty, rise
+   and fall and the reference drivers' delay, at the whole PLL's step
+   limit.
 3. A pilot runs the whole naiad_pll from the point of step 1, moved by the
    step offset to the whole PLL's own step limit, with ref_clk low and the
    pump at code 0. n_req toggles at 0.5 ns, and every divided period after
@@ -859,30 +864,44 @@ their count and power include the output gate.
    and it keeps every node voltage of its run. Where its frequency is more
    than 0.05 % from 3.75 GHz, the control voltage is corrected and the pilot
    repeated.
-4. The settling run has the detector, pump (both amplifiers), filter and
-   bias on transistors, and a phase integrator in place of the oscillator
-   and divider (benches/standins/naiad_osc_div.sp). Its frequency against
-   vctrl is the band's curve of step 1, moved by the step offset, and its
-   edge is that of the divider edge run, so it starts beside the pilot and
-   does not wait for it. It starts from the control voltage of step 3's
-   first pilot with a 250 ps phase error in the fast gear (code 4), returns
-   to the narrow gear (code 1) after 64 cycles, and runs until it has
-   settled: 900 ns at tt, 1,200 ns at ss and 700 ns at ff, each past the
-   point where its last two 32-cycle means agree within 0.25 ps, half the
-   static_phase_drift row (doc/notes, settling run stopped before it had
-   settled).
-5. The transistor runs are the whole naiad_pll started in lock from the
+4. The settling run has the detector, pump (both amplifiers), filter, bias
+   and naiad_vi on transistors, with the V-to-I's pd and the ring's
+   mirrors as its load, so vctrl carries the V-to-I's gate load and
+   leakage. A phase integrator stands in for the oscillator and divider
+   (benches/standins/naiad_osc_div.sp). Its frequency against vctrl is the
+   band's curve of step 1, moved by the step offset, and its edge is that
+   of the divider edge run, so it starts beside the pilot and does not wait
+   for it. It starts from the control voltage of step 3's first pilot with
+   a 250 ps phase error in the fast gear (code 4) and returns to the narrow
+   gear (code 1) after 64 cycles.
+5. The settling run's stop follows from the model's own settling run from
+   the same start, run to 4 us. The stop is the first time from which the
+   drift between the model's last two 32-cycle means stays within
+   0.125 ps, a quarter of the static_phase_drift row, to the end of that
+   run, plus two 32-cycle windows, rounded up to 10 ns. It is capped by
+   process at 1,370 / 1,640 / 980 ns at tt / ss / ff, where the bench would
+   pass its 30 minutes on the slowest machine recorded (the derivation is
+   beside SETTLING_CAPS in the bench), and a capped stop is printed as such
+   (doc/notes, settling run stopped before it had settled).
+6. At tt and ss the settling run is split. Its head runs at the corner's
+   step limit to 72.75 reference cycles from the first, nine cycles into
+   the narrow gear, and writes every node to a state file. The narrow
+   gear's tail restarts from that state at a longer limit, 16 ps at tt and
+   24 ps at ss, and runs the head's settings again after a stall. At ff the
+   run is whole at 9 ps, because every longer tail stalled on a divided
+   falling edge (doc/notes, settling tail stalled at tt).
+7. The transistor runs are the whole naiad_pll started in lock from the
    pilot's state 0.3 ns after its last divided edge, with the reference 20 ps
    early and, as a separate job, 20 ps late, for ten reference cycles in the
-   narrow gear. A first reference
-   edge clears the detector while the pump is still off, so no divided edge
-   waits in it, and the pump is enabled before the first counted cycle. The
-   two runs are identical up to the early run's first counted edge, so the
-   preset error, static phase error and leakage cancel in their comparison.
+   narrow gear. A first reference edge clears the detector while the pump
+   is still off, so no divided edge waits in it, and the pump is enabled
+   before the first counted cycle. The two runs are identical up to the
+   early run's first counted edge, so the preset error, static phase error
+   and leakage cancel in their comparison.
 
 The table below gives the figures of the runs at each corner (loop bench,
 tt / ss / ff, signoff/naiad_step.toml, schematic), as printed in the CI run
-named in Section 5.
+of 8469fcc (Section 5).
 
 =================================== ============ ============ ============
 Figure                              tt           ss           ff
