@@ -985,29 +985,32 @@ cycles before.
 
 At ff the whole PLL takes a 3 ps step limit, because at 5 ps it stopped with
 a time step too small at a divided edge (doc/notes, whole PLL at ff stops at
-its first divided edge). The settling run takes a 12 ps limit with chgtol
-1e-16 and trtol 1 at tt and ss, and 9 ps at ff, where the 10 ps run with
-the stand-in fitted to the divider edge run stalled at 11.2 ns with a time
-step too small (doc/notes, CI run held by the loop bench's chain at ff).
-At 12 ps the settling runs of tt and ss read within 0.03 ps of 10 ps on the
-same decks, with 11 % fewer time points, and 8 ps at tt within 0.01 ps of
-10 ps (doc/notes, settling run stopped before it had settled).
-With the default options it had to run at 5 ps (3 ps at ff), where the step
-limit set every step and the record had not converged: at tt a 2 ps run gave
-a static phase error of 5.36 ps against the 5 ps run's 1.89 ps, and at ff
-the tight setting at 10 ps and at 5 ps agreed within 0.08 ps in every cycle
-(doc/notes, settling run not converged in its time step). The static phase
-errors of the table are therefore higher than those of earlier runs, and
-nearer the whole transistor run's (Section 7.1). After a stall the bench
-runs the next setting of its list and prints the one that ran, but signoff
-voids a run whose command printed an ngspice error, so in sign-off the first
-setting of each corner must run through.
+its first divided edge). The settling run takes chgtol 1e-16 and trtol 1
+throughout, because with the default options at 5 ps the step limit set
+every step and the record had not converged: at tt a 2 ps run gave a static
+phase error of 5.36 ps against the 5 ps run's 1.89 ps (doc/notes, settling
+run not converged in its time step). Its head takes 12 ps at tt and ss, and
+9 ps at ff, where a 10 ps run with the stand-in fitted to the divider edge
+run stalled at 11.2 ns with a time step too small (doc/notes, CI run held by
+the loop bench's chain at ff). At tt the tail at 20 ps stalled 190 ns in on
+ref_bar in the CI run of 419375d, and the tail's deck of that run read
+within 0.01 ps of its 12 ps fallback at 14, 16 and 18 ps, every cycle
+within 0.07 ps (doc/notes, settling tail stalled at tt). After a stall the
+bench runs the next setting of its list and prints the one that ran, but
+signoff voids a run whose command printed an ngspice error, so in sign-off
+the first setting of each corner must run through.
+
+Before the junction areas the settling run settled at 7.52 / 7.22 /
+7.34 ps, at ss in band 14 (loop bench, CI run of 10148a8). The move to
+the figures of the table has not been taken apart by source, since make
+offset has not been run on the present design (Section 7.2).
 
 The lock-transient plot (doc/plots/lock_transient_tt.png), written by
 ``make run``, shows the settling run at tt and the phase errors of the two
 transistor runs. The committed plot was drawn by the same command
-(``python3 -m model.plots``) from the loop bench's tt folder of the CI run of
-Section 5.
+(``python3 -m model.plots``) from the loop bench's tt folder of the CI run
+of 10148a8, before the junction areas, and has not been drawn again from
+the CI run of 8469fcc.
 
 7.1 Whole transistor run
 ------------------------
