@@ -1016,8 +1016,7 @@ the CI run of 8469fcc.
 ------------------------
 
 ``make loop-full CORNER=tt`` runs the whole naiad_pll on transistors from
-the same start as the settling run and for as long (900 ns at tt), outside
-sign-off: the loop bench writes its deck after the pilot, and ngspice runs
+the same start as the settling run and for as long, outside sign-off: the loop bench writes its deck after the pilot, and ngspice runs
 it directly. Its snapshot, pilots and run take a 3 ps step limit at every
 corner. The target also writes the model's run from the same start beside
 the deck, and the report compares the two (full_model_error_pct), writes the
@@ -1025,9 +1024,11 @@ run's phase record and prints the means of its last two 32-cycle windows
 and their drift. ``python3 -m model.cycles`` compares two phase records
 cycle by cycle.
 
-The 900 ns record was made at tt from 733a335, whose circuits and whole
-deck are those of the CI run of Section 5, outside CI, from 02:07 to
-04:48 UTC. It shared the machine with other runs, and with the CI runs
+Every record of this section was made before the junction areas were
+added, and no whole run has been made on the present design, whose
+settling run at tt now stops at STOP_TT ns. The 900 ns record was made at tt
+from 733a335, whose circuits and whole deck are those of the CI run of
+10148a8, outside CI, from 02:07 to 04:48 UTC. It shared the machine with other runs, and with the CI runs
 from 03:59 on. The table gives it as its report printed it (``python3
 benches/loop.py --report``), beside the 700 ns record of the design with
 the gate and two of the design before the gate, one from the earlier start
@@ -1054,7 +1055,7 @@ full_model_error_pct, %             3.81       3.81       3.69       3.79
 =================================== ========== ========== ========== ==========
 
 Both runs have settled. The whole run's last two windows differ by 0.30 ps
-and the settling run's of the CI run of Section 5 at tt by 0.22 ps, under
+and the settling run's of the CI run of 10148a8 at tt by 0.22 ps, under
 the 0.5 ps of the static_phase_drift row. Over the same cycles 188 to 219
 the whole run reads -7.090 ps and that settling run -7.510 ps, 0.42 ps
 apart, and over cycles 156 to 187 -6.795 and -7.198 ps, 0.40 ps apart
@@ -1125,6 +1126,31 @@ the up dummy 0.86 ps earlier and the down dummy 0.86 ps later left the pump
 with no net charge. That change was not made. The terms at ss and ff and
 with doubled wire loads were not run (doc/notes, static phase error of the
 loop by source).
+
+On the present design the settling run's static phase error and the spur
+bench's balance are compared at every corner (design review R49). The spur
+bench locks the same band by the same rule, with its reference and divided
+edges from sources through two of the project's inverters, and finds the
+offset at which the net charge a cycle is zero. The table below gives both,
+as t_div - t_ref, from the CI run of 8469fcc (loop and spur benches,
+schematic).
+
+========================================== ======== ======== ========
+Figure                                     tt       ss       ff
+========================================== ======== ======== ========
+band                                       12       15       10
+settling run, mean of the last 32 cycles,  -2.630   -3.616   -2.937
+ps
+spur bench's balance at the detector's     -3.525   -4.807   -3.735
+inputs, ps
+spur bench's balance at the sources, ps    -4.579   -6.144   -4.658
+========================================== ======== ======== ========
+
+The spur bench balances 0.80 to 1.19 ps further out than the settling run
+at the detector's inputs. At 7b68e0c the chain of make offset balanced
+0.70 ps further out with its divided clock driven through two inverters
+than with the stand-in's edge, so most of the gap follows the divided
+edge's drive. No run has separated the rest.
 
 8. Phase-domain model
 =====================
