@@ -171,8 +171,9 @@ cycles after its fall. A step up into N of GATE or above is gated, because in
 its first cycles the fast gear's pulses through R lift vctrl for a few
 nanoseconds, and before the junction areas a step from 14 to 15 peaked at
 3.86 to 4.01 GHz in the model (doc/notes, ratio steps past 3.75 GHz with the
-output gate open). The gated steps that the band tables now keep peak at
-GATED_PEAKS (Section 8).
+output gate open). In the model the gated steps kept on the present band
+tables peak at 3.67 GHz at tt (13 to 14) and 3.86 GHz at ss (14 to 15), and
+at ff no kept step is gated (Section 8).
 Steps down and steps up into a lower N keep clk_en high. Inside the gate
 the enable passes two flip-flops on the ring's falling edge and a latch that
 is open while the ring's output is low, so an enable launched at any phase
@@ -1149,8 +1150,8 @@ spur bench's balance at the sources, ps    -4.579   -6.144   -4.658
 The spur bench balances 0.80 to 1.19 ps further out than the settling run
 at the detector's inputs. At 7b68e0c the chain of make offset balanced
 0.70 ps further out with its divided clock driven through two inverters
-than with the stand-in's edge, so most of the gap follows the divided
-edge's drive. No run has separated the rest.
+than with the stand-in's edge, a shift of the same size as these gaps. No
+run on the present design has separated the two.
 
 8. Phase-domain model
 =====================
@@ -1184,8 +1185,9 @@ cycles and then the narrow gear, and its output frequency is read at every
 piece of the model's integration, because the fast gear's pulses through R
 lift vctrl against C2 for a few nanoseconds after each long detector pulse.
 The row step_peak takes the highest over the steps that keep clk_en high.
-Steps up into 14 and 15 are gated and reach 3.75 to 4.01 GHz, which is why
-they are (doc/notes, ratio steps past 3.75 GHz with the output gate open).
+Steps up into 14 and 15 are gated, because before the junction areas they
+reached 3.75 to 4.01 GHz (doc/notes, ratio steps past 3.75 GHz with the
+output gate open).
 The step bands take the relock band's curve scaled through their own
 measured points, which moved every peak by at most 5.6 MHz against whole
 curves run outside the bench. The margins are taken at the lock point's local
@@ -1193,7 +1195,7 @@ Kvco and the mean of the up and down currents there. The relock steps N from
 12 to 13 in the band that holds both frequencies inside 0.15 to 0.55 V,
 with the new ratio loaded 24 ns after the request and the fast gear held 64
 cycles, and ends when the frequency stays within 0.1 %. The table gives the
-figures of the CI run of Section 5 (model bench, tt / ss / ff,
+figures of the CI run of 8469fcc (model bench, tt / ss / ff,
 signoff/naiad_step.toml, model with parameters from the schematic).
 
 =================================== ============ ============ ============
@@ -1201,29 +1203,32 @@ Figure                              tt           ss           ff
 =================================== ============ ============ ============
 pump current, narrow / fast gear,   20.51 /      16.33 /      26.98 /
 uA                                  82.04        65.04        107.91
-detector reset delay, ps            38.04        51.40        28.98
-divider delay, ps                   82.81        108.27       64.85
-Kvco/f at the lock points, /V       0.402 to     0.336 to     0.518 to
-                                    0.514        0.410        0.572
-least Kvco/f of the relock band,    0.313        0.312        0.304
+detector reset delay, ps            42.25        57.59        31.83
+divider delay, ps                   90.65        119.71       70.05
+sequencer's band at N = 15          12           15           10
+Kvco/f at the lock points, /V       0.515 to     0.398 to     0.659 to
+                                    0.588        0.482        0.686
+Kvco/f of the relock band, 0.15 to  0.462 to     0.408 to     0.509 to
+0.55 V, /V                          0.557        0.493        0.673
+least Kvco/f of the relock band,    0.317        0.307        0.316
 0 V to vdd, /V
-fast-gear margin, worst, deg        66.20        67.75        65.53
-fast-gear bandwidth, MHz            8.72 to      6.86 to      11.88 to
-                                    11.46        8.66         13.58
-narrow-gear margin, worst, deg      62.64        65.09        59.61
-narrow-gear bandwidth at code 1,    2.38         1.86         3.30
+fast-gear margin, worst, deg        64.37        65.66        63.32
+fast-gear bandwidth, MHz            11.06 to     7.99 to      15.14 to
+                                    12.98        10.03        16.10
+narrow-gear margin, worst, deg      64.37        65.66        63.11
+narrow-gear bandwidth at code 1,    2.96         2.14         4.09
 least, MHz
 relock band                         10           12           8
-relock 12 to 13, us                 0.658        0.834        0.486
-peak vctrl in the relock, V         0.489        0.525        0.539
-steps of one kept open / gated      2 / 2        2 / 2        1 / 2
-highest output with clk_en high,    3.129 (11    3.354 (12    3.174 (11
-GHz (step)                          to 12)       to 13)       to 12)
-worst overshoot of an open step,    53.8         41.4         69.6
+relock 12 to 13, us                 0.638        0.818        0.470
+peak vctrl in the relock, V         0.471        0.518        0.514
+steps of one kept open / gated      3 / 1        3 / 2        2 / 0
+highest output with clk_en high,    3.131 (11    3.352 (12    2.955 (10
+GHz (step)                          to 12)       to 13)       to 11)
+worst overshoot of an open step,    55.1         40.7         82.1
 % of 250 MHz
-highest output of a gated step,     3.924        3.860        4.005
-GHz (14 to 15)
-bench CPU, s                        323          457          352
+highest output of a gated step,     3.670 (13    3.863 (14    none gated
+GHz (step)                          to 14)       to 15)
+bench CPU, s                        CPU_M_TT     CPU_M_SS     CPU_M_FF
 =================================== ============ ============ ============
 
 The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most
@@ -1241,34 +1246,30 @@ its impulse sensitivity function, measured with 40 small charge kicks (20
 phases with both signs, three cycles apart, 100 steps a cycle) shared
 between two transients from the same start, run side by side, and from
 .noise of its devices at bias points of the cycle, read from the first
-transient's free-running cycle. The
-pump, V-to-I and bias, filter resistor, divider and detector come from
-.noise of their blocks, each shaped by its own transfer to the output. The
-table gives the CI run's estimate by source against the plan's budget
-(model bench, ss, signoff/naiad_step.toml, CI run of Section 5).
+transient's free-running cycle. The pump, V-to-I and bias, filter
+resistor, divider and detector come from .noise of their blocks, each
+shaped by its own transfer to the output. The table gives the estimate by
+source against the plan's budget (model bench, ss, signoff/naiad_step.toml,
+CI run of 8469fcc).
 
 =================================== ============ ============
 Source                              Budget, ps   Estimate, ps
 =================================== ============ ============
-ring, stages and mirrors            3.5          3.30
-V-to-I and bias                     2.0          1.52
-pump and its amplifiers             1.5          0.39
-filter resistor                     1.0          0.70
+ring, stages and mirrors            3.5          2.79
+V-to-I and bias                     2.0          1.20
+pump and its amplifiers             1.5          0.44
+filter resistor                     1.0          0.76
 divider and detector                0.5          0.19
-root sum of squares                 5.0          3.73
+root sum of squares                 5.0          3.17
 =================================== ============ ============
 
-The estimate meets the 5 ps row and the 4 ps stretch. The lock point is band
-15 at 0.2225 V, where Kvco/f is 0.36 /V and the narrow gear's bandwidth is
-1.96 MHz. The ring's ISF has a Gamma_rms of 0.63 and a Gamma_dc of 0.024 on
-a node charge of 28.8 fC, and the free-running ring gives -84.5 dBc/Hz at
-1 MHz. The earlier CI runs, before the ring took its pd port, gave 3.80 ps
-with 3.39 ps from the ring. Model bench runs at ss with the port, each with
-one of its three new clamps removed, stayed at 3.73 ps, so no one clamp
-accounts for the move. The estimate now takes out seven generators (below),
-against none before; whether that accounts for it was not checked. With the 40 kicks in one transient, as before, the estimate read
-3.82 ps; the kicks now meet the ring at other points of its phase. The
-first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
+The estimate meets the 5 ps row and the 4 ps stretch. The lock point is the
+sequencer's band 15 at 0.2207 V, where Kvco/f is 0.42 /V and the narrow
+gear's bandwidth is 2.29 MHz. The ring's ISF has a Gamma_rms of 0.62 and a
+Gamma_dc of 0.011 on a node charge of 32.1 fC, and the free-running ring
+gives -85.2 dBc/Hz at 1 MHz. Before the junction areas the CI run of
+10148a8 gave 3.73 ps, 3.30 ps of it from the ring, in band 15 at 0.2225 V.
+The first-cut ring, with a node charge of 2.2 fC, gave 14.0 ps at ss
 (10.2 ps from the ring, 9.6 ps from the V-to-I and bias), so the ring and
 V-to-I carry 14 times its current, and the floor and offset gates, which
 copied the bias core's noise into the tuning current, are filtered at
@@ -1276,11 +1277,8 @@ copied the bias core's noise into the tuning current, are filtered at
 drain or source resistance generator of the kit's model reads orders of
 magnitude above its channel's noise at one frequency point, the estimate
 takes it out there, as benches/noise.py does for any such generator, and
-counts it. In the CI run of Section 5 seven were taken out
-(noise_rejected_generators = 7), against none in the 27.1-minute run of
-Section 5.1. In an earlier run at 200 steps a cycle seven were too, and the
-two estimates differed by 0.1 ps (doc/notes, model bench
-over its CPU budget).
+counts it. None was taken out in the CI run of 8469fcc
+(noise_rejected_generators = 0), against seven in the CI run of 10148a8.
 
 9. Logic
 ========
