@@ -1295,6 +1295,8 @@ of the oscillator bench at tt, ss and ff, written by ``benches/vco.py
 - start-up at N = 8 and N = 15 from random divider states, with each
   corner's band table
 - a calibration that cannot succeed (cal_fail set, lock never flagged)
+- band counts with a band counted more than the drift reserve above the
+  target, placed before and after the band it must lose to
 - div_clk 5 % fast, 5 % slow and exactly in phase with ref_clk (counts 67,
   61 and 64 of a 64-cycle window)
 - requests on consecutive cycles at stepped div_clk phases, the divided
@@ -1336,10 +1338,10 @@ preset_en, and has been low for at least two cycles when preset_en rises, the
 band moves or a gated step goes out.
 
 An Icarus reset test checks every output after reset. In the CI run of
-Section 5 the bench ran 34 tests and 959,385 checks with no failure, no
+8469fcc the bench ran 36 tests and 970,564 checks with no failure, no
 reference cycle with lock flagged during a band change and no unknown
 output after reset (logic bench, signoff/naiad_step.toml, behavioural run).
-The random sequences took 300 events and 891,358 of those checks, and no
+The random sequences took 300 events and 902,411 of those checks, and no
 seed is a listed miss. Run on the sequencer from before the held preset,
 the same seeds broke the preset's release hold 23 times and the
 handshake's steady ratio 12 times (doc/notes, preset released for one
@@ -1347,29 +1349,32 @@ cycle by a second band change; new ratio put out with a toggle unanswered
 after reset).
 
 With the reference stopped at N = 12, lock fell, lol rose and clk_en fell
-together 38 ns (nine divided edges) after the last reference edge, while
-the model's vctrl fell to 0 V and the ring to 2.59 GHz. No band moved during
+together 38.5 ns (nine divided edges) after the last reference edge, while
+the model's vctrl fell to 0 V and the ring to 2.48 GHz. No band moved during
 the stop, and after the reference came back the band search relocked in
-band 9 within 9.4 us. A runt reference edge is held as one count of slip,
-and lock, lol and clk_en stay as they were while the model's ring peaks at
-4.01, 3.90 and 3.84 GHz for a runt at a quarter, a half and three quarters
-of a period (logic bench, reference_runt cases). The watchdog cannot see a
-runt, and the slip count cannot act inside the few nanoseconds of the peak,
-so the item stands in signoff/pending.
+band 9 within 2,357 cycles (9.4 us). A runt reference edge is held as one
+count of slip, and lock, lol and clk_en stay as they were while the model's
+ring peaks at 4.04, 4.04 and 3.85 GHz for a runt at a quarter, a half and
+three quarters of a period (logic bench, reference_runt cases). The
+watchdog cannot see a runt, and the slip count cannot act inside the few
+nanoseconds of the peak, so the item stands in signoff/pending.
 
-With the tt table of the scaled ring, N = 12 takes band 9, centred 0.25 %
-below the target, with or without the drift reserve. As the ring slows, the
-loop follows it until vctrl reaches vdd, loses lock once, and the new band
-table moves it to band 11 at 0.39 V. The model's pump gives no current past
-the rails (doc/notes, model control voltage past the supply). With one count charged the step from N = 12 to 13 is a band change at tt,
-because band 9's lock point for 13 lies at 0.529 V and the count puts it past
-KEEP (doc/notes, keep test admitted lock points outside the pump's range). Of
-the 42 steps of one from the band chosen at start-up on the three tables, 11
-are kept (logic bench, keep_window cases). The preset's hold can no longer
-be shortened for these cases, so their tables are counted at other phases
-than before, when 13 were kept. Beyond
-±1.5 ns of skew the div_clk edges sit on the capture edge, and with jitter
-lock is not reached (doc/notes, logic bench clock phase).
+With the tt table, N = 12 takes band 9 with or without the drift reserve.
+As the ring slows, the loop follows it until vctrl reaches vdd, loses lock
+once, and the new band table moves it to band 11 at 0.375 V. The model's
+pump gives no current past the rails (doc/notes, model control voltage past
+the supply). At the KEEP reset value of 24 the step from 12 to 13 at tt is
+kept in band 9, counted at 12, and 17 of the 42 steps of one from the band
+chosen at start-up on the three tables are kept: 5 at tt, 6 at ss and 6 at
+ff (logic bench, keep_window cases). Every kept step locks between 0.181
+and 0.534 V, and the bands chosen at start-up for N = 8 to 15 lock between
+0.259 and 0.409 V (doc/notes, keep test admitted lock points outside the
+pump's range). Beyond ±1.5 ns of skew the div_clk edges sit on the capture
+edge, and with jitter lock is not reached (doc/notes, logic bench clock
+phase).
+
+The figures of this section are from the logic bench's records in the CI
+run of 8469fcc (checks.jsonl of each cocotb group).
 
 10. Wire load
 =============
