@@ -464,13 +464,17 @@ project's own inverter (naiad_inv) and loaded by its next stage or an
 equivalent real load. The figures below were printed by ``signoff sim
 signoff/naiad_step.toml BENCH --corner C`` at each corner (schematic). Where
 a bench was changed after a corner was run, the table says which corners
-were rerun.
+were rerun. The CI run of 8469fcc runs only the benches that give a row
+(Sections 6.2, 6.6, 6.7 and 6.9 to 6.11). The pfd, lpf, bias, outbuf, div,
+vi, ring and preset benches were last run before the junction areas were
+added, and their tables keep those figures.
 
 6.1 Detector
 ------------
 
 The pfd bench runs one 26 ns transient that shifts fb's phase each period.
-The table is from the bench with kit-inverter drivers. With naiad_inv as the
+The table is from the bench with kit-inverter drivers, before the junction
+areas were added. With naiad_inv as the
 drivers it was rerun at tt only, where every pulse width moved by under
 0.02 ps (reset delay 37.24 ps).
 
@@ -485,16 +489,18 @@ up, dn under hold, mV                      0.8      0.7      0.9
 power, uW                                  2.61     2.24     3.23
 ========================================== ======== ======== ========
 
-The reset delay leaves the 30 to 50 ps range of the plan at ss (50.4 ps) and
-ff (28.4 ps). Neither limit is a row of the specification.
+With the junction areas the model bench measures a reset delay of 42.25 /
+57.59 / 31.83 ps at tt / ss / ff (Section 8), which leaves the 30 to 50 ps
+range of the plan at ss. Neither limit is a row of the specification.
 
 6.2 Charge pump
 ---------------
 
 The pump bench sweeps out from 0.15 to 0.55 V in 25 mV steps for every gear
 code from 1 to 7, with up alone and dn alone on. The pump takes its bias
-current from naiad_bias, as in the loop. The currents and power were read at
-tt only.
+current from naiad_bias, as in the loop. The worst mismatch is from the CI
+run of 8469fcc (pump deck). The other figures were read before the junction
+areas were added, and the currents and power at tt only.
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -514,7 +520,8 @@ power at code 1, uW                        159      --       --
 
 The lpf bench presets vctrl from each rail through naiad_bias's vmid. The
 bias bench loads each output with a diode-connected nmos_lvt of four fins.
-The outbuf bench drives 20 fF at 3.75 GHz.
+The outbuf bench drives 20 fF at 3.75 GHz. The table was made before the
+junction areas were added.
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -541,7 +548,8 @@ ratios 15, 8, 9, 10, 11, 12, 13 and 14 in turn through the n_req handshake,
 and repeats N = 15 at 6 GHz. div is loaded by a naiad_inv for the detector
 and a naiad_dff clock pin for the logic. The bench takes chgtol of 1e-16 C,
 since the divider's nodes hold about 0.2 fC (doc/notes, divider bench stopped
-with its step at the limit).
+with its step at the limit). The table was made before the junction areas
+were added. The divider bench of Section 6.9 gives the divider with them.
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -565,11 +573,16 @@ The vi bench sweeps vctrl from 0 V to vdd into a copy of the ring's tuning
 diode, with an ideal 20 uA reference. The ring bench runs bands 0, 7 and 15
 with the V-to-I and naiad_bias, and one run with pd high. The table gives
 both benches on the ring and V-to-I scaled by 14, run after the 27.1-minute
-CI run of Section 5.1, before the ring took its pd port (``signoff sim
+CI run of 2026-12-21, before the ring took its pd port (``signoff sim
 signoff/naiad_step.toml vi`` and ``ring``, schematic). With the port the ring
 bench at tt gave the same band frequencies within 0.01 %, no edge with pd
 high and 1.12 uA of supply with pd high, and the ring_pd bench gives the
-power-down from a running ring (Section 6.11).
+power-down from a running ring (Section 6.11). Both runs were made before
+the junction areas and before the ring's redesign for them (super-low
+threshold band capacitors, a tuning pair of 37 and 35 fins and a mirror
+diode of 588 fins, doc/notes, ring range with junction areas), so the
+table describes the earlier ring. The vco bench (Section 6.6) gives the
+present ring's range.
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
@@ -689,8 +702,8 @@ below are the worst over those starts: the settling of vctrl to within 5 mV
 of vmid, its error at 16 cycles, and the series node's error at the logic's
 256-cycle hold after a band change. They were printed by ``signoff sim
 signoff/naiad_step.toml preset --corner C`` at each corner after the
-27.1-minute CI run of Section 5.1, on cells that are unchanged since (preset
-bench, schematic).
+27.1-minute CI run of 2026-12-21, before the junction areas were added
+(preset bench, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
