@@ -627,36 +627,40 @@ the first and the last two counted periods. The local Kvco/f needs inner
 points and is measured by the model bench on the curves that the model uses
 (Section 8). ``make band-table`` runs every band at 0, 0.15, 0.25, 0.35,
 0.45, 0.55 V and vdd and writes the band table of tests/cases for the logic
-bench; at tt it reproduced the committed table exactly (1396 s of CPU, run
-outside sign-off).
+bench. The present tables were written by it at 8b08235 (636 / 644 /
+660 CPU-seconds at tt / ss / ff, outside sign-off).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-lowest band at 0.15 V, GHz                 1.757    1.584    1.859
-highest band at 0.55 V, GHz                5.446    4.332    6.872
-least overlap of adjacent bands, %         49.5     50.3     46.7
-least band span, % of centre               17.0     14.6     20.1
-bias outputs at the first edge, % of       99.998   100.000  99.997
+lowest band at 0.15 V, GHz                 1.683    1.516    1.776
+highest band at 0.55 V, GHz                5.621    4.380    7.230
+least overlap of adjacent bands, %         52.9     53.0     51.4
+least band span, % of centre               20.2     16.9     24.4
+bias outputs at the first edge, % of       99.999   99.999   99.998
 settled, least
-frequency change, first to last periods,   0.048    0.049    0.043
+frequency change, first to last periods,   0.035    0.030    0.051
 %, largest
 settled ibias_vi and ibias_ring, uA        20.13    19.80    20.78
-bench CPU, s                               297      412      310
+bench CPU, s                               CPU_V_TT CPU_V_SS CPU_V_FF
 ========================================== ======== ======== ========
 
-The table gives the CI run of Section 5 (vco bench, schematic), on the ring
-and V-to-I scaled by 14. range_low, range_high and band_overlap hold at every
-corner; the highest band at ss clears 3.75 GHz by 15.5 %. The narrowest band
-spans 14.6 to 20.1 % of its centre, short of the 22 % of the plan's range
-budget. Within 0.05 % the frequencies are those of the earlier bench's runs
-of every point (doc/notes, oscillator bench over its CPU share). The operating point at ff is found with the bypass
-timers' wake nodes held at their settled rail as well as the bias (doc/notes,
-oscillator operating point fails at ff).
+The table gives the CI run of 8469fcc (vco bench, schematic), on the ring
+redesigned for the junction areas. range_low, range_high, range_high_margin
+and band_overlap hold at every corner. The highest band at ss clears
+3.75 GHz by 16.8 % and the 4.31 GHz of range_high_margin by 1.6 %, and the
+lowest band at ff lies 11 % under 2.0 GHz. The narrowest band spans 16.9 %
+of its centre at ss and 20.2 % at tt, short of the 22 % of the plan's range
+budget, and 24.4 % at ff. The operating point at ff is found with the
+bypass timers' wake nodes held at their settled rail as well as the bias
+(doc/notes, oscillator operating point fails at ff).
 
 At the tt process and 0.7 V, band 7 at 0.35 V ran at 2.944 GHz at -40 C and
-2.578 GHz at 100 C (ring bench with the earlier ring stage, ``--at
-temp=-40,100``), a drift of 14 % that is larger than half a band's span. This
+2.578 GHz at 100 C (ring bench with the earlier ring stage, before the
+junction areas, ``--at temp=-40,100``), a drift of 14 % that is larger than
+half a band's span. On the redesigned ring, copies of the vco bench's deck
+outside sign-off moved band 7 at fixed vctrl by -8.0 to -11.8 % from -40 to
+100 C at each corner's supply (doc/notes, ring range with junction areas). This
 is finding R15 of the design review. The logic answers it with a drift
 reserve in the band choice and a new band table on loss of lock (Section 3),
 and the drift of every band over temperature and supply is still to be
@@ -669,7 +673,7 @@ The pump_mc bench (benches/pump_mc.py) runs the pump bench's own deck, fed
 by naiad_bias, over seeds 1 to 20 with delvtrand on every device at 20 mV for
 one fin over the square root of its fin count, and takes the worst up/down
 mismatch over gear codes 1 to 7 and vctrl from 0.15 to 0.55 V. Seed 1 is run
-twice and must agree with itself. The table gives the CI run of Section 5
+twice and must agree with itself. The table gives the CI run of 8469fcc
 (pump_mc bench, schematic, fixed-seed mismatch).
 
 ========================================== ======== ======== ========
@@ -679,7 +683,7 @@ worst mismatch over 20 seeds, %            63.16    53.17    74.51
 median over the seeds, %                   22.58    20.64    26.28
 worst seed, code, vctrl                    18, 2,   18, 2,   18, 2,
                                            0.15 V   0.15 V   0.15 V
-bench CPU, s                               312      244      371
+bench CPU, s                               CPU_P_TT CPU_P_SS CPU_P_FF
 ========================================== ======== ======== ========
 
 The row misses its 5 % at every corner. Most of the error is the threshold
@@ -737,19 +741,19 @@ run drives the divider from the ring itself in its top band at vctrl = vdd
 and counts three divided periods at N = 15 and then at N = 8, each loaded
 through n_req (design review R29). Once a ratio is loaded the ring and
 divider repeat every divided period, so a miscount recurs in each. The
-table gives the CI run of Section 5 (divider bench, schematic).
+table gives the CI run of 8469fcc (divider bench, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
 short phases over 8 changes                0        0        0
 divided periods with a wrong count         0        0        0
-shortest steady phase / narrowest seen, ps 1062.8 / 1061.7 / 1064.2 /
-                                           1062.2   1061.4   1064.2
-delay, input edge to div, ps               84.33    110.05   64.84
-top band at vdd, GHz                       5.732    4.496    7.321
+shortest steady phase / narrowest seen, ps 1061.7 / 1060.1 / 1063.5 /
+                                           1061.1   1060.1   1063.4
+delay, input edge to div, ps               93.34    121.44   70.72
+top band at vdd, GHz                       5.902    4.533    7.689
 wrong counts from the top band             0        0        0
-bench CPU, s                               555      503      587
+bench CPU, s                               CPU_D_TT CPU_D_SS CPU_D_FF
 ========================================== ======== ======== ========
 
 The bench takes 8.4 to 9.8 CPU-minutes a corner in that run, against the 6
@@ -769,26 +773,29 @@ the V-to-I, with reference and divided edges from sources through naiad_inv
 at the offset at which the net charge a cycle balances, found by a short
 secant search on the drift of the series node over runs of 6 cycles. The
 ripple on vctrl over the last 4 cycles of the run at the balance gives the
-component at 250 MHz, and the ring in the band that holds 3.75 GHz gives
-Kvco in the same bench, from the band search's point at vmid and one 50 mV
-towards the target. The spur is 20 log10(Kvco A1 / 2 fref), from the
+component at 250 MHz, and the ring in the sequencer's band for N = 15,
+chosen from all 16 bands counted at vmid as in the loop bench (Section 7),
+gives Kvco in the same bench, from the band search's point at vmid and one
+50 mV towards the target. The spur is 20 log10(Kvco A1 / 2 fref), from the
 fundamental alone. The runs in lock take trtol 1 and a 20 ps step limit.
 At the default trtol and the loop decks' 5 ps limit the drift and ripple had
 not converged in the step, so the search balanced a numerical charge error
 with the real one and read the ripple about six times high at tt; at the
 new setting a 2 ps run agrees within 0.3 % at tt and 0.1 % at ss (doc/notes,
-spur bench's ripple followed the time step). The table gives the CI run of Section 5 (spur bench,
-schematic).
+spur bench's ripple followed the time step). The table gives the CI run of
+8469fcc (spur bench, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-reference spur, dBc                        -101.84  -83.32   -97.36
-Kvco, GHz/V                                1.950    1.744    2.146
-ripple at 250 MHz, peak, uV                2.07     19.56    3.16
-ripple, peak to peak, uV                   1803     1910     2528
-balance offset at the sources, ps          -9.29    -9.85    -8.61
-bench CPU, s                               164      212      208
+band (sequencer's rule)                    12       15       10
+lock point, V                              0.3482   0.2205   0.3711
+reference spur, dBc                        -105.76  -85.40   -88.89
+Kvco, GHz/V                                2.157    1.616    2.534
+ripple at 250 MHz, peak, uV                1.20     16.62    7.09
+ripple, peak to peak, uV                   852      751      1316
+balance offset at the sources, ps          -4.58    -6.14    -4.66
+bench CPU, s                               CPU_S_TT CPU_S_SS CPU_S_FF
 ========================================== ======== ======== ========
 
 6.11 Output gate and ring power-down
@@ -806,25 +813,25 @@ ring in the same run. The enable's margin is the time from the latch's
 output settling to the ring's next rising edge, in the top band. The
 ring_pd bench (benches/ring_pd.py, sign-off bench ring_pd) runs band 7 at
 0.55 V with the V-to-I and naiad_bias, raises pd, and counts the ring
-output's edges from 1 ns after pd. The table gives the CI run of Section 5
+output's edges from 1 ns after pd. The table gives the CI run of 8469fcc
 (clkgate and ring_pd benches, schematic).
 
 ========================================== ======== ======== ========
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
-lowest band at 0.15 V / top band at vdd,   1.757 /  1.584 /  1.859 /
-GHz                                        5.737    4.502    7.319
+lowest band at 0.15 V / top band at vdd,   1.683 /  1.516 /  1.776 /
+GHz                                        5.908    4.542    7.685
 runt phases, both bands                    0        0        0
 output phases counted in each band         139      139      139
-step of the enable's phase, % of a period  5.07 to  5.08 to  5.09 to
-                                           5.19     5.17     5.27
-delay, ring to gated output, ps            10.19    13.21    8.09
-enable's margin to the ring's rise, top    36.4     42.2     29.7
+step of the enable's phase, % of a period  5.09 to  5.05 to  5.09 to
+                                           5.19     5.14     5.21
+delay, ring to gated output, ps            11.28    14.90    8.85
+enable's margin to the ring's rise, top    28.5     33.3     22.7
 band, ps
 ring edges from 1 to 20 ns after pd        0        0        0
 ring edges in the 2 ns before pd           9        8        11
-clkgate bench CPU, s                       531      517      519
-ring_pd bench CPU, s                       60       55       63
+clkgate bench CPU, s                       CPU_C_TT CPU_C_SS CPU_C_FF
+ring_pd bench CPU, s                       CPU_R_TT CPU_R_SS CPU_R_FF
 ========================================== ======== ======== ========
 
 The lowest band runs at a 4 ps step limit with chgtol 1e-18, because wider
