@@ -1415,34 +1415,48 @@ reason, and CI prints that list. The main open items are:
 
 - the pump's random mismatch, 53 to 75 % against 5 % (Section 6.7), after
   three recorded attempts,
-- the logic's flow, its slack and route rows, its power and the fault in its
-  constraints,
-- the margins with every wire load doubled, the crossing runs and each
-  band's drift over temperature against the logic's reserve,
+- the logic's flow, its slack and route rows, its power, the watchdog
+  alarm's asynchronous reset in its constraints and the planted fault of
+  its constraints (div_clk left unconstrained),
+- the pump's switch timing, worth -9.78 ps of static phase error at tt
+  before the junction areas (Section 7.2, design review R48 and R57), and
+  make offset at every corner and with doubled wires,
+- the passives crossing at ff, where the loop bench settled at 11.10 ps
+  before the junction areas (design review R59), and the other crossing
+  runs,
+- whole transistor runs on the present design, which before the junction
+  areas settled more slowly than the settling run at ss and ff (Section
+  7.1, design review R58),
+- the margins with every wire load doubled, run only for the detector
+  (Section 10),
+- the drift bench and each band's drift over temperature and supply
+  against the logic's reserve, measured for band 7 only (Section 6.6),
+- vctrl carried to vdd when the ring slows by 14 % in a held band, before
+  the loss of lock starts a new band table (Section 9),
 - a runt reference edge, held as one count of slip while the model's ring
-  peaks at 3.84 to 4.01 GHz with clk_en high, and the preset's hold, which
-  leaves C1 3.53 mV from vmid at ss (Sections 3 and 9),
-- the clkgate bench's CPU (8.6 to 8.9 CPU-minutes a corner against 2), and
-  the vco bench, which loads the ring without the output gate,
-- whole transistor runs at ss and ff since the gate filters start at their
-  operating point (Section 7.1),
-- the band span (14.6 % at ss against the plan's 22 %) and the local Kvco/f
-  of 0.336 /V at ss at a lock point, under the plan's 0.35 /V, which the
-  model's margins absorb (Section 8),
-- vctrl carried to vdd when the ring slows by 14 % in a held band, before the
-  loss of lock starts a new band table, past the pump's matched range
-  (Section 9),
-- the loop, divider, clkgate, vco, pump_mc and spur benches' CPU time
-  against the plan's shares in a CI run where every deck took half as long
-  again as in the run before, and a two-core CI run, which was not made
+  peaks at 3.85 to 4.04 GHz with clk_en high (Section 9), and the preset's
+  hold, which left C1 3.53 mV from vmid at ss before the junction areas
+  (Section 6.8, design review R52),
+- the ring's largest slowdown that the bank still covers, the pump's idle
+  gear change, the jitter estimate's assumed divider and detector nodes
+  (design review R50), the lock-transient plot's lower panel (design review
+  R53) and the datasheet's other plots,
+- the vco bench, which loads the ring without the output gate,
+- the loop, divider, clkgate, vco, pump_mc and spur benches' CPU against
+  the plan's shares, the CPU of a fixed reference deck that no CI run
+  prints (design review R51), and a two-core CI run, which was not made
   (Section 5.1),
-- figures of the plan missed at ss or ff with the rows met: the narrow-gear
-  bandwidth (1.86 MHz at ss against 2.0 MHz), the fast-gear bandwidth
-  (6.86 MHz at ss against 7.6 MHz), the relock (0.834 us against the plan's
-  630 ns) and the detector's reset delay (51.4 and 29.0 ps against 30 to
-  50 ps), all from the model bench (Section 8),
-- the cause of the time-step stops on the reference's driver nodes, at ff
-  and in the whole run at tt at 5 ps (Section 7), the step limit at which
-  the ring's frequency converges, about 0.2 % between 5 and 3 ps, and the
-  plateaus and steps of the whole run's phase error in the narrow gear
-  (Section 7.1).
+- figures of the plan missed with the rows met: the band span (16.9 % at
+  ss against 22 %, Section 6.6), the relock (0.818 us at ss against the
+  plan's 630 ns) and the detector's reset delay (57.6 ps at ss against 30
+  to 50 ps), from the model bench (Section 8),
+- the cause of the time-step stops on the reference's driver nodes, at ff,
+  in the whole run at tt at 5 ps and in the settling tail at tt at 20 ps
+  (Section 7), and the step limit at which the ring's frequency converges,
+- the release run, which waits for every item above.
+
+signoff/pending still gives the plan's Kvco/f, narrow-gear bandwidth and
+fast-gear bandwidth as missed at ss, with figures of the CI run of 10148a8.
+In the CI run of 8469fcc they read 0.398 /V at the lock points, 2.14 MHz and
+7.99 to 10.03 MHz at ss, inside the plan's 0.35 /V, 2.0 MHz and 7.6 to
+16.3 MHz, and 16.10 MHz at ff (Section 8).
