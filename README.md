@@ -39,38 +39,38 @@ whose first cycles overshoot past 3.75 GHz.
 The table below gives the main figures of the present design. Every figure
 names the bench, corner and configuration that made it. Unless the table
 says otherwise, they were printed by the sign-off run of CI (.ci/run on a
-clean clone of 10148a8, 2026-12-22, 38.5 minutes on 8 cores), at tt / ss / ff
-with
-signoff/naiad_step.toml. Circuit figures are from the schematic (nothing is
-drawn on ASAP7), model figures from the phase-domain model with parameters
-from the schematic, and logic figures from a behavioural run. The datasheet
-holds the full tables, the runs behind them and the open items.
+clean clone of 8469fcc, 2026-12-22, WALL_MIN minutes on 8 cores), at tt / ss / ff
+with signoff/naiad_step.toml, with junction areas on every device. Circuit
+figures are from the schematic (nothing is drawn on ASAP7), model figures
+from the phase-domain model with parameters from the schematic, and logic
+figures from a behavioural run. The datasheet holds the full tables, the
+runs behind them and the open items.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Closed loop, locked cycles | 219 of 225 / 293 of 300 / 170 of 175 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run to 900 / 1,200 / 700 ns) |
-| Static phase error, narrow gear, settled | 7.52 / 7.22 / 7.34 ps | at most 10 ps | same run |
-| Static phase drift, last two 32-cycle means | 0.220 / 0.059 / 0.116 ps | at most 0.5 ps | same run |
+| Closed loop, locked cycles | LOCK_TT of 307 / 362 of 370 / 240 of 245 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run to STOP_TT / 1,480 / 980 ns, the last capped) in the sequencer's band 12 / 15 / 10 |
+| Static phase error, narrow gear, settled | SPE_TT / 3.62 / 2.94 ps | at most 10 ps | same run |
+| Static phase drift, last two 32-cycle means | DRIFT_TT / 0.003 / 0.002 ps | at most 0.5 ps | same run |
 | Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs) |
-| Early minus late phase gap over ten cycles | 40.1 to 19.3 / 40.0 to 20.8 / 40.0 to 15.3 ps | must shrink | schematic, loop bench (transistor runs) |
-| Model against the loop's runs (model_error_pct) | 5.0 / 5.2 / 5.5 % | at most 20 % | model and schematic, loop bench |
-| Power at 3.75 GHz into 20 fF | 4.28 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
-| Fast-gear phase margin, worst over N = 8 to 15 | 66.2 / 67.8 / 65.5 deg | at least 50 deg | model, model bench |
-| Fast-gear bandwidth, highest | 11.5 / 8.7 / 13.6 MHz | at most 25 MHz | model, model bench |
-| Relock 12 to 13 to 0.1 % | 0.834 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
-| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.73 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
-| Lowest band at 0.15 V / highest at 0.55 V | 1.757 / 1.584 / 1.859 and 5.446 / 4.332 / 6.872 GHz | at most 2.0 / at least 3.75 GHz | schematic, vco bench |
-| Least overlap of adjacent bands | 49.5 / 50.3 / 46.7 % | at least 10 % | schematic, vco bench |
+| Early minus late phase gap over ten cycles | GAP_TT / 40.3 to 23.0 / 39.9 to 9.1 ps | must shrink | schematic, loop bench (transistor runs) |
+| Model against the loop's runs (model_error_pct) | MODEL_TT / 4.9 / 7.2 % | at most 20 % | model and schematic, loop bench |
+| Power at 3.75 GHz into 20 fF | POWER_TT mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
+| Fast-gear phase margin, worst over N = 8 to 15 | 64.4 / 65.7 / 63.3 deg | at least 50 deg | model, model bench |
+| Fast-gear bandwidth, highest | 13.0 / 10.0 / 16.1 MHz | at most 25 MHz | model, model bench |
+| Relock 12 to 13 to 0.1 % | 0.818 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
+| Integrated jitter, 10 kHz to 125 MHz (estimate) | 3.17 ps at ss | at most 5 ps (stretch 4 ps) | model bench, ss, from the ring's ISF and .noise, reference taken as noiseless |
+| Lowest band at 0.15 V / highest at 0.55 V | 1.683 / 1.516 / 1.776 and 5.621 / 4.380 / 7.230 GHz | at most 2.0 / at least 3.75 GHz, and at least 4.31 GHz at the top (project row) | schematic, vco bench |
+| Least overlap of adjacent bands | 52.9 / 53.0 / 51.4 % | at least 10 % | schematic, vco bench |
 | Pump up/down mismatch, systematic | 0.109 / 0.79 / 0.045 % | at most 2 % | schematic, pump bench fed by naiad_bias |
 | Pump mismatch over 20 fixed seeds | 63.2 / 53.2 / 74.5 % | at most 5 % | schematic, pump_mc bench: missed |
-| Reference spur, narrow gear | -101.8 / -83.3 / -97.4 dBc | at most -35 dBc | schematic, spur bench |
+| Reference spur, narrow gear | -105.8 / -85.4 / -88.9 dBc | at most -35 dBc | schematic, spur bench |
 | Divider, short phases over 8 ratio changes / wrong counts from the top band | 0 / 0 | 0 | schematic, divider bench |
-| Logic bench, failed checks of 959,385 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model, with random sequences at five seeds) |
-| Highest output with the gate open over the kept steps of one | 3.129 / 3.354 / 3.174 GHz | at most 3.75 GHz | model, model bench (steps into 14 and 15 are gated: 3.92 / 3.86 / 4.01 GHz) |
+| Logic bench, failed checks of 970,564 / lock in a band change / unknown after reset | 0 / 0 / 0 | 0 | behavioural, logic bench (cocotb on Icarus around the model, with random sequences at five seeds) |
+| Highest output with the gate open over the kept steps of one | 3.131 / 3.352 / 2.955 GHz | at most 3.75 GHz | model, model bench (gated steps: 3.67 GHz at tt from 13 to 14, 3.86 GHz at ss from 14 to 15, none at ff) |
 | Output gate, runt phases with clk_en stepped across a ring period | 0 / 0 / 0 | 0 | schematic, clkgate bench (lowest band at 0.15 V, top band at vdd) |
 | Ring output edges from 1 ns after pd | 0 / 0 / 0 | 0 | schematic, ring_pd bench |
-| Whole 900 ns transistor loop, locked cycles of 220 / static phase error / drift | 214 / 7.09 ps / 0.30 ps (settling run over the same cycles 7.51 ps) | at least 32 / at most 10 ps / at most 0.5 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit) from 733a335, whose circuits are the CI run's, outside sign-off, tt |
-| Static phase error by source at tt, largest term | -9.78 ps from the pump's dummy switch timing, -8.05 ps in all | none | schematic, `make offset` at 7b68e0c, outside sign-off |
+| Whole 900 ns transistor loop, locked cycles of 220 / static phase error / drift | 214 / 7.09 ps / 0.30 ps (settling run over the same cycles 7.51 ps) | at least 32 / at most 10 ps / at most 0.5 ps | schematic, `make loop-full CORNER=tt` (3 ps step limit) from 733a335, before the junction areas, outside sign-off, tt; not run on the present design |
+| Static phase error by source at tt, largest term | -9.78 ps from the pump's dummy switch timing, -8.05 ps in all | none | schematic, `make offset` at 7b68e0c, before the junction areas, outside sign-off; not run on the present design |
 
 The pump's mismatch run misses its row, and the logic's flow is not built.
 These and every other open item are listed in signoff/pending with their
@@ -98,8 +98,11 @@ ring-pd` the benches of those names.
 `make logic` runs the logic's bench, `make band-table` the whole band table
 of one corner for tests/cases, `make offset` the static phase error's terms
 by source at tt, and `make loop-full CORNER=tt` the whole transistor loop
-for as long as that corner's settling run (900 ns at tt), which takes about
-two and a half hours and runs outside sign-off.
+for as long as that corner's settling run, whose stop follows from the
+model's own settling run, and runs outside sign-off. `make slowdown` gives
+the largest slowdown of every band that the committed band tables still
+cover, from the model bench's figures (`MODEL_RUN` names a model bench run
+to take instead).
 
 ## 4. Sign-off
 
