@@ -756,12 +756,11 @@ wrong counts from the top band             0        0        0
 bench CPU, s                               CPU_D_TT CPU_D_SS CPU_D_FF
 ========================================== ======== ======== ========
 
-The bench takes 8.4 to 9.8 CPU-minutes a corner in that run, against the 6
-of the plan, and took 5.9 to 6.7 on the same decks in the CI run before.
-Its chain runs at a 5 ps step limit, and a wider limit or a looser chgtol
-stopped it at ss with a time step too small on clkb (doc/notes, divider bench
-CPU budget). The top-band run follows the ring's rate, 7.3 GHz at ff with the
-scaled ring, at 50 steps a ring period. The chain and the top-band run go
+The bench takes DIVIDER_RANGE CPU-minutes a corner in that run, against the 6
+of the plan. Its chain runs at a 5 ps step limit, and a wider limit or a
+looser chgtol stopped it at ss with a time step too small on clkb (doc/notes,
+divider bench CPU budget). The top-band run follows the ring's rate, 7.7 GHz
+at ff, at 50 steps a ring period. The chain and the top-band run go
 side by side (doc/notes, divider bench ran past its time limit at ss).
 
 6.10 Reference spur
@@ -836,8 +835,8 @@ ring_pd bench CPU, s                       CPU_R_TT CPU_R_SS CPU_R_FF
 
 The lowest band runs at a 4 ps step limit with chgtol 1e-18, because wider
 limits stopped with a time step too small on the pd nodes of the bias and
-the V-to-I, so the bench takes three to four times the plan's 2 CPU-minutes
-(doc/notes, gate bench's lowest band stalls at its step limit). Left to the
+the V-to-I, so the bench takes CLKGATE_RANGE CPU-minutes a corner against the
+plan's 2 (doc/notes, gate bench's lowest band stalls at its step limit). Left to the
 plan's clamps on ibias and the floor filter's timer, the ring kept running
 for 32 ns after pd at tt, because the V-to-I's own filters drain through
 their bypass switches, so pd also clamps the ring's nbias and holds its
