@@ -1401,7 +1401,8 @@ run of 8469fcc (checks.jsonl of each cocotb group).
 Every figure above is taken with 0.15 fF on every local net. The margins with
 every wire load doubled (``signoff sim ... -D wires=x2``, spice/wires_x2.sp)
 have been run only for the detector, whose reset delay rises to 47.5 ps at
-tt, 65.6 ps at ss and 35.3 ps at ff (pfd bench with doubled wires, schematic).
+tt, 65.6 ps at ss and 35.3 ps at ff (pfd bench with doubled wires, schematic,
+before the junction areas).
 The other blocks are not yet run with doubled wires, and the item stands in
 signoff/pending.
 
