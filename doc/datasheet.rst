@@ -1159,7 +1159,7 @@ schematic).
 Figure                                     tt       ss       ff
 ========================================== ======== ======== ========
 band                                       12       15       10
-settling run, mean of the last 32 cycles,  -2.630   -3.616   -2.937
+settling run, mean of the last 32 cycles,  -2.636   -3.616   -2.937
 ps
 spur bench's balance at the detector's     -3.525   -4.807   -3.735
 inputs, ps

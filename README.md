@@ -48,13 +48,13 @@ runs behind them and the open items.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Closed loop, locked cycles | LOCK_TT of 307 / 362 of 370 / 240 of 245 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run to STOP_TT / 1,480 / 980 ns, the last capped) in the sequencer's band 12 / 15 / 10 |
-| Static phase error, narrow gear, settled | SPE_TT / 3.62 / 2.94 ps | at most 10 ps | same run |
-| Static phase drift, last two 32-cycle means | DRIFT_TT / 0.003 / 0.002 ps | at most 0.5 ps | same run |
+| Closed loop, locked cycles | 301 / 362 / 240 | at least 32 | schematic with a fitted oscillator and divider, loop bench (settling run to 1,230 / 1,480 / 980 ns, the last capped) in the sequencer's band 12 / 15 / 10 |
+| Static phase error, narrow gear, settled | 2.64 / 3.62 / 2.94 ps | at most 10 ps | same run |
+| Static phase drift, last two 32-cycle means | 0.005 / 0.003 / 0.002 ps | at most 0.5 ps | same run |
 | Whole transistor PLL from lock, divided periods without 15 ring periods | 0 / 0 / 0 | 0 | schematic, loop bench (transistor runs) |
-| Early minus late phase gap over ten cycles | GAP_TT / 40.3 to 23.0 / 39.9 to 9.1 ps | must shrink | schematic, loop bench (transistor runs) |
-| Model against the loop's runs (model_error_pct) | MODEL_TT / 4.9 / 7.2 % | at most 20 % | model and schematic, loop bench |
-| Power at 3.75 GHz into 20 fF | POWER_TT mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
+| Early minus late phase gap over ten cycles | 40.5 to 16.2 / 40.3 to 23.0 / 39.9 to 9.1 ps | must shrink | schematic, loop bench (transistor runs) |
+| Model against the loop's runs (model_error_pct) | 6.8 / 4.9 / 7.2 % | at most 20 % | model and schematic, loop bench |
+| Power at 3.75 GHz into 20 fF | 4.36 mW | at most 12 mW | schematic, loop bench (transistor runs), tt |
 | Fast-gear phase margin, worst over N = 8 to 15 | 64.4 / 65.7 / 63.3 deg | at least 50 deg | model, model bench |
 | Fast-gear bandwidth, highest | 13.0 / 10.0 / 16.1 MHz | at most 25 MHz | model, model bench |
 | Relock 12 to 13 to 0.1 % | 0.818 us at ss | at most 1 us (stretch 0.5 us) | model, model bench, ss |
