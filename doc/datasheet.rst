@@ -252,7 +252,7 @@ them, since no bench of the CI run prints a block's power. The ring's figure
 is its bench's mean supply current, with the V-to-I, in band 15 at 0.55 V
 (5.45 GHz then), above 3.75 GHz. The ring and V-to-I carry 14 times the
 current of their first cut, for the jitter row (Section 8.1). The whole PLL
-locked at 3.75 GHz draws POWER_TT mW at tt with the output gate open (loop
+locked at 3.75 GHz draws 4.36 mW at tt with the output gate open (loop
 bench, CI run of 8469fcc, Section 7).
 
 
@@ -288,40 +288,47 @@ bank unchanged they read 3.964 and 1.543 GHz (vco bench, ss, 2523488).
 The table below gives every row of the specification, and the project's own
 rows, with its state in the sign-off configuration signoff/naiad_step.toml.
 Figures are at tt / ss / ff from the bench named in the first column, as
-printed by ``signoff run signoff/naiad_step.toml`` in the CI run (.ci/run on a
-clean clone of 10148a8, the commit that brings the reference watchdog, the
-slip leak, the held preset and the settling run that runs until it has
-settled, 2026-12-22 04:50 to 05:28 UTC, 38.5 minutes in all). The model rows come from the phase-domain model with
-parameters from the schematic (Section 8), the logic rows from a behavioural
-run (Section 9), and every other row from the schematic. The loop rows come
-from the loop bench's two runs (Section 7): lock and static phase error from
-the settling run, count, sign and power from the whole transistor PLL.
+printed by ``signoff run signoff/naiad_step.toml`` in the CI run of 8469fcc
+(.ci/run on a clean clone of 8469fcc, 2026-12-22 20:22 to 20:43 UTC,
+20.3 minutes in all). That commit brings the junction areas on every
+device, the ring redesigned for them, the sequencer's band choice in every
+bench that locks the loop, KEEP at 24 and the settling run's stop from the
+model. The model rows come from the phase-domain model with parameters from
+the schematic (Section 8), the logic rows from a behavioural run (Section
+9), and every other row from the schematic. The loop rows come from the loop
+bench's two runs (Section 7): lock and static phase error from the settling
+run, count, sign and power from the whole transistor PLL. The run ended
+SIGNOFF OPEN, with 27 of the 31 rows met and the four others listed in
+signoff/pending (pump_mismatch_run and the three rows of the flow).
 
 =========================== ===================== ==========================
 Row (bench)                 Limit                 State
 =========================== ===================== ==========================
-range_low (vco)             at most 2.0 GHz       met: 1.757 / 1.584 / 1.859
+range_low (vco)             at most 2.0 GHz       met: 1.683 / 1.516 / 1.776
                                                   GHz
-range_high (vco)            at least 3.75 GHz     met: 5.446 / 4.332 / 6.872
+range_high (vco)            at least 3.75 GHz     met: 5.621 / 4.380 / 7.230
                                                   GHz
-band_overlap (vco)          at least 10 %         met: 49.5 / 50.3 / 46.7 %
-fast_gear_phase_margin      at least 50 deg       met: 66.20 / 67.75 / 65.53
+range_high_margin (vco,     at least 4.31 GHz     met: 5.621 / 4.380 / 7.230
+project row)                                      GHz
+band_overlap (vco)          at least 10 %         met: 52.9 / 53.0 / 51.4 %
+fast_gear_phase_margin      at least 50 deg       met: 64.37 / 65.66 / 63.32
 (model)                                           deg
-fast_gear_bandwidth (model) at most 25 MHz        met: 11.46 / 8.66 / 13.58
+fast_gear_bandwidth (model) at most 25 MHz        met: 12.98 / 10.03 / 16.10
                                                   MHz
-narrow_gear_phase_margin    at least 45 deg       met: 62.64 / 65.09 / 59.61
+narrow_gear_phase_margin    at least 45 deg       met: 64.37 / 65.66 / 63.11
 (model, project row)                              deg
-step_peak (model, project   at most 3.75 GHz      met: 3.129 / 3.354 / 3.174
+step_peak (model, project   at most 3.75 GHz      met: 3.131 / 3.352 / 2.955
 row)                                              GHz
-relock (model)              at most 1.0 us at ss  met: 0.834 us
-relock_stretch (model)      at most 0.5 us at ss  missed: 0.834 us (stretch)
-jitter (model)              at most 5.0 ps at ss  met: 3.73 ps
-jitter_stretch (model)      at most 4.0 ps at ss  met: 3.73 ps (stretch)
-pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.79 / 0.045 %
+relock (model)              at most 1.0 us at ss  met: 0.818 us
+relock_stretch (model)      at most 0.5 us at ss  missed: 0.818 us (stretch)
+jitter (model)              at most 5.0 ps at ss  met: 3.17 ps
+jitter_stretch (model)      at most 4.0 ps at ss  met: 3.17 ps (stretch)
+pump_mismatch (pump)        at most 2 %           met: 0.109 / 0.79 / 0.045
+                                                  %
 pump_mismatch_run (pump_mc) at most 5 %           missed: 63.2 / 53.2 / 74.5
                                                   %, pending
-reference_spur (spur)       at most -35 dBc       met: -101.8 / -83.3 / -97.4
-                                                  dBc
+reference_spur (spur)       at most -35 dBc       met: -105.8 / -85.4 /
+                                                  -88.9 dBc
 divider_no_short_pulse      0 pulses              met: 0 / 0 / 0
 (divider)
 divider_top_band (divider,  0 periods             met: 0 / 0 / 0
@@ -330,19 +337,18 @@ clkgate_runt_pulses         0 pulses              met: 0 / 0 / 0
 (clkgate, project row)
 ring_power_down_edges       0 edges               met: 0 / 0 / 0
 (ring_pd, project row)
-lock_typical (loop)         at least 32 cycles    met: 219 cycles at tt
-lock_corners (loop)         at least 32 cycles    met: 219 / 293 / 170
+lock_typical (loop)         at least 32 cycles    met: 301 cycles at tt
+lock_corners (loop)         at least 32 cycles    met: 301 / 362 / 240
                                                   cycles
-static_phase_error (loop)   at most 10 ps         met: 7.52 / 7.22 / 7.34
-                                                  ps
-static_phase_drift (loop,   at most 0.5 ps        met: 0.220 / 0.059 / 0.116
+static_phase_error (loop)   at most 10 ps         met: 2.64 / 3.62 / 2.94 ps
+static_phase_drift (loop,   at most 0.5 ps        met: 0.005 / 0.003 / 0.002
 project row)                                      ps
-model_agreement (loop)      at most 20 %          met: 4.99 / 5.21 / 5.54 %
+model_agreement (loop)      at most 20 %          met: 6.76 / 4.93 / 7.21 %
 loop_transistor_count       0 periods             met: 0 / 0 / 0
 (loop)
 loop_transistor_sign (loop) 0 checks              met: 0 / 0 / 0
-power (loop)                at most 12 mW         met: 4.28 mW at tt
-logic_bench (logic)         0 checks              met: 0 of 959,385 checks
+power (loop)                at most 12 mW         met: 4.36 mW at tt
+logic_bench (logic)         0 checks              met: 0 of 970,564 checks
                                                   failed
 lock_in_band_change (logic) 0 cycles              met: 0
 logic_reset (logic)         0 outputs             met: 0
@@ -353,13 +359,14 @@ logic_route (flow)
 
 The power row is the supply power of the whole transistor PLL at 3.75 GHz
 into 20 fF, over the ten periods of the transistor runs, with the output
-gate open, and includes no logic. The three planted faults of the configuration were caught in the same
-run: a swap of the pump's servo inputs (pump_mismatch), a lock detector that
-follows the sequencer's registered state (lock_in_band_change) and swapped
-gates on the V-to-I's floor filter bypass, which leaves the floor gate
-unfiltered in operation (jitter, 6.56 ps at ss in the same run's rerun of
-the model bench with the patch; lock_in_band_change read 22 cycles with the
-logic patch and pump_mismatch 200 % with the pump patch).
+gate open, and includes no logic. range_high_margin holds the top band at
+0.55 V to 4.31 GHz, 15 % above 3.75 GHz, so that a ring slowed by its
+layout still covers 3.75 GHz at ss (design review R54). The three planted
+faults of the configuration were caught in the same run: a swap of the
+pump's servo inputs (pump_mismatch, 200.0 % at tt), a lock detector that
+follows the sequencer's registered state (lock_in_band_change, 18
+cycles) and swapped gates on the V-to-I's floor filter bypass, which leaves
+the floor gate unfiltered in operation (jitter, 5.39 ps at ss).
 
 5.1 CI run and CPU budget
 -------------------------
@@ -368,93 +375,81 @@ CI runs ``make test`` on a clean clone: the Python packages, pytest, then
 ``signoff run`` whole. make test gives signoff half as many benches again as
 the cores hold at each bench's pool (``BENCHES``: six benches side by side
 with two ngspice runs each on eight cores, one bench with two runs on two
-cores), since a bench runs a single deck through part of its run: with four
-benches on eight cores, an earlier CI run averaged a load of 5. The benches
-beside the loop bench run at a lower priority, so it keeps its cores. signoff
-runs the rows first and then reruns the rows of the planted faults. Every
-command bench prints cpu_s, its own CPU and that of its ngspice runs, and
-the loop bench one figure a run.
+cores), since a bench runs a single deck through part of its run. The
+benches beside the loop bench run at a lower priority, so it keeps its
+cores. signoff runs the rows first and then reruns the rows of the planted
+faults. Every command bench prints cpu_s, its own CPU and that of its
+ngspice runs, and the loop bench one figure a run.
 
-The CI run of this section took 38.5 minutes on the eight cores: 0.6 for
-the packages and pytest, 35.0 for the rows and 2.9 for the faults, with
-nothing else on the machine. The rows' benches printed 252 CPU-minutes,
-tt / ss / ff in CPU-seconds: vco 297 / 412 / 310, model 323 / 457 / 352,
-loop 2344 / 2576 / 2843, pump_mc 312 / 244 / 371, spur 164 / 212 / 208,
-divider 555 / 503 / 587, clkgate 531 / 517 / 519, ring_pd 60 / 55 / 63,
-logic 306. The benches whose decks did not change took 1.38 to 1.73 times
-(1.51 times in all) the CPU that they took in the previous CI run of
-3be60ee (28.1 minutes, with a whole transistor run beside it), so the
-machine ran every deck about half as slow again. The loop bench at ss, whose
-settling run now runs to 1.2 us, was the longest chain at 25.6 minutes of
-wall time, and the clkgate benches, listed last, ended the rows 5 minutes
-after it. A first CI run of these stops at a 10 ps limit (0a2cfdd) failed:
-the loop bench at ss passed its 30 minutes with its settling run at
-1,079 ns, so the settling run takes 12 ps at tt and ss (doc/notes, settling
-run stopped before it had settled). The run of this section also set
-patience to 1.5 in the configuration, one and a half times every bench's
-time-out. No bench came near its own (the loop bench at ss took 25.6 of its
-30 minutes), so patience has been taken out since. The CI run of 64fa7cf,
-without it, was green in 39.5 minutes with the same verdict and row
-figures, the loop bench at ss taking 26.5 of its 30 minutes. Earlier clean-clone
-runs of the design before the output gate took 26.0 to 30.2 minutes here,
-with the benches' CPU moving by up to 38 % between runs on the same decks
-(doc/notes, CI run held by the loop bench's chain at ff).
+The CI run of this section took 20.3 minutes on the eight cores
+(CI_RC=0, 20:18.13 of elapsed time and 8,050 CPU-seconds of user time by
+/usr/bin/time): 0.4 for the system packages, the Python packages and
+pytest, 18.4 for the rows and 1.6 for the faults. The rows' benches printed
+128 CPU-minutes, tt / ss / ff in CPU-seconds: vco 153 / 174 / 144,
+model 162 / 235 / 167, loop 1320 / 1355 / 1562, pump_mc 138 / 110 / 161, spur
+92 / 98 / 96, divider 242 / 218 / 256, clkgate 267 / 258 / 282, ring_pd
+25 / 24 / 23, logic 118. The loop bench at ff was the longest chain at
+13.8 minutes of wall time, against the 30 that the configuration gives it.
+The CI run of 10148a8, before the junction areas, took 38.5 minutes and
+252 CPU-minutes on a machine on which every unchanged deck took about 1.5
+times its CPU of the run before it, so the CPU figures of the two runs do
+not compare the designs. A first CI run of these decks (419375d) failed at
+tt only: its settling tail at 20 ps stopped with a time step too small, so
+signoff voided every loop row at tt, and the tail now takes 16 ps at tt
+(Section 7).
 
 The table below gives each bench's CPU in the CI run of this section beside
 its share, which is the plan's (naiad-step architecture, Section 10), and
-says what each bench keeps. The loop, divider and clkgate benches stay over
-their shares and stand in signoff/pending (plan-loop-cpu, plan-divider-cpu,
-plan-clkgate-cpu).
+says what each bench keeps.
 
 ================ ========= ===================== ==================================
 Bench            Share a   CI run, CPU-minutes   What the bench keeps
                  corner    tt / ss / ff
 ================ ========= ===================== ==================================
-vco              5         5.0 / 6.9 / 5.2       every band at 0.15 and 0.55 V,
+vco              5         2.5 / 2.9 / 2.4       every band at 0.15 and 0.55 V,
                                                  five periods of a slower point
                                                  a run; Kvco/f moved to model
-model            8         5.4 / 7.6 / 5.9       every band at vmid in two chains,
+model            8         2.7 / 3.9 / 2.8       every band at vmid in two chains,
                                                  the gain at each lock point, the
                                                  relock band's whole curve, codes
                                                  1 to 4, the ratio steps, the
                                                  jitter estimate at ss with its
                                                  kicks in two runs
-loop             28        39.1 / 42.9 / 47.4    the two runs as the plan gives
-                                                 them, the settling run to 900 /
-                                                 1,200 / 700 ns; a divider edge
-                                                 run for the stand-in, one pilot,
-                                                 transistor runs from its state;
-                                                 over its share
-pump_mc          5         5.2 / 4.1 / 6.2       20 seeds and the repeat, the up
+loop             28        22.0 / 22.6 / 26.0    every band at vmid, the two runs
+                                                 as the plan gives them, the
+                                                 settling run to its stop from
+                                                 the model (1,230 / 1,480 /
+                                                 980 ns), split at tt and ss;
+                                                 a divider edge run, one pilot,
+                                                 transistor runs from its state
+pump_mc          5         2.3 / 1.8 / 2.7       20 seeds and the repeat, the up
                                                  and down sweeps of every code
-spur             3         2.7 / 3.5 / 3.5       balanced lock in runs of 6
-                                                 cycles at trtol 1, gain from two
-                                                 points
-divider          6         9.3 / 8.4 / 9.8       one chain, 8 to 15 and 8 to 9
+spur             3         1.5 / 1.6 / 1.6       every band at vmid, balanced
+                                                 lock in runs of 6 cycles at
+                                                 trtol 1, gain from two points
+divider          6         4.0 / 3.6 / 4.3       one chain, 8 to 15 and 8 to 9
                                                  both ways at two request phases,
-                                                 three top-band periods a ratio;
-                                                 over its share
-clkgate          2         8.9 / 8.6 / 8.7       two transients, 20 enable phases
+                                                 three top-band periods a ratio
+clkgate          2         4.5 / 4.3 / 4.7       two transients, 20 enable phases
                                                  on and off each; over its share
-ring_pd          --        1.0 / 0.9 / 1.1       one power-down run
-pump (deck)      --        under 1               the pump bench's DC sweeps
-logic            10        5.1 (tt only)         the cocotb bench in three groups
+ring_pd          --        0.4 / 0.4 / 0.4       one power-down run
+pump (deck)      --        not printed           the pump bench's DC sweeps
+logic            10        2.0 (tt only)         the cocotb bench in three groups
                                                  side by side, the reset test
-faults                     2.9 minutes of wall   pump deck at every corner, logic
+faults                     1.6 minutes of wall   pump deck at every corner, logic
                            time                  bench, model bench at ss
 ================ ========= ===================== ==================================
 
 The drift and flow benches are not built yet. In this run every bench but
-the loop finished within 10 CPU-minutes at any corner, and the loop within
-48, over the 30 that the plan sets for it on one core (doc/notes, loop bench
-over its CPU budget). Its settling run alone took 17.5 to 22.5 CPU-minutes
-(1,050 s at ff, 1,349 s at ss), inside the bench's time-out on one core. The
-loop bench keeps its pool of two runs and its settling run beside them, so
-on a two-core machine, which runs one bench at a time, it keeps three
-ngspice runs on the two cores. The rows' 252 CPU-minutes of this run would
-take at least 126 minutes on two cores by the CPU alone, over the 120 that
-CI allows, and about 84 at the CPU of the previous run's decks. Such a run
-was not made.
+the clkgate bench kept within its share at every corner, and the clkgate
+bench took 4.5 / 4.3 / 4.7 CPU-minutes against its 2 (doc/notes, gate bench's
+lowest band stalls at its step limit). The loop bench's settling run took
+688 / 723 / 724 CPU-seconds at tt / ss / ff, head and tail together.
+The loop bench keeps its pool of two runs and its settling run beside them,
+so on a two-core machine, which runs one bench at a time, it keeps three
+ngspice runs on the two cores. The rows' 128 CPU-minutes of this run would
+take at least 64 minutes on two cores by the CPU alone, against the 120
+that CI allows. Such a run was not made.
 
 6. Block benches
 ================
@@ -642,7 +637,7 @@ settled, least
 frequency change, first to last periods,   0.035    0.030    0.051
 %, largest
 settled ibias_vi and ibias_ring, uA        20.13    19.80    20.78
-bench CPU, s                               CPU_V_TT CPU_V_SS CPU_V_FF
+bench CPU, s                               153      174      144
 ========================================== ======== ======== ========
 
 The table gives the CI run of 8469fcc (vco bench, schematic), on the ring
@@ -683,7 +678,7 @@ worst mismatch over 20 seeds, %            63.16    53.17    74.51
 median over the seeds, %                   22.58    20.64    26.28
 worst seed, code, vctrl                    18, 2,   18, 2,   18, 2,
                                            0.15 V   0.15 V   0.15 V
-bench CPU, s                               CPU_P_TT CPU_P_SS CPU_P_FF
+bench CPU, s                               138      110      161
 ========================================== ======== ======== ========
 
 The row misses its 5 % at every corner. Most of the error is the threshold
@@ -753,10 +748,10 @@ shortest steady phase / narrowest seen, ps 1061.7 / 1060.1 / 1063.5 /
 delay, input edge to div, ps               93.34    121.44   70.72
 top band at vdd, GHz                       5.902    4.533    7.689
 wrong counts from the top band             0        0        0
-bench CPU, s                               CPU_D_TT CPU_D_SS CPU_D_FF
+bench CPU, s                               242      218      256
 ========================================== ======== ======== ========
 
-The bench takes DIVIDER_RANGE CPU-minutes a corner in that run, against the 6
+The bench takes 3.6 to 4.3 CPU-minutes a corner in that run, against the 6
 of the plan. Its chain runs at a 5 ps step limit, and a wider limit or a
 looser chgtol stopped it at ss with a time step too small on clkb (doc/notes,
 divider bench CPU budget). The top-band run follows the ring's rate, 7.7 GHz
@@ -794,7 +789,7 @@ Kvco, GHz/V                                2.157    1.616    2.534
 ripple at 250 MHz, peak, uV                1.20     16.62    7.09
 ripple, peak to peak, uV                   852      751      1316
 balance offset at the sources, ps          -4.58    -6.14    -4.66
-bench CPU, s                               CPU_S_TT CPU_S_SS CPU_S_FF
+bench CPU, s                               92       98       96
 ========================================== ======== ======== ========
 
 6.11 Output gate and ring power-down
@@ -829,13 +824,13 @@ enable's margin to the ring's rise, top    28.5     33.3     22.7
 band, ps
 ring edges from 1 to 20 ns after pd        0        0        0
 ring edges in the 2 ns before pd           9        8        11
-clkgate bench CPU, s                       CPU_C_TT CPU_C_SS CPU_C_FF
-ring_pd bench CPU, s                       CPU_R_TT CPU_R_SS CPU_R_FF
+clkgate bench CPU, s                       267      258      282
+ring_pd bench CPU, s                       25       24       23
 ========================================== ======== ======== ========
 
 The lowest band runs at a 4 ps step limit with chgtol 1e-18, because wider
 limits stopped with a time step too small on the pd nodes of the bias and
-the V-to-I, so the bench takes CLKGATE_RANGE CPU-minutes a corner against the
+the V-to-I, so the bench takes 4.3 to 4.7 CPU-minutes a corner against the
 plan's 2 (doc/notes, gate bench's lowest band stalls at its step limit). Left to the
 plan's clamps on ibias and the floor filter's timer, the ring kept running
 for 32 ns after pd at tt, because the V-to-I's own filters drain through
@@ -926,52 +921,55 @@ of 8469fcc (Section 5).
 =================================== ============ ============ ============
 Figure                              tt           ss           ff
 =================================== ============ ============ ============
-preset band                         12           14           10
-preset vctrl from the vco deck, V   0.3677       0.4223       0.3916
-step offset at the whole PLL's      -0.212       -0.185       -0.051
+preset band / sequencer's band      12 / 12      15 / 15      10 / 10
+preset vctrl from the vco deck, V   0.3482       0.2209       0.3709
+step offset at the whole PLL's      -0.226       -0.215       -0.051
 limit, %
-stand-in's frequency over the vco   0.99788      0.99815      0.99950
+stand-in's frequency over the vco   0.99774      0.99785      0.99948
 deck's (step offset)
-the pilot's over the vco deck's     0.99793      0.99801      0.99940
-vctrl for lock after the pilot, V   0.3719       0.4265       0.3924
-pilot's error from 3.75 GHz, %      0.01387      -0.00494     -0.00884
-n_ack after the start, ns           9.186        9.202        9.171
-divider delay in the pilot, ps      84.55        109.42       64.79
-divided edge into div_clk's load,   7.01 / 7.42  8.62 / 7.64  5.00 / 4.81
+the pilot's over the vco deck's     0.99781      0.99772      0.99971
+vctrl for lock after the pilot, V   0.3521       0.2257       0.3716
+pilot's error from 3.75 GHz, %      0.00922      -0.01710     0.02008
+n_ack after the start, ns           9.210        9.258        9.179
+divider delay in the pilot, ps      92.58        120.50       70.30
+divided edge into div_clk's load,   7.59 / 7.43  9.89 / 8.63  5.69 / 5.10
 rise / fall, divider edge run, ps
-the pilot's rise, ps                8.05         10.74        5.51
-divided duty, divider edge run /    0.2658 /     0.2656 /     0.2661 /
-pilot                               0.2657       0.2654       0.2661
-reference drivers' delay, ps        9.04         11.29        7.66
-first phase error, ps               -250.29      -250.24      -249.70
-settling run's stop, ns             900          1,200        700
-locked cycles                       219 of 225   293 of 300   170 of 175
-static phase error, ps              7.519        7.217        7.341
-mean of the 32 cycles before, ps    -7.298       -7.158       -7.225
-static phase drift, ps              0.220        0.059        0.116
-model's static phase error, ps      0.085        0.165        0.161
-decay constant, ns                  28.70        13.05        24.69
+the pilot's rise, ps                8.26         10.99        5.45
+divided duty, divider edge run /    0.2656 /     0.2651 /     0.2660 /
+pilot                               0.2654       0.2651       0.2658
+reference drivers' delay, ps        9.78         12.39        8.22
+first phase error, ps               -250.22      -249.97      -249.67
+model's settling time, ns           966          1,222        750
+settling run's stop, ns             1,230        1,480        980
+stop capped                         no           no           yes
+locked cycles                       301          362          240
+static phase error, ps              2.636        3.616        2.937
+mean of the 32 cycles before, ps    -2.631       -3.613       -2.939
+static phase drift, ps              0.005        0.003        0.002
+model's static phase error, ps      0.020        0.289        0.009
+decay constant, ns                  10.29        15.19        20.43
 count errors, of 10 cycles          0            0            0
-phase gap early minus late, first   40.09 /      40.01 /      40.01 /
-/ last cycle, ps                    19.28        20.77        15.33
-vctrl gap early minus late, mV      0.268        0.198        0.394
+phase gap early minus late, first / 40.49 /      40.25 /      39.91 / 9.09
+last cycle, ps                      16.20        23.01
+vctrl gap early minus late, mV      0.260        0.196        0.394
 sign errors, of 2 checks            0            0            0
-power, mW                           4.28         3.10         6.29
-model against the settling run, %   4.99         5.21         5.54
-model's gap, last cycle, ps         18.43        21.30        14.15
-model against the runs' gap, %      4.83         1.32         3.15
-model_error_pct, worse of the two   4.99         5.21         5.54
-step limit, whole PLL / settling    5 / 12       5 / 12       3 / 9
-run, ps
-CPU of the preset, s                254          291          340
-CPU of the divider edge run, s      80           72           103
-CPU of the pilot, s                 209          203          313
-CPU early / late run, s             431 / 455    429 / 435    598 / 624
-CPU of the settling run, s          1132         1349         1050
-time points early run / settling    9,285 /      9,284 /      15,383 /
-run                                 115,526      146,717      113,078
-bench CPU, s                        2344         2576         2843
-bench's wall time, minutes          21.3         25.6         20.9
+power, mW                           4.36         2.98         6.44
+model against the settling run, %   6.76         4.93         7.21
+model's gap, last cycle, ps         16.32        23.02        11.16
+model against the runs' gap, %      1.85         1.08         5.18
+model_error_pct, worse of the two   6.76         4.93         7.21
+step limit, whole PLL / settling    5 / 12 / 16  5 / 12 / 24  3 / 9 / --
+head / tail, ps
+CPU of the preset, s                169          180          201
+CPU of the divider edge run, s      49           50           64
+CPU of the pilot, s                 89           94           156
+CPU early / late run, s             212 / 230    212 / 211    271 / 281
+CPU of the settling run, head /     206 / 482    197 / 526    724 / --
+tail, s
+time points, settling head / tail   37,674 /     36,073 /     155,466 / --
+                                    99,290       98,107
+bench CPU, s                        1,320        1,355        1,562
+bench's wall time, minutes          13.0         13.7         13.8
 =================================== ============ ============ ============
 
 The sign row holds when the early run ends with the higher voltage on the
@@ -1046,7 +1044,7 @@ cycle by cycle.
 
 Every record of this section was made before the junction areas were
 added, and no whole run has been made on the present design, whose
-settling run at tt now stops at STOP_TT ns. The 900 ns record was made at tt
+settling run at tt now stops at 1,230 ns. The 900 ns record was made at tt
 from 733a335, whose circuits and whole deck are those of the CI run of
 10148a8, outside CI, from 02:07 to 04:48 UTC. It shared the machine with other runs, and with the CI runs
 from 03:59 on. The table gives it as its report printed it (``python3
@@ -1247,7 +1245,7 @@ worst overshoot of an open step,    55.1         40.7         82.1
 % of 250 MHz
 highest output of a gated step,     3.670 (13    3.863 (14    none gated
 GHz (step)                          to 14)       to 15)
-bench CPU, s                        CPU_M_TT     CPU_M_SS     CPU_M_FF
+bench CPU, s                        162          235          167
 =================================== ============ ============ ============
 
 The relock meets its 1 us row at ss and misses the 0.5 us stretch row. Most

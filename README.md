@@ -39,7 +39,7 @@ whose first cycles overshoot past 3.75 GHz.
 The table below gives the main figures of the present design. Every figure
 names the bench, corner and configuration that made it. Unless the table
 says otherwise, they were printed by the sign-off run of CI (.ci/run on a
-clean clone of 8469fcc, 2026-12-22, WALL_MIN minutes on 8 cores), at tt / ss / ff
+clean clone of 8469fcc, 2026-12-22, 20.3 minutes on 8 cores), at tt / ss / ff
 with signoff/naiad_step.toml, with junction areas on every device. Circuit
 figures are from the schematic (nothing is drawn on ASAP7), model figures
 from the phase-domain model with parameters from the schematic, and logic
