@@ -1457,4 +1457,7 @@ signoff/pending still gives the plan's Kvco/f, narrow-gear bandwidth and
 fast-gear bandwidth as missed at ss, with figures of the CI run of 10148a8.
 In the CI run of 8469fcc they read 0.398 /V at the lock points, 2.14 MHz and
 7.99 to 10.03 MHz at ss, inside the plan's 0.35 /V, 2.0 MHz and 7.6 to
-16.3 MHz, and 16.10 MHz at ff (Section 8).
+16.3 MHz, and 16.10 MHz at ff (Section 8). It also gives the loop, divider,
+vco, pump_mc and spur benches as over their CPU shares, with figures of that
+run. In the CI run of 8469fcc each kept within its share at every corner,
+and only the clkgate bench was over its own (Section 5.1).
