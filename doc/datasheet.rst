@@ -238,7 +238,7 @@ naiad_bias        resistor-referred pump current, self-cascode device-referred  
                   currents, buffered vmid, start-up leg
 naiad_clkgate     two naiad_dff on the ring's falling edge, naiad_latch open while the in the PLL
                   ring is low, naiad_nor2 gating the ring's inverted output
-naiad_latch,      static inverting latch and two-input NOR of the gate                in the gate
+naiad_latch,      static inverting latch and two-input NOR of the gate                 in the gate
 naiad_nor2
 naiad_outbuf      four tapered inverters                                               51 uW
 naiad_inv         static inverter, the drivers and loads of the benches                --
@@ -793,7 +793,7 @@ bench CPU, s                               92       98       96
 ========================================== ======== ======== ========
 
 6.11 Output gate and ring power-down
------------------------------------
+------------------------------------
 
 The clkgate bench (benches/clkgate.py, sign-off bench clkgate) drives
 naiad_clkgate from the ring itself, with the V-to-I and naiad_bias from the
@@ -1194,7 +1194,8 @@ levels of a band are stepped within one transient, and each frequency is
 counted over a pair of periods after the step has settled (doc/notes, model
 bench over its CPU budget). The band for each N is the one
 the logic picks, nearest the target at vmid with the drift reserve charged
-to bands centred below it, from the band counts that the table would hold
+to bands counted below it and to bands counted more than the reserve above
+it, from the band counts that the table would hold
 (model/bands.py mirrors the logic's search, keep test and gate with its
 reset values, and a test holds them to the registers). Every step N to N + 1
 from that band that the keep test keeps is run with the fast gear for 64
