@@ -655,8 +655,8 @@ At the tt process and 0.7 V, band 7 at 0.35 V ran at 2.944 GHz at -40 C and
 junction areas, ``--at temp=-40,100``), a drift of 14 % that is larger than
 half a band's span. On the redesigned ring, copies of the vco bench's deck
 outside sign-off moved band 7 at fixed vctrl by -8.0 to -11.8 % from -40 to
-100 C at each corner's supply (doc/notes, ring range with junction areas). This
-is finding R15 of the design review. The logic answers it with a drift
+100 C at each corner's supply (doc/notes, ring range with junction areas).
+This is finding R15 of the design review. The logic answers it with a drift
 reserve in the band choice and a new band table on loss of lock (Section 3),
 and the drift of every band over temperature and supply is still to be
 measured.
@@ -1034,8 +1034,8 @@ the CI run of 8469fcc.
 ------------------------
 
 ``make loop-full CORNER=tt`` runs the whole naiad_pll on transistors from
-the same start as the settling run and for as long, outside sign-off: the loop bench writes its deck after the pilot, and ngspice runs
-it directly. Its snapshot, pilots and run take a 3 ps step limit at every
+the same start as the settling run and for as long, outside sign-off: the
+loop bench writes its deck after the pilot, and ngspice runs it directly. Its snapshot, pilots and run take a 3 ps step limit at every
 corner. The target also writes the model's run from the same start beside
 the deck, and the report compares the two (full_model_error_pct), writes the
 run's phase record and prints the means of its last two 32-cycle windows
@@ -1046,8 +1046,8 @@ Every record of this section was made before the junction areas were
 added, and no whole run has been made on the present design, whose
 settling run at tt now stops at 1,230 ns. The 900 ns record was made at tt
 from 733a335, whose circuits and whole deck are those of the CI run of
-10148a8, outside CI, from 02:07 to 04:48 UTC. It shared the machine with other runs, and with the CI runs
-from 03:59 on. The table gives it as its report printed it (``python3
+10148a8, outside CI, from 02:07 to 04:48 UTC. It shared the machine with
+other runs, and with the CI runs from 03:59 on. The table gives it as its report printed it (``python3
 benches/loop.py --report``), beside the 700 ns record of the design with
 the gate and two of the design before the gate, one from the earlier start
 and one with the floor and offset gate filters left to their operating
@@ -1055,8 +1055,8 @@ point.
 
 =================================== ========== ========== ========== ==========
 Figure                              900 ns,    700 ns,    before the before the
-                                    present    with the   gate,      gate,
-                                    design     gate       earlier    filters at
+                                    733a335    with the   gate,      gate,
+                                               gate       earlier    filters at
                                                           start      DC
 =================================== ========== ========== ========== ==========
 final time, ns                      900.00     700.00     700.00     700.00
