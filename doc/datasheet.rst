@@ -179,29 +179,31 @@ the enable passes two flip-flops on the ring's falling edge and a latch that
 is open while the ring's output is low, so an enable launched at any phase
 of the ring changes the output only while it is low.
 
-Lock asserts after four consecutive 256-cycle windows in which the div_clk
-and ref_clk counts agree. It is cleared at once by a ratio change, a band
-change, a preset or reset. Loss of lock is a window whose difference, summed
-with the differences of the windows before it, reaches two, or eight windows
-(2,048 cycles) of tracking without lock, which is how a relock that cannot
-reach its frequency shows (doc/notes, relock that cannot reach its frequency
-was never flagged). While locked the sum leaks one count toward zero after
-64 windows in a row without a difference, so two isolated one-count events
-keep lock, while a steady slip of one count in every 64 windows or faster
-still trips. It sets the sticky lol flag, clears lock, lowers clk_en,
-and with CONTROL bit 0 set it starts a new band table, which is how the design answers a drift larger than the reserve
-(band 7 drifts 14 % from -40 to 100 C, Section 6.6).
+Lock asserts after four consecutive 256-cycle windows in which the div_clk and
+ref_clk counts agree. It is cleared at once by a ratio change, a band change,
+a preset or reset. Loss of lock is a window whose difference, summed with the
+differences of the windows before it, reaches two, or eight windows (2,048
+cycles) of tracking without lock, which is how a relock that cannot reach its
+frequency shows (doc/notes, relock that cannot reach its frequency was never
+flagged). While locked the sum leaks one count toward zero after 64 windows in
+a row without a difference, so two isolated one-count events keep lock, while
+a steady slip of one count in every 64 windows or faster still trips. It sets
+the sticky lol flag, clears lock, lowers clk_en, and with CONTROL bit 0 set it
+starts a new band table, which is how the design answers a drift larger than
+the reserve (band 7 drifted 14 % from -40 to 100 C on the earlier ring
+stage, and 8.0 to 11.8 % on the present ring, Section 6.6).
 
 A stopped reference is caught by a watchdog clocked by div_clk. A three-bit
-Johnson count on ref_clk passes two div_clk flip-flops, and six div_clk
-cycles without a change raise the alarm, nine divided edges after the last
-reference edge: 9.4 ns at the fastest divided clock (band 15 at vdd at ff,
-N = 8, 962 MHz) and 94 ns at the slowest (band 0 at 0 V at ss, N = 15,
-95.3 MHz), from the band tables in tests/cases (make band-table at 8b08235). At the fastest the running reference moves the count every three
-to five cycles. The alarm clears lock, forces lol and lowers clk_en at once
-through an asynchronous reset, because a stopped ref_clk clocks nothing,
-and no band search starts until the reference is back. A single runt
-reference edge is one count of slip and is not caught (Section 9).
+Johnson count on ref_clk passes two div_clk flip-flops, and six div_clk cycles
+without a change raise the alarm, nine divided edges after the last reference
+edge: 9.4 ns at the fastest divided clock (band 15 at vdd at ff, N = 8, 962
+MHz) and 94 ns at the slowest (band 0 at 0 V at ss, N = 15, 95.3 MHz), from
+the band tables in tests/cases (make band-table at 8b08235). At the fastest
+the running reference moves the count every three to five cycles. The alarm
+clears lock, forces lol and lowers clk_en at once through an asynchronous
+reset, because a stopped ref_clk clocks nothing, and no band search starts
+until the reference is back. A single runt reference edge is one count of slip
+and is not caught (Section 9).
 
 4. Blocks
 =========
@@ -829,13 +831,13 @@ ring_pd bench CPU, s                       25       24       23
 ========================================== ======== ======== ========
 
 The lowest band runs at a 4 ps step limit with chgtol 1e-18, because wider
-limits stopped with a time step too small on the pd nodes of the bias and
-the V-to-I, so the bench takes 4.3 to 4.7 CPU-minutes a corner against the
-plan's 2 (doc/notes, gate bench's lowest band stalls at its step limit). Left to the
-plan's clamps on ibias and the floor filter's timer, the ring kept running
-for 32 ns after pd at tt, because the V-to-I's own filters drain through
-their bypass switches, so pd also clamps the ring's nbias and holds its
-output tap high (doc/notes, ring keeps running after power-down).
+limits stopped with a time step too small on the pd nodes of the bias and the
+V-to-I, so the bench takes 4.3 to 4.7 CPU-minutes a corner against the plan's
+2 (doc/notes, gate bench's lowest band stalls at its step limit). Left to the
+plan's clamps on ibias and the floor filter's timer, the ring kept running for
+32 ns after pd at tt, because the V-to-I's own filters drain through their
+bypass switches, so pd also clamps the ring's nbias and holds its output tap
+high (doc/notes, ring keeps running after power-down).
 
 7. Closed loop
 ==============
@@ -1033,25 +1035,24 @@ the CI run of 8469fcc.
 7.1 Whole transistor run
 ------------------------
 
-``make loop-full CORNER=tt`` runs the whole naiad_pll on transistors from
-the same start as the settling run and for as long, outside sign-off: the
-loop bench writes its deck after the pilot, and ngspice runs it directly. Its snapshot, pilots and run take a 3 ps step limit at every
-corner. The target also writes the model's run from the same start beside
-the deck, and the report compares the two (full_model_error_pct), writes the
-run's phase record and prints the means of its last two 32-cycle windows
-and their drift. ``python3 -m model.cycles`` compares two phase records
-cycle by cycle.
+``make loop-full CORNER=tt`` runs the whole naiad_pll on transistors from the
+same start as the settling run and for as long, outside sign-off: the loop
+bench writes its deck after the pilot, and ngspice runs it directly. Its
+snapshot, pilots and run take a 3 ps step limit at every corner. The target
+also writes the model's run from the same start beside the deck, and the
+report compares the two (full_model_error_pct), writes the run's phase record
+and prints the means of its last two 32-cycle windows and their drift.
+``python3 -m model.cycles`` compares two phase records cycle by cycle.
 
-Every record of this section was made before the junction areas were
-added, and no whole run has been made on the present design, whose
-settling run at tt now stops at 1,230 ns. The 900 ns record was made at tt
-from 733a335, whose circuits and whole deck are those of the CI run of
-10148a8, outside CI, from 02:07 to 04:48 UTC. It shared the machine with
-other runs, and with the CI runs from 03:59 on. The table gives it as its report printed it (``python3
-benches/loop.py --report``), beside the 700 ns record of the design with
-the gate and two of the design before the gate, one from the earlier start
-and one with the floor and offset gate filters left to their operating
-point.
+Every record of this section was made before the junction areas were added,
+and no whole run has been made on the present design, whose settling run at tt
+now stops at 1,230 ns. The 900 ns record was made at tt from 733a335, whose
+circuits and whole deck are those of the CI run of 10148a8, outside CI, from
+02:07 to 04:48 UTC. It shared the machine with other runs, and with the CI
+runs from 03:59 on. The table gives it as its report printed it (``python3
+benches/loop.py --report``), beside the 700 ns record of the design with the
+gate and two of the design before the gate, one from the earlier start and one
+with the floor and offset gate filters left to their operating point.
 
 =================================== ========== ========== ========== ==========
 Figure                              900 ns,    700 ns,    before the before the
