@@ -1029,8 +1029,7 @@ The lock-transient plot (doc/plots/lock_transient_tt.png), written by
 ``make run``, shows the settling run at tt and the phase errors of the two
 transistor runs. The committed plot was drawn by the same command
 (``python3 -m model.plots``) from the loop bench's tt folder of the CI run
-of 10148a8, before the junction areas, and has not been drawn again from
-the CI run of 8469fcc.
+of 8469fcc.
 
 7.1 Whole transistor run
 ------------------------
@@ -1442,10 +1441,9 @@ reason, and CI prints that list. The main open items are:
   (design review R50), the lock-transient plot's lower panel (design review
   R53) and the datasheet's other plots,
 - the vco bench, which loads the ring without the output gate,
-- the loop, divider, clkgate, vco, pump_mc and spur benches' CPU against
-  the plan's shares, the CPU of a fixed reference deck that no CI run
-  prints (design review R51), and a two-core CI run, which was not made
-  (Section 5.1),
+- the clkgate bench's CPU against the plan's share, the CPU of a fixed
+  reference deck that no CI run prints (design review R51), and a two-core
+  CI run, which was not made (Section 5.1),
 - figures of the plan missed with the rows met: the band span (16.9 % at
   ss against 22 %, Section 6.6), the relock (0.818 us at ss against the
   plan's 630 ns) and the detector's reset delay (57.6 ps at ss against 30
@@ -1455,11 +1453,10 @@ reason, and CI prints that list. The main open items are:
   (Section 7), and the step limit at which the ring's frequency converges,
 - the release run, which waits for every item above.
 
-signoff/pending still gives the plan's Kvco/f, narrow-gear bandwidth and
-fast-gear bandwidth as missed at ss, with figures of the CI run of 10148a8.
-In the CI run of 8469fcc they read 0.398 /V at the lock points, 2.14 MHz and
-7.99 to 10.03 MHz at ss, inside the plan's 0.35 /V, 2.0 MHz and 7.6 to
-16.3 MHz, and 16.10 MHz at ff (Section 8). It also gives the loop, divider,
-vco, pump_mc and spur benches as over their CPU shares, with figures of that
-run. In the CI run of 8469fcc each kept within its share at every corner,
-and only the clkgate bench was over its own (Section 5.1).
+The plan's Kvco/f, narrow-gear bandwidth and fast-gear bandwidth, missed at
+ss before the junction areas, are met in the CI run of 8469fcc: 0.398 /V at
+the lock points, 2.14 MHz and 7.99 to 10.03 MHz at ss, inside the plan's
+0.35 /V, 2.0 MHz and 7.6 to 16.3 MHz, and 16.10 MHz at ff (Section 8). The
+loop, divider, vco, pump_mc and spur benches kept within their CPU shares at
+every corner in that run, and only the clkgate bench was over its own
+(Section 5.1). These items have left signoff/pending.
