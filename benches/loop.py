@@ -323,6 +323,12 @@ def pfd_ring_ic(vdd):
             common.ring_start_ic("xpll.xring", vdd)]
 
 
+def driven_nodes(top):
+    """Nodes that the deck's voltage sources drive, lower case."""
+    return {line.split()[1].lower() for line in "\n".join(top).splitlines()
+            if line[:1] in ("V", "v")}
+
+
 def pll_deck(header, cells, band, start, vdd, gears, edges, stop, restart=False, state=False):
     """The whole PLL from a settled start; restart starts from a pilot's state.
 
@@ -333,8 +339,7 @@ def pll_deck(header, cells, band, start, vdd, gears, edges, stop, restart=False,
     top = pll_top(band, gears, edges, restart=restart)
     lines += top
     if restart:
-        driven = {line.split()[1].lower() for line in "\n".join(top).splitlines()
-                  if line[:1] in ("V", "v")}
+        driven = driven_nodes(top)
         start = {name: value for name, value in start.items() if name not in driven}
         lines += ["", "* every node from the pilot's state"]
     else:
@@ -633,9 +638,7 @@ def settling_deck(header, cells, start, curve, edge, scale, gears, edges, stop, 
         lines += common.ic_lines(start)
         lines.append(".ic v(xpfd.up_pre)={vdd} v(xpfd.dn_pre)={vdd} v(xosc.excess)=0")
     else:
-        driven = {line.split()[1].lower() for line in "\n".join(top).splitlines()
-                  if line[:1] in ("V", "v")}
-        driven.update(STANDIN_DRIVEN)
+        driven = driven_nodes(top) | set(STANDIN_DRIVEN)
         lines += ["", "* every node from the earlier run's state"]
         lines += common.ic_lines({name: value for name, value in start.items()
                                   if name.lower() not in driven})

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
-from model import bands, loop as phase_model, ngspice, noise, oscillator  # noqa: E402
+from model import loop as phase_model, ngspice, noise, oscillator  # noqa: E402
 
 import common  # noqa: E402
 
@@ -183,11 +183,7 @@ def ring_points(header, netlist, folder, start, points):
 
 def lock_band(centre):
     """Band that the band search takes for RATIO from every band at vmid."""
-    band = bands.choose_band(bands.table_counts(centre, RATIO), RATIO, RATIO)
-    if band is None:
-        raise ValueError(f"no band within half a span of N = {RATIO}")
-    common.confirm_band(band, centre, RATIO)
-    return band
+    return common.confirm_band(common.sequencer_band(centre, RATIO), centre, RATIO)
 
 
 def lock_point(header, netlist, folder, start, vdd, table=None):

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 # The package comes first, as benches/ holds a script of the same name.
-from model import bands, measure, ngspice, spur  # noqa: E402
+from model import measure, ngspice, spur  # noqa: E402
 
 sys.path.append(str(ROOT / "benches"))
 
@@ -55,10 +55,7 @@ HELD         = ("xbias.", "xcp.", "xlpf.", "ibias_", "vmid", "vctrl") + common.T
 # ----------------------------------------------------------------------------
 def lock_band(centre):
     """Band that the band search takes for RATIO from every band at vmid."""
-    band = bands.choose_band(bands.table_counts(centre, RATIO), RATIO, RATIO)
-    if band is None:
-        raise ValueError(f"no band within half a span of N = {RATIO}")
-    return band
+    return common.sequencer_band(centre, RATIO)
 
 
 def second_point(vmid, rate):
