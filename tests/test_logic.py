@@ -391,10 +391,10 @@ def choose(counts, table_ratio, ratio, reserve, span=7):
     return best
 
 
-def kept_lock_points(limit):
-    """Lock points of every step kept from a band the logic can choose."""
-    harness, tests = bench_modules()
-    points = []
+def counted_tables():
+    """Every corner's table counted at every N, vmid 5 mV either side, rounded
+    down and up, as (oscillator, table ratio, counts)."""
+    harness, _ = bench_modules()
     for corner in ("tt", "ss", "ff"):
         oscillator = harness.oscillator_at(corner)
         for table_ratio in range(8, 16):
@@ -403,12 +403,20 @@ def kept_lock_points(limit):
                          for band in range(16)]
                 for rounded in ([int(value) for value in exact],
                                 [int(value) + 1 for value in exact]):
-                    bands = {choose(rounded, table_ratio, ratio, reserve)
-                             for ratio in range(8, 16) for reserve in (0, 3)} - {None}
-                    for band in bands:
-                        for ratio in range(8, 16):
-                            if tests.keeps(rounded[band], table_ratio, ratio, limit):
-                                points.append(oscillator.vctrl_for(band, ratio / harness.REF_PERIOD))
+                    yield oscillator, table_ratio, rounded
+
+
+def kept_lock_points(limit):
+    """Lock points of every step kept from a band the logic can choose."""
+    harness, tests = bench_modules()
+    points = []
+    for oscillator, table_ratio, rounded in counted_tables():
+        bands = {choose(rounded, table_ratio, ratio, reserve)
+                 for ratio in range(8, 16) for reserve in (0, 3)} - {None}
+        for band in bands:
+            for ratio in range(8, 16):
+                if tests.keeps(rounded[band], table_ratio, ratio, limit):
+                    points.append(oscillator.vctrl_for(band, ratio / harness.REF_PERIOD))
     return points
 
 
@@ -432,17 +440,10 @@ def chosen_lock_points():
     from model import bands
 
     points = []
-    for corner in ("tt", "ss", "ff"):
-        oscillator = harness.oscillator_at(corner)
-        for ratio in range(8, 16):
-            for vmid in (0.345, 0.35, 0.355):
-                exact = [64 * oscillator.freq(band, vmid) * harness.REF_PERIOD / ratio
-                         for band in range(16)]
-                for rounded in ([int(value) for value in exact],
-                                [int(value) + 1 for value in exact]):
-                    band = choose(rounded, ratio, ratio, harness.RESERVE_COUNTS)
-                    assert band == bands.choose_band(dict(enumerate(rounded)), ratio, ratio)
-                    points.append(oscillator.vctrl_for(band, ratio / harness.REF_PERIOD))
+    for oscillator, ratio, rounded in counted_tables():
+        band = choose(rounded, ratio, ratio, harness.RESERVE_COUNTS)
+        assert band == bands.choose_band(dict(enumerate(rounded)), ratio, ratio)
+        points.append(oscillator.vctrl_for(band, ratio / harness.REF_PERIOD))
     return points
 
 
